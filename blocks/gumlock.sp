@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* gumlock.sp    analog top of the injection-locked multiplier
+* ----------------------------------------------------------------------------
+
+.subckt gumlock vdd vss ref_in clk_out ref2 fdiv b3 b2 b1 b0 m1 m0 pw2 pw1 pw0
++ steer_alt inj_en cp_en preset rst_n bias_en
+
+* reference path
+Xrefbuf  vdd vss ref_in ref refbuf
+Xrefdiv2 vdd vss ref rst_n ref2 ref2_n refdiv2
+Xinjgen  vdd vss ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
+
+* oscillator
+Xring vdd vss vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_out clk_div ring
+
+* tracking loop
+Xdivider    vdd vss clk_div rst_n m1 m0 fdiv divider
+Xpfd        vdd vss ref2 fdiv up up_n dn dn_n pfd
+Xchargepump vdd vss up up_n dn dn_n ibias_cp cp_en preset vmid vctrl chargepump
+Xloopfilter vctrl vss loopfilter
+Xbias       vdd vss bias_en ibias_cp ibias_ring vmid bias
+
+* wires between blocks
+Cref        ref        vss {1f*wire_scale}
+Cref2       ref2       vss {1f*wire_scale}
+Cref2_n     ref2_n     vss {1f*wire_scale}
+Cinj_a      inj_a      vss {1f*wire_scale}
+Cinj_b      inj_b      vss {1f*wire_scale}
+Cvctrl      vctrl      vss {1f*wire_scale}
+Cibias_ring ibias_ring vss {1f*wire_scale}
+Cibias_cp   ibias_cp   vss {1f*wire_scale}
+Cvmid       vmid       vss {1f*wire_scale}
+Cclk_div    clk_div    vss {1f*wire_scale}
+Cfdiv       fdiv       vss {1f*wire_scale}
+Cup         up         vss {1f*wire_scale}
+Cup_n       up_n       vss {1f*wire_scale}
+Cdn         dn         vss {1f*wire_scale}
+Cdn_n       dn_n       vss {1f*wire_scale}
+.ends gumlock

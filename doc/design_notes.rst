@@ -1,0 +1,114 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst    design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+Design notes
+============
+
+Each failure met while the first cut was built is kept here with its cause
+and its fix. All runs named are schematic simulations.
+
+1. Ring
+-------
+
+1.1 Tuning range of the first delay cell
+    The first cell had a tail in saturation and pMOS diode loads as strong as
+    its latch. At 0.7 V the tail sat in triode, vctrl moved the frequency by
+    only 5 % over 0.15 to 0.55 V, and the heaviest band stopped oscillating.
+    The load is now a latch with light diodes, so the outputs swing close to
+    rail to rail, and the frequency is set mostly by a lightly starved tail
+    in parallel with vctrl's control devices (ratio of about 1.37 over the
+    vctrl range at tt, ring_band bench).
+
+1.2 Injection far too strong
+    With four 4-fin switches a side, code 0 of the pulse width already gave
+    0.11 rad of varying correction and code 4 gave 0.41 rad at tt, against
+    the 0.05 to 0.09 rad that keeps the f_ref spur low (injection bench, band
+    6). The switches are now four 1-fin devices a side.
+
+1.3 Correction with a mean
+    A pulse that pulls one output down retards the ring at almost every
+    arrival phase, so the correction has a mean of about -0.04 to -0.06 rad
+    besides its varying part. The mean acts as a fixed shift of the
+    free-running frequency. The injection bench reports the varying part as
+    the peak and its falling zero as the null, and the loop bench presets the
+    ring that much faster.
+
+2. Injection generator
+----------------------
+
+2.1 Pulses too narrow under the ring's switch load
+    Loaded with the first ring's larger switches, the pulse of code 0 peaked
+    at 0.17 V and code 7 was 29 ps wide. A longer fixed delay in the end line
+    gives 15 to 59 ps over the eight codes at tt with that load.
+
+3. Simulation
+-------------
+
+3.1 Operating point of the whole top
+    The operating point of a deck holding the ring, its buffers and the kit
+    flip-flops ends in NaN under gmin and source stepping, and no option
+    (gmin, stepping counts, nodesets) mended it. Every deck now carries a
+    1 GOhm shunt on each node (rshunt), and a deck with kit flip-flops starts
+    with uic from the operating point of its analog part, solved with the
+    flip-flop instances left out. The logic left out settles within a few
+    gate delays.
+
+3.2 Run time
+    A maximum step of 1 ps made the whole top four times slower than 3 ps
+    (807 s against 178 s of CPU for 4 ns), and KLU took another third off.
+    The kit cells carry their extracted parasitics, so a deck with every
+    block costs about 30 s of CPU a nanosecond, which sets the form of the
+    loop bench (see the README).
+
+3.3 Light fixtures
+    The ring band and injection benches load the buffers with the pin
+    capacitance of their next stages (four DFFHQNx2 clock pins at 0.49 fF
+    from the kit's Liberty, about 2 fF for the divider's clock input)
+    instead of the cells, which halves their run time. The loop bench keeps
+    the real cells.
+
+4. Bias and charge pump
+-----------------------
+
+4.1 Mirrors cannot meet 5 %
+    The output conductance of ASAP7 LVT devices is high and barely improves
+    with length. A plain 20 uA mirror loses 12 to 16 % at 0.15 V and gains 5
+    to 7 % at vdd - 0.15 V, and a cascode does not fit the headroom. The
+    charge pump steers each current between vctrl and a dummy node held at
+    vctrl by a servo amplifier. Its up and down currents still differ by up
+    to 9 % at 0.35 V at tt, because the servo's mirror outputs sit at another
+    drain voltage than their diodes.
+
+4.2 Preset moved the bias currents
+    With the current reference taken from vmid, charging the loop filter
+    pulled vmid down and moved the bias currents by up to 5 %. The reference
+    now has a divider of its own.
+
+4.3 Bias not off
+    With en low, the amplifier's floating input still drew 20 uA. A
+    pull-down on that input stops it.
+
+4.4 vmid cannot preset the filter in 300 ns
+    R1 C1 alone is a 200 ns time constant, so vmid cannot settle the filter
+    to millivolts within 300 ns whatever its source impedance. The start-up
+    sequence must allow about 1 us, or preset C1 directly.
+
+5. Measurement
+--------------
+
+5.1 Phase at an odd ratio
+    At M = 15 the ring turns 7.5 times a reference period, so its phase at
+    successive injection instants steps by half a period. The lock test
+    first compared raw phases and called a good lock unlocked. It now takes
+    out the expected half-period step before unwrapping.
+
+5.2 gm/ID in weak inversion
+    A 25 mV difference of the drain current overstated gm/ID in weak
+    inversion by about 16 %. The tables take the slope of ln(ID) on a 5 mV
+    grid.
+
+5.3 Behavioural divider edge a step late
+    The digital bridge of the behavioural deck sees the divider's edge at the
+    next time point, which acts as a t_align of half a step. A comparator
+    that leads by half a step and a 0.5 ps maximum step fix it.

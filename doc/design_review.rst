@@ -1,0 +1,136 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their tests
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases at the worst corner. A second reading of the plan and
+the specification added three cases (DR-13 to DR-15). Each finding is listed
+below with the test or run that covers it. A test named here that does not
+exist yet is held open in ``signoff/pending`` under the name given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - refdiv2 toggles on the edge that fires the pulse, so short codes land
+       on the previous side, T_o/2 from the PFD's lock point.
+     - critical
+     - injgen latches ref2 on the falling reference edge and steers with
+       that copy.
+     - Injection bench (real refbuf, refdiv2 and injgen) counts side errors
+       for every code; loop bench at 7.5. Built at tt; other corners are
+       held open with the ``lock`` row.
+   * - DR-02
+     - A band plan of 3.3 to 6.6 GHz cannot cover 4.06 and 5.0 GHz at ff and
+       ss.
+     - critical
+     - Span near 2.6 to 7.9 GHz at tt in 16 bands, reach of more than three
+       steps a band, gain near 2.8 GHz/V.
+     - ``ring_band`` at both temperature ends of every corner (row
+       band_cover). The mismatch run is not built (``ring_band_mismatch``).
+   * - DR-03
+     - Exact-count windows sampled on the aligned edge stall lock detection.
+     - major
+     - Falling-edge sampling, one count of tolerance, 64- and 256-cycle
+       windows.
+     - Logic bench case with fdiv within 20 ps of ref2 (``logic``, not
+       built), row cold_start.
+   * - DR-04
+     - The cold-start budget left out the bias, pull-in and pre-injection
+       windows.
+     - major
+     - Budget summed step by step, 4.81 us.
+     - Row cold_start from the RTL around the model (``model``, not built).
+   * - DR-05
+     - A ring too slow for every band is never reported.
+     - major
+     - Bands b and b+1 counted again with end tests, and two failed
+       closures on one band report failure.
+     - Logic bench cases with the ring too slow and too fast (row
+       search_fail, ``logic``, not built).
+   * - DR-06
+     - The search can leave vctrl a whole band step from vmid.
+     - major
+     - Keep the nearer of b and b+1.
+     - Logic bench checks the chosen band against the model's nearest band
+       (``logic``, not built); the loop bench prints the band and vctrl.
+   * - DR-07
+     - The monitor still holds the search error at lock and flags in lock.
+     - major
+     - Clear the sums when lock is declared or lost, arm after four in-lock
+       sub-windows.
+     - Logic bench, rows monitor_quiet and monitor_flag (``logic``, not
+       built).
+   * - DR-08
+     - With ref2 as the only clock, a lost reference freezes the logic with
+       lock high.
+     - major
+     - Watchdog clocked by fdiv, refdiv2 reset from the pin only.
+     - Logic bench case that stops the reference, Icarus reset test
+       (``logic``, not built).
+   * - DR-09
+     - The loop bench with characterisation overruns its time-out.
+     - major
+     - vctrl preset to the equilibrium, only the needed benches, the whole
+       bench timed before the fallback is chosen.
+     - The loop bench prints ``loop_cpu_s`` and ``bench_cpu_s``; the README
+       records them at tt.
+   * - DR-10
+     - Outbuf offset breaks the duty-cycle budget.
+     - major
+     - Input pair of nine or more repeated devices a side.
+     - Stretch row duty_error with outbuf mismatch (not built).
+   * - DR-11
+     - The alignment budget left out the pulse centre and the charge pump
+       offset.
+     - minor
+     - Pulse centred on a fixed delay for every code, charge pump offset
+       counted in t_align.
+     - Injection bench prints the centre spread over the codes; the loop
+       bench prints ``t_align_ps``.
+   * - DR-12
+     - The tracking loop erodes the half-integral gain to 1.5 to 2.4 dB.
+     - minor
+     - The figure is printed and the stretch row is not counted on.
+     - Stretch row half_integral_gain (``model``, not built).
+   * - DR-13
+     - At an even ratio, same-side steering read as "inj_a when the latched
+       copy is high" fires the side opposite to the one used at the ref2
+       rising edge, so t_align is T_o/2 and ratios 7 and 8 cannot lock.
+     - critical
+     - Same-side mode fires inj_a, the side that alternate mode fires at
+       the ref2 rising edge (latched copy low). The rule is written beside
+       the steering logic in injgen.
+     - Injection bench run at ratio 8 in same-side mode against ratio 7.5
+       (``injection_even_ratio``, listed until it runs in CI).
+   * - DR-14
+     - Nothing measures t_align, so the model's lock rows could pass at an
+       alignment (ss, ratio 8) that has no equilibrium.
+     - major
+     - The loop bench measures the PFD error at lock on transistors; the
+       model is to take t_align from transistor benches at every corner and
+       ratio and to fail lock above T_o/8.
+     - ``t_align_ps`` of the loop bench at tt; the model's use of it
+       (``model``, not built).
+   * - DR-15
+     - A steady 0.5 % error makes windows read 1, 1, 1, 2, so lock is
+       declared and lost in turn and the monitor, cleared each time, never
+       arms.
+     - major
+     - The monitor's sticky flag is set when a count error drops lock, and
+       relock does not clear it. The monitor is tested at 0.1 % and 0.5 %
+       of both signs.
+     - Logic bench cases ``monitor_0p5pct_fast`` and
+       ``monitor_0p5pct_slow`` (``logic``, not built).

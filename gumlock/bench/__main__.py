@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# __main__.py    entry point of the command benches
+# ----------------------------------------------------------------------------
+"""python3 -m gumlock.bench BENCH [--corner tt] [--temp T]
+
+Under signoff the corner comes from the environment and the options are
+ignored."""
+
+import argparse
+import sys
+
+from .. import measure, spice
+from . import common
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gumlock.bench")
+    parser.add_argument("bench", choices=["ring_band", "injection", "loop"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    args = parser.parse_args(argv)
+
+    if args.bench == "ring_band":
+        from .ring_band import main as bench
+    elif args.bench == "injection":
+        from .injection import main as bench
+    else:
+        from .loop import main as bench
+    try:
+        return bench(args.corner, args.temp)
+    except (spice.SimulationError, measure.MeasureError, common.BenchError) as error:
+        return common.fail(error)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

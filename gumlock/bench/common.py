@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# common.py    fixtures and helpers shared by the benches
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import measure, spice
+
+CELLS = ["refbuf", "refdiv2", "injgen", "ringcell", "bandcap", "replica", "outbuf",
+         "divider", "pfd", "chargepump", "loopfilter", "bias"]
+BENCH_KIT_CELLS = ["BUFx4_ASAP7_75t_L", "DFFHQNx2_ASAP7_75t_L"]
+
+F_REF = 625e6
+RATIOS = {13: 6.5, 14: 7.0, 15: 7.5, 16: 8.0}
+TARGETS = [F_REF * ratio for ratio in RATIOS.values()]
+COMPLIANCE = 0.15
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot give its figures."""
+
+
+# ----------------------------------------------------------------------------
+# Context
+# ----------------------------------------------------------------------------
+
+def context(name, corner_name="tt", temp=None, **params):
+    """Header and cells for a bench, with the kit cells that only benches use."""
+    ctx = spice.context(CELLS, corner_name, spice.ROOT / "runs" / name / corner_name, temp, **params)
+    missing = [cell for cell in BENCH_KIT_CELLS
+               if not re.search(rf"(?im)^\.subckt\s+{cell}\s", ctx.netlist_text)]
+    if missing:
+        ctx.netlist_text += spice.kit_cells(missing)
+    ctx.netlist_text += spice.level("ring") + spice.level("gumlock")
+    return ctx
+
+
+def jobs():
+    return max(1, int(os.environ.get("GUMLOCK_JOBS", "4")))
+
+
+def parallel(function, items):
+    with ThreadPoolExecutor(jobs()) as pool:
+        return list(pool.map(function, items))
+
+
+def vctrl_range(vdd):
+    return COMPLIANCE, vdd - COMPLIANCE
+
+
+def band_bits(band):
+    if not 0 <= band <= 15:
+        raise BenchError(f"band {band} outside 0 to 15")
+    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def pw_bits(code):
+    if not 0 <= code <= 7:
+        raise BenchError(f"pw code {code} outside 0 to 7")
+    return [(code >> bit) & 1 for bit in (2, 1, 0)]
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
+
+def logic_level(name, value):
+    """A static control input from the logic, through a logic driver's resistance."""
+    return f"V{name} {name}_src 0 {{{value}*vdd}}\nR{name} {name}_src {name} 200\n"
+
+
+def serializer_load(node):
+    """Clock pins of four kit flip-flops and their wire."""
+    lines = [f"Xser{index} 0 vdd {node} ser_d ser_q{index} DFFHQNx2_ASAP7_75t_L" for index in range(4)]
+    return "\n".join(lines) + f"\nVser_d ser_d 0 0\nCser {node} 0 {{4f*wire_scale}}\n"
+
+
+def ring_fixture(band):
+    """Bias, ring and band select, with the buffers' next stages as their pin loads.
+
+    The serializer's four DFFHQNx2 clock pins (0.49 fF each in the kit's
+    Liberty) and the divider's clock input (about 2 fF) are capacitors here,
+    which cuts the run time of these benches by half."""
+    lines = ["Xbias vdd 0 bias_en ibias_cp ibias_ring vmid bias",
+             "Ncp_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2",
+             logic_level("bias_en", 1)]
+    lines += [logic_level(name, level) for name, level in zip(("b3", "b2", "b1", "b0"), band_bits(band))]
+    lines += ["Cser_pins clk_ser 0 1.96f", "Cser_wire clk_ser 0 {4f*wire_scale}",
+              "Cdiv_pin clk_div 0 2f", "Cdiv_wire clk_div 0 {1f*wire_scale}"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_drive(node, delay="0", periods=None):
+    """625 MHz from a kit buffer through its wire."""
+    return (f"Vref ref_src 0 pulse(0 {{vdd}} {delay} 20p 20p {{0.5/{F_REF:g}-20p}} {{1/{F_REF:g}}})\n"
+            f"Xrefdrv 0 vdd ref_src {node} BUFx4_ASAP7_75t_L\n"
+            f"Cref_in {node} 0 {{4f*wire_scale}}\n")
+
+
+# ----------------------------------------------------------------------------
+# Starting state
+# ----------------------------------------------------------------------------
+# The operating point of a deck that holds the kit flip-flops together with
+# the ring ends in NaN. The analog part is solved on its own, with the
+# instances that hold flip-flops left out, and the run starts from that
+# state with uic. The logic that was left out settles within a few gate
+# delays, long before the first measured edge.
+
+_NODE = re.compile(r"^\s*([\w.#]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def _without(text, left_out):
+    return "\n".join(line for line in text.splitlines()
+                     if not any(line.split()[:1] == [instance] for instance in left_out))
+
+
+def starting_state(ctx, name, body, left_out, kick):
+    """.ic lines for the analog part's nodes, and the kick that starts the ring.
+
+    left_out names instances, in the bench or inside the levels above, whose
+    nodes start from zero instead."""
+    text = _without(body, left_out)
+    text = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nprint all\necho {spice.DONE}\n.endc", text)
+    text = re.sub(r"(?m)^\.ic .*$", "", text)
+    analog = dataclasses.replace(ctx, netlist_text=_without(ctx.netlist_text, left_out), options="rshunt=1e9")
+    _, log = spice.run(analog, name, text)
+    values = {node: float(value) for node, value in _NODE.findall(log)}
+    chosen = {node: value for node, value in values.items() if "#" not in node} | kick
+    if not chosen:
+        raise BenchError(f"{name}: the operating point printed no node")
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(chosen.items())) + "\n"
+
+
+def from_state(ctx, name, body, left_out, kick):
+    """The deck with the analog part's state as its start, run with uic."""
+    state = starting_state(ctx, f"{name}_op", body, left_out, kick)
+    body = re.sub(r"(?m)^\.ic .*$", "", body)
+    body = re.sub(r"(?m)^(tran .*)$", r"\1 uic", body)
+    return state + body
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+_printed = set()
+
+
+def figure(name, value):
+    """One signoff figure, printed once as 'name = value'."""
+    if name in _printed:
+        raise BenchError(f"figure {name} printed twice")
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        raise BenchError(f"figure {name} has no value")
+    _printed.add(name)
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    """A line for the log that signoff does not read as a figure."""
+    print("# " + text.replace("=", ":"), flush=True)
+
+
+def fail(error):
+    print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr, flush=True)
+    return 1

@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------------
+# injection.py    per-pulse phase correction of the injection path
+# ----------------------------------------------------------------------------
+"""The real refbuf, refdiv2 and injgen drive the ring, which runs free a little
+off the locked frequency so that successive pulses sweep its phase. Each
+pulse's correction is the step in the ring's phase between the intervals
+before and after it. Arrival phases of inj_b pulses are moved by half a
+period, so both sides share one curve."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import measure, spice
+from . import common
+from .ring_band import measure_band
+
+SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
+PULSES = 9
+START = 3.2e-9              # first pulse after the ring has settled
+LEVEL = 0.5                 # of vdd, for pulse edges
+G_MAX = 0.09                # rad, largest peak correction the code may give
+KICK = {"xring.p1": 0.6, "xring.n1": 0.1}
+
+
+@dataclass
+class Curve:
+    code: int
+    steer_alt: int
+    arrival: np.ndarray
+    correction: np.ndarray
+    sides: list
+    width: float
+    centre: float
+    side_errors: int
+    coefficients: np.ndarray = field(default=None)
+
+    def fit(self):
+        """Least-squares fit of the correction to two harmonics of the arrival phase."""
+        angle = 2 * np.pi * self.arrival
+        basis = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle),
+                                 np.cos(2 * angle), np.sin(2 * angle)])
+        if len(self.arrival) < basis.shape[1] + 2:
+            raise common.BenchError(f"code {self.code}: {len(self.arrival)} pulses measured, too few to fit")
+        self.coefficients, *_ = np.linalg.lstsq(basis, self.correction, rcond=None)
+        return self
+
+    def at(self, phase):
+        angle = 2 * np.pi * np.asarray(phase, dtype=float)
+        c = self.coefficients
+        return c[0] + c[1] * np.cos(angle) + c[2] * np.sin(angle) + c[3] * np.cos(2 * angle) + c[4] * np.sin(2 * angle)
+
+    def varying(self, phase):
+        """The correction less its mean over a period, which the detuning takes up."""
+        return self.at(phase) - self.coefficients[0]
+
+    @property
+    def mean(self):
+        """Mean correction over a period, rad. It acts as a shift of the free-running frequency."""
+        return float(self.coefficients[0]) * 2 * np.pi
+
+    @property
+    def peak(self):
+        """Largest excursion of the correction from its mean, rad."""
+        grid = np.linspace(0, 1, 721)
+        return float(np.max(np.abs(self.varying(grid)))) * 2 * np.pi
+
+    @property
+    def null(self):
+        """Arrival phase where the varying part falls through zero, the lock point at zero detuning."""
+        return stable_null(self.varying, 721)
+
+
+def stable_null(function, points):
+    grid = np.linspace(0, 1, points)
+    value = function(grid)
+    falling = np.flatnonzero((value[:-1] > 0) & (value[1:] <= 0))
+    if falling.size == 0:
+        raise common.BenchError("the correction has no stable zero")
+    # Largest slope first, since a weak second harmonic can add a shallow pair of zeros.
+    slopes = value[falling] - value[falling + 1]
+    index = falling[int(np.argmax(slopes))]
+    share = value[index] / (value[index] - value[index + 1])
+    return float((grid[index] + share * (grid[index + 1] - grid[index])) % 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(band, vctrl, code, steer_alt):
+    stop = START + (PULSES + 0.6) / common.F_REF
+    body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}"]
+    body.append(common.reference_drive("ref_in").replace("0 vdd ref_src", "0 vbench ref_src"))
+    body.append(common.ring_fixture(band))
+    levels = dict(zip(("pw2", "pw1", "pw0"), common.pw_bits(code))) | {"steer_alt": steer_alt}
+    body += [common.logic_level(name, value) for name, value in levels.items()]
+
+    # inj_en rises between reference edges, as the logic would set it
+    body.append(f"Vinj_en inj_en_src 0 pwl(0 0 {START - 1.2e-9:g} 0 {START - 1.18e-9:g} {{vdd}})")
+    body.append("Rinj_en inj_en_src inj_en 200")
+    body.append("Vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vdd})")
+    body.append("Rrst rst_src rst_n 200")
+
+    body.append("Xrefbuf vdd 0 ref_in ref refbuf")
+    body.append("Xrefdiv2 vdd 0 ref rst_n ref2 ref2_n refdiv2")
+    body.append("Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen")
+    body.append("Xring vdd 0 vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_ser clk_div ring")
+    # PFD and logic clock pins on ref2, as capacitance
+    body.append("Cref2_pins ref2 0 1f")
+    for net in ("ref", "ref2", "ref2_n", "inj_a", "inj_b"):
+        body.append(f"C{net} {net} 0 {{1f*wire_scale}}")
+    body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
+    body.append(".control")
+    body.append("set wr_singlescale")
+    body.append("set wr_vecnames")
+    body.append(f"tran 2p {stop:g} 0 3p")
+    body.append("wrdata wave.txt v(xring.p3) v(xring.n3) v(ref) v(ref2) v(inj_a) v(inj_b)")
+    body.append(f"echo {spice.DONE}")
+    body.append(".endc")
+    return "\n".join(body)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def pulses(time, signal, vdd):
+    """Centre and width of each pulse above vdd/2."""
+    rises = measure.crossings(time, signal, LEVEL * vdd, "rise")
+    falls = measure.crossings(time, signal, LEVEL * vdd, "fall")
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            found.append((0.5 * (rise + after[0]), after[0] - rise))
+    return found
+
+
+def side_check(ref_edges, ref2_time, ref2, inj_a, inj_b, vdd, window=0.3e-9):
+    """Sides actually fired against the intended side at each reference edge.
+
+    At the edge where ref2 rises the pulse belongs on inj_a (same-side mode
+    uses inj_a always). Returns (sides, errors), sides holding 'a' or 'b'."""
+    sides, errors = [], 0
+    for edge in ref_edges:
+        on_a = [centre for centre, _ in inj_a if edge < centre < edge + window]
+        on_b = [centre for centre, _ in inj_b if edge < centre < edge + window]
+        if len(on_a) + len(on_b) != 1:
+            errors += 1
+            sides.append("?")
+            continue
+        sides.append("a" if on_a else "b")
+    return sides, errors
+
+
+def curve(folder, code, steer_alt, vdd, period_guess):
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time = wave["time"]
+    ring = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], "rise")
+    ring = ring[np.concatenate(([True], np.diff(ring) > 0.5 * period_guess))]
+    ref_edges = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    ref_edges = ref_edges[ref_edges > START - 0.2e-9]
+    ref2_edges = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
+    pulses_a = pulses(time, wave["v(inj_a)"], vdd)
+    pulses_b = pulses(time, wave["v(inj_b)"], vdd)
+
+    sides, errors = side_check(ref_edges, time, wave["v(ref2)"], pulses_a, pulses_b, vdd)
+    intended = []
+    for edge in ref_edges:
+        rising = np.any(np.abs(ref2_edges - edge) < 0.15e-9)
+        intended.append("a" if (rising or not steer_alt) else "b")
+    errors += sum(1 for got, want in zip(sides, intended) if got != want)
+
+    every = sorted([(centre, width, "a") for centre, width in pulses_a] +
+                   [(centre, width, "b") for centre, width in pulses_b])
+    if len(every) < 4:
+        raise common.BenchError(f"code {code}: {len(every)} pulses seen")
+
+    # ring phase line in each interval between pulses
+    period = float(np.median(np.diff(ring[ring < START - 0.2e-9])))
+    numbers = np.arange(ring.size)
+    lines = []
+    bounds = [every[0][0] - 1.5e-9] + [centre for centre, _, _ in every] + [time[-1]]
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        chosen = (ring > start + 2.2 * period) & (ring < stop - 0.3 * period)
+        if np.count_nonzero(chosen) < 3:
+            if index == len(bounds) - 2:
+                every = every[:-1]      # run ended too soon after the last pulse
+                break
+            raise common.BenchError(f"code {code}: too few ring edges between pulses at {start:.4g} s")
+        # edge n lies at offset + n * period
+        lines.append(float(np.mean(ring[chosen] - numbers[chosen] * period)))
+
+    arrival, correction, sides_used = [], [], []
+    for index, (centre, width, side) in enumerate(every):
+        before, after = lines[index], lines[index + 1]
+        phase = ((centre - before) / period) % 1.0
+        if side == "b":
+            phase = (phase + 0.5) % 1.0
+        arrival.append(phase)
+        correction.append((before - after) / period)
+        sides_used.append(side)
+
+    widths = [width for _, width, _ in every]
+    centres = [centre - edge for centre, _, _ in every for edge in ref_edges[ref_edges < centre][-1:]]
+    return Curve(code, steer_alt, np.array(arrival), np.array(correction), sides_used,
+                 float(np.median(widths)), float(np.median(centres)), errors).fit(), period
+
+
+def run_code(ctx, band, vctrl, code, steer_alt, ratio_m, period_guess):
+    name = f"pw{code}_{'alt' if steer_alt else 'same'}_m{ratio_m}"
+    body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt), ["Xinjgen"], KICK)
+    folder, _ = spice.run(ctx, name, body)
+    return curve(folder, code, steer_alt, ctx.corner.vdd, period_guess)
+
+
+# ----------------------------------------------------------------------------
+# Band and vctrl
+# ----------------------------------------------------------------------------
+
+def vctrl_for(grid, curve_hz, target):
+    if not curve_hz[0] <= target <= curve_hz[-1]:
+        raise common.BenchError(f"{target / 1e9:.4f} GHz outside the band's {curve_hz[0] / 1e9:.4f} "
+                                f"to {curve_hz[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, curve_hz, grid))
+
+
+def choose_band(ctx, target, first_guess=6, points=3):
+    """The band that holds target nearest the middle of its vctrl range, and its curve."""
+    low, high = common.vctrl_range(ctx.corner.vdd)
+    grid = list(np.linspace(low, high, points))
+    middle = 0.5 * (low + high)
+    measured = {}
+    band = first_guess
+    for _ in range(16):
+        wanted = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15 and b not in measured]
+        for b, found in zip(wanted, common.parallel(lambda b: measure_band(ctx, b, grid), wanted)):
+            measured[b] = found
+        holding = {b: vctrl_for(grid, c, target) for b, c in measured.items() if c[0] <= target <= c[-1]}
+        if holding:
+            best = min(holding, key=lambda b: abs(holding[b] - middle))
+            if all(b in measured for b in (best - 1, best + 1) if 0 <= b <= 15):
+                return best, grid, measured[best]
+            band = best
+            continue
+        # slower bands have higher numbers
+        fastest = max(measured[b][-1] for b in measured)
+        band = max(measured) + 1 if target < min(c[0] for c in measured.values()) else min(measured) - 1
+        if not 0 <= band <= 15 or (target > fastest and band < 0):
+            break
+    raise common.BenchError(f"no band holds {target / 1e9:.4f} GHz at {ctx.corner.name}")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def characterise(ctx, ratio_m=15, steer_alt=1, codes=(0, 4, 7)):
+    """Band, vctrl and correction curves at one ratio.
+
+    Codes 0, 4 and 7 are measured first. The peak grows with the width, so
+    the largest code whose peak, interpolated from those, stays within G_MAX
+    is measured too, and a smaller one after it while it still exceeds."""
+    ratio = common.RATIOS[ratio_m]
+    target = ratio * common.F_REF
+    band, grid, found = choose_band(ctx, target)
+    vctrl = vctrl_for(grid, found, target * (1 + SLIP / ratio))
+
+    def measure_codes(chosen):
+        return [result[0] for result in common.parallel(
+            lambda code: run_code(ctx, band, vctrl, code, steer_alt, ratio_m, 1 / target), chosen)]
+
+    curves = {c.code: c for c in measure_codes(list(codes))}
+    known = sorted(curves)
+    estimate = np.interp(np.arange(8), known, [curves[code].peak for code in known])
+    candidate = max([code for code in range(8) if estimate[code] <= G_MAX], default=0)
+    while candidate not in curves or (curves[candidate].peak > G_MAX and candidate > 0):
+        if candidate not in curves:
+            curves[candidate] = measure_codes([candidate])[0]
+        elif candidate > 0:
+            candidate -= 1
+    return band, grid, found, [curves[code] for code in sorted(curves)]
+
+
+def choose_code(curves):
+    """Largest measured code whose peak correction stays within G_MAX."""
+    allowed = [c for c in curves if c.peak <= G_MAX]
+    if not allowed:
+        raise common.BenchError(f"every code exceeds {G_MAX} rad (code 0 peaks at {curves[0].peak:.3f} rad)")
+    return max(allowed, key=lambda c: c.code)
+
+
+def main(corner_name, temp):
+    ctx = common.context("injection", corner_name, temp)
+    band, grid, found, curves = characterise(ctx)
+    for c in curves:
+        common.note(f"code {c.code}: width {c.width * 1e12:.1f} ps, centre {c.centre * 1e12:.1f} ps, "
+                    f"peak {c.peak:.4f} rad, null {c.null:.3f}, side errors {c.side_errors}")
+    chosen = choose_code(curves)
+    centres = [c.centre for c in curves]
+    common.figure("band", band)
+    common.figure("pw_code", chosen.code)
+    common.figure("peak_rad", chosen.peak)
+    common.figure("null_phase", chosen.null)
+    common.figure("centre_spread_ps", (max(centres) - min(centres)) * 1e12)
+    common.figure("side_errors", sum(c.side_errors for c in curves))
+    return 0

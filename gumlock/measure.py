@@ -1,0 +1,353 @@
+# ----------------------------------------------------------------------------
+# measure.py    waveform measurements for the benches
+# ----------------------------------------------------------------------------
+"""Measurements on the waveforms that ngspice writes with wrdata, after
+'set wr_singlescale' and 'set wr_vecnames'. Times are in seconds, phases in
+fractions of a period. Input that cannot give a valid figure raises
+MeasureError."""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or argument that cannot give a trustworthy figure."""
+
+
+def _series(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError(f"time and value differ in shape ({time.shape}, {value.shape})")
+    if time.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("NaN or infinite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def _edges(edges, least=0, what="edges"):
+    edges = np.asarray(edges, dtype=float).ravel()
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"NaN in {what}")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what} do not increase")
+    if edges.size < least:
+        raise MeasureError(f"{edges.size} {what}, at least {least} needed")
+    return edges
+
+
+def _wrap(phase):
+    """Phase in periods wrapped to [-0.5, 0.5)."""
+    return (np.asarray(phase, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of a wrdata file as a dict of lower-cased name to array, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: header starts with {lines[0][0]!r}, not time "
+                           "(wr_vecnames not set?)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector names (wr_singlescale not set?)")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values, header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge):
+    """Instants where value crosses level on a 'rise' or 'fall', linearly interpolated.
+
+    A sample exactly at the level counts as above it."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _series(time, value)
+
+    above = value >= level
+    if edge == "rise":
+        found = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:])
+
+    before, after = value[found], value[found + 1]
+    share = (level - before) / (after - before)
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def differential_crossings(time, plus, minus, edge):
+    """Instants where plus - minus crosses zero; 'rise' means plus going above minus."""
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.shape != minus.shape:
+        raise MeasureError(f"plus and minus differ in shape ({plus.shape}, {minus.shape})")
+    return crossings(time, plus - minus, 0.0, edge)
+
+
+def periods(edges):
+    """Intervals between successive edges."""
+    return np.diff(_edges(edges, least=2))
+
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency over the whole periods whose edges lie in [start, stop]."""
+    edges = _edges(edges)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} edges in the window, at least 2 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Phase and counts
+# ----------------------------------------------------------------------------
+
+def phase_at(instants, edges, period):
+    """Time from the latest edge at or before each instant, as a fraction of period in [0, 1)."""
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    edges = _edges(edges, least=1)
+    instants = np.asarray(instants, dtype=float).ravel()
+    if not np.all(np.isfinite(instants)):
+        raise MeasureError("NaN in the instants")
+
+    latest = np.searchsorted(edges, instants, side="right") - 1
+    if np.any(latest < 0):
+        early = instants[latest < 0][0]
+        raise MeasureError(f"no edge at or before {early:.4g} s")
+    return ((instants - edges[latest]) / period) % 1.0
+
+
+def cycles_per_window(ring_edges, window_edges):
+    """Ring edges in each interval [start, stop) between successive window edges."""
+    ring_edges = _edges(ring_edges, what="ring edges")
+    window_edges = _edges(window_edges, least=2, what="window edges")
+    below = np.searchsorted(ring_edges, window_edges, side="left")
+    return [int(count) for count in np.diff(below)]
+
+
+# ----------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------
+
+@dataclass
+class LockReport:
+    locked: bool
+    counts: list
+    phase_drift: float
+    vctrl_excursion: float
+    reasons: list = field(default_factory=list)
+
+
+def lock_report(ring_edges, ref2_edges, inj_instants, vctrl_time, vctrl, ratio_m, period,
+                vctrl_span, last_ref_periods=20, ref_period=1.6e-9):
+    """Lock over the last reference periods of the run.
+
+    Locked when every ref2 period in the window holds exactly ratio_m ring
+    periods, the ring phase at the injection instants moves by less than 0.01
+    of period, and vctrl moves by at most vctrl_span volts."""
+    vctrl_time, vctrl = _series(vctrl_time, vctrl)
+    ring_edges = _edges(ring_edges, what="ring edges")
+    ref2_edges = _edges(ref2_edges, what="ref2 edges")
+    inj_instants = _edges(inj_instants, what="injection instants")
+
+    # Window
+    stop = vctrl_time[-1]
+    start = stop - last_ref_periods * ref_period
+    if vctrl_time[0] > start:
+        raise MeasureError(f"run of {stop - vctrl_time[0]:.4g} s is shorter than the window")
+
+    # Ring periods per ref2 period
+    ref2_window = ref2_edges[(ref2_edges >= start) & (ref2_edges <= stop)]
+    least_windows = max(1, last_ref_periods // 2 - 1)
+    if ref2_window.size - 1 < least_windows:
+        raise MeasureError(f"{max(ref2_window.size - 1, 0)} ref2 periods in the window, "
+                           f"at least {least_windows} needed")
+    counts = cycles_per_window(ring_edges, ref2_window)
+
+    # Phase at the injection instants
+    instants = inj_instants[(inj_instants >= start) & (inj_instants <= stop)]
+    least_instants = max(2, last_ref_periods - 1)
+    if instants.size < least_instants:
+        raise MeasureError(f"{instants.size} injection instants in the window, "
+                           f"at least {least_instants} needed")
+    phase = phase_at(instants, ring_edges, period)
+
+    # For an odd ratio_m the ring turns a half-integral number of cycles per
+    # reference period, so successive instants sit half a period apart when
+    # locked. Take out that offset before unwrapping.
+    steps = np.rint((instants - instants[0]) / ref_period)
+    offset = (steps * ratio_m / 2.0) % 1.0
+    track = np.unwrap(2 * np.pi * (phase - offset)) / (2 * np.pi)
+    drift = float(track.max() - track.min())
+
+    # Control voltage
+    held = vctrl[(vctrl_time >= start) & (vctrl_time <= stop)]
+    if held.size < 2:
+        raise MeasureError("fewer than two vctrl samples in the window")
+    excursion = float(held.max() - held.min())
+
+    # Verdict
+    reasons = []
+    wrong = [count for count in counts if count != ratio_m]
+    if wrong:
+        reasons.append(f"{len(wrong)} of {len(counts)} ref2 periods do not hold {ratio_m} "
+                       f"ring periods (counts {sorted(set(counts))})")
+    if not drift < 0.01:
+        reasons.append(f"ring phase drifts by {drift:.4f} of a period, limit 0.01")
+    if not excursion <= vctrl_span:
+        reasons.append(f"vctrl moves by {excursion * 1e3:.2f} mV, limit {vctrl_span * 1e3:.2f} mV")
+    return LockReport(not reasons, counts, drift, excursion, reasons)
+
+
+def settling_time(instants, phases, tolerance):
+    """First instant from which every phase error, wrapped to [-0.5, 0.5), stays within tolerance."""
+    instants, phases = _series(instants, phases)
+    outside = np.flatnonzero(np.abs(_wrap(phases)) > tolerance)
+    if outside.size == 0:
+        return float(instants[0])
+    if outside[-1] == instants.size - 1:
+        raise MeasureError(f"phase error still outside {tolerance} at the last instant")
+    return float(instants[outside[-1] + 1])
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power in watts drawn from a supply whose current ngspice reports as i(Vdd).
+
+    ngspice gives i(Vdd) negative while the source delivers power, so the
+    power is -vdd times the time-weighted mean current."""
+    time, current = _series(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data "
+                           f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    sample = np.interp(grid, time, current)
+    charge = np.sum(0.5 * (sample[1:] + sample[:-1]) * np.diff(grid))
+
+    power = -vdd * charge / (stop - start)
+    if power < 0:
+        raise MeasureError(f"negative supply power {power:.4g} W (sign of i(Vdd)?)")
+    return float(power)
+
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+
+def worst(values, key="min"):
+    """(index, value) of the least value for key 'min' or the greatest for 'max'."""
+    if key not in ("min", "max"):
+        raise MeasureError(f"key must be 'min' or 'max', not {key!r}")
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise MeasureError("no values")
+    if np.any(np.isnan(values)):
+        raise MeasureError("NaN among the values")
+    index = int(np.argmin(values) if key == "min" else np.argmax(values))
+    return index, float(values[index])
+
+
+def cover_margin_pct(bands, targets):
+    """Least margin in percent by which each target lies inside two adjacent bands.
+
+    bands holds (f_low, f_high) by band index. For each target the best pair
+    (b, b+1) is kept. Returns (least margin, [(target, pair, margin), ...])."""
+    bands = [(float(low), float(high)) for low, high in bands]
+    targets = [float(target) for target in targets]
+    if len(bands) < 2 or not targets:
+        raise MeasureError(f"{len(bands)} bands and {len(targets)} targets, "
+                           "at least 2 bands and 1 target needed")
+    for index, (low, high) in enumerate(bands):
+        if not low < high:
+            raise MeasureError(f"band {index} runs from {low:.6g} to {high:.6g} Hz")
+    if not all(target > 0 for target in targets):
+        raise MeasureError("targets must be positive frequencies")
+
+    def inside(target, band):
+        low, high = bands[band]
+        return min(target - low, high - target) / target * 100.0
+
+    table = []
+    for target in targets:
+        pairs = [(band, band + 1) for band in range(len(bands) - 1)]
+        margins = [min(inside(target, low), inside(target, high)) for low, high in pairs]
+        best = int(np.argmax(margins))
+        table.append((target, pairs[best], margins[best]))
+    least = min(margin for _, _, margin in table)
+    return least, table
+
+
+# ----------------------------------------------------------------------------
+# Spurs
+# ----------------------------------------------------------------------------
+
+def spur_dbc(time, value, f_carrier, f_offset):
+    """Larger of the two sidebands at f_carrier +- f_offset, in dB below the carrier.
+
+    Uses the last whole number of offset periods, at least four, resampled
+    uniformly and Hann-windowed."""
+    time, value = _series(time, value)
+    if not 0 < f_offset < f_carrier:
+        raise MeasureError(f"offset {f_offset:.4g} Hz must lie between 0 and the carrier")
+    whole = math.floor((time[-1] - time[0]) * f_offset + 1e-9)
+    if whole < 4:
+        raise MeasureError(f"{whole} offset periods in the data, at least 4 needed")
+
+    # Uniform grid
+    span = whole / f_offset
+    count = int(math.ceil(span * f_carrier * 32))
+    grid = time[-1] - span + np.arange(count) * (span / count)
+    sample = np.interp(grid, time, value)
+    sample = (sample - sample.mean()) * np.hanning(count)
+
+    def amplitude(frequency):
+        return abs(np.sum(sample * np.exp(-2j * np.pi * frequency * grid)))
+
+    carrier = amplitude(f_carrier)
+    if carrier == 0:
+        raise MeasureError("no carrier")
+    sideband = max(amplitude(f_carrier - f_offset), amplitude(f_carrier + f_offset))
+    return 20 * math.log10(max(sideband, 1e-300) / carrier)

@@ -1,0 +1,345 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    known-answer tests for the waveform measurements
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gumlock import measure
+from gumlock.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+F_RING     = 4.6875e9
+T_RING     = 1 / F_RING
+T_REF      = 1.6e-9
+T_REF2     = 3.2e-9
+RATIO_M    = 15
+
+
+def uneven_time(stop, count, seed=1):
+    """Sorted sample times with steps that vary by a factor of about ten."""
+    steps = np.random.default_rng(seed).uniform(0.1, 1.0, count)
+    return np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * stop))
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_columns():
+    data = measure.read_wrdata(CASES / "wrdata_rc.txt")
+    assert list(data) == ["time", "v(a)", "v(b)", "i(vdd)"]
+    assert data["time"].size == 8
+    assert data["time"][-1] == pytest.approx(6.4e-13)
+    assert data["v(b)"][-1] == pytest.approx(1.40210651e-03)
+    assert np.all(data["i(vdd)"] == pytest.approx(-7e-4))
+
+
+@pytest.mark.parametrize("name", [
+    "no_such_file.txt",
+    "wrdata_empty.txt",
+    "wrdata_no_header.txt",
+    "wrdata_short_header.txt",
+    "wrdata_repeated_scale.txt",
+    "wrdata_text_value.txt",
+    "wrdata_repeated_time.txt",
+    "wrdata_nan_value.txt",
+])
+def test_read_wrdata_rejects(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_sine():
+    time = uneven_time(10 * T_RING, 4000)
+    value = np.sin(2 * np.pi * F_RING * time)
+
+    # sin crosses 0.5 rising at 1/12 and falling at 5/12 of a period
+    rise = measure.crossings(time, value, 0.5, "rise")
+    fall = measure.crossings(time, value, 0.5, "fall")
+    assert rise.size == fall.size == 10
+    assert rise == pytest.approx((np.arange(10) + 1 / 12) * T_RING, abs=2e-4 * T_RING)
+    assert fall == pytest.approx((np.arange(10) + 5 / 12) * T_RING, abs=2e-4 * T_RING)
+
+
+def test_crossings_sample_on_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.5, 0.0, 1.0, 1.0])
+    assert list(measure.crossings(time, value, 0.5, "rise")) == [1.0, 2.5]
+    assert list(measure.crossings(time, value, 0.5, "fall")) == [1.0]
+
+
+def test_crossings_rejects_unknown_edge():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+def test_differential_crossings():
+    time = uneven_time(4 * T_RING, 2000)
+    swing = 0.2 * np.sin(2 * np.pi * F_RING * time + 0.3)
+    plus, minus = 0.35 + swing, 0.35 - swing
+
+    rise = measure.differential_crossings(time, plus, minus, "rise")
+    expected = (np.arange(1, 5) - 0.3 / (2 * np.pi)) * T_RING
+    assert rise == pytest.approx(expected, abs=2e-4 * T_RING)
+
+    swapped = measure.differential_crossings(time, minus, plus, "rise")
+    assert swapped == pytest.approx(expected - T_RING / 2, abs=2e-4 * T_RING)
+
+
+def test_periods_and_frequency():
+    assert list(measure.periods([0.0, 1.0, 3.0])) == [1.0, 2.0]
+
+    edges = 5e-12 + np.arange(40) * T_RING
+    assert measure.frequency(edges) == pytest.approx(F_RING, rel=1e-12)
+
+    # A slow tail after the window must not count
+    edges = np.concatenate((edges, edges[-1] + np.arange(1, 5) * 2 * T_RING))
+    assert measure.frequency(edges, stop=edges[39]) == pytest.approx(F_RING, rel=1e-12)
+    assert measure.frequency(edges, start=edges[39]) == pytest.approx(F_RING / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [2e-9, 1e-9]])
+def test_frequency_rejects_few_or_unordered_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.frequency(edges)
+
+
+# ----------------------------------------------------------------------------
+# Phase and counts
+# ----------------------------------------------------------------------------
+
+def test_phase_at():
+    edges = 20e-12 + np.arange(10) * T_RING
+    instants = edges[[1, 4, 7]] + np.array([0.25, 0.0, 0.9]) * T_RING
+    assert measure.phase_at(instants, edges, T_RING) == pytest.approx([0.25, 0.0, 0.9])
+
+    # An instant on an edge is measured from that edge
+    assert measure.phase_at([3.0], [0.0, 1.0, 3.0], 4.0) == pytest.approx([0.0])
+
+    # Past the last edge the phase wraps into [0, 1)
+    late = edges[-1] + 1.3 * T_RING
+    assert measure.phase_at([late], edges, T_RING) == pytest.approx([0.3])
+
+
+def test_phase_at_rejects_instant_before_first_edge():
+    with pytest.raises(MeasureError):
+        measure.phase_at([10e-12], [20e-12, 20e-12 + T_RING], T_RING)
+
+
+def test_cycles_per_window():
+    windows = np.arange(4) * T_REF2
+    ring = np.arange(3 * RATIO_M) * (T_REF2 / RATIO_M)
+    assert measure.cycles_per_window(ring, windows) == [15, 15, 15]
+
+    # An edge on a window edge belongs to the window that it opens
+    extra = np.sort(np.append(ring, windows[1] + 1e-12))
+    assert measure.cycles_per_window(extra, windows) == [15, 16, 15]
+
+
+def test_cycles_per_window_rejects_one_window_edge():
+    with pytest.raises(MeasureError):
+        measure.cycles_per_window([0.0, 1e-10], [0.0])
+
+
+# ----------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------
+
+def loop_run(ratio_m=RATIO_M, phase=lambda time: 0.0, extra_edge=None, ripple=0.5e-3,
+             ref2_stop=None):
+    """Ideal waveforms of a run of 30 reference periods."""
+    stop = 30 * T_REF
+    period = T_REF2 / ratio_m
+    nominal = np.arange(int(stop / period) + 1) * period + 30e-12
+    ring = nominal - np.array([phase(time) for time in nominal]) * period
+    if extra_edge is not None:
+        ring = np.sort(np.append(ring, extra_edge))
+    ref2 = np.arange(0, stop, T_REF2)
+    if ref2_stop is not None:
+        ref2 = ref2[ref2 < ref2_stop]
+    injection = np.arange(0, stop, T_REF) + 10e-12
+    vctrl_time = np.linspace(0, stop, 3001)
+    vctrl = 0.35 + ripple / 2 * np.sin(2 * np.pi * vctrl_time / T_REF2)
+    return ring[ring <= stop], ref2, injection, vctrl_time, vctrl, ratio_m, period
+
+
+@pytest.mark.parametrize("ratio_m", [15, 16])
+def test_lock_report_locked(ratio_m):
+    report = measure.lock_report(*loop_run(ratio_m), vctrl_span=1e-3)
+    assert report.locked, report.reasons
+    assert report.counts == [ratio_m] * len(report.counts)
+    assert len(report.counts) >= 9
+    assert report.phase_drift == pytest.approx(0.0, abs=1e-9)
+    assert report.vctrl_excursion == pytest.approx(0.5e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio_m", [15, 16])
+def test_lock_report_phase_across_wrap(ratio_m):
+    # Ring phase at the instants alternates 0.004 either side of 0, so it reads
+    # 0.004 and 0.996 once the half-period step of an odd ratio is taken out
+    lead = 20e-12 * ratio_m / T_REF2
+    swing = lambda time: lead + 0.004 * (-1) ** round(time / T_REF)
+    report = measure.lock_report(*loop_run(ratio_m, phase=swing), vctrl_span=1e-3)
+    assert report.locked, report.reasons
+    assert report.phase_drift == pytest.approx(0.008, abs=5e-4)
+
+
+@pytest.mark.parametrize("drift", [0.015, 0.02])
+def test_lock_report_phase_drift(drift):
+    # The ramp spans the 19 reference periods between the window's first and last instants
+    ramp = lambda time: drift * time / (19 * T_REF)
+    report = measure.lock_report(*loop_run(phase=ramp), vctrl_span=1e-3)
+    assert not report.locked
+    assert report.counts == [RATIO_M] * len(report.counts)
+    assert report.phase_drift == pytest.approx(drift, rel=0.05)
+    assert len(report.reasons) == 1 and "phase" in report.reasons[0]
+
+
+def test_lock_report_extra_ring_period():
+    report = measure.lock_report(*loop_run(extra_edge=25 * T_REF + 1e-12), vctrl_span=1e-3)
+    assert not report.locked
+    assert sorted(report.counts)[-1] == RATIO_M + 1
+    assert report.counts.count(RATIO_M + 1) == 1
+    assert any("ring periods" in reason for reason in report.reasons)
+
+
+def test_lock_report_vctrl_wander():
+    report = measure.lock_report(*loop_run(ripple=2e-3), vctrl_span=1e-3)
+    assert not report.locked
+    assert report.vctrl_excursion == pytest.approx(2e-3, rel=1e-3)
+    assert len(report.reasons) == 1 and "vctrl" in report.reasons[0]
+
+
+def test_lock_report_rejects_stopped_ref2():
+    with pytest.raises(MeasureError):
+        measure.lock_report(*loop_run(ref2_stop=15 * T_REF), vctrl_span=1e-3)
+
+
+def test_settling_time():
+    instants = np.arange(60) * T_REF
+    error = 0.25 * np.exp(-np.arange(60) / 8.0)
+    expected = int(np.ceil(8.0 * np.log(0.25 / 0.01)))
+    assert measure.settling_time(instants, error, 0.01) == pytest.approx(instants[expected])
+
+    # 0.995 is 0.005 before the lock point, not 0.995 after it
+    assert measure.settling_time(instants, (-error) % 1.0, 0.01) == pytest.approx(instants[expected])
+
+
+def test_settling_time_rejects_no_settling():
+    instants = np.arange(20) * T_REF
+    error = np.full(20, 0.002)
+    error[-1] = 0.05
+    with pytest.raises(MeasureError):
+        measure.settling_time(instants, error, 0.01)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def test_mean_power():
+    time = uneven_time(10 * T_REF, 5000)
+    current = -10e-3 - 4e-3 * np.sin(2 * np.pi * time / T_REF)
+    assert measure.mean_power(time, current, 0.7, 2 * T_REF, 7 * T_REF) == \
+        pytest.approx(7e-3, rel=1e-4)
+
+
+def test_mean_power_weights_by_time():
+    # Dense samples at the low current must not pull the mean down
+    time = np.concatenate((np.linspace(0, 1e-9, 3), np.linspace(1.001e-9, 2e-9, 1000)))
+    current = np.where(time <= 1e-9, -20e-3, -4e-3)
+    assert measure.mean_power(time, current, 0.7, 0.0, 2e-9) == pytest.approx(8.4e-3, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop, sign", [
+    (0.0,    1e-9,   1),
+    (-1e-9,  1e-9,  -1),
+    (0.0,    3e-9,  -1),
+    (1e-9,   1e-9,  -1),
+])
+def test_mean_power_rejects(start, stop, sign):
+    time = np.linspace(0, 2e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, sign * np.full(101, 1e-3), 0.7, start, stop)
+
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, key, expected", [
+    ([2.0, 1.0],   "min",  (1, 1.0)),
+    ([1.0, 2.0],   "min",  (0, 1.0)),
+    ([2.0, 1.0],   "max",  (0, 2.0)),
+    ([1.0, 2.0],   "max",  (1, 2.0)),
+    ([0.5, -3.0, 0.2], "min", (1, -3.0)),
+])
+def test_worst(values, key, expected):
+    assert measure.worst(values, key) == expected
+
+
+@pytest.mark.parametrize("values, key", [([], "min"), ([1.0, float("nan")], "max"),
+                                         ([1.0], "mean")])
+def test_worst_rejects(values, key):
+    with pytest.raises(MeasureError):
+        measure.worst(values, key)
+
+
+BANDS = [(4.90e9, 5.40e9), (4.60e9, 5.10e9), (4.30e9, 4.80e9), (4.00e9, 4.50e9)]
+
+
+def test_cover_margin_pct_both_orders():
+    for targets in ([5.0e9, 4.6875e9], [4.6875e9, 5.0e9]):
+        least, table = measure.cover_margin_pct(BANDS, targets)
+        assert least == pytest.approx(0.0875 / 4.6875 * 100)
+        found = {target: (pair, margin) for target, pair, margin in table}
+        assert found[5.0e9][0] == (0, 1)
+        assert found[5.0e9][1] == pytest.approx(2.0)
+        assert found[4.6875e9][0] == (1, 2)
+
+
+def test_cover_margin_pct_outside():
+    least, table = measure.cover_margin_pct(BANDS, [4.6875e9, 4.0625e9])
+    assert least == pytest.approx(-0.2375 / 4.0625 * 100)
+    assert table[1][1] == (2, 3)
+
+
+@pytest.mark.parametrize("bands, targets", [
+    (BANDS, []),
+    ([], [5e9]),
+    (BANDS[:1], [5e9]),
+    ([(4.9e9, 5.4e9), (5.1e9, 4.6e9)], [5e9]),
+])
+def test_cover_margin_pct_rejects(bands, targets):
+    with pytest.raises(MeasureError):
+        measure.cover_margin_pct(bands, targets)
+
+
+# ----------------------------------------------------------------------------
+# Spurs
+# ----------------------------------------------------------------------------
+
+def test_spur_dbc():
+    time = uneven_time(20 * T_REF2, 40000)
+    offset = 1 / T_REF2
+    carrier = np.cos(2 * np.pi * F_RING * time)
+    upper = carrier + 0.01 * np.cos(2 * np.pi * (F_RING + offset) * time)
+    lower = carrier + 0.003 * np.cos(2 * np.pi * (F_RING - offset) * time + 1.0)
+
+    assert measure.spur_dbc(time, upper, F_RING, offset) == pytest.approx(-40.0, abs=0.2)
+    assert measure.spur_dbc(time, lower, F_RING, offset) == pytest.approx(-50.46, abs=0.2)
+    assert measure.spur_dbc(time, upper, F_RING, 2 * offset) < -80
+
+
+def test_spur_dbc_rejects_short_run():
+    time = np.linspace(0, 2 * T_REF2, 2000)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(time, np.cos(2 * np.pi * F_RING * time), F_RING, 1 / T_REF2)

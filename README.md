@@ -1,0 +1,73 @@
+# gumlock
+
+gumlock is an injection-locked clock multiplier for the transmit clock of a 10 Gb/s half-rate serial link, on ASAP7 LVT FinFETs at 0.7 V ±5 %, -40 to 125 °C. Narrow pulses made from every rising edge of a 625 MHz reference switch the first cell of a four-stage differential ring wired as a Möbius loop. Successive pulses are steered to alternate sides of that cell, so the ring locks at 6.5, 7, 7.5 and 8 times the reference (4.0625, 4.375, 4.6875 and 5.0 GHz). A tracking loop (TSPC divider, tri-state PFD, charge pump and passive filter) holds the ring's free-running frequency near the locked one, so injection only corrects phase. The technique follows Kobayashi et al., "A low-phase-noise injection-locked differential ring-VCO with half-integral subharmonic locking in 0.18 µm CMOS", ESSCIRC 2009, Sections II and III.
+
+This is a pre-layout design on predictive models. Every circuit is a hand-written SPICE subcircuit under `blocks/`, one block a file, with the reason for each size beside the device.
+
+## 1. Block diagram
+
+```
+ ref_in -> refbuf -> ref -+---------------> injgen -> inj_a, inj_b -> ring cell 1
+                          |                   ^ steer_alt, pw[2:0], inj_en
+                          +-> refdiv2 -> ref2 (312.5 MHz) -+-> pfd <- fdiv <- divider (M) <- outbuf <- ring tap
+                                                           |     |
+                                                           |     v up, dn
+                                                           |  chargepump -> loopfilter -> vctrl -> ring
+                                                           v
+                                                 logic (not built) -> band[3:0], m[1:0], pw, steer_alt, enables
+ ring (4 ringcell, 8 bandcap, replica, 4 outbuf) -> outbuf -> clk_out -> serializer clock pins
+```
+
+| Block      | File                    | Function                                                         |
+|------------|-------------------------|------------------------------------------------------------------|
+| refbuf     | blocks/refbuf.sp        | CMOS buffer that sharpens the incoming reference                 |
+| refdiv2    | blocks/refdiv2.sp       | Divide-by-2 of the reference, reset from the pin reset only      |
+| injgen     | blocks/injgen.sp        | Pulse centred on a fixed delay, width set by pw, side latched from ref2 on the falling reference edge |
+| ringcell   | blocks/ringcell.sp      | nMOS pair, pMOS latch load, vctrl control devices, injection switches |
+| bandcap    | blocks/bandcap.sp       | 4-bit switched capacitor on one cell output                      |
+| replica    | blocks/replica.sp       | Tail bias of the ring cells                                      |
+| outbuf     | blocks/outbuf.sp        | Differential-to-CMOS buffer, one on each cell                    |
+| divider    | blocks/divider.sp       | TSPC divider by 13 to 16                                         |
+| pfd        | blocks/pfd.sp           | Tri-state PFD with a delay in its reset                          |
+| chargepump | blocks/chargepump.sp    | 20 uA charge pump with preset switch                             |
+| loopfilter | blocks/loopfilter.sp    | R1 5 kOhm, C1 40 pF, C2 2.7 pF                                   |
+| bias       | blocks/bias.sp          | Bias currents and vmid                                           |
+
+`blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. The ring carries one outbuf on each cell, so the Möbius loop stays symmetric. The tap of cell 4 feeds the divider and cell 3 feeds the serializer.
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Set-up and commands
+
+The project needs the machine's ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off; only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Its verdict now is `SIGNOFF OPEN`, with every unmet row in `signoff/pending`.
+
+Run the main job (venv set-up, then `signoff run signoff/gumlock.toml`, whole):
+
+    make signoff
+
+Pass the tests (venv set-up, then pytest on the measurement code):
+
+    make test
+
+Other targets:
+
+| Target                  | What it runs                                                          |
+|-------------------------|-----------------------------------------------------------------------|
+| `make sim-loop`         | the loop bench at one corner (`CORNER=tt`), as signoff runs it        |
+| `make sim-ring_band`    | the ring band bench at one corner                                     |
+| `make loop-full`        | the whole transistor loop from a quarter period off, at `CORNER`      |
+| `make injection`        | the injection bench alone                                             |
+| `make tables`           | gm/ID and gate-delay tables under `tables/`                           |
+| `make plots`            | `doc/tuning_tt.png` and `doc/lock_tt.png` from the standalone runs    |
+
+## 4. Benches
+
+The benches are plain ngspice decks written by the package `gumlock` (`python3 -m gumlock.bench NAME`). Under signoff they include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; standalone they write the same header from `signoff/gumlock.limits.toml`.
+
+BENCH_TEXT
+
+## 5. Documents
+
+`doc/design_review.rst` holds the design review findings DR-01 to DR-15 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck.
