@@ -25,8 +25,8 @@ Xbandn4 vss n4 b3 b2 b1 b0 bandcap
 
 * buffers, one a cell so every output sees the same load
 * The divider tap sets t_align and is chosen among the eight phases.
-Xbufser  vdd vss p3 n3 clk_ser outbuf
-Xbufdiv  vdd vss p4 n4 clk_div outbuf
+Xbufser  vdd vss p4 n4 clk_ser outbuf
+Xbufdiv  vdd vss p3 n3 clk_div outbuf
 Xdummy1  vdd vss p1 n1 dummy1  outbuf
 Xdummy2  vdd vss p2 n2 dummy2  outbuf
 

@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 from pathlib import Path
 
-from .spice import DONE, ROOT, SimulationError, _ERRORS
+from .spice import ROOT, SimulationError, ngspice
 
 DECK = ROOT / "behavioural" / "loop.sp"
 _PARAM = re.compile(r"(?m)^\.param\s+(\w+)\s*=\s*\S+")
@@ -30,18 +29,8 @@ def run(params, folder, seconds_cap=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK.name).write_text(deck(params))
 
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True,
-                              text=True, timeout=seconds_cap)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{DECK.name}: ngspice did not finish") from error
-    text = done.stdout + done.stderr
-    log = folder / "loop.log"
-    log.write_text(text)
-
-    if done.returncode != 0 or _ERRORS.search(text) or DONE not in text:
-        raise SimulationError(f"{DECK.name}: the run failed or stopped early (log {log})")
+    text = ngspice(folder, folder / DECK.name, seconds_cap)
     figures = {name: float(value) for name, value in _FIGURE.findall(text)}
     if not figures:
-        raise SimulationError(f"{DECK.name}: no figures in the log {log}")
+        raise SimulationError(f"{DECK.name}: no figures in the log in {folder}")
     return figures

@@ -98,7 +98,7 @@ def header(chosen):
     return "\n".join(lines) + "\n"
 
 
-_DEVICE = re.compile(r"^(M\w*)(\s)", re.I | re.M)
+_DEVICE = re.compile(r"^(M\w*)(\s)", re.M)
 _KIT_NAME = re.compile(r"\b(\w+_ASAP7_75t_L)\b")
 
 
@@ -213,28 +213,35 @@ def write_init(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def ngspice(folder, deck, seconds_cap=None):
+    """Run a deck file in its folder and return the log's text. A run that
+    fails, prints an error or stops before it echoes DONE raises."""
+    folder, deck = Path(folder), Path(deck)
+    log = folder / f"{deck.stem}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=seconds_cap)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck.stem}: ngspice did not finish") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = [line.strip() for line in text.splitlines() if _ERRORS.search(line)]
+    if done.returncode != 0:
+        raise SimulationError(f"{deck.stem}: exit code {done.returncode} (log {log})")
+    if found or DONE not in text:
+        reason = "; ".join(found[:3]) or "the run stopped before its end"
+        raise SimulationError(f"{deck.stem}: {reason} (log {log})")
+    return text
+
+
 def run(ctx, name, body, seconds_cap=None):
-    """Run one deck in its own folder. The deck's control block must echo
-    DONE as its last step, so that a run cut short never passes."""
+    """Run one deck in its own folder, with the context's header and cells."""
     folder = Path(ctx.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     write_init(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(ctx.deck(name, body))
-    log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=seconds_cap)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice did not finish") from error
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    found = [line.strip() for line in text.splitlines() if _ERRORS.search(line)]
-    if done.returncode != 0 or found or DONE not in text:
-        reason = "; ".join(found[:3]) or f"exit code {done.returncode}" if done.returncode else \
-            "; ".join(found[:3]) or "the run stopped before its end"
-        raise SimulationError(f"{name}: {reason} (log {log})")
-    return folder, text
+    return folder, ngspice(folder, deck, seconds_cap)
 
 
 def cpu_seconds(text):

@@ -116,15 +116,25 @@ _NODE = re.compile(r"^\s*([\w.#]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def _without(text, left_out):
-    return "\n".join(line for line in text.splitlines()
-                     if not any(line.split()[:1] == [instance] for instance in left_out))
+    """The text with each left-out instance replaced by the sources that
+    hold its outputs at their reset levels, so the analog part sees the
+    same inputs as in the full deck."""
+    lines = []
+    for line in text.splitlines():
+        name = line.split()[:1]
+        if name and name[0] in left_out:
+            lines += left_out[name[0]]
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def starting_state(ctx, name, body, left_out, kick):
     """.ic lines for the analog part's nodes, and the kick that starts the ring.
 
-    left_out names instances, in the bench or inside the levels above, whose
-    nodes start from zero instead."""
+    left_out maps instances, in the bench or inside the levels above, to the
+    lines that stand in for them in the operating point. Their own nodes
+    start from zero."""
     text = _without(body, left_out)
     text = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nprint all\necho {spice.DONE}\n.endc", text)
     text = re.sub(r"(?m)^\.ic .*$", "", text)

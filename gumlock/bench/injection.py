@@ -18,7 +18,7 @@ from .ring_band import measure_band
 
 SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
 PULSES = 9
-START = 3.2e-9              # first pulse after the ring has settled
+START = 6.4e-9              # first pulse, after vtail has settled
 LEVEL = 0.5                 # of vdd, for pulse edges
 G_MAX = 0.09                # rad, largest peak correction the code may give
 KICK = {"xring.p1": 0.6, "xring.n1": 0.1}
@@ -178,7 +178,8 @@ def curve(folder, code, steer_alt, vdd, period_guess):
     if len(every) < 4:
         raise common.BenchError(f"code {code}: {len(every)} pulses seen")
 
-    # ring phase line in each interval between pulses
+    # a line through the ring's edge numbers in each interval between pulses,
+    # so that a slow drift of the free-running period does not bias the steps
     period = float(np.median(np.diff(ring[ring < START - 0.2e-9])))
     numbers = np.arange(ring.size)
     lines = []
@@ -190,17 +191,22 @@ def curve(folder, code, steer_alt, vdd, period_guess):
                 every = every[:-1]      # run ended too soon after the last pulse
                 break
             raise common.BenchError(f"code {code}: too few ring edges between pulses at {start:.4g} s")
-        # edge n lies at offset + n * period
-        lines.append(float(np.mean(ring[chosen] - numbers[chosen] * period)))
+        slope, offset = np.polyfit(numbers[chosen], ring[chosen], 1)
+        lines.append((slope, offset))
+
+    def count(line, instant):
+        """Ring periods elapsed at an instant, by a line of edge times."""
+        slope, offset = line
+        return (instant - offset) / slope
 
     arrival, correction, sides_used = [], [], []
     for index, (centre, width, side) in enumerate(every):
-        before, after = lines[index], lines[index + 1]
-        phase = ((centre - before) / period) % 1.0
+        before = count(lines[index], centre)
+        phase = before % 1.0
         if side == "b":
             phase = (phase + 0.5) % 1.0
         arrival.append(phase)
-        correction.append((before - after) / period)
+        correction.append(count(lines[index + 1], centre) - before)
         sides_used.append(side)
 
     widths = [width for _, width, _ in every]
@@ -211,7 +217,8 @@ def curve(folder, code, steer_alt, vdd, period_guess):
 
 def run_code(ctx, band, vctrl, code, steer_alt, ratio_m, period_guess):
     name = f"pw{code}_{'alt' if steer_alt else 'same'}_m{ratio_m}"
-    body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt), ["Xinjgen"], KICK)
+    body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt),
+                             {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"]}, KICK)
     folder, _ = spice.run(ctx, name, body)
     return curve(folder, code, steer_alt, ctx.corner.vdd, period_guess)
 

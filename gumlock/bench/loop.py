@@ -21,8 +21,10 @@ from .injection import characterise, choose_code, pulses
 
 RATIO_M = 15
 PHASE_STEP = 0.25           # ring periods from the lock point at the first pulse
-FIRST_PULSE = 5.0e-9        # earliest first pulse
-PRE_STOP = 10.0e-9
+FIRST_PULSE = 8.0e-9        # earliest first pulse, after vtail has settled
+PRE_STOP = 13.0e-9
+FREE_STOP = 9.0e-9          # free runs, measured from FREE_START
+FREE_START = 6.0e-9
 LOOP_STOP = 110e-9
 LOCK_WINDOW = 20            # reference periods
 SHORT_STEP = 0.05           # ring periods from the lock point, two-run form
@@ -102,7 +104,13 @@ def period_means(time, value, edges):
 # Open-loop run and timing choices
 # ----------------------------------------------------------------------------
 
-LEFT_OUT = ["Xinjgen", "Xrefdiv2", "Xpfd", "Xdivider", "Xser0", "Xser1", "Xser2", "Xser3"]
+LEFT_OUT = {
+    "Xinjgen":  ["Vhold_inj_a inj_a vss 0", "Vhold_inj_b inj_b vss 0"],
+    "Xrefdiv2": ["Vhold_ref2 ref2 vss 0", "Vhold_ref2_n ref2_n vss {vdd}"],
+    "Xpfd":     ["Vhold_up up vss 0", "Vhold_up_n up_n vss {vdd}", "Vhold_dn dn vss 0", "Vhold_dn_n dn_n vss {vdd}"],
+    "Xdivider": ["Vhold_fdiv fdiv vss 0"],
+    "Xser0": [], "Xser1": [], "Xser2": [], "Xser3": [],
+}
 
 
 def run_top(ctx, name, vctrl, body):
@@ -113,7 +121,7 @@ def run_top(ctx, name, vctrl, body):
 def open_loop(ctx, band, code, vctrl, period_guess, release=1.0e-9, stop=PRE_STOP, name="open_loop"):
     folder, text = run_top(ctx, name, vctrl, deck(band, code, vctrl, 0.0, release, 0.5e-9, stop, False))
     waves = Waves(folder, ctx.corner.vdd, period_guess)
-    period = 1 / measure.frequency(waves.ring, start=1.5e-9)
+    period = 1 / measure.frequency(waves.ring, start=FREE_START)
     if stop < PRE_STOP:
         return waves, period
 
@@ -186,15 +194,21 @@ def closed_loop(ctx, band, code, vctrl, plan, period, stop=LOOP_STOP):
     return Waves(folder, ctx.corner.vdd, period), spice.cpu_seconds(text)
 
 
-def refine_vctrl(ctx, band, code, vctrl, gain, target, period_guess, tries=3):
+def refine_vctrl(ctx, band, code, vctrl, gain, target, period_guess, tries=5):
     """Short open-loop runs that move vctrl until the ring runs free at
-    target, then the open-loop run that the timing plan is made from."""
+    target, then the open-loop run that the timing plan is made from. The
+    band curve's gain takes the first step, the secant of the last two runs
+    every later one."""
+    tried = []
     for attempt in range(tries):
-        _, period = open_loop(ctx, band, code, vctrl, period_guess, stop=4e-9, name=f"free_run{attempt}")
+        _, period = open_loop(ctx, band, code, vctrl, period_guess, stop=FREE_STOP, name=f"free_run{attempt}")
         error = 1 / period - target
         common.note(f"free run {attempt}: vctrl {vctrl:.5f} V, {1 / period / 1e9:.5f} GHz")
         if abs(error) < 2e-4 * target:
             return vctrl, open_loop(ctx, band, code, vctrl, period_guess)
+        tried.append((vctrl, 1 / period))
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         vctrl -= error / gain
     raise common.BenchError(f"free-running frequency still {error / target * 100:.3f} % off after {tries} runs")
 

@@ -66,7 +66,16 @@ Other targets:
 
 The benches are plain ngspice decks written by the package `gumlock` (`python3 -m gumlock.bench NAME`). Under signoff they include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; standalone they write the same header from `signoff/gumlock.limits.toml`.
 
-BENCH_TEXT
+| Bench      | What it runs                                                                                          | Figures                                   |
+|------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
+| ring_band  | bias, replica, ring and its four outbufs, every band at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz |
+| loop       | the band and injection benches it needs, open-loop runs of the whole top, then the loop (below)      | locked, power_mw, settle_ns, t_align_ps, loop_cpu_s, bench_cpu_s |
+
+The injection bench (run inside the loop bench, and alone by `make injection`) drives the ring through the real refbuf, refdiv2 and injgen while the ring runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and the arrival phase of an inj_b pulse is moved by half a period. A fit to two harmonics gives the mean correction, the peak of its varying part and the null, where the varying part falls through zero. The same run counts side errors (DR-01). The pw code is the largest whose peak stays within 0.09 rad. The ring band and injection benches load the buffers with the pin capacitance of their next stages, and the loop bench keeps the real cells.
+
+The loop bench presets vctrl by open-loop runs of the whole top until the ring runs free at 4.6875 GHz plus the mean correction's share, and places the reference edge and the reset release so that the first pulse arrives at the chosen distance from the null and fdiv lines up with ref2.
+
+LOOP_FORM
 
 ## 5. Documents
 
