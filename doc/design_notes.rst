@@ -27,12 +27,21 @@ and its fix. All runs named are schematic simulations.
     6). The switches are now four 1-fin devices a side.
 
 1.3 Correction with a mean
-    A pulse that pulls one output down retards the ring at almost every
-    arrival phase, so the correction has a mean of about -0.04 to -0.06 rad
-    besides its varying part. The mean acts as a fixed shift of the
+    A pulse that pulls one output down retards the ring at most arrival
+    phases, so the correction has a mean besides its varying part. The mean acts as a fixed shift of the
     free-running frequency. The injection bench reports the varying part as
     the peak and its falling zero as the null, and the loop bench presets the
     ring that much faster.
+
+1.4 vtail moves once the ring starts
+    The tail devices' gate capacitance rectifies the tail node's swing and
+    pumps several uA into the replica's diode node, so vtail settles about
+    8 mV higher in oscillation than at the operating point. With the first
+    filter (2 kOhm, 10 pF) this took tens of ns, and the free-running period
+    fell by 0.1 ps a ns for the whole of a 10 ns run, which spoiled the
+    vctrl preset. The filter capacitor is now 1 pF, so vtail settles within
+    a few ns, and the benches place their first pulse 6.4 to 8 ns into the
+    run.
 
 2. Injection generator
 ----------------------
@@ -96,6 +105,14 @@ and its fix. All runs named are schematic simulations.
 
 5. Measurement
 --------------
+
+5.0 Drift biased the correction
+    The injection bench first measured each pulse's step against one
+    free-running period taken before the pulses. A slow drift of that
+    period added to every step and showed as a mean correction of -0.054
+    rad for code 2 at tt, against -0.020 rad when each interval between
+    pulses gets a line of its own (same run). The bench now fits a line to
+    the edge times of each interval.
 
 5.1 Phase at an odd ratio
     At M = 15 the ring turns 7.5 times a reference period, so its phase at

@@ -45,41 +45,42 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - major
      - Falling-edge sampling, one count of tolerance, 64- and 256-cycle
        windows.
-     - Logic bench case with fdiv within 20 ps of ref2 (``logic``, not
-       built), row cold_start.
+     - Logic bench case ``lock_aligned_edges`` (fdiv within 20 ps of ref2,
+       random sub-cycle jitter) and row cold_start; not built.
    * - DR-04
      - The cold-start budget left out the bias, pull-in and pre-injection
        windows.
      - major
      - Budget summed step by step, 4.81 us.
-     - Row cold_start from the RTL around the model (``model``, not built).
+     - Logic bench case ``cold_start_steps`` (step times printed) and row
+       cold_start from the RTL around the model; not built.
    * - DR-05
      - A ring too slow for every band is never reported.
      - major
      - Bands b and b+1 counted again with end tests, and two failed
        closures on one band report failure.
-     - Logic bench cases with the ring too slow and too fast (row
-       search_fail, ``logic``, not built).
+     - Logic bench cases ``search_too_slow`` and ``search_too_fast`` (row
+       search_fail); not built.
    * - DR-06
      - The search can leave vctrl a whole band step from vmid.
      - major
      - Keep the nearer of b and b+1.
-     - Logic bench checks the chosen band against the model's nearest band
-       (``logic``, not built); the loop bench prints the band and vctrl.
+     - Logic bench case ``search_nearest_band``; not built. The loop bench
+       prints the band it uses.
    * - DR-07
      - The monitor still holds the search error at lock and flags in lock.
      - major
      - Clear the sums when lock is declared or lost, arm after four in-lock
        sub-windows.
-     - Logic bench, rows monitor_quiet and monitor_flag (``logic``, not
-       built).
+     - Logic bench cases ``monitor_quiet_100us`` and ``monitor_flag_0p1pct``
+       (rows monitor_quiet and monitor_flag); not built.
    * - DR-08
      - With ref2 as the only clock, a lost reference freezes the logic with
        lock high.
      - major
      - Watchdog clocked by fdiv, refdiv2 reset from the pin only.
-     - Logic bench case that stops the reference, Icarus reset test
-       (``logic``, not built).
+     - Logic bench case ``reference_stops`` and the Icarus reset test (row
+       reset_known); not built.
    * - DR-09
      - The loop bench with characterisation overruns its time-out.
      - major

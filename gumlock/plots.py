@@ -1,14 +1,16 @@
 # ----------------------------------------------------------------------------
 # plots.py    datasheet plots from the standalone runs
 # ----------------------------------------------------------------------------
-"""python3 -m gumlock.plots
+"""python3 -m gumlock.plots [SIGNOFF_SPEC_FOLDER]
 
-Reads runs/ring_band/tt/tuning.csv and runs/loop/tt/closed_loop/wave.txt,
-which 'python3 -m gumlock.bench ring_band' and the loop bench leave, and
-writes doc/tuning_tt.png and doc/lock_tt.png. Each plot names its run."""
+Reads the tuning curves of the ring band bench and the waveforms of the loop
+bench's transistor run at tt, from a signoff run's spec folder (default
+build/signoff/gumlock/spec), and writes doc/tuning_tt.png and
+doc/lock_tt.png. Each plot names its run."""
 
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -22,26 +24,28 @@ from .spice import ROOT
 DOC = ROOT / "doc"
 
 
-def tuning(corner="tt"):
-    path = ROOT / "runs" / "ring_band" / corner / "tuning.csv"
-    with open(path) as handle:
-        rows = list(csv.reader(handle))
-    grid = [float(name.split("_")[1]) for name in rows[0][1:]]
+def tuning(spec, corner="tt"):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for row in rows[1:]:
-        axis.plot(grid, [float(value) / 1e9 for value in row[1:]], color="tab:blue", linewidth=1)
+    for temp, colour in (("-40", "tab:blue"), ("125", "tab:orange")):
+        with open(spec / "ring_band" / f"{corner}_temp_{temp}" / "tuning.csv") as handle:
+            rows = list(csv.reader(handle))
+        grid = [float(name.split("_")[1]) for name in rows[0][1:]]
+        for index, row in enumerate(rows[1:]):
+            axis.plot(grid, [float(value) / 1e9 for value in row[1:]], color=colour, linewidth=1,
+                      label=f"{temp} C" if index == 0 else None)
+    axis.legend(fontsize=8)
     for target in (4.0625, 4.375, 4.6875, 5.0):
         axis.axhline(target, color="tab:red", linewidth=0.6, linestyle="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("free-running frequency (GHz)")
-    axis.set_title(f"Ring bands 0 to 15, {corner}, schematic (ring_band bench)", fontsize=9)
+    axis.set_title(f"Ring bands 0 to 15 at both ends of {corner}, schematic (signoff ring_band bench)", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(DOC / f"tuning_{corner}.png", dpi=80)
 
 
-def lock(corner="tt"):
-    folder = ROOT / "runs" / "loop" / corner / "closed_loop"
+def lock(spec, corner="tt"):
+    folder = spec / "loop" / corner / "closed_loop"
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
     ring = measure.differential_crossings(time, wave["v(xtop.xring.p3)"], wave["v(xtop.xring.n3)"], "rise")
@@ -63,16 +67,18 @@ def lock(corner="tt"):
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Transistor loop at ratio 7.5, {corner}, schematic (loop bench)", fontsize=9)
+    top.set_title(f"Transistor loop at ratio 7.5, {corner}, schematic (signoff loop bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / f"lock_{corner}.png", dpi=80)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    spec = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "gumlock" / "spec"
     made = 0
     for function in (tuning, lock):
         try:
-            function()
+            function(spec)
             made += 1
         except (OSError, measure.MeasureError) as error:
             print(f"{function.__name__}: {error}", file=sys.stderr)

@@ -170,10 +170,8 @@ class Context:
     netlist_text: str
     under_signoff: bool
     # The top's operating point ends in NaN under gmin stepping unless every
-    # node has a shunt to ground. 1 GOhm draws under 1 nA a node. KLU runs
-    # the decks with kit cells about 1.5 times faster, but fails operating
-    # points that the default solver finds.
-    options: str = "rshunt=1e9 klu"
+    # node has a shunt to ground. 1 GOhm draws under 1 nA a node.
+    options: str = "rshunt=1e9"
 
     def deck(self, title, body):
         return f"* {title}\n{self.header_text}\n.options {self.options}\n{self.netlist_text}\n{body}\n.end\n"

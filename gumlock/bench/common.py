@@ -138,7 +138,7 @@ def starting_state(ctx, name, body, left_out, kick):
     text = _without(body, left_out)
     text = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nprint all\necho {spice.DONE}\n.endc", text)
     text = re.sub(r"(?m)^\.ic .*$", "", text)
-    analog = dataclasses.replace(ctx, netlist_text=_without(ctx.netlist_text, left_out), options="rshunt=1e9")
+    analog = dataclasses.replace(ctx, netlist_text=_without(ctx.netlist_text, left_out))
     _, log = spice.run(analog, name, text)
     values = {node: float(value) for node, value in _NODE.findall(log)}
     chosen = {node: value for node, value in values.items() if "#" not in node} | kick
@@ -148,11 +148,14 @@ def starting_state(ctx, name, body, left_out, kick):
 
 
 def from_state(ctx, name, body, left_out, kick):
-    """The deck with the analog part's state as its start, run with uic."""
+    """The deck with the analog part's state as its start, run with uic.
+
+    KLU runs these decks about 1.5 times faster. It is left out of every
+    operating point, since it fails some that the default solver finds."""
     state = starting_state(ctx, f"{name}_op", body, left_out, kick)
     body = re.sub(r"(?m)^\.ic .*$", "", body)
     body = re.sub(r"(?m)^(tran .*)$", r"\1 uic", body)
-    return state + body
+    return ".options klu\n" + state + body
 
 
 # ----------------------------------------------------------------------------

@@ -75,7 +75,14 @@ The injection bench (run inside the loop bench, and alone by `make injection`) d
 
 The loop bench presets vctrl by open-loop runs of the whole top until the ring runs free at 4.6875 GHz plus the mean correction's share, and places the reference edge and the reset release so that the first pulse arrives at the chosen distance from the null and fdiv lines up with ref2.
 
-LOOP_FORM
+### 4.1 Form of the loop bench
+
+A deck of the whole analog top, with the kit cells' extracted parasitics, costs about 22 s of CPU for each nanosecond of simulated time at tt (KLU, 3 ps maximum step, measured on a 4 ns open-loop run of the top). The whole transistor loop from a quarter period off needs about 110 ns (settling of the injection plus the 20 reference periods of the lock test), so the closed run alone takes about 40 minutes of CPU, and the characterisation before it about 15 minutes of wall time on four cores. That exceeds 30 minutes a corner, so the loop bench uses the two-run form that the specification allows:
+
+1. Ten reference cycles on transistors, every analog block in place, started 0.05 of a ring period from the lock point with vctrl at its equilibrium. They must show exactly 15 ring periods in every ref2 period and a phase that moves toward the null (figures `count_ok`, `sign_ok`, and `power_mw`, `t_align_ps` from the same run).
+2. The settling run of the behavioural deck (`behavioural/loop.sp`), fitted at the corner from these benches (band curve, oscillator gain, peak correction, t_align), started a quarter period off (figures `settling_locked`, `settle_ns`).
+
+`locked` is 1 when both hold. `make loop-full` runs the whole transistor loop in the single-run form; it has not yet been run to completion.
 
 ## 5. Documents
 
