@@ -39,7 +39,7 @@ sim-ring_band: setup
 	signoff sim signoff/gumlock.toml ring_band --corner $(CORNER)
 
 sim-loop: setup
-	signoff sim signoff/gumlock.toml loop --corner $(CORNER)
+	GUMLOCK_LOOP=two_runs signoff sim signoff/gumlock.toml loop --corner $(CORNER)
 
 loop-full: setup
 	GUMLOCK_LOOP=full $(PYTHON) -m gumlock.bench loop --corner $(CORNER)

@@ -66,6 +66,8 @@ and its fix. All runs named are schematic simulations.
 3.2 Run time
     A maximum step of 1 ps made the whole top four times slower than 3 ps
     (807 s against 178 s of CPU for 4 ns), and KLU took another third off.
+    KLU also failed operating points that the default solver finds (the ring
+    band deck at tt), so it is used only in the runs that start with uic.
     The kit cells carry their extracted parasitics, so a deck with every
     block costs about 30 s of CPU a nanosecond, which sets the form of the
     loop bench (see the README).

@@ -169,9 +169,10 @@ class Context:
     header_text: str
     netlist_text: str
     under_signoff: bool
-    # The top's operating point ends in NaN under gmin stepping unless every
-    # node has a shunt to ground. 1 GOhm draws under 1 nA a node.
-    options: str = "rshunt=1e9"
+    # The top's operating point ends in NaN or a singular matrix under gmin
+    # stepping unless every node has a shunt to ground. 100 MOhm draws under
+    # 10 nA a node.
+    options: str = "rshunt=1e8"
 
     def deck(self, title, body):
         return f"* {title}\n{self.header_text}\n.options {self.options}\n{self.netlist_text}\n{body}\n.end\n"

@@ -316,11 +316,13 @@ def main(corner_name, temp):
     common.note(f"band {band}, pw code {chosen.code}, peak {chosen.peak:.4f} rad, null {chosen.null:.3f}, "
                 f"side errors {sum(c.side_errors for c in curves)}")
 
-    if ctx.corner.name != "tt" and os.environ.get("GUMLOCK_LOOP") != "full":
-        # The closed loop is designed at tt so far. Elsewhere the bench stops
-        # after the band and injection benches, and the rows stay open.
-        common.note(f"closed loop not run at {ctx.corner.name}; it is listed in signoff/pending")
-    elif os.environ.get("GUMLOCK_LOOP", "two_runs") == "full":
+    form = os.environ.get("GUMLOCK_LOOP", "")
+    if form not in ("two_runs", "full"):
+        # The closed runs take longer than CI allows a corner so far, so by
+        # default the bench stops after its band and injection benches and
+        # the rows that need the closed loop stay open.
+        common.note(f"closed loop not run at {ctx.corner.name}; GUMLOCK_LOOP=two_runs or full runs it")
+    elif form == "full":
         full_run(ctx, band, chosen, vctrl, gain, target)
     else:
         two_runs(ctx, band, chosen, vctrl, gain, target, found)
