@@ -37,7 +37,38 @@ This is a pre-layout design on predictive models. Every circuit is a hand-writte
 
 ## 2. Results
 
-RESULTS_TABLE
+Every row of the specification is listed below with its limit and the present figure. Figures come from `signoff run signoff/gumlock.toml` (CI run of this commit, ASAP7 schematic netlists with the kit cells' extracted parasitics) unless another run is named. No figure comes from an extracted layout, since nothing analog is drawn. Rows without a figure are held open in `signoff/pending` with their reasons.
+
+| Row                 | Limit                      | Figure                                   | Run                                   | Source     |
+|---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | 4.09 % least of five points; ss -40 °C gives no figure (operating point fails) | signoff, ring_band | schematic  |
+| band_cover_mismatch | >= 0 %, ten seeds at tt    | not built                                | -                                     | schematic  |
+| lock_typical        | locked at 7.5, tt          | not met in CI (closed loop not run in CI) | see section 4.1                      | schematic  |
+| lock                | locked at 7.5, every corner | not met (tt only designed)              | -                                     | schematic  |
+| lock_6p5, lock_7, lock_8 | locked (model)        | model not built                          | -                                     | model      |
+| model_agreement     | <= 20 %                    | model not built                          | -                                     | model      |
+| cold_start          | <= 8 us                    | logic and model not built                | -                                     | model      |
+| jitter_5g           | <= 3.5 ps rms              | noise estimates not built                | -                                     | model      |
+| jitter_4g69         | <= 4.0 ps rms              | noise estimates not built                | -                                     | model      |
+| spur_half_ref       | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
+| spur_ref            | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
+| power               | <= 12 mW at tt             | not measured in CI (closed loop not run in CI) | -                               | schematic  |
+| logic_bench, monitor_flag, monitor_quiet, search_fail, reset_known | as the specification | logic not built | -              | RTL        |
+| logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
+| jitter_5g_stretch, half_integral_gain, duty_error (stretch) | 3.0 ps, 3 dB, 2 % | not built              | -                                     | model      |
+
+The block figures that the benches print at tt are these.
+
+| Figure                               | Value        | Run                                   | Source    |
+|--------------------------------------|--------------|---------------------------------------|-----------|
+| cover_margin_pct, tt -40 / 125 °C    | 12.8 / 9.07 % | signoff, ring_band                   | schematic |
+| cover_margin_pct, ss -40 / 125 °C    | none / 4.09 % | signoff, ring_band                   | schematic |
+| cover_margin_pct, ff -40 / 125 °C    | 12.7 / 11.6 % | signoff, ring_band                   | schematic |
+| oscillator gain at 4.6875 GHz, tt -40 / 125 °C | 4.73 / 3.68 GHz/V (two-point secant) | signoff, ring_band | schematic |
+| band 0 top, band 15 bottom, tt 125 °C | 8.18, 2.20 GHz | signoff, ring_band                  | schematic |
+| injection peak correction, pw code 0 / 4 / 7, tt, band 6 | 0.038 / 0.104 / 0.146 rad | standalone loop bench, 18:00 | schematic |
+| side errors over codes 0, 2, 3, 4, 7, tt | 0        | standalone loop bench, 18:00         | schematic |
+| CPU of the whole top, tt             | about 22 s a ns (KLU, 3 ps step) | 4 ns open-loop run | schematic |
 
 ## 3. Set-up and commands
 
