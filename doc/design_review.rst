@@ -86,8 +86,10 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - major
      - vctrl preset to the equilibrium, only the needed benches, the whole
        bench timed before the fallback is chosen.
-     - The loop bench prints ``loop_cpu_s`` and ``bench_cpu_s``; the README
-       records them at tt.
+     - The loop bench prints ``loop_cpu_s`` and ``bench_cpu_s``. At tt its
+       band and injection benches alone took 1734 s of CPU in CI, and the
+       whole top costs about 22 s of CPU a ns, so the two-run form is used
+       and the closed runs are not yet in CI (README, section 4.1).
    * - DR-10
      - Outbuf offset breaks the duty-cycle budget.
      - major

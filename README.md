@@ -66,9 +66,11 @@ The block figures that the benches print at tt are these.
 | cover_margin_pct, ff -40 / 125 °C    | 12.7 / 11.6 % | signoff, ring_band                   | schematic |
 | oscillator gain at 4.6875 GHz, tt -40 / 125 °C | 4.73 / 3.68 GHz/V (two-point secant) | signoff, ring_band | schematic |
 | band 0 top, band 15 bottom, tt 125 °C | 8.18, 2.20 GHz | signoff, ring_band                  | schematic |
-| injection peak correction, pw code 0 / 4 / 7, tt, band 6 | 0.038 / 0.104 / 0.146 rad | standalone loop bench, 18:00 | schematic |
-| side errors over codes 0, 2, 3, 4, 7, tt | 0        | standalone loop bench, 18:00         | schematic |
-| CPU of the whole top, tt             | about 22 s a ns (KLU, 3 ps step) | 4 ns open-loop run | schematic |
+| band, pw code at tt                  | band 6, code 2 | signoff, loop (band and injection benches) | schematic |
+| peak varying correction of code 2, null, tt | 0.0701 rad, 0.501 of a period | signoff, loop (injection bench) | schematic |
+| side errors over codes 0, 2, 3, 4, 7, tt | 0        | signoff, loop (injection bench)      | schematic |
+| CPU of the loop bench's band and injection benches, tt | 1734 s (1997 s wall) | signoff, loop (bench_cpu_s) | schematic |
+| CPU of the whole top, tt             | about 22 s a ns (KLU, 3 ps step) | standalone 4 ns open-loop run | schematic |
 
 ## 3. Set-up and commands
 
@@ -114,6 +116,8 @@ A deck of the whole analog top, with the kit cells' extracted parasitics, costs 
 2. The settling run of the behavioural deck (`behavioural/loop.sp`), fitted at the corner from these benches (band curve, oscillator gain, peak correction, t_align), started a quarter period off (figures `settling_locked`, `settle_ns`).
 
 `locked` is 1 when both hold. `make loop-full` runs the whole transistor loop in the single-run form; it has not yet been run to completion.
+
+In CI the loop bench runs its band and injection benches at every corner and stops there, since even the two-run form (about 29 minutes of CPU for the band and injection benches at tt, then about 25 minutes for the open-loop and ten-cycle runs) did not complete a passing run yet. `GUMLOCK_LOOP=two_runs` (used by `make sim-loop`) or `GUMLOCK_LOOP=full` runs the closed loop. lock_typical, lock and power stay in `signoff/pending` until it passes in CI.
 
 ## 5. Documents
 
