@@ -43,6 +43,18 @@ and its fix. All runs named are schematic simulations.
     a few ns, and the benches place their first pulse 6.4 to 8 ns into the
     run.
 
+1.5 Ring faster once the loop is enabled
+    In the standalone two-run form at tt (divider tap on cell 3, pw code 2)
+    the ten transistor cycles held exactly 15 ring periods in every ref2
+    period, but the ring's phase at the pulses moved away from the null by
+    about 0.03 of a period a pulse, from +0.05 to +0.32. The ring ran about
+    0.4 % faster than in the open-loop runs that set vctrl, which have
+    cp_en and inj_en low. The likely cause is the bias: the charge pump
+    draws its current from the same pbias node once cp_en rises, and the
+    weak reference amplifier lets ibias_ring move. Not mended yet; the
+    open-loop runs should be made with the charge pump enabled, or the
+    ring's bias decoupled from the pump's.
+
 2. Injection generator
 ----------------------
 

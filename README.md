@@ -117,6 +117,8 @@ A deck of the whole analog top, with the kit cells' extracted parasitics, costs 
 
 `locked` is 1 when both hold. `make loop-full` runs the whole transistor loop in the single-run form; it has not yet been run to completion.
 
+A standalone run of the two-run form at tt (characterisation taken from an earlier run of the same bench, divider tap on cell 3) gave `count_ok` 1, `sign_ok` 0, `settling_locked` 1 (behavioural, settled in 84.8 ns), so `locked` 0. Its ten transistor cycles drew 1.74 mW (not in lock) and took 593 s of CPU. The ring ran about 0.4 % faster than in the open-loop runs, so its phase left the null (`doc/design_notes.rst`, 1.5).
+
 In CI the loop bench runs its band and injection benches at every corner and stops there, since even the two-run form (about 29 minutes of CPU for the band and injection benches at tt, then about 25 minutes for the open-loop and ten-cycle runs) did not complete a passing run yet. `GUMLOCK_LOOP=two_runs` (used by `make sim-loop`) or `GUMLOCK_LOOP=full` runs the closed loop. lock_typical, lock and power stay in `signoff/pending` until it passes in CI.
 
 ## 5. Documents
