@@ -44,7 +44,7 @@ def tuning(spec, corner="tt"):
     figure.savefig(DOC / f"tuning_{corner}.png", dpi=80)
 
 
-def lock(spec, corner="tt"):
+def lock(spec, corner="tt", run="signoff loop bench"):
     folder = spec / "loop" / corner / "closed_loop"
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
@@ -61,13 +61,13 @@ def lock(spec, corner="tt"):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.plot(instants * 1e9, relative * 100, ".", markersize=3)
-    top.set_ylabel("phase from final (% of T_o)")
+    top.set_ylabel("phase at pulses, from last (% of T_o)")
     top.grid(alpha=0.3)
     bottom.plot(time * 1e9, wave["v(xtop.vctrl)"] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Transistor loop at ratio 7.5, {corner}, schematic (signoff loop bench)", fontsize=9)
+    top.set_title(f"Transistor loop at ratio 7.5, {corner}, schematic ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / f"lock_{corner}.png", dpi=80)
 

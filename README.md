@@ -123,4 +123,4 @@ In CI the loop bench runs its band and injection benches at every corner and sto
 
 ## 5. Documents
 
-`doc/design_review.rst` holds the design review findings DR-01 to DR-15 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (CI run, ring_band), and `doc/lock_tt.png` the ring's phase at the pulses and vctrl over the ten transistor cycles of the standalone two-run form, which did not lock. `doc/design_review.rst` holds the design review findings DR-01 to DR-15 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck.
