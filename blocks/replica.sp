@@ -12,8 +12,8 @@ M3   mirror vctrl vss  vss  nmos_lvt l=40n nfin=1    $ one fin, so vctrl lifts v
 M4   mirror mirror vdd vdd  pmos_lvt l=40n nfin=1    $ diode of the 1:1 mirror
 M5   ibias mirror vdd  vdd  pmos_lvt l=40n nfin=1    $ returns the vctrl share into the diode
 
-* filter against tail noise, pole near 45 MHz
-R1   ibias vtail {2k*res_scale}    $ with C1 and the diode, settles in 3.5 ns
+* filter against tail noise, pole near 80 MHz
+R1   ibias vtail {2k*res_scale}    $ with C1, a 2 ns time constant
 C1   vtail vss   {1p*cap_scale}    $ small, because gate kickback moves vtail once the ring starts
 
 * local wire

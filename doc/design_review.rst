@@ -36,8 +36,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - A band plan of 3.3 to 6.6 GHz cannot cover 4.06 and 5.0 GHz at ff and
        ss.
      - critical
-     - Span near 2.6 to 7.9 GHz at tt in 16 bands, reach of more than three
-       steps a band, gain near 2.8 GHz/V.
+     - 16 bands from 2.20 GHz (band 15, vctrl 0.15 V) to 8.18 GHz (band 0,
+       vctrl 0.55 V) at tt 125 °C; gain 3.7 to 4.7 GHz/V at tt, above
+       the plan's 2.8 GHz/V (CI run, ring_band, schematic).
      - ``ring_band`` at both temperature ends of every corner (row
        band_cover). The mismatch run is not built (``ring_band_mismatch``).
    * - DR-03

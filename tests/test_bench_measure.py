@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from gumlock.bench import common
+from gumlock.measure import MeasureError
 from gumlock.bench.injection import Curve, choose_code, pulses, side_check, stable_null, vctrl_for
 from gumlock.bench.loop import period_means, vctrl_span
 from gumlock.bench.ring_band import oscillator_gain
@@ -134,3 +135,16 @@ def test_curve_mean_is_taken_out_of_peak_and_null():
     assert made.mean == pytest.approx(-0.006 * 2 * np.pi, rel=1e-3)
     assert made.peak == pytest.approx(0.01 * 2 * np.pi, rel=1e-3)
     assert made.null == pytest.approx(0.3, abs=1e-3)
+
+
+def test_pulses_garbled_signal_fails():
+    time, value = pulse_train([1e-9], [20e-12])
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        pulses(time, value, VDD)
+
+
+def test_period_means_without_samples_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(common.BenchError):
+        period_means(time, time, np.array([0.31e-9, 0.32e-9]))

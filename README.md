@@ -33,7 +33,7 @@ This is a pre-layout design on predictive models. Every circuit is a hand-writte
 | loopfilter | blocks/loopfilter.sp    | R1 5 kOhm, C1 40 pF, C2 2.7 pF                                   |
 | bias       | blocks/bias.sp          | Bias currents and vmid                                           |
 
-`blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. The ring carries one outbuf on each cell, so the Möbius loop stays symmetric. The tap of cell 4 feeds the divider and cell 3 feeds the serializer.
+`blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. The ring carries one outbuf on each cell, so the Möbius loop stays symmetric. The outputs of cell 3 feed the divider's outbuf and those of cell 4 the serializer's; the divider tap was moved from cell 4 to cell 3 after a standalone timing plan at tt predicted a PFD error of 37.5 ps on cell 4 and 1.4 ps on cell 3.
 
 ## 2. Results
 
