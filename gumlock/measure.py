@@ -135,6 +135,26 @@ def frequency(edges, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(edges, windows, agreement):
+    """Frequency over the last of two successive windows (t0, t1, t2), once
+    it agrees with the first within the relative agreement."""
+    if len(windows) != 3 or not windows[0] < windows[1] < windows[2]:
+        raise MeasureError(f"windows must be three increasing times, not {windows}")
+    if not agreement > 0:
+        raise MeasureError(f"agreement must be positive, not {agreement}")
+    edges = _edges(edges, least=2)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if edges[0] > windows[0] + period or edges[-1] < windows[2] - period:
+        raise MeasureError(f"edges from {edges[0]:.4g} to {edges[-1]:.4g} s do not cover the windows "
+                           f"{windows[0]:.4g} to {windows[2]:.4g} s")
+    first = frequency(edges, windows[0], windows[1])
+    second = frequency(edges, windows[1], windows[2])
+    if abs(second - first) > agreement * second:
+        raise MeasureError(f"not settled: {first:.7g} Hz then {second:.7g} Hz, "
+                           f"{(second - first) / second * 100:+.4f} % apart, limit {agreement * 100:.4f} %")
+    return second
+
+
 # ----------------------------------------------------------------------------
 # Phase and counts
 # ----------------------------------------------------------------------------
@@ -153,6 +173,24 @@ def phase_at(instants, edges, period):
         early = instants[latest < 0][0]
         raise MeasureError(f"no edge at or before {early:.4g} s")
     return ((instants - edges[latest]) / period) % 1.0
+
+
+def alignment(phases, null, period):
+    """t_align from the ring's arrival phases at the injection instants in lock.
+
+    The null is the arrival phase at which a pulse gives no correction. A
+    phase above the null means the ring runs ahead of the injection's lock
+    point, which the PFD holds it to, so t_align is (null - phase) periods,
+    taken as the circular mean and wrapped to [-period/2, period/2)."""
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    phases = np.asarray(phases, dtype=float).ravel()
+    if phases.size == 0:
+        raise MeasureError("no arrival phases")
+    if not (np.all(np.isfinite(phases)) and math.isfinite(null)):
+        raise MeasureError("NaN among the phases or the null")
+    mean = np.angle(np.mean(np.exp(2j * np.pi * (null - phases)))) / (2 * np.pi)
+    return float(_wrap(mean)) * period
 
 
 def cycles_per_window(ring_edges, window_edges):

@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------------
-# plots.py    datasheet plots from the standalone runs
+# plots.py    datasheet plots from the bench runs
 # ----------------------------------------------------------------------------
-"""python3 -m gumlock.plots [SIGNOFF_SPEC_FOLDER]
+"""python3 -m gumlock.plots tuning|lock [FOLDER]
 
-Reads the tuning curves of the ring band bench and the waveforms of the loop
-bench's transistor run at tt, from a signoff run's spec folder (default
-build/signoff/gumlock/spec), and writes doc/tuning_tt.png and
-doc/lock_tt.png. Each plot names its run."""
+tuning reads the full tuning curves that 'make ring-band-full' leaves in
+runs/ring_band/tt_temp_-40 and tt_temp_125 and writes doc/tuning_tt.png.
+lock reads track.csv of the loop bench's closed run at tt (by default the
+folder that 'make sim-loop' leaves) and writes doc/lock_tt.png. Each plot
+names its run."""
 
 import csv
 import sys
@@ -18,17 +19,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure
 from .spice import ROOT
 
 DOC = ROOT / "doc"
+TUNING = ROOT / "runs" / "ring_band"
+LOCK = ROOT / "build" / "signoff" / "gumlock" / "spec" / "loop" / "tt" / "closed_loop"
 
 
-def tuning(spec, corner="tt"):
+def tuning(folder=TUNING, corner="tt", run="make ring-band-full"):
     figure, axis = plt.subplots(figsize=(6, 4))
     for temp, colour in (("-40", "tab:blue"), ("125", "tab:orange")):
-        with open(spec / "ring_band" / f"{corner}_temp_{temp}" / "tuning.csv") as handle:
+        with open(Path(folder) / f"{corner}_temp_{temp}" / "tuning.csv") as handle:
             rows = list(csv.reader(handle))
+        if len(rows) != 17:
+            raise ValueError(f"{len(rows) - 1} bands at {corner} {temp} C, the plot needs all 16")
         grid = [float(name.split("_")[1]) for name in rows[0][1:]]
         for index, row in enumerate(rows[1:]):
             axis.plot(grid, [float(value) / 1e9 for value in row[1:]], color=colour, linewidth=1,
@@ -38,35 +42,33 @@ def tuning(spec, corner="tt"):
         axis.axhline(target, color="tab:red", linewidth=0.6, linestyle="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("free-running frequency (GHz)")
-    axis.set_title(f"Ring bands 0 to 15 at both ends of {corner}, schematic (signoff ring_band bench)", fontsize=9)
+    axis.set_title(f"Ring bands 0 to 15 at both ends of {corner}, schematic ({run})", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(DOC / f"tuning_{corner}.png", dpi=80)
 
 
-def lock(spec, corner="tt", run="signoff loop bench"):
-    folder = spec / "loop" / corner / "closed_loop"
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time = wave["time"]
-    ring = measure.differential_crossings(time, wave["v(xtop.xring.p3)"], wave["v(xtop.xring.n3)"], "rise")
-    half = 0.5 * float(np.max(wave["v(ref2)"]))
-    pulses_a = measure.crossings(time, wave["v(xtop.inj_a)"], half, "rise")
-    pulses_b = measure.crossings(time, wave["v(xtop.inj_b)"], half, "rise")
-    instants = np.sort(np.concatenate([pulses_a, pulses_b]))
-    instants = instants[instants > ring[2]]
-    period = float(np.median(np.diff(ring[-40:])))
-    phases = measure.phase_at(instants, ring, period)
-    relative = (phases - np.arange(phases.size) * 7.5) % 1.0
-    relative = (relative - relative[-1] + 0.5) % 1.0 - 0.5
+def lock(folder=LOCK, corner="tt", run="loop bench, make sim-loop"):
+    series = {"phase": [], "vctrl": [], "count": []}
+    with open(Path(folder) / "track.csv") as handle:
+        for quantity, time, value in list(csv.reader(handle))[1:]:
+            series[quantity].append((float(time), float(value)))
+    if not all(series.values()):
+        raise ValueError(f"track.csv lacks {[name for name, rows in series.items() if not rows]}")
+    phase, vctrl, count = (np.array(series[name]) for name in ("phase", "vctrl", "count"))
+    final = np.angle(np.mean(np.exp(2j * np.pi * phase[-20:, 1]))) / (2 * np.pi)
+    offset = (phase[:, 1] - final + 0.5) % 1.0 - 0.5
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.plot(instants * 1e9, relative * 100, ".", markersize=3)
-    top.set_ylabel("phase at pulses, from last (% of T_o)")
-    top.grid(alpha=0.3)
-    bottom.plot(time * 1e9, wave["v(xtop.vctrl)"] * 1e3, linewidth=0.6)
-    bottom.set_ylabel("vctrl (mV)")
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
+    top.plot(phase[:, 0] * 1e9, offset * 100, ".", markersize=3)
+    top.set_ylabel("phase at pulses\nfrom final (% of T_o)")
+    middle.plot(vctrl[:, 0] * 1e9, vctrl[:, 1] * 1e3, linewidth=0.8)
+    middle.set_ylabel("vctrl, ref2 period\nmean (mV)")
+    bottom.step(count[:, 0] * 1e9, count[:, 1], where="mid", linewidth=0.8)
+    bottom.set_ylabel("ring periods\nper ref2 period")
     bottom.set_xlabel("time (ns)")
-    bottom.grid(alpha=0.3)
+    for axis in (top, middle, bottom):
+        axis.grid(alpha=0.3)
     top.set_title(f"Transistor loop at ratio 7.5, {corner}, schematic ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / f"lock_{corner}.png", dpi=80)
@@ -74,15 +76,16 @@ def lock(spec, corner="tt", run="signoff loop bench"):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    spec = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "gumlock" / "spec"
-    made = 0
-    for function in (tuning, lock):
-        try:
-            function(spec)
-            made += 1
-        except (OSError, measure.MeasureError) as error:
-            print(f"{function.__name__}: {error}", file=sys.stderr)
-    return 0 if made == 2 else 1
+    if not argv or argv[0] not in ("tuning", "lock"):
+        print("usage: python3 -m gumlock.plots tuning|lock [FOLDER]", file=sys.stderr)
+        return 2
+    function = tuning if argv[0] == "tuning" else lock
+    try:
+        function(*argv[1:2])
+    except (OSError, ValueError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -175,7 +175,8 @@ class Context:
     options: str = "rshunt=1e8"
 
     def deck(self, title, body):
-        return f"* {title}\n{self.header_text}\n.options {self.options}\n{self.netlist_text}\n{body}\n.end\n"
+        options = f".options {self.options}\n" if self.options else ""
+        return f"* {title}\n{self.header_text}\n{options}{self.netlist_text}\n{body}\n.end\n"
 
 
 def context(cells, corner_name="tt", folder=None, temp=None, **params):
@@ -193,6 +194,8 @@ def context(cells, corner_name="tt", folder=None, temp=None, **params):
         return Context(chosen, where, head, cells_text, True)
     chosen = corner(corner_name, temp, **params)
     where = Path(folder or ROOT / "runs" / corner_name)
+    if temp is not None:
+        where = where.with_name(f"{where.name}_temp_{temp:g}")
     return Context(chosen, where, header(chosen), netlist(cells), False)
 
 

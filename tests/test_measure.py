@@ -112,6 +112,43 @@ def test_frequency_rejects_few_or_unordered_edges(edges):
         measure.frequency(edges)
 
 
+def test_settled_frequency():
+    # A ring that settles by 0.5 % in its first nanosecond, then holds
+    times = [0.0]
+    while times[-1] < 6e-9:
+        times.append(times[-1] + T_RING * (1.005 - 0.005 * min(times[-1] / 1e-9, 1.0)))
+    edges = np.array(times)
+    assert measure.settled_frequency(edges, (2e-9, 4e-9, 6e-9), 2e-4) == pytest.approx(F_RING, rel=1e-6)
+
+    # The same ring read from its first nanosecond is not settled
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(edges, (0.0, 1.5e-9, 3e-9), 2e-4)
+
+
+@pytest.mark.parametrize("drift", [+3e-4, -3e-4])
+def test_settled_frequency_rejects_drift_either_way(drift):
+    # A period that moves by 0.03 % between the windows fails in both directions
+    first = np.arange(20) * T_RING
+    second = first[-1] + np.arange(1, 21) * T_RING * (1 + drift)
+    edges = np.concatenate((first, second))
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(edges, (0.0, first[-1], second[-1]), 2e-4)
+    assert measure.settled_frequency(edges, (0.0, first[-1], second[-1]), 5e-4) == \
+        pytest.approx(F_RING / (1 + drift), rel=1e-9)
+
+
+@pytest.mark.parametrize("windows, agreement", [((0.0, 2e-9), 2e-4), ((4e-9, 2e-9, 6e-9), 2e-4),
+                                                ((0.0, 2e-9, 4e-9), 0.0)])
+def test_settled_frequency_rejects_arguments(windows, agreement):
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(np.arange(30) * T_RING, windows, agreement)
+
+
+def test_settled_frequency_rejects_empty_window():
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(np.arange(10) * T_RING, (0.0, 1e-9, 5e-9), 2e-4)
+
+
 # ----------------------------------------------------------------------------
 # Phase and counts
 # ----------------------------------------------------------------------------
@@ -132,6 +169,24 @@ def test_phase_at():
 def test_phase_at_rejects_instant_before_first_edge():
     with pytest.raises(MeasureError):
         measure.phase_at([10e-12], [20e-12, 20e-12 + T_RING], T_RING)
+
+
+def test_alignment():
+    # The ring arrives 0.1 period ahead of the null, so the PFD holds it 0.1 period early
+    phases = 0.40 + np.array([0.001, -0.001, 0.0005, -0.0005])
+    assert measure.alignment(phases, 0.50, T_RING) == pytest.approx(0.1 * T_RING, rel=1e-3)
+    assert measure.alignment(phases, 0.30, T_RING) == pytest.approx(-0.1 * T_RING, rel=1e-3)
+
+    # Phases either side of the wrap average to the wrap, not to half a period
+    assert measure.alignment([0.98, 0.02], 0.05, T_RING) == pytest.approx(0.05 * T_RING, abs=1e-17)
+    assert measure.alignment([0.05], 0.95, T_RING) == pytest.approx(-0.1 * T_RING)
+
+
+@pytest.mark.parametrize("phases, null, period", [([], 0.5, T_RING), ([0.4, float("nan")], 0.5, T_RING),
+                                                  ([0.4], float("nan"), T_RING), ([0.4], 0.5, 0.0)])
+def test_alignment_rejects(phases, null, period):
+    with pytest.raises(MeasureError):
+        measure.alignment(phases, null, period)
 
 
 def test_cycles_per_window():

@@ -75,10 +75,33 @@ def logic_level(name, value):
     return f"V{name} {name}_src 0 {{{value}*vdd}}\nR{name} {name}_src {name} 200\n"
 
 
-def serializer_load(node):
-    """Clock pins of four kit flip-flops and their wire."""
-    lines = [f"Xser{index} 0 vdd {node} ser_d ser_q{index} DFFHQNx2_ASAP7_75t_L" for index in range(4)]
-    return "\n".join(lines) + f"\nVser_d ser_d 0 0\nCser {node} 0 {{4f*wire_scale}}\n"
+# The clock input stage of one DFFHQNx2 as the kit's schematic netlist draws
+# it: the clock inverter, and on its output the second clock inverter and the
+# gates of the four clocked devices (three nMOS fins, one more on the latch
+# side, and two pMOS fins). gumlock.bench.pins compares its pin charge with
+# the kit's extracted cell and its Liberty pin capacitance.
+SERIALIZER_PIN = """.subckt serializer_pin clk vdd vss
+Nclk_n   clk_n clk   vss vss nmos_lvt l=20n nfin=2
+Nclk_p   clk_n clk   vdd vdd pmos_lvt l=20n nfin=2
+Nclkb_n  clk_b clk_n vss vss nmos_lvt l=20n nfin=2
+Nclkb_p  clk_b clk_n vdd vdd pmos_lvt l=20n nfin=2
+Ngate_n  vss   clk_n vss vss nmos_lvt l=20n nfin=4
+Ngate_p  vdd   clk_n vdd vdd pmos_lvt l=20n nfin=2
+Cclk_n   clk_n vss   {0.15f*wire_scale}
+Cclk_b   clk_b vss   {0.15f*wire_scale}
+.ends serializer_pin
+"""
+
+
+def serializer_load(node, supply="vdd", kit=False):
+    """Clock pins of the serializer's four flip-flops and their wire: the
+    input stage of each clock pin, or with kit the kit's whole cells."""
+    if kit:
+        lines = [f"Xser{index} 0 {supply} {node} ser_d ser_q{index} DFFHQNx2_ASAP7_75t_L" for index in range(4)]
+        lines.append("Vser_d ser_d 0 0")
+    else:
+        lines = [SERIALIZER_PIN] + [f"Xser{index} {node} {supply} 0 serializer_pin" for index in range(4)]
+    return "\n".join(lines) + f"\nCser {node} 0 {{4f*wire_scale}}\n"
 
 
 def ring_fixture(band):
@@ -96,10 +119,10 @@ def ring_fixture(band):
     return "\n".join(lines) + "\n"
 
 
-def reference_drive(node, delay="0", periods=None):
+def reference_drive(node, delay="0", supply="vdd"):
     """625 MHz from a kit buffer through its wire."""
     return (f"Vref ref_src 0 pulse(0 {{vdd}} {delay} 20p 20p {{0.5/{F_REF:g}-20p}} {{1/{F_REF:g}}})\n"
-            f"Xrefdrv 0 vdd ref_src {node} BUFx4_ASAP7_75t_L\n"
+            f"Xrefdrv 0 {supply} ref_src {node} BUFx4_ASAP7_75t_L\n"
             f"Cref_in {node} 0 {{4f*wire_scale}}\n")
 
 
@@ -115,7 +138,7 @@ def reference_drive(node, delay="0", periods=None):
 _NODE = re.compile(r"^\s*([\w.#]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
-def _without(text, left_out):
+def without(text, left_out):
     """The text with each left-out instance replaced by the sources that
     hold its outputs at their reset levels, so the analog part sees the
     same inputs as in the full deck."""
@@ -129,17 +152,26 @@ def _without(text, left_out):
     return "\n".join(lines)
 
 
+def with_netlist(ctx, text):
+    return dataclasses.replace(ctx, netlist_text=text)
+
+
+def transient(ctx):
+    """The context for a run that starts with uic. It carries no rshunt, which
+    would leak into vctrl and the filter (7.7 nA at 100 MOhm)."""
+    return dataclasses.replace(ctx, options="")
+
+
 def starting_state(ctx, name, body, left_out, kick):
     """.ic lines for the analog part's nodes, and the kick that starts the ring.
 
     left_out maps instances, in the bench or inside the levels above, to the
     lines that stand in for them in the operating point. Their own nodes
     start from zero."""
-    text = _without(body, left_out)
+    text = without(body, left_out)
     text = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nprint all\necho {spice.DONE}\n.endc", text)
     text = re.sub(r"(?m)^\.ic .*$", "", text)
-    analog = dataclasses.replace(ctx, netlist_text=_without(ctx.netlist_text, left_out))
-    _, log = spice.run(analog, name, text)
+    _, log = spice.run(with_netlist(ctx, without(ctx.netlist_text, left_out)), name, text)
     values = {node: float(value) for node, value in _NODE.findall(log)}
     chosen = {node: value for node, value in values.items() if "#" not in node} | kick
     if not chosen:
@@ -148,7 +180,8 @@ def starting_state(ctx, name, body, left_out, kick):
 
 
 def from_state(ctx, name, body, left_out, kick):
-    """The deck with the analog part's state as its start, run with uic.
+    """The deck with the analog part's state as its start, to run with uic in
+    the context that transient() gives.
 
     KLU runs these decks about 1.5 times faster. It is left out of every
     operating point, since it fails some that the default solver finds."""

@@ -18,7 +18,7 @@ from .ring_band import measure_band
 
 SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
 PULSES = 9
-START = 6.4e-9              # first pulse, after vtail has settled
+START = 3.6e-9              # first pulse, once the ring has settled
 LEVEL = 0.5                 # of vdd, for pulse edges
 G_MAX = 0.09                # rad, largest peak correction the code may give
 KICK = {"xring.p1": 0.6, "xring.n1": 0.1}
@@ -92,7 +92,7 @@ def stable_null(function, points):
 def deck(band, vctrl, code, steer_alt):
     stop = START + (PULSES + 0.6) / common.F_REF
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}"]
-    body.append(common.reference_drive("ref_in").replace("0 vdd ref_src", "0 vbench ref_src"))
+    body.append(common.reference_drive("ref_in", supply="vbench"))
     body.append(common.ring_fixture(band))
     levels = dict(zip(("pw2", "pw1", "pw0"), common.pw_bits(code))) | {"steer_alt": steer_alt}
     body += [common.logic_level(name, value) for name, value in levels.items()]
@@ -219,7 +219,7 @@ def run_code(ctx, band, vctrl, code, steer_alt, ratio_m, period_guess):
     name = f"pw{code}_{'alt' if steer_alt else 'same'}_m{ratio_m}"
     body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt),
                              {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"]}, KICK)
-    folder, _ = spice.run(ctx, name, body)
+    folder, _ = spice.run(common.transient(ctx), name, body)
     return curve(folder, code, steer_alt, ctx.corner.vdd, period_guess)
 
 
@@ -264,12 +264,12 @@ def choose_band(ctx, target, first_guess=6, points=3):
 # Bench
 # ----------------------------------------------------------------------------
 
-def characterise(ctx, ratio_m=15, steer_alt=1, codes=(0, 4, 7)):
-    """Band, vctrl and correction curves at one ratio.
+def characterise(ctx, ratio_m=15, steer_alt=1, first=(2, 4)):
+    """Band, vctrl and the correction curves that the code choice needs at one ratio.
 
-    Codes 0, 4 and 7 are measured first. The peak grows with the width, so
-    the largest code whose peak, interpolated from those, stays within G_MAX
-    is measured too, and a smaller one after it while it still exceeds."""
+    The peak grows with the width, so the largest code whose peak stays
+    within G_MAX is found by bisection from the codes in first, which run
+    side by side."""
     ratio = common.RATIOS[ratio_m]
     target = ratio * common.F_REF
     band, grid, found = choose_band(ctx, target)
@@ -279,15 +279,16 @@ def characterise(ctx, ratio_m=15, steer_alt=1, codes=(0, 4, 7)):
         return [result[0] for result in common.parallel(
             lambda code: run_code(ctx, band, vctrl, code, steer_alt, ratio_m, 1 / target), chosen)]
 
-    curves = {c.code: c for c in measure_codes(list(codes))}
-    known = sorted(curves)
-    estimate = np.interp(np.arange(8), known, [curves[code].peak for code in known])
-    candidate = max([code for code in range(8) if estimate[code] <= G_MAX], default=0)
-    while candidate not in curves or (curves[candidate].peak > G_MAX and candidate > 0):
-        if candidate not in curves:
-            curves[candidate] = measure_codes([candidate])[0]
-        elif candidate > 0:
-            candidate -= 1
+    curves = {c.code: c for c in measure_codes(list(first))}
+    while True:
+        within = [code for code, c in curves.items() if c.peak <= G_MAX]
+        beyond = [code for code, c in curves.items() if c.peak > G_MAX]
+        low = max(within, default=-1)
+        high = min((code for code in beyond if code > low), default=8)
+        if high - low <= 1:
+            break
+        middle = (low + high) // 2
+        curves[middle] = measure_codes([middle])[0]
     return band, grid, found, [curves[code] for code in sorted(curves)]
 
 

@@ -10,13 +10,18 @@ from .. import measure, spice
 from . import common
 
 SETTLE = 1.5e-9
-STOP = 5e-9
+STOP = 4e-9
 
 
 def deck(band, points):
     body = [".param vc=0.35", "Vdd vdd 0 {vdd}", "Vvctrl vctrl 0 {vc}", common.ring_fixture(band)]
-    body.append("Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div ring")
-    body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
+    body.append("Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div ring")
+
+    # An operating point forced by .ic on the ring fails at ss -40 C, so every
+    # point solves the ring's own operating point and starts it with one pulse
+    # on the first cell's injection switches.
+    body.append("Vkick kick_src 0 pwl(0 0 20p 0 40p {vdd} 80p {vdd} 100p 0)")
+    body.append("Rkick kick_src kick 200")
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
@@ -40,31 +45,122 @@ def measure_band(ctx, band, points):
     return found
 
 
-def run(corner_name="tt", temp=None, points=2, bands=range(16)):
+def predicted_edges(ends, band):
+    """Band edges from the end bands, taking the period as linear in the
+    switched capacitance, as the binary band capacitors make it."""
+    (fast_low, fast_high), (slow_low, slow_high) = ends
+    share = band / 15
+
+    def between(fast, slow):
+        return 1 / ((1 - share) / fast + share / slow)
+
+    return between(fast_low, slow_low), between(fast_high, slow_high)
+
+
+def best_pair(edges, target):
+    """The pair of adjacent bands, both in edges, that holds target with the
+    best margin, or None. edges maps band to (low, high)."""
+    pairs = [(band, band + 1) for band in range(15) if band in edges and band + 1 in edges]
+    if not pairs:
+        return None
+    return max(pairs, key=lambda pair: min(inside(edges, pair[0], target), inside(edges, pair[1], target)))
+
+
+def inside(edges, band, target):
+    low, high = edges[band]
+    return min(target - low, high - target) / target
+
+
+def bracketing(edges, targets):
+    """Bands still to measure so that each target's best pair is known. The
+    margin of a pair falls off on both sides of the best one, so only the
+    band that could replace the limiting band of the best measured pair can
+    improve on it."""
+    wanted = set()
+    for target in targets:
+        pair = best_pair(edges, target)
+        if pair is None:
+            continue
+        fast, slow = pair
+        other = fast - 1 if inside(edges, slow, target) < inside(edges, fast, target) else slow + 1
+        if 0 <= other <= 15 and other not in edges:
+            wanted.add(other)
+    return wanted
+
+
+def search(measure_bands, targets):
+    """Measure the end bands, then the pairs that the end bands predict for
+    each target, then the bands that could still improve a target's best
+    pair, until none can. measure_bands(bands) measures the given bands and
+    returns every band measured so far as band -> (low, high)."""
+    edges = measure_bands([0, 15])
+    guess = {band: predicted_edges((edges[0], edges[15]), band) for band in range(16)}
+    edges = measure_bands(sorted({band for target in targets for band in best_pair(guess, target)} - set(edges)))
+    while wanted := bracketing(edges, targets):
+        edges = measure_bands(sorted(wanted))
+    return edges
+
+
+def run(corner_name="tt", temp=None, points=2, every_band=False):
+    """Band edges at the vctrl range's ends, for every band or for the bands
+    that bracket the four frequencies and the two end bands."""
     ctx = common.context("ring_band", corner_name, temp)
     low, high = common.vctrl_range(ctx.corner.vdd)
     grid = list(np.linspace(low, high, points))
-    curves = common.parallel(lambda band: measure_band(ctx, band, grid), bands)
+    curves = {}
 
-    bands = [(min(curve), max(curve)) for curve in curves]
-    for band, curve in enumerate(curves):
-        if not all(np.diff(curve) > 0):
-            raise common.BenchError(f"band {band} does not rise with vctrl: {curve}")
-    margin, table = measure.cover_margin_pct(bands, common.TARGETS)
+    def add(bands):
+        bands = sorted(set(bands) - set(curves))
+        for band, curve in zip(bands, common.parallel(lambda band: measure_band(ctx, band, grid), bands)):
+            if not all(np.diff(curve) > 0):
+                raise common.BenchError(f"band {band} does not rise with vctrl: {curve}")
+            curves[band] = curve
 
+    if every_band:
+        add(range(16))
+    else:
+        search(lambda bands: add(bands) or {band: (min(c), max(c)) for band, c in curves.items()}, common.TARGETS)
+
+    bands = {band: (min(curve), max(curve)) for band, curve in curves.items()}
+    margin, table = cover_margin(bands, common.TARGETS)
     with open(ctx.folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band"] + [f"vctrl_{value:.3f}" for value in grid])
-        for band, curve in enumerate(curves):
-            writer.writerow([band] + [f"{value:.6e}" for value in curve])
+        for band in sorted(curves):
+            writer.writerow([band] + [f"{value:.6e}" for value in curves[band]])
     return grid, curves, margin, table
+
+
+def cover_margin(bands, targets):
+    """Least cover margin over the measured bands, taking only pairs whose
+    two bands were both measured."""
+    ordered = sorted(bands)
+    runs, run_now = [], [ordered[0]]
+    for band in ordered[1:]:
+        if band == run_now[-1] + 1:
+            run_now.append(band)
+        else:
+            runs.append(run_now)
+            run_now = [band]
+    runs.append(run_now)
+    best = {}
+    for run_bands in (run_bands for run_bands in runs if len(run_bands) > 1):
+        _, table = measure.cover_margin_pct([bands[band] for band in run_bands], targets)
+        for target, pair, value in table:
+            if target not in best or value > best[target][1]:
+                best[target] = ((run_bands[pair[0]], run_bands[pair[1]]), value)
+    missing = [target for target in targets if target not in best]
+    if missing:
+        raise common.BenchError(f"no measured pair of adjacent bands for {missing}")
+    table = [(target, *best[target]) for target in targets]
+    return min(value for _, _, value in table), table
 
 
 def oscillator_gain(grid, curves, target):
     """Gain of the band whose curve holds target nearest its middle, in Hz/V."""
     best = None
     middle = 0.5 * (grid[0] + grid[-1])
-    for band, curve in enumerate(curves):
+    for band, curve in sorted(curves.items()):
         if curve[0] <= target <= curve[-1]:
             vctrl = float(np.interp(target, curve, grid))
             if best is None or abs(vctrl - middle) < abs(best[1] - middle):
@@ -76,8 +172,8 @@ def oscillator_gain(grid, curves, target):
     return band, vctrl, gain
 
 
-def main(corner_name, temp):
-    grid, curves, margin, table = run(corner_name, temp)
+def main(corner_name, temp, every_band=False):
+    grid, curves, margin, table = run(corner_name, temp, every_band=every_band)
     for target, pair, value in table:
         common.note(f"{target / 1e9:.4f} GHz in bands {pair[0]} and {pair[1]}, margin {value:.2f} %")
     band, vctrl, gain = oscillator_gain(grid, curves, 7.5 * common.F_REF)
@@ -86,4 +182,5 @@ def main(corner_name, temp):
     common.figure("kvco_ghz_per_v", gain / 1e9)
     common.figure("band0_high_ghz", curves[0][-1] / 1e9)
     common.figure("band15_low_ghz", curves[15][0] / 1e9)
+    common.figure("bands_measured", len(curves))
     return 0
