@@ -108,7 +108,7 @@ def test_vctrl_for_interpolates_and_refuses_outside():
 
 def test_oscillator_gain_picks_band_nearest_middle():
     grid = [0.15, 0.35, 0.55]
-    curves = [[5.0e9, 5.5e9, 6.0e9], [4.4e9, 4.7e9, 5.0e9], [4.0e9, 4.3e9, 4.6875e9]]
+    curves = dict(enumerate([[5.0e9, 5.5e9, 6.0e9], [4.4e9, 4.7e9, 5.0e9], [4.0e9, 4.3e9, 4.6875e9]]))
     band, vctrl, gain = oscillator_gain(grid, curves, 4.7e9)
     assert band == 1
     assert vctrl == pytest.approx(0.35)
