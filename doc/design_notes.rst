@@ -47,13 +47,43 @@ and its fix. All runs named are schematic simulations.
     In the standalone two-run form at tt (divider tap on cell 3, pw code 2)
     the ten transistor cycles held exactly 15 ring periods in every ref2
     period, but the ring's phase at the pulses moved away from the null by
-    about 0.03 of a period a pulse, from +0.05 to +0.32. The ring ran about
-    0.4 % faster than in the open-loop runs that set vctrl, which have
-    cp_en and inj_en low. The likely cause is the bias: the charge pump
-    draws its current from the same pbias node once cp_en rises, and the
-    weak reference amplifier lets ibias_ring move. Not mended yet; the
-    open-loop runs should be made with the charge pump enabled, or the
-    ring's bias decoupled from the pump's.
+    about 0.03 of a period a pulse. The ring ran about 0.4 % faster than in
+    the open-loop runs that set vctrl. These notes first blamed the charge
+    pump for loading the bias cell's pbias node. That cannot happen, since
+    the pump's sources run into its dummy node whether cp_en is high or low.
+    The cause was the start of every whole-top run (design review DR-16).
+    Its operating point was solved with cp_en and preset low, so vctrl
+    floated near 13 mV, and .ic then set vctrl to its preset while vtail
+    kept its value from the floating operating point. vtail relaxed through
+    the replica's filter for several ns, so the free runs that set the
+    preset read the ring slow. Two free runs of the whole top at tt, band 6,
+    vctrl 0.3858 V, first-cut blocks, 12 ns each, show it (standalone runs
+    of this commit's loop deck on the first-cut netlists).
+
+    ==================  ===========  ===========  ===========  ===========
+    Start               2 to 4 ns    4 to 6 ns    6 to 9 ns    9 to 12 ns
+    ==================  ===========  ===========  ===========  ===========
+    vctrl floating      4.64590 GHz  4.67022 GHz  4.69004 GHz  4.70343 GHz
+    vctrl held          4.72099 GHz  4.71945 GHz  4.71945 GHz  4.71978 GHz
+    ==================  ===========  ===========  ===========  ===========
+
+    The window from 6 to 9 ns that set the preset read 0.63 % slow. Every
+    whole-top run now starts from an operating point solved with vctrl held
+    at its preset by a source in place of the loop filter, and runs its
+    transient without rshunt. A free run's frequency is used only when the
+    windows from 3 to 5 ns and from 5 to 7 ns agree within 0.02 %. The held
+    start's first window, 2 to 4 ns, is still 0.033 % fast, so the windows
+    begin at 3 ns.
+
+1.6 Earliest first pulse
+    With a consistent start the ring settles within about 3 ns, but the
+    divider gives its first fdiv edge about 15 ring periods (3.2 ns) after
+    the reset release, and the release must be free to move over a whole
+    ref2 period to line fdiv up with ref2. Until its first fdiv edge the
+    PFD holds up high, so a charge pump enabled before then charges the
+    filter by about 70 mV through R1. The loop bench therefore enables
+    injection before the first pulse near 3 ns and the charge pump 0.3 ns
+    after the first fdiv edge, which the open-loop run predicts.
 
 2. Injection generator
 ----------------------
@@ -116,6 +146,19 @@ and its fix. All runs named are schematic simulations.
     R1 C1 alone is a 200 ns time constant, so vmid cannot settle the filter
     to millivolts within 300 ns whatever its source impedance. The start-up
     sequence must allow about 1 us, or preset C1 directly.
+
+3.4 Operating point of the ring band deck at ss -40 C
+    The ring band deck forced the ring's first outputs apart with .ic in
+    its operating point. At ss -40 C the operating point of band 10 failed
+    (gmin and source stepping, then timestep too small at the bias cell's
+    enable inverter), so that end of ss gave no figure. Driving the bias
+    enable through a real edge did not serve, because the bias cell takes
+    far longer than the 4 ns run to start (pbias moved by about 8 mV a ns
+    in a standalone run at tt, band 6). Every point now solves the ring's
+    own operating point with no .ic, and one 40 ps pulse on the first
+    cell's injection switch starts the ring. Band 10 at ss -40 C then runs
+    at 2.1355 and 2.9744 GHz at the two ends of the vctrl range (standalone
+    run, schematic), within 0.02 % from 2 ns on.
 
 5. Measurement
 --------------

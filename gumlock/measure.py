@@ -155,6 +155,26 @@ def settled_frequency(edges, windows, agreement):
     return second
 
 
+def tuning_point(vctrl, frequency, target):
+    """vctrl at which a tuning curve reaches target, and its slope there, from
+    the parabola through three points (a line through two). The curve must
+    rise with vctrl and hold target."""
+    vctrl = _edges(vctrl, least=2, what="vctrl points")
+    frequency = np.asarray(frequency, dtype=float).ravel()
+    if frequency.shape != vctrl.shape or vctrl.size > 3:
+        raise MeasureError(f"{frequency.size} frequencies for {vctrl.size} vctrl points, two or three needed")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the curve does not rise with vctrl")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:.6g} Hz lies outside the curve's {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    curve = np.polynomial.Polynomial.fit(vctrl, frequency, vctrl.size - 1)
+    roots = [root.real for root in (curve - target).roots()
+             if abs(root.imag) < 1e-12 and vctrl[0] - 1e-12 <= root.real <= vctrl[-1] + 1e-12]
+    if len(roots) != 1:
+        raise MeasureError(f"the curve reaches {target:.6g} Hz {len(roots)} times within its range")
+    return float(roots[0]), float(curve.deriv()(roots[0]))
+
+
 # ----------------------------------------------------------------------------
 # Phase and counts
 # ----------------------------------------------------------------------------

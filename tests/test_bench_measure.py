@@ -148,3 +148,52 @@ def test_period_means_without_samples_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(common.BenchError):
         period_means(time, time, np.array([0.31e-9, 0.32e-9]))
+
+
+# ----------------------------------------------------------------------------
+# Timing plan of the closed run
+# ----------------------------------------------------------------------------
+
+def plan_for(null, ref2_edge, clocks=2):
+    from types import SimpleNamespace
+    from gumlock.bench.loop import Latency, timing_plan
+    period = 1 / 4.6875e9
+    ring = 0.013e-9 + np.arange(60) * period
+    waves = SimpleNamespace(ring=ring, ref=0.1e-9 + np.arange(8) * 1.6e-9, clk_div=ring + 35e-12,
+                            time=np.array([0.0, 8e-9]))
+    late = Latency(clocks=clocks, divider_delay=25e-12, ref2_edge=ref2_edge, refdiv_delay=40e-12)
+    return timing_plan(waves, period, late, null, 60e-12, 0.25), waves, late, period
+
+
+@pytest.mark.parametrize("null", [0.1, 0.45, 0.9])
+@pytest.mark.parametrize("ref2_edge, clocks", [(0, 2), (1, 9)])
+def test_timing_plan_places_the_first_pulse_and_fdiv(null, ref2_edge, clocks):
+    plan, waves, late, period = plan_for(null, ref2_edge, clocks)
+    pulse_edge = plan.first_pulse - 60e-12
+    shifted = waves.ref + plan.ref_delay
+    assert np.min(np.abs(shifted - pulse_edge)) < 1e-15
+    assert 0 <= plan.ref_delay < 1.6e-9
+
+    # arrival phase of the first pulse, in its side's frame
+    before = waves.ring[waves.ring <= plan.first_pulse][-1]
+    shift = 0.5 if plan.side == "b" else 0.0
+    assert ((plan.first_pulse - before) / period + shift) % 1.0 == pytest.approx((null + 0.25) % 1.0, abs=1e-9)
+
+    # ref2 toggles before the pulse, and its parity gives the side
+    refs = shifted[shifted > plan.release]
+    edge = int(np.argmin(np.abs(refs - pulse_edge)))
+    assert edge >= late.ref2_edge
+    assert (edge - late.ref2_edge) % 2 == (1 if plan.side == "b" else 0)
+
+    # release midway between divider clocks, pump after the first edges, fdiv within half a period
+    clocks = waves.clk_div
+    index = np.searchsorted(clocks, plan.release)
+    assert plan.release == pytest.approx(0.5 * (clocks[index - 1] + clocks[index]))
+    assert abs(plan.expected_error) <= 0.5 * period + 1e-15
+    assert plan.cp_enable > plan.release
+
+
+def test_timing_plan_fails_when_the_dividers_cannot_line_up():
+    # ref2 first rises a whole reference period after fdiv, whatever the release
+    with pytest.raises(common.BenchError):
+        plan_for(0.45, 1, 2)

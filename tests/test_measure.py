@@ -149,6 +149,32 @@ def test_settled_frequency_rejects_empty_window():
         measure.settled_frequency(np.arange(10) * T_RING, (0.0, 1e-9, 5e-9), 2e-4)
 
 
+def test_tuning_point_on_a_parabola():
+    # f = 3.5 GHz + 2 GHz/V (v - 0.15) + 10 GHz/V2 (v - 0.15)^2, reaching 4.6875 GHz at v = 0.3694 V
+    grid = np.array([0.15, 0.35, 0.55])
+    curve = 3.5e9 + 2e9 * (grid - 0.15) + 10e9 * (grid - 0.15) ** 2
+    vctrl, gain = measure.tuning_point(grid, curve, 4.6875e9)
+    expected = 0.15 + (-2e9 + np.sqrt(4e18 + 40e9 * 1.1875e9)) / 20e9
+    assert vctrl == pytest.approx(expected, rel=1e-9)
+    assert gain == pytest.approx(2e9 + 20e9 * (expected - 0.15), rel=1e-9)
+
+    # Two points give the line
+    vctrl, gain = measure.tuning_point([0.15, 0.55], [4.0e9, 5.0e9], 4.5e9)
+    assert (vctrl, gain) == (pytest.approx(0.35), pytest.approx(2.5e9))
+
+
+@pytest.mark.parametrize("grid, curve, target", [
+    ([0.15, 0.35, 0.55], [4.0e9, 4.5e9, 5.0e9], 5.1e9),
+    ([0.15, 0.35, 0.55], [5.0e9, 4.5e9, 4.0e9], 4.6e9),
+    ([0.15, 0.35, 0.55], [4.0e9, float("nan"), 5.0e9], 4.6e9),
+    ([0.15, 0.35], [4.0e9, 4.5e9, 5.0e9], 4.6e9),
+    ([0.35, 0.15, 0.55], [4.5e9, 4.0e9, 5.0e9], 4.6e9),
+])
+def test_tuning_point_rejects(grid, curve, target):
+    with pytest.raises(MeasureError):
+        measure.tuning_point(grid, curve, target)
+
+
 # ----------------------------------------------------------------------------
 # Phase and counts
 # ----------------------------------------------------------------------------

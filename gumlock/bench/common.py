@@ -173,7 +173,11 @@ def starting_state(ctx, name, body, left_out, kick):
     text = re.sub(r"(?m)^\.ic .*$", "", text)
     _, log = spice.run(with_netlist(ctx, without(ctx.netlist_text, left_out)), name, text)
     values = {node: float(value) for node, value in _NODE.findall(log)}
-    chosen = {node: value for node, value in values.items() if "#" not in node} | kick
+    # A node that a source to ground sets needs no initial condition, and
+    # KLU cannot give one to a node that only the source touches.
+    fixed = {words[1].lower() for words in (line.split() for line in text.splitlines())
+             if len(words) > 2 and words[0][0] in "vV" and words[2] == "0"}
+    chosen = {node: value for node, value in values.items() if "#" not in node and node not in fixed} | kick
     if not chosen:
         raise BenchError(f"{name}: the operating point printed no node")
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(chosen.items())) + "\n"

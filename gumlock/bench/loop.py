@@ -23,13 +23,13 @@ from .injection import characterise, choose_code, pulses
 
 RATIO_M = 15
 PHASE_STEP = 0.25           # ring periods from the lock point at the first pulse
-FIRST_PULSE = 3.0e-9        # earliest first pulse
+FIRST_PULSE = 3.8e-9        # earliest first pulse
 FREE_RELEASE = 0.5e-9       # rst_n in the free runs
-FREE_STOP = 7.0e-9
-FREE_WINDOWS = (2.5e-9, 4.5e-9, 6.5e-9)
+FREE_STOP = 7.2e-9
+FREE_WINDOWS = (3.0e-9, 5.0e-9, 7.0e-9)
 MIN_RELEASE = 0.3e-9
 RELEASE_CLEARANCE = 0.15e-9 # release to the nearest reference edge
-CP_AFTER_FDIV = 0.3e-9
+CP_AFTER_EDGES = 0.3e-9
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
 FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relative
 PRESET_RUNS = 5
@@ -158,9 +158,9 @@ def preset(ctx, band, code, vctrl, gain, target, period_guess):
         frequency, waves = free_run(ctx, band, code, vctrl, period_guess, f"free_run{attempt}")
         error = frequency - target
         common.note(f"free run {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz")
-        if abs(error) < FREE_TOLERANCE * target:
-            return vctrl, waves, 1 / frequency
         tried.append((vctrl, frequency))
+        if abs(error) < FREE_TOLERANCE * target:
+            return vctrl, waves, 1 / frequency, gain
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         vctrl -= error / gain
@@ -194,48 +194,69 @@ class Plan:
     ref_delay: float        # added to the reference source's delay
     release: float          # rst_n rises
     inj_enable: float       # inj_en rises
-    cp_enable: float        # cp_en rises, once the PFD has seen its first fdiv edge
+    cp_enable: float        # cp_en rises, once the PFD has seen its first edges
     first_pulse: float
     expected_error: float   # fdiv less ref2 once the ring has moved by the phase step
+    side: str               # side of the first pulse
 
 
 def timing_plan(waves, period, late, null, centre, phase_step):
     """Reference delay, reset release and enable times for the closed run.
 
-    The first pulse lands phase_step periods ahead of the null, and fdiv is
-    placed as near a ref2 edge as a whole number of ring periods allows,
-    counting the phase step that the lock will take back. The release is
-    placed midway between divider clocks and away from reference edges, so
-    the dividers leave reset as they did in the open-loop run. The charge
-    pump is enabled only after the PFD has seen its first fdiv edge, since
-    until then it holds up high."""
-    ring = waves.ring[waves.ring > FIRST_PULSE]
-    pulse = ring[0] + ((null + phase_step) % 1.0) * period
-    pulse_edge = pulse - centre
-    ref_delay = pulse_edge - waves.ref[waves.ref < pulse_edge][-1]
-    shifted = waves.ref + ref_delay
-
-    best = None
-    for before, after_clock in zip(waves.clk_div[:-1], waves.clk_div[1:]):
-        release = 0.5 * (before + after_clock)
-        if release < MIN_RELEASE:
-            continue
-        refs = shifted[shifted > release]
-        clocks = waves.clk_div[waves.clk_div > release]
-        if np.min(np.abs(shifted - release)) < RELEASE_CLEARANCE or refs.size <= late.ref2_edge:
-            continue
-        if clocks.size < late.clocks:
-            break
-        fdiv_first = clocks[late.clocks - 1] + late.divider_delay
-        cp_enable = fdiv_first + CP_AFTER_FDIV
-        ref2_edges = refs[late.ref2_edge::2] + late.refdiv_delay
-        error = (fdiv_first + phase_step * period) - ref2_edges[0]
-        error = (error + T_REF) % (2 * T_REF) - T_REF
-        if best is None or abs(error) < abs(best[1]):
-            best = (float(release), error, float(cp_enable))
-    if best is None:
+    The first pulse lands phase_step periods ahead of the null, on the side
+    that the release gives it. The reset release starts both dividers, so
+    fdiv's first edge always comes within a reference period before ref2's,
+    and only moving the first pulse by whole ring periods reaches every
+    alignment of fdiv with ref2. Of every ring edge that the first pulse can
+    follow and every release, the plan keeps the one that places fdiv
+    nearest a ref2 edge, counting the phase step that the lock will take
+    back, and the earliest on a tie. ref2 must already toggle at the first
+    pulse, or the side latch steers every pulse to inj_a. The release lies
+    midway between divider clocks and away from reference edges, so the
+    dividers leave reset as they did in the open-loop run. The charge pump
+    is enabled once the PFD has seen both its first ref2 and its first fdiv
+    edge, since until then it holds up or dn high."""
+    # a whole ref2 period of releases before the first pulse
+    earliest = max(FIRST_PULSE, MIN_RELEASE + (late.ref2_edge + 2) * T_REF + RELEASE_CLEARANCE)
+    edges = waves.ring[waves.ring > earliest][:RATIO_M + 1]
+    candidates = []
+    for first_edge in edges:
+        for side, shift in (("a", 0.0), ("b", 0.5)):
+            pulse = first_edge + ((null + phase_step - shift) % 1.0) * period
+            pulse_edge = pulse - centre
+            ref_delay = pulse_edge - waves.ref[waves.ref < pulse_edge][-1]
+            if ref_delay >= T_REF:
+                continue
+            shifted = waves.ref + ref_delay
+            for before, after_clock in zip(waves.clk_div[:-1], waves.clk_div[1:]):
+                release = 0.5 * (before + after_clock)
+                if release < MIN_RELEASE or np.min(np.abs(shifted - release)) < RELEASE_CLEARANCE:
+                    continue
+                refs = shifted[shifted > release]
+                if refs.size == 0 or refs[0] > pulse_edge + 1e-12:
+                    break
+                edge = int(np.argmin(np.abs(refs - pulse_edge)))
+                if edge < late.ref2_edge:
+                    break
+                if (edge - late.ref2_edge) % 2 != (0 if side == "a" else 1):
+                    continue
+                clocks = waves.clk_div[waves.clk_div > release]
+                if clocks.size < late.clocks:
+                    break
+                fdiv_first = clocks[late.clocks - 1] + late.divider_delay
+                ref2_first = refs[late.ref2_edge] + late.refdiv_delay
+                error = (fdiv_first + phase_step * period) - ref2_first
+                error = (error + T_REF) % (2 * T_REF) - T_REF
+                plan = Plan(ref_delay, float(release), pulse_edge - 0.75 * T_REF,
+                            max(fdiv_first, ref2_first) + CP_AFTER_EDGES, pulse, error, side)
+                candidates.append((round(abs(error) * 1e13), pulse, release, plan))
+    if not candidates:
         raise common.BenchError("no reset release lines fdiv up with ref2")
-    return Plan(ref_delay, best[0], pulse_edge - 0.75 * T_REF, best[2], pulse, best[1])
+    best = min(candidates, key=lambda candidate: candidate[:3])[3]
+    if abs(best.expected_error) > 0.5 * period:
+        raise common.BenchError(f"fdiv lands {best.expected_error * 1e12:.0f} ps from ref2 at best, since the "
+                                "dividers' reset latencies leave no release that lines them up")
+    return best
 
 
 # ----------------------------------------------------------------------------
@@ -260,12 +281,14 @@ def write_track(path, instants, phases, ref2_centres, vctrl_means, counts):
 def closed_loop(ctx, band, chosen, vctrl, gain, target):
     """The whole transistor loop from a quarter period off, to lock."""
     free = target - chosen.mean / (2 * math.pi) * common.F_REF
-    vctrl, waves, period = preset(ctx, band, chosen.code, vctrl + (free - target) / gain, gain, free, 1 / target)
+    vctrl, waves, period, gain = preset(ctx, band, chosen.code, vctrl + (free - target) / gain, gain, free,
+                                        1 / target)
     late = latency(waves, FREE_RELEASE)
     plan = timing_plan(waves, period, late, chosen.null, chosen.centre, PHASE_STEP)
-    common.note(f"preset vctrl {vctrl:.5f} V, divider latency {late.clocks} clocks, reference delay "
+    common.note(f"preset vctrl {vctrl:.5f} V, gain {gain / 1e9:.2f} GHz/V, divider latency {late.clocks} clocks, reference delay "
                 f"{plan.ref_delay * 1e12:.1f} ps, release {plan.release * 1e9:.3f} ns, charge pump on at "
-                f"{plan.cp_enable * 1e9:.3f} ns, expected PFD error {plan.expected_error * 1e12:.1f} ps")
+                f"{plan.cp_enable * 1e9:.3f} ns, first pulse on inj_{plan.side} at {plan.first_pulse * 1e9:.3f} ns, "
+                f"expected PFD error {plan.expected_error * 1e12:.1f} ps")
 
     stop = plan.first_pulse + (SETTLE_PERIODS + LOCK_WINDOW) * T_REF
     body = deck(band, chosen.code, vctrl, plan.ref_delay, plan.release, plan.inj_enable, plan.cp_enable, stop, True)
@@ -284,12 +307,17 @@ def closed_loop(ctx, band, chosen, vctrl, gain, target):
 
     window = loop.time[-1] - LOCK_WINDOW * T_REF
     final = float(np.median(phases[instants > window]))
-    settle = measure.settling_time(instants, phases - final, 0.01) - plan.first_pulse
+    try:
+        settle = measure.settling_time(instants, phases - final, 0.01) - plan.first_pulse
+    except measure.MeasureError as error:
+        common.note(f"no settling time: {error}")
+        settle = None
     t_align = measure.alignment(phases[instants > window], chosen.null, 1 / target)
     power = measure.mean_power(loop.time, loop.supply, ctx.corner.vdd, window, loop.time[-1])
     common.figure("locked", 1 if report.locked else 0)
     common.figure("power_mw", power * 1e3)
-    common.figure("settle_ns", settle * 1e9)
+    if settle is not None:
+        common.figure("settle_ns", settle * 1e9)
     common.figure("t_align_ps", t_align * 1e12)
     common.figure("phase_drift_pct", report.phase_drift * 100)
     common.figure("vctrl_v", float(np.mean(loop.vctrl[loop.time > window])))
@@ -304,8 +332,7 @@ def main(corner_name, temp):
     # band and injection benches
     band, grid, found, curves = characterise(ctx, RATIO_M, 1)
     chosen = choose_code(curves)
-    vctrl = float(np.interp(target, found, grid))
-    gain = float(np.interp(vctrl, grid, np.gradient(found, grid)))
+    vctrl, gain = measure.tuning_point(grid, found, target)
     common.note(f"band {band}, pw code {chosen.code}, peak {chosen.peak:.4f} rad, mean {chosen.mean:.4f} rad, "
                 f"null {chosen.null:.3f}, centre {chosen.centre * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
 
