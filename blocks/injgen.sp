@@ -4,29 +4,69 @@
 .subckt injgen vdd vss ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b
 
 * ----------------------------------------------------------------------------
-* Side and enable latches
+* Side and enable flops
 * ----------------------------------------------------------------------------
-* Both are clocked on the falling reference edge, about 800 ps from any pulse.
-* inj_en is latched too, because the logic that drives it runs from ref2 and
-* would otherwise change it during a pulse.
+* TSPC flops clocked by ref_n sample on the falling reference edge, about
+* 800 ps from any pulse. steer_alt and inj_en are sampled with ref2, because
+* the logic that drives them runs from ref2 and could change them during a
+* pulse. Each flop output floats while ref is high. A pulse reads it within
+* 100 ps of the rising edge, and the next falling edge drives it again.
 
-Xref_inv   vss vdd ref ref_n                 INVx1_ASAP7_75t_L
-Xside_ff   vss vdd ref_n ref2 latch_n        DFFHQNx1_ASAP7_75t_L
-Xenable_ff vss vdd ref_n inj_en enable_n     DFFHQNx1_ASAP7_75t_L
+* clock inverter
+* Five fins set the load on ref, and with it the pulse centre delay that the
+* ref2 path's delay replica matches. Change them only together with it.
+Mref_n_n     ref_n      ref       vss        vss nmos_lvt l=20n nfin=5  $ load on ref, sharp clock edges
+Mref_n_p     ref_n      ref       vdd        vdd pmos_lvt l=20n nfin=5  $ load on ref, sharp clock edges
+
+* side flop, first stage NAND(ref2, steer_alt)
+Mside_d_p    side_x     ref2      vdd        vdd pmos_lvt l=20n nfin=1  $ 800 ps to settle, minimum
+Mside_a_p    side_x     steer_alt vdd        vdd pmos_lvt l=20n nfin=1  $ 800 ps to settle, minimum
+Mside_c1     side_1     ref_n     side_x     vdd pmos_lvt l=20n nfin=1  $ minimum clock load
+Mside_d_n    side_1     ref2      side_s     vss nmos_lvt l=20n nfin=1  $ 800 ps to settle, minimum
+Mside_a_n    side_s     steer_alt vss        vss nmos_lvt l=20n nfin=1  $ 800 ps to settle, minimum
+
+* side flop, second and output stages
+Mside_c2_p   side_2     ref_n     vdd        vdd pmos_lvt l=20n nfin=1  $ precharge only
+Mside_e      side_2     side_1    side_y     vss nmos_lvt l=20n nfin=1  $ 800 ps to evaluate, minimum
+Mside_c2_n   side_y     ref_n     vss        vss nmos_lvt l=20n nfin=1  $ 800 ps to evaluate, minimum
+Mside_q_p    side_n     side_2    vdd        vdd pmos_lvt l=20n nfin=1  $ drives an inverter and a NOR input
+Mside_c3     side_n     ref_n     side_z     vss nmos_lvt l=20n nfin=1  $ drives an inverter and a NOR input
+Mside_q_n    side_z     side_2    vss        vss nmos_lvt l=20n nfin=1  $ drives an inverter and a NOR input
+
+* enable flop
+Menable_d_p  enable_x   inj_en    vdd        vdd pmos_lvt l=20n nfin=1  $ as the side flop
+Menable_c1   enable_1   ref_n     enable_x   vdd pmos_lvt l=20n nfin=1  $ as the side flop
+Menable_d_n  enable_1   inj_en    vss        vss nmos_lvt l=20n nfin=1  $ as the side flop
+Menable_c2_p enable_2   ref_n     vdd        vdd pmos_lvt l=20n nfin=1  $ as the side flop
+Menable_e    enable_2   enable_1  enable_y   vss nmos_lvt l=20n nfin=1  $ as the side flop
+Menable_c2_n enable_y   ref_n     vss        vss nmos_lvt l=20n nfin=1  $ as the side flop
+Menable_q_p  enable_n   enable_2  vdd        vdd pmos_lvt l=20n nfin=1  $ drives two NOR inputs
+Menable_c3   enable_n   ref_n     enable_z   vss nmos_lvt l=20n nfin=1  $ drives two NOR inputs
+Menable_q_n  enable_z   enable_2  vss        vss nmos_lvt l=20n nfin=1  $ drives two NOR inputs
 
 * side select
-* A pulse fires inj_b only when steer_alt is high and the latched ref2 is high,
+* A pulse fires inj_b only when the sampled steer_alt and ref2 are both high,
 * and inj_a otherwise, so the edge where ref2 rises always fires inj_a.
-Xalt_inv   vss vdd steer_alt alt_n           INVx1_ASAP7_75t_L
-Xside      vss vdd latch_n alt_n side        NOR2xp33_ASAP7_75t_L
-Xside_inv  vss vdd side side_n               INVx1_ASAP7_75t_L
-Xselect_a  vss vdd side enable_n select_a    NOR2xp33_ASAP7_75t_L
-Xselect_b  vss vdd side_n enable_n select_b  NOR2xp33_ASAP7_75t_L
+Mside_inv_n  side       side_n    vss        vss nmos_lvt l=20n nfin=1  $ drives one NOR input
+Mside_inv_p  side       side_n    vdd        vdd pmos_lvt l=20n nfin=1  $ drives one NOR input
+
+Mselect_a_p1 select_ax  enable_n  vdd        vdd pmos_lvt l=20n nfin=2  $ two in series hold select high through the pulse
+Mselect_a_p2 select_a   side      select_ax  vdd pmos_lvt l=20n nfin=2  $ two in series hold select high through the pulse
+Mselect_a_n1 select_a   side      vss        vss nmos_lvt l=20n nfin=1  $ holds the unselected gate off
+Mselect_a_n2 select_a   enable_n  vss        vss nmos_lvt l=20n nfin=1  $ holds the unselected gate off
+
+Mselect_b_p1 select_bx  enable_n  vdd        vdd pmos_lvt l=20n nfin=2  $ same as select_a
+Mselect_b_p2 select_b   side_n    select_bx  vdd pmos_lvt l=20n nfin=2  $ same as select_a
+Mselect_b_n1 select_b   side_n    vss        vss nmos_lvt l=20n nfin=1  $ same as select_a
+Mselect_b_n2 select_b   enable_n  vss        vss nmos_lvt l=20n nfin=1  $ same as select_a
 
 * code complement for the start line
-Xpw0_inv   vss vdd pw0 pw0_n                 INVxp33_ASAP7_75t_L
-Xpw1_inv   vss vdd pw1 pw1_n                 INVxp33_ASAP7_75t_L
-Xpw2_inv   vss vdd pw2 pw2_n                 INVxp33_ASAP7_75t_L
+Mpw0_n       pw0_n      pw0       vss        vss nmos_lvt l=20n nfin=1  $ static switch gate, minimum
+Mpw0_p       pw0_n      pw0       vdd        vdd pmos_lvt l=20n nfin=1  $ static switch gate, minimum
+Mpw1_n       pw1_n      pw1       vss        vss nmos_lvt l=20n nfin=1  $ static switch gate, minimum
+Mpw1_p       pw1_n      pw1       vdd        vdd pmos_lvt l=20n nfin=1  $ static switch gate, minimum
+Mpw2_n       pw2_n      pw2       vss        vss nmos_lvt l=20n nfin=1  $ static switch gate, minimum
+Mpw2_p       pw2_n      pw2       vdd        vdd pmos_lvt l=20n nfin=1  $ static switch gate, minimum
 
 * ----------------------------------------------------------------------------
 * Start line
@@ -82,7 +122,7 @@ Mgate_a_p3 gate_a select_a vdd vdd pmos_lvt l=20n nfin=1        $ holds the unse
 Mgate_a_n1 gate_a select_a stack_a1 vss nmos_lvt l=20n nfin=3   $ three in series, each sized for a fast fall
 Mgate_a_n2 stack_a1 start stack_a2 vss nmos_lvt l=20n nfin=3    $ three in series, each sized for a fast fall
 Mgate_a_n3 stack_a2 end_n vss vss nmos_lvt l=20n nfin=3         $ three in series, each sized for a fast fall
-Mdrive_a_n inj_a gate_a vss vss nmos_lvt l=20n nfin=3           $ 4 switch gates of 2 fins and 1 fF of wire
+Mdrive_a_n inj_a gate_a vss vss nmos_lvt l=20n nfin=3           $ 4 switch gates of 1 fin and 1 fF of wire
 Mdrive_a_p inj_a gate_a vdd vdd pmos_lvt l=20n nfin=3           $ full rail within the narrowest pulse
 
 Mgate_b_p1 gate_b start vdd vdd pmos_lvt l=20n nfin=2           $ same as side a
@@ -98,34 +138,45 @@ Mdrive_b_p inj_b gate_b vdd vdd pmos_lvt l=20n nfin=3           $ same as side a
 * Local wires
 * ----------------------------------------------------------------------------
 
-Cref_n     ref_n    vss {0.15f*wire_scale}
-Clatch_n   latch_n  vss {0.15f*wire_scale}
-Cenable_n  enable_n vss {0.15f*wire_scale}
-Calt_n     alt_n    vss {0.15f*wire_scale}
-Cside      side     vss {0.15f*wire_scale}
-Cside_n    side_n   vss {0.15f*wire_scale}
-Cselect_a  select_a vss {0.15f*wire_scale}
-Cselect_b  select_b vss {0.15f*wire_scale}
-Cpw0_n     pw0_n    vss {0.15f*wire_scale}
-Cpw1_n     pw1_n    vss {0.15f*wire_scale}
-Cpw2_n     pw2_n    vss {0.15f*wire_scale}
-Cstart1    start1   vss {0.15f*wire_scale}
-Cstart_w0  start_c0 vss {0.15f*wire_scale}
-Cstart_w1  start_c1 vss {0.15f*wire_scale}
-Cstart_w2  start_c2 vss {0.15f*wire_scale}
-Cstart     start    vss {0.15f*wire_scale}
-Cend1      end1     vss {0.15f*wire_scale}
-Cend_w0    end_c0   vss {0.15f*wire_scale}
-Cend_w1    end_c1   vss {0.15f*wire_scale}
-Cend_w2    end_c2   vss {0.15f*wire_scale}
-Cend2      end2     vss {0.15f*wire_scale}
-Cend3      end3     vss {0.15f*wire_scale}
-Cend4      end4     vss {0.15f*wire_scale}
-Cend_n     end_n    vss {0.15f*wire_scale}
-Cgate_a    gate_a   vss {0.15f*wire_scale}
-Cstack_a1  stack_a1 vss {0.15f*wire_scale}
-Cstack_a2  stack_a2 vss {0.15f*wire_scale}
-Cgate_b    gate_b   vss {0.15f*wire_scale}
-Cstack_b1  stack_b1 vss {0.15f*wire_scale}
-Cstack_b2  stack_b2 vss {0.15f*wire_scale}
+Cref_n      ref_n     vss {0.15f*wire_scale}
+Cside_x     side_x    vss {0.15f*wire_scale}
+Cside_1     side_1    vss {0.15f*wire_scale}
+Cside_s     side_s    vss {0.15f*wire_scale}
+Cside_2     side_2    vss {0.15f*wire_scale}
+Cside_y     side_y    vss {0.15f*wire_scale}
+Cside_z     side_z    vss {0.15f*wire_scale}
+Cside_n     side_n    vss {0.15f*wire_scale}
+Cenable_x   enable_x  vss {0.15f*wire_scale}
+Cenable_1   enable_1  vss {0.15f*wire_scale}
+Cenable_2   enable_2  vss {0.15f*wire_scale}
+Cenable_y   enable_y  vss {0.15f*wire_scale}
+Cenable_z   enable_z  vss {0.15f*wire_scale}
+Cenable_n   enable_n  vss {0.15f*wire_scale}
+Cside       side      vss {0.15f*wire_scale}
+Cselect_ax  select_ax vss {0.15f*wire_scale}
+Cselect_a   select_a  vss {0.15f*wire_scale}
+Cselect_bx  select_bx vss {0.15f*wire_scale}
+Cselect_b   select_b  vss {0.15f*wire_scale}
+Cpw0_n      pw0_n     vss {0.15f*wire_scale}
+Cpw1_n      pw1_n     vss {0.15f*wire_scale}
+Cpw2_n      pw2_n     vss {0.15f*wire_scale}
+Cstart1     start1    vss {0.15f*wire_scale}
+Cstart_w0   start_c0  vss {0.15f*wire_scale}
+Cstart_w1   start_c1  vss {0.15f*wire_scale}
+Cstart_w2   start_c2  vss {0.15f*wire_scale}
+Cstart      start     vss {0.15f*wire_scale}
+Cend1       end1      vss {0.15f*wire_scale}
+Cend_w0     end_c0    vss {0.15f*wire_scale}
+Cend_w1     end_c1    vss {0.15f*wire_scale}
+Cend_w2     end_c2    vss {0.15f*wire_scale}
+Cend2       end2      vss {0.15f*wire_scale}
+Cend3       end3      vss {0.15f*wire_scale}
+Cend4       end4      vss {0.15f*wire_scale}
+Cend_n      end_n     vss {0.15f*wire_scale}
+Cgate_a     gate_a    vss {0.15f*wire_scale}
+Cstack_a1   stack_a1  vss {0.15f*wire_scale}
+Cstack_a2   stack_a2  vss {0.15f*wire_scale}
+Cgate_b     gate_b    vss {0.15f*wire_scale}
+Cstack_b1   stack_b1  vss {0.15f*wire_scale}
+Cstack_b2   stack_b2  vss {0.15f*wire_scale}
 .ends injgen

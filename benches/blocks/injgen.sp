@@ -8,8 +8,10 @@
 * ----------------------------------------------------------------------------
 * Cycle k has its reference edge at 0.41 ns + k x 1.6 ns. Cycles 2 to 9 run
 * codes 0 to 7 in alternate mode, cycles 10 to 17 the same codes in same-side
-* mode, and cycles 18 and 19 have inj_en low. Controls change 0.4 ns before
-* an edge, away from both reference edges.
+* mode, and cycles 18 and 19 have inj_en low. The pw code changes 0.4 ns
+* before a rising edge. steer_alt and inj_en change 0.4 ns after one, as the
+* logic clocked by ref2 changes them, so they are latched on the next falling
+* edge and take effect on the next pulse.
 
 * Newton tolerances
 * The kit cells' parasitic networks stall Newton at the default abstol, so
@@ -17,6 +19,7 @@
 .option abstol=1e-10 vntol=1e-5
 
 Vdd     vdd       0 {vdd}
+Vinj    vdd_inj   0 {vdd}
 Vbench  vdd_bench 0 {vdd}
 Vring   ring_mid  0 {vdd/2}
 
@@ -25,7 +28,7 @@ Vrst    rst_src   0 pwl(0 0 1.0n 0 1.02n {vdd})
 Vpw0    pw0_src   0 pwl(0 0 4.81n 0 4.83n {vdd} 6.41n {vdd} 6.43n 0 8.01n 0 8.03n {vdd} 9.61n {vdd} 9.63n 0 11.21n 0 11.23n {vdd} 12.81n {vdd} 12.83n 0 14.41n 0 14.43n {vdd} 16.01n {vdd} 16.03n 0 17.61n 0 17.63n {vdd} 19.21n {vdd} 19.23n 0 20.81n 0 20.83n {vdd} 22.41n {vdd} 22.43n 0 24.01n 0 24.03n {vdd} 25.61n {vdd} 25.63n 0 27.21n 0 27.23n {vdd})
 Vpw1    pw1_src   0 pwl(0 0 6.41n 0 6.43n {vdd} 9.61n {vdd} 9.63n 0 12.81n 0 12.83n {vdd} 16.01n {vdd} 16.03n 0 19.21n 0 19.23n {vdd} 22.41n {vdd} 22.43n 0 25.61n 0 25.63n {vdd})
 Vpw2    pw2_src   0 pwl(0 0 9.61n 0 9.63n {vdd} 16.01n {vdd} 16.03n 0 22.41n 0 22.43n {vdd})
-Vsteer  steer_src 0 pwl(0 {vdd} 16.01n {vdd} 16.03n 0 28.81n 0 28.83n {vdd})
+Vsteer  steer_src 0 pwl(0 {vdd} 15.21n {vdd} 15.23n 0 28.01n 0 28.03n {vdd})
 Ven     en_src    0 pwl(0 {vdd} 28.01n {vdd} 28.03n 0)
 
 * ----------------------------------------------------------------------------
@@ -46,26 +49,28 @@ Ren_drv     en_src    inj_en    2k
 
 Xrefbuf   vdd 0 ref_in ref                                        refbuf
 Xrefdiv2  vdd 0 ref rst_n ref2 ref2_n                             refdiv2
-Xinjgen   vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
+Xinjgen   vdd_inj 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
 * ref2 goes to the PFD, injgen and the logic, so it carries two flop clock
 * pins and three wires. ref2_n carries an inverter and one wire as a stand-in.
+* Each output drives the first ring cell's four 1-fin injection switches,
+* with their drains on a source at the ring's mid level.
 
 Xpfd_load    0 vdd_bench ref2   vdd_bench pfd_qn    DFFHQNx1_ASAP7_75t_L
 Xlogic_load  0 vdd_bench ref2   vdd_bench logic_qn  DFFHQNx1_ASAP7_75t_L
 Xcomp_load   0 vdd_bench ref2_n comp_out           INVx1_ASAP7_75t_L
 
-Nswitch_a1  ring_mid inj_a ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_a2  ring_mid inj_a ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_a3  ring_mid inj_a ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_a4  ring_mid inj_a ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_b1  ring_mid inj_b ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_b2  ring_mid inj_b ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_b3  ring_mid inj_b ring_mid 0 nmos_lvt l=20n nfin=2
-Nswitch_b4  ring_mid inj_b ring_mid 0 nmos_lvt l=20n nfin=2
+Nswitch_a1  ring_mid inj_a 0 0 nmos_lvt l=20n nfin=1
+Nswitch_a2  ring_mid inj_a 0 0 nmos_lvt l=20n nfin=1
+Nswitch_a3  ring_mid inj_a 0 0 nmos_lvt l=20n nfin=1
+Nswitch_a4  ring_mid inj_a 0 0 nmos_lvt l=20n nfin=1
+Nswitch_b1  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
+Nswitch_b2  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
+Nswitch_b3  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
+Nswitch_b4  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
 
 Cref_in     ref_in    0 {4f*wire_scale}
 Cref        ref       0 {2f*wire_scale}
@@ -93,6 +98,7 @@ let half     = mean(v(vdd))/2
 let quiet_limit    = mean(v(vdd))/10
 let period   = 1.6e-9
 let failures = 0
+let weak_pulses = 0
 let pulses_a = 0
 let pulses_b = 0
 let rail_min = 10
@@ -153,10 +159,15 @@ while k lt 20
       let peak_fired = peak_a
       let peak_other = peak_b
     end
-    if (peak_fired lt half) | (peak_other gt quiet_limit)
+    if peak_other gt quiet_limit
       let failures = failures + 1
       echo "cycle $&k: pulse on the wrong side"
-    else
+    end
+    if peak_fired lt half
+      let weak_pulses = weak_pulses + 1
+      echo "cycle $&k: pulse below half of vdd"
+    end
+    if (peak_fired gt half) & (peak_other lt quiet_limit)
       meas tran edge_in   when v(ref_in)=$&half rise=1 from=$&start_time to=$&middle_time
       meas tran edge_up   when v($fired)=$&half rise=1 from=$&start_time to=$&middle_time
       meas tran edge_down when v($fired)=$&half fall=1 from=$&start_time to=$&middle_time
@@ -194,7 +205,9 @@ end
 * ----------------------------------------------------------------------------
 
 meas tran supply_current avg i(Vdd) from=3.61n to=16.41n
-let power_uw = -supply_current*mean(v(vdd))*1e6
+meas tran injgen_current avg i(Vinj) from=3.61n to=16.41n
+let injgen_power_uw = -injgen_current*mean(v(vdd))*1e6
+let power_uw = -(supply_current + injgen_current)*mean(v(vdd))*1e6
 let centre_spread = centre_hi - centre_lo
 
 echo "pulses_inj_a = $&pulses_a"
@@ -204,6 +217,8 @@ echo "width_max_ps = $&width_hi"
 echo "centre_spread_ps = $&centre_spread"
 echo "peak_min_vdd = $&rail_min"
 echo "power_uw = $&power_uw"
+echo "injgen_power_uw = $&injgen_power_uw"
 echo "side_failures = $&failures"
+echo "weak_pulses = $&weak_pulses"
 echo run_complete
 .endc
