@@ -78,9 +78,12 @@ def logic_level(name, value):
 # The clock input stage of one DFFHQNx2 as the kit's schematic netlist draws
 # it: the clock inverter, and on its output the second clock inverter and the
 # gates of the four clocked devices (three nMOS fins, one more on the latch
-# side, and two pMOS fins). gumlock.bench.pins compares its pin charge with
-# the kit's extracted cell and its Liberty pin capacitance.
+# side, and two pMOS fins). Cpin stands for the cell's own wiring on the
+# clock pin, which the schematic lacks. It brings the stage's rising-edge pin
+# charge at tt to the kit's Liberty pin capacitance, 0.49 fF, where the
+# transistors alone take 0.24 fF (gumlock.bench pins, make pins).
 SERIALIZER_PIN = """.subckt serializer_pin clk vdd vss
+Cpin     clk   vss   0.254f
 Nclk_n   clk_n clk   vss vss nmos_lvt l=20n nfin=2
 Nclk_p   clk_n clk   vdd vdd pmos_lvt l=20n nfin=2
 Nclkb_n  clk_b clk_n vss vss nmos_lvt l=20n nfin=2

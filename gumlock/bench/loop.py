@@ -78,11 +78,12 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
 # ----------------------------------------------------------------------------
 # The operating point is solved with vctrl held at its preset by a source in
 # place of the loop filter, so vtail and every other node that follows vctrl
-# start where they will stay. The kit flip-flops of the serializer load are
-# left out of it, since an operating point that holds them with the ring can
-# end in NaN.
+# start where they will stay. The PFD is left out of it and starts from zero,
+# since its reset loop's operating point converges only to a metastable
+# midpoint, if at all. The first cycle settles it, before the charge pump
+# is enabled.
 
-LEFT_OUT = {f"Xser{index}": [] for index in range(4)}
+LEFT_OUT = {"Xpfd": ["Vhold_up up vss 0", "Vhold_up_n up_n vss {vdd}", "Vhold_dn dn vss 0", "Vhold_dn_n dn_n vss {vdd}"]}
 
 
 def run_top(ctx, name, vctrl, body):

@@ -10,7 +10,7 @@ from .. import measure, spice
 from . import common
 
 SETTLE = 1.5e-9
-STOP = 4e-9
+STOP = 3e-9
 
 
 def deck(band, points):
@@ -28,7 +28,7 @@ def deck(band, points):
     for index, vctrl in enumerate(points):
         body.append(f"alterparam vc={vctrl:.4f}")
         body.append("reset")
-        body.append(f"tran 2p {STOP:g} 0 2p")
+        body.append(f"tran 2p {STOP:g} 0 3p")
         body.append(f"wrdata point{index}.txt v(xring.p1) v(xring.n1)")
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
