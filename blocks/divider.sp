@@ -152,12 +152,44 @@ Mn_q2_inv  q2_n     q2      vss       vss  nmos_lvt l=20n nfin=1   $ minimum
 *   m1 m0 = 10   states 000 100 110
 *   m1 m0 = 11   states 000 100 110 111
 
-X_or_m0   vss vdd q0_n m0 decode_1 OR2x2_ASAP7_75t_L
-X_and_q1  vss vdd decode_1 q1_n decode_2 AND2x2_ASAP7_75t_L
-X_or_m1   vss vdd decode_2 m1 decode_3 OR2x2_ASAP7_75t_L
-X_and_q2  vss vdd decode_3 q2_n decode_4 AND2x2_ASAP7_75t_L
-X_and_all vss vdd m1 m0 q0 decode_5 AND3x1_ASAP7_75t_L
-X_or_out  vss vdd decode_5 decode_4 mod_next OR2x2_ASAP7_75t_L
+* mc, term by term, with the static m0 inverted once
+*   term_a     = not (q1 or (m0_n and q0))   = q1_n and (m0 or q0_n)
+*   term_b_n   = not (q2_n and (m1 or term_a))
+*   term_c_n   = not (m1 and m0 and q0)
+*   mod_next   = not (term_b_n and term_c_n)
+
+Mp_m0_inv  m0_n      m0        vdd       vdd  pmos_lvt l=20n nfin=1   $ static input, minimum
+Mn_m0_inv  m0_n      m0        vss       vss  nmos_lvt l=20n nfin=1   $ static input, minimum
+
+* AOI21, term_a
+Mp_ta_q1   ta_x      q1        vdd       vdd  pmos_lvt l=20n nfin=1   $ a state lasts two clk cycles at least, minimum
+Mp_ta_m0   term_a    m0_n      ta_x      vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mp_ta_q0   term_a    q0        ta_x      vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mn_ta_q1   term_a    q1        vss       vss  nmos_lvt l=20n nfin=1   $ minimum
+Mn_ta_q0   term_a    q0        ta_y      vss  nmos_lvt l=20n nfin=1   $ minimum
+Mn_ta_m0   ta_y      m0_n      vss       vss  nmos_lvt l=20n nfin=1   $ static input next to the rail
+
+* OAI21, term_b_n
+Mp_tb_q2   term_b_n  q2_n      vdd       vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mp_tb_m1   tb_x      m1        vdd       vdd  pmos_lvt l=20n nfin=1   $ static input next to the rail
+Mp_tb_ta   term_b_n  term_a    tb_x      vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mn_tb_q2   term_b_n  q2_n      tb_y      vss  nmos_lvt l=20n nfin=1   $ minimum
+Mn_tb_m1   tb_y      m1        vss       vss  nmos_lvt l=20n nfin=1   $ minimum
+Mn_tb_ta   tb_y      term_a    vss       vss  nmos_lvt l=20n nfin=1   $ minimum
+
+* NAND3, term_c_n
+Mp_tc_m1   term_c_n  m1        vdd       vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mp_tc_m0   term_c_n  m0        vdd       vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mp_tc_q0   term_c_n  q0        vdd       vdd  pmos_lvt l=20n nfin=1   $ minimum
+Mn_tc_q0   term_c_n  q0        tc_x      vss  nmos_lvt l=20n nfin=1   $ three in series, a whole state to settle
+Mn_tc_m0   tc_x      m0        tc_y      vss  nmos_lvt l=20n nfin=1   $ three in series, a whole state to settle
+Mn_tc_m1   tc_y      m1        vss       vss  nmos_lvt l=20n nfin=1   $ three in series, a whole state to settle
+
+* NAND2, mod_next
+Mp_mn_b    mod_next  term_b_n  vdd       vdd  pmos_lvt l=20n nfin=1   $ drives two 1-fin gates of the register
+Mp_mn_c    mod_next  term_c_n  vdd       vdd  pmos_lvt l=20n nfin=1   $ drives two 1-fin gates of the register
+Mn_mn_b    mod_next  term_b_n  mn_x      vss  nmos_lvt l=20n nfin=1   $ minimum
+Mn_mn_c    mn_x      term_c_n  vss       vss  nmos_lvt l=20n nfin=1   $ minimum
 
 * ----------------------------------------------------------------------------
 * Output
@@ -225,11 +257,17 @@ C_q2_x3       q2_x3      vss {0.15f*wire_scale}
 C_q2_z        q2_z       vss {0.15f*wire_scale}
 C_q2          q2         vss {0.15f*wire_scale}
 C_q2_n        q2_n       vss {0.15f*wire_scale}
-C_decode_1   decode_1   vss {0.15f*wire_scale}
-C_decode_2   decode_2   vss {0.15f*wire_scale}
-C_decode_3   decode_3   vss {0.15f*wire_scale}
-C_decode_4   decode_4   vss {0.15f*wire_scale}
-C_decode_5   decode_5   vss {0.15f*wire_scale}
+C_m0_n       m0_n       vss {0.15f*wire_scale}
+C_ta_x       ta_x       vss {0.15f*wire_scale}
+C_ta_y       ta_y       vss {0.15f*wire_scale}
+C_term_a     term_a     vss {0.15f*wire_scale}
+C_tb_x       tb_x       vss {0.15f*wire_scale}
+C_tb_y       tb_y       vss {0.15f*wire_scale}
+C_term_b_n   term_b_n   vss {0.15f*wire_scale}
+C_tc_x       tc_x       vss {0.15f*wire_scale}
+C_tc_y       tc_y       vss {0.15f*wire_scale}
+C_term_c_n   term_c_n   vss {0.15f*wire_scale}
+C_mn_x       mn_x       vss {0.15f*wire_scale}
 C_mod_next   mod_next   vss {0.15f*wire_scale}
 
 .ends

@@ -6,8 +6,11 @@
 + steer_alt inj_en cp_en preset rst_n bias_en
 
 * reference path
-Xrefbuf  vdd vss ref_in ref refbuf
-Xrefdiv2 vdd vss ref rst_n ref2 ref2_n refdiv2
+* ref2 passes an outbuf copy and refdiv2's copies of the divider's stages,
+* so it tracks fdiv over process, supply and temperature.
+Xrefbuf  vdd vss ref_in ref ref_n refbuf
+Xrefcopy vdd vss ref ref_n ref_copy outbuf
+Xrefdiv2 vdd vss ref_copy rst_n ref2 ref2_n refdiv2
 Xinjgen  vdd vss ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
 
 * oscillator
@@ -22,6 +25,8 @@ Xbias       vdd vss bias_en ibias_cp ibias_ring vmid bias
 
 * wires between blocks
 Cref        ref        vss {1f*wire_scale}
+Cref_n      ref_n      vss {1f*wire_scale}
+Cref_copy   ref_copy   vss {1f*wire_scale}
 Cref2       ref2       vss {1f*wire_scale}
 Cref2_n     ref2_n     vss {1f*wire_scale}
 Cinj_a      inj_a      vss {1f*wire_scale}

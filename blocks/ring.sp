@@ -24,9 +24,11 @@ Xbandp4 vss p4 b3 b2 b1 b0 bandcap
 Xbandn4 vss n4 b3 b2 b1 b0 bandcap
 
 * buffers, one a cell so every output sees the same load
-* The divider tap sets t_align and is chosen among the eight phases.
+* The divider takes cell 3 inverted, half a period after p3, which puts
+* fdiv on the injection null once the ref2 path adds its copy of the fdiv
+* path and the pulse centre delay.
 Xbufser  vdd vss p4 n4 clk_ser outbuf
-Xbufdiv  vdd vss p3 n3 clk_div outbuf
+Xbufdiv  vdd vss n3 p3 clk_div outbuf
 Xdummy1  vdd vss p1 n1 dummy1  outbuf
 Xdummy2  vdd vss p2 n2 dummy2  outbuf
 

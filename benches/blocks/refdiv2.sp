@@ -2,9 +2,10 @@
 * ----------------------------------------------------------------------------
 * refdiv2.sp    reset, toggling and output skew of the divider
 * ----------------------------------------------------------------------------
-* The reference edges reach the flop through a kit BUFx4 in place of refbuf.
-* rst_n is held low over the first two rising edges and released before the
-* third, so ref2 first rises at the third.
+* The reference edges reach refdiv2 through a kit BUFx4 in place of the
+* outbuf copy that drives it in the top. rst_n is held low over the first two
+* rising edges and released while ref is high, before the third, so ref2
+* first rises at the third.
 
 * Newton tolerances
 * The kit cells' parasitic networks stall Newton at the default abstol, so
