@@ -29,8 +29,8 @@ Xbandn4 vss n4 b3 b2 b1 b0 bandcap
 * path and the pulse centre delay.
 Xbufser  vdd vss p4 n4 clk_ser outbuf
 Xbufdiv  vdd vss n3 p3 clk_div outbuf
-Xdummy1  vdd vss p1 n1 dummy1  outbuf
-Xdummy2  vdd vss p2 n2 dummy2  outbuf
+Xdummy1  vdd vss p1 n1 outdummy
+Xdummy2  vdd vss p2 n2 outdummy
 
 * wires between blocks
 Cp1     p1     vss {1f*wire_scale}
@@ -42,6 +42,4 @@ Cn3     n3     vss {1f*wire_scale}
 Cp4     p4     vss {1f*wire_scale}
 Cn4     n4     vss {1f*wire_scale}
 Cvtail  vtail  vss {1f*wire_scale}
-Cdummy1 dummy1 vss {1f*wire_scale}
-Cdummy2 dummy2 vss {1f*wire_scale}
 .ends ring

@@ -1,4 +1,4 @@
-* cells: ring ringcell bandcap replica outbuf bias divider refbuf refdiv2 injgen pfd BUFx4_ASAP7_75t_L
+* cells: ring ringcell bandcap replica outbuf outdummy bias divider refbuf refdiv2 injgen pfd BUFx4_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * alignment.sp    ref2 and fdiv path delays and the predicted t_align
 * ----------------------------------------------------------------------------

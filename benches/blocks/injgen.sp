@@ -1,4 +1,4 @@
-* cells: refbuf refdiv2 injgen BUFx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L
+* cells: refbuf refdiv2 outbuf injgen BUFx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * injgen.sp    pulse width, centre and steering with the reference path
 * ----------------------------------------------------------------------------
@@ -47,8 +47,11 @@ Ren_drv     en_src    inj_en    2k
 * Blocks
 * ----------------------------------------------------------------------------
 
-Xrefbuf   vdd 0 ref_in ref                                        refbuf
-Xrefdiv2  vdd 0 ref rst_n ref2 ref2_n                             refdiv2
+Xrefbuf   vdd 0 ref_in ref ref_n                                  refbuf
+Xrefcopy  vdd 0 ref ref_n ref_copy                                outbuf
+Xrefdiv2  vdd 0 ref_copy rst_n ref2 ref2_n                        refdiv2
+Cref_n    ref_n    0 {1f*wire_scale}
+Cref_copy ref_copy 0 {1f*wire_scale}
 Xinjgen   vdd_inj 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
 
 * ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import measure, spice
 
-CELLS = ["refbuf", "refdiv2", "injgen", "ringcell", "bandcap", "replica", "outbuf",
+CELLS = ["refbuf", "refdiv2", "injgen", "ringcell", "bandcap", "replica", "outbuf", "outdummy",
          "divider", "pfd", "chargepump", "loopfilter", "bias"]
 BENCH_KIT_CELLS = ["BUFx4_ASAP7_75t_L", "DFFHQNx2_ASAP7_75t_L"]
 
@@ -176,11 +176,14 @@ def starting_state(ctx, name, body, left_out, kick):
     text = re.sub(r"(?m)^\.ic .*$", "", text)
     _, log = spice.run(with_netlist(ctx, without(ctx.netlist_text, left_out)), name, text)
     values = {node: float(value) for node, value in _NODE.findall(log)}
-    # A node that a source to ground sets needs no initial condition, and
-    # KLU cannot give one to a node that only the source touches.
-    fixed = {words[1].lower() for words in (line.split() for line in text.splitlines())
-             if len(words) > 2 and words[0][0] in "vV" and words[2] == "0"}
-    chosen = {node: value for node, value in values.items() if "#" not in node and node not in fixed} | kick
+    # KLU cannot give an initial condition to a node that only one source
+    # touches. Every other node keeps its own, supplies too, since uic takes
+    # a node without one as 0 V and would charge every capacitor to the
+    # supply at the first step.
+    lines = [line.split() for line in text.splitlines() if line.strip() and line.strip()[0] not in "*.+"]
+    alone = {words[1].lower() for words in lines if len(words) > 2 and words[0][0] in "vV" and words[2] == "0"
+             and sum(words[1].lower() in (word.lower() for word in other[1:]) for other in lines) == 1}
+    chosen = {node: value for node, value in values.items() if "#" not in node and node not in alone} | kick
     if not chosen:
         raise BenchError(f"{name}: the operating point printed no node")
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(chosen.items())) + "\n"

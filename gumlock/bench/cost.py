@@ -20,6 +20,7 @@ GROUPS = {
         "Vref":     [],
         "Xrefdrv":  [],
         "Xrefbuf":  [],
+        "Xrefcopy": [],
         "Xrefdiv2": ["Vhold_ref2 ref2 vss 0", "Vhold_ref2_n ref2_n vss {vdd}"],
         "Xinjgen":  ["Vhold_inj_a inj_a vss 0", "Vhold_inj_b inj_b vss 0"],
     },

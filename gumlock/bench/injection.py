@@ -103,13 +103,14 @@ def deck(band, vctrl, code, steer_alt):
     body.append("Vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vdd})")
     body.append("Rrst rst_src rst_n 200")
 
-    body.append("Xrefbuf vdd 0 ref_in ref refbuf")
-    body.append("Xrefdiv2 vdd 0 ref rst_n ref2 ref2_n refdiv2")
+    body.append("Xrefbuf vdd 0 ref_in ref ref_n refbuf")
+    body.append("Xrefcopy vdd 0 ref ref_n ref_copy outbuf")
+    body.append("Xrefdiv2 vdd 0 ref_copy rst_n ref2 ref2_n refdiv2")
     body.append("Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen")
     body.append("Xring vdd 0 vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_ser clk_div ring")
     # PFD and logic clock pins on ref2, as capacitance
     body.append("Cref2_pins ref2 0 1f")
-    for net in ("ref", "ref2", "ref2_n", "inj_a", "inj_b"):
+    for net in ("ref", "ref_n", "ref_copy", "ref2", "ref2_n", "inj_a", "inj_b"):
         body.append(f"C{net} {net} 0 {{1f*wire_scale}}")
     body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
     body.append(".control")

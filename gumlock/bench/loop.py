@@ -28,8 +28,9 @@ FREE_RELEASE = 0.5e-9       # rst_n in the free runs
 FREE_STOP = 7.2e-9
 FREE_WINDOWS = (3.0e-9, 5.0e-9, 7.0e-9)
 MIN_RELEASE = 0.3e-9
-RELEASE_CLEARANCE = 0.15e-9 # release to the nearest reference edge
+RELEASE_CLEARANCE = 40e-12  # release to the nearest reference edge
 CP_AFTER_EDGES = 0.3e-9
+PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run against the plan
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
 FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relative
 PRESET_RUNS = 5
@@ -199,6 +200,8 @@ class Plan:
     first_pulse: float
     expected_error: float   # fdiv less ref2 once the ring has moved by the phase step
     side: str               # side of the first pulse
+    fdiv_first: float
+    ref2_first: float
 
 
 def timing_plan(waves, period, late, null, centre, phase_step):
@@ -249,7 +252,8 @@ def timing_plan(waves, period, late, null, centre, phase_step):
                 error = (fdiv_first + phase_step * period) - ref2_first
                 error = (error + T_REF) % (2 * T_REF) - T_REF
                 plan = Plan(ref_delay, float(release), pulse_edge - 0.75 * T_REF,
-                            max(fdiv_first, ref2_first) + CP_AFTER_EDGES, pulse, error, side)
+                            max(fdiv_first, ref2_first) + CP_AFTER_EDGES, pulse, error, side,
+                            float(fdiv_first), float(ref2_first))
                 candidates.append((round(abs(error) * 1e13), pulse, release, plan))
     if not candidates:
         raise common.BenchError("no reset release lines fdiv up with ref2")
@@ -296,6 +300,13 @@ def closed_loop(ctx, band, chosen, vctrl, gain, target):
     folder, text = run_top(ctx, "closed_loop", vctrl, body)
     loop = Waves(folder, ctx.corner.vdd, period)
     cpu = spice.cpu_seconds(text)
+
+    # The dividers must leave reset as the plan has it, or the run starts a
+    # reference period off.
+    for name, edges, predicted in (("fdiv", loop.fdiv, plan.fdiv_first), ("ref2", loop.ref2, plan.ref2_first)):
+        if edges.size == 0 or abs(edges[0] - predicted) > PLAN_TOLERANCE:
+            found = f"{edges[0] * 1e9:.4f} ns" if edges.size else "none"
+            raise common.BenchError(f"first {name} edge at {found}, the plan has {predicted * 1e9:.4f} ns")
 
     instants, phases = loop.arrivals(plan.first_pulse - 0.1e-9, 1 / target)
     ref2_centres, vctrl_means = period_means(loop.time, loop.vctrl, loop.ref2)
