@@ -118,10 +118,20 @@ Mp_comp      ref2_n    q         vdd       vdd  pmos_lvt l=20n nfin=2   $ four f
 Mn_comp      ref2_n    q         vss       vss  nmos_lvt l=20n nfin=2   $ four fins of decode gates on q0
 
 * ----------------------------------------------------------------------------
+* Idle loads
+* ----------------------------------------------------------------------------
+* The idle inverters' outputs stand for the nodes that the copied gates
+* drive in the divider. With only 0.15 fF on them, their edges were so fast
+* that ngspice stopped on a collapsed time step at ff.
+
+Cin_load     in_load   vss {1f*cap_scale}                   $ nodes behind the divider's first clock gates
+Ca_load      a_load    vss {1f*cap_scale}                   $ nodes behind the gates that stage A drives
+Cck_load     ck_load   vss {1f*cap_scale}                   $ nodes behind the counter's clock gates
+
+* ----------------------------------------------------------------------------
 * Local wires
 * ----------------------------------------------------------------------------
 
-Cin_load     in_load   vss {0.15f*wire_scale}
 Cref_b       ref_b     vss {0.15f*wire_scale}
 Cm_a         m_a       vss {0.15f*wire_scale}
 Cm_b         m_b       vss {0.15f*wire_scale}
@@ -139,10 +149,8 @@ Ca_y         a_y       vss {0.15f*wire_scale}
 Ca_x         a_x       vss {0.15f*wire_scale}
 Ca_z         a_z       vss {0.15f*wire_scale}
 Cpre_a       pre_a     vss {0.15f*wire_scale}
-Ca_load      a_load    vss {0.15f*wire_scale}
 Cck_n        ck_n      vss {0.15f*wire_scale}
 Cck          ck        vss {0.15f*wire_scale}
-Cck_load     ck_load   vss {0.15f*wire_scale}
 Cq_2         q_2       vss {0.15f*wire_scale}
 Cq_y         q_y       vss {0.15f*wire_scale}
 Cq_x         q_x       vss {0.15f*wire_scale}

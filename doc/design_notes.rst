@@ -70,20 +70,46 @@ and its fix. All runs named are schematic simulations.
     The window from 6 to 9 ns that set the preset read 0.63 % slow. Every
     whole-top run now starts from an operating point solved with vctrl held
     at its preset by a source in place of the loop filter, and runs its
-    transient without rshunt. A free run's frequency is used only when the
-    windows from 3 to 5 ns and from 5 to 7 ns agree within 0.02 %. The held
-    start's first window, 2 to 4 ns, is still 0.033 % fast, so the windows
-    begin at 3 ns.
+    transient without rshunt. A free run's frequency is used only when two successive windows agree
+    within 0.02 %. The held start's first window, 2 to 4 ns, is still
+    0.033 % fast, so the windows began at 3 ns (later at 5 ns, note 1.7).
 
-1.6 Earliest first pulse
-    With a consistent start the ring settles within about 3 ns, but the
-    divider gives its first fdiv edge about 15 ring periods (3.2 ns) after
-    the reset release, and the release must be free to move over a whole
-    ref2 period to line fdiv up with ref2. Until its first fdiv edge the
-    PFD holds up high, so a charge pump enabled before then charges the
-    filter by about 70 mV through R1. The loop bench therefore enables
-    injection before the first pulse near 3 ns and the charge pump 0.3 ns
-    after the first fdiv edge, which the open-loop run predicts.
+1.6 First pulse and the reset release
+    The first version of this note said that the divider gives its first
+    fdiv edge about 15 ring periods after the reset release, and that the
+    release must be free to move over a whole ref2 period. The open-loop
+    runs of the loop bench show otherwise: fdiv rises on the first divider
+    clock after the release (latency one clock at tt, printed by the loop
+    bench), and ref2 on one of the first two rising reference edges after
+    it. Since one rst_n releases both dividers, moving the release moves
+    fdiv's first edge by ring periods and ref2's only by whole reference
+    periods, so the release alone cannot line fdiv up with ref2. The loop
+    bench therefore chooses, over the ring edges that the first pulse can
+    follow, its side and the releases midway between divider clocks, the
+    plan that places fdiv nearest a ref2 edge once the ring has moved by the
+    phase step, with the release at least 40 ps from a reference edge (150
+    ps at first, which left too few releases). ref2 must already toggle at
+    the first pulse, or the side latch steers every pulse to inj_a, and the
+    charge pump is enabled 0.3 ns after the PFD has seen its first ref2 and
+    fdiv edges, since until then it holds up or dn high. The closed run
+    fails if its first fdiv or ref2 edge lands more than 10 ps from the plan
+    (loop bench, closed run at tt: first pulse 3.8 ns after the start at the
+    earliest, against 8 ns before DR-16 was mended).
+
+1.7 Free run still settling at ss
+    With the held start the ring at tt settled within 2 ns, and the free
+    runs first compared the windows from 3 to 5 ns and from 5 to 7 ns. At ss
+    (125 C, 0.665 V) the first free run read 4.7341 GHz and then 4.7322 GHz
+    in those windows, 0.04 % apart, and failed the 0.02 % test. Its
+    frequency in half-ns windows fell from 4.7453 GHz at 1 ns to 4.7319 GHz
+    at 7 ns, with a time constant of about 1.5 ns, while vctrl stayed within
+    0.03 mV. The likely cause is the rise of vtail in oscillation of note
+    1.4, slower at ss through the replica's filter (res_scale and cap_scale
+    of 1.2), which no operating point can hold. vtail is not recorded in
+    these runs, so the cause is not shown. The free runs now run to 9.2 ns
+    and compare the windows from 5 to 7 ns and from 7 to 9 ns. The closed
+    run's plan uses the free run's ring edges, which the closed run repeats
+    up to its first pulse, so the remaining drift does not move the plan.
 
 2. Injection generator
 ----------------------
@@ -93,10 +119,77 @@ and its fix. All runs named are schematic simulations.
     at 0.17 V and code 7 was 29 ps wide. A longer fixed delay in the end line
     gives 15 to 59 ps over the eight codes at tt with that load.
 
-3. Simulation
+2.2 Kit flip-flops set the injection generator's cost
+    The first injgen latched steer_alt and inj_en in two DFFHQNx1 and built
+    its gates from kit cells: 108 devices, 72 of them inside kit cells with
+    their extracted networks. TSPC flops clocked by ref_n and hand-written
+    gates leave 74 devices, and the block bench (benches/blocks/injgen.sp,
+    tt, standalone, schematic) fell from 104 s to 33 s of CPU. The pulse
+    centre stays within 0.21 ps over the codes at tt.
+
+2.3 Code 0 too weak when fast and hot
+    At ff 125 C the narrowest pulse, code 0, does not reach half of vdd on
+    the switch gates (injgen block bench, weak_pulses), and at ss the widths
+    run from 27 to 96 ps over the codes. The loop bench chooses code 2 at
+    tt, code 1 at ss and code 5 at ff (standalone runs, schematic), so code
+    0 is not needed at the three corners and is left as it is. The width
+    table has to start one step wider if a crossing of the corners ever
+    needs code 0 when fast and hot.
+
+3. Reference path, divider and PFD
+----------------------------------
+
+3.1 fdiv and ref2 paths unmatched (design review DR-17)
+    fdiv passed about fourteen gate stages (outbuf, TSPC prescaler, count
+    clock, counter flop, buffers) and ref2 one kit flip-flop and two
+    inverters, so the unmatched delay was nulled only at tt by the choice of
+    tap. The alignment bench (benches/blocks/alignment.sp, standalone,
+    schematic) measured t_align at -8.2 ps at tt, -53.1 ps at ss and
+    +22.1 ps at ff, so at ss the drift was larger than the review's estimate
+    of -30 ps. ref now reaches refdiv2 through a copy of the divider's
+    outbuf, and ref2 passes static copies of the divider's prescaler stage,
+    count clock buffer and counter stage, and a copy of injgen's end line
+    for the pulse centre's lag. The same bench then gives +0.69 ps at tt,
+    -1.05 ps at ss, +1.54 ps at ff, +0.86 and -2.12 ps at tt -40 and 125 C,
+    +0.54 ps at ss -40 C and -1.06 ps at ff 125 C. Cdl1 in refdiv2 trims
+    t_align by about 15 ps a fF at tt.
+
+3.2 TSPC toggle flop loses its state when hot
+    A TSPC form of refdiv2's toggle flop lost its dynamic node within the
+    800 ps half period of the reference when hot, so the flop is static
+    master and slave latches, reset through the master's feedback and the
+    slave's output, so that release makes no edge.
+
+3.3 Operating points of the alignment bench
+    The operating point of the alignment bench's whole deck failed at some
+    corners. Every block but the ring and its bias now takes a supply that
+    rises only after the operating point, and the ring starts from a set
+    state, which also kicks it. At ff the run then stopped on a collapsed
+    time step at the kit reference buffer's parasitic network, until abstol
+    and vntol were relaxed in that bench (note 4.5 meets the same node in
+    the loop bench).
+
+3.4 Kit flip-flops in the PFD and refdiv2 (design review DR-19)
+    The PFD held two DFFASRHQNx1 and kit gates, 106 devices with their
+    extracted networks. Hand-written resettable edge stages with a delayed
+    reset leave 50 devices (PFD block bench, standalone, schematic): offset
+    below 0.003 ps, shortest up and dn pulse 37.5 to 65 ps over the
+    corners, up to dn skew below 0.9 ps, and an offset sigma of 2.0 ps under
+    15 mV of threshold mismatch a device. The divider's decode and refdiv2
+    lost their kit gates too (divider 139 to 115 devices, refdiv2 78 to 58,
+    plus 60 in the outbuf copy of note 3.1).
+
+3.5 PFD operating point metastable
+    The PFD's reset loop has an operating point only at a metastable
+    midpoint, if the solver finds one at all. Every whole-top run solves its
+    operating point with the PFD left out and its outputs held low (up, dn)
+    and high (up_n, dn_n), and the PFD starts from zero. Its first reference
+    cycle settles it, before the charge pump is enabled.
+
+4. Simulation
 -------------
 
-3.1 Operating point of the whole top
+4.1 Operating point of the whole top
     The operating point of a deck holding the ring, its buffers and the kit
     flip-flops ends in NaN under gmin and source stepping, and no option
     (gmin, stepping counts, nodesets) mended it. Every deck now carries a
@@ -105,7 +198,7 @@ and its fix. All runs named are schematic simulations.
     flip-flop instances left out. The logic left out settles within a few
     gate delays.
 
-3.2 Run time
+4.2 Run time
     A maximum step of 1 ps made the whole top four times slower than 3 ps
     (807 s against 178 s of CPU for 4 ns), and KLU took another third off.
     KLU also failed operating points that the default solver finds (the ring
@@ -114,17 +207,116 @@ and its fix. All runs named are schematic simulations.
     block costs about 30 s of CPU a nanosecond, which sets the form of the
     loop bench (see the README).
 
-3.3 Light fixtures
+4.3 Light fixtures
     The ring band and injection benches load the buffers with the pin
     capacitance of their next stages (four DFFHQNx2 clock pins at 0.49 fF
     from the kit's Liberty, about 2 fF for the divider's clock input)
-    instead of the cells, which halves their run time. The loop bench keeps
-    the real cells.
+    instead of the cells, which halves their run time. The loop bench kept
+    the real cells at first, and it now loads clk_out with the input stage of
+    the four clock pins (note 4.9).
 
-4. Bias and charge pump
+4.4 Operating point of the ring band deck
+    The ring band deck forced the ring's first outputs apart with .ic in its
+    operating point. At ss -40 C the operating point of band 10 failed (gmin
+    and source stepping, then timestep too small at the bias cell's enable
+    inverter), so that end of ss gave no figure. Driving the bias enable
+    through a real edge did not serve, because the bias cell takes far
+    longer than the 4 ns run to start (pbias moved by about 8 mV a ns in a
+    standalone run at tt, band 6). Every point now solves the ring's own
+    operating point with no .ic, and one 40 ps pulse on the first cell's
+    injection switch starts the ring. Band 10 at ss -40 C then runs at
+    2.1355 and 2.9744 GHz at the two ends of the vctrl range (standalone
+    run, schematic), within 0.02 % from 2 ns on. That start in turn failed
+    at tt -40 C for band 9 at vctrl 0.55 V (make ring-band-full), where gmin
+    and source stepping found no operating point of the free ring. A band
+    whose own operating point fails now runs once more from the forced one,
+    and the log names it. Band 9 at tt -40 C then runs at 3.2396 and 4.8371
+    GHz at the two ends of the vctrl range (standalone run, schematic).
+
+4.5 Timestep too small at ff -40 C
+    The injection runs of the loop bench at ff (-40 C, codes 2 and 4,
+    alternate sides) stopped with the time step collapsed to 4e-24 s, 72 to
+    80 ps after a rising reference edge, naming a node of the kit reference
+    buffer. Relaxed abstol and vntol, larger and smaller gmin, no KLU,
+    rshunt, a 200 Ohm source resistance, 25 ps reference edges, trtol of 1,
+    Gear integration, reltol of 5e-4 or 1e-4, itl4 of 50 and of 100, initial
+    conditions on the buffer's internal nodes, and the kit buffer's
+    schematic netlist or a hand-written driver in its place all stopped at
+    the same instant or at a later edge, and a 2 ps largest step passed one
+    run and stopped in another. Taking out either the outbuf copy or refdiv2
+    let the run pass, and so did taking out refdiv2's idle inverter on its
+    clock input alone. That inverter and two more in refdiv2 copy the gate
+    load of the divider's clocked stages, and their outputs carried only
+    0.15 fF, so their edges were the fastest in the deck. Each now carries 1
+    fF (scaled by cap_scale) for the nodes behind the gates it stands for,
+    and the three failing runs then passed at 3 ps (standalone reruns of the
+    loop bench's decks at ff). A whole-top run that still stops on a
+    timestep too small runs once more with a 2 ps largest step, and the
+    bench's log names it.
+
+4.6 Supplies started at zero
+    To give KLU initial conditions it can take (note 4.7), the .ic lines of
+    nodes that a source drives were first dropped, supplies among them.
+    With uic a node without an initial condition starts at 0 V, so every
+    capacitor on the supply charged at the first step and the run began far
+    from its operating point. Only nodes that one source alone touches lose
+    their .ic line now.
+
+4.7 KLU and a node that one source alone touches
+    With KLU, a run whose .ic names a node that only a voltage source
+    touches (a hold source whose load was taken out, in the cost runs)
+    failed to start. Such nodes get no .ic line, and the cost bench takes
+    out a block's hold sources with it.
+
+4.8 Kit nodes without initial conditions
+    The operating point's printout names the kit cells' internal nodes with
+    a '%' in them, which the parser's pattern left out, so those nodes
+    started at 0 V under uic. The pattern now takes every name up to the
+    equals sign.
+
+4.9 Serializer load and its pin capacitance (design review DR-19)
+    The serializer's four DFFHQNx2 with their extracted networks cost about
+    3 s of CPU a ns. clk_out is now loaded by the input stage of each clock
+    pin, two inverters sized as the cell's clock buffer, with 0.254 fF at
+    the pin for its wiring. The pins bench (make pins, standalone,
+    schematic) integrates the current into one pin over a rising and a
+    falling edge: the model's rising-edge charge gives 0.490, 0.465 and
+    0.530 fF at tt, ss and ff, against the kit Liberty's 0.490, 0.460 and
+    0.537 fF (0.236 fF without the added capacitor), and the kit's extracted
+    cell gives 0.563, 0.537 and 0.603 fF on the same bench.
+
+4.10 Ring cells without a load
+    Cells 1 and 2 carry an outbuf whose output drives nothing, only so that
+    the Moebius loop stays symmetric. They now carry outdummy: the outbuf's
+    input pair and tails, as merged devices, with the comparator gates that
+    hang on the pair's outputs, so the cell sees the same gate and Miller
+    load: the ring band deck at tt, band 6, ran within 0.006 % of the
+    frequencies with whole outbufs, and its CPU fell from 79.5 s to 49.1 s
+    (standalone runs, schematic). outdummy makes the solver warn of a
+    singular matrix during gmin stepping, but the operating point converges.
+
+4.11 Whole-top operating point at ss
+    The operating point of the whole top at ss (125 C, 0.665 V) failed under
+    gmin and source stepping (loop bench, first free run). With the divider
+    taken out, source stepping converged: with the ring at its metastable
+    midpoint the divider's clock sits at mid-rail, and its TSPC stages
+    fight. The divider is now left out of every whole-top operating point,
+    with fdiv held low, and starts from zero in reset. It leaves reset on
+    ring clocks in the free runs and in the closed run alike, so the latency
+    that the free runs measure still holds. The next ss run then failed the
+    operating point of its second free run, which a nodeset on p1 and n1 of
+    the ring mended, and with that nodeset on every point the first free run
+    failed in turn. The start therefore tries the plain operating point
+    first, then the nodeset on p1 and n1, then a nodeset on all eight ring
+    nodes, and the bench's log names every retry. The gate loads of outdummy
+    and of the serializer pins, MOS devices with drain, source and bulk
+    tied, also made the solver warn of a singular matrix, which alone did
+    not fail the point.
+
+5. Bias and charge pump
 -----------------------
 
-4.1 Mirrors cannot meet 5 %
+5.1 Mirrors cannot meet 5 %
     The output conductance of ASAP7 LVT devices is high and barely improves
     with length. A plain 20 uA mirror loses 12 to 16 % at 0.15 V and gains 5
     to 7 % at vdd - 0.15 V, and a cascode does not fit the headroom. The
@@ -133,37 +325,53 @@ and its fix. All runs named are schematic simulations.
     to 9 % at 0.35 V at tt, because the servo's mirror outputs sit at another
     drain voltage than their diodes.
 
-4.2 Preset moved the bias currents
+5.2 Preset moved the bias currents
     With the current reference taken from vmid, charging the loop filter
     pulled vmid down and moved the bias currents by up to 5 %. The reference
     now has a divider of its own.
 
-4.3 Bias not off
+5.3 Bias not off
     With en low, the amplifier's floating input still drew 20 uA. A
     pull-down on that input stops it.
 
-4.4 vmid cannot preset the filter in 300 ns
+5.4 vmid cannot preset the filter in 300 ns
     R1 C1 alone is a 200 ns time constant, so vmid cannot settle the filter
     to millivolts within 300 ns whatever its source impedance. The start-up
     sequence must allow about 1 us, or preset C1 directly.
 
-3.4 Operating point of the ring band deck at ss -40 C
-    The ring band deck forced the ring's first outputs apart with .ic in
-    its operating point. At ss -40 C the operating point of band 10 failed
-    (gmin and source stepping, then timestep too small at the bias cell's
-    enable inverter), so that end of ss gave no figure. Driving the bias
-    enable through a real edge did not serve, because the bias cell takes
-    far longer than the 4 ns run to start (pbias moved by about 8 mV a ns
-    in a standalone run at tt, band 6). Every point now solves the ring's
-    own operating point with no .ic, and one 40 ps pulse on the first
-    cell's injection switch starts the ring. Band 10 at ss -40 C then runs
-    at 2.1355 and 2.9744 GHz at the two ends of the vctrl range (standalone
-    run, schematic), within 0.02 % from 2 ns on.
+5.5 Pump current spread by a third under mismatch (design review DR-18)
+    Every mirror unit of the first pump and bias was a single device in weak
+    or moderate inversion, so 15 mV of threshold mismatch a device spread
+    the pump current by about a third. The pump's mirrors and its down
+    source are now repeated units at a higher current density. Ten seeds of
+    delvtrand at 15 mV (gumlock.mismatch on the pump bench, tt, standalone,
+    schematic) give a sigma of about 7.5 % for the up and down currents in
+    the middle of the vctrl range and an offset sigma of 1.3 ps, but 14.7 %
+    for the down current at vdd - 0.15 V. The 10 % target is missed at the
+    top of the range and stays open. The bias cell's branch for the ring's
+    tail is unchanged and spreads by 16.2 %, which moves the free-running
+    frequency and is taken back by the loop. gumlock.mismatch draws once a
+    device of each subcircuit, so repeated instances of a block get the same
+    draw. The benches it serves so far hold one instance of the block
+    measured.
 
-5. Measurement
+5.6 Tracking bandwidth at the local oscillator gain
+    The first tracking-loop design took the oscillator gain as the two-point
+    secant over the vctrl range (3.3 to 4.7 GHz/V), and 14 uA gives about 3
+    MHz at that gain. The tuning curve is S-shaped: at tt, band 6, its slope
+    runs 0.73, 3.75, 6.58, 7.59, 7.55, 7.17, 6.18 and 3.90 GHz/V between
+    nine points of the range (ring only, standalone, schematic), and whole-
+    top free runs at the operating point confirm about 7.5 GHz/V. At that
+    gain 14 uA gives about 4.8 MHz of tracking bandwidth with about 60
+    degrees of phase margin, and 3 MHz would take about 8.5 uA, where the
+    pump's mirror units lose the current density that note 5.5 needs. The
+    pump stays at 14 uA for now and the bandwidth stays open, to be set when
+    the loop model fits the gain at the operating point.
+
+6. Measurement
 --------------
 
-5.0 Drift biased the correction
+6.1 Drift biased the correction
     The injection bench first measured each pulse's step against one
     free-running period taken before the pulses. A slow drift of that
     period added to every step and showed as a mean correction of -0.054
@@ -171,18 +379,29 @@ and its fix. All runs named are schematic simulations.
     pulses gets a line of its own (same run). The bench now fits a line to
     the edge times of each interval.
 
-5.1 Phase at an odd ratio
+6.2 Phase at an odd ratio
     At M = 15 the ring turns 7.5 times a reference period, so its phase at
     successive injection instants steps by half a period. The lock test
     first compared raw phases and called a good lock unlocked. It now takes
     out the expected half-period step before unwrapping.
 
-5.2 gm/ID in weak inversion
+6.3 gm/ID in weak inversion
     A 25 mV difference of the drain current overstated gm/ID in weak
     inversion by about 16 %. The tables take the slope of ln(ID) on a 5 mV
     grid.
 
-5.3 Behavioural divider edge a step late
+6.4 Behavioural divider edge a step late
     The digital bridge of the behavioural deck sees the divider's edge at the
     next time point, which acts as a t_align of half a step. A comparator
     that leads by half a step and a 0.5 ps maximum step fix it.
+
+6.5 t_align from the PFD error takes microseconds
+    t_align was first to be read as the PFD's error in lock. With the
+    injection holding the ring's phase, the tracking loop's integrator nulls
+    the PFD error only over microseconds, so the closed run's 20 locked
+    periods show the error it started with rather than the one it settles
+    to. The loop bench therefore takes t_align from the ring's arrival
+    phases at the pulses in the lock window, as the circular mean of the
+    null less the phase, which is the alignment the PFD must hold the ring
+    to (gumlock.measure.alignment, with tests of a known offset, both signs,
+    and the wrap).

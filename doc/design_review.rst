@@ -10,7 +10,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases at the worst corner. A second reading of the plan and
-the specification added three cases (DR-13 to DR-15). Each finding is listed
+the specification added three cases (DR-13 to DR-15), and a review of the
+landed netlists and benches four more (DR-16 to DR-19). Each finding is listed
 below with the test or run that covers it. A test named here that does not
 exist yet is held open in ``signoff/pending`` under the name given.
 
@@ -29,9 +30,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - critical
      - injgen latches ref2 on the falling reference edge and steers with
        that copy.
-     - Injection bench (real refbuf, refdiv2 and injgen) counts side errors
-       for every code; loop bench at 7.5. Built at tt; other corners are
-       held open with the ``lock`` row.
+     - The loop bench's injection runs (real refbuf, refdiv2 and injgen)
+       count side errors for every code they measure, and its closed run
+       at 7.5 locks at tt, ss and ff in CI (``side_errors``, row lock).
    * - DR-02
      - A band plan of 3.3 to 6.6 GHz cannot cover 4.06 and 5.0 GHz at ff and
        ss.
@@ -87,10 +88,10 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - major
      - vctrl preset to the equilibrium, only the needed benches, the whole
        bench timed before the fallback is chosen.
-     - The loop bench prints ``loop_cpu_s`` and ``bench_cpu_s``. At tt its
-       band and injection benches alone took 1734 s of CPU in CI, and the
-       whole top costs about 22 s of CPU a ns, so the two-run form is used
-       and the closed runs are not yet in CI (README, section 4.1).
+     - The loop bench searches the band and bisects the pw code instead of
+       sweeping them, and prints ``loop_cpu_s``, ``bench_cpu_s`` and
+       ``bench_wall_s`` at tt, ss and ff in CI; its minutes in
+       ``signoff/gumlock.toml`` come from those runs (README, section 4).
    * - DR-10
      - Outbuf offset breaks the duty-cycle budget.
      - major
@@ -123,11 +124,11 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - Nothing measures t_align, so the model's lock rows could pass at an
        alignment (ss, ratio 8) that has no equilibrium.
      - major
-     - The loop bench measures the PFD error at lock on transistors; the
-       model is to take t_align from transistor benches at every corner and
-       ratio and to fail lock above T_o/8.
-     - ``t_align_ps`` of the loop bench at tt; the model's use of it
-       (``model``, not built).
+     - The loop bench measures t_align in lock on transistors; the model is
+       to take t_align from transistor benches at every corner and ratio
+       and to fail lock above T_o/8.
+     - ``t_align_ps`` of the loop bench at tt, ss and ff in CI; the model's
+       use of it (``t_align_model``, not built).
    * - DR-15
      - A steady 0.5 % error makes windows read 1, 1, 1, 2, so lock is
        declared and lost in turn and the monitor, cleared each time, never
@@ -138,3 +139,46 @@ exist yet is held open in ``signoff/pending`` under the name given.
        of both signs.
      - Logic bench cases ``monitor_0p5pct_fast`` and
        ``monitor_0p5pct_slow`` (``logic``, not built).
+   * - DR-16
+     - Every whole-top run started from an operating point with vctrl
+       floating, so vtail relaxed for several ns, the free runs read the
+       ring slow, and the closed run's ring ran about 0.4 % fast, outside
+       the injection's lock range.
+     - critical
+     - The operating point holds vctrl at its preset by a source in place
+       of the loop filter; no rshunt in transient runs; a free run's
+       frequency is used only when two successive windows agree within
+       0.02 %.
+     - The free run from both starts, recorded once in the design notes
+       (note 1.5); the loop bench's free runs check their windows, and its
+       closed run locks at tt, ss and ff in CI (rows lock_typical, lock).
+   * - DR-17
+     - t_align is not delay-matched: about 85 ps of unmatched delay in the
+       fdiv path, nulled only at tt, drifts by tens of ps over the corners.
+     - major
+     - The ref2 path carries copies of the fdiv path's stages (outbuf,
+       prescaler stage, count clock buffer, counter stage) and of the pulse
+       centre's lag; leakage and pump mismatch are counted in t_align.
+     - The alignment block bench at tt, ss, ff and the temperature ends
+       (design notes, note 3.1); ``t_align_ps`` of the loop bench at tt, ss
+       and ff in CI; the model's use of it (``t_align_model``, not built).
+   * - DR-18
+     - Single-device mirror units in weak inversion spread the pump current
+       by about a third under 15 mV of mismatch a device.
+     - major
+     - Repeated mirror units at higher current density, pump current sigma
+       below 10 %.
+     - The pump bench over ten seeds (``python3 -m gumlock.mismatch
+       chargepump``): about 7.5 % in mid-range, 14.7 % for the down current
+       at vdd - 0.15 V, which stays open (design notes, note 5.5). The
+       injection-path mismatch bench is not built (rows spur_ref,
+       spur_half_ref).
+   * - DR-19
+     - The kit cells' parasitic networks set the simulation cost, so the
+       closed loop cannot run in CI.
+     - major
+     - Hand-written flip-flops and gates inside refdiv2, pfd, injgen and
+       chargepump; kit cells only as the reference driver; the serializer's
+       clock load as the input stage of its pins.
+     - ``make cost`` before and after (README, section 4); ``loop_cpu_s``
+       of the loop bench at tt, ss and ff in CI.

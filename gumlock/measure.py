@@ -213,6 +213,22 @@ def alignment(phases, null, period):
     return float(_wrap(mean)) * period
 
 
+def pfd_error(fdiv_edges, ref2_edges, start):
+    """Mean of fdiv less ref2 over the ref2 rising edges after start, each
+    paired with the nearest fdiv rising edge. Positive when fdiv lags."""
+    fdiv_edges = _edges(fdiv_edges, least=1, what="fdiv edges")
+    ref2_edges = _edges(ref2_edges, what="ref2 edges")
+    ref2_edges = ref2_edges[ref2_edges > start]
+    if ref2_edges.size == 0:
+        raise MeasureError("no ref2 edge after the start")
+    after = np.clip(np.searchsorted(fdiv_edges, ref2_edges), 1, max(1, fdiv_edges.size - 1))
+    before = after - 1
+    later = np.minimum(after, fdiv_edges.size - 1)
+    nearest = np.where(np.abs(fdiv_edges[later] - ref2_edges) < np.abs(fdiv_edges[before] - ref2_edges),
+                       fdiv_edges[later], fdiv_edges[before])
+    return float(np.mean(nearest - ref2_edges))
+
+
 def cycles_per_window(ring_edges, window_edges):
     """Ring edges in each interval [start, stop) between successive window edges."""
     ring_edges = _edges(ring_edges, what="ring edges")

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # plots.py    datasheet plots from the bench runs
 # ----------------------------------------------------------------------------
-"""python3 -m gumlock.plots tuning|lock [FOLDER]
+"""python3 -m gumlock.plots tuning|lock [FOLDER [RUN]]
 
 tuning reads the full tuning curves that 'make ring-band-full' leaves in
 runs/ring_band/tt_temp_-40 and tt_temp_125 and writes doc/tuning_tt.png.
@@ -77,11 +77,14 @@ def lock(folder=LOCK, corner="tt", run="loop bench, make sim-loop"):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in ("tuning", "lock"):
-        print("usage: python3 -m gumlock.plots tuning|lock [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m gumlock.plots tuning|lock [FOLDER [RUN]]", file=sys.stderr)
         return 2
     function = tuning if argv[0] == "tuning" else lock
     try:
-        function(*argv[1:2])
+        if len(argv) > 2:
+            function(argv[1], run=argv[2])
+        else:
+            function(*argv[1:2])
     except (OSError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -229,7 +229,8 @@ def ngspice(folder, deck, seconds_cap=None):
     log.write_text(text)
     found = [line.strip() for line in text.splitlines() if _ERRORS.search(line)]
     if done.returncode != 0:
-        raise SimulationError(f"{deck.stem}: exit code {done.returncode} (log {log})")
+        reason = "; ".join(found[:3])
+        raise SimulationError(f"{deck.stem}: exit code {done.returncode}{': ' + reason if reason else ''} (log {log})")
     if found or DONE not in text:
         reason = "; ".join(found[:3]) or "the run stopped before its end"
         raise SimulationError(f"{deck.stem}: {reason} (log {log})")

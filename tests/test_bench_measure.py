@@ -197,3 +197,139 @@ def test_timing_plan_fails_when_the_dividers_cannot_line_up():
     # ref2 first rises a whole reference period after fdiv, whatever the release
     with pytest.raises(common.BenchError):
         plan_for(0.45, 1, 2)
+
+
+# ----------------------------------------------------------------------------
+# A run that stops on a timestep too small runs once more at the finer step
+# ----------------------------------------------------------------------------
+
+def _fake_runs(monkeypatch, failures):
+    from gumlock import spice
+    from gumlock.bench import common
+    decks = []
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        decks.append((name, body))
+        if failures:
+            raise spice.SimulationError(f"{name}: {failures.pop(0)}")
+        return name, "done"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    return common, decks
+
+
+def test_timestep_failure_reruns_at_finer_step(monkeypatch):
+    common, decks = _fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.6785e-09"])
+    ctx = object()
+    monkeypatch.setattr(common, "transient", lambda ctx: ctx)
+    assert common.run_transient(ctx, "run", "x\ntran 2p 1.9e-08 0 3p uic\n") == ("run_fine", "done")
+    assert decks[1][1] == "x\ntran 2p 1.9e-08 0 2p uic\n"
+
+
+def test_other_failure_and_second_timestep_failure_raise(monkeypatch):
+    from gumlock import spice
+    common, _ = _fake_runs(monkeypatch, ["exit code 1"])
+    monkeypatch.setattr(common, "transient", lambda ctx: ctx)
+    with pytest.raises(spice.SimulationError):
+        common.run_transient(None, "run", "tran 2p 1e-08 0 3p uic\n")
+    common, _ = _fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    monkeypatch.setattr(common, "transient", lambda ctx: ctx)
+    with pytest.raises(spice.SimulationError):
+        common.run_transient(None, "run", "tran 2p 1e-08 0 3p uic\n")
+
+
+# ----------------------------------------------------------------------------
+# Band search jumps towards the target
+# ----------------------------------------------------------------------------
+
+def _bands(numbers):
+    return {b: [8e9 * 0.9 ** b * scale for scale in (0.85, 1.0, 1.15)] for b in numbers}
+
+
+def test_next_band_jumps_both_ways():
+    from gumlock.bench.injection import next_band
+    assert next_band(_bands([5, 6, 7]), 8e9 * 0.9 ** 10) == 10
+    assert next_band(_bands([5, 6, 7]), 8e9 * 0.9 ** 2) == 2
+    assert next_band(_bands([6]), 8e9 * 0.9 ** 10) == 7
+
+
+def test_next_band_stops_beyond_the_ends():
+    from gumlock.bench.injection import next_band
+    assert next_band(_bands([0, 1, 2]), 9e9) is None
+    assert next_band(_bands([13, 14, 15]), 1e9) is None
+
+
+# ----------------------------------------------------------------------------
+# The start's operating point takes the ring's kick as a nodeset
+# ----------------------------------------------------------------------------
+
+def test_starting_state_nodeset_and_ic(monkeypatch):
+    from gumlock import spice
+    seen = {}
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        seen["body"] = body
+        return name, "xtop.xring.p1 = 3.500000e-01\nxtop.vctrl = 3.800000e-01\nvdd = 7.000000e-01\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(common, "with_netlist", lambda ctx, text: ctx)
+    ctx = type("Ctx", (), {"netlist_text": ""})()
+    body = "Vdd vdd 0 0.7\nXtop vdd 0 gumlock\n.ic v(old)=1\n.control\ntran 2p 1n\n.endc\n"
+    kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.xloopfilter.zero": 0.38}
+    state = common.starting_state(ctx, "run", body, {}, kick)
+    assert ".nodeset" not in seen["body"] and "\n.control\nop" in seen["body"]
+    assert "v(old)" not in seen["body"] and "zero" not in seen["body"]
+    # the kick overrides the operating point, every other printed node keeps its value
+    assert ".ic v(xtop.xring.p1)=0.6" in state and ".ic v(xtop.vctrl)=0.38" in state
+    assert ".ic v(vdd)=0.7" in state
+
+
+def test_intended_sides_follow_the_ref2_edge():
+    from gumlock.bench.injection import intended_sides
+    period = 1 / common.F_REF
+    ref = np.arange(6) * period
+    # ref2 rises 220 ps after every second reference edge, as at ss
+    ref2 = ref[::2] + 220e-12
+    assert intended_sides(ref, ref2, 1) == ["a", "b", "a", "b", "a", "b"]
+    # the other phase of ref2
+    assert intended_sides(ref, ref[1::2] + 60e-12, 1) == ["b", "a", "b", "a", "b", "a"]
+    # a ref2 edge late in the half period still belongs to the edge before it
+    assert intended_sides(ref, ref[::2] + 0.49 * period, 1) == ["a", "b", "a", "b", "a", "b"]
+    assert intended_sides(ref, ref2, 0) == ["a"] * 6
+
+
+def test_starting_state_tries_nodesets_when_the_point_fails(monkeypatch):
+    from gumlock import spice
+    decks = []
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        decks.append((name, body))
+        if len(decks) < 3:
+            raise spice.SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
+        return name, "vdd = 7.000000e-01\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(common, "with_netlist", lambda ctx, text: ctx)
+    ctx = type("Ctx", (), {"netlist_text": ""})()
+    body = "Vdd vdd 0 0.7\nXtop vdd 0 gumlock\n.control\ntran 2p 1n\n.endc\n"
+    common.starting_state(ctx, "run", body, {}, {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1})
+    assert [name for name, _ in decks] == ["run", "run_guess1", "run_guess2"]
+    assert ".nodeset v(xtop.xring.n1)=0.1 v(xtop.xring.p1)=0.6\n" in decks[1][1]
+    assert "v(xtop.xring.p4)=0.1" in decks[2][1] and "v(xtop.xring.n4)=0.6" in decks[2][1]
+
+    # a fourth failure is not retried
+    decks.clear()
+    monkeypatch.setattr(spice, "run", lambda *args, **kw: (_ for _ in ()).throw(
+        spice.SimulationError("run: The operating point could not be simulated successfully.")))
+    with pytest.raises(spice.SimulationError):
+        common.starting_state(ctx, "run", body, {}, {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1})
+
+
+def test_releases_midway_and_before_reference_edges():
+    from gumlock.bench.loop import releases
+    clocks = np.arange(5) * 213e-12
+    found = releases(clocks, np.array([110e-12, 235e-12, 800e-12]))
+    midway = [106.5e-12, 319.5e-12, 532.5e-12, 745.5e-12]
+    assert np.allclose(found, sorted(midway + [70e-12, 760e-12]), rtol=0, atol=1e-15)
+    # 235 ps lies 22 ps after a clock, so 40 ps before it is too near the clock before
+    assert not np.any(np.isclose(found, 195e-12, rtol=0, atol=1e-15))

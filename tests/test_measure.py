@@ -424,3 +424,22 @@ def test_spur_dbc_rejects_short_run():
     time = np.linspace(0, 2 * T_REF2, 2000)
     with pytest.raises(MeasureError):
         measure.spur_dbc(time, np.cos(2 * np.pi * F_RING * time), F_RING, 1 / T_REF2)
+
+
+def test_pfd_error():
+    ref2 = np.arange(10) * T_REF2
+    # fdiv lags by 3 ps, then leads by 5 ps: both signs, unequal
+    assert measure.pfd_error(ref2 + 3e-12, ref2, -1.0) == pytest.approx(3e-12, abs=1e-16)
+    assert measure.pfd_error(ref2 - 5e-12, ref2, -1.0) == pytest.approx(-5e-12, abs=1e-16)
+    # only the ref2 edges after start count
+    fdiv = ref2 + np.where(ref2 > 4.5 * T_REF2, 2e-12, -8e-12)
+    assert measure.pfd_error(fdiv, ref2, 4.5 * T_REF2) == pytest.approx(2e-12, abs=1e-16)
+    # a single fdiv edge pairs with every ref2 edge
+    assert measure.pfd_error([1e-12], [0.0], -1.0) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("fdiv, ref2, start", [([], [0.0], -1.0), ([0.0], [0.0], 1.0),
+                                               ([0.0, float("nan")], [0.0], -1.0)])
+def test_pfd_error_rejects(fdiv, ref2, start):
+    with pytest.raises(MeasureError):
+        measure.pfd_error(fdiv, ref2, start)

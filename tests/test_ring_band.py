@@ -82,3 +82,40 @@ def test_cover_margin_rejects_a_target_without_a_pair():
     table = bands_from(5.0e9, 2.0e9)
     with pytest.raises(common.BenchError):
         ring_band.cover_margin({0: table[0], 2: table[2], 15: table[15]}, TARGETS)
+
+
+# ----------------------------------------------------------------------------
+# A band whose own operating point fails runs from a forced one
+# ----------------------------------------------------------------------------
+
+def test_band_falls_back_to_forced_start(monkeypatch, tmp_path):
+    from gumlock import spice
+    from gumlock.bench import ring_band
+    decks = []
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        decks.append((name, body))
+        if len(decks) == 1:
+            raise spice.SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
+        raise spice.SimulationError(f"{name}: stop here")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="stop here"):
+        ring_band.measure_band(None, 9, [0.15, 0.55])
+    assert [name for name, _ in decks] == ["band09", "band09_forced"]
+    assert ".ic v(xring.p1)" not in decks[0][1] and ".ic v(xring.p1)=0.6" in decks[1][1]
+
+
+def test_band_other_failure_is_not_retried(monkeypatch):
+    from gumlock import spice
+    from gumlock.bench import ring_band
+    calls = []
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        calls.append(name)
+        raise spice.SimulationError(f"{name}: exit code 1")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        ring_band.measure_band(None, 9, [0.15, 0.55])
+    assert calls == ["band09"]

@@ -138,7 +138,7 @@ def reference_drive(node, delay="0", supply="vdd"):
 # state with uic. The logic that was left out settles within a few gate
 # delays, long before the first measured edge.
 
-_NODE = re.compile(r"^\s*([\w.#]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+_NODE = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def without(text, left_out):
@@ -165,6 +165,28 @@ def transient(ctx):
     return dataclasses.replace(ctx, options="")
 
 
+def ring_guesses(kick):
+    """Nodesets for the start's operating point: none, the kick's ring
+    nodes, and every ring node with the kick's polarity carried round the
+    loop."""
+    ring = {node: value for node, value in kick.items() if re.match(r"(\w+\.)*xring\.[pn]\d$", node)}
+    if not ring:
+        return [""]
+    prefix = next(iter(ring)).rsplit(".", 1)[0]
+    high, low = max(ring.values()), min(ring.values())
+    first = ring.get(f"{prefix}.p1", high) >= ring.get(f"{prefix}.n1", low)
+    whole = {}
+    for cell in range(1, 5):
+        plus_high = first if cell % 2 else not first
+        whole[f"{prefix}.p{cell}"] = high if plus_high else low
+        whole[f"{prefix}.n{cell}"] = low if plus_high else high
+
+    def line(nodes):
+        return " ".join(f"v({node})={value:g}" for node, value in sorted(nodes.items()))
+
+    return ["", line(ring), line(whole)]
+
+
 def starting_state(ctx, name, body, left_out, kick):
     """.ic lines for the analog part's nodes, and the kick that starts the ring.
 
@@ -174,7 +196,22 @@ def starting_state(ctx, name, body, left_out, kick):
     text = without(body, left_out)
     text = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nprint all\necho {spice.DONE}\n.endc", text)
     text = re.sub(r"(?m)^\.ic .*$", "", text)
-    _, log = spice.run(with_netlist(ctx, without(ctx.netlist_text, left_out)), name, text)
+
+    # With the ring at its midpoint every buffer behind it sits at mid-rail,
+    # and at ss gmin and source stepping fail for some points. Such a point
+    # is tried again with the kick's ring nodes as a nodeset, then with the
+    # whole ring's nodes.
+    analog = with_netlist(ctx, without(ctx.netlist_text, left_out))
+    guesses = ring_guesses(kick)
+    for attempt, guess in enumerate(guesses):
+        deck = text.replace(".control", f".nodeset {guess}\n.control", 1) if guess else text
+        try:
+            _, log = spice.run(analog, name if attempt == 0 else f"{name}_guess{attempt}", deck)
+            break
+        except spice.SimulationError as error:
+            if "operating point" not in str(error).lower() or attempt == len(guesses) - 1:
+                raise
+            note(f"{name}: no operating point, tried again with a nodeset on the ring")
     values = {node: float(value) for node, value in _NODE.findall(log)}
     # KLU cannot give an initial condition to a node that only one source
     # touches. Every other node keeps its own, supplies too, since uic takes
@@ -199,6 +236,25 @@ def from_state(ctx, name, body, left_out, kick):
     body = re.sub(r"(?m)^\.ic .*$", "", body)
     body = re.sub(r"(?m)^(tran .*)$", r"\1 uic", body)
     return ".options klu\n" + state + body
+
+
+FINE_STEP = "2p"
+
+
+def run_transient(ctx, name, body):
+    """Run a deck from from_state(). A run that stops on a timestep too small
+    runs once more with a 2 ps largest step, and the log says so (design
+    notes, note 4.5)."""
+    try:
+        return spice.run(transient(ctx), name, body)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        finer = re.sub(r"(?m)^(tran \S+ \S+ \S+) \S+( uic)$", rf"\1 {FINE_STEP}\2", body)
+        if finer == body:
+            raise
+        note(f"{name}: timestep too small at the 3 ps largest step, run again at {FINE_STEP}")
+        return spice.run(transient(ctx), f"{name}_fine", finer)
 
 
 # ----------------------------------------------------------------------------

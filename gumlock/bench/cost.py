@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # cost.py    CPU per simulated ns of the top by block group
 # ----------------------------------------------------------------------------
-"""One short open-loop run of the whole analog top, repeated with each block
+"""Short open-loop runs of the whole analog top, repeated with each block
 group taken out, so that the group's share of the CPU time is the difference.
-The ring group is what remains with every other group out."""
+The ring group is what remains with every other group out. Each variant runs
+to two stop times, and the cost a ns is taken from the difference, so that
+the start, where the ring is kicked and every node settles, does not count."""
 
 import argparse
 import sys
@@ -11,7 +13,7 @@ import sys
 from .. import spice
 from . import common, loop
 
-STOP = 4e-9
+STOPS = (1e-9, 5e-9)
 
 # Each group lists its instances and the sources that hold the nets it drives
 # for the blocks that stay.
@@ -39,8 +41,8 @@ def present(text, instance):
     return any(line.split()[:1] == [instance] for line in text.splitlines())
 
 
-def cpu_per_ns(ctx, name, left_out, band, code, vctrl):
-    body = loop.deck(band, code, vctrl, 0.0, 1.0e-9, STOP, STOP, STOP, False)
+def cpu_seconds(ctx, name, left_out, band, code, vctrl, stop):
+    body = loop.deck(band, code, vctrl, 0.0, 1.0e-9, stop, stop, stop, False)
     # A source left without its load would leave a node that only the source
     # touches, which KLU cannot give an initial condition, so it goes too.
     for instance in (name for name in left_out if name.startswith("X")):
@@ -49,7 +51,7 @@ def cpu_per_ns(ctx, name, left_out, band, code, vctrl):
     kept = common.without(body, left_out)
     analog = common.with_netlist(ctx, common.without(ctx.netlist_text, left_out))
     _, text = loop.run_top(analog, name, vctrl, kept)
-    return spice.cpu_seconds(text) / (STOP * 1e9)
+    return spice.cpu_seconds(text)
 
 
 def main(argv=None):
@@ -64,9 +66,12 @@ def main(argv=None):
     everything = {instance: holds for group in GROUPS.values() for instance, holds in group.items()}
     runs = {"whole top": {}, "ring group": everything}
     runs |= {f"without {group}": members for group, members in GROUPS.items()}
-    names = list(runs)
-    costs = dict(zip(names, common.parallel(
-        lambda name: cpu_per_ns(ctx, name.replace(" ", "_"), runs[name], args.band, args.code, args.vctrl), names)))
+    jobs = [(name, stop) for name in runs for stop in STOPS]
+    seconds = dict(zip(jobs, common.parallel(
+        lambda job: cpu_seconds(ctx, f"{job[0].replace(' ', '_')}_{job[1] * 1e9:g}ns", runs[job[0]],
+                                args.band, args.code, args.vctrl, job[1]), jobs)))
+    costs = {name: (seconds[name, STOPS[1]] - seconds[name, STOPS[0]]) / ((STOPS[1] - STOPS[0]) * 1e9)
+             for name in runs}
 
     whole = costs["whole top"]
     shares = {"ring with bands and buffers": costs["ring group"]}

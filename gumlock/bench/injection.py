@@ -156,6 +156,18 @@ def side_check(ref_edges, ref2_time, ref2, inj_a, inj_b, vdd, window=0.3e-9):
     return sides, errors
 
 
+def intended_sides(ref_edges, ref2_edges, steer_alt):
+    """The side each reference edge's pulse belongs on: inj_a at the edge that
+    makes ref2 rise, which it does within half a reference period through
+    refdiv2 and its delay copies, and at every edge in same-side mode."""
+    half = 0.5 / common.F_REF
+    intended = []
+    for edge in ref_edges:
+        rising = np.any((ref2_edges > edge) & (ref2_edges < edge + half))
+        intended.append("a" if (rising or not steer_alt) else "b")
+    return intended
+
+
 def curve(folder, code, steer_alt, vdd, period_guess):
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
@@ -168,10 +180,7 @@ def curve(folder, code, steer_alt, vdd, period_guess):
     pulses_b = pulses(time, wave["v(inj_b)"], vdd)
 
     sides, errors = side_check(ref_edges, time, wave["v(ref2)"], pulses_a, pulses_b, vdd)
-    intended = []
-    for edge in ref_edges:
-        rising = np.any(np.abs(ref2_edges - edge) < 0.15e-9)
-        intended.append("a" if (rising or not steer_alt) else "b")
+    intended = intended_sides(ref_edges, ref2_edges, steer_alt)
     errors += sum(1 for got, want in zip(sides, intended) if got != want)
 
     every = sorted([(centre, width, "a") for centre, width in pulses_a] +
@@ -220,7 +229,7 @@ def run_code(ctx, band, vctrl, code, steer_alt, ratio_m, period_guess):
     name = f"pw{code}_{'alt' if steer_alt else 'same'}_m{ratio_m}"
     body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt),
                              {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"]}, KICK)
-    folder, _ = spice.run(common.transient(ctx), name, body)
+    folder, _ = common.run_transient(ctx, name, body)
     return curve(folder, code, steer_alt, ctx.corner.vdd, period_guess)
 
 
@@ -235,13 +244,42 @@ def vctrl_for(grid, curve_hz, target):
     return float(np.interp(target, curve_hz, grid))
 
 
-def choose_band(ctx, target, first_guess=6, points=3):
+def next_band(measured, target):
+    """The band to centre the next three on, when none measured holds target.
+
+    Slower bands have higher numbers. The step from band to band is taken as
+    a constant ratio of the mid-range frequencies measured so far, so the
+    search jumps towards target instead of walking one band at a time. None
+    when target lies beyond band 0 or band 15."""
+    middles = {b: curve[len(curve) // 2] for b, curve in measured.items()}
+    if target > max(curve[-1] for curve in measured.values()) and 0 in measured:
+        return None
+    if target < min(curve[0] for curve in measured.values()) and 15 in measured:
+        return None
+    bands = sorted(middles)
+    slope = np.polyfit(bands, np.log([middles[b] for b in bands]), 1)[0] if len(bands) > 1 else 0.0
+    nearest = min(bands, key=lambda b: abs(math.log(middles[b] / target)))
+    step = 1 if target < middles[nearest] else -1
+    if slope < 0:
+        step = int(round(math.log(target / middles[nearest]) / slope)) or step
+    band = min(15, max(0, nearest + step))
+    while band in measured and 0 < band < 15:
+        band += 1 if step > 0 else -1
+    return None if band in measured else band
+
+
+# Bands that held 4.6875 GHz nearest mid-range in the recorded loop runs,
+# where the search starts (README, section 2). It walks from there.
+FIRST_BAND = {"tt": 6, "ss": 2, "ff": 12}
+
+
+def choose_band(ctx, target, first_guess=None, points=3):
     """The band that holds target nearest the middle of its vctrl range, and its curve."""
     low, high = common.vctrl_range(ctx.corner.vdd)
     grid = list(np.linspace(low, high, points))
     middle = 0.5 * (low + high)
     measured = {}
-    band = first_guess
+    band = FIRST_BAND.get(ctx.corner.name, 6) if first_guess is None else first_guess
     for _ in range(16):
         wanted = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15 and b not in measured]
         for b, found in zip(wanted, common.parallel(lambda b: measure_band(ctx, b, grid), wanted)):
@@ -253,10 +291,8 @@ def choose_band(ctx, target, first_guess=6, points=3):
                 return best, grid, measured[best]
             band = best
             continue
-        # slower bands have higher numbers
-        fastest = max(measured[b][-1] for b in measured)
-        band = max(measured) + 1 if target < min(c[0] for c in measured.values()) else min(measured) - 1
-        if not 0 <= band <= 15 or (target > fastest and band < 0):
+        band = next_band(measured, target)
+        if band is None:
             break
     raise common.BenchError(f"no band holds {target / 1e9:.4f} GHz at {ctx.corner.name}")
 
@@ -265,7 +301,7 @@ def choose_band(ctx, target, first_guess=6, points=3):
 # Bench
 # ----------------------------------------------------------------------------
 
-def characterise(ctx, ratio_m=15, steer_alt=1, first=(2, 4)):
+def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,)):
     """Band, vctrl and the correction curves that the code choice needs at one ratio.
 
     The peak grows with the width, so the largest code whose peak stays

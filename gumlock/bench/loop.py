@@ -25,10 +25,11 @@ RATIO_M = 15
 PHASE_STEP = 0.25           # ring periods from the lock point at the first pulse
 FIRST_PULSE = 3.8e-9        # earliest first pulse
 FREE_RELEASE = 0.5e-9       # rst_n in the free runs
-FREE_STOP = 7.2e-9
-FREE_WINDOWS = (3.0e-9, 5.0e-9, 7.0e-9)
+FREE_STOP = 9.2e-9
+FREE_WINDOWS = (5.0e-9, 7.0e-9, 9.0e-9)  # at ss the ring still settles until about 7 ns
 MIN_RELEASE = 0.3e-9
 RELEASE_CLEARANCE = 40e-12  # release to the nearest reference edge
+CLOCK_CLEARANCE = 50e-12    # release to the nearest divider clock
 CP_AFTER_EDGES = 0.3e-9
 PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run against the plan
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
@@ -82,15 +83,19 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
 # start where they will stay. The PFD is left out of it and starts from zero,
 # since its reset loop's operating point converges only to a metastable
 # midpoint, if at all. The first cycle settles it, before the charge pump
-# is enabled.
+# is enabled. The divider is left out too and starts from zero in reset:
+# with the ring at its midpoint its clock sits at mid-rail, and at ss the
+# operating point of its TSPC stages fails under gmin and source stepping.
+# It leaves reset on ring clocks, as in the open-loop runs that time it.
 
-LEFT_OUT = {"Xpfd": ["Vhold_up up vss 0", "Vhold_up_n up_n vss {vdd}", "Vhold_dn dn vss 0", "Vhold_dn_n dn_n vss {vdd}"]}
+LEFT_OUT = {"Xpfd": ["Vhold_up up vss 0", "Vhold_up_n up_n vss {vdd}", "Vhold_dn dn vss 0", "Vhold_dn_n dn_n vss {vdd}"],
+            "Xdivider": ["Vhold_fdiv fdiv vss 0"]}
 
 
 def run_top(ctx, name, vctrl, body):
     left_out = LEFT_OUT | {"Xloopfilter": [f"Vhold_vctrl vctrl vss {vctrl:.6g}"]}
     kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.xloopfilter.zero": vctrl}
-    return spice.run(common.transient(ctx), name, common.from_state(ctx, name, body, left_out, kick))
+    return common.run_transient(ctx, name, common.from_state(ctx, name, body, left_out, kick))
 
 
 # ----------------------------------------------------------------------------
@@ -204,6 +209,21 @@ class Plan:
     ref2_first: float
 
 
+def releases(clocks, refs):
+    """Reset releases to try, in time order: midway between divider clocks,
+    and RELEASE_CLEARANCE before each reference edge that leaves
+    CLOCK_CLEARANCE to both clocks around it. The second kind reaches the
+    alignments that the midway ones leave a ring period off."""
+    found = []
+    for before, after in zip(clocks[:-1], clocks[1:]):
+        found.append(0.5 * (before + after))
+        for edge in refs[(refs > before) & (refs < after + RELEASE_CLEARANCE)]:
+            release = edge - RELEASE_CLEARANCE
+            if before + CLOCK_CLEARANCE <= release <= after - CLOCK_CLEARANCE:
+                found.append(float(release))
+    return sorted(found)
+
+
 def timing_plan(waves, period, late, null, centre, phase_step):
     """Reference delay, reset release and enable times for the closed run.
 
@@ -216,7 +236,7 @@ def timing_plan(waves, period, late, null, centre, phase_step):
     nearest a ref2 edge, counting the phase step that the lock will take
     back, and the earliest on a tie. ref2 must already toggle at the first
     pulse, or the side latch steers every pulse to inj_a. The release lies
-    midway between divider clocks and away from reference edges, so the
+    away from divider clocks and reference edges (releases()), so the
     dividers leave reset as they did in the open-loop run. The charge pump
     is enabled once the PFD has seen both its first ref2 and its first fdiv
     edge, since until then it holds up or dn high."""
@@ -232,9 +252,8 @@ def timing_plan(waves, period, late, null, centre, phase_step):
             if ref_delay >= T_REF:
                 continue
             shifted = waves.ref + ref_delay
-            for before, after_clock in zip(waves.clk_div[:-1], waves.clk_div[1:]):
-                release = 0.5 * (before + after_clock)
-                if release < MIN_RELEASE or np.min(np.abs(shifted - release)) < RELEASE_CLEARANCE:
+            for release in releases(waves.clk_div, shifted):
+                if release < MIN_RELEASE or np.min(np.abs(shifted - release)) < RELEASE_CLEARANCE - 1e-15:
                     continue
                 refs = shifted[shifted > release]
                 if refs.size == 0 or refs[0] > pulse_edge + 1e-12:
@@ -331,6 +350,9 @@ def closed_loop(ctx, band, chosen, vctrl, gain, target):
     if settle is not None:
         common.figure("settle_ns", settle * 1e9)
     common.figure("t_align_ps", t_align * 1e12)
+    # the PFD's own error in the lock window, which the tracking loop nulls
+    # only over microseconds (design notes, note 6.5)
+    common.figure("pfd_error_ps", measure.pfd_error(loop.fdiv, loop.ref2, window) * 1e12)
     common.figure("phase_drift_pct", report.phase_drift * 100)
     common.figure("vctrl_v", float(np.mean(loop.vctrl[loop.time > window])))
     common.figure("loop_cpu_s", cpu)

@@ -13,15 +13,18 @@ SETTLE = 1.5e-9
 STOP = 3e-9
 
 
-def deck(band, points):
+def deck(band, points, forced=False):
     body = [".param vc=0.35", "Vdd vdd 0 {vdd}", "Vvctrl vctrl 0 {vc}", common.ring_fixture(band)]
     body.append("Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div ring")
 
-    # An operating point forced by .ic on the ring fails at ss -40 C, so every
+    # An operating point forced by .ic on the ring fails at ss -40 C, so a
     # point solves the ring's own operating point and starts it with one pulse
-    # on the first cell's injection switches.
+    # on the first cell's injection switches. That point in turn fails for
+    # some bands (band 9 at tt -40 C), which then run forced.
     body.append("Vkick kick_src 0 pwl(0 0 20p 0 40p {vdd} 80p {vdd} 100p 0)")
     body.append("Rkick kick_src kick 200")
+    if forced:
+        body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
@@ -36,7 +39,13 @@ def deck(band, points):
 
 
 def measure_band(ctx, band, points):
-    folder, _ = spice.run(ctx, f"band{band:02d}", deck(band, points))
+    try:
+        folder, _ = spice.run(ctx, f"band{band:02d}", deck(band, points))
+    except spice.SimulationError as error:
+        if "operating point" not in str(error).lower():
+            raise
+        common.note(f"band {band}: the ring's own operating point failed, run again from a forced one")
+        folder, _ = spice.run(ctx, f"band{band:02d}_forced", deck(band, points, forced=True))
     found = []
     for index in range(len(points)):
         wave = measure.read_wrdata(folder / f"point{index}.txt")
