@@ -111,6 +111,19 @@ and its fix. All runs named are schematic simulations.
     run's plan uses the free run's ring edges, which the closed run repeats
     up to its first pulse, so the remaining drift does not move the plan.
 
+1.8 No release lines fdiv up with ref2 at ss
+    At ss the timing plan found no release that placed fdiv within half a
+    ring period of a ref2 edge, and the best left it 185 ps off (loop bench,
+    ss). Since the plan places the first pulse by the ring's edges, the
+    reference edges keep one phase against the divider clocks, and the PFD
+    error that a release can give is fixed modulo the ring period (about 25
+    ps at ss). Reaching that value needs a release closer to the next
+    reference edge than a release midway between clocks allows. The plan now
+    also tries a release 40 ps before each reference edge that lies at least
+    50 ps from both neighbouring divider clocks, and at ss it then plans a
+    PFD error of 19.9 ps. The closed run still fails if its first fdiv or
+    ref2 edge lands more than 10 ps from the plan.
+
 2. Injection generator
 ----------------------
 
@@ -363,10 +376,11 @@ and its fix. All runs named are schematic simulations.
     nine points of the range (ring only, standalone, schematic), and whole-
     top free runs at the operating point confirm about 7.5 GHz/V. At that
     gain 14 uA gives about 4.8 MHz of tracking bandwidth with about 60
-    degrees of phase margin, and 3 MHz would take about 8.5 uA, where the
-    pump's mirror units lose the current density that note 5.5 needs. The
-    pump stays at 14 uA for now and the bandwidth stays open, to be set when
-    the loop model fits the gain at the operating point.
+    degrees of phase margin, and 3 MHz would take about 8.5 uA (hand
+    estimates from the filter and the gain), where the pump's mirror units
+    lose the current density that note 5.5 needs. The pump stays at 14 uA
+    for now and the bandwidth stays open, to be set when the loop model fits
+    the gain at the operating point.
 
 6. Measurement
 --------------
@@ -405,3 +419,15 @@ and its fix. All runs named are schematic simulations.
     null less the phase, which is the alignment the PFD must hold the ring
     to (gumlock.measure.alignment, with tests of a known offset, both signs,
     and the wrap).
+
+6.6 Side errors counted against a late ref2
+    The injection runs count a side error where a pulse fires on the side
+    other than the one intended, and the intended side was inj_a at each
+    reference edge with a ref2 rising edge within 150 ps of it. With the
+    ref2 path's copies of the fdiv path's stages, ref2 rises 164 ps after
+    ref at tt and 223 ps at ss (alignment bench), so the first tt run of the
+    closed loop counted 15 side errors where every pulse fired on its side.
+    The intended side now follows the ref2 rising edge within half a
+    reference period after each reference edge (tests with ref2 220 ps and
+    0.49 of a period late, and in both phases), and the same tt waves give
+    no side error.

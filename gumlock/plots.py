@@ -6,8 +6,8 @@
 tuning reads the full tuning curves that 'make ring-band-full' leaves in
 runs/ring_band/tt_temp_-40 and tt_temp_125 and writes doc/tuning_tt.png.
 lock reads track.csv of the loop bench's closed run at tt (by default the
-folder that 'make sim-loop' leaves) and writes doc/lock_tt.png. Each plot
-names its run."""
+folder that 'make signoff' leaves) and writes doc/lock_tt.png. Each plot
+names its run, which RUN may give."""
 
 import csv
 import sys
@@ -48,7 +48,7 @@ def tuning(folder=TUNING, corner="tt", run="make ring-band-full"):
     figure.savefig(DOC / f"tuning_{corner}.png", dpi=80)
 
 
-def lock(folder=LOCK, corner="tt", run="loop bench, make sim-loop"):
+def lock(folder=LOCK, corner="tt", run="loop bench, make signoff"):
     series = {"phase": [], "vctrl": [], "count": []}
     with open(Path(folder) / "track.csv") as handle:
         for quantity, time, value in list(csv.reader(handle))[1:]:
