@@ -62,7 +62,7 @@ Mp_dl2       dl2       dl1       vdd       vdd  pmos_lvt l=20n nfin=1   $ as inj
 Mn_dl2       dl2       dl1       vss       vss  nmos_lvt l=20n nfin=1   $ as injgen's end line
 Mp_dl3       dl3       dl2       vdd       vdd  pmos_lvt l=20n nfin=1   $ as injgen's end line
 Mn_dl3       dl3       dl2       vss       vss  nmos_lvt l=20n nfin=1   $ as injgen's end line
-Cdl1         dl1       vss {1.0f*cap_scale}
+Cdl1         dl1       vss {1.0f*cap_scale}                 $ trims t_align, about 15 ps a fF at tt
 
 * ----------------------------------------------------------------------------
 * Prescaler stage copy
@@ -132,6 +132,7 @@ Cck_load     ck_load   vss {1f*cap_scale}                   $ nodes behind the c
 * Local wires
 * ----------------------------------------------------------------------------
 
+Cin_load_w   in_load   vss {0.15f*wire_scale}
 Cref_b       ref_b     vss {0.15f*wire_scale}
 Cm_a         m_a       vss {0.15f*wire_scale}
 Cm_b         m_b       vss {0.15f*wire_scale}
@@ -149,8 +150,10 @@ Ca_y         a_y       vss {0.15f*wire_scale}
 Ca_x         a_x       vss {0.15f*wire_scale}
 Ca_z         a_z       vss {0.15f*wire_scale}
 Cpre_a       pre_a     vss {0.15f*wire_scale}
+Ca_load_w    a_load    vss {0.15f*wire_scale}
 Cck_n        ck_n      vss {0.15f*wire_scale}
 Cck          ck        vss {0.15f*wire_scale}
+Cck_load_w   ck_load   vss {0.15f*wire_scale}
 Cq_2         q_2       vss {0.15f*wire_scale}
 Cq_y         q_y       vss {0.15f*wire_scale}
 Cq_x         q_x       vss {0.15f*wire_scale}

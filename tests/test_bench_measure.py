@@ -333,3 +333,25 @@ def test_releases_midway_and_before_reference_edges():
     assert np.allclose(found, sorted(midway + [70e-12, 760e-12]), rtol=0, atol=1e-15)
     # 235 ps lies 22 ps after a clock, so 40 ps before it is too near the clock before
     assert not np.any(np.isclose(found, 195e-12, rtol=0, atol=1e-15))
+
+
+def test_intended_sides_reject_garbled_edges():
+    from gumlock.bench.injection import intended_sides
+    ref = np.arange(4) / common.F_REF
+    with pytest.raises(common.BenchError):
+        intended_sides(ref, np.array([]), 1)
+    with pytest.raises(common.BenchError):
+        intended_sides(ref, np.array([float("nan")]), 1)
+
+
+def test_releases_reject_garbled_clocks():
+    from gumlock.bench.loop import releases
+    for clocks in ([], [1e-10], [2e-10, 1e-10], [1e-10, float("nan")]):
+        with pytest.raises(common.BenchError):
+            releases(np.array(clocks), np.array([5e-11]))
+
+
+def test_next_band_rejects_nothing_measured():
+    from gumlock.bench.injection import next_band
+    with pytest.raises(common.BenchError):
+        next_band({}, 4.6875e9)

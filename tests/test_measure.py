@@ -443,3 +443,13 @@ def test_pfd_error():
 def test_pfd_error_rejects(fdiv, ref2, start):
     with pytest.raises(MeasureError):
         measure.pfd_error(fdiv, ref2, start)
+
+
+def test_pfd_error_pairs_the_nearer_edge_in_both_orders():
+    ref2 = np.array([0.0, T_REF2])
+    # fdiv edges 3 ps before and 5 ps after each ref2 edge: the earlier one is nearer
+    fdiv = np.sort(np.concatenate((ref2 - 3e-12, ref2 + 5e-12)))
+    assert measure.pfd_error(fdiv, ref2, -1.0) == pytest.approx(-3e-12, abs=1e-16)
+    # 5 ps before and 3 ps after: the later one is nearer
+    fdiv = np.sort(np.concatenate((ref2 - 5e-12, ref2 + 3e-12)))
+    assert measure.pfd_error(fdiv, ref2, -1.0) == pytest.approx(3e-12, abs=1e-16)

@@ -161,10 +161,16 @@ def intended_sides(ref_edges, ref2_edges, steer_alt):
     makes ref2 rise, which it does within half a reference period through
     refdiv2 and its delay copies, and at every edge in same-side mode."""
     half = 0.5 / common.F_REF
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref2_edges = np.asarray(ref2_edges, dtype=float)
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(ref2_edges))):
+        raise common.BenchError("NaN among the reference or ref2 edges")
     intended = []
     for edge in ref_edges:
         rising = np.any((ref2_edges > edge) & (ref2_edges < edge + half))
         intended.append("a" if (rising or not steer_alt) else "b")
+    if steer_alt and ref_edges.size > 1 and "a" not in intended:
+        raise common.BenchError("ref2 never rises after a reference edge")
     return intended
 
 
@@ -251,6 +257,8 @@ def next_band(measured, target):
     a constant ratio of the mid-range frequencies measured so far, so the
     search jumps towards target instead of walking one band at a time. None
     when target lies beyond band 0 or band 15."""
+    if not measured:
+        raise common.BenchError("no band measured to search from")
     middles = {b: curve[len(curve) // 2] for b, curve in measured.items()}
     if target > max(curve[-1] for curve in measured.values()) and 0 in measured:
         return None

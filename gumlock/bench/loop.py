@@ -214,6 +214,9 @@ def releases(clocks, refs):
     and RELEASE_CLEARANCE before each reference edge that leaves
     CLOCK_CLEARANCE to both clocks around it. The second kind reaches the
     alignments that the midway ones leave a ring period off."""
+    clocks = np.asarray(clocks, dtype=float)
+    if clocks.size < 2 or not np.all(np.isfinite(clocks)) or np.any(np.diff(clocks) <= 0):
+        raise common.BenchError("divider clocks missing, NaN or not increasing")
     found = []
     for before, after in zip(clocks[:-1], clocks[1:]):
         found.append(0.5 * (before + after))
