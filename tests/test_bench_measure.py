@@ -277,7 +277,7 @@ def test_starting_state_nodeset_and_ic(monkeypatch):
     body = "Vdd vdd 0 0.7\nXtop vdd 0 gumlock\n.ic v(old)=1\n.control\ntran 2p 1n\n.endc\n"
     kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.xloopfilter.zero": 0.38}
     state = common.starting_state(ctx, "run", body, {}, kick)
-    assert ".nodeset" not in seen["body"] and "\n.control\nop" in seen["body"]
+    assert ".nodeset v(xtop.xring.n1)=0.1 v(xtop.xring.n2)=0.6" in seen["body"] and "\n.control\nop" in seen["body"]
     assert "v(old)" not in seen["body"] and "zero" not in seen["body"]
     # the kick overrides the operating point, every other printed node keeps its value
     assert ".ic v(xtop.xring.p1)=0.6" in state and ".ic v(xtop.vctrl)=0.38" in state
@@ -314,8 +314,9 @@ def test_starting_state_tries_nodesets_when_the_point_fails(monkeypatch):
     body = "Vdd vdd 0 0.7\nXtop vdd 0 gumlock\n.control\ntran 2p 1n\n.endc\n"
     common.starting_state(ctx, "run", body, {}, {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1})
     assert [name for name, _ in decks] == ["run", "run_guess1", "run_guess2"]
+    assert "v(xtop.xring.p4)=0.1" in decks[0][1] and "v(xtop.xring.n4)=0.6" in decks[0][1]
     assert ".nodeset v(xtop.xring.n1)=0.1 v(xtop.xring.p1)=0.6\n" in decks[1][1]
-    assert "v(xtop.xring.p4)=0.1" in decks[2][1] and "v(xtop.xring.n4)=0.6" in decks[2][1]
+    assert ".nodeset" not in decks[2][1]
 
     # a fourth failure is not retried
     decks.clear()

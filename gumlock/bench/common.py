@@ -166,9 +166,9 @@ def transient(ctx):
 
 
 def ring_guesses(kick):
-    """Nodesets for the start's operating point: none, the kick's ring
-    nodes, and every ring node with the kick's polarity carried round the
-    loop."""
+    """Nodesets for the start's operating point, in the order tried: every
+    ring node with the kick's polarity carried round the loop, the kick's
+    ring nodes, and none."""
     ring = {node: value for node, value in kick.items() if re.match(r"(\w+\.)*xring\.[pn]\d$", node)}
     if not ring:
         return [""]
@@ -184,7 +184,7 @@ def ring_guesses(kick):
     def line(nodes):
         return " ".join(f"v({node})={value:g}" for node, value in sorted(nodes.items()))
 
-    return ["", line(ring), line(whole)]
+    return [line(whole), line(ring), ""]
 
 
 def starting_state(ctx, name, body, left_out, kick):
@@ -198,9 +198,10 @@ def starting_state(ctx, name, body, left_out, kick):
     text = re.sub(r"(?m)^\.ic .*$", "", text)
 
     # With the ring at its midpoint every buffer behind it sits at mid-rail,
-    # and at ss gmin and source stepping fail for some points. Such a point
-    # is tried again with the kick's ring nodes as a nodeset, then with the
-    # whole ring's nodes.
+    # and at ss gmin and source stepping fail for some points without a
+    # guess, after about 200 s each. A nodeset on every ring node converged
+    # in about 16 s at tt, ss and ff to the same point within 20 uV, so it
+    # is tried first.
     analog = with_netlist(ctx, without(ctx.netlist_text, left_out))
     guesses = ring_guesses(kick)
     for attempt, guess in enumerate(guesses):
@@ -211,7 +212,7 @@ def starting_state(ctx, name, body, left_out, kick):
         except spice.SimulationError as error:
             if "operating point" not in str(error).lower() or attempt == len(guesses) - 1:
                 raise
-            note(f"{name}: no operating point, tried again with a nodeset on the ring")
+            note(f"{name}: no operating point, tried again with the next nodeset")
     values = {node: float(value) for node, value in _NODE.findall(log)}
     # KLU cannot give an initial condition to a node that only one source
     # touches. Every other node keeps its own, supplies too, since uic takes
