@@ -93,36 +93,41 @@ and its fix. All runs named are schematic simulations.
     charge pump is enabled 0.3 ns after the PFD has seen its first ref2 and
     fdiv edges, since until then it holds up or dn high. The closed run
     fails if its first fdiv or ref2 edge lands more than 10 ps from the plan
-    (loop bench, closed run at tt: first pulse 3.8 ns after the start at the
-    earliest, against 8 ns before DR-16 was mended).
+    The CI run of the loop bench (commit 8a22bc6) places the first pulse at
+    7.37 ns at tt, 4.79 ns at ss and 5.14 ns at ff, against 8 ns before
+    DR-16 was mended. The plan keeps the earliest pulse only among equal
+    errors (to 0.1 ps), so a small change of the netlist can move it by a
+    reference period.
 
 1.7 Free run still settling at ss
     With the held start the ring at tt settled within 2 ns, and the free
-    runs first compared the windows from 3 to 5 ns and from 5 to 7 ns. At ss
-    (125 C, 0.665 V) the first free run read 4.7341 GHz and then 4.7322 GHz
-    in those windows, 0.04 % apart, and failed the 0.02 % test. Its
-    frequency in half-ns windows fell from 4.7453 GHz at 1 ns to 4.7319 GHz
-    at 7 ns, with a time constant of about 1.5 ns, while vctrl stayed within
-    0.03 mV. The likely cause is the rise of vtail in oscillation of note
-    1.4, slower at ss through the replica's filter (res_scale and cap_scale
-    of 1.2), which no operating point can hold. vtail is not recorded in
-    these runs, so the cause is not shown. The free runs now run to 9.2 ns
-    and compare the windows from 5 to 7 ns and from 7 to 9 ns. The closed
-    run's plan uses the free run's ring edges, which the closed run repeats
-    up to its first pulse, so the remaining drift does not move the plan.
+    runs first compared the windows from 3 to 5 ns and from 5 to 7 ns. In a
+    standalone run of the loop bench at ss (125 C, 0.665 V, schematic) the
+    first free run read 4.7341 GHz and then 4.7322 GHz in those windows,
+    0.04 % apart, and failed the 0.02 % test. Its frequency in half-ns
+    windows fell from 4.7453 GHz at 1 ns to 4.7319 GHz at 7 ns, with a time
+    constant of about 1.5 ns, while vctrl stayed within 0.03 mV. The likely
+    cause is the rise of vtail in oscillation of note 1.4, slower at ss
+    through the replica's filter (res_scale and cap_scale of 1.2), which no
+    operating point can hold. vtail is not recorded in these runs, so the
+    cause is not shown. The free runs now run to 9.2 ns and compare the
+    windows from 5 to 7 ns and from 7 to 9 ns. The closed run's plan uses
+    the free run's ring edges, which the closed run repeats up to its first
+    pulse, so the remaining drift does not move the plan.
 
 1.8 No release lines fdiv up with ref2 at ss
     At ss the timing plan found no release that placed fdiv within half a
-    ring period of a ref2 edge, and the best left it 185 ps off (loop bench,
-    ss). Since the plan places the first pulse by the ring's edges, the
-    reference edges keep one phase against the divider clocks, and the PFD
-    error that a release can give is fixed modulo the ring period (about 25
-    ps at ss). Reaching that value needs a release closer to the next
-    reference edge than a release midway between clocks allows. The plan now
-    also tries a release 40 ps before each reference edge that lies at least
-    50 ps from both neighbouring divider clocks, and at ss it then plans a
-    PFD error of 19.9 ps. The closed run still fails if its first fdiv or
-    ref2 edge lands more than 10 ps from the plan.
+    ring period of a ref2 edge, and the best left it 185 ps off (standalone
+    run of the loop bench at ss, schematic). Since the plan places the first
+    pulse by the ring's edges, the reference edges keep one phase against
+    the divider clocks, and the PFD error that a release can give is fixed
+    modulo the ring period (about 25 ps at ss). Reaching that value needs a
+    release closer to the next reference edge than a release midway between
+    clocks allows. The plan now also tries a release 40 ps before each
+    reference edge that lies at least 50 ps from both neighbouring divider
+    clocks, and at ss it then plans a PFD error of 20.1 ps (CI run of commit
+    8a22bc6). The closed run still fails if its first fdiv or ref2 edge
+    lands more than 10 ps from the plan.
 
 2. Injection generator
 ----------------------
@@ -157,15 +162,16 @@ and its fix. All runs named are schematic simulations.
     clock, counter flop, buffers) and ref2 one kit flip-flop and two
     inverters, so the unmatched delay was nulled only at tt by the choice of
     tap. The alignment bench (benches/blocks/alignment.sp, standalone,
-    schematic) measured t_align at -8.2 ps at tt, -53.1 ps at ss and
-    +22.1 ps at ff, so at ss the drift was larger than the review's estimate
-    of -30 ps. ref now reaches refdiv2 through a copy of the divider's
-    outbuf, and ref2 passes static copies of the divider's prescaler stage,
-    count clock buffer and counter stage, and a copy of injgen's end line
-    for the pulse centre's lag. The same bench then gives +0.69 ps at tt,
-    -1.05 ps at ss, +1.54 ps at ff, +0.86 and -2.12 ps at tt -40 and 125 C,
-    +0.54 ps at ss -40 C and -1.06 ps at ff 125 C. Cdl1 in refdiv2 trims
-    t_align by about 15 ps a fF at tt.
+    schematic) measured t_align at -8.2 ps at tt, -53.1 ps at ss and +22.1
+    ps at ff, so at ss the drift was larger than the review's estimate of
+    -30 ps. ref now reaches refdiv2 through a copy of the divider's outbuf,
+    and ref2 passes static copies of the divider's prescaler stage, count
+    clock buffer and counter stage, and a copy of injgen's end line for the
+    pulse centre's lag. The same bench then gives +0.69 ps at tt, -1.05 ps
+    at ss, +1.54 ps at ff, +0.86 and -2.12 ps at tt -40 and 125 C, +0.54 ps
+    at ss -40 C and -1.06 ps at ff 125 C. Cdl1 in refdiv2 trims t_align by
+    about 15 ps a fF at tt. After the idle loads of note 4.5 were added, the
+    same bench gives -0.73 ps at tt, -3.24 ps at ss and +0.59 ps at ff.
 
 3.2 TSPC toggle flop loses its state when hot
     A TSPC form of refdiv2's toggle flop lost its dynamic node within the
@@ -262,10 +268,10 @@ and its fix. All runs named are schematic simulations.
     load of the divider's clocked stages, and their outputs carried only
     0.15 fF, so their edges were the fastest in the deck. Each now carries 1
     fF (scaled by cap_scale) for the nodes behind the gates it stands for,
-    and the three failing runs then passed at 3 ps (standalone reruns of the
-    loop bench's decks at ff). A whole-top run that still stops on a
-    timestep too small runs once more with a 2 ps largest step, and the
-    bench's log names it.
+    besides its 0.15 fF of wire, and the three failing runs then passed at 3
+    ps (standalone reruns of the loop bench's decks at ff). A whole-top run
+    that still stops on a timestep too small runs once more with a 2 ps
+    largest step, and the bench's log names it.
 
 4.6 Supplies started at zero
     To give KLU initial conditions it can take (note 4.7), the .ic lines of
@@ -310,21 +316,28 @@ and its fix. All runs named are schematic simulations.
 
 4.11 Whole-top operating point at ss
     The operating point of the whole top at ss (125 C, 0.665 V) failed under
-    gmin and source stepping (loop bench, first free run). With the divider
-    taken out, source stepping converged: with the ring at its metastable
-    midpoint the divider's clock sits at mid-rail, and its TSPC stages
-    fight. The divider is now left out of every whole-top operating point,
-    with fdiv held low, and starts from zero in reset. It leaves reset on
-    ring clocks in the free runs and in the closed run alike, so the latency
-    that the free runs measure still holds. The next ss run then failed the
-    operating point of its second free run, which a nodeset on p1 and n1 of
-    the ring mended, and with that nodeset on every point the first free run
-    failed in turn. The start therefore tries the plain operating point
-    first, then the nodeset on p1 and n1, then a nodeset on all eight ring
-    nodes, and the bench's log names every retry. The gate loads of outdummy
-    and of the serializer pins, MOS devices with drain, source and bulk
-    tied, also made the solver warn of a singular matrix, which alone did
-    not fail the point.
+    gmin and source stepping (standalone run of the loop bench, first free
+    run). With the divider taken out, source stepping converged: with the
+    ring at its metastable midpoint the divider's clock sits at mid-rail,
+    and its TSPC stages fight. The divider is now left out of every whole-
+    top operating point, with fdiv held low, and starts from zero in reset.
+    It leaves reset on ring clocks in the free runs and in the closed run
+    alike, so the latency that the free runs measure still holds. The next
+    ss run then failed the operating point of its second free run, which a
+    nodeset on p1 and n1 of the ring mended, and with that nodeset on every
+    point the first free run failed in turn. The start first tried the plain
+    operating point, then the nodeset on p1 and n1, then a nodeset on all
+    eight ring nodes. In the CI run of commit 59c5be3 the failed attempts at
+    ss took 170 to 230 s of wall time each, against about 16 s for a point
+    that converges, so the loop bench at ss took 3012 s of CPU and CI 156.6
+    minutes, over the 150 allowed. The nodeset on all eight ring nodes
+    converged for the twelve operating points of the first three free runs
+    and the closed run of that CI run at tt, ss and ff (standalone reruns of
+    their decks), to the same point as the plain one within 20 uV at the
+    four points compared, so it is now tried first, and the bench's log
+    names every retry. The gate loads of outdummy and of the serializer
+    pins, MOS devices with drain, source and bulk tied, also made the solver
+    warn of a singular matrix, which alone did not fail the point.
 
 5. Bias and charge pump
 -----------------------

@@ -200,8 +200,8 @@ def starting_state(ctx, name, body, left_out, kick):
     # With the ring at its midpoint every buffer behind it sits at mid-rail,
     # and at ss gmin and source stepping fail for some points without a
     # guess, after about 200 s each. A nodeset on every ring node converged
-    # in about 16 s at tt, ss and ff to the same point within 20 uV, so it
-    # is tried first.
+    # in about 16 s at tt, ss and ff, to the plain point within 20 uV where
+    # both converged, so it is tried first.
     analog = with_netlist(ctx, without(ctx.netlist_text, left_out))
     guesses = ring_guesses(kick)
     for attempt, guess in enumerate(guesses):

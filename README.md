@@ -38,7 +38,7 @@ Each block is listed below with its file and function.
 | loopfilter | blocks/loopfilter.sp    | R1 5 kOhm, C1 40 pF, C2 2.7 pF                                   |
 | bias       | blocks/bias.sp          | Bias currents and vmid                                           |
 
-`blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. No kit cell is used inside a block. The divider taps cell 3, where a timing plan at tt predicted a PFD error of 1.4 ps against 37.5 ps on cell 4. refbuf has the port ref_n besides those of the architecture, for the outbuf copy that puts the divider's input stage into the ref2 path.
+`blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. No kit cell is used inside a block. The divider taps cell 3, where the loop bench's timing plan at tt predicted a PFD error of 1.4 ps against 37.5 ps on cell 4 (standalone run on the blocks before the ref2 path's copies, schematic). refbuf has the port ref_n besides those of the architecture, for the outbuf copy that puts the divider's input stage into the ref2 path.
 
 ## 2. Results
 
@@ -62,36 +62,36 @@ Every row of the specification is listed below with its limit, its present figur
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch, half_integral_gain, duty_error (stretch) | 3.0 ps, 3 dB, 2 % | not built              | -                                     | model      |
 
-The loop bench prints the following at each corner (CI run of commit a983480 on a clean clone, 8-core machine, schematic). Standalone runs of `python3 -m gumlock.bench loop --corner X` on the same netlists gave the same figures apart from the CPU times, which vary by about 10 % with the machine's load.
+The loop bench prints the following at each corner (CI run of commit 8a22bc6 on a clean clone, 8-core machine, schematic). Standalone runs of `python3 -m gumlock.bench loop --corner X`, made before 0.15 fF of wire was put back on refdiv2's idle nodes, gave t_align and the PFD error within 0.1 ps of these and the same lock verdicts. CPU times vary by about 10 % with the machine's load.
 
 | Figure                                 | tt                | ss                | ff                |
 |----------------------------------------|-------------------|-------------------|-------------------|
 | locked                                 | 1                 | 1                 | 1                 |
 | power_mw                               | 1.691             | 1.085             | 2.631             |
 | settle_ns                              | 52.8              | 60.8              | 54.4              |
-| t_align_ps                             | -13.6             | -15.6             | +7.4              |
-| pfd_error_ps                           | -10.4             | +1.9              | +5.5              |
-| phase_drift_pct                        | 0.49              | 0.50              | 0.37              |
+| t_align_ps                             | -13.6             | -15.7             | +7.4              |
+| pfd_error_ps                           | -10.4             | +2.0              | +5.5              |
+| phase_drift_pct                        | 0.43              | 0.49              | 0.36              |
 | vctrl_v                                | 0.3812            | 0.3528            | 0.3725            |
 | band, pw_code                          | 6, 2              | 2, 1              | 12, 5             |
 | peak correction of that code, null     | 0.0730 rad, 0.488 | 0.0868 rad, 0.439 | 0.0893 rad, 0.506 |
 | side_errors                            | 0                 | 0                 | 0                 |
 | local oscillator gain (last free runs) | 7.58 GHz/V        | 5.36 GHz/V        | 9.92 GHz/V        |
-| loop_cpu_s (closed run)                | 1112              | 1121              | 1183              |
-| bench_cpu_s                            | 2218              | 2235              | 2170              |
-| bench_wall_s                           | 2329              | 2351              | 2130              |
+| loop_cpu_s (closed run)                | 1216              | 1176              | 1261              |
+| bench_cpu_s                            | 2173              | 1944              | 2110              |
+| bench_wall_s                           | 2218              | 1981              | 2065              |
 
-|t_align| stays within T_o/8 (26.7 ps at 4.6875 GHz) at every corner, the largest being 15.6 ps at ss. The pump's mismatch adds an offset sigma of 1.3 ps (ten seeds at tt), so three sigma still leaves 7 ps, and the vctrl leakage is in the transistor run itself. t_align is read in the 32 ns window that ends 102 ns after the first pulse, before the tracking loop has nulled the PFD error (design notes, note 6.5), while the alignment bench's static t_align is -3.1 to +0.7 ps.
+|t_align| stays within T_o/8 (26.7 ps at 4.6875 GHz) at every corner, the largest being 15.6 ps at ss. The pump's mismatch adds an offset sigma of 1.3 ps (`python3 -m gumlock.mismatch chargepump`, ten seeds at tt, schematic), so three sigma still leaves 7 ps, and the vctrl leakage is in the transistor run itself. t_align is read in the 32 ns window that ends 102 ns after the first pulse, before the tracking loop has nulled the PFD error (design notes, note 6.5), while the alignment bench's static t_align is -3.2 to +0.6 ps.
 
-The pw code is still the largest whose peak correction stays within 0.09 rad. A stronger code would be allowed where the steady correction at the measured t_align stays within 0.063 rad (code 4 at tt would give about 0.04 rad at -13.6 ps), but a t_align read in a 32 ns window is not the settled alignment, so the rule is to be revisited with the loop model, which gives the settled one.
+The pw code is still the largest whose peak correction stays within 0.09 rad. A stronger code would be allowed where the steady correction at the measured t_align stays within 0.063 rad (code 3 at tt, whose peak is 0.0918 rad in the CI run of commit a983480, would give about 0.036 rad at -13.6 ps), but a t_align read in a 32 ns window is not the settled alignment, so the rule is to be revisited with the loop model, which gives the settled one.
 
 These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
 | tracking bandwidth                     | about 4.8 MHz at tt with 14 uA at the local gain of 7.6 GHz/V (hand estimate), against 3 MHz | 5.6 |
-| pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V, against 10 %             | 5.5          |
-| pw code 0                              | below half of vdd on the switch gates at ff 125 °C                    | 2.3          |
+| pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
+| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench) | 2.3        |
 | mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
 | start of the whole top at ss           | needs a nodeset on the ring for some points, and some ring band points a forced start | 4.11, 4.4 |
 
@@ -101,7 +101,7 @@ The other block figures are these.
 |-----------------------------------------------------|-----------------------------------------|--------------------------------------|-----------|
 | band 0 top, band 15 bottom, tt 125 °C               | 8.163, 2.200 GHz                        | `make ring-band-full`                | schematic |
 | oscillator gain at 4.6875 GHz, two-point secant, tt -40 / 125 °C | 4.71 / 3.67 GHz/V          | `make ring-band-full`                | schematic |
-| t_align of the alignment bench, tt / ss / ff        | -0.61 / -3.10 / +0.71 ps                | `python3 -m gumlock.block alignment` | schematic |
+| t_align of the alignment bench, tt / ss / ff        | -0.73 / -3.24 / +0.59 ps                | `python3 -m gumlock.block alignment` | schematic |
 | pump up and down current at vctrl 0.15 V, 0.35 V, vdd - 0.15 V, tt | 14.20 / 14.24, 13.83 / 13.85, 9.85 / 9.86 uA | pump bench (`make blocks`) | schematic |
 | the same, ss                                        | 11.27 / 11.33, 10.42 / 10.42, 6.89 / 6.88 uA | pump bench                      | schematic |
 | the same, ff                                        | 18.66 / 18.73, 18.42 / 18.47, 13.92 / 13.95 uA | pump bench                    | schematic |
@@ -147,7 +147,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first finds the band that holds 4.6875 GHz nearest the middle of its vctrl range, measuring three adjacent bands at a time from the band found before at the corner (6 at tt, 2 at ss, 12 at ff) and jumping by the measured band step. The injection runs then drive the ring through the real refbuf, refdiv2 and injgen while it runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and a fit to two harmonics gives its mean, the peak of its varying part and the null. The pw code is the largest whose peak stays within 0.09 rad, found by bisection from code 3, and the same runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so vtail and every node that follows vctrl start where they will stay (DR-16). The PFD and the divider are left out of that point and start from zero, and a point that fails is tried again with a nodeset on the ring. Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the mean correction's share, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so vtail and every node that follows vctrl start where they will stay (DR-16). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the mean correction's share, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan.
 
 `locked` is 1 when the ring holds exactly 15 periods in every ref2 period of the window, its phase at the pulses moves by less than 1 % of a period, and vctrl stays within the span that keeps the ring inside half its lock range. t_align_ps is the circular mean of the null less the ring's phase at the pulses in the window, and pfd_error_ps the mean of fdiv less ref2 there. The tracking loop nulls the PFD error only over microseconds (design notes, note 6.5), so the two differ in a 32 ns window.
 
@@ -185,10 +185,10 @@ clk_out drives the input stage of each of the serializer's four clock pins (two 
 
 ### 4.4 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit a983480 with an empty HOME, on this 8-core machine, used 141.9 minutes of CPU (141 min 25 s user, 26 s system) and 40.9 minutes of wall time. The loop bench took 37 minutes of CPU at each corner (110 minutes in all, of which the three closed runs took 57), and the ring band bench, set-up and tests the other 31. On a 2-core machine the same CPU needs about 71 minutes of wall time, under the 120-minute landing limit. The loop bench's time-out in `signoff/gumlock.toml` stays at 100 minutes, since on 2 cores a corner's loop bench shares them with every other bench and can take up to about 71 minutes.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 8a22bc6 with an empty HOME, on this 8-core machine, used 130.1 minutes of CPU (129 min 48 s user, 21 s system) and 38.1 minutes of wall time. The loop bench took 32 to 36 minutes of CPU a corner (104 minutes in all, of which the three closed runs took 61), and the ring band bench, set-up and tests the other 26. On a 2-core machine the same CPU needs about 65 minutes of wall time, under the 120-minute landing limit. The loop bench's time-out in `signoff/gumlock.toml` stays at 100 minutes, since on 2 cores a corner's loop bench shares them with every other bench and can take up to about 65 minutes. The run before it (commit 59c5be3) used 156.6 minutes, over the 150 allowed, because failed operating points at ss cost about 200 s each (design notes, note 4.11).
 
-The single-run form serves, so the two-run form of the specification is not used. The whole transistor loop, from a quarter period off through settling and the 20-period lock window (106 ns at tt), takes 18.5 to 19.7 minutes of CPU a corner, within the 20 minutes aimed at.
+The single-run form serves, so the two-run form of the specification is not used. The whole transistor loop, from a quarter period off through settling and the 20-period lock window (102 ns from the first pulse), took 20.3, 19.6 and 21.0 minutes of CPU at tt, ss and ff, about the 20 minutes aimed at. tt and ff are above it because their timing plans placed the first pulse later (7.37 and 5.14 ns against 4.79 ns at ss).
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), and `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt (CI run of commit a983480). `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), and `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt (CI run of commit 8a22bc6). `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
