@@ -8,8 +8,8 @@ CORNER  ?= tt
 BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff tables plots sim-ring_band sim-loop ring-band-full injection \
-        cost pins blocks clean
+.PHONY: setup test signoff tables plots sim-ring_band sim-loop sim-model model logic rtl noise \
+        ring-band-full injection cost pins blocks clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -43,6 +43,31 @@ sim-ring_band: setup
 sim-loop: setup
 	signoff sim signoff/gumlock.toml loop --corner $(CORNER)
 
+sim-model: setup
+	signoff sim signoff/gumlock.toml model --corner $(CORNER)
+
+model: setup
+	$(PYTHON) -m gumlock.bench model --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) -m gumlock.logic_bench
+
+noise: setup
+	$(PYTHON) -m gumlock.bench.noise --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Logic checks, as the tests run them
+# ----------------------------------------------------------------------------
+
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl:
+	verilator --lint-only -Wall --top-module gumlock_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top gumlock_logic; hierarchy -check -top gumlock_logic; synth -top gumlock_logic; check -assert"
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/reset_test.vvp tb/reset_test.sv $(RTL)
+	vvp -n build/rtl/reset_test.vvp
+
 injection: setup
 	$(PYTHON) -m gumlock.bench injection --corner $(CORNER)
 
@@ -70,6 +95,7 @@ tables: setup
 plots: setup
 	$(PYTHON) -m gumlock.plots tuning
 	$(PYTHON) -m gumlock.plots lock
+	$(PYTHON) -m gumlock.plots phase_noise
 
 clean:
 	rm -rf build runs

@@ -444,3 +444,61 @@ and its fix. All runs named are schematic simulations.
     reference period after each reference edge (tests with ref2 220 ps and
     0.49 of a period late, and in both phases), and the same tt waves give
     no side error.
+
+7. Logic and model
+------------------
+
+7.1 Watchdog raised ref_lost in lock and during the search
+    The first watchdog sampled a toggle flop of ref2 with fdiv and raised
+    ref_lost after eight fdiv edges without a change. In lock fdiv rises
+    with ref2, so with 20 ps of jitter the sampled toggle stood still for
+    eight edges about once in 256 cycles and restarted the sequence
+    (logic bench case lock_aligned_edges). During the search a band whose
+    fdiv ran near ref2 / 2 aliased with the toggle the same way, so a ring
+    too slow for every band was never reported (case search_too_slow). The
+    watchdog now samples a three-bit Gray count clocked on the falling edge
+    of ref2, which changes half a period away from fdiv in lock and can
+    stand still over eight fdiv edges only below ref2 / 8. Both cases pass
+    (standalone logic bench runs before and after).
+
+7.2 Swept correction against the locked loop
+    The model's correction is fitted from runs in which the ring slips 0.17
+    of a period a pulse, so the pulses sweep its phase. The transistor loop
+    at tt settles 0.062 of a period past that fit's null (CI run of commit
+    8a22bc6), and the corrections read pulse by pulse from its closed run
+    give -0.0011 of a period at an arrival phase of 0.55 in lock, where the
+    fit gives -0.0060. A sweep in the other direction gives the same null
+    (0.488 against 0.497), and a slow sweep of 0.04 of a period a pulse
+    gives 0.541, near the locked loop's (standalone runs at tt, band 6,
+    code 2). The ring's response to a pulse therefore depends on where the
+    pulses before it fell, which the model's memoryless correction cannot
+    hold. The row model_agreement stays open (section 2 of the README).
+
+7.3 fdiv delay near one ring period
+    t_align needs the delay from a ring edge to fdiv, which at tt is 212 ps
+    against a 213 ps ring period. Taken from the latest ring edge before
+    fdiv it read 2 ps in one run and 212 ps in another, and in the injection
+    runs, where the ring runs 2.3 % off the lock period, a whole period of
+    the wrong length entered t_align. The delay is now taken in two parts
+    that are each shorter than a period, ring crossing to divider clock and
+    divider clock to fdiv, and a falling crossing adds half of the lock
+    period (gumlock.bench.fits.fdiv_delay, with tests).
+
+7.4 Null at phase zero
+    The injection bench looked for the correction's falling zero on a grid
+    from 0 to 1. A null at exactly 0 left a rounding residue of 3e-18 at the
+    wrap and raised "no stable zero" (found by the model's tests). The grid
+    now starts off a round phase and runs past 1.
+
+7.5 The search keeps another band than the loop bench
+    The loop bench takes the band that holds 4.6875 GHz nearest the middle
+    of its vctrl range (band 6 at tt), while the search keeps the band
+    nearest at vmid (band 5 at tt, 3 % fast there). The same pw code gives a
+    stronger correction on the lighter band, 0.096 rad at code 2 against
+    0.073 rad on band 6, so the model bench chooses its own code on the
+    search's band (code 1 at tt).
+
+7.6 Staircase at ss
+    At ss band 10 at vmid runs near 2.2 GHz and gave two ring edges in a
+    step read from its second half, which the staircase first refused. A
+    step is now read over its whole periods from 0.4 ns after the switch.

@@ -48,41 +48,45 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - Falling-edge sampling, one count of tolerance, 64- and 256-cycle
        windows.
      - Logic bench case ``lock_aligned_edges`` (fdiv within 20 ps of ref2,
-       random sub-cycle jitter) and row cold_start; not built.
+       seeded jitter of 20 ps either way) and row cold_start (model bench,
+       cold start of the RTL around the model at tt, ss and ff).
    * - DR-04
      - The cold-start budget left out the bias, pull-in and pre-injection
        windows.
      - major
      - Budget summed step by step, 4.81 us.
      - Logic bench case ``cold_start_steps`` (step times printed) and row
-       cold_start from the RTL around the model; not built.
+       cold_start, whose model bench prints each step against its budget at
+       tt, ss and ff.
    * - DR-05
      - A ring too slow for every band is never reported.
      - major
      - Bands b and b+1 counted again with end tests, and two failed
        closures on one band report failure.
      - Logic bench cases ``search_too_slow`` and ``search_too_fast`` (row
-       search_fail); not built.
+       search_fail).
    * - DR-06
      - The search can leave vctrl a whole band step from vmid.
      - major
      - Keep the nearer of b and b+1.
-     - Logic bench case ``search_nearest_band``; not built. The loop bench
-       prints the band it uses.
+     - Logic bench case ``search_nearest_band``. The loop bench prints the
+       band it uses, and the model bench the band that the search keeps at
+       each ratio.
    * - DR-07
      - The monitor still holds the search error at lock and flags in lock.
      - major
      - Clear the sums when lock is declared or lost, arm after four in-lock
        sub-windows.
      - Logic bench cases ``monitor_quiet_100us`` and ``monitor_flag_0p1pct``
-       (rows monitor_quiet and monitor_flag); not built.
+       (rows monitor_quiet and monitor_flag).
    * - DR-08
      - With ref2 as the only clock, a lost reference freezes the logic with
        lock high.
      - major
      - Watchdog clocked by fdiv, refdiv2 reset from the pin only.
      - Logic bench case ``reference_stops`` and the Icarus reset test (row
-       reset_known); not built.
+       reset_known). The same bench found the watchdog's first cut raising
+       ref_lost in lock and during the search (design notes, note 7.1).
    * - DR-09
      - The loop bench with characterisation overruns its time-out.
      - major
@@ -109,7 +113,8 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The tracking loop erodes the half-integral gain to 1.5 to 2.4 dB.
      - minor
      - The figure is printed and the stretch row is not counted on.
-     - Stretch row half_integral_gain (``model``, not built).
+     - Stretch row half_integral_gain, printed by the model bench at tt,
+       ss and ff.
    * - DR-13
      - At an even ratio, same-side steering read as "inj_a when the latched
        copy is high" fires the side opposite to the one used at the ref2
@@ -118,8 +123,10 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - Same-side mode fires inj_a, the side that alternate mode fires at
        the ref2 rising edge (latched copy low). The rule is written beside
        the steering logic in injgen.
-     - Injection bench run at ratio 8 in same-side mode against ratio 7.5
-       (``injection_even_ratio``, listed until it runs in CI).
+     - The model bench's injection run at ratio 8 in same-side mode at tt,
+       ss and ff, whose null it prints against ratio 7.5's
+       (``null_shift_8``), and the model's lock at ratios 7 and 8 (rows
+       lock_7, lock_8).
    * - DR-14
      - Nothing measures t_align, so the model's lock rows could pass at an
        alignment (ss, ratio 8) that has no equilibrium.
@@ -127,8 +134,10 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The loop bench measures t_align in lock on transistors; the model is
        to take t_align from transistor benches at every corner and ratio
        and to fail lock above T_o/8.
-     - ``t_align_ps`` of the loop bench at tt, ss and ff in CI; the model's
-       use of it (``t_align_model``, not built).
+     - ``t_align_ps`` of the loop bench at tt, ss and ff in CI. The model
+       bench takes t_align at each ratio from its injection runs (path
+       delays and the null), and the model's lock verdict fails above
+       T_o/8 (``gumlock.model.lock_verdict``, with a test).
    * - DR-15
      - A steady 0.5 % error makes windows read 1, 1, 1, 2, so lock is
        declared and lost in turn and the monitor, cleared each time, never
@@ -138,7 +147,7 @@ exist yet is held open in ``signoff/pending`` under the name given.
        relock does not clear it. The monitor is tested at 0.1 % and 0.5 %
        of both signs.
      - Logic bench cases ``monitor_0p5pct_fast`` and
-       ``monitor_0p5pct_slow`` (``logic``, not built).
+       ``monitor_0p5pct_slow``.
    * - DR-16
      - Every whole-top run started from an operating point with vctrl
        floating, so vtail relaxed for several ns, the free runs read the
@@ -161,7 +170,8 @@ exist yet is held open in ``signoff/pending`` under the name given.
        centre's lag; leakage and pump mismatch are counted in t_align.
      - The alignment block bench at tt, ss, ff and the temperature ends
        (design notes, note 3.1); ``t_align_ps`` of the loop bench at tt, ss
-       and ff in CI; the model's use of it (``t_align_model``, not built).
+       and ff in CI; the model bench's t_align at each ratio from its
+       injection runs, printed at tt, ss and ff.
    * - DR-18
      - Single-device mirror units in weak inversion spread the pump current
        by about a third under 15 mV of mismatch a device.

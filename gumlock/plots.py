@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
 # plots.py    datasheet plots from the bench runs
 # ----------------------------------------------------------------------------
-"""python3 -m gumlock.plots tuning|lock [FOLDER [RUN]]
+"""python3 -m gumlock.plots tuning|lock|phase_noise [FOLDER [RUN]]
 
 tuning reads the full tuning curves that 'make ring-band-full' leaves in
 runs/ring_band/tt_temp_-40 and tt_temp_125 and writes doc/tuning_tt.png.
 lock reads track.csv of the loop bench's closed run at tt (by default the
-folder that 'make signoff' leaves) and writes doc/lock_tt.png. Each plot
-names its run, which RUN may give."""
+folder that 'make signoff' leaves) and writes doc/lock_tt.png. phase_noise
+reads the model bench's fit and noise estimates at 5.0 GHz at tt (the same
+way) and writes doc/phase_noise_tt.png. Each plot names its run, which RUN
+may give."""
 
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -24,6 +27,7 @@ from .spice import ROOT
 DOC = ROOT / "doc"
 TUNING = ROOT / "runs" / "ring_band"
 LOCK = ROOT / "build" / "signoff" / "gumlock" / "spec" / "loop" / "tt" / "closed_loop"
+MODEL = ROOT / "build" / "signoff" / "gumlock" / "spec" / "model" / "tt"
 
 
 def tuning(folder=TUNING, corner="tt", run="make ring-band-full"):
@@ -74,12 +78,41 @@ def lock(folder=LOCK, corner="tt", run="loop bench, make signoff"):
     figure.savefig(DOC / f"lock_{corner}.png", dpi=80)
 
 
+def phase_noise(folder=MODEL, corner="tt", run="model bench, make signoff"):
+    from . import model
+
+    fit = model.Fit.from_json(Path(folder) / "fit_m16.json")
+    noise = model.NoiseSources.from_dict(json.loads((Path(folder) / "noise_m16.json").read_text()))
+    frequencies = np.logspace(4, 8, 200)
+    spectra = model.phase_spectrum(fit, noise, frequencies)
+    budget = model.budget(fit, noise)
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    total = np.zeros_like(frequencies)
+    for source in model.SOURCES:
+        total += spectra[source]
+        axis.semilogx(frequencies, 10 * np.log10(spectra[source] / 2), linewidth=1,
+                      label=f"{source} ({budget[source] * 1e12:.2f} ps)")
+    axis.semilogx(frequencies, 10 * np.log10(total / 2), color="black", linewidth=1.5,
+                  label=f"total ({budget['total'] * 1e12:.2f} ps)")
+    axis.legend(fontsize=7)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise at 5.0 GHz by source, {corner}, model estimate ({run})", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(DOC / f"phase_noise_{corner}.png", dpi=80)
+
+
+PLOTS = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("tuning", "lock"):
-        print("usage: python3 -m gumlock.plots tuning|lock [FOLDER [RUN]]", file=sys.stderr)
+    if not argv or argv[0] not in PLOTS:
+        print("usage: python3 -m gumlock.plots tuning|lock|phase_noise [FOLDER [RUN]]", file=sys.stderr)
         return 2
-    function = tuning if argv[0] == "tuning" else lock
+    function = PLOTS[argv[0]]
     try:
         if len(argv) > 2:
             function(argv[1], run=argv[2])

@@ -356,3 +356,9 @@ def test_next_band_rejects_nothing_measured():
     from gumlock.bench.injection import next_band
     with pytest.raises(common.BenchError):
         next_band({}, 4.6875e9)
+
+
+def test_stable_null_at_phase_zero():
+    # the varying part -sin(2 pi phase) falls through zero at exactly 0
+    null = stable_null(lambda phase: -np.sin(2 * np.pi * phase), 721)
+    assert min(null, 1 - null) == pytest.approx(0.0, abs=1e-6)

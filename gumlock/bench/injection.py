@@ -14,10 +14,10 @@ import numpy as np
 
 from .. import measure, spice
 from . import common
-from .ring_band import measure_band
+from .ring_band import staircase
 
 SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
-PULSES = 9
+PULSES = 7
 START = 3.6e-9              # first pulse, once the ring has settled
 LEVEL = 0.5                 # of vdd, for pulse edges
 G_MAX = 0.09                # rad, largest peak correction the code may give
@@ -35,6 +35,8 @@ class Curve:
     centre: float
     side_errors: int
     coefficients: np.ndarray = field(default=None)
+    vctrl: float = None             # held vctrl of the run
+    free_period: float = None       # ring period before the first pulse
 
     def fit(self):
         """Least-squares fit of the correction to two harmonics of the arrival phase."""
@@ -73,7 +75,9 @@ class Curve:
 
 
 def stable_null(function, points):
-    grid = np.linspace(0, 1, points)
+    # A grid offset from round phases that runs past 1, so a null at exactly
+    # 0 is found once and not lost to rounding at the wrap
+    grid = (np.arange(points) + 0.37) / (points - 1)
     value = function(grid)
     falling = np.flatnonzero((value[:-1] > 0) & (value[1:] <= 0))
     if falling.size == 0:
@@ -89,16 +93,23 @@ def stable_null(function, points):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(band, vctrl, code, steer_alt):
-    stop = START + (PULSES + 0.6) / common.F_REF
+def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False, start=START):
+    """The injection path on the ring. With divider, the divider takes the
+    ring's divider clock in place of its pin load, so fdiv can be timed."""
+    stop = start + (pulses + 0.6) / common.F_REF
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}"]
     body.append(common.reference_drive("ref_in", supply="vbench"))
-    body.append(common.ring_fixture(band))
+    fixture = common.ring_fixture(band)
+    if divider:
+        fixture = fixture.replace("Cdiv_pin clk_div 0 2f\n", "")
+    body.append(fixture)
     levels = dict(zip(("pw2", "pw1", "pw0"), common.pw_bits(code))) | {"steer_alt": steer_alt}
+    if divider:
+        levels |= {"m1": (ratio_m - 13) >> 1, "m0": (ratio_m - 13) & 1}
     body += [common.logic_level(name, value) for name, value in levels.items()]
 
     # inj_en rises between reference edges, as the logic would set it
-    body.append(f"Vinj_en inj_en_src 0 pwl(0 0 {START - 1.2e-9:g} 0 {START - 1.18e-9:g} {{vdd}})")
+    body.append(f"Vinj_en inj_en_src 0 pwl(0 0 {start - 1.2e-9:g} 0 {start - 1.18e-9:g} {{vdd}})")
     body.append("Rinj_en inj_en_src inj_en 200")
     body.append("Vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vdd})")
     body.append("Rrst rst_src rst_n 200")
@@ -108,6 +119,10 @@ def deck(band, vctrl, code, steer_alt):
     body.append("Xrefdiv2 vdd 0 ref_copy rst_n ref2 ref2_n refdiv2")
     body.append("Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen")
     body.append("Xring vdd 0 vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_ser clk_div ring")
+    if divider:
+        body.append("Xdivider vdd 0 clk_div rst_n m1 m0 fdiv divider")
+        body.append("Cfdiv_pins fdiv 0 1f")
+        body.append("Cfdiv fdiv 0 {1f*wire_scale}")
     # PFD and logic clock pins on ref2, as capacitance
     body.append("Cref2_pins ref2 0 1f")
     for net in ("ref", "ref_n", "ref_copy", "ref2", "ref2_n", "inj_a", "inj_b"):
@@ -117,7 +132,8 @@ def deck(band, vctrl, code, steer_alt):
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
     body.append(f"tran 2p {stop:g} 0 3p")
-    body.append("wrdata wave.txt v(xring.p3) v(xring.n3) v(ref) v(ref2) v(inj_a) v(inj_b)")
+    waves = "v(xring.p3) v(xring.n3) v(ref) v(ref2) v(inj_a) v(inj_b)"
+    body.append(f"wrdata wave.txt {waves}" + (" v(clk_div) v(fdiv)" if divider else ""))
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
     return "\n".join(body)
@@ -174,16 +190,18 @@ def intended_sides(ref_edges, ref2_edges, steer_alt):
     return intended
 
 
-def curve(folder, code, steer_alt, vdd, period_guess):
+def curve(folder, code, steer_alt, vdd, period_guess, start=START, top=""):
+    """The correction curve of one run. top is the hierarchy that holds the
+    ring and the reference path ('xtop.' in a run of the whole top)."""
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
-    ring = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], "rise")
+    ring = measure.differential_crossings(time, wave[f"v({top}xring.p3)"], wave[f"v({top}xring.n3)"], "rise")
     ring = ring[np.concatenate(([True], np.diff(ring) > 0.5 * period_guess))]
-    ref_edges = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
-    ref_edges = ref_edges[ref_edges > START - 0.2e-9]
+    ref_edges = measure.crossings(time, wave[f"v({top}ref)"], 0.5 * vdd, "rise")
+    ref_edges = ref_edges[ref_edges > start - 0.2e-9]
     ref2_edges = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
-    pulses_a = pulses(time, wave["v(inj_a)"], vdd)
-    pulses_b = pulses(time, wave["v(inj_b)"], vdd)
+    pulses_a = pulses(time, wave[f"v({top}inj_a)"], vdd)
+    pulses_b = pulses(time, wave[f"v({top}inj_b)"], vdd)
 
     sides, errors = side_check(ref_edges, time, wave["v(ref2)"], pulses_a, pulses_b, vdd)
     intended = intended_sides(ref_edges, ref2_edges, steer_alt)
@@ -196,7 +214,7 @@ def curve(folder, code, steer_alt, vdd, period_guess):
 
     # a line through the ring's edge numbers in each interval between pulses,
     # so that a slow drift of the free-running period does not bias the steps
-    period = float(np.median(np.diff(ring[ring < START - 0.2e-9])))
+    period = float(np.median(np.diff(ring[ring < start - 0.2e-9])))
     numbers = np.arange(ring.size)
     lines = []
     bounds = [every[0][0] - 1.5e-9] + [centre for centre, _, _ in every] + [time[-1]]
@@ -231,12 +249,20 @@ def curve(folder, code, steer_alt, vdd, period_guess):
                  float(np.median(widths)), float(np.median(centres)), errors).fit(), period
 
 
-def run_code(ctx, band, vctrl, code, steer_alt, ratio_m, period_guess):
-    name = f"pw{code}_{'alt' if steer_alt else 'same'}_m{ratio_m}"
-    body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt),
-                             {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"]}, KICK)
+LEFT_OUT = {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"],
+            "Xdivider": ["Vhold_fdiv fdiv 0 0"]}
+
+
+def run_code(ctx, band, vctrl, code, steer_alt, ratio_m, period_guess, pulses=PULSES, divider=False, name=None,
+             start=START):
+    """One injection run; with divider also its folder, for the fdiv timing."""
+    name = name or f"pw{code}_{'alt' if steer_alt else 'same'}_m{ratio_m}"
+    body = common.from_state(ctx, name, deck(band, vctrl, code, steer_alt, pulses, ratio_m, divider, start),
+                             LEFT_OUT, KICK)
     folder, _ = common.run_transient(ctx, name, body)
-    return curve(folder, code, steer_alt, ctx.corner.vdd, period_guess)
+    found = curve(folder, code, steer_alt, ctx.corner.vdd, period_guess, start=start)
+    found[0].vctrl, found[0].free_period = vctrl, found[1]
+    return (found, folder) if divider else found
 
 
 # ----------------------------------------------------------------------------
@@ -288,10 +314,14 @@ def choose_band(ctx, target, first_guess=None, points=3):
     middle = 0.5 * (low + high)
     measured = {}
     band = FIRST_BAND.get(ctx.corner.name, 6) if first_guess is None else first_guess
-    for _ in range(16):
+    for round_ in range(16):
         wanted = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15 and b not in measured]
-        for b, found in zip(wanted, common.parallel(lambda b: measure_band(ctx, b, grid), wanted)):
-            measured[b] = found
+        found = common.parallel(lambda point: staircase(ctx, wanted, grid[point], f"bands{round_}_{point}")[0],
+                                range(len(grid)))
+        for b in wanted:
+            measured[b] = [found[point][b] for point in range(len(grid))]
+            if not all(np.diff(measured[b]) > 0):
+                raise common.BenchError(f"band {b} does not rise with vctrl: {measured[b]}")
         holding = {b: vctrl_for(grid, c, target) for b, c in measured.items() if c[0] <= target <= c[-1]}
         if holding:
             best = min(holding, key=lambda b: abs(holding[b] - middle))
@@ -332,7 +362,7 @@ def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,)):
         high = min((code for code in beyond if code > low), default=8)
         if high - low <= 1:
             break
-        middle = (low + high) // 2
+        middle = (low + high) // 2 if low >= 0 else high - 1
         curves[middle] = measure_codes([middle])[0]
     return band, grid, found, [curves[code] for code in sorted(curves)]
 

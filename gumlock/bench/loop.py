@@ -17,8 +17,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import measure, spice
-from . import common
+from .. import measure, model, spice
+from . import common, fits
 from .injection import characterise, choose_code, pulses
 
 RATIO_M = 15
@@ -35,25 +35,39 @@ PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run agains
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
 FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relative
 PRESET_RUNS = 5
+FIRST_CODE = {"tt": 2, "ss": 1, "ff": 5}   # codes chosen in the recorded runs, run with the one above
 SETTLE_PERIODS = 44         # reference periods allowed for settling
 LOCK_WINDOW = 20            # reference periods
 T_REF = 1 / common.F_REF
+
+# The whole top runs at a 4 ps largest step, 53 steps a period at 4.6875 GHz.
+# Against 3 ps a free run read 0.06 % slower and cost 14 % less CPU
+# (standalone runs at tt, band 6). The free runs and the closed run share
+# the step, so the preset carries over.
+STEP = "4p"
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, closed):
+def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, closed, ratio_m=RATIO_M,
+         steer_alt=1, injection_only=False):
+    """The whole top with its bench drivers. closed enables injection and
+    the charge pump at their times, injection_only injection alone."""
+    if ratio_m not in common.RATIOS:
+        raise common.BenchError(f"divider ratio {ratio_m} outside 13 to 16")
     levels = dict(zip(("b3", "b2", "b1", "b0"), common.band_bits(band)))
     levels |= dict(zip(("pw2", "pw1", "pw0"), common.pw_bits(code)))
-    levels |= {"m1": (RATIO_M - 13) >> 1, "m0": (RATIO_M - 13) & 1, "steer_alt": 1, "preset": 0, "bias_en": 1}
+    levels |= {"m1": (ratio_m - 13) >> 1, "m0": (ratio_m - 13) & 1, "steer_alt": steer_alt, "preset": 0,
+               "bias_en": 1}
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
     body += [common.logic_level(name, value) for name, value in levels.items()]
-    enabled = "{vdd}" if closed else "0"
+    enabled = {"inj_en": closed or injection_only, "cp_en": closed and not injection_only}
     for name, enable in (("inj_en", inj_enable), ("cp_en", cp_enable)):
-        body.append(f"V{name} {name}_src 0 pwl(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {enabled})")
+        level = "{vdd}" if enabled[name] else "0"
+        body.append(f"V{name} {name}_src 0 pwl(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {level})")
         body.append(f"R{name} {name}_src {name} 200")
     body.append(f"Vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})")
     body.append("Rrst rst_src rst_n 200")
@@ -66,7 +80,7 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
-    body.append(f"tran 2p {stop:.6g} 0 3p")
+    body.append(f"tran 2p {stop:.6g} 0 {STEP}")
     body.append("wrdata wave.txt v(xtop.xring.p3) v(xtop.xring.n3) v(xtop.clk_div) v(xtop.ref) "
                 "v(ref2) v(fdiv) v(xtop.inj_a) v(xtop.inj_b) v(xtop.vctrl) i(Vdd) v(clk_out)")
     body.append("rusage time")
@@ -109,6 +123,8 @@ class Waves:
         half = 0.5 * vdd
         ring = measure.differential_crossings(self.time, wave["v(xtop.xring.p3)"], wave["v(xtop.xring.n3)"], "rise")
         self.ring = ring[np.concatenate(([True], np.diff(ring) > 0.5 * period_guess))]
+        fall = measure.differential_crossings(self.time, wave["v(xtop.xring.p3)"], wave["v(xtop.xring.n3)"], "fall")
+        self.ring_fall = fall[np.concatenate(([True], np.diff(fall) > 0.5 * period_guess))]
         self.clk_div = measure.crossings(self.time, wave["v(xtop.clk_div)"], half, "rise")
         self.ref = measure.crossings(self.time, wave["v(xtop.ref)"], half, "rise")
         self.ref2 = measure.crossings(self.time, wave["v(ref2)"], half, "rise")
@@ -167,7 +183,7 @@ def preset(ctx, band, code, vctrl, gain, target, period_guess):
         common.note(f"free run {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz")
         tried.append((vctrl, frequency))
         if abs(error) < FREE_TOLERANCE * target:
-            return vctrl, waves, 1 / frequency, gain
+            return vctrl, waves, 1 / frequency, gain, tried
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         vctrl -= error / gain
@@ -305,11 +321,13 @@ def write_track(path, instants, phases, ref2_centres, vctrl_means, counts):
         writer.writerows(["count", f"{time:.6e}", count] for time, count in zip(ref2_centres, counts))
 
 
-def closed_loop(ctx, band, chosen, vctrl, gain, target):
-    """The whole transistor loop from a quarter period off, to lock."""
+def closed_loop(ctx, band, chosen, gain, target):
+    """The whole transistor loop from a quarter period off, to lock. The
+    first free run starts from the injection run's own free-running
+    frequency, which lies within a few percent of the target."""
     free = target - chosen.mean / (2 * math.pi) * common.F_REF
-    vctrl, waves, period, gain = preset(ctx, band, chosen.code, vctrl + (free - target) / gain, gain, free,
-                                        1 / target)
+    first = chosen.vctrl - (1 / chosen.free_period - free) / gain
+    vctrl, waves, period, gain, tried = preset(ctx, band, chosen.code, first, gain, free, 1 / target)
     late = latency(waves, FREE_RELEASE)
     plan = timing_plan(waves, period, late, chosen.null, chosen.centre, PHASE_STEP)
     common.note(f"preset vctrl {vctrl:.5f} V, gain {gain / 1e9:.2f} GHz/V, divider latency {late.clocks} clocks, reference delay "
@@ -360,6 +378,78 @@ def closed_loop(ctx, band, chosen, vctrl, gain, target):
     common.figure("vctrl_v", float(np.mean(loop.vctrl[loop.time > window])))
     common.figure("loop_cpu_s", cpu)
 
+    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target)
+    common.figure("model_error_pct", error * 100)
+    common.figure("model_t_align_ps", fit.t_align * 1e12)
+
+
+# ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+# The model is fitted from this bench's own runs: the free runs of the whole
+# top give the tuning curve, the chosen code's injection run the correction,
+# the last free run the delays that set t_align, and the pump bench the
+# currents. It starts where the transistor loop started.
+
+FIT_SPACING = 2e-3          # V, free runs closer than this are one point
+
+
+def tuning_from(tried):
+    """The band's curve through the free runs, the later of two close runs kept."""
+    points = {}
+    for vctrl, frequency in tried:
+        for known in [v for v in points if abs(v - vctrl) < FIT_SPACING]:
+            del points[known]
+        points[vctrl] = frequency
+    if len(points) < 2:
+        raise common.BenchError(f"{len(points)} distinct free runs, at least two needed for the model's curve")
+    ordered = sorted(points)
+    return model.Tuning(tuple(ordered), tuple(points[v] for v in ordered))
+
+
+def step_error(model_theta, transistor_theta):
+    """Largest difference of the phase errors at the instants, as a share of the first one."""
+    model_theta = np.asarray(model_theta, dtype=float)
+    transistor_theta = np.asarray(transistor_theta, dtype=float)
+    if model_theta.shape != transistor_theta.shape or model_theta.size < 2:
+        raise common.BenchError(f"phase traces of {model_theta.size} and {transistor_theta.size} instants")
+    if not (np.all(np.isfinite(model_theta)) and np.all(np.isfinite(transistor_theta))):
+        raise common.BenchError("NaN in a phase trace")
+    if abs(transistor_theta[0]) < 0.02:
+        raise common.BenchError(f"initial phase error {transistor_theta[0]:.4f} cycles, too small to compare")
+    difference = (model_theta - transistor_theta + 0.5) % 1.0 - 0.5
+    return float(np.max(np.abs(difference)) / abs(transistor_theta[0]))
+
+
+def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target):
+    """The model's phase-step response against the transistor loop's at the injection instants."""
+    pumped = fits.pump(ctx)
+    ref2_delay = float(np.median(fits.delays(free.time, free.ref2[free.ref2 > FREE_RELEASE], free.ref)))
+    fdiv_delay = fits.fdiv_delay(free.ring, free.ring_fall, free.clk_div, free.fdiv, 1 / target)
+    t_align = fits.alignment(ref2_delay, fdiv_delay, chosen.centre, chosen.null, 1 / target)
+    fit = fits.build_fit(ctx, RATIO_M, band, {band: tuning_from(tried)}, chosen.coefficients, t_align,
+                         fdiv_delay, 0.5 * ctx.corner.vdd, pumped)
+
+    transistor = (np.asarray(phases) - chosen.null + 0.5) % 1.0 - 0.5
+    # An inj_b pulse first: the model starts one instant earlier, with
+    # injection and pump off for it, so its comparisons fall on the same pulses.
+    early = 1 if plan.side == "b" else 0
+    start = transistor[0] - early * (fit.tunings[band](vctrl) - target) / common.F_REF
+    ring = model.Loop(fit, theta=start, vctrl=vctrl)
+    ring.inj_en = ring.cp_en = not early
+    theta = []
+    for _ in range(early + transistor.size):
+        if ring.instant == early:
+            ring.inj_en = ring.cp_en = True
+        if ring.instant >= early:
+            theta.append(ring.theta)
+        ring.step()
+    error = step_error(theta, transistor)
+    common.note(f"model: t_align {t_align * 1e12:.1f} ps (ref2 {ref2_delay * 1e12:.1f} ps, fdiv {fdiv_delay * 1e12:.1f} ps "
+                f"after its ring edge), slope {fit.corrections['a'].slope:.4f}, phase error at the end "
+                f"{theta[-1]:+.4f} model, {transistor[-1]:+.4f} transistors, cycles")
+    return error, fit
+
 
 def main(corner_name, temp):
     wall = clock.time()
@@ -367,13 +457,14 @@ def main(corner_name, temp):
     target = common.RATIOS[RATIO_M] * common.F_REF
 
     # band and injection benches
-    band, grid, found, curves = characterise(ctx, RATIO_M, 1)
+    first = FIRST_CODE.get(ctx.corner.name, 3)
+    band, grid, found, curves = characterise(ctx, RATIO_M, 1, first=(first, first + 1))
     chosen = choose_code(curves)
     vctrl, gain = measure.tuning_point(grid, found, target)
     common.note(f"band {band}, pw code {chosen.code}, peak {chosen.peak:.4f} rad, mean {chosen.mean:.4f} rad, "
                 f"null {chosen.null:.3f}, centre {chosen.centre * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
 
-    closed_loop(ctx, band, chosen, vctrl, gain, target)
+    closed_loop(ctx, band, chosen, gain, target)
 
     common.figure("band", band)
     common.figure("pw_code", chosen.code)

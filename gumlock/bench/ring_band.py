@@ -3,14 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import re
 
 import numpy as np
 
 from .. import measure, spice
 from . import common
 
-SETTLE = 1.5e-9
-STOP = 3e-9
+# Read from 1.2 ns to 2.5 ns. Against 1.5 ns to 3 ns, bands 0 and 15 at both
+# ends of vctrl read within 0.07 % at ss -40 and 125 C (standalone runs).
+SETTLE = 1.2e-9
+STOP = 2.5e-9
 
 
 def deck(band, points, forced=False):
@@ -193,3 +196,75 @@ def main(corner_name, temp, every_band=False):
     common.figure("band15_low_ghz", curves[15][0] / 1e9)
     common.figure("bands_measured", len(curves))
     return 0
+
+
+# ----------------------------------------------------------------------------
+# Staircase
+# ----------------------------------------------------------------------------
+# The band bits step through the bands in one run at one vctrl, each band
+# held for a step. A band switch disturbs the ring for under half a
+# nanosecond, so each band is read from STAIR_SETTLE after its switch. With
+# 1.5 ns steps, bands 0, 3, 6, 9 and 12 at tt and 0.35 V read within 0.06 %
+# of runs of their own, where 1 ns steps were off by up to 0.5 % (standalone
+# runs, schematic).
+
+STAIR_START = 1.5e-9
+STEP = 1.5e-9
+STAIR_SETTLE = 0.4e-9
+
+
+def staircase_deck(bands, vctrl, step=STEP, forced=False):
+    if not bands or any(not 0 <= band <= 15 for band in bands):
+        raise common.BenchError(f"staircase bands {bands} outside 0 to 15")
+    fixture = common.ring_fixture(bands[0])
+    for bit, name in zip((3, 2, 1, 0), ("b3", "b2", "b1", "b0")):
+        points = ["0", f"{{{(bands[0] >> bit) & 1}*vdd}}"]
+        for index in range(1, len(bands)):
+            switch = STAIR_START + index * step
+            points += [f"{switch - 20e-12:.6g}", f"{{{(bands[index - 1] >> bit) & 1}*vdd}}",
+                       f"{switch:.6g}", f"{{{(bands[index] >> bit) & 1}*vdd}}"]
+        source = f"V{name} {name}_src 0 pwl({' '.join(points)})"
+        fixture, found = re.subn(rf"(?m)^V{name} {name}_src 0 .*$", source, fixture)
+        if found != 1:
+            raise common.BenchError(f"the ring fixture has no source for {name}")
+    stop = STAIR_START + len(bands) * step
+    body = ["Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}", fixture,
+            "Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div ring",
+            "Vkick kick_src 0 pwl(0 0 20p 0 40p {vdd} 80p {vdd} 100p 0)", "Rkick kick_src kick 200"]
+    if forced:
+        body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
+    body += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:g} 0 3p",
+             "wrdata stair.txt v(xring.p1) v(xring.n1) v(vmid)", f"echo {spice.DONE}", ".endc"]
+    return "\n".join(body)
+
+
+def staircase_read(time, plus, minus, bands, step=STEP):
+    """Frequency of each band of a staircase run, from STAIR_SETTLE after its switch, over its whole periods."""
+    if len(bands) == 0 or len(set(bands)) != len(bands):
+        raise common.BenchError(f"staircase bands {list(bands)} empty or repeated")
+    edges = measure.differential_crossings(time, plus, minus, "rise")
+    found = {}
+    for index, band in enumerate(bands):
+        start = STAIR_START + index * step + (STAIR_SETTLE if index else 0.0)
+        stop = STAIR_START + (index + 1) * step
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 2:
+            raise common.BenchError(f"band {band}: {inside.size} ring edges in its step, at least 2 needed")
+        found[band] = measure.frequency(inside)
+    return found
+
+
+def staircase(ctx, bands, vctrl, name, step=STEP):
+    """Free-running frequency of each band at one vctrl, and vmid. A run
+    whose ring operating point fails runs again from a forced one."""
+    bands = list(bands)
+    try:
+        folder, _ = spice.run(ctx, name, staircase_deck(bands, vctrl, step))
+    except spice.SimulationError as error:
+        if "operating point" not in str(error).lower():
+            raise
+        common.note(f"{name}: the ring's own operating point failed, run again from a forced one")
+        folder, _ = spice.run(ctx, f"{name}_forced", staircase_deck(bands, vctrl, step, forced=True))
+    wave = measure.read_wrdata(folder / "stair.txt")
+    found = staircase_read(wave["time"], wave["v(xring.p1)"], wave["v(xring.n1)"], bands, step)
+    return found, float(np.median(wave["v(vmid)"][wave["time"] > STAIR_START]))

@@ -1,0 +1,436 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst    design of the logic: modules, registers, sequence
+.. ----------------------------------------------------------------------------
+
+Logic
+=====
+
+The logic starts the analog top, searches its band, closes the tracking
+loop, enables injection, detects lock and loss of lock, and monitors the
+output frequency, as the architecture's sections 3 and 6 describe. It is
+synthesisable SystemVerilog (IEEE 1800-2017) under ``rtl/``, one module a
+file, with no vendor primitives, initial blocks or delays.
+
+1. Modules
+----------
+
+The top ``gumlock_logic`` connects the modules listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Module
+     - Clock
+     - Function
+   * - ``sequencer``
+     - ref2
+     - State machine of section 5, with the timers of the bias wait, the
+       preset, the pull-in and the injection settling. Its outputs are
+       decoded from the next state and registered.
+   * - ``band_search``
+     - ref2
+     - Binary search from bit 3 down, recount of b and b + 1, end-band tests,
+       and the registered band output (search trial, search result or the
+       override register).
+   * - ``lock_detect``
+     - ref2
+     - Back-to-back windows of 64 or 256 cycles: two good windows in a row,
+       16 windows without them, and the loss of lock.
+   * - ``freq_monitor``
+     - ref2
+     - Count error of 1024-cycle sub-windows in lock, its sum over the last
+       four, and the sticky monitor flag.
+   * - ``watchdog``
+     - fdiv, ref2
+     - ref2 toggle flop, its check in the fdiv domain and the copy of
+       ref_lost in the ref2 domain.
+   * - ``registers``
+     - ref2
+     - Register port, the control outputs m, pw and steer_alt, and the
+       status read.
+   * - ``fdiv_counter``
+     - fdiv, ref2
+     - 12-bit Gray-coded counter of fdiv and its synchroniser into the ref2
+       domain.
+   * - ``reset_sync``
+     - either
+     - Reset synchroniser, one in each clock domain.
+
+2. Ports
+--------
+
+The top's ports are listed below. Every output except ``reg_rdata`` comes
+straight from a flop or from an AND of flops with the watchdog's flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ref2``
+     - in
+     - 312.5 MHz, the logic's clock
+   * - ``fdiv``
+     - in
+     - Divided ring clock, which clocks only the Gray counter and the
+       watchdog
+   * - ``rst_n``
+     - in
+     - Pin reset, asserted asynchronously and released through a
+       synchroniser in each domain
+   * - ``reg_write``, ``reg_address[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - Register port, written on a rising ref2 edge with ``reg_write`` high
+   * - ``reg_rdata[7:0]``
+     - out
+     - Register read, combinational from ``reg_address``
+   * - ``bias_en``
+     - out
+     - Low while the ref2 domain is in reset, high from its first cycle
+   * - ``band[3:0]``
+     - out
+     - Ring band, 0 the fastest
+   * - ``m[1:0]``
+     - out
+     - Divider ratio M - 13
+   * - ``pw[2:0]``
+     - out
+     - Pulse width code
+   * - ``steer_alt``
+     - out
+     - 1 steers pulses to alternate sides, 0 to the same side
+   * - ``preset``
+     - out
+     - Charge pump ties vctrl to vmid
+   * - ``cp_en``, ``inj_en``
+     - out
+     - Charge pump and injection enables, gated by ref_lost
+   * - ``lock``
+     - out
+     - Lock flag, gated by ref_lost
+   * - ``ref_lost``
+     - out
+     - Watchdog flag, fdiv domain
+   * - ``search_fail``
+     - out
+     - Band search or loop closure failed
+   * - ``monitor_flag``
+     - out
+     - Sticky frequency monitor flag
+
+3. Clocks and reset
+-------------------
+
+ref2 clocks every module. fdiv clocks only the binary and Gray registers of
+``fdiv_counter`` and the fdiv half of ``watchdog``. Four signals cross
+between the domains, and the flow must treat the two clocks as asynchronous
+groups.
+
+1. The Gray count crosses into the ref2 domain through three stages. The
+   first samples on the falling edge of ref2, since in lock the rising edges
+   of fdiv and ref2 coincide (design review DR-03), and the next two on the
+   rising edge. The count is converted to binary after the third stage.
+2. The ref2 toggle flop crosses into the fdiv domain through two flops.
+3. ``ref_lost`` crosses into the ref2 domain through two flops.
+4. That ref2-domain copy crosses back into the fdiv domain through two flops
+   as the acknowledgement of section 8.
+
+The pin reset ``rst_n`` drives one ``reset_sync`` in each domain. Each
+asserts its domain's reset as soon as ``rst_n`` falls, with or without a
+clock, and releases it on the second clock edge after ``rst_n`` rises.
+Every flop has an asynchronous reset from its domain's synchroniser, so every
+output is known while ``rst_n`` is low. Under reset ``bias_en``, ``cp_en``,
+``inj_en``, ``lock``, ``search_fail``, ``ref_lost`` and ``monitor_flag`` are
+low, ``preset`` is high, ``band`` is 0, and the registers hold their reset
+values.
+
+4. Register map
+---------------
+
+The registers are 8 bits wide. A write takes effect on the rising ref2 edge
+with ``reg_write`` high, and a read is combinational on ``reg_rdata``.
+Unlisted bits and addresses 6 and 7 read 0, and writes to read-only bits are
+ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 10 60
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0
+     - control
+     - [1:0]
+     - 2
+     - Ratio code M - 13, driven on ``m`` (2 is ratio 7.5)
+   * -
+     -
+     - [3:2]
+     - 0
+     - Steering mode: 0 auto, 1 alternate, 2 same. A write of 3 stores 0,
+       so it acts and reads back as auto. Auto alternates at M = 13 and 15
+       and keeps one side at M = 14 and 16.
+   * -
+     -
+     - [4]
+     - 0
+     - hold_band: after loss of lock or a lost reference, close the loop
+       again on the same band without a search
+   * -
+     -
+     - [5]
+     - 0
+     - Band override enable: skip the search and drive the band register
+   * -
+     -
+     - [6]
+     - 0
+     - Restart: writing 1 restarts the sequence from the bias step; reads 0
+   * - 1
+     - pw
+     - [2:0]
+     - 2
+     - Pulse width code, driven on ``pw``
+   * - 2
+     - band
+     - [3:0]
+     - 0
+     - Band override value
+   * - 3
+     - status
+     - [0]
+     - 0
+     - lock (read only)
+   * -
+     -
+     - [1]
+     - 0
+     - ref_lost, the ref2-domain copy (read only)
+   * -
+     -
+     - [2]
+     - 0
+     - search_fail (read only)
+   * -
+     -
+     - [3]
+     - 0
+     - monitor_flag, sticky; writing 1 clears it unless it is set again in
+       the same cycle
+   * -
+     -
+     - [7:4]
+     - 0
+     - Sequencer state of section 5 (read only)
+   * - 4
+     - result
+     - [3:0]
+     - 0
+     - Band chosen by the last search (read only)
+   * - 5
+     - monitor
+     - [7:0]
+     - 0
+     - Signed count error summed over the monitor's last four
+       sub-windows, saturated to -128 and 127; 0 outside lock (read only)
+
+5. Sequence and timing
+----------------------
+
+The sequencer's states and their codes, as status bits [7:4] read them, are
+listed below with the outputs each one holds high. ``bias_en`` is high in
+every state. Codes 10 to 15 are illegal and return the sequencer to the bias
+step on the next cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 14 66
+
+   * - Code
+     - State
+     - Outputs
+     - Leaves
+   * - 0
+     - bias
+     - preset
+     - after 96 cycles, to search, or to preset when the override is on
+   * - 1
+     - search
+     - preset
+     - when the search ends, to close, or to failed at an end-band failure
+   * - 2
+     - preset
+     - preset
+     - after 384 cycles, to close
+   * - 3
+     - close
+     - cp_en
+     - after 160 cycles of pull-in, to coarse
+   * - 4
+     - coarse
+     - cp_en
+     - after two successive 64-cycle windows within one count of 64, to
+       settle; after 16 windows without them, the closure fails
+   * - 5
+     - settle
+     - cp_en, inj_en
+     - after 32 cycles, to fine
+   * - 6
+     - fine
+     - cp_en, inj_en
+     - after two successive 256-cycle windows within one count of 256, to
+       locked; after 16 windows without them, the closure fails
+   * - 7
+     - locked
+     - cp_en, inj_en, lock
+     - at a 256-cycle window off by 2 counts or more, to search, or to
+       preset when hold_band or the override is on
+   * - 8
+     - failed
+     - preset, search_fail
+     - only by restart or reset
+   * - 9
+     - reflost
+     - preset
+     - when the ref2-domain copy of ref_lost falls, as from locked
+
+A failed closure presets and closes once more on the same band, through the
+preset state. A second failure, before a new search, a lock or the return of a
+lost reference, ends in the failed state (design review DR-05). The preset state lasts 384 cycles, about
+four time constants of R1 and C1 at ss, because C1 must return to vmid
+before the loop closes again. A restart write sends every state to bias.
+A lost reference sends every state except bias and failed to reflost.
+
+The search tries band 8 first and then sets each lower bit in turn, from bit
+3 down. Every trial waits 32 cycles and counts fdiv over the next 64, and
+keeps its bit while the count is at least 64. The search then counts its result b and the band b + 1
+again in the same way (b alone when b is 15) and keeps b + 1 only when its
+count is strictly nearer 64 (design review DR-06). The search fails when band
+0's recount is below 61 or band 15's recount is above 67. Its first cycle
+loads the first trial band, so it lasts 577 cycles, or 481 when b is 15.
+
+The cold start is compared below with the architecture's budget (section 4).
+The cycles were counted in an Icarus simulation of the RTL with a simple
+stand-in for the ring (band steps of 8 %, fdiv at 312.5 MHz with 20 ps of
+jitter once the loop is closed), from the release of ``rst_n`` to the lock
+flag, with every window good at its first chance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14
+
+   * - Step
+     - Budget
+     - RTL
+     - RTL time
+   * - reset release in the ref2 domain
+     - 0
+     - 2
+     - 0.01 us
+   * - bias start-up
+     - 96
+     - 96
+     - 0.31 us
+   * - band search, 4 trials of 32 + 64
+     - 384
+     - 385
+     - 1.23 us
+   * - bands b and b + 1 counted again
+     - 192
+     - 192
+     - 0.61 us
+   * - loop closure and pull-in
+     - 160
+     - 160
+     - 0.51 us
+   * - two 64-cycle windows before injection
+     - 128
+     - 128
+     - 0.41 us
+   * - injection settling
+     - 32
+     - 32
+     - 0.10 us
+   * - two 256-cycle windows before the lock flag
+     - 512
+     - 512
+     - 1.64 us
+   * - total
+     - 1504
+     - 1507
+     - 4.82 us
+
+With the band override on, the search is replaced by the 384-cycle preset,
+and the lock flag rises 1314 cycles (4.20 us) after the release.
+
+6. Lock and loss of lock
+------------------------
+
+``lock_detect`` counts fdiv over windows that follow each other with no gap,
+so that the last sample of one window starts the next. A window is good when
+its count is within one count of its length. One count of error is clean,
+because in lock the sampled count changes at random between neighbouring
+values (design review DR-03). In lock, a 256-cycle window off by 2 counts or
+more drops the lock flag, sets the sticky monitor flag (design review
+DR-15), and restarts the sequence at the search, or at the preset on the same
+band when hold_band or the override is on.
+
+7. Frequency monitor
+--------------------
+
+In lock, ``freq_monitor`` takes the count error (count - 1024) of every
+1024-cycle sub-window and keeps the last four. The sub-windows also follow
+each other with no gap, so the sum of four errors is the error of one
+4096-cycle count and stays within one count in lock. The flag is raised when
+the magnitude of the sum reaches 3 counts, and only once four sub-windows
+have filled since lock was declared (design review DR-07). The sums are
+cleared while lock is low, so they start afresh when lock is declared or
+lost. A 0.1 % error gives 4.1 counts in 4096 cycles, so the flag rises
+within 16.4 us. The flag is sticky and is cleared only by reset or by a write
+of 1 to status bit 3, and a window error that drops lock also sets it.
+
+8. Watchdog
+-----------
+
+The ref2 domain toggles a flop on every cycle. The fdiv domain synchronises
+it and raises ``ref_lost`` on the eighth fdiv edge after the last change it
+saw, so about ten fdiv cycles after the last ref2 edge (design review DR-08).
+The count is armed by the first change after reset, since a fast ring can
+pass eight fdiv cycles before the ref2 domain leaves reset. Until ref2 runs
+after a reset, ``bias_en`` stays low, so the ring does not run either.
+
+``ref_lost`` gates the outputs directly, as ``cp_en = cp_en_seq & ~ref_lost``
+and the same for ``inj_en`` and ``lock``, because the ref2-domain registers
+cannot act once ref2 stops. The flag falls only when ref2 toggles again and
+the ref2 domain has taken its copy of the flag, which it acknowledges back to
+the fdiv domain. The ref2-domain copy therefore outlasts the flag, gates the
+same outputs, and sends the sequencer to reflost, so no closed-loop state is
+left enabled when the gate opens. When the copy falls the sequence restarts
+at the search, or at the preset on the same band when hold_band is set.
+
+9. Checks
+---------
+
+``tests/test_rtl.py``, which ``make test`` runs, holds the checks below.
+
+1. Verilator 5.046 lints ``rtl/*.sv`` with ``--lint-only -Wall`` and
+   ``gumlock_logic`` as top, and must print no warning. The one waiver, bit
+   7 of ``reg_wdata``, is marked in ``registers.sv`` with its reason.
+2. Yosys 0.69 reads the RTL with ``read_slang``, runs ``hierarchy -check``,
+   ``synth`` and ``check -assert``, and must report no problem. The
+   synthesised top holds 1494 generic cells, 281 of them flops.
+3. ``tb/reset_test.sv`` runs in Icarus Verilog 13 and counts unknown output
+   bits, bit by bit, at power-up with every flop unknown and no clock, after
+   6000 cycles of seeded register writes, fdiv timing and ref2 pauses with
+   the clocks running, and after a further 3000 cycles with the clocks
+   stopped and the sequencer and search forced into illegal states. Each
+   case is checked as soon as ``rst_n`` falls and 20 ns later, with the read
+   port at every address. It prints ``reset_unknown_outputs = 0``.
+4. A copy of the top with ``cp_en`` driven unknown makes the reset test count
+   6, and a copy with the two bits of ``m`` unknown makes it count 12.

@@ -1,0 +1,229 @@
+.. ----------------------------------------------------------------------------
+.. logic_bench.rst    cocotb bench of the logic around the loop model
+.. ----------------------------------------------------------------------------
+
+Logic bench
+===========
+
+The logic bench simulates the RTL (``rtl/``, top ``gumlock_logic``) in
+Icarus Verilog under cocotb, with its loops closed around the event form of
+the loop model (``gumlock.model.Loop``). The cases are self-checking, and
+the command ``python3 -m gumlock.logic_bench`` runs them together with the
+Icarus reset test and prints the logic rows' figures.
+
+1. Coupling
+-----------
+
+One coroutine (``tb/model_driver.py``) steps the model once per injection
+instant, every 1.6 ns. Before each step it reads the RTL's outputs and sets
+the model's band, preset, cp_en and inj_en from them. The fdiv edges that the
+step returns are driven on the RTL's fdiv input, each high for 1.6 ns, and
+ref2 is driven at the model's own ref2 edge times with a 50 % duty cycle, so
+the PFD error seen by the model and the edges seen by the RTL are the same.
+Every driven edge trails the model's time by 100 ps, so that an fdiv edge
+moved early by jitter still lies after the step that computed it. pw and
+bias_en have no counterpart in the model.
+
+The model runs at the fit's ratio. A case fails at once when the RTL's ratio
+code disagrees with the fit, or when steer_alt disagrees with the fit's
+steering while cp_en or inj_en is high. The register port rests at the
+status address, so the sequencer state in status bits [7:4] is read at every
+step, and writes are made from one ref2 falling edge to the next. The
+cold-start case also samples the band search's step counter inside the RTL
+(``u_band_search.step``), whose value 4 marks the recount of band b.
+
+The bench has no corners. Its fit (``tests/cases/logic_fit_tt.json``) is
+typed in: the loop's rounded schematic figures at tt from the model's test
+fit, and sixteen band curves that put 4.6875 GHz in band 6 near 0.355 V.
+A case that needs another ring scales every curve in the test. Each case
+starts with eight ref2 cycles of reset and a fresh model at vmid. The jitter
+of the first case comes from a seeded generator.
+
+2. Cases
+--------
+
+The cases run in one cocotb run on one build, in the order of the table
+below. Their limits are counted in ref2 cycles of 3.2 ns. A case that fails
+stays in the bench and is counted in ``failures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Case
+     - Run
+     - Passes when
+   * - ``lock_aligned_edges``
+     - Cold start with every driven fdiv edge moved by a uniform random
+       offset of up to ±20 ps (DR-03).
+     - Lock within 8 us, and the model's fdiv edges lie within 20 ps of
+       ref2 over the 128 edges before lock.
+   * - ``cold_start_steps``
+     - Cold start at ratio 7.5. Each step's time is taken from the entry
+       into its state and printed against the cold-start budget (DR-04).
+     - Lock within 8 us of the release.
+   * - ``search_too_slow``
+     - Every band's curve scaled by 0.58, so band 0 counts about 58 at
+       vmid (DR-05).
+     - search_fail rises within 1200 ref2 cycles, and over 1000 cycles more
+       cp_en and inj_en never rise and preset never falls.
+   * - ``search_too_fast``
+     - Every curve scaled by 2.2, so band 15 counts about 70 at vmid (DR-05).
+     - As ``search_too_slow``.
+   * - ``search_nearest_band``
+     - Two cold starts, with the curves as typed in (band b + 1 nearer the
+       target) and scaled by 0.96 (band b nearer) (DR-06).
+     - In each, the band at lock is the one whose frequency at vmid is
+       nearest r f_ref, and vctrl at lock lies within half the smaller band
+       step to a neighbour, as vctrl at the band's gain.
+   * - ``monitor_quiet_100us``
+     - Cold start, then 31 250 ref2 cycles (100 us) in lock. A flag is
+       cleared as soon as it rises, so that each one counts (DR-07).
+     - No monitor flag raised in lock, and lock never drops.
+   * - ``monitor_flag_0p1pct``
+     - Cold start and 4160 cycles in lock to arm the monitor, then a stuck
+       loop, in which the model's pump and injection are held off and every
+       band runs at (1 + 0.001) r f_ref. A second run moves it to
+       (1 − 0.001) r f_ref (DR-07).
+     - The sticky flag rises within 30 us of the move in both runs.
+   * - ``monitor_0p5pct_fast``
+     - As ``monitor_flag_0p1pct`` at +0.5 %, run on until lock returns and
+       for 256 cycles after it (DR-15).
+     - The flag rises within 30 us and is still set at the end.
+   * - ``monitor_0p5pct_slow``
+     - The same at −0.5 % (DR-15).
+     - As ``monitor_0p5pct_fast``.
+   * - ``reference_stops``
+     - Cold start and 64 cycles in lock, then ref2 stops low. After twelve
+       fdiv cycles it runs again for 64 cycles (DR-08).
+     - Twelve fdiv cycles after the last ref2 edge, ref_lost is high and
+       lock, cp_en and inj_en are low. ref_lost is low again 64 cycles after
+       ref2 returns.
+
+While ref2 is stopped the model's PFD still compares against its own ref2
+edges. This lasts only until the RTL's cp_en falls, a few fdiv cycles later.
+
+3. Figures
+----------
+
+The command prints the figures below as ``name = number`` lines, and every
+other line with a leading ``#``: each case's verdict (pass or miss), its
+times, and each check it missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - failures
+     - Cases that failed, out of ten.
+   * - monitor_flag_us
+     - Flag delay of ``monitor_flag_0p1pct``, the longer of its two runs.
+   * - false_flags
+     - Monitor flags raised in lock in ``monitor_quiet_100us``, a flag set
+       on the edge where lock drops included.
+   * - search_fail_reported
+     - 1 when both ``search_too_slow`` and ``search_too_fast`` raised
+       search_fail, else 0.
+   * - reset_unknown_outputs
+     - The count printed by the Icarus reset test (``tb/reset_test.sv``).
+
+The command exits non-zero, with the reason on stderr, when a tool or input
+is missing, when the cocotb run or the reset test does not run to its end,
+or when a figure cannot be formed, for example a flag that never rose within
+its 40 us run. A case that runs and fails is not an exit error.
+
+4. Running
+----------
+
+From the repository's root::
+
+    python3 -m gumlock.logic_bench
+
+Under signoff the bench works in ``SIGNOFF_DIR``, and standalone in
+``runs/logic_bench/``, where the cocotb build, its logs (``build.log``,
+``sim.log``), the results and one JSON record per case are kept. The model
+bench calls ``gumlock.logic_bench.cold_start(fit, folder)``, which runs
+``cold_start_steps`` on the fit at its corner and returns the total and the
+step times. It raises ``LogicBenchError`` when the fit lacks a band's curve,
+when the run fails, when lock is not reached within 4000 ref2 cycles, or
+when a check other than the 8 us total fails.
+
+cocotb rewrites the assertions of every module imported under it unless
+told otherwise, which costs about 5 s on the model's scipy imports, so only
+the cases' own module is rewritten. The measurements that the command and
+the cases share (step times, flag delays, the worst of two runs, flags in
+lock, edge offsets, the nearest band and its half step) have known-answer
+tests in ``tests/test_logic_bench.py``, which also runs ``cold_start`` on the
+typed-in fit.
+
+5. Results
+----------
+
+The command was run on the RTL and the model as they stand beside this
+document. It took 47.8 s of CPU, of which the cocotb run took 46.8 s, and
+gave the verdicts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Case
+     - Verdict
+     - Times and checks
+   * - ``lock_aligned_edges``
+     - miss
+     - No lock within 4000 ref2 cycles, and ref_lost rose three times.
+   * - ``cold_start_steps``
+     - pass
+     - 4.82 us to lock against the 4.81 us budget. Bias 0.31 us, search
+       trials 1.23 us, recount 0.61 us, closure and pull-in 0.51 us, windows
+       before injection 0.41 us, injection settling 0.10 us, windows before
+       lock 1.64 us, each as budgeted.
+   * - ``search_too_slow``
+     - miss
+     - No search_fail within 1200 ref2 cycles, and ref_lost rose 63 times.
+   * - ``search_too_fast``
+     - pass
+     - search_fail at 1.85 us, loop never closed.
+   * - ``search_nearest_band``
+     - pass
+     - Band 6 chosen and nearest, vctrl +5.3 mV from vmid at lock. With the
+       curves scaled by 0.96, band 5 chosen and nearest, −17.0 mV. The half
+       step is 23.1 mV in both.
+   * - ``monitor_quiet_100us``
+     - pass
+     - No flag and no lock drop in 100 us of lock.
+   * - ``monitor_flag_0p1pct``
+     - pass
+     - Flag 9.63 us after the move at +0.1 % and at −0.1 %, lock held.
+   * - ``monitor_0p5pct_fast``
+     - pass
+     - Flag 3.07 us after the move, set by the first lock drop, still set
+       after the relock 4.20 us later.
+   * - ``monitor_0p5pct_slow``
+     - pass
+     - Flag 3.07 us after the move, still set after the relock 5.33 us later.
+   * - ``reference_stops``
+     - pass
+     - ref_lost 11 fdiv cycles after the last ref2 edge, with lock, cp_en and
+       inj_en low. ref_lost was low again 64 cycles after ref2 returned.
+
+The figures were failures = 2, monitor_flag_us = 9.63, false_flags = 0,
+search_fail_reported = 0 and reset_unknown_outputs = 0.
+
+Both misses come from the watchdog. Its toggle flop changes on the rising
+edge of ref2, and in lock the rising edge of fdiv that samples it falls
+within a few ps of that edge. With the jitter of ``lock_aligned_edges`` each
+sample lands on either side of the change at random, so eight samples in a
+row without a change occur about once in 256 cycles, and ref_lost restarts
+the sequence. In ``search_too_slow`` band 8 runs at 2.31 GHz, so fdiv
+(154 MHz) samples the toggle (156.25 MHz) at nearly its own period and sees
+no change for tens of cycles. ref_lost then restarts the search at band 8
+every few hundred ns, and the recount that would report the failure is never
+reached. Any band whose fdiv lies within about 6 % of 156.25 MHz does the
+same. On a copy of the RTL with the toggle flop on the falling edge of ref2,
+``lock_aligned_edges`` passed (lock at 4.82 us), and with the sequencer also
+ignoring ref_lost outside the closed-loop states, ``search_too_slow`` passed
+(search_fail at 2.16 us). ``reference_stops`` passed on both copies.
