@@ -502,3 +502,22 @@ and its fix. All runs named are schematic simulations.
     At ss band 10 at vmid runs near 2.2 GHz and gave two ring edges in a
     step read from its second half, which the staircase first refused. A
     step is now read over its whole periods from 0.4 ns after the switch.
+
+7.7 Bias noise set the jitter
+    The first noise estimates gave 6.20 ps at 4.6875 GHz and 3.83 ps at
+    5.0 GHz at tt, of which the replica and bias gave 5.97 and 3.57 ps
+    (standalone model bench run). About three quarters of vtail's noise at
+    1 MHz came from the bias reference (the vdd/2 divider, Mref and the
+    amplifier) and a fifth from the replica's 3-fin diode, and the 72-fin
+    tails of every cell mirror it. The ring branch of the bias now takes
+    pbias through 50 kOhm and 2 pF (1.6 MHz, below the injection's corner),
+    and it and the replica are four times as wide at four times the current
+    (200 uA), with the replica's vctrl share widened alike, so vtail and the
+    band curves stay where they were (band 5 at vmid 4.8310 against 4.8272
+    GHz, staircase at tt). The replica and bias then give 3.51 ps and the
+    total 3.89 ps at 4.6875 GHz at tt (same fit, new estimate). The ring
+    branch settles to 1 % 0.72 us after enable instead of 45 ns (bias bench
+    at tt), after the 0.31 us bias step. The first search trial (band 8,
+    counted from 0.41 us) then runs within about 2 % of its settled
+    frequency, and band 8 lies more than 15 % from every target at tt, ss
+    and ff, so the search keeps the same band.
