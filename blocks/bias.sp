@@ -43,36 +43,14 @@ Mamp_m  pbias amp_d vdd vdd  pmos_lvt l=40n nfin=2   $ matches Mamp_d
 Ccomp   pbias vdd  {0.5p*cap_scale}                  $ dominant pole of the reference loop
 Mpb_off pbias en   vdd  vdd  pmos_lvt l=20n nfin=2   $ turns the ring mirror off when en is low
 
-* ibias_ring, 200 uA
-* The ring's band curves were fitted with this branch's current density. Its
-* output sits near 0.5 V, where a denser mirror would leave saturation at ss.
-* The reference's noise reaches every tail through vtail and set the ring's
-* jitter, so the mirror's gates take pbias through a low-pass near 1.6 MHz,
-* below the injection's corner. It settles within the 0.31 us bias step.
-* Twenty units where five served, with the replica four times as wide, so the
-* mirror's and the diode's own noise falls by four against the current.
-Rring_f pbias      pbias_ring {50k*res_scale}           $ with Cring_f, a 100 ns time constant
-Cring_f pbias_ring vdd        {2p*cap_scale}            $ gates draw no current, so no drop across Rring_f
-Mring1  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring2  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring3  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring4  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring5  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring6  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring7  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring8  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring9  ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring10 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring11 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring12 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring13 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring14 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring15 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring16 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring17 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring18 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring19 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
-Mring20 ibias_ring pbias_ring vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
+* ibias_ring, 50 uA
+* The ring's band curves were fitted with this branch. Its output sits near
+* 0.5 V, where a denser mirror would leave saturation at ss.
+Mring1  ibias_ring pbias vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
+Mring2  ibias_ring pbias vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
+Mring3  ibias_ring pbias vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
+Mring4  ibias_ring pbias vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
+Mring5  ibias_ring pbias vdd vdd pmos_lvt l=40n nfin=4   $ 10 uA unit
 
 * ----------------------------------------------------------------------------
 * Pump branch

@@ -5,12 +5,12 @@
 .subckt replica vdd vss vctrl ibias vtail
 
 * tail replica
-M1   ibias ibias vss   vss  nmos_lvt l=40n nfin=12   $ 200 uA diode puts vtail near 0.5 V, tails in light starvation; wide for low noise
+M1   ibias ibias vss   vss  nmos_lvt l=40n nfin=3    $ 50 uA diode puts vtail near 0.5 V, tails in light starvation
 
 * vctrl share of the tail
-M3   mirror vctrl vss  vss  nmos_lvt l=40n nfin=4    $ a quarter of the diode's width, so vctrl lifts vtail by tens of mV only
-M4   mirror mirror vdd vdd  pmos_lvt l=40n nfin=4    $ diode of the 1:1 mirror
-M5   ibias mirror vdd  vdd  pmos_lvt l=40n nfin=4    $ returns the vctrl share into the diode
+M3   mirror vctrl vss  vss  nmos_lvt l=40n nfin=1    $ one fin, so vctrl lifts vtail by tens of mV only
+M4   mirror mirror vdd vdd  pmos_lvt l=40n nfin=1    $ diode of the 1:1 mirror
+M5   ibias mirror vdd  vdd  pmos_lvt l=40n nfin=1    $ returns the vctrl share into the diode
 
 * filter against tail noise, pole near 80 MHz
 R1   ibias vtail {2k*res_scale}    $ with C1, a 2 ns time constant

@@ -503,21 +503,25 @@ and its fix. All runs named are schematic simulations.
     step read from its second half, which the staircase first refused. A
     step is now read over its whole periods from 0.4 ns after the switch.
 
-7.7 Bias noise set the jitter
-    The first noise estimates gave 6.20 ps at 4.6875 GHz and 3.83 ps at
-    5.0 GHz at tt, of which the replica and bias gave 5.97 and 3.57 ps
-    (standalone model bench run). About three quarters of vtail's noise at
-    1 MHz came from the bias reference (the vdd/2 divider, Mref and the
-    amplifier) and a fifth from the replica's 3-fin diode, and the 72-fin
-    tails of every cell mirror it. The ring branch of the bias now takes
-    pbias through 50 kOhm and 2 pF (1.6 MHz, below the injection's corner),
-    and it and the replica are four times as wide at four times the current
-    (200 uA), with the replica's vctrl share widened alike, so vtail and the
-    band curves stay where they were (band 5 at vmid 4.8310 against 4.8272
-    GHz, staircase at tt). The replica and bias then give 3.51 ps and the
-    total 3.89 ps at 4.6875 GHz at tt (same fit, new estimate). The ring
-    branch settles to 1 % 0.72 us after enable instead of 45 ns (bias bench
-    at tt), after the 0.31 us bias step. The first search trial (band 8,
-    counted from 0.41 us) then runs within about 2 % of its settled
-    frequency, and band 8 lies more than 15 % from every target at tt, ss
-    and ff, so the search keeps the same band.
+7.7 Bias noise sets the jitter (open)
+    The noise estimates give 6.20 ps at 4.6875 GHz and 3.83 ps at 5.0 GHz
+    at tt, of which the replica and bias give 5.97 and 3.57 ps (standalone
+    model bench run). About three quarters of vtail's noise at 1 MHz comes
+    from the bias reference (the vdd/2 divider, Mref and the amplifier) and
+    a fifth from the replica's 3-fin diode, and the 72-fin tails of every
+    cell mirror it. A first fix took the ring branch's gates from pbias
+    through 50 kOhm and 2 pF (1.6 MHz, below the injection's corner) and
+    made the branch and the replica four times as wide at four times the
+    current, with vtail and the band curves where they were (band 5 at vmid
+    4.8310 against 4.8272 GHz, staircase at tt). The model bench then gave
+    2.14 / 3.04 ps at tt, 2.57 / 2.12 ps at ss and 3.12 / 3.43 ps at ff at
+    5.0 / 4.6875 GHz, within both rows (CI run of commit 56a2e9a). The same
+    run failed the loop bench: the free runs at tt and ss moved by 0.020
+    and 0.028 % between their two windows against the 0.02 % allowed, the
+    injection weakened by about a fifth at tt (peak 0.061 against 0.074 rad
+    at code 1, same vctrl and deck), so the codes rose, and ff did not lock
+    (t_align -35.8 ps). The ring branch also settled to 1 % only 0.72 us
+    after enable, past the 0.31 us bias step. The change was taken back, so
+    the rows jitter_5g and jitter_4g69 stay open. A filter that keeps the
+    bias's settling within the free runs' windows, or a quieter reference,
+    is the next attempt.

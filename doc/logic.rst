@@ -43,7 +43,7 @@ The top ``gumlock_logic`` connects the modules listed below.
        four, and the sticky monitor flag.
    * - ``watchdog``
      - fdiv, ref2
-     - ref2 toggle flop, its check in the fdiv domain and the copy of
+     - Gray count of ref2, its check in the fdiv domain and the copy of
        ref_lost in the ref2 domain.
    * - ``registers``
      - ref2
@@ -133,7 +133,8 @@ groups.
    first samples on the falling edge of ref2, since in lock the rising edges
    of fdiv and ref2 coincide (design review DR-03), and the next two on the
    rising edge. The count is converted to binary after the third stage.
-2. The ref2 toggle flop crosses into the fdiv domain through two flops.
+2. A three-bit Gray count of ref2, clocked on its falling edge, crosses into
+   the fdiv domain through three flops.
 3. ``ref_lost`` crosses into the ref2 domain through two flops.
 4. That ref2-domain copy crosses back into the fdiv domain through two flops
    as the acknowledgement of section 8.
@@ -398,12 +399,18 @@ of 1 to status bit 3, and a window error that drops lock also sets it.
 8. Watchdog
 -----------
 
-The ref2 domain toggles a flop on every cycle. The fdiv domain synchronises
-it and raises ``ref_lost`` on the eighth fdiv edge after the last change it
-saw, so about ten fdiv cycles after the last ref2 edge (design review DR-08).
-The count is armed by the first change after reset, since a fast ring can
-pass eight fdiv cycles before the ref2 domain leaves reset. Until ref2 runs
-after a reset, ``bias_en`` stays low, so the ring does not run either.
+A three-bit Gray count advances on every falling edge of ref2. The fdiv
+domain synchronises it and raises ``ref_lost`` on the eighth fdiv edge after
+the last change it saw, so about ten fdiv cycles after the last ref2 edge
+(design review DR-08). In lock fdiv rises with ref2, half a period away from
+the count's changes, and a sampled count can stand still over eight fdiv
+edges only when fdiv runs below ref2 / 8, far below any band. A single
+toggle flop on the rising edge, in the first cut, was sampled at its own
+edge in lock and aliased with any fdiv near ref2 / 2 during the search
+(design notes, note 7.1). The count is armed by the first change after
+reset, since a fast ring can pass eight fdiv cycles before the ref2 domain
+leaves reset. Until ref2 runs after a reset, ``bias_en`` stays low, so the
+ring does not run either.
 
 ``ref_lost`` gates the outputs directly, as ``cp_en = cp_en_seq & ~ref_lost``
 and the same for ``inj_en`` and ``lock``, because the ref2-domain registers

@@ -162,8 +162,8 @@ typed-in fit.
 ----------
 
 The command was run on the RTL and the model as they stand beside this
-document. It took 47.8 s of CPU, of which the cocotb run took 46.8 s, and
-gave the verdicts below.
+document (standalone run). It took 50.2 s of CPU, of which the cocotb run
+took 49.2 s, and gave the verdicts below.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +173,9 @@ gave the verdicts below.
      - Verdict
      - Times and checks
    * - ``lock_aligned_edges``
-     - miss
-     - No lock within 4000 ref2 cycles, and ref_lost rose three times.
+     - pass
+     - Lock at 4.82 us with fdiv within 20 ps of ref2 and jittered by up to
+       20 ps.
    * - ``cold_start_steps``
      - pass
      - 4.82 us to lock against the 4.81 us budget. Bias 0.31 us, search
@@ -182,22 +183,24 @@ gave the verdicts below.
        before injection 0.41 us, injection settling 0.10 us, windows before
        lock 1.64 us, each as budgeted.
    * - ``search_too_slow``
-     - miss
-     - No search_fail within 1200 ref2 cycles, and ref_lost rose 63 times.
+     - pass
+     - Band 0 counts 58.4 at vmid, search_fail at 2.16 us, loop never closed,
+       ref_lost never raised.
    * - ``search_too_fast``
      - pass
-     - search_fail at 1.85 us, loop never closed.
+     - Band 15 counts 69.9 at vmid, search_fail at 1.85 us, loop never
+       closed.
    * - ``search_nearest_band``
      - pass
      - Band 6 chosen and nearest, vctrl +5.3 mV from vmid at lock. With the
-       curves scaled by 0.96, band 5 chosen and nearest, −17.0 mV. The half
+       curves scaled by 0.96, band 5 chosen and nearest, -17.0 mV. The half
        step is 23.1 mV in both.
    * - ``monitor_quiet_100us``
      - pass
      - No flag and no lock drop in 100 us of lock.
    * - ``monitor_flag_0p1pct``
      - pass
-     - Flag 9.63 us after the move at +0.1 % and at −0.1 %, lock held.
+     - Flag 9.63 us after the move at +0.1 % and at -0.1 %, lock held.
    * - ``monitor_0p5pct_fast``
      - pass
      - Flag 3.07 us after the move, set by the first lock drop, still set
@@ -210,20 +213,12 @@ gave the verdicts below.
      - ref_lost 11 fdiv cycles after the last ref2 edge, with lock, cp_en and
        inj_en low. ref_lost was low again 64 cycles after ref2 returned.
 
-The figures were failures = 2, monitor_flag_us = 9.63, false_flags = 0,
-search_fail_reported = 0 and reset_unknown_outputs = 0.
+The figures were failures = 0, monitor_flag_us = 9.63, false_flags = 0,
+search_fail_reported = 1 and reset_unknown_outputs = 0.
 
-Both misses come from the watchdog. Its toggle flop changes on the rising
-edge of ref2, and in lock the rising edge of fdiv that samples it falls
-within a few ps of that edge. With the jitter of ``lock_aligned_edges`` each
-sample lands on either side of the change at random, so eight samples in a
-row without a change occur about once in 256 cycles, and ref_lost restarts
-the sequence. In ``search_too_slow`` band 8 runs at 2.31 GHz, so fdiv
-(154 MHz) samples the toggle (156.25 MHz) at nearly its own period and sees
-no change for tens of cycles. ref_lost then restarts the search at band 8
-every few hundred ns, and the recount that would report the failure is never
-reached. Any band whose fdiv lies within about 6 % of 156.25 MHz does the
-same. On a copy of the RTL with the toggle flop on the falling edge of ref2,
-``lock_aligned_edges`` passed (lock at 4.82 us), and with the sequencer also
-ignoring ref_lost outside the closed-loop states, ``search_too_slow`` passed
-(search_fail at 2.16 us). ``reference_stops`` passed on both copies.
+The first run of the bench, on the first cut of the watchdog, missed
+``lock_aligned_edges`` and ``search_too_slow``. The watchdog's toggle flop
+changed on the rising edge of ref2, which fdiv samples at nearly the same
+instant in lock, and during the search a band whose fdiv ran near ref2 / 2
+aliased with it. The watchdog now samples a Gray count on the falling edge
+of ref2 (design notes, note 7.1).

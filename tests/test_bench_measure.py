@@ -362,3 +362,14 @@ def test_stable_null_at_phase_zero():
     # the varying part -sin(2 pi phase) falls through zero at exactly 0
     null = stable_null(lambda phase: -np.sin(2 * np.pi * phase), 721)
     assert min(null, 1 - null) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_next_code_steps_then_bisects():
+    from gumlock.bench.injection import next_code
+    assert next_code(-1, 3) == 2
+    assert next_code(4, 8) == 5
+    assert next_code(1, 6) == 3
+    with pytest.raises(common.BenchError):
+        next_code(2, 3)
+    with pytest.raises(common.BenchError):
+        next_code(-2, 3)

@@ -21,7 +21,7 @@ Cw_vmid vmid 0 {1f*wire_scale}
 Vm_cp   ibias_cp   cp_node    0
 Bcp     cp_node    0          v = v(vdd) / 2
 Vm_ring ibias_ring ring_diode 0
-Nring   ring_diode ring_diode 0 0 nmos_lvt l=40n nfin=32
+Nring   ring_diode ring_diode 0 0 nmos_lvt l=40n nfin=8
 Cw_cp   cp_node    0 {1f*wire_scale}
 Cw_ring ring_diode 0 {1f*wire_scale}
 

@@ -13,7 +13,7 @@ Vdd_cp   vdd_cp 0 {vdd}
 
 * Bias cell
 Xbias    vdd 0 vdd ibias ibias_ring vmid bias
-Nring    ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=32
+Nring    ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=8
 Cw_ibias ibias 0 {1f*wire_scale}
 Cw_vmid  vmid  0 {1f*wire_scale}
 

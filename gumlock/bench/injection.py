@@ -17,7 +17,7 @@ from . import common
 from .ring_band import staircase
 
 SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
-PULSES = 7
+PULSES = 9
 START = 3.6e-9              # first pulse, once the ring has settled
 LEVEL = 0.5                 # of vdd, for pulse edges
 G_MAX = 0.09                # rad, largest peak correction the code may give
@@ -362,9 +362,23 @@ def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,)):
         high = min((code for code in beyond if code > low), default=8)
         if high - low <= 1:
             break
-        middle = (low + high) // 2 if low >= 0 else high - 1
+        middle = next_code(low, high)
         curves[middle] = measure_codes([middle])[0]
     return band, grid, found, [curves[code] for code in sorted(curves)]
+
+
+def next_code(low, high):
+    """The code to measure next between the largest code within the limit
+    (low, -1 for none) and the smallest beyond it (high, 8 for none). The
+    peak grows by about a fifth a code, so a search from a recorded code
+    steps to its neighbour first and bisects once both ends are known."""
+    if not -1 <= low < high - 1 <= 7:
+        raise common.BenchError(f"no code left between {low} and {high}")
+    if low < 0:
+        return high - 1
+    if high > 7:
+        return low + 1
+    return (low + high) // 2
 
 
 def choose_code(curves):

@@ -158,7 +158,7 @@ def choose_code(ctx, curves, band):
         high = min((code for code in beyond if code > low), default=8)
         if high - low <= 1:
             break
-        measure_codes([(low + high) // 2 if low >= 0 else high - 1])
+        measure_codes([injection.next_code(low, high)])
     if low < 0:
         raise common.BenchError(f"every code exceeds {injection.G_MAX} rad "
                                 f"(code {min(runs)} peaks at {runs[min(runs)].curve.peak:.3f} rad)")
