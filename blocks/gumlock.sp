@@ -41,4 +41,21 @@ Cup         up         vss {1f*wire_scale}
 Cup_n       up_n       vss {1f*wire_scale}
 Cdn         dn         vss {1f*wire_scale}
 Cdn_n       dn_n       vss {1f*wire_scale}
+
+* controls from the logic
+Cb3         b3         vss {1f*wire_scale}
+Cb2         b2         vss {1f*wire_scale}
+Cb1         b1         vss {1f*wire_scale}
+Cb0         b0         vss {1f*wire_scale}
+Cm1         m1         vss {1f*wire_scale}
+Cm0         m0         vss {1f*wire_scale}
+Cpw2        pw2        vss {1f*wire_scale}
+Cpw1        pw1        vss {1f*wire_scale}
+Cpw0        pw0        vss {1f*wire_scale}
+Csteer_alt  steer_alt  vss {1f*wire_scale}
+Cinj_en     inj_en     vss {1f*wire_scale}
+Ccp_en      cp_en      vss {1f*wire_scale}
+Cpreset     preset     vss {1f*wire_scale}
+Crst_n      rst_n      vss {1f*wire_scale}
+Cbias_en    bias_en    vss {1f*wire_scale}
 .ends gumlock

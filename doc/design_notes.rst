@@ -525,3 +525,48 @@ and its fix. All runs named are schematic simulations.
     the rows jitter_5g and jitter_4g69 stay open. A filter that keeps the
     bias's settling within the free runs' windows, or a quieter reference,
     is the next attempt.
+
+8. Noise estimates
+------------------
+
+8.1 Phase steps lost in the settling of vtail
+    The free ring's period wanders by about 0.15 ps over 4 ns while vtail
+    and the bias settle. A cubic drift in time left 0.25e-3 of a cycle of
+    false advance per kick in a copy of the run without kicks. A spline
+    with a knot every three kick intervals, and kicks of 1 fC, bring it to
+    0.14e-3 of a cycle, 4.5 % of the signal (standalone runs at tt).
+
+8.2 Kicks in pairs
+    With the ring 0.17 % slow, the golden step of 0.618 of a period became
+    0.6153, near 8/13, so the 24 kicks fell in 13 pairs. A run now fails
+    when neighbouring arrival phases are more than 0.15 of a cycle apart.
+
+8.3 vtail's noise referred through vctrl
+    Referring vtail's noise through dvtail/dvctrl and the whole local gain
+    counted all of the gain as vtail's. vtail carries only 11 to 22 % of it
+    (8.95 GHz/V against 6.38 GHz/V for vctrl at tt), so that referral
+    overstated the bias noise by 16 to 19 dB. A ring run now steps vtail
+    itself.
+
+8.4 Operating points of the noise decks
+    Gmin stepping failed on the ring fixture's operating point after about
+    7 s, where source stepping alone took 0.6 s, so the ring and frozen-path
+    decks skip gmin stepping. The frozen injection path took 21.8 s with
+    the kit buffer and the outbuf copy. ref_in and ref are held there, so
+    both are left out and it takes 4.7 s.
+
+8.5 Resistive nodes in the edge jitter
+    Noise integrated on a bare capacitance gave 389 fs on the outbuf's
+    amp_n, whose time constant is 4.6 ps. The node's conductance, from a
+    second frozen point 5 mV higher, now bleeds the charge, which gives
+    178 fs.
+
+8.6 Plot names
+    ngspice numbers new plots with one counter shared by every kind of
+    analysis, so "noise1" did not exist after three operating points. The
+    decks track the names in creation order, and a wrong name fails the run.
+
+8.7 No pulse on the first reference edge
+    The flops' state from the operating point held select_a low. The path
+    run now starts with ref high, so the flops sample on a falling edge
+    before the rising edge fires.

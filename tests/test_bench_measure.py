@@ -222,8 +222,16 @@ def test_timestep_failure_reruns_at_finer_step(monkeypatch):
     common, decks = _fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.6785e-09"])
     ctx = object()
     monkeypatch.setattr(common, "transient", lambda ctx: ctx)
-    assert common.run_transient(ctx, "run", "x\ntran 2p 1.9e-08 0 3p uic\n") == ("run_fine", "done")
+    assert common.run_transient(ctx, "run", "x\ntran 2p 1.9e-08 0 3p uic\n") == ("run_2p", "done")
     assert decks[1][1] == "x\ntran 2p 1.9e-08 0 2p uic\n"
+
+
+def test_timestep_failure_at_4p_steps_down_through_3p(monkeypatch):
+    common, decks = _fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    monkeypatch.setattr(common, "transient", lambda ctx: ctx)
+    assert common.run_transient(None, "run", "tran 2p 1e-08 0 4p uic\n") == ("run_2p", "done")
+    assert [deck for _, deck in decks] == ["tran 2p 1e-08 0 4p uic\n", "tran 2p 1e-08 0 3p uic\n",
+                                           "tran 2p 1e-08 0 2p uic\n"]
 
 
 def test_other_failure_and_second_timestep_failure_raise(monkeypatch):

@@ -239,23 +239,35 @@ def from_state(ctx, name, body, left_out, kick):
     return ".options klu\n" + state + body
 
 
-FINE_STEP = "2p"
+FINER_STEPS = ("3p", "2p")
+_TRAN = re.compile(r"(?m)^(tran \S+ \S+ \S+) (\S+)( uic)$")
 
 
 def run_transient(ctx, name, body):
     """Run a deck from from_state(). A run that stops on a timestep too small
-    runs once more with a 2 ps largest step, and the log says so (design
-    notes, note 4.5)."""
+    runs again at each finer largest step in FINER_STEPS in turn, and the
+    log says so (design notes, note 4.5)."""
     try:
         return spice.run(transient(ctx), name, body)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        finer = re.sub(r"(?m)^(tran \S+ \S+ \S+) \S+( uic)$", rf"\1 {FINE_STEP}\2", body)
-        if finer == body:
+        found = _TRAN.search(body)
+        if not found:
             raise
-        note(f"{name}: timestep too small at the 3 ps largest step, run again at {FINE_STEP}")
-        return spice.run(transient(ctx), f"{name}_fine", finer)
+        last = error
+    step = found[2]
+    for finer in FINER_STEPS:
+        if float(finer[:-1]) >= float(step[:-1]):
+            continue
+        note(f"{name}: timestep too small at the {step} largest step, run again at {finer}")
+        try:
+            return spice.run(transient(ctx), f"{name}_{finer}", _TRAN.sub(rf"\1 {finer}\3", body))
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            last, step = error, finer
+    raise last
 
 
 # ----------------------------------------------------------------------------

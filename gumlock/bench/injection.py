@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import measure, spice
 from . import common
-from .ring_band import staircase
+from .ring_band import CURVE_WINDOW, measure_band
 
 SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
 PULSES = 9
@@ -314,14 +314,10 @@ def choose_band(ctx, target, first_guess=None, points=3):
     middle = 0.5 * (low + high)
     measured = {}
     band = FIRST_BAND.get(ctx.corner.name, 6) if first_guess is None else first_guess
-    for round_ in range(16):
+    for _ in range(16):
         wanted = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15 and b not in measured]
-        found = common.parallel(lambda point: staircase(ctx, wanted, grid[point], f"bands{round_}_{point}")[0],
-                                range(len(grid)))
-        for b in wanted:
-            measured[b] = [found[point][b] for point in range(len(grid))]
-            if not all(np.diff(measured[b]) > 0):
-                raise common.BenchError(f"band {b} does not rise with vctrl: {measured[b]}")
+        for b, found in zip(wanted, common.parallel(lambda b: measure_band(ctx, b, grid, CURVE_WINDOW), wanted)):
+            measured[b] = found
         holding = {b: vctrl_for(grid, c, target) for b, c in measured.items() if c[0] <= target <= c[-1]}
         if holding:
             best = min(holding, key=lambda b: abs(holding[b] - middle))

@@ -43,7 +43,9 @@ T_REF = 1 / common.F_REF
 # The whole top runs at a 4 ps largest step, 53 steps a period at 4.6875 GHz.
 # Against 3 ps a free run read 0.06 % slower and cost 14 % less CPU
 # (standalone runs at tt, band 6). The free runs and the closed run share
-# the step, so the preset carries over.
+# the step, so the preset carries over. At ff the bench drivers' nodes stop
+# the 4 ps runs on a timestep too small, so ff keeps 3 ps.
+STEPS = {"ff": "3p"}
 STEP = "4p"
 
 
@@ -52,7 +54,7 @@ STEP = "4p"
 # ----------------------------------------------------------------------------
 
 def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, closed, ratio_m=RATIO_M,
-         steer_alt=1, injection_only=False):
+         steer_alt=1, injection_only=False, step=STEP):
     """The whole top with its bench drivers. closed enables injection and
     the charge pump at their times, injection_only injection alone."""
     if ratio_m not in common.RATIOS:
@@ -80,7 +82,7 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
-    body.append(f"tran 2p {stop:.6g} 0 {STEP}")
+    body.append(f"tran 2p {stop:.6g} 0 {step}")
     body.append("wrdata wave.txt v(xtop.xring.p3) v(xtop.xring.n3) v(xtop.clk_div) v(xtop.ref) "
                 "v(ref2) v(fdiv) v(xtop.inj_a) v(xtop.inj_b) v(xtop.vctrl) i(Vdd) v(clk_out)")
     body.append("rusage time")
@@ -167,7 +169,7 @@ def free_run(ctx, band, code, vctrl, period_guess, name):
     """An open-loop run of the whole top, and its free-running frequency from
     two successive windows that must agree."""
     folder, _ = run_top(ctx, name, vctrl, deck(band, code, vctrl, 0.0, FREE_RELEASE, FREE_STOP, FREE_STOP,
-                                               FREE_STOP, False))
+                                               FREE_STOP, False, step=STEPS.get(ctx.corner.name, STEP)))
     waves = Waves(folder, ctx.corner.vdd, period_guess)
     return measure.settled_frequency(waves.ring, FREE_WINDOWS, FREE_AGREEMENT), waves
 
@@ -336,7 +338,8 @@ def closed_loop(ctx, band, chosen, gain, target):
                 f"expected PFD error {plan.expected_error * 1e12:.1f} ps")
 
     stop = plan.first_pulse + (SETTLE_PERIODS + LOCK_WINDOW) * T_REF
-    body = deck(band, chosen.code, vctrl, plan.ref_delay, plan.release, plan.inj_enable, plan.cp_enable, stop, True)
+    body = deck(band, chosen.code, vctrl, plan.ref_delay, plan.release, plan.inj_enable, plan.cp_enable, stop, True,
+                step=STEPS.get(ctx.corner.name, STEP))
     folder, text = run_top(ctx, "closed_loop", vctrl, body)
     loop = Waves(folder, ctx.corner.vdd, period)
     cpu = spice.cpu_seconds(text)

@@ -22,7 +22,7 @@ from . import common, fits, injection, ring_band
 TARGET_RATIO = 15
 MEASURED_RATIOS = (13, 16)    # besides 15; ratio 7 lies between 6.5 and 7.5 and is interpolated
 SPREAD = 0.04               # V either side of vmid for the local tuning curves
-FIRST_CODE = {"tt": 1, "ss": 0, "ff": 4}   # codes chosen in recorded runs, where the choice starts
+FIRST_CODE = {"tt": 1, "ss": 0, "ff": 4}   # largest codes within G_MAX on the search's band in recorded runs
 PULSES = 7                  # the injection bench's deck gives one sample more
 START = 2.0e-9              # injection enabled before the reference edge at 1.6 ns
 PHASE_STEP = 0.25           # ring cycles
@@ -139,33 +139,24 @@ def injection_vctrl(curve, ratio_m):
     return curve.inverse(target * (1 + injection.SLIP / common.RATIOS[ratio_m]))
 
 
-def choose_code(ctx, curves, band):
-    """Largest code whose peak correction at ratio 7.5 stays within G_MAX,
-    by bisection from the recorded code and the one above it, run side by side."""
-    vctrl = injection_vctrl(curves[band], TARGET_RATIO)
-    first = FIRST_CODE.get(ctx.corner.name, 3)
-    runs = {}
-
-    def measure_codes(codes):
-        found = common.parallel(lambda code: injection_run(ctx, band, code, TARGET_RATIO, vctrl), codes)
-        runs.update({result.curve.code: result for result in found})
-
-    measure_codes([code for code in (first, first + 1) if 0 <= code <= 7])
+def measured_ratios(ctx, curves, chosen):
+    """Injection runs at ratios 7.5, 6.5 and 8 side by side at the code
+    recorded for the corner, stepping down while 7.5's peak correction
+    exceeds G_MAX. The code above the one kept is not run in CI (about 130 s
+    of CPU a corner); the loop bench makes the full choice on its own band."""
+    code = FIRST_CODE.get(ctx.corner.name, 3)
+    ratios = (TARGET_RATIO,) + MEASURED_RATIOS
     while True:
-        within = [code for code, run in runs.items() if run.curve.peak <= injection.G_MAX]
-        beyond = [code for code, run in runs.items() if run.curve.peak > injection.G_MAX]
-        low = max(within, default=-1)
-        high = min((code for code in beyond if code > low), default=8)
-        if high - low <= 1:
-            break
-        measure_codes([injection.next_code(low, high)])
-    if low < 0:
-        raise common.BenchError(f"every code exceeds {injection.G_MAX} rad "
-                                f"(code {min(runs)} peaks at {runs[min(runs)].curve.peak:.3f} rad)")
-    for code in sorted(runs):
-        common.note(f"ratio 7.5, code {code}: peak {runs[code].curve.peak:.4f} rad, null "
-                    f"{runs[code].curve.null:.3f}, t_align {runs[code].t_align * 1e12:.1f} ps")
-    return runs[low], sorted(runs)
+        found = common.parallel(
+            lambda m: injection_run(ctx, chosen[m], code, m, injection_vctrl(curves[chosen[m]], m)), ratios)
+        runs = dict(zip(ratios, found))
+        peak = runs[TARGET_RATIO].curve.peak
+        common.note(f"ratio 7.5, code {code}: peak {peak:.4f} rad, null {runs[TARGET_RATIO].curve.null:.3f}")
+        if peak <= injection.G_MAX:
+            return code, runs
+        if code == 0:
+            raise common.BenchError(f"every code exceeds {injection.G_MAX} rad (code 0 peaks at {peak:.3f} rad)")
+        code -= 1
 
 
 # ----------------------------------------------------------------------------
@@ -201,13 +192,7 @@ def main(corner_name, temp):
     common.note(f"vmid {vmid:.4f} V, bands by ratio " + ", ".join(f"{m / 2:g}: {b}" for m, b in chosen.items()))
 
     pumped = fits.pump(ctx)
-    best, codes = choose_code(ctx, curves, chosen[TARGET_RATIO])
-    code = best.curve.code
-    runs = {TARGET_RATIO: best}
-    for ratio_m, found in zip(MEASURED_RATIOS, common.parallel(
-            lambda m: injection_run(ctx, chosen[m], code, m, injection_vctrl(curves[chosen[m]], m)),
-            MEASURED_RATIOS)):
-        runs[ratio_m] = found
+    code, runs = measured_ratios(ctx, curves, chosen)
     runs[14] = interpolated(runs[13], runs[15], 14, chosen[14])
     for ratio_m, run in sorted(runs.items()):
         common.note(f"ratio {ratio_m / 2:g}: band {run.band}, peak {run.curve.peak:.4f} rad, null "

@@ -10,13 +10,17 @@ import numpy as np
 from .. import measure, spice
 from . import common
 
-# Read from 1.2 ns to 2.5 ns. Against 1.5 ns to 3 ns, bands 0 and 15 at both
-# ends of vctrl read within 0.07 % at ss -40 and 125 C (standalone runs).
+# The cover runs read from 1.2 ns to 2.5 ns. Against 1.5 ns to 3 ns, bands 0
+# and 15 at both ends of vctrl read within 0.07 % at ss -40 and 125 C
+# (standalone runs). The loop bench's band curves keep 1.5 ns to 3 ns, since
+# they set its injection runs' vctrl, and the measured correction, and so
+# the pw code, follow the ring's slip a pulse (design notes, note 7.2).
 SETTLE = 1.2e-9
 STOP = 2.5e-9
+CURVE_WINDOW = (1.5e-9, 3e-9)
 
 
-def deck(band, points, forced=False):
+def deck(band, points, forced=False, stop=STOP):
     body = [".param vc=0.35", "Vdd vdd 0 {vdd}", "Vvctrl vctrl 0 {vc}", common.ring_fixture(band)]
     body.append("Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div ring")
 
@@ -34,26 +38,27 @@ def deck(band, points, forced=False):
     for index, vctrl in enumerate(points):
         body.append(f"alterparam vc={vctrl:.4f}")
         body.append("reset")
-        body.append(f"tran 2p {STOP:g} 0 3p")
+        body.append(f"tran 2p {stop:g} 0 3p")
         body.append(f"wrdata point{index}.txt v(xring.p1) v(xring.n1)")
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
     return "\n".join(body)
 
 
-def measure_band(ctx, band, points):
+def measure_band(ctx, band, points, window=(SETTLE, STOP)):
+    settle, stop = window
     try:
-        folder, _ = spice.run(ctx, f"band{band:02d}", deck(band, points))
+        folder, _ = spice.run(ctx, f"band{band:02d}", deck(band, points, stop=stop))
     except spice.SimulationError as error:
         if "operating point" not in str(error).lower():
             raise
         common.note(f"band {band}: the ring's own operating point failed, run again from a forced one")
-        folder, _ = spice.run(ctx, f"band{band:02d}_forced", deck(band, points, forced=True))
+        folder, _ = spice.run(ctx, f"band{band:02d}_forced", deck(band, points, forced=True, stop=stop))
     found = []
     for index in range(len(points)):
         wave = measure.read_wrdata(folder / f"point{index}.txt")
         edges = measure.differential_crossings(wave["time"], wave["v(xring.p1)"], wave["v(xring.n1)"], "rise")
-        found.append(measure.frequency(edges, start=SETTLE))
+        found.append(measure.frequency(edges, start=settle))
     return found
 
 
