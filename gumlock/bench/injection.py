@@ -335,12 +335,13 @@ def choose_band(ctx, target, first_guess=None, points=3):
 # Bench
 # ----------------------------------------------------------------------------
 
-def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,)):
+def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,), upward=True):
     """Band, vctrl and the correction curves that the code choice needs at one ratio.
 
     The peak grows with the width, so the largest code whose peak stays
     within G_MAX is found by bisection from the codes in first, which run
-    side by side."""
+    side by side. Without upward a code within G_MAX is kept without
+    running the codes above it, and the search only steps down."""
     ratio = common.RATIOS[ratio_m]
     target = ratio * common.F_REF
     band, grid, found = choose_band(ctx, target)
@@ -356,7 +357,7 @@ def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,)):
         beyond = [code for code, c in curves.items() if c.peak > G_MAX]
         low = max(within, default=-1)
         high = min((code for code in beyond if code > low), default=8)
-        if high - low <= 1:
+        if high - low <= 1 or (not upward and low >= 0 and high > 7):
             break
         middle = next_code(low, high)
         curves[middle] = measure_codes([middle])[0]

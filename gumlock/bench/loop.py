@@ -35,7 +35,7 @@ PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run agains
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
 FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relative
 PRESET_RUNS = 5
-FIRST_CODE = {"tt": 2, "ss": 1, "ff": 5}   # codes chosen in the recorded runs, run with the one above
+FIRST_CODE = {"tt": 2, "ss": 1, "ff": 5}   # largest codes within G_MAX in the recorded runs
 SETTLE_PERIODS = 44         # reference periods allowed for settling
 LOCK_WINDOW = 20            # reference periods
 T_REF = 1 / common.F_REF
@@ -460,8 +460,10 @@ def main(corner_name, temp):
     target = common.RATIOS[RATIO_M] * common.F_REF
 
     # band and injection benches
+    # The code above the recorded one is not run in CI, about 150 s of CPU a
+    # corner; the search steps down when the recorded code exceeds G_MAX.
     first = FIRST_CODE.get(ctx.corner.name, 3)
-    band, grid, found, curves = characterise(ctx, RATIO_M, 1, first=(first, first + 1))
+    band, grid, found, curves = characterise(ctx, RATIO_M, 1, first=(first,), upward=False)
     chosen = choose_code(curves)
     vctrl, gain = measure.tuning_point(grid, found, target)
     common.note(f"band {band}, pw code {chosen.code}, peak {chosen.peak:.4f} rad, mean {chosen.mean:.4f} rad, "

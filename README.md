@@ -2,7 +2,7 @@
 
 gumlock is an injection-locked clock multiplier for the transmit clock of a 10 Gb/s half-rate serial link, on ASAP7 LVT FinFETs at 0.7 V ±5 %, -40 to 125 °C. Narrow pulses made from every rising edge of a 625 MHz reference switch the first cell of a four-stage differential ring wired as a Möbius loop. Successive pulses are steered to alternate sides of that cell, so the ring locks at 6.5, 7, 7.5 and 8 times the reference (4.0625, 4.375, 4.6875 and 5.0 GHz). A tracking loop (TSPC divider, tri-state PFD, charge pump and passive filter) holds the ring's free-running frequency near the locked one, so injection only corrects phase. The technique follows Kobayashi et al., "A low-phase-noise injection-locked differential ring-VCO with half-integral subharmonic locking in 0.18 µm CMOS", ESSCIRC 2009, Sections II and III.
 
-This is a pre-layout design on predictive models. Every circuit is a hand-written SPICE subcircuit under `blocks/`, one block a file, with the reason for each size beside the device. The logic, the loop model and the layout of the logic are not built yet.
+This is a pre-layout design on predictive models. Every circuit is a hand-written SPICE subcircuit under `blocks/`, one block a file, with the reason for each size beside the device. The logic is synthesisable SystemVerilog under `rtl/`, and the sampled loop model is the Python package `gumlock.model`. The logic's layout is not built yet.
 
 ## 1. Block diagram
 
@@ -16,7 +16,7 @@ The reference path, the ring and the tracking loop are connected as shown below.
                                                                                  |     v up, dn
                                                                                  |  chargepump -> loopfilter -> vctrl -> ring
                                                                                  v
-                                                                       logic (not built) -> band[3:0], m[1:0], pw, steer_alt, enables
+                                                                       logic (rtl/) -> band[3:0], m[1:0], pw, steer_alt, enables
  ring (4 ringcell, 8 bandcap, replica, 2 outbuf, 2 outdummy) -> outbuf on cell 4 -> clk_out -> serializer clock pins
 ```
 
@@ -42,58 +42,111 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. Rows without a figure are held open in `signoff/pending` with their reasons.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 4.10 % (ss 125 °C); ss -40 °C 7.09 %, tt 12.8 / 9.05 %, ff 12.6 / 11.6 % at -40 / 125 °C | ring_band, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | @@BAND_COVER@@ | ring_band, CI | schematic  |
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | not built                                | -                                     | schematic  |
-| lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | locked at tt, ss and ff                  | loop bench, CI                        | schematic  |
-| power               | <= 12 mW at tt             | 1.69 mW in lock                          | loop bench, CI                        | schematic  |
-| lock_6p5, lock_7, lock_8 | locked (model)        | model not built                          | -                                     | model      |
-| model_agreement     | <= 20 %                    | model not built                          | -                                     | model      |
-| cold_start          | <= 8 us                    | logic and model not built                | -                                     | model      |
-| jitter_5g           | <= 3.5 ps rms              | noise estimates not built                | -                                     | model      |
-| jitter_4g69         | <= 4.0 ps rms              | noise estimates not built                | -                                     | model      |
+| lock_typical        | locked at 7.5, tt          | @@LOCK_TT@@                              | loop bench, CI                        | schematic  |
+| lock                | locked at 7.5, every corner | @@LOCK_ALL@@                            | loop bench, CI                        | schematic  |
+| power               | <= 12 mW at tt             | @@POWER@@ mW in lock                     | loop bench, CI                        | schematic  |
+| lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
+| model_agreement     | <= 20 %                    | @@MODEL_ERROR@@ (open)                   | loop bench, CI                        | model and schematic |
+| cold_start          | <= 8 us                    | 4.82 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
+| jitter_5g           | <= 3.5 ps rms              | 4.00 ps at tt, 4.73 ps at ss, 3.11 ps at ff (open) | model bench, CI             | model estimate |
+| jitter_4g69         | <= 4.0 ps rms              | 6.20 ps at tt, 3.45 ps at ss, 4.27 ps at ff (open) | model bench, CI             | model estimate |
 | spur_half_ref       | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
 | spur_ref            | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
-| logic_bench, monitor_flag, monitor_quiet, search_fail, reset_known | as the specification | logic not built | -              | RTL        |
+| logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
+| monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
+| monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
+| search_fail         | reported                   | 1 (ring too slow and too fast)           | logic bench, CI                       | RTL        |
+| reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
-| jitter_5g_stretch, half_integral_gain, duty_error (stretch) | 3.0 ps, 3 dB, 2 % | not built              | -                                     | model      |
+| jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
+| half_integral_gain (stretch) | >= 3 dB           | 0.83 dB at tt, 1.95 dB at ss, 0.84 dB at ff | model bench, CI                    | model estimate |
+| duty_error (stretch) | <= 2 %                    | not built                                | -                                     | schematic  |
 
-The loop bench prints the following at each corner (CI run of commit 8a22bc6 on a clean clone, 8-core machine, schematic). Standalone runs of `python3 -m gumlock.bench loop --corner X`, made before 0.15 fF of wire was put back on refdiv2's idle nodes, gave t_align and the PFD error within 0.1 ps of these and the same lock verdicts. CPU times vary by about 10 % with the machine's load.
+### 2.1 Loop bench
 
-| Figure                                 | tt                | ss                | ff                |
-|----------------------------------------|-------------------|-------------------|-------------------|
-| locked                                 | 1                 | 1                 | 1                 |
-| power_mw                               | 1.691             | 1.085             | 2.631             |
-| settle_ns                              | 52.8              | 60.8              | 54.4              |
-| t_align_ps                             | -13.6             | -15.7             | +7.4              |
-| pfd_error_ps                           | -10.4             | +2.0              | +5.5              |
-| phase_drift_pct                        | 0.43              | 0.49              | 0.36              |
-| vctrl_v                                | 0.3812            | 0.3528            | 0.3725            |
-| band, pw_code                          | 6, 2              | 2, 1              | 12, 5             |
-| peak correction of that code, null     | 0.0730 rad, 0.488 | 0.0868 rad, 0.439 | 0.0893 rad, 0.506 |
-| side_errors                            | 0                 | 0                 | 0                 |
-| local oscillator gain (last free runs) | 7.58 GHz/V        | 5.36 GHz/V        | 9.92 GHz/V        |
-| loop_cpu_s (closed run)                | 1216              | 1176              | 1261              |
-| bench_cpu_s                            | 2173              | 1944              | 2110              |
-| bench_wall_s                           | 2218              | 1981              | 2065              |
+The loop bench prints the following at each corner (CI run of commit @@COMMIT@@ on a clean clone, 8-core machine, schematic). CPU times vary by about 10 % with the machine's load.
 
-|t_align| stays within T_o/8 (26.7 ps at 4.6875 GHz) at every corner, the largest being 15.6 ps at ss. The pump's mismatch adds an offset sigma of 1.3 ps (`python3 -m gumlock.mismatch chargepump`, ten seeds at tt, schematic), so three sigma still leaves 7 ps, and the vctrl leakage is in the transistor run itself. t_align is read in the 32 ns window that ends 102 ns after the first pulse, before the tracking loop has nulled the PFD error (design notes, note 6.5), while the alignment bench's static t_align is -3.2 to +0.6 ps.
+@@LOOP_TABLE@@
 
-The pw code is still the largest whose peak correction stays within 0.09 rad. A stronger code would be allowed where the steady correction at the measured t_align stays within 0.063 rad (code 3 at tt, whose peak is 0.0918 rad in the CI run of commit a983480, would give about 0.036 rad at -13.6 ps), but a t_align read in a 32 ns window is not the settled alignment, so the rule is to be revisited with the loop model, which gives the settled one.
+### 2.2 Model bench
+
+The model bench prints the following at each corner (CI run of commit 9e50420 on a clean clone, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2).
+
+| Figure                                   | tt                  | ss                  | ff                  |
+|------------------------------------------|---------------------|---------------------|---------------------|
+| locked_6p5, locked_7, locked_7p5, locked_8 | 1, 1, 1, 1        | 1, 1, 1, 1          | 1, 1, 1, 1          |
+| vmid                                     | 0.3517 V            | 0.3324 V            | 0.3704 V            |
+| band at 6.5, 7, 7.5, 8                   | 7, 6, 5, 5          | 3, 2, 2, 1          | 15, 13, 12, 11      |
+| pw_code                                  | 1                   | 0                   | 4                   |
+| peak correction at 6.5, 7, 7.5, 8 (rad)  | 0.058, 0.063, 0.074, 0.056 | 0.052, 0.060, 0.066, 0.058 | 0.068, 0.072, 0.078, 0.069 |
+| slope g'(0) at 6.5, 7, 7.5, 8            | 0.065, 0.051, 0.046, 0.037 | 0.024, 0.041, 0.060, 0.014 | 0.067, 0.045, 0.028, 0.079 |
+| t_align at 6.5, 7, 7.5, 8 (ps)           | +4.9, +7.7, +11.4, -5.3 | -12.5, +1.5, +6.2, -12.9 | -1.5, -0.6, +0.8, -6.4 |
+| T_o/8 at 6.5, 7, 7.5, 8 (ps)             | 30.8, 28.6, 26.7, 25.0 | as tt             | as tt               |
+| null_shift_8 (cycles, ratio 8 same side less 7.5) | -0.082     | -0.092              | -0.035              |
+| cold_start_us                            | 4.82                | 4.82                | 4.82                |
+| tracking_bandwidth_mhz                   | 4.63                | 3.18                | 6.87                |
+| half_integral_gain_db                    | 0.83                | 1.95                | 0.84                |
+| bench_cpu_s                              | 877                 | 824                 | 912                 |
+
+The cold start's steps, from the RTL around the model at tt, are these against the architecture's budget (every corner gives the same to 0.01 us, since the logic counts ref2 cycles).
+
+| Step                                  | Time    | Budget  |
+|---------------------------------------|---------|---------|
+| bias start-up                         | 0.313 us | 0.307 us |
+| band search, four trials              | 1.232 us | 1.229 us |
+| bands b and b+1 counted again         | 0.614 us | 0.614 us |
+| loop closure and pull-in              | 0.512 us | 0.512 us |
+| two 64-cycle windows before injection | 0.410 us | 0.410 us |
+| injection settling                    | 0.102 us | 0.102 us |
+| two 256-cycle windows before lock     | 1.638 us | 1.638 us |
+| total                                 | 4.822 us | 4.81 us  |
+
+The bias step takes two ref2 cycles more than budgeted, for the reset synchroniser, and the search one more, for the cycle that loads its first band.
+
+### 2.3 Jitter budget by block
+
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (model bench, CI run of commit 9e50420, model estimates).
+
+| Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
+|---------------------------------|---------|---------|---------|---------|---------|---------|---------|
+| reference source (assumed)      | 0.15 ps | 0.049 ps | 0.047 ps | 0.037 ps | 0.041 ps | 0.059 ps | 0.057 ps |
+| refbuf and injgen edges         | 0.15 ps | 0.019 ps | 0.010 ps | 0.030 ps | 0.045 ps | 0.017 ps | 0.007 ps |
+| ring devices                    | 1.2 ps  | 1.16 ps | 1.28 ps | 1.70 ps | 1.39 ps | 0.61 ps | 0.79 ps |
+| replica and bias                | (in the ring's 1.2 ps) | 3.71 ps | 5.97 ps | 4.32 ps | 3.07 ps | 2.96 ps | 4.08 ps |
+| charge pump and R1              | 0.3 ps  | 0.91 ps | 1.04 ps | 0.88 ps | 0.74 ps | 0.70 ps | 0.97 ps |
+| outbuf                          | 0.1 ps  | 0.039 ps | 0.042 ps | 0.054 ps | 0.056 ps | 0.028 ps | 0.028 ps |
+| total                           | 1.3 ps  | 4.00 ps | 6.20 ps | 4.73 ps | 3.45 ps | 3.11 ps | 4.27 ps |
+| own (without the reference)     |         | 4.00 ps | 6.20 ps | 4.73 ps | 3.45 ps | 3.11 ps | 4.27 ps |
+
+The replica and bias set the jitter at every corner. About three quarters of vtail's noise at 1 MHz comes from the bias reference (the vdd/2 divider, Mref and the amplifier) and a fifth from the replica's 3-fin diode, and the 72-fin tails of every cell mirror it (noise bench, tt). A filtered and wider bias brought both rows within their limits but broke the loop bench, so it was taken back (design notes, note 7.7), and jitter_5g and jitter_4g69 stay open. `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
+
+### 2.4 Model against the transistor loop
+
+The loop bench fits the model from its own runs (free runs of the whole top for the tuning curve, the chosen code's injection run for the correction, the last free run's path delays for t_align, and the pump bench) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step.
+
+@@COMPARE@@
+
+The transistor loop settles past the swept correction's null. Its own pulse-by-pulse corrections at tt give -0.0011 of a period at an arrival phase of 0.55 in lock, where the fit gives -0.0060, and a slow sweep of 0.04 of a period a pulse puts the null at 0.541 against 0.488 at 0.17 (design notes, note 7.2). Three attempts are recorded: the fit of the loop bench's own sweep (33.0, 30.6 and 12.2 % at tt, ss and ff on the waves of the CI run of commit 8a22bc6), the slow sweep at tt on the same waves (27.6 %), and the CI run above. The frequency-step comparison is not run: it needs a second closed transistor run of about 14 minutes of CPU a corner, which CI's 150 minutes cannot hold (`signoff/pending`, frequency_step).
+
+### 2.5 Open items
 
 These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| tracking bandwidth                     | about 4.8 MHz at tt with 14 uA at the local gain of 7.6 GHz/V (hand estimate), against 3 MHz | 5.6 |
+| tracking bandwidth                     | 4.63 MHz at tt from the model bench's fit (3.18 at ss, 6.87 at ff), against about 3 MHz | 5.6 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench) | 2.3        |
 | mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
 | start of the whole top at ss           | needs a nodeset on the ring for some points, and some ring band points a forced start | 4.11, 4.4 |
+| correction depends on the slip a pulse | the measured null and peak move with how fast the pulses sweep the ring's phase, so the pw code follows the injection run's vctrl | 7.2 |
+| edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
 
 The other block figures are these.
 
@@ -107,16 +160,17 @@ The other block figures are these.
 | the same, ff                                        | 18.66 / 18.73, 18.42 / 18.47, 13.92 / 13.95 uA | pump bench                    | schematic |
 | pump current sigma, 15 mV a device, ten seeds, tt   | about 7.5 % mid-range, 14.7 % (down) at vdd - 0.15 V | `python3 -m gumlock.mismatch chargepump` | schematic |
 | serializer clock pin, rising edge, tt / ss / ff     | 0.490 / 0.465 / 0.530 fF (Liberty 0.490 / 0.460 / 0.537 fF) | `make pins`      | schematic |
+| logic after Yosys synthesis                         | 1494 generic cells, 281 flip-flops      | `make rtl`                           | RTL       |
 
 ## 3. Set-up and commands
 
-The project needs the machine's ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off, and only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Its verdict now is `SIGNOFF OPEN`, with every unmet row in `signoff/pending`.
+The project needs the machine's ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang` (`.ci/run` installs Debian's Icarus, Verilator and Yosys when they are missing), and the `signoff` command. cocotb 2.1.0 comes into the project's venv from `requirements.txt`. `signoff` is the project's sign-off, and only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Its verdict now is `SIGNOFF OPEN`, with every unmet row in `signoff/pending`.
 
 Run the main job (venv set-up, then `signoff run signoff/gumlock.toml`, whole):
 
     make signoff
 
-Pass the tests (venv set-up, then pytest on the measurement and bench code):
+Pass the tests (venv set-up, then pytest on the measurement, bench, model and logic code, with the RTL's lint, Yosys read and reset test):
 
     make test
 
@@ -125,33 +179,79 @@ The other targets are listed below. The longer sweeps are run by hand and their 
 | Target                  | What it runs                                                          |
 |-------------------------|-----------------------------------------------------------------------|
 | `make sim-loop`         | the loop bench at one corner (`CORNER=tt`), as signoff runs it        |
+| `make sim-model`        | the model bench at one corner, as signoff runs it                     |
 | `make sim-ring_band`    | the ring band bench at one corner                                     |
+| `make model`            | the model bench standalone at `CORNER`                                |
+| `make logic`            | the logic bench (cocotb around the model) and the Icarus reset test   |
+| `make rtl`              | Verilator lint, Yosys read and synthesis, and the reset test of `rtl/` |
+| `make noise`            | the noise estimates at `CORNER` for 4.6875 and 5.0 GHz                |
 | `make ring-band-full`   | all sixteen tuning curves at both temperature ends of `CORNER`        |
 | `make injection`        | the injection bench alone                                             |
-| `make cost`             | CPU per simulated ns of the whole top by block group (section 4.2)    |
-| `make pins`             | the serializer clock pin model against the kit cell (section 4.3)     |
+| `make cost`             | CPU per simulated ns of the whole top by block group (section 4.4)    |
+| `make pins`             | the serializer clock pin model against the kit cell (section 4.5)     |
 | `make blocks`           | every block bench at tt, ss and ff                                    |
 | `make tables`           | gm/ID and gate-delay tables under `tables/`                           |
-| `make plots`            | `doc/tuning_tt.png` and `doc/lock_tt.png`                             |
+| `make plots`            | `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png`   |
 
 ## 4. Benches
 
-The benches are plain ngspice decks written by the package `gumlock` (`python3 -m gumlock.bench NAME`). Under signoff they include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and standalone they write the same header from `signoff/gumlock.limits.toml`. The block benches under `benches/blocks/` are run by `make blocks`.
+The benches are plain ngspice decks written by the package `gumlock` (`python3 -m gumlock.bench NAME`), and the logic bench a cocotb bench (`python3 -m gumlock.logic_bench`). Under signoff they include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and standalone they write the same header from `signoff/gumlock.limits.toml`. The block benches under `benches/blocks/` are run by `make blocks`.
 
 | Bench      | What it runs                                                                                          | Figures                                   |
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
 | ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
-| loop       | the band and injection runs it needs, open-loop runs of the whole top, then the closed transistor loop at ratio 7.5 | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, phase_drift_pct, vctrl_v, loop_cpu_s, band, pw_code, side_errors, bench_cpu_s, bench_wall_s |
+| loop       | the band and injection runs it needs, open-loop runs of the whole top, the closed transistor loop at ratio 7.5, then the model fitted from those runs from the same start | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, band, pw_code, side_errors, bench_cpu_s, bench_wall_s |
+| model      | every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, side_errors, bench_cpu_s, bench_wall_s |
+| logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 
 ### 4.1 Loop bench
 
-The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first finds the band that holds 4.6875 GHz nearest the middle of its vctrl range, measuring three adjacent bands at a time from the band found before at the corner (6 at tt, 2 at ss, 12 at ff) and jumping by the measured band step. The injection runs then drive the ring through the real refbuf, refdiv2 and injgen while it runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and a fit to two harmonics gives its mean, the peak of its varying part and the null. The pw code is the largest whose peak stays within 0.09 rad, found by bisection from code 3, and the same runs count side errors (DR-01).
+The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first finds the band that holds 4.6875 GHz nearest the middle of its vctrl range, measuring three adjacent bands at a time from the band found before at the corner (6 at tt, 2 at ss, 12 at ff) and jumping by the measured band step. The injection runs then drive the ring through the real refbuf, refdiv2 and injgen while it runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and a fit to two harmonics gives its mean, the peak of its varying part and the null. The pw code is the largest whose peak stays within 0.09 rad, found from the code chosen at the corner in the recorded runs (2 at tt, 1 at ss, 5 at ff) and the one above it, run side by side, and the same runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so vtail and every node that follows vctrl start where they will stay (DR-16). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the mean correction's share, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so vtail and every node that follows vctrl start where they will stay (DR-16). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the mean correction's share, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
 `locked` is 1 when the ring holds exactly 15 periods in every ref2 period of the window, its phase at the pulses moves by less than 1 % of a period, and vctrl stays within the span that keeps the ring inside half its lock range. t_align_ps is the circular mean of the null less the ring's phase at the pulses in the window, and pfd_error_ps the mean of fdiv less ref2 there. The tracking loop nulls the PFD error only over microseconds (design notes, note 6.5), so the two differ in a 32 ns window.
 
-### 4.2 Simulation cost
+### 4.2 Model bench
+
+The model bench fits the sampled loop model (`gumlock.model`, doc/model.rst) at the corner from transistor benches and runs it. Each part is listed below in the order it runs.
+
+| Part                | Runs                                                                                              |
+|---------------------|---------------------------------------------------------------------------------------------------|
+| tuning curves       | staircase runs of the ring band bench's fixture, which step the band bits every 1.5 ns at one vctrl: all sixteen bands at vmid, and the bands nearest each ratio at vmid -+ 40 mV, so each of those has a three-point curve |
+| band by ratio       | the band whose frequency at vmid lies nearest the ratio's, as the logic's search keeps it          |
+| pw code and corrections | the injection bench's deck with the divider on the ring's divider clock, ring 2.3 % fast, eight pulses from 1.6 ns, at ratios 7.5 (alternate sides), 6.5 (alternate) and 8 (same side) side by side at the corner's recorded code (1 at tt, 0 at ss, 4 at ff), kept while its peak correction at 7.5 stays within 0.09 rad and stepped down otherwise; ratio 7 lies between 6.5 and 7.5 and takes their coefficients, pulse centre and path delays linear in the ring period |
+| t_align             | from each injection run: reference to ref2, ring edge to divider clock to fdiv, reference to pulse centre, and the null (design notes, note 7.3) |
+| pump                | the pump bench (`benches/blocks/chargepump.sp`): up and down currents, leakage and offset charge at 0.35 V |
+| noise               | `gumlock.bench.noise.estimate` at the equilibrium of ratios 7.5 and 8 (section 4.6)               |
+| lock at each ratio  | a phase step of a quarter period and frequency steps of -+0.3 % of f_o from the equilibrium, 2000 instants each; a ratio locks when every run ends locked by the transistor loop's test over 20 instants, and fails above T_o/8 of t_align (DR-14) |
+| cold start          | cocotb runs the RTL around the model fitted at ratio 7.5 with all sixteen bands, from reset to the lock flag, each step printed against the architecture's budget |
+| jitter              | the model's closed-form spectrum by source, integrated from 10 kHz to 100 MHz at 5.0 and 4.6875 GHz; the totals include the assumed reference source, which is also printed apart |
+
+### 4.3 Logic and its benches
+
+The logic (`rtl/`, doc/logic.rst) clocks from ref2. fdiv clocks only a Gray counter, sampled on the falling edge of ref2, and the watchdog. `make test` lints it with Verilator (`--lint-only -Wall`), reads it into Yosys with `read_slang` and synthesises it, and runs the Icarus reset test, which counts unknown output bits after reset from power-up, after a seeded run, and with the clocks stopped. The logic bench (`make logic`, doc/logic_bench.rst) runs ten self-checking cocotb cases around the model, with its fit typed in as the tt corner's rounded schematic figures (`tests/cases/logic_fit_tt.json`).
+
+The registers are 8 bits wide, written on a rising ref2 edge with reg_write high and read combinationally on reg_rdata.
+
+| Address | Name    | Bits  | Reset | Function |
+|---------|---------|-------|-------|----------|
+| 0       | control | [1:0] | 2     | Ratio code M - 13 (2 is ratio 7.5) |
+|         |         | [3:2] | 0     | Steering: 0 auto, 1 alternate, 2 same; 3 is stored and read as auto |
+|         |         | [4]   | 0     | hold_band: relock on the same band |
+|         |         | [5]   | 0     | Band override enable |
+|         |         | [6]   | 0     | Write 1 to restart from the bias step; reads 0 |
+| 1       | pw      | [2:0] | 2     | Pulse width code |
+| 2       | band    | [3:0] | 0     | Band override value |
+| 3       | status  | [0] lock, [1] ref_lost, [2] search_fail, [3] monitor_flag (sticky, write 1 to clear), [7:4] sequencer state | 0 | Read only except bit 3 |
+| 4       | result  | [3:0] | 0     | Band chosen by the search |
+| 5       | monitor | [7:0] | 0     | Signed count error over the last four sub-windows, saturated; 0 outside lock |
+
+Auto steering is alternate at M = 13 and 15 and same at M = 14 and 16.
+
+The model bench does not run the code above the one it keeps, which would cost about 130 s of CPU a corner, so in CI it shows that its code is within 0.09 rad but not that it is the largest such code. The codes it keeps were the largest within the limit in the standalone model bench runs at tt, ss and ff, and the loop bench makes the full choice on its own band (this is listed in `signoff/pending`).
+
+### 4.4 Simulation cost
 
 The whole top's cost a simulated ns was measured by block group at tt (`make cost`: band 6, code 2, KLU, 3 ps largest step). Each variant runs to 1 ns and to 5 ns with one group taken out, and the cost is the difference over those 4 ns, so the start does not count. The ring group is what remains with every other group out. The first cut, with the kit's flip-flops and gates inside refdiv2, pfd, injgen and the divider's decode and the serializer's four DFFHQNx2 as the clock load, cost the following (standalone run on the first-cut netlists with the present benches, schematic).
 
@@ -179,11 +279,27 @@ With those kit cells replaced by hand-written circuits, the serializer load repl
 
 The two runs shared an 8-core machine with other simulations, so the figures carry a few percent of noise (the serializer group's small negative share after the change is such noise).
 
-### 4.3 Serializer clock load
+### 4.5 Serializer clock load
 
 clk_out drives the input stage of each of the serializer's four clock pins (two inverters sized as the kit cell's clock buffer, the gates it drives and 0.254 fF at the pin) and 4 fF of wire. The pins bench (`make pins`) drives one pin with 20 ps edges and integrates its current over a rising and a falling edge. Its rising-edge capacitance is 0.490 fF at tt, 0.465 fF at ss and 0.530 fF at ff, against 0.490, 0.460 and 0.537 fF in the kit's Liberty for DFFHQNx2_ASAP7_75t_L at its TT, SS and FF corners. The kit's extracted cell on the same bench gives 0.563, 0.537 and 0.603 fF (standalone runs, schematic).
 
-### 4.4 CI time
+### 4.6 Noise estimates
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise source of the model is an estimate from schematic benches (`gumlock.bench.noise`, `make noise`), and every jitter figure here is a model estimate. The methods are these.
+
+| Source                        | Bench and method |
+|-------------------------------|------------------|
+| ring devices (ring_white, ring_flicker) | One transient of the ring band bench's fixture with vctrl held and 24 kicks of 1 fC into one ring node, spaced a golden fraction of a period apart, gives the impulse sensitivity function (phase step per kick, fitted to four harmonics: Gamma_rms, Gamma_dc). One cell is then held by sources at 16 phases of the same run, and .noise (default solver, no KLU) gives each device's noise into the held outputs. The cycle means give the 1/f^2 and 1/f^3 parts of the free-running ring's phase noise (Hajimiri-Lee), times four cells. |
+| replica and bias (bias_white, bias_flicker) | .noise of vtail with vctrl held, fitted to white plus 1/f, times (df/dvtail)^2 from a ring run with vtail held and stepped by 10 mV |
+| pump and R1 (pump_white, pump_flicker) | .noise of the pump's output current with the up source on and vctrl held; R1's 4kTR in the model |
+| refbuf and injgen (injection_jitter), outbuf (outbuf_jitter) | Each switching node is frozen at its mid-level crossing; its noise current, charged on its capacitance over the ramp before the crossing, divided by the charging current, gives its timing error, added in power over the stages |
+| reference | The architecture's assumed source: -130 dBc/Hz at 10 kHz falling at 20 dB a decade to a floor of -150 dBc/Hz at 625 MHz, stated apart from the IP's own jitter |
+
+The kit's model cards have an empty noise section, so BSIM-CMG's defaults apply (showmod: noia 6.25e39, noib 3.125e24, noic 8.75e7, ef 1, em 4.1e7, ntnoi 1, tnoimod 0). On one nmos_lvt (l 40 nm, 10 fins, 71 uA, 5 kOhm load) they give a thermal floor of 13.6 nV/sqrt(Hz) at the drain and a flicker part of slope -1.00 with its corner at 0.95 MHz at tt (0.70 MHz against the floor with the load), and slopes of -1.00 with corners of 1.07 and 0.70 MHz at ss and ff (`python3 -m gumlock.bench.noise --defaults`, standalone runs). Both kinds of device noise are therefore present, at levels the kit does not state.
+
+The estimate takes about 110 s of CPU a corner for both frequencies. Doubling the kick charge at tt moved Gamma_rms by 0.9 %, and a copy of the run without kicks read 4.5 % of the kicks' signal as false phase steps (standalone runs).
+
+### 4.7 CI time
 
 `.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 8a22bc6 with an empty HOME, on this 8-core machine, used 130.1 minutes of CPU (129 min 48 s user, 21 s system) and 38.1 minutes of wall time. The loop bench took 32 to 36 minutes of CPU a corner (104 minutes in all, of which the three closed runs took 61), and the ring band bench, set-up and tests the other 26. On a 2-core machine the same CPU needs about 65 minutes of wall time, under the 120-minute landing limit. The loop bench's time-out in `signoff/gumlock.toml` stays at 100 minutes, since on 2 cores a corner's loop bench shares them with every other bench and can take up to about 65 minutes. The run before it (commit 59c5be3) used 156.6 minutes, over the 150 allowed, because failed operating points at ss cost about 200 s each (design notes, note 4.11).
 
@@ -191,4 +307,4 @@ The single-run form serves, so the two-run form of the specification is not used
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), and `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt (CI run of commit 8a22bc6). `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit @@COMMIT@@). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
