@@ -339,6 +339,18 @@ and its fix. All runs named are schematic simulations.
     pins, MOS devices with drain, source and bulk tied, also made the solver
     warn of a singular matrix, which alone did not fail the point.
 
+4.12 CI over its CPU with the model bench
+    With the model bench at three corners the CI run of commit 6bd79f9 used
+    187.1 minutes of CPU against the 150 aimed at. Each corner's model
+    bench took 13 to 15 minutes, but the loop bench's CPU also grew by about
+    a quarter over its run alone (1871 s against 1468 s at ss) while the
+    machine ran every bench side by side. The loop
+    bench now takes a 4 ps largest step at tt and ss, both benches keep the
+    corner's recorded pw code without running the code above it, and each
+    bench runs one ngspice at a time in CI. The run of commit bafcc78 then
+    used 182.7 minutes, so one ngspice a bench did not lower the CPU, and
+    the overrun stays open.
+
 5. Bias and charge pump
 -----------------------
 

@@ -98,7 +98,7 @@ def phase_noise(folder=MODEL, corner="tt", run="model bench, make signoff"):
     axis.legend(fontsize=7)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise at 5.0 GHz by source, {corner}, model estimate ({run})", fontsize=9)
+    axis.set_title(f"Phase noise at 5.0 GHz by source, {corner}, model estimate\n({run})", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(DOC / f"phase_noise_{corner}.png", dpi=80)

@@ -46,13 +46,13 @@ Every row of the specification is listed below with its limit, its present figur
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | @@BAND_COVER@@ | ring_band, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 4.14 % (ss 125 °C); ss -40 °C 7.08 %, tt 12.8 / 9.06 %, ff 12.6 / 11.6 % at -40 / 125 °C | ring_band, CI | schematic  |
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | not built                                | -                                     | schematic  |
-| lock_typical        | locked at 7.5, tt          | @@LOCK_TT@@                              | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | @@LOCK_ALL@@                            | loop bench, CI                        | schematic  |
-| power               | <= 12 mW at tt             | @@POWER@@ mW in lock                     | loop bench, CI                        | schematic  |
+| lock_typical        | locked at 7.5, tt          | locked                              | loop bench, CI                        | schematic  |
+| lock                | locked at 7.5, every corner | locked at tt, ss and ff                            | loop bench, CI                        | schematic  |
+| power               | <= 12 mW at tt             | 1.69 mW in lock                     | loop bench, CI                        | schematic  |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | @@MODEL_ERROR@@ (open)                   | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 34.5 % at tt, 30.6 % at ss, 11.8 % at ff (open)                   | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 4.82 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
 | jitter_5g           | <= 3.5 ps rms              | 4.00 ps at tt, 4.73 ps at ss, 3.11 ps at ff (open) | model bench, CI             | model estimate |
 | jitter_4g69         | <= 4.0 ps rms              | 6.20 ps at tt, 3.45 ps at ss, 4.27 ps at ff (open) | model bench, CI             | model estimate |
@@ -70,13 +70,33 @@ Every row of the specification is listed below with its limit, its present figur
 
 ### 2.1 Loop bench
 
-The loop bench prints the following at each corner (CI run of commit @@COMMIT@@ on a clean clone, 8-core machine, schematic). CPU times vary by about 10 % with the machine's load.
+The loop bench prints the following at each corner (CI run of commit 6bd79f9 on a clean clone, 8-core machine, schematic). CPU times vary by about 10 % with the machine's load.
 
-@@LOOP_TABLE@@
+| Figure                                 | tt                | ss                | ff                |
+|----------------------------------------|-------------------|-------------------|-------------------|
+| locked                                 | 1                 | 1                 | 1                 |
+| power_mw                               | 1.692             | 1.085             | 2.631             |
+| settle_ns                              | 41.6              | 57.6              | 54.4              |
+| t_align_ps                             | -17.9             | -15.2             | +8.4              |
+| pfd_error_ps                           | -14.6             | +2.8              | +7.1              |
+| phase_drift_pct                        | 0.23              | 0.38              | 0.24              |
+| vctrl_v                                | 0.3817            | 0.3538            | 0.3724            |
+| band, pw_code                          | 6, 2              | 2, 1              | 12, 5             |
+| peak correction of that code, null     | 0.0730 rad, 0.488 | 0.0868 rad, 0.439 | 0.0893 rad, 0.506 |
+| side_errors                            | 0                 | 0                 | 0                 |
+| local oscillator gain (last free runs) | 7.51 GHz/V        | 5.33 GHz/V        | 9.91 GHz/V        |
+| largest step of the free and closed runs | 4 ps            | 4 ps              | 3 ps              |
+| model_error_pct                        | 34.5              | 30.6              | 11.8              |
+| model_t_align_ps                       | -3.2              | -17.7             | +1.6              |
+| loop_cpu_s (closed run)                | 1141              | 1057              | 1428              |
+| bench_cpu_s                            | 2488              | 1871              | 2533              |
+| bench_wall_s                           | 2480              | 1867              | 2424              |
+
+|t_align| stays within T_o/8 (26.7 ps at 4.6875 GHz) at every corner, the largest being 17.9 ps at tt. It is read in the 32 ns window that ends 102 ns after the first pulse, before the tracking loop has nulled the PFD error (design notes, note 6.5), while the static t_align that the model takes from the same bench's free run and injection run (model_t_align_ps) is -3.2, -17.7 and +1.6 ps. The pump's mismatch adds an offset sigma of 1.3 ps (`python3 -m gumlock.mismatch chargepump`, ten seeds at tt, schematic). The bands and codes are those of the CI run of commit 8a22bc6. The plans differ at tt, where the top's control inputs now carry their 1 fF wire loads, and the 4 ps step at tt and ss moved the free-running frequency by about 0.06 %, which the free runs take up.
 
 ### 2.2 Model bench
 
-The model bench prints the following at each corner (CI run of commit 9e50420 on a clean clone, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2).
+The model bench prints the following at each corner (CI run of commit 6bd79f9 on a clean clone, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2).
 
 | Figure                                   | tt                  | ss                  | ff                  |
 |------------------------------------------|---------------------|---------------------|---------------------|
@@ -92,7 +112,7 @@ The model bench prints the following at each corner (CI run of commit 9e50420 on
 | cold_start_us                            | 4.82                | 4.82                | 4.82                |
 | tracking_bandwidth_mhz                   | 4.63                | 3.18                | 6.87                |
 | half_integral_gain_db                    | 0.83                | 1.95                | 0.84                |
-| bench_cpu_s                              | 877                 | 824                 | 912                 |
+| bench_cpu_s                              | 832                 | 783                 | 907                 |
 
 The cold start's steps, from the RTL around the model at tt, are these against the architecture's budget (every corner gives the same to 0.01 us, since the logic counts ref2 cycles).
 
@@ -111,7 +131,7 @@ The bias step takes two ref2 cycles more than budgeted, for the reset synchronis
 
 ### 2.3 Jitter budget by block
 
-The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (model bench, CI run of commit 9e50420, model estimates).
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (model bench, CI run of commit 6bd79f9, model estimates).
 
 | Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|---------|---------|---------|
@@ -130,9 +150,13 @@ The replica and bias set the jitter at every corner. About three quarters of vta
 
 The loop bench fits the model from its own runs (free runs of the whole top for the tuning curve, the chosen code's injection run for the correction, the last free run's path delays for t_align, and the pump bench) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step.
 
-@@COMPARE@@
+| Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align |
+|--------|-----------------|-----------------------------------------------------|---------------|
+| tt     | 34.5            | +0.011 / +0.083                                      | -3.2 ps       |
+| ss     | 30.6            | +0.021 / +0.070                                      | -17.7 ps      |
+| ff     | 11.8            | -0.018 / -0.038                                      | +1.6 ps       |
 
-The transistor loop settles past the swept correction's null. Its own pulse-by-pulse corrections at tt give -0.0011 of a period at an arrival phase of 0.55 in lock, where the fit gives -0.0060, and a slow sweep of 0.04 of a period a pulse puts the null at 0.541 against 0.488 at 0.17 (design notes, note 7.2). Three attempts are recorded: the fit of the loop bench's own sweep (33.0, 30.6 and 12.2 % at tt, ss and ff on the waves of the CI run of commit 8a22bc6), the slow sweep at tt on the same waves (27.6 %), and the CI run above. The frequency-step comparison is not run: it needs a second closed transistor run of about 14 minutes of CPU a corner, which CI's 150 minutes cannot hold (`signoff/pending`, frequency_step).
+The transistor loop settles past the swept correction's null. Its own pulse-by-pulse corrections at tt give -0.0011 of a period at an arrival phase of 0.55 in lock, where the fit gives -0.0060, and a slow sweep of 0.04 of a period a pulse puts the null at 0.541 against 0.488 at 0.17 (design notes, note 7.2). Three attempts are recorded: the fit of the loop bench's own sweep on the waves of the CI run of commit 8a22bc6 (33.0, 30.6 and 12.2 % at tt, ss and ff), a slow sweep at tt on the same waves (27.6 %), and the CI run above with the pump's offset and leakage and the two-part fdiv delay in the fit (34.5, 30.6 and 11.8 %). The row stays open with 11.8 % at ff as its best figure. The frequency-step comparison is not run: it needs a second closed transistor run of about 14 minutes of CPU a corner, which CI's 150 minutes cannot hold (`signoff/pending`, frequency_step).
 
 ### 2.5 Open items
 
@@ -206,7 +230,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 ### 4.1 Loop bench
 
-The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first finds the band that holds 4.6875 GHz nearest the middle of its vctrl range, measuring three adjacent bands at a time from the band found before at the corner (6 at tt, 2 at ss, 12 at ff) and jumping by the measured band step. The injection runs then drive the ring through the real refbuf, refdiv2 and injgen while it runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and a fit to two harmonics gives its mean, the peak of its varying part and the null. The pw code is the largest whose peak stays within 0.09 rad, found from the code chosen at the corner in the recorded runs (2 at tt, 1 at ss, 5 at ff) and the one above it, run side by side, and the same runs count side errors (DR-01).
+The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first finds the band that holds 4.6875 GHz nearest the middle of its vctrl range, measuring three adjacent bands at a time from the band found before at the corner (6 at tt, 2 at ss, 12 at ff) and jumping by the measured band step. The injection runs then drive the ring through the real refbuf, refdiv2 and injgen while it runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and a fit to two harmonics gives its mean, the peak of its varying part and the null. The pw code is the largest whose peak stays within 0.09 rad, kept from the code chosen at the corner in the recorded runs (2 at tt, 1 at ss, 5 at ff) while its peak stays within the limit and stepped down otherwise, and the same runs count side errors (DR-01). The code above is not run in CI, which saves about 150 s of CPU a corner (`signoff/pending`, code_above).
 
 Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so vtail and every node that follows vctrl start where they will stay (DR-16). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the mean correction's share, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
@@ -249,7 +273,7 @@ The registers are 8 bits wide, written on a rising ref2 edge with reg_write high
 
 Auto steering is alternate at M = 13 and 15 and same at M = 14 and 16.
 
-The model bench does not run the code above the one it keeps, which would cost about 130 s of CPU a corner, so in CI it shows that its code is within 0.09 rad but not that it is the largest such code. The codes it keeps were the largest within the limit in the standalone model bench runs at tt, ss and ff, and the loop bench makes the full choice on its own band (this is listed in `signoff/pending`).
+Neither the model bench nor the loop bench runs the code above the one it keeps, which would cost about 130 to 150 s of CPU a corner each, so CI shows that each code is within 0.09 rad but not that it is the largest such code. The codes kept were the largest within the limit in the standalone model bench runs and in the loop bench's CI run of commit 8a22bc6 at tt, ss and ff (listed in `signoff/pending`, code_above).
 
 ### 4.4 Simulation cost
 
@@ -301,10 +325,10 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 8a22bc6 with an empty HOME, on this 8-core machine, used 130.1 minutes of CPU (129 min 48 s user, 21 s system) and 38.1 minutes of wall time. The loop bench took 32 to 36 minutes of CPU a corner (104 minutes in all, of which the three closed runs took 61), and the ring band bench, set-up and tests the other 26. On a 2-core machine the same CPU needs about 65 minutes of wall time, under the 120-minute landing limit. The loop bench's time-out in `signoff/gumlock.toml` stays at 100 minutes, since on 2 cores a corner's loop bench shares them with every other bench and can take up to about 65 minutes. The run before it (commit 59c5be3) used 156.6 minutes, over the 150 allowed, because failed operating points at ss cost about 200 s each (design notes, note 4.11).
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 6bd79f9 with an empty HOME, on this 8-core machine, used 187.1 minutes of CPU (186 min 29 s user, 38 s system) and 44.9 minutes of wall time, over the 150 minutes aimed at. The loop bench took 31 to 42 minutes of CPU a corner (115 minutes in all), the model bench 13 to 15 (42 minutes), the logic bench under one minute, and the ring band bench, set-up and tests the other 29. The same benches took a fifth to two fifths less CPU when they ran alone (loop bench at ss 1468 s against 1871 s, the model bench's staircase at vmid 89 s against 152 s), so the machine's load sets much of the figure. The run of the next commit (bafcc78), whose loop bench no longer runs the code above the recorded one and whose benches run one ngspice at a time, gave the same figures with 182.7 minutes of CPU (181 min 57 s user, 43 s system) and 44.0 minutes of wall time, so running one ngspice a bench did not lower the CPU. On a 2-core machine 183 minutes of CPU needs about 92 minutes of wall time, under the 120-minute landing limit, and no single bench can take longer than that against its time-out (100 minutes for the loop bench, 60 for the model bench). The overrun is listed in `signoff/pending` (ci_cpu).
 
-The single-run form serves, so the two-run form of the specification is not used. The whole transistor loop, from a quarter period off through settling and the 20-period lock window (102 ns from the first pulse), took 20.3, 19.6 and 21.0 minutes of CPU at tt, ss and ff, about the 20 minutes aimed at. tt and ff are above it because their timing plans placed the first pulse later (7.37 and 5.14 ns against 4.79 ns at ss).
+The loop bench's closed run took 19.0, 17.6 and 23.8 minutes of CPU at tt, ss and ff in that run (4 ps at tt and ss, 3 ps at ff). The whole loop bench is over the 30 minutes a corner at which the specification allows the two-run form, but the single-run form is kept, since the model's comparison needs the transistor loop's own phase-step response, and the two-run form is not built.
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit @@COMMIT@@). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 6bd79f9). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
