@@ -531,9 +531,10 @@ and its fix. All runs named are schematic simulations.
     run failed the loop bench: the free runs at tt and ss moved by 0.020
     and 0.028 % between their two windows against the 0.02 % allowed, the
     injection weakened by about a fifth at tt (peak 0.061 against 0.074 rad
-    at code 1, same vctrl and deck), so the codes rose, and ff did not lock
-    (t_align -35.8 ps). The ring branch also settled to 1 % only 0.72 us
-    after enable, past the 0.31 us bias step. The change was taken back, so
+    at code 1, same vctrl and deck, standalone runs), so the codes rose,
+    and ff did not lock (t_align -35.8 ps). The ring branch also settled to
+    1 % only 0.72 us after enable, past the 0.31 us bias step (bias bench
+    at tt, standalone). The change was taken back, so
     the rows jitter_5g and jitter_4g69 stay open. A filter that keeps the
     bias's settling within the free runs' windows, or a quieter reference,
     is the next attempt.

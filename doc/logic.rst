@@ -317,10 +317,10 @@ count is strictly nearer 64 (design review DR-06). The search fails when band
 loads the first trial band, so it lasts 577 cycles, or 481 when b is 15.
 
 The cold start is compared below with the architecture's budget (section 4).
-The cycles were counted in an Icarus simulation of the RTL with a simple
-stand-in for the ring (band steps of 8 %, fdiv at 312.5 MHz with 20 ps of
-jitter once the loop is closed), from the release of ``rst_n`` to the lock
-flag, with every window good at its first chance.
+The cycles follow from the sequence above with every window good at its
+first chance, and the times are those of the logic bench's case
+``cold_start_steps`` and of the model bench's cold start at tt, ss and ff
+(CI run of commit 6bd79f9, RTL around the model), which agree to 0.01 us.
 
 .. list-table::
    :header-rows: 1
@@ -367,8 +367,9 @@ flag, with every window good at its first chance.
      - 1507
      - 4.82 us
 
-With the band override on, the search is replaced by the 384-cycle preset,
-and the lock flag rises 1314 cycles (4.20 us) after the release.
+With the band override on, the search and recount give way to the
+384-cycle preset, so the same count gives the lock flag 1314 cycles
+(4.20 us) after the release. No bench runs this case.
 
 6. Lock and loss of lock
 ------------------------
@@ -431,7 +432,8 @@ at the search, or at the preset on the same band when hold_band is set.
    7 of ``reg_wdata``, is marked in ``registers.sv`` with its reason.
 2. Yosys 0.69 reads the RTL with ``read_slang``, runs ``hierarchy -check``,
    ``synth`` and ``check -assert``, and must report no problem. The
-   synthesised top holds 1494 generic cells, 281 of them flops.
+   synthesised top holds 1503 generic cells, 289 of them flops (standalone
+   run of ``make rtl``).
 3. ``tb/reset_test.sv`` runs in Icarus Verilog 13 and counts unknown output
    bits, bit by bit, at power-up with every flop unknown and no clock, after
    6000 cycles of seeded register writes, fdiv timing and ref2 pauses with

@@ -199,3 +199,11 @@ def test_tracking_bandwidth_of_a_known_loop():
     fit.i_up *= 2
     fit.i_dn *= 2
     assert 1.5 < fits.tracking_bandwidth(fit, vctrl) / found < 2.0
+
+
+def test_tracking_bandwidth_rejects_a_dead_pump():
+    from gumlock import model
+    fit = model.Fit.from_json(fits.spice.ROOT / "tests" / "cases" / "model_fit_tt.json")
+    fit.i_up = fit.i_dn = 0.0
+    with pytest.raises(common.BenchError):
+        fits.tracking_bandwidth(fit, 0.35)

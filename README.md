@@ -164,7 +164,7 @@ These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| tracking bandwidth                     | 4.63 MHz at tt from the model bench's fit (3.18 at ss, 6.87 at ff), against about 3 MHz | 5.6 |
+| tracking bandwidth                     | 4.63 MHz at tt from the model bench's fit (3.18 at ss, 6.87 at ff; CI run of commit 6bd79f9, model), against about 3 MHz | 5.6 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench) | 2.3        |
 | mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
@@ -184,7 +184,7 @@ The other block figures are these.
 | the same, ff                                        | 18.66 / 18.73, 18.42 / 18.47, 13.92 / 13.95 uA | pump bench                    | schematic |
 | pump current sigma, 15 mV a device, ten seeds, tt   | about 7.5 % mid-range, 14.7 % (down) at vdd - 0.15 V | `python3 -m gumlock.mismatch chargepump` | schematic |
 | serializer clock pin, rising edge, tt / ss / ff     | 0.490 / 0.465 / 0.530 fF (Liberty 0.490 / 0.460 / 0.537 fF) | `make pins`      | schematic |
-| logic after Yosys synthesis                         | 1494 generic cells, 281 flip-flops      | `make rtl`                           | RTL       |
+| logic after Yosys synthesis                         | 1503 generic cells, 289 flip-flops      | `make rtl` (standalone run)          | RTL       |
 
 ## 3. Set-up and commands
 
