@@ -8,7 +8,7 @@ CORNER  ?= tt
 BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff tables plots sim-ring_band sim-loop sim-model model logic rtl noise \
+.PHONY: setup test signoff tables plots tuning-data sim-ring_band sim-loop sim-model model logic rtl noise \
         ring-band-full injection cost pins blocks clean
 
 # ----------------------------------------------------------------------------
@@ -91,6 +91,9 @@ blocks: setup
 
 tables: setup
 	$(PYTHON) -m gumlock.tables
+
+tuning-data: setup
+	$(PYTHON) -m gumlock.plots tuning_data
 
 plots: setup
 	$(PYTHON) -m gumlock.plots tuning

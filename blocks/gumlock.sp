@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt gumlock vdd vss ref_in clk_out ref2 fdiv b3 b2 b1 b0 m1 m0 pw2 pw1 pw0
-+ steer_alt inj_en cp_en preset rst_n bias_en
++ steer_alt inj_en cp_en preset rst_n bias_en tail_bypass
 
 * reference path
 * ref2 passes an outbuf copy and refdiv2's copies of the divider's stages,
@@ -14,7 +14,7 @@ Xrefdiv2 vdd vss ref_copy rst_n ref2 ref2_n refdiv2
 Xinjgen  vdd vss ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
 
 * oscillator
-Xring vdd vss vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_out clk_div ring
+Xring vdd vss vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_out clk_div tail_bypass ring
 
 * tracking loop
 Xdivider    vdd vss clk_div rst_n m1 m0 fdiv divider
@@ -58,4 +58,5 @@ Ccp_en      cp_en      vss {1f*wire_scale}
 Cpreset     preset     vss {1f*wire_scale}
 Crst_n      rst_n      vss {1f*wire_scale}
 Cbias_en    bias_en    vss {1f*wire_scale}
+Ctail_bypass tail_bypass vss {1f*wire_scale}
 .ends gumlock

@@ -2,10 +2,10 @@
 * ring.sp    four-cell Moebius ring with bands, replica and buffers
 * ----------------------------------------------------------------------------
 
-.subckt ring vdd vss vctrl ibias inj_a inj_b b3 b2 b1 b0 clk_ser clk_div
+.subckt ring vdd vss vctrl ibias inj_a inj_b b3 b2 b1 b0 clk_ser clk_div tail_bypass
 
 * tail bias
-Xreplica vdd vss vctrl ibias vtail replica
+Xreplica vdd vss ibias vtail tail_bypass replica
 
 * cells, crossed from cell 4 back to cell 1
 Xcell1 vdd vss n4 p4 p1 n1 vctrl vtail inj_a inj_b ringcell

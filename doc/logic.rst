@@ -90,6 +90,10 @@ straight from a flop or from an AND of flops with the watchdog's flag.
    * - ``bias_en``
      - out
      - Low while the ref2 domain is in reset, high from its first cycle
+   * - ``tail_bypass``
+     - out
+     - Shorts the resistor of the ring's tail bias filter. High in the bias
+       step, low in every other state and while the ref2 domain is in reset
    * - ``band[3:0]``
      - out
      - Ring band, 0 the fastest
@@ -143,10 +147,10 @@ The pin reset ``rst_n`` drives one ``reset_sync`` in each domain. Each
 asserts its domain's reset as soon as ``rst_n`` falls, with or without a
 clock, and releases it on the second clock edge after ``rst_n`` rises.
 Every flop has an asynchronous reset from its domain's synchroniser, so every
-output is known while ``rst_n`` is low. Under reset ``bias_en``, ``cp_en``,
-``inj_en``, ``lock``, ``search_fail``, ``ref_lost`` and ``monitor_flag`` are
-low, ``preset`` is high, ``band`` is 0, and the registers hold their reset
-values.
+output is known while ``rst_n`` is low. Under reset ``bias_en``,
+``tail_bypass``, ``cp_en``, ``inj_en``, ``lock``, ``search_fail``,
+``ref_lost`` and ``monitor_flag`` are low, ``preset`` is high, ``band`` is
+0, and the registers hold their reset values.
 
 4. Register map
 ---------------
@@ -259,8 +263,8 @@ step on the next cycle.
      - Leaves
    * - 0
      - bias
-     - preset
-     - after 96 cycles, to search, or to preset when the override is on
+     - preset, tail_bypass
+     - after 480 cycles, to search, or to preset when the override is on
    * - 1
      - search
      - preset
@@ -301,6 +305,16 @@ step on the next cycle.
      - preset
      - when the ref2-domain copy of ref_lost falls, as from locked
 
+The ring's tail bias sits behind a 53 kHz low-pass of 100 kOhm and 30 pF,
+whose resistor ``tail_bypass`` shorts. Like the other controls it is decoded
+from the next state and registered, so it rises on the first cycle of the
+bias step, falls on the first cycle of the search or preset, and never
+glitches. The bias branch (35 uA at ss) needs about 1.4 us to charge the 30 pF
+through the bypass, so the bias step lasts 480 cycles (1.54 us) rather than
+the 96 of the architecture's budget (section 4). Its timer is 9 bits wide
+and loads 479. A restart returns to the bias step and closes the bypass
+again, while a lost reference does not.
+
 A failed closure presets and closes once more on the same band, through the
 preset state. A second failure, before a new search, a lock or the return of a
 lost reference, ends in the failed state (design review DR-05). The preset state lasts 384 cycles, about
@@ -319,8 +333,9 @@ loads the first trial band, so it lasts 577 cycles, or 481 when b is 15.
 The cold start is compared below with the architecture's budget (section 4).
 The cycles follow from the sequence above with every window good at its
 first chance, and the times are those of the logic bench's case
-``cold_start_steps`` and of the model bench's cold start at tt, ss and ff
-(CI run of commit 6bd79f9, RTL around the model), which agree to 0.01 us.
+``cold_start_steps`` (standalone run). The bias step overruns its budget by
+288 cycles (0.92 us) for the charge of the tail bias filter, and the total
+stays 2.26 us inside the 8 us limit.
 
 .. list-table::
    :header-rows: 1
@@ -336,8 +351,8 @@ first chance, and the times are those of the logic bench's case
      - 0.01 us
    * - bias start-up
      - 96
-     - 96
-     - 0.31 us
+     - 480
+     - 1.54 us
    * - band search, 4 trials of 32 + 64
      - 384
      - 385
@@ -364,12 +379,12 @@ first chance, and the times are those of the logic bench's case
      - 1.64 us
    * - total
      - 1504
-     - 1507
-     - 4.82 us
+     - 1891
+     - 6.05 us
 
 With the band override on, the search and recount give way to the
-384-cycle preset, so the same count gives the lock flag 1314 cycles
-(4.20 us) after the release. No bench runs this case.
+384-cycle preset, so the same count gives the lock flag 1698 cycles
+(5.43 us) after the release. No bench runs this case.
 
 6. Lock and loss of lock
 ------------------------
@@ -432,8 +447,8 @@ at the search, or at the preset on the same band when hold_band is set.
    7 of ``reg_wdata``, is marked in ``registers.sv`` with its reason.
 2. Yosys 0.69 reads the RTL with ``read_slang``, runs ``hierarchy -check``,
    ``synth`` and ``check -assert``, and must report no problem. The
-   synthesised top holds 1503 generic cells, 289 of them flops (standalone
-   run of ``make rtl``).
+   synthesised top holds 1500 generic cells, 290 of them flops (standalone
+   run of Yosys with the script of ``make rtl`` and ``stat``).
 3. ``tb/reset_test.sv`` runs in Icarus Verilog 13 and counts unknown output
    bits, bit by bit, at power-up with every flop unknown and no clock, after
    6000 cycles of seeded register writes, fdiv timing and ref2 pauses with

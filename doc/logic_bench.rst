@@ -21,8 +21,8 @@ step returns are driven on the RTL's fdiv input, each high for 1.6 ns, and
 ref2 is driven at the model's own ref2 edge times with a 50 % duty cycle, so
 the PFD error seen by the model and the edges seen by the RTL are the same.
 Every driven edge trails the model's time by 100 ps, so that an fdiv edge
-moved early by jitter still lies after the step that computed it. pw and
-bias_en have no counterpart in the model.
+moved early by jitter still lies after the step that computed it. pw,
+bias_en and tail_bypass have no counterpart in the model.
 
 The model runs at the fit's ratio. A case fails at once when the RTL's ratio
 code disagrees with the fit, or when steer_alt disagrees with the fit's
@@ -60,8 +60,9 @@ stays in the bench and is counted in ``failures``.
        ref2 over the 128 edges before lock.
    * - ``cold_start_steps``
      - Cold start at ratio 7.5. Each step's time is taken from the entry
-       into its state and printed against the cold-start budget (DR-04).
-     - Lock within 8 us of the release.
+       into its state and printed against the cold-start budget (DR-04),
+       and so is the time for which tail_bypass was high.
+     - Lock within 8 us of the release, and tail_bypass on its rule (DR-20).
    * - ``search_too_slow``
      - Every band's curve scaled by 0.58, so band 0 counts about 58 at
        vmid (DR-05).
@@ -79,7 +80,8 @@ stays in the bench and is counted in ``failures``.
    * - ``monitor_quiet_100us``
      - Cold start, then 31 250 ref2 cycles (100 us) in lock. A flag is
        cleared as soon as it rises, so that each one counts (DR-07).
-     - No monitor flag raised in lock, and lock never drops.
+     - No monitor flag raised in lock, lock never drops, and tail_bypass
+       on its rule from the reset to the end of the run.
    * - ``monitor_flag_0p1pct``
      - Cold start and 4160 cycles in lock to arm the monitor, then a stuck
        loop, in which the model's pump and injection are held off and every
@@ -102,6 +104,16 @@ stays in the bench and is counted in ``failures``.
 
 While ref2 is stopped the model's PFD still compares against its own ref2
 edges. This lasts only until the RTL's cp_en falls, a few fdiv cycles later.
+
+tail_bypass is on its rule when, at every step at which a sample of
+bias_en, tail_bypass or the status register's state changed, it is high
+exactly while bias_en is high and the state is bias. It is thus low under
+reset, high through the whole bias step, and low from the first cycle of
+the search on and in lock. Both outputs are registered on the same edge as
+the state, so a sample taken between ref2 edges sees them agree. A step
+that breaks the rule fails the case, and the miss gives the time of the
+first such step from the release. The check stops the case when the run
+holds no sample of one of the three or never leaves the bias step.
 
 3. Figures
 ----------
@@ -148,13 +160,14 @@ bench calls ``gumlock.logic_bench.cold_start(fit, folder)``, which runs
 ``cold_start_steps`` on the fit at its corner and returns the total and the
 step times. It raises ``LogicBenchError`` when the fit lacks a band's curve,
 when the run fails, when lock is not reached within 4000 ref2 cycles, or
-when a check other than the 8 us total fails.
+when a check other than the 8 us total fails, the tail bypass's included.
 
 cocotb rewrites the assertions of every module imported under it unless
 told otherwise, which costs about 5 s on the model's scipy imports, so only
 the cases' own module is rewritten. The measurements that the command and
-the cases share (step times, flag delays, the worst of two runs, flags in
-lock, edge offsets, the nearest band and its half step) have known-answer
+the cases share (step times, the tail bypass's rule and high time, flag
+delays, the worst of two runs, flags in lock, edge offsets, the nearest band
+and its half step) have known-answer
 tests in ``tests/test_logic_bench.py``, which also runs ``cold_start`` on the
 typed-in fit.
 
@@ -162,8 +175,8 @@ typed-in fit.
 ----------
 
 The command was run on the RTL and the model as they stand beside this
-document (standalone run). It took 50.2 s of CPU, of which the cocotb run
-took 49.2 s, and gave the verdicts below.
+document (standalone run). It took 32.9 s of CPU, of which the cocotb run
+took 32.4 s, and gave the verdicts below.
 
 .. list-table::
    :header-rows: 1
@@ -174,21 +187,23 @@ took 49.2 s, and gave the verdicts below.
      - Times and checks
    * - ``lock_aligned_edges``
      - pass
-     - Lock at 4.82 us with fdiv within 20 ps of ref2 and jittered by up to
-       20 ps.
+     - Lock at 6.05 us with fdiv within 0.3 ps of ref2 and jittered by up
+       to 20 ps.
    * - ``cold_start_steps``
      - pass
-     - 4.82 us to lock against the 4.81 us budget. Bias 0.31 us, search
+     - 6.05 us to lock against the 4.81 us budget. Bias 1.54 us against
+       0.31 us budgeted, for the charge of the tail bias filter. Search
        trials 1.23 us, recount 0.61 us, closure and pull-in 0.51 us, windows
-       before injection 0.41 us, injection settling 0.10 us, windows before
-       lock 1.64 us, each as budgeted.
+       before injection 0.41 us, injection settling 0.10 us and windows
+       before lock 1.64 us, each as budgeted. tail_bypass high for 1.54 us,
+       on its rule.
    * - ``search_too_slow``
      - pass
-     - Band 0 counts 58.4 at vmid, search_fail at 2.16 us, loop never closed,
+     - Band 0 counts 58.4 at vmid, search_fail at 3.08 us, loop never closed,
        ref_lost never raised.
    * - ``search_too_fast``
      - pass
-     - Band 15 counts 69.9 at vmid, search_fail at 1.85 us, loop never
+     - Band 15 counts 69.9 at vmid, search_fail at 2.77 us, loop never
        closed.
    * - ``search_nearest_band``
      - pass
@@ -197,7 +212,8 @@ took 49.2 s, and gave the verdicts below.
        step is 23.1 mV in both.
    * - ``monitor_quiet_100us``
      - pass
-     - No flag and no lock drop in 100 us of lock.
+     - No flag and no lock drop in 100 us of lock, tail_bypass on its
+       rule.
    * - ``monitor_flag_0p1pct``
      - pass
      - Flag 9.63 us after the move at +0.1 % and at -0.1 %, lock held.

@@ -41,13 +41,16 @@ to the corner. A missing, non-finite or inconsistent field raises
        two harmonics, for side a and, when alternate, side b.
    * - i_up, i_dn, pfd_reset
      - A, s
-     - Pump currents at the lock vctrl and the PFD's reset delay.
+     - Pump currents at the lock vctrl, and the width of the PFD's reset
+       pulse with aligned inputs, measured at the corner by the PFD reset
+       bench.
    * - leakage
      - A
      - Current into vctrl with the pump idle.
    * - r1, c1, c2
      - Ohm, F
-     - R1 in series with C1, and C2, from vctrl to ground.
+     - R1 in series with C1, and C2, from vctrl to ground, read from the
+       loop filter block's netlist and scaled for the corner.
    * - t_align, divider_latency
      - s
      - Alignment error (architecture, section 3) and ring edge to fdiv
@@ -56,10 +59,19 @@ to the corner. A missing, non-finite or inconsistent field raises
      - V, C
      - Preset level, supply, and the temperature of R1's noise.
 
-The correction's null is the arrival phase where its varying part falls
-through zero with the steepest slope. Its slope g'(0) is the fall of the
-advance per cycle of arrival phase there, and its peak is the largest
-excursion of the varying part in radians.
+The correction's null is the arrival phase where the whole correction, its
+mean included, falls through zero with the steepest slope. It is the phase
+at which the ring settles at zero detuning, and t_align is measured from it.
+A correction whose mean lies beyond its swing has no null and is refused.
+Its slope g'(0) is the fall of the advance per cycle of arrival phase at the
+null, and its peak is the largest excursion of the varying part in radians.
+
+The fit fails when the reset width is missing, not finite, or outside 5 to
+400 ps, and when R1, C1 or C2 is missing from the loop filter's netlist,
+does not parse, or lacks its scale factor. The pump bench's stimulus
+overlaps up and down for 80 ps. That overlap is not the PFD's reset pulse,
+and only its share of the bench's offset charge is taken out before the
+rest joins the leakage.
 
 2. The step
 -----------
@@ -73,8 +85,9 @@ and side a at every instant under same-side steering. One step is::
 
     g_side(theta) = -advance_side(null_side + theta)
 
-The advance holds the correction's mean, which acts as a shift of the
-free-running frequency. In lock the detuning cancels g at every instant.
+Since the null is a zero of the whole correction, g(0) is zero and the ring
+settles at the null when it runs at r f_ref. In lock the detuning cancels g
+at every instant.
 The ring runs over the whole step at f_free of vctrl at the step's start.
 
 3. PFD, pump and filter
@@ -216,7 +229,9 @@ jitter integral is::
 
 with S_phi taken as a power law between points, which integrates exactly.
 The budget adds the sources in power, and gives the total with and without
-the reference.
+the reference. ``against_budget`` pairs each source's figure with its line
+in the architecture's jitter budget at 5.0 GHz, among them 0.3 ps for the
+charge pump and R1 (the source pump).
 
 8. Comparison of injection rates
 --------------------------------
@@ -237,3 +252,47 @@ noise from a bank of first-order sections three a decade. It samples psi at
 the comparison instants and takes Welch's estimate. The test holds each of
 the ring, reference, pump and injection spectra within 1.5 dB of the closed
 form, averaged over 1 to 10 MHz and over 10 to 100 MHz.
+
+10. Tracking loop figures
+-------------------------
+
+The tracking loop alone has the open-loop gain::
+
+    L(s) = (I_p / 2 pi) Z(s) (2 pi K / s) / M
+
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+
+with I_p the mean of the up and down currents and K the band's gain at the
+lock vctrl. The bench's ``tracking_loop`` gives the frequency where |L|
+falls through one, and the phase margin 180 degrees + arg L there. With
+C1 = 15 C2 the zero and the pole lie a factor of 4 either side of their
+geometric mean, and a loop whose gain is one there has 61.9 degrees of
+margin.
+
+11. Injection figures and the code rule
+---------------------------------------
+
+The injection alone decays a phase error by (1 - g'(0)) a pulse, so its
+corner is::
+
+    f_inj = -ln(1 - g'(0)) f_ref / (2 pi)
+
+which is 16.2 MHz for g'(0) = 0.15 at 625 MHz. The PFD's static error e_0
+is the error at which the pump's charge cancels the leakage over a ref2
+period, the up and down mismatch over the reset pulse included, as in the
+equilibrium of section 4. The tracking loop then holds the ring at the
+arrival phase::
+
+    phi_s = null + (e_0 - t_align) f_o
+
+so t_align - e_0 is the whole alignment error. The static correction is
+the whole correction, mean included, at phi_s, and the static f_ref spur
+estimate is::
+
+    spur = 20 log10(|2 pi advance(phi_s)| / 2 pi)  dBc
+
+so that 0.063 rad gives -40 dBc. ``injection_figures`` gives g'(0), the
+corner, the static correction and the spur of a fit, the worst of its
+sides. The code rule (``code_rule``) takes each measured pw code's
+correction and t_align with e_0, and returns the largest code whose spur
+is -40 dBc or lower. It fails when no code is.

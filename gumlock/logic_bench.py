@@ -56,6 +56,7 @@ COLD_START_BUDGET = (
 TOTAL_CHECK = "total within 8 us"
 
 # sequencer states in status bits [7:4], and the search's recount of b
+STATE_BIAS    = 0
 STATE_SEARCH  = 1
 STATE_CLOSE   = 3
 STATE_COARSE  = 4
@@ -82,6 +83,12 @@ class LogicBenchError(RuntimeError):
 class ColdStart:
     total_us: float
     steps: list             # (name, us, budget_us) in order
+
+
+@dataclass
+class Bypass:
+    high_us: float          # first rise of tail_bypass to its next fall, None without both
+    faults: list            # instants (ps) at which tail_bypass broke its rule
 
 
 # ----------------------------------------------------------------------------
@@ -128,6 +135,43 @@ def cold_start_marks(transitions, release_ps):
             raise LogicBenchError(f"{signal} never reached {value}, so the step {step} has no start")
         marks[step] = entries[0]
     return marks
+
+
+def bypass_check(transitions):
+    """tail_bypass against its rule: high while bias_en is high and the
+    sequencer is in its bias step, low in every other state and in reset.
+    The rule is judged after each instant at which a sample changed."""
+    rows = _checked(transitions)
+    signals = ("bias_en", "state", "tail_bypass")
+    levels, faults = {}, []
+    biased = left = False
+    index = 0
+    while index < len(rows):
+        time = rows[index][0]
+        while index < len(rows) and rows[index][0] == time:
+            levels[rows[index][1]] = rows[index][2]
+            index += 1
+        if not all(name in levels for name in signals):
+            continue
+        biasing = bool(levels["bias_en"]) and levels["state"] == STATE_BIAS
+        biased |= biasing
+        left |= biased and bool(levels["bias_en"]) and not biasing
+        if bool(levels["tail_bypass"]) != biasing:
+            faults.append(time)
+
+    missing = [name for name in signals if name not in levels]
+    if missing:
+        raise LogicBenchError(f"no samples of {', '.join(missing)}")
+    if not left:
+        raise LogicBenchError("the run does not hold the bias step and a state after it")
+
+    high_us = None
+    starts = rises(rows, "tail_bypass")
+    if starts:
+        ends = [time for time, name, value in rows if name == "tail_bypass" and not value and time > starts[0]]
+        if ends:
+            high_us = (ends[0] - starts[0]) / PS_PER_US
+    return Bypass(high_us, faults)
 
 
 def edge_offsets_ps(edges_s, first_ref2_s, period_s):

@@ -11,6 +11,7 @@ module gumlock_logic (
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
     output logic       bias_en,
+    output logic       tail_bypass,   // shorts the tail bias filter's resistor, high in the bias step only
     output logic [3:0] band,
     output logic [1:0] m,             // divider ratio M - 13
     output logic [2:0] pw,
@@ -135,6 +136,7 @@ module gumlock_logic (
         .search_run    (search_run),
         .detect_mode   (detect_mode),
         .bias_en       (bias_en),
+        .tail_bypass   (tail_bypass),
         .preset        (preset),
         .cp_en         (cp_en_seq),
         .inj_en        (inj_en_seq),

@@ -18,6 +18,7 @@ module sequencer (
     output logic       search_run,
     output logic [1:0] detect_mode,
     output logic       bias_en,
+    output logic       tail_bypass,
     output logic       preset,
     output logic       cp_en,
     output logic       inj_en,
@@ -41,10 +42,12 @@ module sequencer (
     localparam logic [1:0] MODE_FINE   = 2'd2;
     localparam logic [1:0] MODE_TRACK  = 2'd3;
 
-    // Cycles of ref2 in each timed state. A preset before a closure on a kept
-    // band lasts 384 cycles, about four R1 C1 time constants at ss, so C1
-    // returns to vmid as it does during a full search.
-    localparam logic [8:0] BIAS_CYCLES   = 9'd96;
+    // Cycles of ref2 in each timed state. The bias step lasts 480 cycles, since
+    // the bias branch (35 uA at ss) needs about 1.4 us to charge the 30 pF of
+    // the tail bias filter through its bypass. A preset before a closure on a kept band
+    // lasts 384 cycles, about four R1 C1 time constants at ss, so C1 returns
+    // to vmid as it does during a full search.
+    localparam logic [8:0] BIAS_CYCLES   = 9'd480;
     localparam logic [8:0] PRESET_CYCLES = 9'd384;
     localparam logic [8:0] CLOSE_CYCLES  = 9'd160;
     localparam logic [8:0] SETTLE_CYCLES = 9'd32;
@@ -153,13 +156,16 @@ module sequencer (
     // ------------------------------------------------------------------------
 
     // Outputs are decoded from the next state and registered, so the analog
-    // controls change with the state and never glitch.
+    // controls change with the state and never glitch. tail_bypass is high in
+    // the bias step and low in every other state and in reset, so the tail
+    // bias filter's resistor is shorted only while its capacitor charges.
     always_ff @(posedge ref2 or negedge rst_n)
         if (!rst_n) begin
             state       <= BIAS;
             timer       <= duration(BIAS);
             retried     <= 1'b0;
             bias_en     <= 1'b0;
+            tail_bypass <= 1'b0;
             preset      <= 1'b1;
             cp_en       <= 1'b0;
             inj_en      <= 1'b0;
@@ -170,6 +176,7 @@ module sequencer (
             timer       <= timer_next;
             retried     <= retried_next;
             bias_en     <= 1'b1;
+            tail_bypass <= state_next == BIAS;
             preset      <= ~closed(state_next);
             cp_en       <= closed(state_next);
             inj_en      <= injecting(state_next);

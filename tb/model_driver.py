@@ -26,7 +26,7 @@ EDGE_DELAY_PS = 100
 CONTROL = 0
 STATUS  = 3
 
-OUTPUTS = ("bias_en", "band", "m", "pw", "steer_alt", "preset", "cp_en", "inj_en",
+OUTPUTS = ("bias_en", "tail_bypass", "band", "m", "pw", "steer_alt", "preset", "cp_en", "inj_en",
            "lock", "ref_lost", "search_fail", "monitor_flag")
 
 

@@ -26,6 +26,7 @@ module reset_test;
     logic [7:0] reg_wdata;
     logic [7:0] reg_rdata;
     logic       bias_en;
+    logic       tail_bypass;
     logic [3:0] band;
     logic [1:0] m;
     logic [2:0] pw;
@@ -77,9 +78,9 @@ module reset_test;
     // Every output bit is copied into a variable and tested alone, and the
     // read port is tested at every address.
     task automatic check_outputs();
-        logic [17:0] pins;
+        logic [18:0] pins;
         logic [7:0]  read;
-        pins = {bias_en, band, m, pw, steer_alt, preset, cp_en, inj_en,
+        pins = {bias_en, tail_bypass, band, m, pw, steer_alt, preset, cp_en, inj_en,
                 lock, ref_lost, search_fail, monitor_flag};
         for (int i = 0; i < $bits(pins); i++)
             if ($isunknown(pins[i])) unknown_bits++;

@@ -116,6 +116,17 @@ def no_lock(record, driver, label=""):
     record["summary"] = text
 
 
+def bypass_rule(record, driver):
+    """tail_bypass high through the bias step and low in reset and every
+    other state, over the samples of the run so far."""
+    bypass = bench.bypass_check(driver.transitions)
+    if bypass.faults:
+        first = (bypass.faults[0] - driver.release_ps) / bench.PS_PER_US
+        record.check(False, f"tail_bypass off its rule {first:+.3f} us from the release, "
+                            f"at {len(bypass.faults)} sampled changes in all")
+    return bypass
+
+
 async def to_lock(driver, fit=None):
     """Reset, then run until lock; the lock time in us from the release, or None."""
     await driver.reset(fit)
@@ -203,6 +214,9 @@ async def cold_start_steps(dut):
         result = bench.cold_start_steps(marks)
         for name, time, budget in result.steps:
             record.line(f"{name:<26} {time:6.2f} us   budget {budget:5.2f} us")
+        bypass = bypass_rule(record, driver)
+        if bypass.high_us is not None:
+            record.line(f"{'tail_bypass high':<26} {bypass.high_us:6.2f} us")
         record.check(result.total_us <= us(LOCK_BUDGET),
                      f"{bench.TOTAL_CHECK}: {result.total_us:.2f} us")
         record["summary"] = f"{result.total_us:.2f} us to lock, budget {bench.cold_start_budget_us():.2f} us"
@@ -289,6 +303,7 @@ async def monitor_quiet_100us(dut):
         drops = bench.falls_after(driver.transitions, "lock", start)
         record.check(flags == 0, f"{flags} monitor flags in lock")
         record.check(drops == 0, f"lock dropped {drops} times")
+        bypass_rule(record, driver)
         record["summary"] = f"lock {lock_us:.2f} us, then {us(QUIET_CYCLES):.0f} us: {flags} flags, {drops} lock drops"
     await run_case(dut, "monitor_quiet_100us", body)
 

@@ -2,12 +2,19 @@
 # test_fits.py    staircase, alignment and model comparison measurements
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import inspect
+import math
+import types
+
 import numpy as np
 import pytest
 
-from gumlock import measure
+from gumlock import measure, model, spice
 from gumlock.bench import common, fits, loop, ring_band
 from gumlock.bench import model as model_bench
+
+CASES = spice.ROOT / "tests" / "cases"
 
 
 # ----------------------------------------------------------------------------
@@ -107,6 +114,142 @@ def test_pump_figures_parsed_and_missing_one_fails(monkeypatch):
         fits.pump(None)
 
 
+def test_printed_figure_once_finite_and_a_number():
+    assert fits.printed("a = 1\nreset_ps = 4.8218000000e+01\n", "reset_ps", "PFD reset") == pytest.approx(48.218)
+    for text in ("reset_ps = 4.8e+01\nreset_ps = 4.9e+01", "reset = 4.8e+01", "reset_ps = 4.8x", "reset_ps = nan",
+                 "reset_ps = inf", "reset_ps = ", ""):
+        with pytest.raises(common.BenchError, match="reset_ps"):
+            fits.printed(text, "reset_ps", "PFD reset")
+
+
+# ----------------------------------------------------------------------------
+# PFD reset
+# ----------------------------------------------------------------------------
+
+def test_pfd_reset_from_the_reset_bench(monkeypatch):
+    printed = "up_width_ps = 4.8218000000e+01\ndn_width_ps = 4.8218000000e+01\nreset_ps = 4.8218000000e+01\n"
+    decks = []
+
+    def run(ctx, name, deck):
+        decks.append(deck)
+        return None, printed
+
+    monkeypatch.setattr(fits.spice, "run", run)
+    assert fits.pfd_reset(None) == pytest.approx(48.218e-12, rel=1e-9)
+    assert "reset_ps" in decks[0] and "* cells: pfd" in decks[0]
+
+
+@pytest.mark.parametrize("printed", [
+    "reset_ps = 4.8e+01\nreset_ps = 4.8e+01",
+    "up_width_ps = 4.8e+01",
+    "reset_ps = garbled",
+    "reset_ps = nan",
+    "reset_ps = 4.8e+03",
+    "reset_ps = 1.0e+00",
+    "reset_ps = -4.8e+01",
+])
+def test_pfd_reset_fails_on_a_missing_or_insane_width(monkeypatch, printed):
+    monkeypatch.setattr(fits.spice, "run", lambda ctx, name, deck: (None, printed))
+    with pytest.raises(common.BenchError):
+        fits.pfd_reset(None)
+
+
+# ----------------------------------------------------------------------------
+# Loop filter
+# ----------------------------------------------------------------------------
+
+def test_loop_filter_values_scaled_for_the_corner():
+    text = (CASES / "loopfilter_good.sp").read_text()
+    values = fits.filter_values(text, 1.0, 1.0)
+    assert values == pytest.approx({"r1": 12e3, "c1": 25e-12, "c2": 1.5e-12})
+    scaled = fits.filter_values(text, 1.2, 0.8)
+    assert scaled == pytest.approx({"r1": 14.4e3, "c1": 20e-12, "c2": 1.2e-12})
+
+
+def test_loop_filter_of_the_block_at_each_corner():
+    found = {name: fits.loop_filter(types.SimpleNamespace(corner=spice.corner(name))) for name in ("tt", "ss", "ff")}
+    assert all(value > 0 for value in found["tt"].values())
+    assert found["ss"]["r1"] / found["tt"]["r1"] == pytest.approx(spice.corner("ss").res_scale)
+    assert found["ff"]["c1"] / found["tt"]["c1"] == pytest.approx(spice.corner("ff").cap_scale)
+    assert found["ff"]["c2"] / found["tt"]["c2"] == pytest.approx(spice.corner("ff").cap_scale)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("loopfilter_missing_c2.sp", "no C2"),
+    ("loopfilter_garbled_r1.sp", "5x0"),
+    ("loopfilter_unscaled_c1.sp", "cap_scale"),
+    ("loopfilter_wrong_scale.sp", "res_scale"),
+    ("loopfilter_twice.sp", "twice"),
+    ("loopfilter_no_subckt.sp", "0 loopfilter subcircuits"),
+])
+def test_loop_filter_garbled_netlist_fails(case, message):
+    with pytest.raises(common.BenchError, match=message):
+        fits.filter_values((CASES / case).read_text(), 1.0, 1.0)
+
+
+def test_loop_filter_rejects_a_garbled_scale():
+    text = (CASES / "loopfilter_good.sp").read_text()
+    for res_scale, cap_scale in ((math.nan, 1.0), (1.0, 0.0), ("1.0", 1.0)):
+        with pytest.raises(common.BenchError, match="scale"):
+            fits.filter_values(text, res_scale, cap_scale)
+
+
+def test_spice_numbers_with_their_suffixes():
+    assert fits.spice_number("5k") == pytest.approx(5e3)
+    assert fits.spice_number("2.7p") == pytest.approx(2.7e-12)
+    assert fits.spice_number("1MEG") == pytest.approx(1e6)
+    assert fits.spice_number("3m") == pytest.approx(3e-3)
+    assert fits.spice_number(".5u") == pytest.approx(5e-7)
+    assert fits.spice_number("1.5e-12") == pytest.approx(1.5e-12)
+    for text in ("", "5e", "4x0p", "k5", "5 k"):
+        with pytest.raises(common.BenchError):
+            fits.spice_number(text)
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+PUMPED = {"iup_ua_0p35": 14.0, "idn_ua_0p35": 13.0, "leak_na_0p35": -2.0, "offset_fc_0p35": 0.08}
+COEFFICIENTS = (-0.002, 0.0, -0.0116, 0.0, 0.0005)
+
+
+def fit_at(corner, reset):
+    ctx = types.SimpleNamespace(corner=spice.corner(corner))
+    curves = {6: model.Tuning((0.25, 0.35, 0.45), (3.8e9, 4.6e9, 5.32e9))}
+    return fits.build_fit(ctx, 15, 6, curves, COEFFICIENTS, -5e-12, 200e-12, 0.35, PUMPED, reset)
+
+
+def test_build_fit_takes_the_measured_reset_and_the_netlist_filter():
+    fit = fit_at("ss", 65e-12)
+    assert fit.pfd_reset == 65e-12
+    values = fits.loop_filter(types.SimpleNamespace(corner=spice.corner("ss")))
+    assert (fit.r1, fit.c1, fit.c2) == (values["r1"], values["c1"], values["c2"])
+    # the pump bench's 80 ps overlap of 1 uA more up takes out its whole 0.08 fC,
+    # whatever the PFD's reset width
+    assert fit.leakage == pytest.approx(-2e-9, rel=1e-9)
+    assert fit_at("ss", 40e-12).leakage == pytest.approx(-2e-9, rel=1e-9)
+    assert fit.i_up == pytest.approx(14e-6) and fit.i_dn == pytest.approx(13e-6)
+
+
+def test_build_fit_needs_a_reset_width():
+    assert inspect.signature(fits.build_fit).parameters["pfd_reset"].default is inspect.Parameter.empty
+    for reset in (None, math.nan, math.inf, "48p", 0.0, 1e-9):
+        with pytest.raises(common.BenchError, match="reset"):
+            fit_at("tt", reset)
+
+
+def test_pfd_error_from_the_pump_figures():
+    # 1 uA more up over a 50 ps reset less 2 nA over 3.2 ns: 0.0436 fC, made up by down alone
+    expected = (1e-6 * 50e-12 - 2e-9 * 3.2e-9) / 13e-6
+    assert fits.pfd_error(PUMPED, 50e-12) == pytest.approx(expected, rel=1e-9)
+    # more down than up turns its sign
+    swapped = dict(PUMPED, iup_ua_0p35=13.0, idn_ua_0p35=14.0, leak_na_0p35=0.0, offset_fc_0p35=-0.08)
+    assert fits.pfd_error(swapped, 50e-12) == pytest.approx(-1e-6 * 50e-12 / 13e-6, rel=1e-9)
+    with pytest.raises(common.BenchError):
+        fits.pfd_error(PUMPED, None)
+
+
 # ----------------------------------------------------------------------------
 # Model comparison
 # ----------------------------------------------------------------------------
@@ -161,9 +304,8 @@ def test_fdiv_delay_rejects_garbled_input():
 
 
 def run_at(ratio_m, coefficients, centre, ref2_delay, fdiv_delay):
-    from gumlock.bench import injection
-    curve = injection.Curve(2, 1, np.array([]), np.array([]), [], 30e-12, centre, 0, np.array(coefficients))
-    return model_bench.Injection(ratio_m, 5, 0.35, curve, ref2_delay, fdiv_delay, 0.0)
+    return types.SimpleNamespace(ratio_m=ratio_m, band=5, coefficients=np.array(coefficients), centre=centre,
+                                 ref2_delay=ref2_delay, fdiv_delay=fdiv_delay)
 
 
 def test_interpolated_ratio_lies_between_in_ring_period():
@@ -171,12 +313,14 @@ def test_interpolated_ratio_lies_between_in_ring_period():
     high = run_at(15, [0.0, 0.0, -0.014, 0.0, 0.0], 58e-12, 164e-12, 212e-12)
     middle = model_bench.interpolated(low, high, 14, 6)
     share = (1 / 7.0 - 1 / 7.5) / (1 / 6.5 - 1 / 7.5)
-    assert middle.curve.coefficients[2] == pytest.approx(-0.014 + share * 0.004)
+    assert middle.coefficients[2] == pytest.approx(-0.014 + share * 0.004)
     assert middle.fdiv_delay == pytest.approx(212e-12 + share * 18e-12)
+    assert middle.centre == pytest.approx(58e-12 + share * 2e-12)
     assert middle.band == 6 and middle.ratio_m == 14
     # the same in the other order
     again = model_bench.interpolated(high, low, 14, 6)
-    assert again.curve.coefficients[2] == pytest.approx(middle.curve.coefficients[2])
+    assert again.coefficients[2] == pytest.approx(middle.coefficients[2])
+    assert again.t_align == pytest.approx(middle.t_align)
 
 
 def test_interpolated_ratio_outside_fails():
@@ -207,3 +351,47 @@ def test_tracking_bandwidth_rejects_a_dead_pump():
     fit.i_up = fit.i_dn = 0.0
     with pytest.raises(common.BenchError):
         fits.tracking_bandwidth(fit, 0.35)
+
+
+def analytic_loop(gain=2e9):
+    """C1 = 15 C2, so the zero and the pole lie a factor of 4 either side of
+    their geometric mean, and the pump current puts unity gain there: the
+    margin is atan(4) - atan(1/4), 61.93 degrees."""
+    fit = model.Fit.from_json(CASES / "model_fit_tt.json")
+    r1, c2 = 10e3, 2e-12
+    c1 = 15 * c2
+    total, series = c1 + c2, c1 * c2 / (c1 + c2)
+    omega = 1 / (r1 * math.sqrt(c1 * series))
+    current = fit.ratio_m * total * omega ** 2 / (4 * 2e9)
+    tuning = model.Tuning((0.2, 0.5), (4.0e9, 4.0e9 + 0.3 * gain))
+    fit = dataclasses.replace(fit, r1=r1, c1=c1, c2=c2, i_up=current, i_dn=current, tunings={6: tuning})
+    return fit, omega / (2 * math.pi)
+
+
+def test_tracking_loop_of_an_analytic_filter():
+    fit, unity = analytic_loop()
+    assert unity == pytest.approx(2.122e6, rel=1e-3)
+    bandwidth, margin = fits.tracking_loop(fit, 0.35)
+    assert bandwidth == pytest.approx(unity, rel=1e-9)
+    assert margin == pytest.approx(math.degrees(math.atan(4) - math.atan(0.25)), abs=1e-6)
+    assert margin == pytest.approx(61.93, abs=0.01)
+    assert fits.tracking_bandwidth(fit, 0.35) == bandwidth
+    assert fits.tracking_phase_margin(fit, 0.35) == margin
+
+
+def test_tracking_loop_moves_with_twice_or_half_the_gain():
+    # |L| = (K / K0) (1 / x^2) |1 + 4jx| / (4 |1 + jx/4|) = 1 at x = 1.8347 for 2 K0 and 0.5450 for K0 / 2,
+    # both with atan(4x) - atan(x/4) = 57.60 degrees
+    fit, unity = analytic_loop()
+    for gain, ratio in ((4e9, 1.8347), (1e9, 0.54505)):
+        changed, _ = analytic_loop(gain)
+        bandwidth, margin = fits.tracking_loop(changed, 0.35)
+        assert bandwidth / unity == pytest.approx(ratio, rel=1e-4)
+        assert margin == pytest.approx(57.60, abs=0.01)
+
+
+def test_tracking_phase_margin_rejects_a_dead_pump():
+    fit, _ = analytic_loop()
+    fit.i_up = fit.i_dn = 0.0
+    with pytest.raises(common.BenchError):
+        fits.tracking_phase_margin(fit, 0.35)

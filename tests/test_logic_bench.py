@@ -18,6 +18,10 @@ CASES = Path(__file__).parent / "cases"
 # step starts in ps: each step lasts its budget plus 1000 ps times its index
 BUDGET_PS = [cycles * 3200 for _, cycles in bench.COLD_START_BUDGET]
 
+# The RTL's bias step outlasts its budget, so that the tail bias filter
+# charges through its bypass.
+RTL_CYCLES = dict(bench.COLD_START_BUDGET, bias=480)
+
 
 def marks_from(lengths, start=50_000):
     names = [name for name, _ in bench.COLD_START_BUDGET] + ["lock"]
@@ -106,6 +110,74 @@ def test_marks_need_every_step():
     rows[3], rows[4] = rows[4], rows[3]
     with pytest.raises(LogicBenchError, match="time order"):
         bench.cold_start_marks(rows, 0)
+
+
+# ----------------------------------------------------------------------------
+# Tail bypass
+# ----------------------------------------------------------------------------
+
+def start_up(rise=13_000, fall=1_238_000):
+    """Samples of a start whose ref2 domain leaves reset at 13 000 ps and
+    whose search begins at 1 238 000 ps, with lock at 5 us."""
+    rows = [(0, "bias_en", 0), (0, "state", 0), (0, "tail_bypass", 0),
+            (13_000, "bias_en", 1), (rise, "tail_bypass", 1),
+            (1_238_000, "state", 1), (fall, "tail_bypass", 0), (5_000_000, "state", 7)]
+    return sorted(rows, key=lambda row: row[0])
+
+
+def test_bypass_on_its_rule():
+    result = bench.bypass_check(start_up())
+    assert result.faults == []
+    assert result.high_us == pytest.approx(1.225)
+
+
+@pytest.mark.parametrize("rise, fall, faults", [
+    (16_200, 1_238_000, [13_000]),              # rises a cycle late
+    (13_000, 1_241_200, [1_238_000]),           # falls a cycle late
+    (13_000, 1_234_800, [1_234_800]),           # falls a cycle early
+])
+def test_bypass_off_by_a_cycle(rise, fall, faults):
+    result = bench.bypass_check(start_up(rise, fall))
+    assert result.faults == faults
+    assert result.high_us == pytest.approx((fall - rise) / 1e6)
+
+
+def test_bypass_high_in_reset_or_in_lock():
+    rows = sorted(start_up() + [(5_000, "tail_bypass", 1)], key=lambda row: row[0])
+    assert bench.bypass_check(rows).faults == [5_000]
+    rows = start_up() + [(6_000_000, "tail_bypass", 1)]
+    result = bench.bypass_check(rows)
+    assert result.faults == [6_000_000]
+    assert result.high_us == pytest.approx(1.225)
+
+
+def test_bypass_inverted():
+    rows = [(time, name, 1 - value if name == "tail_bypass" else value) for time, name, value in start_up()]
+    result = bench.bypass_check(rows)
+    assert result.faults == [0, 13_000, 1_238_000, 5_000_000]
+    assert result.high_us == pytest.approx(0.013)
+
+
+def test_bypass_stuck_low():
+    rows = [row for row in start_up() if row[1] != "tail_bypass" or row[0] == 0]
+    result = bench.bypass_check(rows)
+    assert result.faults == [13_000]
+    assert result.high_us is None
+
+
+def test_bypass_needs_its_samples():
+    with pytest.raises(LogicBenchError, match="tail_bypass"):
+        bench.bypass_check([row for row in start_up() if row[1] != "tail_bypass"])
+    with pytest.raises(LogicBenchError, match="state"):
+        bench.bypass_check([row for row in start_up() if row[1] != "state"])
+    with pytest.raises(LogicBenchError, match="bias step"):
+        bench.bypass_check([row for row in start_up() if row[0] < 1_000_000])
+    rows = start_up()
+    rows[4] = (13_000, "tail_bypass", float("nan"))
+    with pytest.raises(LogicBenchError, match="tail_bypass value"):
+        bench.bypass_check(rows)
+    with pytest.raises(LogicBenchError, match="garbled"):
+        bench.bypass_check(start_up() + [(6_000_000, "tail_bypass")])
 
 
 # ----------------------------------------------------------------------------
@@ -348,10 +420,11 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 
 def test_cold_start_on_the_typed_in_fit(tmp_path):
     result = bench.cold_start(Fit.from_json(bench.FIT_TT), tmp_path)
-    assert 4.81 <= result.total_us <= 4.9
+    assert 6.03 <= result.total_us <= 6.12
     assert result.total_us == pytest.approx(sum(time for _, time, _ in result.steps))
     for name, time, budget in result.steps:
-        assert time == pytest.approx(budget, abs=0.02), name
+        assert time == pytest.approx(RTL_CYCLES[name] * 3.2e-3, abs=0.02), name
+        assert budget == pytest.approx(dict(bench.COLD_START_BUDGET)[name] * 3.2e-3)
 
 
 def test_a_garbled_fit_stops_the_case(tmp_path):

@@ -63,11 +63,12 @@ def test_tuning_piecewise_matches_pchip():
 
 
 def test_correction_agrees_with_the_injection_bench_curve():
-    from gumlock.bench.injection import Curve
+    from gumlock.bench.injection import Curve, stable_null
     for coefficients in [(-0.002, 0.0003, -0.0116, 0.0, 0.0005), (0.001, 0.01, 0.004, -0.002, 0.001)]:
         curve = Curve(0, 1, None, None, None, 0, 0, 0, coefficients=np.array(coefficients))
         correction = Correction(coefficients)
-        assert correction.null == pytest.approx(curve.null, abs=1e-5)
+        # the bench's zero finder on the whole correction, mean included
+        assert correction.null == pytest.approx(stable_null(curve.at, 721), abs=1e-5)
         assert correction.peak == pytest.approx(curve.peak, rel=1e-9)
         assert correction(0.3) == pytest.approx(float(curve.at(0.3)), rel=1e-12)
 
@@ -78,11 +79,23 @@ def test_correction_null_slope_and_peak():
     assert sine.slope == pytest.approx(2 * math.pi * 0.01, rel=1e-9)
     assert sine.peak == pytest.approx(2 * math.pi * 0.01, rel=1e-6)
 
-    # A cosine falls through zero at a quarter cycle, not at three quarters
+    # A cosine with a mean falls through zero where 0.02 cos = -0.003, past
+    # a quarter cycle, and not at the rising zero before three quarters
     cosine = Correction((0.003, 0.02, 0.0, 0.0, 0.0))
-    assert cosine.null == pytest.approx(0.25, abs=1e-9)
-    assert cosine.slope == pytest.approx(2 * math.pi * 0.02, rel=1e-9)
-    assert cosine(0.25) == pytest.approx(0.003, abs=1e-12)
+    crossing = math.acos(-0.15) / (2 * math.pi)
+    assert cosine.null == pytest.approx(crossing, abs=1e-9)
+    assert cosine.null == pytest.approx(0.27396, abs=1e-5)
+    assert cosine.slope == pytest.approx(2 * math.pi * 0.02 * math.sqrt(1 - 0.15 ** 2), rel=1e-9)
+    assert cosine(cosine.null) == pytest.approx(0.0, abs=1e-12)
+    assert cosine.peak == pytest.approx(2 * math.pi * 0.02, rel=1e-6)
+
+    # the mean moves the null the other way when its sign turns
+    assert Correction((-0.003, 0.02, 0.0, 0.0, 0.0)).null == pytest.approx(math.acos(0.15) / (2 * math.pi), abs=1e-9)
+
+
+def test_correction_with_its_mean_beyond_its_swing_has_no_null():
+    with pytest.raises(ModelError, match="no stable null"):
+        Correction((0.012, 0.0, -0.01, 0.0, 0.0))
 
 
 def test_fit_round_trip(fit, tmp_path):
@@ -348,3 +361,181 @@ def test_worst_picks_the_larger_in_both_orders():
         worst({"tt": {"own": 1e-12}})
     with pytest.raises(ModelError):
         worst({})
+
+
+def test_budget_lines_of_the_architecture(fit, noise):
+    lines = model.BUDGET_LINES
+    # the table's lines add in power to its 1.3 ps total
+    assert math.sqrt(sum(line ** 2 for line in lines.values())) == pytest.approx(1.3e-12, abs=0.01e-12)
+    assert set(lines) == set(model.SOURCES)
+    result = model.budget(fit, noise)
+    found = model.against_budget(result)
+    assert found["pump"] == (pytest.approx(result["pump"]), 0.3e-12)
+    assert found["ring"][1] == 1.2e-12
+
+
+def test_budget_lines_reject_a_missing_or_garbled_figure():
+    figures = {source: 1e-13 for source in model.SOURCES}
+    assert model.against_budget(figures)["outbuf"] == (1e-13, 0.1e-12)
+    del figures["pump"]
+    with pytest.raises(ModelError, match="pump"):
+        model.against_budget(figures)
+    figures["pump"] = math.nan
+    with pytest.raises(ModelError, match="pump"):
+        model.against_budget(figures)
+    figures["pump"] = -1e-13
+    with pytest.raises(ModelError, match="pump"):
+        model.against_budget(figures)
+
+
+# ----------------------------------------------------------------------------
+# Injection figures and the code rule
+# ----------------------------------------------------------------------------
+
+F_O = 4.6875e9
+
+
+def test_pfd_error_from_mismatch_and_leakage():
+    # 2 uA more up than down over a 50 ps reset: 0.1 fC, made up by 5.56 ps of down alone
+    assert model.pfd_error(20e-6, 18e-6, 50e-12, 0.0, 625e6) == pytest.approx(1e-16 / 18e-6, rel=1e-12)
+    # 10 nA out of vctrl over 3.2 ns takes 0.032 fC of it back
+    assert model.pfd_error(20e-6, 18e-6, 50e-12, -10e-9, 625e6) == pytest.approx(0.068e-15 / 18e-6, rel=1e-9)
+    # more down than up: up alone makes it up, so the error turns negative
+    assert model.pfd_error(18e-6, 20e-6, 50e-12, 0.0, 625e6) == pytest.approx(-1e-16 / 18e-6, rel=1e-12)
+    assert model.pfd_error(18e-6, 18e-6, 50e-12, 0.0, 625e6) == 0.0
+
+
+@pytest.mark.parametrize("arguments, field", [
+    ((20e-6, 0.0, 50e-12, 0.0, 625e6), "i_dn"),
+    ((20e-6, 18e-6, math.nan, 0.0, 625e6), "pfd_reset"),
+    ((20e-6, 18e-6, 50e-12, math.nan, 625e6), "leakage"),
+    ((20e-6, 18e-6, 50e-12, "1e-9", 625e6), "leakage"),
+])
+def test_pfd_error_rejects_garbled_input(arguments, field):
+    with pytest.raises(ModelError, match=field):
+        model.pfd_error(*arguments)
+
+
+def test_injection_corner_known_answers():
+    # g'(0) of 0.15 gives the architecture's 16 MHz
+    assert model.injection_corner(0.15) == pytest.approx(16.166e6, rel=1e-4)
+    # a weak slope is about g' f_ref / 2 pi
+    assert model.injection_corner(0.01) == pytest.approx(0.01 * 625e6 / (2 * math.pi), rel=0.01)
+    assert model.injection_corner(0.02) / model.injection_corner(0.01) == pytest.approx(2.0, rel=0.01)
+    assert model.injection_corner(0.15, 312.5e6) == pytest.approx(8.083e6, rel=1e-4)
+    for slope in (0.0, -0.05, 1.0, 1.5, math.nan):
+        with pytest.raises(ModelError, match="slope"):
+            model.injection_corner(slope)
+
+
+def test_static_correction_at_the_alignment():
+    sine = Correction((0.0, 0.0, -0.01, 0.0, 0.0))
+    # t_align of -T_o/12 holds the ring a twelfth of a cycle ahead of the null, where the pulse retards it
+    assert model.static_phase(sine, -1 / (12 * F_O), F_O) == pytest.approx(1 / 12)
+    assert model.static_correction(sine, -1 / (12 * F_O), F_O) == pytest.approx(-2 * math.pi * 0.005, rel=1e-9)
+    assert model.static_correction(sine, 1 / (12 * F_O), F_O) == pytest.approx(2 * math.pi * 0.005, rel=1e-9)
+    # the PFD's static error moves the ring as t_align does with the other sign
+    assert model.static_correction(sine, 0.0, F_O, 1 / (12 * F_O)) == pytest.approx(-2 * math.pi * 0.005, rel=1e-9)
+    assert model.static_correction(sine, 10e-12, F_O, 10e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_static_correction_holds_the_mean():
+    # zero of the whole correction at asin(0.4) / 2 pi, and -0.006 cycles at a quarter cycle
+    shifted = Correction((0.004, 0.0, -0.01, 0.0, 0.0))
+    null = math.asin(0.4) / (2 * math.pi)
+    assert shifted.null == pytest.approx(null, abs=1e-9)
+    assert model.static_correction(shifted, 0.0, F_O) == pytest.approx(0.0, abs=1e-12)
+    t_align = -(0.25 - null) / F_O
+    assert model.static_correction(shifted, t_align, F_O) == pytest.approx(-2 * math.pi * 0.006, rel=1e-6)
+    assert model.spur_dbc(model.static_correction(shifted, t_align, F_O)) == pytest.approx(-44.44, abs=0.01)
+
+
+def test_spur_estimate_known_answers():
+    assert model.spur_dbc(0.063) == pytest.approx(-40.0, abs=0.03)
+    assert model.spur_dbc(-0.063) == model.spur_dbc(0.063)
+    assert model.spur_dbc(0.0315) == pytest.approx(-46.0, abs=0.03)
+    assert model.spur_dbc(2 * math.pi * 0.001) == pytest.approx(-60.0, abs=1e-9)
+    assert model.spur_dbc(0.0) == -math.inf
+    with pytest.raises(ModelError):
+        model.spur_dbc(math.nan)
+
+
+def sines(amplitudes, t_align):
+    return {code: (Correction((0.0, 0.0, -amplitude, 0.0, 0.0)), t_align) for code, amplitude in amplitudes.items()}
+
+
+def test_code_rule_largest_code_within_the_limit_in_either_order():
+    # at a twelfth of a cycle the static correction is half the amplitude
+    amplitudes = {0: 0.006, 1: 0.010, 2: 0.016, 3: 0.026, 4: 0.040}
+    codes = sines(amplitudes, -1 / (12 * F_O))
+    assert model.code_rule(codes, F_O) == 2
+    assert model.code_rule(dict(reversed(list(codes.items()))), F_O) == 2
+    # t_align of the other sign retards instead, the same size
+    assert model.code_rule(sines(amplitudes, 1 / (12 * F_O)), F_O) == 2
+    # a PFD error equal to t_align puts every code at its null
+    assert model.code_rule(codes, F_O, error=-1 / (12 * F_O)) == 4
+    # twice the t_align, 0.87 of the amplitude, leaves codes 0 and 1
+    assert model.code_rule(sines(amplitudes, -1 / (6 * F_O)), F_O) == 1
+
+
+def test_code_rule_takes_the_largest_allowed_code_past_a_refused_one():
+    codes = sines({1: 0.010, 2: 0.030, 3: 0.030}, -1 / (12 * F_O))
+    codes[3] = (codes[3][0], -1 / (100 * F_O))
+    assert model.code_rule(codes, F_O) == 3
+    assert model.code_rule(dict(reversed(list(codes.items()))), F_O) == 3
+
+
+def test_code_rule_at_the_limit():
+    # a cosine of 0.01 cycles held a quarter cycle past its null gives exactly 0.01 cycles, -40 dBc
+    at_limit = Correction((0.0, 0.01, 0.0, 0.0, 0.0))
+    beyond = Correction((0.0, 0.0100001, 0.0, 0.0, 0.0))
+    t_align = -0.25 / F_O
+    assert model.spur_dbc(model.static_correction(at_limit, t_align, F_O)) == pytest.approx(-40.0, abs=1e-12)
+    assert model.code_rule({2: (at_limit, t_align), 3: (beyond, t_align)}, F_O) == 2
+    assert model.code_rule({3: (beyond, t_align), 2: (at_limit, t_align)}, F_O) == 2
+    with pytest.raises(ModelError, match="none within"):
+        model.code_rule({3: (beyond, t_align)}, F_O)
+
+
+@pytest.mark.parametrize("codes", [
+    {},
+    [(0, (Correction((0.0, 0.0, -0.01, 0.0, 0.0)), 0.0))],
+    {8: ((0.0, 0.0, -0.01, 0.0, 0.0), 0.0)},
+    {"2": ((0.0, 0.0, -0.01, 0.0, 0.0), 0.0)},
+    {2: ((0.0, 0.0, -0.01, 0.0, 0.0),)},
+    {2: ((0.0, 0.0, -0.01, 0.0, 0.0), math.nan)},
+    {2: ((0.0, 0.0, -0.01, 0.0), 0.0)},
+    {2: ((0.0, 0.0, -0.01, math.nan, 0.0), 0.0)},
+    {2: "correction"},
+])
+def test_code_rule_rejects_garbled_input(codes):
+    with pytest.raises(ModelError):
+        model.code_rule(codes, F_O)
+
+
+def test_code_rule_accepts_coefficients():
+    assert model.code_rule({1: ((0.0, 0.0, -0.01, 0.0, 0.0), 0.0)}, F_O) == 1
+
+
+def test_injection_figures_of_a_fit(fit):
+    figures = model.injection_figures(fit)
+    correction = fit.corrections["a"]
+    assert figures["slope"] == pytest.approx(correction.slope)
+    assert figures["corner_hz"] == pytest.approx(-math.log(1 - correction.slope) * fit.f_ref / (2 * math.pi))
+    # the static phase is the equilibrium's theta at the comparison
+    theta, _ = model.equilibrium(fit)
+    assert figures["static_rad"] == pytest.approx(2 * math.pi * correction(correction.null + theta), rel=1e-9)
+    assert figures["spur_dbc"] == pytest.approx(model.spur_dbc(figures["static_rad"]))
+
+
+def test_injection_figures_take_the_worse_side_in_either_order(fit):
+    weak = Correction((0.0, 0.0, -0.010, 0.0, 0.0))
+    strong = Correction((0.0, 0.0, -0.020, 0.0, 0.0))
+    found = []
+    for sides in ({"a": weak, "b": strong}, {"a": strong, "b": weak}):
+        found.append(model.injection_figures(dataclasses.replace(fit, corrections=sides, t_align=20e-12)))
+    for figures in found:
+        assert figures["slope"] == pytest.approx(weak.slope)
+        assert abs(figures["static_rad"]) == pytest.approx(abs(model.static_correction(
+            strong, 20e-12, fit.f_o, model.pfd_error(fit.i_up, fit.i_dn, fit.pfd_reset, fit.leakage, fit.f_ref))))
+    assert found[0] == found[1]

@@ -2,6 +2,7 @@
 # test_noise.py    impulse sensitivity, Hajimiri-Lee and edge jitter estimates
 # ----------------------------------------------------------------------------
 
+import json
 import math
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 from gumlock import spice
 from gumlock.bench import noise
 from gumlock.bench.noise import NoiseError
+from gumlock.model import ModelError, NoiseSources
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 200e-12
@@ -218,6 +220,106 @@ def test_split_without_flicker_raises():
     frequency = np.logspace(3, 9, 13)
     with pytest.raises(NoiseError, match="1/f"):
         noise.split(frequency, np.full(13, 4e-24))
+
+
+def test_envelope_of_white_and_flicker_is_the_spectrum_itself():
+    frequency = np.logspace(4, 8, 21)
+    white, flicker = noise.envelope(frequency, 4e-24 + 4e-18 / frequency)
+    assert white == pytest.approx(4e-24, rel=1e-6)
+    assert flicker == pytest.approx(4e-18, rel=1e-6)
+
+
+def test_envelope_bounds_a_spectrum_with_a_pole():
+    # 1/f below 50 kHz and 1/f^3 above: the flicker bound touches at 10 kHz
+    frequency = np.logspace(4, 8, 41)
+    density = 4e-18 / frequency / (1 + (frequency / 5e4) ** 2)
+    white, flicker = noise.envelope(frequency, density)
+    assert white == pytest.approx(0.0, abs=1e-30)
+    assert flicker == pytest.approx(4e-18 / 1.04, rel=1e-6)
+    assert np.all(white + flicker / frequency >= density * (1 - 1e-9))
+
+
+@pytest.mark.parametrize("end, white, flicker", [(0, 0.0, 2e-18), (-1, 1e-26, 1e-18)], ids=["low end", "high end"])
+def test_envelope_follows_the_point_that_stands_out(end, white, flicker):
+    frequency = np.logspace(4, 8, 21)
+    density = 1e-18 / frequency
+    density[end] *= 2
+    found = noise.envelope(frequency, density)
+    assert found[0] == pytest.approx(white, rel=1e-3, abs=1e-32)
+    assert found[1] == pytest.approx(flicker, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["nan", "negative", "short"])
+def test_envelope_garbled_input_raises(change):
+    frequency = np.logspace(4, 8, 21)
+    density = 1e-18 / frequency
+    if change == "nan":
+        density[3] = np.nan
+    elif change == "negative":
+        density[3] = -density[3]
+    else:
+        density = density[:-1]
+    with pytest.raises(NoiseError):
+        noise.envelope(frequency, density)
+
+
+def test_vtail_density_read_at_1_3_and_10_mhz():
+    # 10 nV/sqrt(Hz) at 1 MHz falling as 1/f, sampled five points a decade
+    table = noise.read_spectrum(CASES / "noise_vtail_spectrum.txt", ["onoise_spectrum"])
+    found = noise.density_at(table["frequency"], table["onoise_spectrum"], list(noise.VTAIL_AT.values()))
+    assert found == pytest.approx([10e-9, 10e-9 / 3, 1e-9], rel=1e-6)
+
+
+def test_vtail_spectrum_that_stops_at_2_mhz_raises():
+    table = noise.read_spectrum(CASES / "noise_vtail_spectrum_2mhz.txt", ["onoise_spectrum"])
+    with pytest.raises(NoiseError, match="does not reach 3e\\+06 Hz"):
+        noise.density_at(table["frequency"], table["onoise_spectrum"], list(noise.VTAIL_AT.values()))
+
+
+def test_vtail_density_below_the_spectrum_raises():
+    table = noise.read_spectrum(CASES / "noise_vtail_spectrum.txt", ["onoise_spectrum"])
+    with pytest.raises(NoiseError, match="does not reach"):
+        noise.density_at(table["frequency"], table["onoise_spectrum"], [1e3])
+
+
+def test_vtail_density_of_a_zero_spectrum_raises():
+    frequency = np.logspace(4, 8, 21)
+    with pytest.raises(NoiseError, match="positive"):
+        noise.density_at(frequency, np.zeros(21), [1e6])
+
+
+def test_bias_deck_runs_the_replica_with_the_bypass_open_past_10_mhz():
+    deck = noise.bias_deck()
+    assert "Xreplica vdd 0 ibias_ring vtail tail_bypass replica" in deck
+    assert "Vtail_bypass tail_bypass_src 0 {0*vdd}" in deck
+    assert "vctrl" not in deck
+    sweep = next(line for line in deck.splitlines() if line.startswith("noise v(vtail)"))
+    assert float(sweep.split()[-1]) > max(noise.VTAIL_AT.values())
+
+
+def estimate_fields():
+    data = json.loads((CASES / "model_noise_tt.json").read_text())
+    data.pop("comment", None)
+    return data | {"vtail_noise_1mhz_nv": 2.1, "vtail_noise_3mhz_nv": 0.68, "vtail_noise_10mhz_nv": 0.2}
+
+
+def test_estimate_carries_vtail_noise_in_its_table():
+    found = noise.Estimate.from_dict(estimate_fields())
+    assert isinstance(found, NoiseSources)
+    assert found.to_dict()["vtail_noise_3mhz_nv"] == pytest.approx(0.68)
+    assert found.vtail_noise() == {"vtail_noise_1mhz_nv": 2.1, "vtail_noise_3mhz_nv": 0.68, "vtail_noise_10mhz_nv": 0.2}
+    assert noise.Estimate.from_dict(found.to_dict()) == found
+
+
+@pytest.mark.parametrize("change", ["missing", "nan"])
+def test_estimate_without_vtail_noise_raises(change):
+    data = estimate_fields()
+    if change == "missing":
+        del data["vtail_noise_10mhz_nv"]
+    else:
+        data["vtail_noise_10mhz_nv"] = float("nan")
+    with pytest.raises(ModelError, match="vtail_noise_10mhz_nv"):
+        noise.Estimate.from_dict(data)
 
 
 def test_edge_jitter_of_a_plain_capacitance():

@@ -51,7 +51,7 @@ Vpw0      pw0       0 0
 
 Xbias     vdd 0 bias_en ibias_cp ibias_ring vmid bias
 Ncp_load  ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2
-Xring     vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div ring
+Xring     vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div 0 ring
 Cser_pins clk_ser   0 1.96f
 Cser_wire clk_ser   0 {4f*wire_scale}
 Cclk_div  clk_div   0 {1f*wire_scale}

@@ -115,7 +115,7 @@ def ring_fixture(band):
     which cuts the run time of these benches by half."""
     lines = ["Xbias vdd 0 bias_en ibias_cp ibias_ring vmid bias",
              "Ncp_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2",
-             logic_level("bias_en", 1)]
+             logic_level("bias_en", 1), logic_level("tail_bypass", 0)]
     lines += [logic_level(name, level) for name, level in zip(("b3", "b2", "b1", "b0"), band_bits(band))]
     lines += ["Cser_pins clk_ser 0 1.96f", "Cser_wire clk_ser 0 {4f*wire_scale}",
               "Cdiv_pin clk_div 0 2f", "Cdiv_wire clk_div 0 {1f*wire_scale}"]

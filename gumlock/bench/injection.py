@@ -93,12 +93,14 @@ def stable_null(function, points):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False, start=START):
+def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False, start=START, ref_delay=0.0,
+         inject=True):
     """The injection path on the ring. With divider, the divider takes the
-    ring's divider clock in place of its pin load, so fdiv can be timed."""
+    ring's divider clock in place of its pin load, so fdiv can be timed.
+    Without inject, inj_en stays low and the ring runs free."""
     stop = start + (pulses + 0.6) / common.F_REF
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}"]
-    body.append(common.reference_drive("ref_in", supply="vbench"))
+    body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
     fixture = common.ring_fixture(band)
     if divider:
         fixture = fixture.replace("Cdiv_pin clk_div 0 2f\n", "")
@@ -109,7 +111,8 @@ def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False,
     body += [common.logic_level(name, value) for name, value in levels.items()]
 
     # inj_en rises between reference edges, as the logic would set it
-    body.append(f"Vinj_en inj_en_src 0 pwl(0 0 {start - 1.2e-9:g} 0 {start - 1.18e-9:g} {{vdd}})")
+    level = "{vdd}" if inject else "0"
+    body.append(f"Vinj_en inj_en_src 0 pwl(0 0 {start - 1.2e-9:g} 0 {start - 1.18e-9:g} {level})")
     body.append("Rinj_en inj_en_src inj_en 200")
     body.append("Vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vdd})")
     body.append("Rrst rst_src rst_n 200")
@@ -118,7 +121,7 @@ def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False,
     body.append("Xrefcopy vdd 0 ref ref_n ref_copy outbuf")
     body.append("Xrefdiv2 vdd 0 ref_copy rst_n ref2 ref2_n refdiv2")
     body.append("Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen")
-    body.append("Xring vdd 0 vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_ser clk_div ring")
+    body.append("Xring vdd 0 vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_ser clk_div tail_bypass ring")
     if divider:
         body.append("Xdivider vdd 0 clk_div rst_n m1 m0 fdiv divider")
         body.append("Cfdiv_pins fdiv 0 1f")

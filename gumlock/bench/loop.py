@@ -18,8 +18,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import measure, model, spice
-from . import common, fits
-from .injection import characterise, choose_code, pulses
+from . import common, fits, held
+from .injection import pulses
 
 RATIO_M = 15
 PHASE_STEP = 0.25           # ring periods from the lock point at the first pulse
@@ -62,7 +62,7 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
     levels = dict(zip(("b3", "b2", "b1", "b0"), common.band_bits(band)))
     levels |= dict(zip(("pw2", "pw1", "pw0"), common.pw_bits(code)))
     levels |= {"m1": (ratio_m - 13) >> 1, "m0": (ratio_m - 13) & 1, "steer_alt": steer_alt, "preset": 0,
-               "bias_en": 1}
+               "bias_en": 1, "tail_bypass": 0}
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
     body += [common.logic_level(name, value) for name, value in levels.items()]
@@ -75,7 +75,7 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
     body.append("Rrst rst_src rst_n 200")
 
     body.append("Xtop vdd 0 ref_in clk_out ref2 fdiv b3 b2 b1 b0 m1 m0 pw2 pw1 pw0 "
-                "steer_alt inj_en cp_en preset rst_n bias_en gumlock")
+                "steer_alt inj_en cp_en preset rst_n bias_en tail_bypass gumlock")
     body.append(common.serializer_load("clk_out", supply="vbench"))
     body.append("Clogic_ref2 ref2 0 {1f*wire_scale}")
     body.append("Clogic_fdiv fdiv 0 {1f*wire_scale}")
@@ -323,11 +323,34 @@ def write_track(path, instants, phases, ref2_centres, vctrl_means, counts):
         writer.writerows(["count", f"{time:.6e}", count] for time, count in zip(ref2_centres, counts))
 
 
-def closed_loop(ctx, band, chosen, gain, target):
+@dataclass
+class Chosen:
+    """The pw code and the locked-state fit of its held runs."""
+    code: int
+    correction: model.Correction
+    null: float             # settled phase at zero detuning
+    centre: float
+    vctrl: float            # the held run at the lock frequency
+    free_period: float      # its free-running period
+    t_align: float          # of the held run with the divider
+
+    @property
+    def coefficients(self):
+        return np.asarray(self.correction.coefficients, dtype=float)
+
+    @property
+    def peak(self):
+        """Largest excursion of the correction from its mean, rad."""
+        grid = np.linspace(0, 1, 721)
+        return float(np.max(np.abs(self.correction.varying(grid)))) * 2 * math.pi
+
+
+def closed_loop(ctx, band, chosen, gain, target, pumped, reset):
     """The whole transistor loop from a quarter period off, to lock. The
-    first free run starts from the injection run's own free-running
-    frequency, which lies within a few percent of the target."""
-    free = target - chosen.mean / (2 * math.pi) * common.F_REF
+    first free run starts from the held run's own free-running frequency,
+    moved by the static correction that the lock will hold."""
+    static = model.static_correction(chosen.correction, chosen.t_align, target, fits.pfd_error(pumped, reset))
+    free = target - static / (2 * math.pi) * common.F_REF
     first = chosen.vctrl - (1 / chosen.free_period - free) / gain
     vctrl, waves, period, gain, tried = preset(ctx, band, chosen.code, first, gain, free, 1 / target)
     late = latency(waves, FREE_RELEASE)
@@ -381,7 +404,7 @@ def closed_loop(ctx, band, chosen, gain, target):
     common.figure("vctrl_v", float(np.mean(loop.vctrl[loop.time > window])))
     common.figure("loop_cpu_s", cpu)
 
-    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target)
+    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset)
     common.figure("model_error_pct", error * 100)
     common.figure("model_t_align_ps", fit.t_align * 1e12)
 
@@ -424,16 +447,19 @@ def step_error(model_theta, transistor_theta):
     return float(np.max(np.abs(difference)) / abs(transistor_theta[0]))
 
 
-def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target):
-    """The model's phase-step response against the transistor loop's at the injection instants."""
-    pumped = fits.pump(ctx)
+def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target, pumped, reset):
+    """The model's phase-step response against the transistor loop's at the
+    injection instants. Both phases are taken from the null of the model's
+    correction, so the fit's own small misfit of the settled null does not
+    count as a model error."""
+    null = chosen.correction.null
     ref2_delay = float(np.median(fits.delays(free.time, free.ref2[free.ref2 > FREE_RELEASE], free.ref)))
     fdiv_delay = fits.fdiv_delay(free.ring, free.ring_fall, free.clk_div, free.fdiv, 1 / target)
-    t_align = fits.alignment(ref2_delay, fdiv_delay, chosen.centre, chosen.null, 1 / target)
+    t_align = fits.alignment(ref2_delay, fdiv_delay, chosen.centre, null, 1 / target)
     fit = fits.build_fit(ctx, RATIO_M, band, {band: tuning_from(tried)}, chosen.coefficients, t_align,
-                         fdiv_delay, 0.5 * ctx.corner.vdd, pumped)
+                         fdiv_delay, 0.5 * ctx.corner.vdd, pumped, reset)
 
-    transistor = (np.asarray(phases) - chosen.null + 0.5) % 1.0 - 0.5
+    transistor = (np.asarray(phases) - null + 0.5) % 1.0 - 0.5
     # An inj_b pulse first: the model starts one instant earlier, with
     # injection and pump off for it, so its comparisons fall on the same pulses.
     early = 1 if plan.side == "b" else 0
@@ -454,26 +480,46 @@ def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, targe
     return error, fit
 
 
+def choose(ctx, band, curve, error):
+    """Held runs at the corner's recorded code, stepping down while the code
+    rule refuses it. The code above is not run in CI."""
+    code = FIRST_CODE.get(ctx.corner.name, 3)
+    while True:
+        run = held.measure_ratio(ctx, band, code, RATIO_M, curve)
+        correction = model.Correction(tuple(float(value) for value in run.coefficients))
+        try:
+            model.code_rule({code: (correction, run.t_align)}, common.RATIOS[RATIO_M] * common.F_REF, error)
+            return run, Chosen(code, correction, run.fit.null, run.centre, run.vctrl, run.free_period, run.t_align)
+        except model.ModelError as refused:
+            if code == 0:
+                raise common.BenchError(f"code 0 refused by the code rule: {refused}") from None
+            common.note(f"code {code} refused by the code rule: {refused}")
+            code -= 1
+
+
 def main(corner_name, temp):
     wall = clock.time()
     ctx = common.context("loop", corner_name, temp)
     target = common.RATIOS[RATIO_M] * common.F_REF
 
-    # band and injection benches
-    # The code above the recorded one is not run in CI, about 150 s of CPU a
-    # corner; the search steps down when the recorded code exceeds G_MAX.
-    first = FIRST_CODE.get(ctx.corner.name, 3)
-    band, grid, found, curves = characterise(ctx, RATIO_M, 1, first=(first,), upward=False)
-    chosen = choose_code(curves)
-    vctrl, gain = measure.tuning_point(grid, found, target)
-    common.note(f"band {band}, pw code {chosen.code}, peak {chosen.peak:.4f} rad, mean {chosen.mean:.4f} rad, "
-                f"null {chosen.null:.3f}, centre {chosen.centre * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
+    # The model bench's chain: the search's band and its curve, the pump,
+    # the PFD's reset and the held runs of the code rule
+    from .model import tunings
+    curves, bands, vmid, _ = tunings(ctx, (RATIO_M,))
+    band = bands[RATIO_M]
+    pumped = fits.pump(ctx)
+    reset = fits.pfd_reset(ctx)
+    run, chosen = choose(ctx, band, curves[band], fits.pfd_error(pumped, reset))
+    gain = curves[band].gain(curves[band].inverse(target))
+    common.note(f"band {band}, pw code {chosen.code}, null {chosen.null:.4f}, g'(0) {run.fit.slope:.4f}, peak "
+                f"{chosen.peak:.4f} rad, centre {chosen.centre * 1e12:.1f} ps, t_align of the held run "
+                f"{chosen.t_align * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
 
-    closed_loop(ctx, band, chosen, gain, target)
+    closed_loop(ctx, band, chosen, gain, target, pumped, reset)
 
     common.figure("band", band)
     common.figure("pw_code", chosen.code)
-    common.figure("side_errors", sum(c.side_errors for c in curves))
+    common.figure("side_errors", run.side_errors)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime)
     common.figure("bench_wall_s", clock.time() - wall)

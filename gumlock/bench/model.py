@@ -9,22 +9,20 @@ then gives lock at the four ratios, the cold start around the RTL and the
 jitter."""
 
 import json
-import math
 import resource
 import time as clock
 from dataclasses import dataclass
 
 import numpy as np
 
-from .. import measure, model, spice
-from . import common, fits, injection, ring_band
+from .. import model
+from ..model.injection import SPUR_LIMIT_DBC
+from . import common, fits, held, ring_band
 
 TARGET_RATIO = 15
 MEASURED_RATIOS = (13, 16)    # besides 15; ratio 7 lies between 6.5 and 7.5 and is interpolated
 SPREAD = 0.04               # V either side of vmid for the local tuning curves
 FIRST_CODE = {"tt": 1, "ss": 0, "ff": 4}   # largest codes within G_MAX on the search's band in recorded runs
-PULSES = 7                  # the injection bench's deck gives one sample more
-START = 2.0e-9              # injection enabled before the reference edge at 1.6 ns
 PHASE_STEP = 0.25           # ring cycles
 FREQUENCY_STEP = 0.003      # of f_o, twice the injection's lock range
 STEP_INSTANTS = 2000        # 3.2 us
@@ -43,11 +41,11 @@ def nearest_band(at_vmid, target):
     return min(sorted(at_vmid), key=lambda band: abs(at_vmid[band] - target))
 
 
-def tunings(ctx):
-    """Every band at vmid, and the ratios' bands at vmid -+ SPREAD."""
+def tunings(ctx, ratios=tuple(common.RATIOS)):
+    """Every band at vmid, and the bands of the ratios at vmid -+ SPREAD."""
     middle = 0.5 * ctx.corner.vdd
     at_vmid, vmid = ring_band.staircase(ctx, range(16), middle, "stair_vmid")
-    targets = {m: common.RATIOS[m] * common.F_REF for m in common.RATIOS}
+    targets = {m: common.RATIOS[m] * common.F_REF for m in ratios}
     chosen = {m: nearest_band(at_vmid, target) for m, target in targets.items()}
     bands = sorted(set(chosen.values()))
     sides = common.parallel(lambda v: ring_band.staircase(ctx, bands, v, f"stair_{v * 1e3:.0f}mv")[0],
@@ -73,43 +71,10 @@ def tunings(ctx):
 # ----------------------------------------------------------------------------
 # Injection runs
 # ----------------------------------------------------------------------------
-# The injection bench's deck with the divider on the ring's divider clock:
-# the ring runs SLIP ring periods a pulse faster than lock, so the pulses
-# sweep its phase, and fdiv, ref2 and the pulses give the path delays that
-# set t_align. The whole top would cost about half as much again.
-
-@dataclass
-class Injection:
-    ratio_m: int
-    band: int
-    vctrl: float
-    curve: injection.Curve
-    ref2_delay: float       # reference edge to ref2
-    fdiv_delay: float       # ring edge (p3 rising) to fdiv, at the lock period
-    t_align: float
-
-
-def injection_run(ctx, band, code, ratio_m, vctrl, pulses=PULSES):
-    target = common.RATIOS[ratio_m] * common.F_REF
-    steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
-    (curve, _), folder = injection.run_code(ctx, band, vctrl, code, steer, ratio_m, 1 / target, pulses,
-                                            divider=True, name=f"pw{code}_m{ratio_m}", start=START)
-    vdd = ctx.corner.vdd
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time = wave["time"]
-    edges = {}
-    for sign in ("rise", "fall"):
-        found = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
-        edges[sign] = found[np.concatenate(([True], np.diff(found) > 0.5 / target))]
-    ref = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
-    ref2 = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
-    clocks = measure.crossings(time, wave["v(clk_div)"], 0.5 * vdd, "rise")
-    fdiv = measure.crossings(time, wave["v(fdiv)"], 0.5 * vdd, "rise")
-    ref2_delay = float(np.median(fits.delays(time, ref2, ref)))
-    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, 1 / target)
-    t_align = fits.alignment(ref2_delay, fdiv_delay, curve.centre, curve.null, 1 / target)
-    return Injection(ratio_m, band, vctrl, curve, ref2_delay, fdiv_delay, t_align)
-
+# The injection bench's deck at three held detunings a ratio, each run's
+# first pulse a quarter period from the null (held, lockfit). The run at the
+# lock frequency carries the divider, so fdiv, ref2 and the pulses give the
+# path delays that set t_align.
 
 def interpolated(low, high, ratio_m, band):
     """A ratio between two measured ones: the correction's coefficients,
@@ -124,38 +89,57 @@ def interpolated(low, high, ratio_m, band):
     def between(first, second):
         return second + share * (first - second)
 
-    coefficients = between(np.asarray(low.curve.coefficients), np.asarray(high.curve.coefficients))
-    curve = injection.Curve(low.curve.code, low.curve.steer_alt, np.array([]), np.array([]), [],
-                            between(low.curve.width, high.curve.width), between(low.curve.centre, high.curve.centre),
-                            0, coefficients)
+    coefficients = tuple(float(value) for value in between(low.coefficients, high.coefficients))
+    centre = between(low.centre, high.centre)
     ref2_delay = between(low.ref2_delay, high.ref2_delay)
     fdiv_delay = between(low.fdiv_delay, high.fdiv_delay)
-    t_align = fits.alignment(ref2_delay, fdiv_delay, curve.centre, curve.null, period)
-    return Injection(ratio_m, band, float("nan"), curve, ref2_delay, fdiv_delay, t_align)
+    null = model.Correction(coefficients).null
+    t_align = fits.alignment(ref2_delay, fdiv_delay, centre, null, period)
+    return Interpolated(ratio_m, band, coefficients, null, centre, ref2_delay, fdiv_delay, t_align)
 
 
-def injection_vctrl(curve, ratio_m):
-    target = common.RATIOS[ratio_m] * common.F_REF
-    return curve.inverse(target * (1 + injection.SLIP / common.RATIOS[ratio_m]))
+@dataclass
+class Interpolated:
+    ratio_m: int
+    band: int
+    coefficients: tuple
+    null: float
+    centre: float
+    ref2_delay: float
+    fdiv_delay: float
+    t_align: float
 
 
-def measured_ratios(ctx, curves, chosen):
-    """Injection runs at ratios 7.5, 6.5 and 8 side by side at the code
-    recorded for the corner, stepping down while 7.5's peak correction
-    exceeds G_MAX. The code above the one kept is not run in CI (about 130 s
-    of CPU a corner); the loop bench makes the full choice on its own band."""
+def static_spur(coefficients, t_align, ratio_m, error):
+    """Static f_ref spur estimate, dBc, of a correction held at the alignment."""
+    f_o = common.RATIOS[ratio_m] * common.F_REF
+    return model.spur_dbc(model.static_correction(model.Correction(tuple(coefficients)), t_align, f_o, error))
+
+
+def measured_ratios(ctx, curves, chosen, error):
+    """Held runs at ratios 7.5, 6.5 and 8 at the code recorded for the
+    corner, stepping down while the code rule refuses it at any ratio. The
+    code above the one kept is not run in CI."""
     code = FIRST_CODE.get(ctx.corner.name, 3)
     ratios = (TARGET_RATIO,) + MEASURED_RATIOS
     while True:
-        found = common.parallel(
-            lambda m: injection_run(ctx, chosen[m], code, m, injection_vctrl(curves[chosen[m]], m)), ratios)
+        found = common.parallel(lambda m: held.measure_ratio(ctx, chosen[m], code, m, curves[chosen[m]]), ratios)
         runs = dict(zip(ratios, found))
-        peak = runs[TARGET_RATIO].curve.peak
-        common.note(f"ratio 7.5, code {code}: peak {peak:.4f} rad, null {runs[TARGET_RATIO].curve.null:.3f}")
-        if peak <= injection.G_MAX:
+        refused = []
+        for ratio_m, run in runs.items():
+            spur = static_spur(run.coefficients, run.t_align, ratio_m, error)
+            common.note(f"ratio {ratio_m / 2:g}, code {code}: null {run.fit.null:.4f}, g'(0) {run.fit.slope:.4f}, "
+                        f"t_align {run.t_align * 1e12:.1f} ps, static spur {spur:.1f} dBc")
+            try:
+                model.code_rule({code: (model.Correction(tuple(run.coefficients)), run.t_align)},
+                                common.RATIOS[ratio_m] * common.F_REF, error)
+            except model.ModelError:
+                refused.append(ratio_m)
+        if not refused:
             return code, runs
         if code == 0:
-            raise common.BenchError(f"every code exceeds {injection.G_MAX} rad (code 0 peaks at {peak:.3f} rad)")
+            raise common.BenchError(f"code 0 gives a static spur above {SPUR_LIMIT_DBC} dBc at ratios "
+                                    + ", ".join(f"{m / 2:g}" for m in refused))
         code -= 1
 
 
@@ -192,17 +176,26 @@ def main(corner_name, temp):
     common.note(f"vmid {vmid:.4f} V, bands by ratio " + ", ".join(f"{m / 2:g}: {b}" for m, b in chosen.items()))
 
     pumped = fits.pump(ctx)
-    code, runs = measured_ratios(ctx, curves, chosen)
+    reset = fits.pfd_reset(ctx)
+    error = fits.pfd_error(pumped, reset)
+    code, runs = measured_ratios(ctx, curves, chosen, error)
     runs[14] = interpolated(runs[13], runs[15], 14, chosen[14])
     for ratio_m, run in sorted(runs.items()):
-        common.note(f"ratio {ratio_m / 2:g}: band {run.band}, peak {run.curve.peak:.4f} rad, null "
-                    f"{run.curve.null:.3f}, slope {model.Correction(tuple(run.curve.coefficients)).slope:.4f}, "
+        if ratio_m == 14:
+            common.note(f"ratio 7: band {run.band}, null {run.null:.4f}, t_align {run.t_align * 1e12:.1f} ps "
+                        "(interpolated)")
+            continue
+        found = run.fit
+        common.note(f"ratio {ratio_m / 2:g}: band {run.band}, null {found.null:.4f} (harmonic fit "
+                    f"{found.harmonic_null:.4f}), g'(0) {found.slope:.4f} (harmonic fit {found.harmonic_slope:.4f}), "
                     f"ref2 delay {run.ref2_delay * 1e12:.1f} ps, fdiv delay {run.fdiv_delay * 1e12:.1f} ps, "
-                    f"t_align {run.t_align * 1e12:.1f} ps, side errors {run.curve.side_errors}"
-                    + (" (interpolated)" if ratio_m == 14 else ""))
+                    f"centre {run.centre * 1e12:.1f} ps, t_align {run.t_align * 1e12:.1f} ps, first pulses "
+                    + ", ".join(f"{start:+.3f}" for start in run.starts) + " cycles from the null, detunings "
+                    + ", ".join(f"{each.detuning:+.5f}" for each in found.runs) + f" cycles a pulse, side errors "
+                    f"{run.side_errors}")
 
-    fitted = {m: fits.build_fit(ctx, m, run.band, curves, run.curve.coefficients, run.t_align, run.fdiv_delay,
-                                vmid, pumped) for m, run in runs.items()}
+    fitted = {m: fits.build_fit(ctx, m, run.band, curves, run.coefficients, run.t_align, run.fdiv_delay,
+                                vmid, pumped, reset) for m, run in runs.items()}
     for ratio_m in sorted(fitted):
         fitted[ratio_m].to_json(ctx.folder / f"fit_m{ratio_m}.json")
     locked = {m: lock_at(fit) for m, fit in fitted.items()}
@@ -224,6 +217,8 @@ def main(corner_name, temp):
     for ratio_m, found in budgets.items():
         common.note(f"jitter at {fitted[ratio_m].f_o / 1e9:.4f} GHz by source: "
                     + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in found.items()))
+    pump, line = model.against_budget(budgets[16])["pump"]
+    common.note(f"charge pump and R1 at 5.0 GHz: {pump * 1e12:.3f} ps against the budget line of {line * 1e12:.1f} ps")
 
     common.figure("locked_6p5", int(locked[13]))
     common.figure("locked_7", int(locked[14]))
@@ -237,15 +232,26 @@ def main(corner_name, temp):
     for ratio_m, name in ((16, "5g"), (15, "4g69")):
         for source in model.SOURCES:
             common.figure(f"jitter_{name}_{source}_ps", budgets[ratio_m][source] * 1e12)
+    common.figure("pump_budget_line_ps", line * 1e12)
     common.figure("half_integral_gain_db", model.half_integral_gain_db(fitted[15], estimates[15]))
     common.figure("pw_code", code)
+    common.figure("pfd_reset_ps", reset * 1e12)
     theta, vctrl = model.equilibrium(fitted[TARGET_RATIO])
-    common.figure("tracking_bandwidth_mhz", fits.tracking_bandwidth(fitted[TARGET_RATIO], vctrl) / 1e6)
+    bandwidth, margin = fits.tracking_loop(fitted[TARGET_RATIO], vctrl)
+    common.figure("tracking_bandwidth_mhz", bandwidth / 1e6)
+    common.figure("tracking_phase_margin_deg", margin)
+    common.figure("kvco_ghz_per_v", fitted[TARGET_RATIO].tunings[fitted[TARGET_RATIO].band].gain(vctrl) / 1e9)
     for ratio_m, name in ((13, "6p5"), (14, "7"), (15, "7p5"), (16, "8")):
+        figures = model.injection_figures(fitted[ratio_m])
         common.figure(f"t_align_{name}_ps", runs[ratio_m].t_align * 1e12)
-        common.figure(f"peak_{name}_rad", runs[ratio_m].curve.peak)
-    common.figure("null_shift_8", (runs[16].curve.null - runs[15].curve.null + 0.5) % 1.0 - 0.5)
-    common.figure("side_errors", sum(run.curve.side_errors for run in runs.values()))
+        common.figure(f"slope_{name}", figures["slope"])
+        common.figure(f"injection_corner_{name}_mhz", figures["corner_hz"] / 1e6)
+        common.figure(f"static_spur_{name}_dbc", figures["spur_dbc"])
+        common.figure(f"null_{name}", runs[ratio_m].null if ratio_m == 14 else runs[ratio_m].fit.null)
+    common.figure("null_shift_8", (runs[16].fit.null - runs[15].fit.null + 0.5) % 1.0 - 0.5)
+    common.figure("side_errors", sum(runs[m].side_errors for m in (13, 15, 16)))
+    for name, value in estimates[15].vtail_noise().items():
+        common.figure(name, value)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime)
     common.figure("bench_wall_s", clock.time() - wall)

@@ -45,9 +45,12 @@ FLICKER_AT = 1e3                # Hz
 WHITE_AT = 1e9                  # Hz
 
 # Spectra and jitter
-FIT_LOW, FIT_HIGH = 1e3, 1e7    # where the tracking loop and injection act, below the bias poles
+FIT_LOW, FIT_HIGH = 1e3, 1e7    # where the tracking loop and injection act
 BAND_LOW, BAND_HIGH = 1e4, 1e8  # jitter band of the specification
 RAMP = 1.25                     # from the 10-to-50 % time to the whole ramp up to 50 %
+
+# vtail's noise density read out of its spectrum, nV/sqrt(Hz)
+VTAIL_AT = {"vtail_noise_1mhz_nv": 1e6, "vtail_noise_3mhz_nv": 3e6, "vtail_noise_10mhz_nv": 10e6}
 
 # pw codes that the loop bench chose (README, section 2)
 PW_CODE = {"tt": 2, "ss": 1, "ff": 5}
@@ -320,6 +323,60 @@ def split(frequency, density):
     return float(white), float(flicker), misfit
 
 
+def envelope(frequency, density):
+    """white + flicker / f on or above a one-sided density at every point,
+    with the least summed excess relative to the density. Returns (white,
+    flicker).
+
+    The loop model's bias source has this form and no pole, so a spectrum
+    that falls faster than 1/f above a pole is bounded, not fitted, and the
+    bound overstates it above the pole."""
+    frequency = _finite(frequency, "frequencies", least=2)
+    density = _finite(density, "densities", least=2)
+    if frequency.shape != density.shape:
+        raise NoiseError(f"{frequency.size} frequencies for {density.size} densities")
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise NoiseError("frequencies and densities must be positive")
+
+    # Vertices of the region above every point
+    candidates = [(float(np.max(density)), 0.0), (0.0, float(np.max(density * frequency)))]
+    first, second = np.triu_indices(frequency.size, 1)
+    spread = 1 / frequency[first] - 1 / frequency[second]
+    usable = spread != 0
+    first, second, spread = first[usable], second[usable], spread[usable]
+    flicker = (density[first] - density[second]) / spread
+    white = density[first] - flicker / frequency[first]
+    candidates += [(float(w), float(f)) for w, f in zip(white, flicker) if w >= 0 and f >= 0]
+
+    best = None
+    for white, flicker in candidates:
+        bound = white + flicker / frequency
+        if np.all(bound >= density * (1 - 1e-9)):
+            excess = float(np.sum(bound / density))
+            if best is None or excess < best[0]:
+                best = (excess, white, flicker)
+    return best[1], best[2]
+
+
+def density_at(frequency, density, at):
+    """Density at each frequency of at, interpolated between the spectrum's
+    points on log scales. A frequency outside the spectrum raises."""
+    frequency = _finite(frequency, "frequencies", least=2)
+    density = _finite(density, "densities", least=2)
+    at = _finite(at, "frequencies asked for")
+    if frequency.shape != density.shape:
+        raise NoiseError(f"{frequency.size} frequencies for {density.size} densities")
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise NoiseError("frequencies and densities must be positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise NoiseError("frequency does not increase")
+    outside = at[(at < frequency[0] * (1 - 1e-6)) | (at > frequency[-1] * (1 + 1e-6))]
+    if outside.size:
+        raise NoiseError(f"the spectrum runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
+                         f"and does not reach {outside[0]:.4g} Hz")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
+
+
 def edge_jitter(white, flicker, window, current, slope, conductance=0.0, low=BAND_LOW, high=BAND_HIGH):
     """rms timing error of one switching node, s.
 
@@ -451,7 +508,7 @@ NO_GMIN = ".options gminsteps=0"
 
 def ring_deck(band, vctrl, kicks, stop, charge=KICK_CHARGE, node=KICKED):
     body = [NO_GMIN, "Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}", common.ring_fixture(band)]
-    body.append("Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div ring")
+    body.append("Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring")
     body.append(f"Ikick 0 xring.{node} pwl({kick_wave(kicks, charge)})")
     vectors = [f"v(xring.{name})" for name in RING_NODES] + ["v(xring.vtail)"]
     vectors += [f"v(xring.xbufser.{name})" for name in OUTBUF_NODES] + ["v(clk_ser)"]
@@ -649,48 +706,43 @@ def cell_noise(ctx, run, vctrl, name):
 # Replica and bias
 # ----------------------------------------------------------------------------
 
-def bias_deck(vctrl):
-    body = ["Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}",
+def bias_deck():
+    """The bias and the replica with the bypass open, as the ring runs, so
+    the spectrum of v(vtail) holds the replica's pole and R1's own noise."""
+    plots = Plots()
+    plots.add("op")
+    body = ["Vdd vdd 0 {vdd}",
             "Xbias vdd 0 bias_en ibias_cp ibias_ring vmid bias",
             "Ncp_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2",
-            common.logic_level("bias_en", 1),
-            "Xreplica vdd 0 vctrl ibias_ring vtail replica",
+            common.logic_level("bias_en", 1), common.logic_level("tail_bypass", 0),
+            "Xreplica vdd 0 ibias_ring vtail tail_bypass replica",
             "Cvtail vtail 0 {1f*wire_scale}",
             "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
-            ".control", "set wr_singlescale", "set wr_vecnames"]
-    for label, level in (("base", vctrl), ("up", vctrl + STEP), ("down", vctrl - STEP)):
-        body += [f"alter vvctrl dc = {level:.6f}", "op", "let vtail_now = v(vtail)",
-                 f'echo "vtail {label} $&vtail_now"']
-    plots = Plots()
-    for _ in range(3):
-        plots.add("op")
-    body += [f"alter vvctrl dc = {vctrl:.6f}", f"noise v(vtail) vnin dec 5 {FIT_LOW:g} {FIT_HIGH:g}",
-             f"setplot {plots.noise()}", "wrdata vtail.txt onoise_spectrum", f"echo {spice.DONE}", ".endc"]
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            "op", "let vtail_now = v(vtail)", 'echo "vtail level $&vtail_now"',
+            f"noise v(vtail) vnin dec 10 {BAND_LOW:g} {BAND_HIGH:g}",
+            f"setplot {plots.noise()}", "wrdata vtail.txt onoise_spectrum", f"echo {spice.DONE}", ".endc"]
     return "\n".join(body)
 
 
 @dataclass
 class BiasNoise:
     vtail: float                # V
-    white: float                # V^2/Hz on vtail
-    flicker: float              # V^2 on vtail
-    replica_gain: float         # d vtail / d vctrl
-    misfit: float
+    white: float                # V^2/Hz on vtail, of the bound over the jitter band
+    flicker: float              # V^2 on vtail, of the same bound
+    density: dict               # V/sqrt(Hz) at each frequency of VTAIL_AT, by name
 
 
-def bias_noise(ctx, vctrl):
-    folder, log = spice.run(quiet(ctx), f"bias_{vctrl:.4f}", bias_deck(vctrl))
+def bias_noise(ctx):
+    folder, log = spice.run(quiet(ctx), "bias", bias_deck())
     levels = echoed(log, "vtail")
-    try:
-        gain = (levels[("up",)] - levels[("down",)]) / (2 * STEP)
-        vtail = levels[("base",)]
-    except KeyError as error:
-        raise NoiseError(f"bias: no vtail at {error}") from None
-    if not gain > 0:
-        raise NoiseError(f"bias: vtail does not rise with vctrl ({gain:.3g} V/V)")
+    if ("level",) not in levels:
+        raise NoiseError("bias: no vtail level in the log")
     table = read_spectrum(folder / "vtail.txt", ["onoise_spectrum"])
-    white, flicker, misfit = split(table["frequency"], table["onoise_spectrum"] ** 2)
-    return BiasNoise(vtail, white, flicker, gain, misfit)
+    frequency, density = table["frequency"], table["onoise_spectrum"]
+    white, flicker = envelope(frequency, density ** 2)
+    found = density_at(frequency, density, list(VTAIL_AT.values()))
+    return BiasNoise(levels[("level",)], white, flicker, dict(zip(VTAIL_AT, (float(value) for value in found))))
 
 
 # vtail held by a source, stepped from VTAIL_STEP / 2 below its level to as
@@ -703,7 +755,7 @@ def vtail_deck(band, vctrl, vtail, frequency):
     settle, step, resume, stop = (periods / frequency for periods in VTAIL_PERIODS)
     low, high = vtail - VTAIL_STEP / 2, vtail + VTAIL_STEP / 2
     body = [NO_GMIN, "Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}", common.ring_fixture(band),
-            "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div ring",
+            "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring",
             f"Vforce xring.vtail 0 pwl(0 {low:.6f} {step:.6g} {low:.6f} {step + 20e-12:.6g} {high:.6f})",
             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.6g} 0 3p",
             f"wrdata vtail.txt v(xring.{KICKED}) v(xring.n{KICKED[1]})", "rusage time", f"echo {spice.DONE}", ".endc"]
@@ -1113,9 +1165,21 @@ def crossover(frequency, flicker, white):
 # Estimate
 # ----------------------------------------------------------------------------
 
+@dataclass(kw_only=True)
+class Estimate(NoiseSources):
+    """The loop model's sources with vtail's own noise density beside them."""
+    vtail_noise_1mhz_nv: float   # nV/sqrt(Hz)
+    vtail_noise_3mhz_nv: float
+    vtail_noise_10mhz_nv: float
+
+    def vtail_noise(self):
+        """vtail's noise density by figure name, nV/sqrt(Hz)."""
+        return {name: getattr(self, name) for name in VTAIL_AT}
+
+
 @dataclass
 class Report:
-    sources: NoiseSources
+    sources: Estimate
     ring: RingRun
     cell: CellNoise
     bias: BiasNoise
@@ -1145,7 +1209,7 @@ def characterise(ctx, band, vctrl, frequency, gain, code=None):
     tag = f"{frequency / 1e9:.4f}"
 
     def side_runs():
-        bias = bias_noise(ctx, vctrl)
+        bias = bias_noise(ctx)
         tail, _ = vtail_gain(ctx, band, vctrl, bias.vtail, frequency)
         return bias, tail, pump_noise(ctx, vctrl), injection_jitter(ctx, code)
 
@@ -1154,22 +1218,20 @@ def characterise(ctx, band, vctrl, frequency, gain, code=None):
     cell, (outbuf, outbuf_stages) = common.parallel(
         lambda job: job(), [lambda: cell_noise(ctx, ring, vctrl, f"cell_{tag}"), lambda: outbuf_jitter(ctx, ring)])
 
-    if tail_gain * bias.replica_gain > gain:
-        raise NoiseError(f"vtail alone moves the ring by {tail_gain * bias.replica_gain / 1e9:.3f} GHz/V of vctrl, "
-                         f"more than the local gain of {gain / 1e9:.3f} GHz/V")
     ring_white, ring_flicker = hajimiri(cell.white_rate, cell.flicker_rate)
-    sources = NoiseSources(
+    sources = Estimate(
         ring_white=ring_white, ring_flicker=ring_flicker,
         bias_white=tail_gain ** 2 * bias.white, bias_flicker=tail_gain ** 2 * bias.flicker,
         pump_white=pump.white, pump_flicker=pump.flicker,
-        injection_jitter=injection, outbuf_jitter=outbuf)
+        injection_jitter=injection, outbuf_jitter=outbuf,
+        **{name: value * 1e9 for name, value in bias.density.items()})
     return Report(sources, ring, cell, bias, pump, injection_stages, outbuf_stages, tail_gain, usage() - begin)
 
 
 def estimate(ctx, band, vctrl, frequency, gain, code=None):
     """NoiseSources of the ring running at frequency (Hz) in band at vctrl
-    (V), where its local gain is gain (Hz/V), at ctx's corner. Every figure
-    is an estimate."""
+    (V), where its local gain is gain (Hz/V), at ctx's corner, with vtail's
+    noise density beside them. Every figure is an estimate."""
     return characterise(ctx, band, vctrl, frequency, gain, code).sources
 
 
@@ -1285,9 +1347,12 @@ def print_report(ctx, frequency, band, vctrl, gain, report):
           f"q_max {sensitivity.swing_charge * 1e15:.2f} fC, "
           f"kick {100 * sensitivity.charge / sensitivity.swing_charge:.1f} % of q_max, "
           f"phase fit residual {sensitivity.residual * 1e15:.1f} fs")
-    share = report.tail_frequency_gain * report.bias.replica_gain / gain
-    print(f"  d f / d vtail {report.tail_frequency_gain / 1e9:.3f} GHz/V, replica d vtail / d vctrl "
-          f"{report.bias.replica_gain:.4f}, so vtail carries {100 * share:.0f} % of the local gain")
+    bias = report.bias
+    print(f"  vtail {bias.vtail:.4f} V, d f / d vtail {report.tail_frequency_gain / 1e9:.3f} GHz/V, noise "
+          + ", ".join(f"{value * 1e9:.3f}" for value in bias.density.values()) + " nV/sqrt(Hz) at "
+          + ", ".join(f"{frequency / 1e6:g}" for frequency in VTAIL_AT.values()) + " MHz")
+    print(f"  vtail bound over the jitter band: white {math.sqrt(bias.white) * 1e9:.3f} nV/sqrt(Hz), "
+          f"flicker {math.sqrt(bias.flicker / 1e6) * 1e9:.3f} nV/sqrt(Hz) at 1 MHz")
     for key, value in report.sources.to_dict().items():
         print(f"  {key:<20} = {value:.4g}")
     for what, stages in (("injection", report.injection_stages), ("outbuf", report.outbuf_stages)):

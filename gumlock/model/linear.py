@@ -15,7 +15,7 @@ from scipy.optimize import brentq
 
 from .loop import Loop, run
 from .network import Filter
-from .parameters import ModelError
+from .parameters import ModelError, _number
 
 
 # ----------------------------------------------------------------------------
@@ -30,6 +30,22 @@ class Equilibrium:
     error: float            # s, PFD error at the comparison
     pump: float             # A, pump current that the error's sign selects
     flowing: float          # s, up and down current time per comparison
+
+
+def pfd_error(i_up, i_dn, pfd_reset, leakage, f_ref):
+    """Static PFD error (s, ref2 less fdiv) at which the pump's charge cancels
+    the leakage over one ref2 period, the up and down mismatch over the reset
+    pulse included."""
+    i_up, i_dn, f_ref = (_number(value, name, positive=True)
+                         for value, name in ((i_up, "i_up"), (i_dn, "i_dn"), (f_ref, "f_ref")))
+    pfd_reset = _number(pfd_reset, "pfd_reset", nonnegative=True)
+    leakage = _number(leakage, "leakage")
+    offset = (i_up - i_dn) * pfd_reset + 2 / f_ref * leakage
+    if offset > 0:
+        return offset / i_dn
+    if offset < 0:
+        return offset / i_up
+    return 0.0
 
 
 def _pump(fit, error):
@@ -64,14 +80,7 @@ def solve(fit, half_rate=False):
     tuning = fit.tunings[fit.band]
     network = Filter(fit.r1, fit.c1, fit.c2, interval)
 
-    # Charge balance over one ref2 period
-    offset = (fit.i_up - fit.i_dn) * fit.pfd_reset + 2 * interval * fit.leakage
-    if offset > 0:
-        error = offset / fit.i_dn
-    elif offset < 0:
-        error = offset / fit.i_up
-    else:
-        error = 0.0
+    error = pfd_error(fit.i_up, fit.i_dn, fit.pfd_reset, fit.leakage, fit.f_ref)
     theta0 = (error - fit.t_align) * fit.f_o
     charge = -2 * interval * fit.leakage
 

@@ -210,18 +210,20 @@ class Correction:
 
     @property
     def null(self):
-        """Arrival phase where the varying part falls through zero with the steepest slope."""
+        """Arrival phase where the whole correction, mean included, falls
+        through zero with the steepest slope: the settled phase at zero detuning."""
         # A circular grid offset from round phases, so a null at exactly 0 is found once
         grid = (np.arange(721) + 0.37) / 720
-        value = self.varying(grid)
+        value = self(grid)
         falling = np.flatnonzero((value[:-1] > 0) & (value[1:] <= 0))
         if falling.size == 0:
-            raise ModelError(f"correction coefficients: {self.coefficients} have no stable null")
+            raise ModelError(f"correction coefficients: {self.coefficients} have no stable null "
+                             f"(the mean lies beyond the swing)")
         i = int(falling[np.argmax(value[falling] - value[falling + 1])])
         a, b = grid[i], grid[i + 1]
         for _ in range(60):
             middle = 0.5 * (a + b)
-            if self.varying(middle) > 0:
+            if self(middle) > 0:
                 a = middle
             else:
                 b = middle

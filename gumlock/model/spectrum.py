@@ -19,11 +19,22 @@ from scipy.signal import welch
 
 from .linear import linearise, locked_loop
 from .loop import SOURCES, check_sources, reference_density
-from .parameters import ModelError, NoiseSources
+from .parameters import ModelError, NoiseSources, _number
 
 LOW, HIGH = 1e4, 1e8
 GRID = 801                  # points of the budget's frequency grid
 OWN = [source for source in SOURCES if source != "reference"]
+
+# Jitter budget lines at 5.0 GHz, 10 kHz to 100 MHz (gumlock architecture,
+# section 4, Budgets, the jitter table), by the model's sources
+BUDGET_LINES = {
+    "reference":  0.15e-12,     # reference source, assumed
+    "injection":  0.15e-12,     # refbuf and injgen edges
+    "ring":       1.2e-12,      # ring, high-passed by injection
+    "pump":       0.3e-12,      # tracking loop through vctrl, charge pump and R1
+    "bias":       0.3e-12,      # tail bias through vtail
+    "outbuf":     0.1e-12,
+}
 
 
 # ----------------------------------------------------------------------------
@@ -197,6 +208,18 @@ def budget(fit, noise, points=GRID):
     result["total"] = math.sqrt(sum(result[source] ** 2 for source in SOURCES))
     result["own"] = math.sqrt(sum(result[source] ** 2 for source in OWN))
     return result
+
+
+def against_budget(result):
+    """source -> (integrated jitter, budget line), s, for every source of a 5.0 GHz budget."""
+    if not isinstance(result, dict):
+        raise ModelError(f"budget: {type(result).__name__} is not a table of sources")
+    lines = {}
+    for source, line in BUDGET_LINES.items():
+        if source not in result:
+            raise ModelError(f"budget: no figure for {source}")
+        lines[source] = (_number(result[source], f"budget {source}", nonnegative=True), line)
+    return lines
 
 
 def worst(results, key="total"):

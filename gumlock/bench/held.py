@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# held.py    injection runs at held detunings
+# ----------------------------------------------------------------------------
+"""The correction of the locked state. vctrl is held at three detunings
+inside the lock range, and each run's first pulse lands a quarter period
+from the null, so the pull-in samples the correction at the slip rates of
+lock and pull-in, and the settled phase and the decay give the null and
+g'(0) (lockfit)."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import measure
+from . import common, fits, injection, lockfit
+
+PULSES = 21                 # a run, so three runs hold at least 60 pulses
+START = 2.4e-9              # inj_en rises 1.2 ns before, between reference edges
+BASE_DELAY = 0.65e-9        # reference source, so the first edge toggles ref2 well after the reset release
+FREE_PULSES = 2             # the free run stops (FREE_PULSES + 0.6) reference periods after START
+FREE_WINDOWS = (3.4e-9, 4.9e-9, 6.4e-9)
+FREE_AGREEMENT = 3e-4       # two windows of the free run, relative
+CENTRE_GUESS = 60e-12       # reference edge to pulse centre before any run has measured it
+NULL_GUESS = {13: 0.5, 14: 0.0, 15: 0.5, 16: 0.0}
+
+
+@dataclass
+class Free:
+    """The ring at one vctrl before any pulse."""
+    vctrl: float
+    period: float
+    line: tuple             # edge time = line[0] * number + line[1], fitted near the first pulse
+    first_ref: float        # reference edge whose pulse comes first, without the fine delay
+    first_side: str
+
+
+@dataclass
+class Held:
+    """The runs of one ratio and code, and their fit."""
+    ratio_m: int
+    band: int
+    code: int
+    fit: lockfit.LockFit
+    curves: list
+    vctrl: float            # the run at zero detuning
+    free_period: float      # of that run
+    centre: float           # reference edge to pulse centre
+    width: float
+    ref2_delay: float
+    fdiv_delay: float
+    t_align: float
+    side_errors: int
+    starts: list = field(default_factory=list)   # first arrival of each run from the null, cycles
+
+    @property
+    def coefficients(self):
+        return np.asarray(self.fit.coefficients(), dtype=float)
+
+
+def ring_phase(free, instant):
+    """Ring phase in cycles at an instant, from the free run's edge line."""
+    slope, offset = free.line
+    return ((instant - offset) / slope) % 1.0
+
+
+def free_run(ctx, band, code, ratio_m, vctrl, name, divider):
+    """The deck of the injection runs with inj_en held low: the ring's free
+    period and its edges near the first pulse, and the side and reference
+    edge of the first pulse."""
+    steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
+    body = common.from_state(ctx, name, injection.deck(band, vctrl, code, steer, FREE_PULSES, ratio_m, divider, START,
+                                                       BASE_DELAY, inject=False),
+                             injection.LEFT_OUT, injection.KICK)
+    folder, _ = common.run_transient(ctx, name, body)
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time = wave["time"]
+    vdd = ctx.corner.vdd
+    target = common.RATIOS[ratio_m] * common.F_REF
+    ring = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], "rise")
+    ring = ring[np.concatenate(([True], np.diff(ring) > 0.5 / target))]
+    try:
+        frequency = measure.settled_frequency(ring, FREE_WINDOWS, FREE_AGREEMENT)
+    except measure.MeasureError as error:
+        raise common.BenchError(f"{name}: {error}") from None
+    near = ring[(ring > START - 1.0e-9) & (ring < START + 1.0e-9)]
+    if near.size < 4:
+        raise common.BenchError(f"{name}: {near.size} ring edges near the first pulse")
+    numbers = np.arange(near.size)
+    line = tuple(float(value) for value in np.polyfit(numbers, near, 1))
+    refs = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    ref2 = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
+    enable = START - 1.2e-9
+    sides = injection.intended_sides(refs, ref2, steer)
+    after = [(edge, side) for edge, side in zip(refs, sides) if edge > enable]
+    if not after:
+        raise common.BenchError(f"{name}: no reference edge after inj_en")
+    return Free(vctrl, 1 / frequency, line, float(after[0][0]), after[0][1])
+
+
+def fine_delay(free, aim, centre):
+    """Delay added to the reference so that the first pulse arrives at the
+    aimed phase (inj_b pulses counted half a period on), less than a ring period."""
+    shift = 0.5 if free.first_side == "b" else 0.0
+    now = (ring_phase(free, free.first_ref + centre) + shift) % 1.0
+    return ((aim - now) % 1.0) * free.period
+
+
+def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider):
+    """One run at the free run's vctrl, its first pulse aimed at a phase; its
+    curve, its settled figures and its folder."""
+    steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
+    target = common.RATIOS[ratio_m] * common.F_REF
+    delay = BASE_DELAY + fine_delay(free, aim, centre)
+    body = common.from_state(ctx, name, injection.deck(band, free.vctrl, code, steer, PULSES, ratio_m, divider, START,
+                                                       delay),
+                             injection.LEFT_OUT, injection.KICK)
+    folder, _ = common.run_transient(ctx, name, body)
+    found, _ = injection.curve(folder, code, steer, ctx.corner.vdd, 1 / target, start=START)
+    try:
+        run = lockfit.settle(lockfit.detuning(free.period, common.RATIOS[ratio_m]), found.arrival, found.correction)
+    except lockfit.LockFitError as error:
+        raise lockfit.LockFitError(f"{name}: {error}") from None
+    return found, run, folder
+
+
+def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=None):
+    """The three runs of one ratio and code, and their fit. curve is the
+    band's tuning curve (model.Tuning), which sets vctrl for each detuning."""
+    target = common.RATIOS[ratio_m] * common.F_REF
+    ratio = common.RATIOS[ratio_m]
+    label = f"pw{code}_m{ratio_m}"
+    vctrl = curve.inverse(target)
+    gain = curve.gain(vctrl)
+    null = NULL_GUESS[ratio_m] if null_guess is None else null_guess
+
+    # Run at the lock frequency, the divider on for the path delays
+    free = free_run(ctx, band, code, ratio_m, vctrl, f"free_{label}_0", True)
+    zero = lockfit.detuning(free.period, ratio)
+    middle, first, folder = held_run(ctx, band, code, ratio_m, free, lockfit.start_phase(null, zero), CENTRE_GUESS,
+                                     f"held_{label}_0", True)
+
+    # Runs either side, aimed from the first run's settled phase and centre
+    outer = [d for d in lockfit.detunings(first.slope) if d != 0]
+
+    def either_side(item):
+        index, offset = item
+        wanted = (1 + (zero + offset) / ratio) * target
+        shifted = vctrl + (wanted - 1 / free.period) / gain
+        found = free_run(ctx, band, code, ratio_m, shifted, f"free_{label}_{index}", False)
+        aim = lockfit.start_phase(first.settled, lockfit.detuning(found.period, ratio))
+        return held_run(ctx, band, code, ratio_m, found, aim, middle.centre, f"held_{label}_{index}", False)
+
+    sides = common.parallel(either_side, list(enumerate(outer, start=1)))
+    curves = [middle] + [found for found, _, _ in sides]
+    runs = [first] + [run for _, run, _ in sides]
+    fit = lockfit.fit(runs)
+
+    # Path delays of the run with the divider, for t_align
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time = wave["time"]
+    vdd = ctx.corner.vdd
+    edges = {}
+    for sign in ("rise", "fall"):
+        found = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
+        edges[sign] = found[np.concatenate(([True], np.diff(found) > 0.5 / target))]
+    ref = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    ref2 = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
+    clocks = measure.crossings(time, wave["v(clk_div)"], 0.5 * vdd, "rise")
+    fdiv = measure.crossings(time, wave["v(fdiv)"], 0.5 * vdd, "rise")
+    ref2_delay = float(np.median(fits.delays(time, ref2, ref)))
+    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, 1 / target)
+    t_align = fits.alignment(ref2_delay, fdiv_delay, middle.centre, fit.null, 1 / target)
+    starts = [float(lockfit.wrap(found.arrival[0] - fit.null)) for found in curves]
+    return Held(ratio_m, band, code, fit, curves, vctrl, free.period, middle.centre, middle.width,
+                ref2_delay, fdiv_delay, t_align, sum(found.side_errors for found in curves), starts)

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* loopfilter_missing_c2.sp    filter without its ripple capacitor
+* ----------------------------------------------------------------------------
+.subckt loopfilter vctrl vss
+R1      vctrl  zero  {5k*res_scale}
+C1      zero   vss   {40p*cap_scale}
+* C2      vctrl  vss   {2.7p*cap_scale}
+.ends loopfilter
