@@ -19,14 +19,14 @@ M7   outp  outp  vdd   vdd  pmos_lvt l=40n nfin=12   $ diode keeps the high leve
 M8   outn  outn  vdd   vdd  pmos_lvt l=40n nfin=12   $ equal to M7
 
 * injection switches, repeated for matching
-M9   outp  inj_a vss   vss  nmos_lvt l=20n nfin=1    $ one of four, 0.03 to 0.15 rad a pulse over the pw codes
-M10  outp  inj_a vss   vss  nmos_lvt l=20n nfin=1    $ repeated for matching
-M11  outp  inj_a vss   vss  nmos_lvt l=20n nfin=1    $ repeated for matching
-M12  outp  inj_a vss   vss  nmos_lvt l=20n nfin=1    $ repeated for matching
-M13  outn  inj_b vss   vss  nmos_lvt l=20n nfin=1    $ one of four, as M9
-M14  outn  inj_b vss   vss  nmos_lvt l=20n nfin=1    $ repeated for matching
-M15  outn  inj_b vss   vss  nmos_lvt l=20n nfin=1    $ repeated for matching
-M16  outn  inj_b vss   vss  nmos_lvt l=20n nfin=1    $ repeated for matching
+M9   outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ one of four, slope 0.21 to 0.37 a pulse over 58 to 99 ps at tt, 1 fin stops near 0.2
+M10  outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
+M11  outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
+M12  outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
+M13  outn  inj_b vss   vss  nmos_lvt l=20n nfin=2    $ one of four, as M9
+M14  outn  inj_b vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
+M15  outn  inj_b vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
+M16  outn  inj_b vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
 
 * local wire
 Ctail tail vss {0.15f*wire_scale}

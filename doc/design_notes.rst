@@ -129,6 +129,35 @@ and its fix. All runs named are schematic simulations.
     8a22bc6). The closed run still fails if its first fdiv or ref2 edge
     lands more than 10 ps from the plan.
 
+1.9 Correction flat about its null (design review DR-21)
+    Held runs at tt (band 5, code 3, ratio 7.5, standalone runs, schematic)
+    show a correction that stays within 0.0005 of a cycle from an arrival
+    phase of about 0.37 to 0.46, rises to +0.0076 at 0.311 and +0.028 at
+    0.25, and falls to -0.0037 at 0.530 and -0.020 at 0.602, with four
+    4-fin switches a side. A pulse that lands while its output is already
+    low changes almost nothing, so the null lies on a flat part. A run at
+    zero detuning crept across it at about 0.0003 of a cycle a pulse and
+    did not settle in 20 pulses, and with four 2-fin switches the same run
+    still moved by 0.003 a pulse after 21 pulses. The slopes of 0.17 to
+    0.25 that the sides give are reached only where the correction is
+    already 0.005 to 0.01 of a cycle (-46 to -40 dBc of static spur), about
+    8 ps of alignment wide. The held runs therefore sit at detunings on
+    both sides of the flat part, and g'(0) is read across it (section 4.2
+    of the README).
+
+1.10 Tail bias filter slower than the bias step
+    The first tail filter (60 kOhm, 50 pF) took 1.72, 2.66 and 1.02 us to
+    settle within 0.2 mV through its bypass at tt, ss and ff (bias block
+    bench, standalone runs), against a bias step planned at 1.23 us. The
+    bias branch gives 47 uA at tt and 35 uA at ss, not the 50 uA assumed,
+    and the switch's 16 fins measured 2.8 kOhm while vtail was still low.
+    With 64 fins the settling fell only to 1.49, 2.29 and 0.88 us, since
+    the branch current sets it. The capacitor was then cut to 30 pF with
+    100 kOhm, the same 53 kHz pole. The bias step lasts
+    480 ref2 cycles (1.54 us) against 1.40, 0.91 and 0.54 us of settling at
+    ss, tt and ff (bias block bench, standalone runs), and the cold start
+    grows to 6.05 us (logic bench).
+
 2. Injection generator
 ----------------------
 
@@ -457,6 +486,27 @@ and its fix. All runs named are schematic simulations.
     0.49 of a period late, and in both phases), and the same tt waves give
     no side error.
 
+6.7 First pulse on the other side
+    The held runs aim their first pulse by the reference's delay, from the
+    ring's edges and the side read in a free run of the same deck. With the
+    reference source's first edge at 0.4 ns, 0.1 ns after the reset release,
+    refdiv2 toggled on it in some runs and not in others, so the first pulse
+    fell on the other side and half a period from its aim (standalone runs
+    at tt). The first edge now comes at 0.65 ns and the first pulse at
+    2.4 ns.
+
+6.8 Detuning of the staircase against the injection deck
+    vctrl for a held run was first read from the staircase's curve of the
+    band. At tt the injection deck's ring then ran 0.27 % fast, 0.02 of a
+    cycle a pulse (model bench at tt, standalone), because the two decks
+    start the ring and load its buffers differently. One free run of the
+    injection deck at the lock frequency now measures that offset for the
+    three runs, and each run's own free run moves vctrl again until its
+    detuning is within 0.002 of a cycle a pulse of the one wanted. The
+    detuning of each run is taken from its free run, and the settled
+    correction must cancel it within 0.0025 of a cycle, the free run's own
+    window agreement at ratio 8.
+
 7. Logic and model
 ------------------
 
@@ -583,3 +633,12 @@ and its fix. All runs named are schematic simulations.
     The flops' state from the operating point held select_a low. The path
     run now starts with ref high, so the flops sample on a falling edge
     before the rising edge fires.
+
+8.8 Bias noise past the filter's pole
+    The model takes the bias source as white plus 1/f noise on vtail. With
+    vtail behind its 53 kHz pole that fit came out with negative white
+    noise. The source is now the smallest white plus 1/f that lies on or
+    above the .noise spectrum from 10 kHz to 100 MHz, so it overstates the
+    noise above the pole (0.83 ps against about 0.13 ps for the spectrum's
+    own shape, on the typed-in tt fit of the tests). The bias figures of the
+    jitter budget are therefore bounds.

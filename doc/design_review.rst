@@ -11,7 +11,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases at the worst corner. A second reading of the plan and
 the specification added three cases (DR-13 to DR-15), and a review of the
-landed netlists and benches four more (DR-16 to DR-19). Each finding is listed
+landed netlists and benches four more (DR-16 to DR-19), and a review of the
+loop at every corner seven more (DR-20 to DR-26). Each finding is listed
 below with the test or run that covers it. A test named here that does not
 exist yet is held open in ``signoff/pending`` under the name given.
 
@@ -192,3 +193,73 @@ exist yet is held open in ``signoff/pending`` under the name given.
        clock load as the input stage of its pins.
      - ``make cost`` before and after (README, section 4); ``loop_cpu_s``
        of the loop bench at tt, ss and ff in CI.
+   * - DR-20
+     - vtail is the replica's diode behind an 80 MHz filter, so the bias
+       and replica noise reach every tail across the jitter band and set
+       both jitter rows (3.0 to 6.0 ps from this source alone).
+     - critical
+     - The replica's vctrl share is removed, so vctrl tunes only through
+       the cells' control devices. vtail sits behind 100 kOhm and 30 pF
+       (53 kHz), the largest capacitor that the bias branch charges within
+       the bias step, bypassed by a pMOS switch while the sequencer's new
+       output tail_bypass is high (480 ref2 cycles).
+     - The model bench prints vtail's noise at 1, 3 and 10 MHz and the
+       jitter by source at tt, ss and ff in CI; the bias block bench prints
+       vtail's settling at each corner (``make blocks``); the logic bench
+       checks tail_bypass through the bias step and in lock.
+   * - DR-21
+     - The chosen codes give a per-pulse slope of 0.014 to 0.079, an
+       injection corner of 1.4 to 8.2 MHz, on top of the tracking loop's.
+     - critical
+     - Four 4-fin injection switches a side, and the code rule of the
+       static spur: the largest code whose whole correction at the
+       alignment gives -40 dBc or less (0.063 rad).
+     - The model bench prints g'(0), the injection corner and the static
+       spur estimate at 6.5, 7, 7.5 and 8 at tt, ss and ff in CI. The
+       correction is flat about its null (design notes, note 1.9), so
+       g'(0) stays below 0.15 (``signoff/pending``, injection_slope).
+   * - DR-22
+     - The filter and pump were sized for 3.3 to 4.7 GHz/V, while the gain
+       at the operating point is 5.3 to 9.9 GHz/V, so the tracking
+       bandwidth is 3.2 to 6.9 MHz.
+     - major
+     - The replica share is gone, and the filter is sized from the gain
+       measured at the operating point (R1 3.2 kOhm, C1 60 pF, C2 4 pF).
+     - The model bench's ``tracking_bandwidth_mhz`` and
+       ``tracking_phase_margin_deg`` at tt, ss and ff in CI, and the pump
+       and R1 jitter printed against its 0.3 ps budget line.
+   * - DR-23
+     - The correction is fitted from a sweep of 0.17 of a period a pulse,
+       whose null and slope miss those of lock.
+     - major
+     - The correction is fitted from three runs at held detunings, each
+       started a quarter period off the null (``gumlock.bench.held``,
+       ``gumlock.bench.lockfit``).
+     - The fit's tests on synthetic pulse trains (``tests/test_lockfit.py``);
+       the model bench's null and g'(0) at each ratio; the loop bench's
+       ``model_error_pct``.
+   * - DR-24
+     - The lock check ends before the tracking loop's integrator settles.
+     - major
+     - Built with the next repairs of the loop bench: the filter's zero
+       node recorded, its drift and the PFD error held to the model's.
+     - Not built yet (``signoff/pending``, lock_integrator).
+   * - DR-25
+     - A typed-in 80 ps stands for the PFD's reset pulse, and the filter's
+       values are typed into the fit.
+     - major
+     - The PFD's reset width is measured at the corner
+       (``benches/blocks/pfd_reset.sp``) and the filter's values are read
+       from ``blocks/loopfilter.sp``; a missing figure fails the fit.
+     - ``tests/test_fits.py``; the model bench's ``pfd_reset_ps`` at tt, ss
+       and ff in CI.
+   * - DR-26
+     - The loop bench locks a band and code that the product's search and
+       code rule would not choose, and repeats the characterisation.
+     - major
+     - The loop bench takes the search's band from the model bench's
+       staircase and the code from the held runs of the code rule; the
+       remaining repairs (at most two free runs, CI within 130 minutes)
+       come with the next repairs of the loop bench.
+     - The loop bench's ``band`` and ``pw_code`` in CI; CI's CPU in the
+       README (``signoff/pending``, ci_cpu).

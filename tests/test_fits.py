@@ -280,6 +280,17 @@ def test_tuning_from_free_runs_keeps_the_later_of_close_runs():
         loop.tuning_from([(0.38, 4.6e9), (0.3805, 4.61e9)])
 
 
+def test_tuning_from_one_free_run_scales_the_staircase_through_it():
+    from gumlock import model
+    staircase = model.Tuning((0.31, 0.35, 0.39), (4.40e9, 4.66e9, 4.92e9))
+    curve = loop.tuning_from([(0.3530, 4.6855e9), (0.3533, 4.6894e9)], staircase)
+    assert curve(0.3533) == pytest.approx(4.6894e9)
+    scale = 4.6894e9 / staircase(0.3533)
+    assert curve.gain(0.35) == pytest.approx(staircase.gain(0.35) * scale)
+    with pytest.raises(common.BenchError):
+        loop.tuning_from([], staircase)
+
+
 def test_fdiv_delay_from_a_rising_and_a_falling_crossing():
     period = 200e-12
     rises = np.arange(0, 40) * 195e-12          # ring off the lock period
@@ -303,16 +314,18 @@ def test_fdiv_delay_rejects_garbled_input():
         fits.fdiv_delay(rises, falls, rises + 20e-12, rises[5::15] + 100e-12, 0.0)
 
 
-def run_at(ratio_m, coefficients, centre, ref2_delay, fdiv_delay):
+def run_at(ratio_m, coefficients, centre, ref2_delay, fdiv_delay, null=0.5):
     return types.SimpleNamespace(ratio_m=ratio_m, band=5, coefficients=np.array(coefficients), centre=centre,
-                                 ref2_delay=ref2_delay, fdiv_delay=fdiv_delay)
+                                 ref2_delay=ref2_delay, fdiv_delay=fdiv_delay, null=null)
 
 
 def test_interpolated_ratio_lies_between_in_ring_period():
-    low = run_at(13, [0.0, 0.0, -0.010, 0.0, 0.0], 60e-12, 160e-12, 230e-12)
-    high = run_at(15, [0.0, 0.0, -0.014, 0.0, 0.0], 58e-12, 164e-12, 212e-12)
+    low = run_at(13, [0.0, 0.0, -0.010, 0.0, 0.0], 60e-12, 160e-12, 230e-12, null=0.98)
+    high = run_at(15, [0.0, 0.0, -0.014, 0.0, 0.0], 58e-12, 164e-12, 212e-12, null=0.02)
     middle = model_bench.interpolated(low, high, 14, 6)
     share = (1 / 7.0 - 1 / 7.5) / (1 / 6.5 - 1 / 7.5)
+    # the nulls are interpolated across the wrap
+    assert (middle.null - (0.02 - share * 0.04) + 0.5) % 1.0 - 0.5 == pytest.approx(0.0, abs=1e-12)
     assert middle.coefficients[2] == pytest.approx(-0.014 + share * 0.004)
     assert middle.fdiv_delay == pytest.approx(212e-12 + share * 18e-12)
     assert middle.centre == pytest.approx(58e-12 + share * 2e-12)

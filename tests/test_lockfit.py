@@ -132,7 +132,7 @@ def test_weak_lock_settles_beyond_its_last_pulses(share):
     correction = known_curve(slope)
     detuning = share * slope / (2 * math.pi)
     start = lockfit.start_phase(NULL, detuning)
-    arrival, steps = pulse_train(correction, detuning, start, pulses=60, noise=NOISE, seed=2)
+    arrival, steps = pulse_train(correction, detuning, start, pulses=80, noise=NOISE, seed=2)
     run = lockfit.settle(detuning, arrival, steps)
     assert abs(lockfit.wrap(run.settled - fixed_point(correction, detuning, start))) < 1e-3
 
@@ -152,10 +152,11 @@ def test_tail_limit_known_answer():
 
 
 def test_start_phase_either_side_of_the_null():
-    assert lockfit.start_phase(0.55, 0.01) == pytest.approx(0.30)
-    assert lockfit.start_phase(0.55, -0.01) == pytest.approx(0.80)
-    assert lockfit.start_phase(0.10, 0.01) == pytest.approx(0.85)
-    assert lockfit.start_phase(0.90, -0.01) == pytest.approx(0.15)
+    assert lockfit.start_phase(0.55, 0.01) == pytest.approx(0.80)
+    assert lockfit.start_phase(0.55, -0.01) == pytest.approx(0.30)
+    assert lockfit.start_phase(0.55, 0.0) == pytest.approx(0.30)
+    assert lockfit.start_phase(0.10, -0.01) == pytest.approx(0.85)
+    assert lockfit.start_phase(0.90, 0.01) == pytest.approx(0.15)
 
 
 def test_detunings_from_a_first_slope():

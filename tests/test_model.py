@@ -539,3 +539,22 @@ def test_injection_figures_take_the_worse_side_in_either_order(fit):
         assert abs(figures["static_rad"]) == pytest.approx(abs(model.static_correction(
             strong, 20e-12, fit.f_o, model.pfd_error(fit.i_up, fit.i_dn, fit.pfd_reset, fit.leakage, fit.f_ref))))
     assert found[0] == found[1]
+
+
+def test_settled_null_stands_for_the_fitted_one():
+    coefficients = (0.0, 0.0, -0.02, 0.0, 0.0)
+    fitted = model.Correction(coefficients)
+    settled = model.Correction(coefficients, 0.07)
+    assert fitted.null == pytest.approx(0.0, abs=1e-9)
+    assert settled.null == pytest.approx(0.07)
+    assert settled.fitted_null == pytest.approx(fitted.null, abs=1e-12)
+    # the slope is the fitted curve's, read at the settled null
+    assert settled.slope == pytest.approx(-settled.derivative(0.07))
+    assert model.Correction.from_dict(settled.to_dict()).null == pytest.approx(0.07)
+    assert "settled" not in fitted.to_dict()
+
+
+@pytest.mark.parametrize("settled", [float("nan"), 1.0, -0.1, "half"])
+def test_settled_null_garbled_fails(settled):
+    with pytest.raises(model.ModelError):
+        model.Correction((0.0, 0.0, -0.02, 0.0, 0.0), settled)

@@ -227,10 +227,11 @@ def loop_filter(ctx):
 # Fits
 # ----------------------------------------------------------------------------
 
-def build_fit(ctx, ratio_m, band, curves, coefficients, t_align, fdiv_delay, vmid, pumped, pfd_reset):
-    """The model's parameters at one ratio, from this corner's runs; pfd_reset in seconds."""
+def build_fit(ctx, ratio_m, band, curves, coefficients, t_align, fdiv_delay, vmid, pumped, pfd_reset, null=None):
+    """The model's parameters at one ratio, from this corner's runs; pfd_reset
+    in seconds, null the settled null of the held runs where there is one."""
     reset = reset_width(pfd_reset)
-    correction = model.Correction(tuple(float(value) for value in coefficients))
+    correction = model.Correction(tuple(float(value) for value in coefficients), null)
     sides = {"a": correction, "b": correction} if STEERING[ratio_m] == "alternate" else {"a": correction}
     i_up, i_dn, leakage = pump_currents(pumped)
     passive = loop_filter(ctx)

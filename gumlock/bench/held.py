@@ -15,14 +15,18 @@ import numpy as np
 from .. import measure
 from . import common, fits, injection, lockfit
 
-PULSES = 21                 # a run, so three runs hold at least 60 pulses
+PULSES = 20                 # a run, so the three runs hold the fit's 60 pulses
 START = 2.4e-9              # inj_en rises 1.2 ns before, between reference edges
 BASE_DELAY = 0.65e-9        # reference source, so the first edge toggles ref2 well after the reset release
+STEP = "4p"                 # largest step, 50 a period at 5 GHz, as the whole top's runs
 FREE_PULSES = 2             # the free run stops (FREE_PULSES + 0.6) reference periods after START
 FREE_WINDOWS = (3.4e-9, 4.9e-9, 6.4e-9)
 FREE_AGREEMENT = 3e-4       # two windows of the free run, relative
+SLOPE_PLAN = 0.125          # a slope on the correction's sides, which sets the detunings
+FREE_RUNS = 3               # free runs to bring a run to its detuning
+DETUNING_TOLERANCE = 0.002  # cycles a pulse, 0.03 % of the ring frequency at ratio 7.5
 CENTRE_GUESS = 60e-12       # reference edge to pulse centre before any run has measured it
-NULL_GUESS = {13: 0.5, 14: 0.0, 15: 0.5, 16: 0.0}
+NULL_GUESS = 0.41          # middle of the flat part about the null, 4x4 switches, tt, ratio 7.5
 
 
 @dataclass
@@ -57,6 +61,10 @@ class Held:
     def coefficients(self):
         return np.asarray(self.fit.coefficients(), dtype=float)
 
+    @property
+    def null(self):
+        return self.fit.null
+
 
 def ring_phase(free, instant):
     """Ring phase in cycles at an instant, from the free run's edge line."""
@@ -70,7 +78,7 @@ def free_run(ctx, band, code, ratio_m, vctrl, name, divider):
     edge of the first pulse."""
     steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
     body = common.from_state(ctx, name, injection.deck(band, vctrl, code, steer, FREE_PULSES, ratio_m, divider, START,
-                                                       BASE_DELAY, inject=False),
+                                                       BASE_DELAY, inject=False, step=STEP),
                              injection.LEFT_OUT, injection.KICK)
     folder, _ = common.run_transient(ctx, name, body)
     wave = measure.read_wrdata(folder / "wave.txt")
@@ -113,7 +121,7 @@ def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider):
     target = common.RATIOS[ratio_m] * common.F_REF
     delay = BASE_DELAY + fine_delay(free, aim, centre)
     body = common.from_state(ctx, name, injection.deck(band, free.vctrl, code, steer, PULSES, ratio_m, divider, START,
-                                                       delay),
+                                                       delay, step=STEP),
                              injection.LEFT_OUT, injection.KICK)
     folder, _ = common.run_transient(ctx, name, body)
     found, _ = injection.curve(folder, code, steer, ctx.corner.vdd, 1 / target, start=START)
@@ -124,36 +132,50 @@ def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider):
     return found, run, folder
 
 
-def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=None):
+def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=NULL_GUESS):
     """The three runs of one ratio and code, and their fit. curve is the
     band's tuning curve (model.Tuning), which sets vctrl for each detuning."""
     target = common.RATIOS[ratio_m] * common.F_REF
     ratio = common.RATIOS[ratio_m]
     label = f"pw{code}_m{ratio_m}"
-    vctrl = curve.inverse(target)
-    gain = curve.gain(vctrl)
-    null = NULL_GUESS[ratio_m] if null_guess is None else null_guess
+    centre_vctrl = curve.inverse(target)
+    gain = curve.gain(centre_vctrl)
 
-    # Run at the lock frequency, the divider on for the path delays
-    free = free_run(ctx, band, code, ratio_m, vctrl, f"free_{label}_0", True)
-    zero = lockfit.detuning(free.period, ratio)
-    middle, first, folder = held_run(ctx, band, code, ratio_m, free, lockfit.start_phase(null, zero), CENTRE_GUESS,
-                                     f"held_{label}_0", True)
+    # A run at zero detuning would settle on the flat part of the correction
+    # about the null (design notes, note 1.9), so the three runs sit either
+    # side of it, on the slopes that the lock and the pull-in use.
+    outer = lockfit.detunings(SLOPE_PLAN)[2]
+    planned = (-outer, outer, 2 * outer)
 
-    # Runs either side, aimed from the first run's settled phase and centre
-    outer = [d for d in lockfit.detunings(first.slope) if d != 0]
+    # The staircase's ring reads up to about 0.3 % away from this deck's.
+    # One free run at the lock frequency measures the offset for all three.
+    free = free_run(ctx, band, code, ratio_m, centre_vctrl, f"free_{label}", False)
+    centre_vctrl -= (1 / free.period - target) / gain
 
-    def either_side(item):
-        index, offset = item
-        wanted = (1 + (zero + offset) / ratio) * target
-        shifted = vctrl + (wanted - 1 / free.period) / gain
-        found = free_run(ctx, band, code, ratio_m, shifted, f"free_{label}_{index}", False)
-        aim = lockfit.start_phase(first.settled, lockfit.detuning(found.period, ratio))
-        return held_run(ctx, band, code, ratio_m, found, aim, middle.centre, f"held_{label}_{index}", False)
+    def one(item):
+        index, wanted = item
+        # vctrl moves by the free run's own error until the ring runs within
+        # DETUNING_TOLERANCE of the detuning wanted
+        vctrl = centre_vctrl + wanted / ratio * target / gain
+        name = f"{label}_{index}"
+        for attempt in range(FREE_RUNS):
+            free = free_run(ctx, band, code, ratio_m, vctrl, f"free_{name}" + (f"_{attempt}" if attempt else ""),
+                            index == 0)
+            found = lockfit.detuning(free.period, ratio)
+            if abs(found - wanted) <= DETUNING_TOLERANCE:
+                break
+            vctrl += (wanted - found) / ratio * target / gain
+        else:
+            raise common.BenchError(f"{name}: the free ring runs {found:+.4f} cycles a pulse from lock against "
+                                    f"{wanted:+.4f} after {FREE_RUNS} free runs")
+        return held_run(ctx, band, code, ratio_m, free, lockfit.start_phase(null_guess, found), CENTRE_GUESS,
+                        f"held_{name}", index == 0) + (free,)
 
-    sides = common.parallel(either_side, list(enumerate(outer, start=1)))
-    curves = [middle] + [found for found, _, _ in sides]
-    runs = [first] + [run for _, run, _ in sides]
+    done = common.parallel(one, list(enumerate(planned)))
+    curves = [found for found, _, _, _ in done]
+    runs = [run for _, run, _, _ in done]
+    folder = done[0][2]
+    middle = curves[0]
     fit = lockfit.fit(runs)
 
     # Path delays of the run with the divider, for t_align
@@ -170,7 +192,13 @@ def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=None):
     fdiv = measure.crossings(time, wave["v(fdiv)"], 0.5 * vdd, "rise")
     ref2_delay = float(np.median(fits.delays(time, ref2, ref)))
     fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, 1 / target)
+    # t_align from the settled null, which the model also takes as its zero
+    # of phase; the fitted curve only bridges the flat part about it
     t_align = fits.alignment(ref2_delay, fdiv_delay, middle.centre, fit.null, 1 / target)
     starts = [float(lockfit.wrap(found.arrival[0] - fit.null)) for found in curves]
-    return Held(ratio_m, band, code, fit, curves, vctrl, free.period, middle.centre, middle.width,
+    common.note(f"{label}: settled null {fit.null:.4f}, null of the fitted curve {fit.harmonic_null:.4f}, g'(0) "
+                f"{fit.slope:.4f}, slope of the fitted curve at its null {fit.harmonic_slope:.4f}, slope across the "
+                f"settled phases {fit.lock_slope:.4f}")
+    free = done[0][3]
+    return Held(ratio_m, band, code, fit, curves, free.vctrl, free.period, middle.centre, middle.width,
                 ref2_delay, fdiv_delay, t_align, sum(found.side_errors for found in curves), starts)

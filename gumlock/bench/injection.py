@@ -94,7 +94,7 @@ def stable_null(function, points):
 # ----------------------------------------------------------------------------
 
 def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False, start=START, ref_delay=0.0,
-         inject=True):
+         inject=True, step="3p"):
     """The injection path on the ring. With divider, the divider takes the
     ring's divider clock in place of its pin load, so fdiv can be timed.
     Without inject, inj_en stays low and the ring runs free."""
@@ -134,7 +134,7 @@ def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False,
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
-    body.append(f"tran 2p {stop:g} 0 3p")
+    body.append(f"tran 2p {stop:g} 0 {step}")
     waves = "v(xring.p3) v(xring.n3) v(ref) v(ref2) v(inj_a) v(inj_b)"
     body.append(f"wrdata wave.txt {waves}" + (" v(clk_div) v(fdiv)" if divider else ""))
     body.append(f"echo {spice.DONE}")

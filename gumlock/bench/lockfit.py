@@ -21,7 +21,7 @@ from . import common
 SETTLED_PULSES     = 5          # last pulses that must show the run settled
 SETTLED_SPREAD     = 0.004      # cycles, 0.85 ps at tt, largest distance of those from their mean
 SETTLED_DRIFT      = 0.002      # cycles, trend across those, half the spread
-SETTLED_AGREEMENT  = 0.001      # cycles, a detuning error this large moves the null 0.005 at g' = 0.2
+SETTLED_AGREEMENT  = 0.0025     # cycles, the free run's two windows agree to 3e-4, 0.0024 a pulse at ratio 8
 STEP_LARGEST       = 0.25       # cycles a pulse, beyond which successive pulses cannot be unwrapped
 TAIL_TOP           = 0.03       # cycles, near enough that the decay ratio holds within a few %
 TAIL_RATIOS        = (0.1, 0.995)   # decay ratios a pulse searched for the tail, g' of 0.005 to 0.9
@@ -357,10 +357,12 @@ def detunings(slope, share=DETUNING_SHARE):
 
 def start_phase(null, detuning):
     """Arrival phase for the first pulse, a quarter period from the null on
-    the side from which the detuning carries the phase towards it. A ring
-    that gains starts before the null. The pull-in then crosses the null
-    and not the unstable point half a period away."""
+    the side where the detuning settles the phase: after the null for a ring
+    that gains, before it otherwise. The ring's correction is flat for about
+    a tenth of a period about the null, where a pulse lands on an output that
+    is already low, so a pull-in that crossed the null would spend most of
+    its pulses there."""
     null = _scalar(null, "null")
     detuning = _scalar(detuning, "detuning")
-    side = -1 if detuning >= 0 else 1
+    side = 1 if detuning > 0 else -1
     return float((null + side * START_OFFSET) % 1.0)

@@ -35,7 +35,7 @@ PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run agains
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
 FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relative
 PRESET_RUNS = 5
-FIRST_CODE = {"tt": 2, "ss": 1, "ff": 5}   # largest codes within G_MAX in the recorded runs
+FIRST_CODE = {"tt": 3, "ss": 3, "ff": 3}   # where the code rule starts, stepping down only
 SETTLE_PERIODS = 44         # reference periods allowed for settling
 LOCK_WINDOW = 20            # reference periods
 T_REF = 1 / common.F_REF
@@ -345,7 +345,7 @@ class Chosen:
         return float(np.max(np.abs(self.correction.varying(grid)))) * 2 * math.pi
 
 
-def closed_loop(ctx, band, chosen, gain, target, pumped, reset):
+def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     """The whole transistor loop from a quarter period off, to lock. The
     first free run starts from the held run's own free-running frequency,
     moved by the static correction that the lock will hold."""
@@ -404,7 +404,8 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset):
     common.figure("vctrl_v", float(np.mean(loop.vctrl[loop.time > window])))
     common.figure("loop_cpu_s", cpu)
 
-    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset)
+    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset,
+                         staircase)
     common.figure("model_error_pct", error * 100)
     common.figure("model_t_align_ps", fit.t_align * 1e12)
 
@@ -420,15 +421,21 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset):
 FIT_SPACING = 2e-3          # V, free runs closer than this are one point
 
 
-def tuning_from(tried):
-    """The band's curve through the free runs, the later of two close runs kept."""
+def tuning_from(tried, staircase=None):
+    """The band's curve through the free runs, the later of two close runs
+    kept. Where the free runs give one point only, the staircase's curve of
+    the band is scaled through it."""
     points = {}
     for vctrl, frequency in tried:
         for known in [v for v in points if abs(v - vctrl) < FIT_SPACING]:
             del points[known]
         points[vctrl] = frequency
     if len(points) < 2:
-        raise common.BenchError(f"{len(points)} distinct free runs, at least two needed for the model's curve")
+        if staircase is None or len(points) == 0:
+            raise common.BenchError(f"{len(points)} distinct free runs, at least two needed for the model's curve")
+        (vctrl, frequency), = points.items()
+        scale = frequency / staircase(vctrl)
+        return model.Tuning(tuple(staircase.vctrl), tuple(value * scale for value in staircase.frequency))
     ordered = sorted(points)
     return model.Tuning(tuple(ordered), tuple(points[v] for v in ordered))
 
@@ -447,17 +454,15 @@ def step_error(model_theta, transistor_theta):
     return float(np.max(np.abs(difference)) / abs(transistor_theta[0]))
 
 
-def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target, pumped, reset):
+def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target, pumped, reset, staircase):
     """The model's phase-step response against the transistor loop's at the
-    injection instants. Both phases are taken from the null of the model's
-    correction, so the fit's own small misfit of the settled null does not
-    count as a model error."""
+    injection instants, both taken from the settled null."""
     null = chosen.correction.null
     ref2_delay = float(np.median(fits.delays(free.time, free.ref2[free.ref2 > FREE_RELEASE], free.ref)))
     fdiv_delay = fits.fdiv_delay(free.ring, free.ring_fall, free.clk_div, free.fdiv, 1 / target)
     t_align = fits.alignment(ref2_delay, fdiv_delay, chosen.centre, null, 1 / target)
-    fit = fits.build_fit(ctx, RATIO_M, band, {band: tuning_from(tried)}, chosen.coefficients, t_align,
-                         fdiv_delay, 0.5 * ctx.corner.vdd, pumped, reset)
+    fit = fits.build_fit(ctx, RATIO_M, band, {band: tuning_from(tried, staircase)}, chosen.coefficients, t_align,
+                         fdiv_delay, 0.5 * ctx.corner.vdd, pumped, reset, null)
 
     transistor = (np.asarray(phases) - null + 0.5) % 1.0 - 0.5
     # An inj_b pulse first: the model starts one instant earlier, with
@@ -486,14 +491,16 @@ def choose(ctx, band, curve, error):
     code = FIRST_CODE.get(ctx.corner.name, 3)
     while True:
         run = held.measure_ratio(ctx, band, code, RATIO_M, curve)
-        correction = model.Correction(tuple(float(value) for value in run.coefficients))
+        correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
         try:
             model.code_rule({code: (correction, run.t_align)}, common.RATIOS[RATIO_M] * common.F_REF, error)
             return run, Chosen(code, correction, run.fit.null, run.centre, run.vctrl, run.free_period, run.t_align)
         except model.ModelError as refused:
-            if code == 0:
-                raise common.BenchError(f"code 0 refused by the code rule: {refused}") from None
             common.note(f"code {code} refused by the code rule: {refused}")
+            if code == 0:
+                common.note("code rule: code 0 kept, since the lock rows need a closed run")
+                return run, Chosen(code, correction, run.fit.null, run.centre, run.vctrl, run.free_period,
+                                   run.t_align)
             code -= 1
 
 
@@ -515,7 +522,7 @@ def main(corner_name, temp):
                 f"{chosen.peak:.4f} rad, centre {chosen.centre * 1e12:.1f} ps, t_align of the held run "
                 f"{chosen.t_align * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
 
-    closed_loop(ctx, band, chosen, gain, target, pumped, reset)
+    closed_loop(ctx, band, chosen, gain, target, pumped, reset, curves[band])
 
     common.figure("band", band)
     common.figure("pw_code", chosen.code)

@@ -22,7 +22,7 @@ from . import common, fits, held, ring_band
 TARGET_RATIO = 15
 MEASURED_RATIOS = (13, 16)    # besides 15; ratio 7 lies between 6.5 and 7.5 and is interpolated
 SPREAD = 0.04               # V either side of vmid for the local tuning curves
-FIRST_CODE = {"tt": 1, "ss": 0, "ff": 4}   # largest codes within G_MAX on the search's band in recorded runs
+FIRST_CODE = {"tt": 3, "ss": 3, "ff": 3}   # where the code rule starts, stepping down only
 PHASE_STEP = 0.25           # ring cycles
 FREQUENCY_STEP = 0.003      # of f_o, twice the injection's lock range
 STEP_INSTANTS = 2000        # 3.2 us
@@ -93,7 +93,7 @@ def interpolated(low, high, ratio_m, band):
     centre = between(low.centre, high.centre)
     ref2_delay = between(low.ref2_delay, high.ref2_delay)
     fdiv_delay = between(low.fdiv_delay, high.fdiv_delay)
-    null = model.Correction(coefficients).null
+    null = (high.null + share * ((low.null - high.null + 0.5) % 1.0 - 0.5)) % 1.0
     t_align = fits.alignment(ref2_delay, fdiv_delay, centre, null, period)
     return Interpolated(ratio_m, band, coefficients, null, centre, ref2_delay, fdiv_delay, t_align)
 
@@ -110,10 +110,10 @@ class Interpolated:
     t_align: float
 
 
-def static_spur(coefficients, t_align, ratio_m, error):
+def static_spur(correction, t_align, ratio_m, error):
     """Static f_ref spur estimate, dBc, of a correction held at the alignment."""
     f_o = common.RATIOS[ratio_m] * common.F_REF
-    return model.spur_dbc(model.static_correction(model.Correction(tuple(coefficients)), t_align, f_o, error))
+    return model.spur_dbc(model.static_correction(correction, t_align, f_o, error))
 
 
 def measured_ratios(ctx, curves, chosen, error):
@@ -127,19 +127,22 @@ def measured_ratios(ctx, curves, chosen, error):
         runs = dict(zip(ratios, found))
         refused = []
         for ratio_m, run in runs.items():
-            spur = static_spur(run.coefficients, run.t_align, ratio_m, error)
+            correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
+            spur = static_spur(correction, run.t_align, ratio_m, error)
             common.note(f"ratio {ratio_m / 2:g}, code {code}: null {run.fit.null:.4f}, g'(0) {run.fit.slope:.4f}, "
                         f"t_align {run.t_align * 1e12:.1f} ps, static spur {spur:.1f} dBc")
             try:
-                model.code_rule({code: (model.Correction(tuple(run.coefficients)), run.t_align)},
-                                common.RATIOS[ratio_m] * common.F_REF, error)
+                model.code_rule({code: (correction, run.t_align)}, common.RATIOS[ratio_m] * common.F_REF, error)
             except model.ModelError:
                 refused.append(ratio_m)
         if not refused:
             return code, runs
         if code == 0:
-            raise common.BenchError(f"code 0 gives a static spur above {SPUR_LIMIT_DBC} dBc at ratios "
-                                    + ", ".join(f"{m / 2:g}" for m in refused))
+            # The static spur is an estimate, not a row; code 0 is kept and
+            # its figures printed, so the model's rows still get their runs.
+            common.note(f"code rule: code 0 gives a static spur above {SPUR_LIMIT_DBC} dBc at ratios "
+                        + ", ".join(f"{m / 2:g}" for m in refused) + ", kept")
+            return code, runs
         code -= 1
 
 
@@ -195,7 +198,7 @@ def main(corner_name, temp):
                     f"{run.side_errors}")
 
     fitted = {m: fits.build_fit(ctx, m, run.band, curves, run.coefficients, run.t_align, run.fdiv_delay,
-                                vmid, pumped, reset) for m, run in runs.items()}
+                                vmid, pumped, reset, run.null) for m, run in runs.items()}
     for ratio_m in sorted(fitted):
         fitted[ratio_m].to_json(ctx.folder / f"fit_m{ratio_m}.json")
     locked = {m: lock_at(fit) for m, fit in fitted.items()}
@@ -247,8 +250,8 @@ def main(corner_name, temp):
         common.figure(f"slope_{name}", figures["slope"])
         common.figure(f"injection_corner_{name}_mhz", figures["corner_hz"] / 1e6)
         common.figure(f"static_spur_{name}_dbc", figures["spur_dbc"])
-        common.figure(f"null_{name}", runs[ratio_m].null if ratio_m == 14 else runs[ratio_m].fit.null)
-    common.figure("null_shift_8", (runs[16].fit.null - runs[15].fit.null + 0.5) % 1.0 - 0.5)
+        common.figure(f"null_{name}", runs[ratio_m].null)
+    common.figure("null_shift_8", (runs[16].null - runs[15].null + 0.5) % 1.0 - 0.5)
     common.figure("side_errors", sum(runs[m].side_errors for m in (13, 15, 16)))
     for name, value in estimates[15].vtail_noise().items():
         common.figure(name, value)

@@ -178,15 +178,23 @@ class Tuning:
 
 @dataclass
 class Correction:
-    """Per-pulse advance of the ring phase (cycles) against arrival phase (cycles)."""
+    """Per-pulse advance of the ring phase (cycles) against arrival phase
+    (cycles). settled is the null measured from runs that settled either
+    side of it, where the fitted curve only bridges the flat part of the
+    correction about the null; without it the null is the fitted curve's own."""
     coefficients: tuple
+    settled: float = None
 
     def __post_init__(self):
         self.validate()
 
     def validate(self):
         self.coefficients = _numbers(self.coefficients, "correction coefficients", length=5)
-        self.null
+        if self.settled is not None:
+            self.settled = _number(self.settled, "settled null")
+            if not 0 <= self.settled < 1:
+                raise ModelError(f"settled null {self.settled} outside 0 to 1")
+        self.fitted_null
 
     def __call__(self, phase):
         c = self.coefficients
@@ -210,8 +218,13 @@ class Correction:
 
     @property
     def null(self):
-        """Arrival phase where the whole correction, mean included, falls
-        through zero with the steepest slope: the settled phase at zero detuning."""
+        """The settled null where measured, else the fitted curve's."""
+        return self.fitted_null if self.settled is None else self.settled
+
+    @property
+    def fitted_null(self):
+        """Arrival phase where the whole fitted correction, mean included,
+        falls through zero with the steepest slope."""
         # A circular grid offset from round phases, so a null at exactly 0 is found once
         grid = (np.arange(721) + 0.37) / 720
         value = self(grid)
@@ -240,7 +253,10 @@ class Correction:
         return float(np.max(np.abs(self.varying(np.linspace(0, 1, 721))))) * 2 * math.pi
 
     def to_dict(self):
-        return {"coefficients": list(self.coefficients)}
+        data = {"coefficients": list(self.coefficients)}
+        if self.settled is not None:
+            data["settled"] = self.settled
+        return data
 
     @classmethod
     def from_dict(cls, data, name="correction"):
