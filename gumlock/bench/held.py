@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import measure
+from .. import measure, model
 from . import common, fits, injection, lockfit
 
 PULSES = 20                 # a run, so the three runs hold the fit's 60 pulses
@@ -26,7 +26,8 @@ SLOPE_PLAN = 0.125          # a slope on the correction's sides, which sets the 
 FREE_RUNS = 3               # free runs to bring a run to its detuning
 DETUNING_TOLERANCE = 0.002  # cycles a pulse, 0.03 % of the ring frequency at ratio 7.5
 CENTRE_GUESS = 60e-12       # reference edge to pulse centre before any run has measured it
-NULL_GUESS = 0.41          # middle of the flat part about the null, 4x4 switches, tt, ratio 7.5
+SWEEP_PULSES = 7            # the deck gives one sample more
+SWEEP_START = 2.0e-9
 
 
 @dataclass
@@ -41,29 +42,30 @@ class Free:
 
 @dataclass
 class Held:
-    """The runs of one ratio and code, and their fit."""
+    """The runs of one ratio and code, and the correction the benches take:
+    the held runs' fit, or the sweep's where the held runs did not settle."""
     ratio_m: int
     band: int
     code: int
-    fit: lockfit.LockFit
-    curves: list
-    vctrl: float            # the run at zero detuning
-    free_period: float      # of that run
+    fit: object             # lockfit.LockFit, None where the sweep stands in
+    sweep: object           # the swept run's injection.Curve
+    coefficients: np.ndarray
+    null: float
+    slope: float            # g'(0): the held runs' decay, or the swept curve's slope at its null
+    vctrl: float            # a run whose free-running period is known
+    free_period: float
     centre: float           # reference edge to pulse centre
     width: float
     ref2_delay: float
     fdiv_delay: float
     t_align: float
     side_errors: int
-    starts: list = field(default_factory=list)   # first arrival of each run from the null, cycles
+    failure: str = ""       # why the held fit did not stand, if it did not
+    starts: list = field(default_factory=list)   # first arrival of each held run from the null, cycles
 
     @property
-    def coefficients(self):
-        return np.asarray(self.fit.coefficients(), dtype=float)
-
-    @property
-    def null(self):
-        return self.fit.null
+    def source(self):
+        return "held" if self.fit is not None else "swept"
 
 
 def ring_phase(free, instant):
@@ -132,9 +134,33 @@ def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider):
     return found, run, folder
 
 
-def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=NULL_GUESS):
-    """The three runs of one ratio and code, and their fit. curve is the
-    band's tuning curve (model.Tuning), which sets vctrl for each detuning."""
+def sweep(ctx, band, code, ratio_m, curve):
+    """One injection run with the ring 2.3 % fast and the divider on: the
+    curve that aims the held runs and stands in where they fail, and the
+    path delays of t_align."""
+    target = common.RATIOS[ratio_m] * common.F_REF
+    steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
+    vctrl = curve.inverse(target * (1 + injection.SLIP / common.RATIOS[ratio_m]))
+    (found, _), folder = injection.run_code(ctx, band, vctrl, code, steer, ratio_m, 1 / target, SWEEP_PULSES,
+                                            divider=True, name=f"sweep_pw{code}_m{ratio_m}", start=SWEEP_START)
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time = wave["time"]
+    vdd = ctx.corner.vdd
+    edges = {}
+    for sign in ("rise", "fall"):
+        crossings = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
+        edges[sign] = crossings[np.concatenate(([True], np.diff(crossings) > 0.5 / target))]
+    ref = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
+    ref2 = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
+    clocks = measure.crossings(time, wave["v(clk_div)"], 0.5 * vdd, "rise")
+    fdiv = measure.crossings(time, wave["v(fdiv)"], 0.5 * vdd, "rise")
+    ref2_delay = float(np.median(fits.delays(time, ref2, ref)))
+    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, 1 / target)
+    return found, vctrl, ref2_delay, fdiv_delay
+
+
+def held_runs(ctx, band, code, ratio_m, curve, null_guess, centre):
+    """The three held runs of one ratio and code, and their fit."""
     target = common.RATIOS[ratio_m] * common.F_REF
     ratio = common.RATIOS[ratio_m]
     label = f"pw{code}_m{ratio_m}"
@@ -160,7 +186,7 @@ def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=NULL_GUESS):
         name = f"{label}_{index}"
         for attempt in range(FREE_RUNS):
             free = free_run(ctx, band, code, ratio_m, vctrl, f"free_{name}" + (f"_{attempt}" if attempt else ""),
-                            index == 0)
+                            False)
             found = lockfit.detuning(free.period, ratio)
             if abs(found - wanted) <= DETUNING_TOLERANCE:
                 break
@@ -168,37 +194,46 @@ def measure_ratio(ctx, band, code, ratio_m, curve, null_guess=NULL_GUESS):
         else:
             raise common.BenchError(f"{name}: the free ring runs {found:+.4f} cycles a pulse from lock against "
                                     f"{wanted:+.4f} after {FREE_RUNS} free runs")
-        return held_run(ctx, band, code, ratio_m, free, lockfit.start_phase(null_guess, found), CENTRE_GUESS,
-                        f"held_{name}", index == 0) + (free,)
+        curve_found, run, _ = held_run(ctx, band, code, ratio_m, free, lockfit.start_phase(null_guess, found),
+                                       centre, f"held_{name}", False)
+        return curve_found, run, free
 
     done = common.parallel(one, list(enumerate(planned)))
-    curves = [found for found, _, _, _ in done]
-    runs = [run for _, run, _, _ in done]
-    folder = done[0][2]
-    middle = curves[0]
-    fit = lockfit.fit(runs)
+    return lockfit.fit([run for _, run, _ in done]), [found for found, _, _ in done], done[0][2]
 
-    # Path delays of the run with the divider, for t_align
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time = wave["time"]
-    vdd = ctx.corner.vdd
-    edges = {}
-    for sign in ("rise", "fall"):
-        found = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
-        edges[sign] = found[np.concatenate(([True], np.diff(found) > 0.5 / target))]
-    ref = measure.crossings(time, wave["v(ref)"], 0.5 * vdd, "rise")
-    ref2 = measure.crossings(time, wave["v(ref2)"], 0.5 * vdd, "rise")
-    clocks = measure.crossings(time, wave["v(clk_div)"], 0.5 * vdd, "rise")
-    fdiv = measure.crossings(time, wave["v(fdiv)"], 0.5 * vdd, "rise")
-    ref2_delay = float(np.median(fits.delays(time, ref2, ref)))
-    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, 1 / target)
+
+def measure_ratio(ctx, band, code, ratio_m, curve):
+    """The sweep and the held runs of one ratio and code. curve is the
+    band's tuning curve (model.Tuning), which sets vctrl for each run."""
+    target = common.RATIOS[ratio_m] * common.F_REF
+    label = f"pw{code}_m{ratio_m}"
+    swept, swept_vctrl, ref2_delay, fdiv_delay = sweep(ctx, band, code, ratio_m, curve)
+    coefficients = tuple(float(value) for value in swept.coefficients)
+    try:
+        swept_null = model.Correction(coefficients).null
+    except model.ModelError:
+        swept_null = swept.null         # the mean exceeds the swing: the varying part's null
+    swept_correction = model.Correction(coefficients, swept_null)
+    try:
+        fit, curves, free = held_runs(ctx, band, code, ratio_m, curve, swept_correction.null, swept.centre)
+    except common.BenchError as error:
+        # The held fit is the one the benches want. Where its runs do not
+        # settle the sweep stands in, and the bench says so in a figure.
+        common.note(f"{label}: the held runs give no fit ({error}); the swept fit stands in")
+        return Held(ratio_m, band, code, None, swept, np.asarray(swept_correction.coefficients), swept_correction.null,
+                    swept_correction.slope, swept_vctrl, swept.free_period, swept.centre, swept.width, ref2_delay,
+                    fdiv_delay, fits.alignment(ref2_delay, fdiv_delay, swept.centre, swept_correction.null, 1 / target),
+                    swept.side_errors, str(error))
+
     # t_align from the settled null, which the model also takes as its zero
     # of phase; the fitted curve only bridges the flat part about it
-    t_align = fits.alignment(ref2_delay, fdiv_delay, middle.centre, fit.null, 1 / target)
+    centre = float(np.median([found.centre for found in curves]))
+    t_align = fits.alignment(ref2_delay, fdiv_delay, centre, fit.null, 1 / target)
     starts = [float(lockfit.wrap(found.arrival[0] - fit.null)) for found in curves]
-    common.note(f"{label}: settled null {fit.null:.4f}, null of the fitted curve {fit.harmonic_null:.4f}, g'(0) "
-                f"{fit.slope:.4f}, slope of the fitted curve at its null {fit.harmonic_slope:.4f}, slope across the "
-                f"settled phases {fit.lock_slope:.4f}")
-    free = done[0][3]
-    return Held(ratio_m, band, code, fit, curves, free.vctrl, free.period, middle.centre, middle.width,
-                ref2_delay, fdiv_delay, t_align, sum(found.side_errors for found in curves), starts)
+    common.note(f"{label}: settled null {fit.null:.4f}, null of the fitted curve {fit.harmonic_null:.4f}, null of "
+                f"the sweep {swept_correction.null:.4f}, g'(0) {fit.slope:.4f}, slope of the fitted curve at its null "
+                f"{fit.harmonic_slope:.4f}, across the settled phases {fit.lock_slope:.4f}, of the sweep at its null "
+                f"{swept_correction.slope:.4f}")
+    return Held(ratio_m, band, code, fit, swept, np.asarray(fit.coefficients(), dtype=float), fit.null, fit.slope,
+                free.vctrl, free.period, centre, float(np.median([found.width for found in curves])), ref2_delay,
+                fdiv_delay, t_align, swept.side_errors + sum(found.side_errors for found in curves), "", starts)

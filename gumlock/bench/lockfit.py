@@ -20,7 +20,7 @@ from . import common
 
 SETTLED_PULSES     = 5          # last pulses that must show the run settled
 SETTLED_SPREAD     = 0.004      # cycles, 0.85 ps at tt, largest distance of those from their mean
-SETTLED_DRIFT      = 0.002      # cycles, trend across those, half the spread
+SETTLED_DRIFT      = 0.004      # cycles, trend across those; a tail still creeping is extrapolated
 SETTLED_AGREEMENT  = 0.0025     # cycles, the free run's two windows agree to 3e-4, 0.0024 a pulse at ratio 8
 STEP_LARGEST       = 0.25       # cycles a pulse, beyond which successive pulses cannot be unwrapped
 TAIL_TOP           = 0.03       # cycles, near enough that the decay ratio holds within a few %
@@ -30,7 +30,7 @@ EXTRAPOLATION_MOST = 0.008      # cycles, largest move of the settled phase by i
 DECAY_TOP          = 0.25       # cycles, a quarter period, above which the pull-in is far from its line
 FLOOR_SPREADS      = 4          # decay floor in rms settled spreads, clear of the measurement noise
 FLOOR_LEAST        = 1e-5       # cycles, floor of a run without noise, far below any run's resolution
-DECAY_PULSES       = 5          # least pulses for the log-linear decay fit
+DECAY_PULSES       = 3          # least pulses for the log-linear decay fit, a fast pull-in gives few
 FIT_PULSES         = 60         # least pulses in all for the harmonic fit
 FIT_RUNS           = 3          # least distinct detunings
 DISTINCT           = 1e-4       # cycles a pulse, 62.5 kHz of ring frequency, closer counts as one

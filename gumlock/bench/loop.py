@@ -494,13 +494,12 @@ def choose(ctx, band, curve, error):
         correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
         try:
             model.code_rule({code: (correction, run.t_align)}, common.RATIOS[RATIO_M] * common.F_REF, error)
-            return run, Chosen(code, correction, run.fit.null, run.centre, run.vctrl, run.free_period, run.t_align)
+            return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align)
         except model.ModelError as refused:
             common.note(f"code {code} refused by the code rule: {refused}")
             if code == 0:
                 common.note("code rule: code 0 kept, since the lock rows need a closed run")
-                return run, Chosen(code, correction, run.fit.null, run.centre, run.vctrl, run.free_period,
-                                   run.t_align)
+                return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align)
             code -= 1
 
 
@@ -518,7 +517,7 @@ def main(corner_name, temp):
     reset = fits.pfd_reset(ctx)
     run, chosen = choose(ctx, band, curves[band], fits.pfd_error(pumped, reset))
     gain = curves[band].gain(curves[band].inverse(target))
-    common.note(f"band {band}, pw code {chosen.code}, null {chosen.null:.4f}, g'(0) {run.fit.slope:.4f}, peak "
+    common.note(f"band {band}, pw code {chosen.code}, {run.source} fit, null {chosen.null:.4f}, g'(0) {run.slope:.4f}, peak "
                 f"{chosen.peak:.4f} rad, centre {chosen.centre * 1e12:.1f} ps, t_align of the held run "
                 f"{chosen.t_align * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
 
@@ -527,6 +526,7 @@ def main(corner_name, temp):
     common.figure("band", band)
     common.figure("pw_code", chosen.code)
     common.figure("side_errors", run.side_errors)
+    common.figure("held_fit", int(run.fit is not None))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime)
     common.figure("bench_wall_s", clock.time() - wall)

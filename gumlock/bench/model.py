@@ -129,8 +129,8 @@ def measured_ratios(ctx, curves, chosen, error):
         for ratio_m, run in runs.items():
             correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
             spur = static_spur(correction, run.t_align, ratio_m, error)
-            common.note(f"ratio {ratio_m / 2:g}, code {code}: null {run.fit.null:.4f}, g'(0) {run.fit.slope:.4f}, "
-                        f"t_align {run.t_align * 1e12:.1f} ps, static spur {spur:.1f} dBc")
+            common.note(f"ratio {ratio_m / 2:g}, code {code}: {run.source} fit, null {run.null:.4f}, g'(0) "
+                        f"{run.slope:.4f}, t_align {run.t_align * 1e12:.1f} ps, static spur {spur:.1f} dBc")
             try:
                 model.code_rule({code: (correction, run.t_align)}, common.RATIOS[ratio_m] * common.F_REF, error)
             except model.ModelError:
@@ -188,14 +188,14 @@ def main(corner_name, temp):
             common.note(f"ratio 7: band {run.band}, null {run.null:.4f}, t_align {run.t_align * 1e12:.1f} ps "
                         "(interpolated)")
             continue
-        found = run.fit
-        common.note(f"ratio {ratio_m / 2:g}: band {run.band}, null {found.null:.4f} (harmonic fit "
-                    f"{found.harmonic_null:.4f}), g'(0) {found.slope:.4f} (harmonic fit {found.harmonic_slope:.4f}), "
-                    f"ref2 delay {run.ref2_delay * 1e12:.1f} ps, fdiv delay {run.fdiv_delay * 1e12:.1f} ps, "
-                    f"centre {run.centre * 1e12:.1f} ps, t_align {run.t_align * 1e12:.1f} ps, first pulses "
-                    + ", ".join(f"{start:+.3f}" for start in run.starts) + " cycles from the null, detunings "
-                    + ", ".join(f"{each.detuning:+.5f}" for each in found.runs) + f" cycles a pulse, side errors "
-                    f"{run.side_errors}")
+        held_part = ("" if run.fit is None else
+                     f", held runs from " + ", ".join(f"{start:+.3f}" for start in run.starts)
+                     + " cycles from the null at detunings " + ", ".join(f"{each.detuning:+.5f}" for each in run.fit.runs)
+                     + " cycles a pulse")
+        common.note(f"ratio {ratio_m / 2:g}: band {run.band}, {run.source} fit, null {run.null:.4f}, g'(0) "
+                    f"{run.slope:.4f}, ref2 delay {run.ref2_delay * 1e12:.1f} ps, fdiv delay {run.fdiv_delay * 1e12:.1f} "
+                    f"ps, centre {run.centre * 1e12:.1f} ps, t_align {run.t_align * 1e12:.1f} ps, side errors "
+                    f"{run.side_errors}{held_part}")
 
     fitted = {m: fits.build_fit(ctx, m, run.band, curves, run.coefficients, run.t_align, run.fdiv_delay,
                                 vmid, pumped, reset, run.null) for m, run in runs.items()}
@@ -246,9 +246,14 @@ def main(corner_name, temp):
     common.figure("kvco_ghz_per_v", fitted[TARGET_RATIO].tunings[fitted[TARGET_RATIO].band].gain(vctrl) / 1e9)
     for ratio_m, name in ((13, "6p5"), (14, "7"), (15, "7p5"), (16, "8")):
         figures = model.injection_figures(fitted[ratio_m])
+        # g'(0) of the held runs' decay at the measured ratios, of the
+        # interpolated curve at 7
+        slope = figures["slope"] if ratio_m == 14 else runs[ratio_m].slope
         common.figure(f"t_align_{name}_ps", runs[ratio_m].t_align * 1e12)
-        common.figure(f"slope_{name}", figures["slope"])
-        common.figure(f"injection_corner_{name}_mhz", figures["corner_hz"] / 1e6)
+        common.figure(f"slope_{name}", slope)
+        common.figure(f"injection_corner_{name}_mhz", model.injection_corner(slope) / 1e6)
+        if ratio_m != 14:
+            common.figure(f"held_fit_{name}", int(runs[ratio_m].fit is not None))
         common.figure(f"static_spur_{name}_dbc", figures["spur_dbc"])
         common.figure(f"null_{name}", runs[ratio_m].null)
     common.figure("null_shift_8", (runs[16].null - runs[15].null + 0.5) % 1.0 - 0.5)

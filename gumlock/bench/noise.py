@@ -303,16 +303,22 @@ def hajimiri(white_rate, flicker_rate, cells=RING_CELLS):
     return scale * float(np.mean(white_rate)), scale * float(np.sum(np.mean(flicker_rate, axis=0) ** 2))
 
 
-def split(frequency, density):
-    """White and flicker parts of a one-sided density density ~ white + flicker / f,
-    by least squares relative to the density. Returns (white, flicker, worst
-    relative misfit). A spectrum without a positive 1/f part raises."""
-    frequency = _finite(frequency, "frequencies", least=3)
-    density = _finite(density, "densities", least=3)
+def _spectrum(frequency, density, least):
+    """A one-sided density and its frequencies, checked: finite, positive, of one length."""
+    frequency = _finite(frequency, "frequencies", least=least)
+    density = _finite(density, "densities", least=least)
     if frequency.shape != density.shape:
         raise NoiseError(f"{frequency.size} frequencies for {density.size} densities")
     if np.any(frequency <= 0) or np.any(density <= 0):
         raise NoiseError("frequencies and densities must be positive")
+    return frequency, density
+
+
+def split(frequency, density):
+    """White and flicker parts of a one-sided density density ~ white + flicker / f,
+    by least squares relative to the density. Returns (white, flicker, worst
+    relative misfit). A spectrum without a positive 1/f part raises."""
+    frequency, density = _spectrum(frequency, density, 3)
     basis = np.column_stack([1 / density, 1 / (frequency * density)])
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(density), rcond=None)
     if not white > 0:
@@ -331,12 +337,7 @@ def envelope(frequency, density):
     The loop model's bias source has this form and no pole, so a spectrum
     that falls faster than 1/f above a pole is bounded, not fitted, and the
     bound overstates it above the pole."""
-    frequency = _finite(frequency, "frequencies", least=2)
-    density = _finite(density, "densities", least=2)
-    if frequency.shape != density.shape:
-        raise NoiseError(f"{frequency.size} frequencies for {density.size} densities")
-    if np.any(frequency <= 0) or np.any(density <= 0):
-        raise NoiseError("frequencies and densities must be positive")
+    frequency, density = _spectrum(frequency, density, 2)
 
     # Vertices of the region above every point
     candidates = [(float(np.max(density)), 0.0), (0.0, float(np.max(density * frequency)))]

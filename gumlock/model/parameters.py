@@ -194,7 +194,8 @@ class Correction:
             self.settled = _number(self.settled, "settled null")
             if not 0 <= self.settled < 1:
                 raise ModelError(f"settled null {self.settled} outside 0 to 1")
-        self.fitted_null
+        else:
+            self.fitted_null
 
     def __call__(self, phase):
         c = self.coefficients

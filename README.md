@@ -29,13 +29,13 @@ Each block is listed below with its file and function.
 | injgen     | blocks/injgen.sp        | Pulse centred on a fixed delay, width set by pw, side latched from ref2 on the falling reference edge by TSPC flops |
 | ringcell   | blocks/ringcell.sp      | nMOS pair, pMOS latch load, vctrl control devices, injection switches |
 | bandcap    | blocks/bandcap.sp       | 4-bit switched capacitor on one cell output                      |
-| replica    | blocks/replica.sp       | Tail bias of the ring cells                                      |
+| replica    | blocks/replica.sp       | Tail bias of the ring cells behind a 53 kHz filter, bypassed in the bias step |
 | outbuf     | blocks/outbuf.sp        | Differential-to-CMOS buffer (cells 3 and 4, and the copy in the reference path) |
 | outdummy   | blocks/outdummy.sp      | Input load of an outbuf on cells 1 and 2, so the Möbius loop stays symmetric |
 | divider    | blocks/divider.sp       | TSPC divider by 13 to 16                                         |
 | pfd        | blocks/pfd.sp           | Tri-state PFD of resettable edge stages with a delay in its reset |
 | chargepump | blocks/chargepump.sp    | 14 uA current-steering pump with a servoed down current and a preset switch |
-| loopfilter | blocks/loopfilter.sp    | R1 5 kOhm, C1 40 pF, C2 2.7 pF                                   |
+| loopfilter | blocks/loopfilter.sp    | R1 3.2 kOhm, C1 60 pF, C2 4 pF                                   |
 | bias       | blocks/bias.sp          | Bias currents and vmid                                           |
 
 `blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. No kit cell is used inside a block. The divider taps cell 3, where the loop bench's timing plan at tt predicted a PFD error of 1.4 ps against 37.5 ps on cell 4 (standalone run on the blocks before the ref2 path's copies, schematic). refbuf has the port ref_n besides those of the architecture, for the outbuf copy that puts the divider's input stage into the ref2 path.
@@ -215,7 +215,8 @@ The other targets are listed below. The longer sweeps are run by hand and their 
 | `make pins`             | the serializer clock pin model against the kit cell (section 4.5)     |
 | `make blocks`           | every block bench at tt, ss and ff                                    |
 | `make tables`           | gm/ID and gate-delay tables under `tables/`                           |
-| `make plots`            | `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png`   |
+| `make tuning-data`      | the staircase runs behind `doc/tuning_tt.csv`, nine vctrl points a band at -40 and 125 °C of tt |
+| `make plots`            | `doc/tuning_tt.png` from that file, `doc/lock_tt.png` and `doc/phase_noise_tt.png` from the CI run's folders |
 
 ## 4. Benches
 
@@ -230,11 +231,11 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 ### 4.1 Loop bench
 
-The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first finds the band that holds 4.6875 GHz nearest the middle of its vctrl range, measuring three adjacent bands at a time from the band found before at the corner (6 at tt, 2 at ss, 12 at ff) and jumping by the measured band step. The injection runs then drive the ring through the real refbuf, refdiv2 and injgen while it runs free 2.3 % above the locked frequency, so that successive pulses sweep its phase. The correction of each pulse is the step in the ring's phase between the intervals before and after it, and a fit to two harmonics gives its mean, the peak of its varying part and the null. The pw code is the largest whose peak stays within 0.09 rad, kept from the code chosen at the corner in the recorded runs (2 at tt, 1 at ss, 5 at ff) while its peak stays within the limit and stepped down otherwise, and the same runs count side errors (DR-01). The code above is not run in CI, which saves about 150 s of CPU a corner (`signoff/pending`, code_above).
+The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the model bench's chain: the staircase of all sixteen bands at vmid gives the band that the logic's search keeps (the one nearest 4.6875 GHz at vmid), and the staircase of that band at vmid -+ 40 mV its curve. The held runs of section 4.2 at ratio 7.5 then give the correction, its settled null and the pulse centre, and the code rule chooses the pw code from them. The code rule starts from code 3 at every corner and steps down only, so the code above the one kept is not run in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so vtail and every node that follows vctrl start where they will stay (DR-16). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the mean correction's share, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the share of the static correction that the lock will hold, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
-`locked` is 1 when the ring holds exactly 15 periods in every ref2 period of the window, its phase at the pulses moves by less than 1 % of a period, and vctrl stays within the span that keeps the ring inside half its lock range. t_align_ps is the circular mean of the null less the ring's phase at the pulses in the window, and pfd_error_ps the mean of fdiv less ref2 there. The tracking loop nulls the PFD error only over microseconds (design notes, note 6.5), so the two differ in a 32 ns window.
+`locked` is 1 when the ring holds exactly 15 periods in every ref2 period of the window, its phase at the pulses moves by less than 1 % of a period, and vctrl stays within the span that keeps the ring inside half its lock range. t_align_ps is the circular mean of the settled null less the ring's phase at the pulses in the window, and pfd_error_ps the mean of fdiv less ref2 there. The tracking loop nulls the PFD error only over microseconds (design notes, note 6.5), so the two differ in a 32 ns window.
 
 ### 4.2 Model bench
 
@@ -244,8 +245,8 @@ The model bench fits the sampled loop model (`gumlock.model`, doc/model.rst) at 
 |---------------------|---------------------------------------------------------------------------------------------------|
 | tuning curves       | staircase runs of the ring band bench's fixture, which step the band bits every 1.5 ns at one vctrl: all sixteen bands at vmid, and the bands nearest each ratio at vmid -+ 40 mV, so each of those has a three-point curve |
 | band by ratio       | the band whose frequency at vmid lies nearest the ratio's, as the logic's search keeps it          |
-| pw code and corrections | the injection bench's deck with the divider on the ring's divider clock, ring 2.3 % fast, eight pulses from 1.6 ns, at ratios 7.5 (alternate sides), 6.5 (alternate) and 8 (same side) side by side at the corner's recorded code (1 at tt, 0 at ss, 4 at ff), kept while its peak correction at 7.5 stays within 0.09 rad and stepped down otherwise; ratio 7 lies between 6.5 and 7.5 and takes their coefficients, pulse centre and path delays linear in the ring period |
-| t_align             | from each injection run: reference to ref2, ring edge to divider clock to fdiv, reference to pulse centre, and the null (design notes, note 7.3) |
+| pw code and corrections | held runs of the injection bench's deck at ratios 7.5 (alternate sides), 6.5 (alternate) and 8 (same side): at each ratio three runs with vctrl held at detunings of -0.008, +0.008 and +0.016 of a cycle a pulse, each set by free runs of the same deck and started a quarter period beyond the null on the side where it settles, 20 pulses a run. The fit (`gumlock.bench.lockfit`) takes the null from the settled phases against their detunings, g'(0) from the decay ratios, and the correction's two harmonics from all 60 pulses. The code rule keeps the largest code whose whole correction at the alignment, the pump's offset counted, gives a static f_ref spur estimate of -40 dBc or lower (0.063 rad) at every ratio, starting from code 3 and stepping down only; ratio 7 lies between 6.5 and 7.5 and takes their coefficients, null, pulse centre and path delays linear in the ring period |
+| t_align             | from the held run with the divider: reference to ref2, ring edge to divider clock to fdiv, reference to pulse centre, and the settled null (design notes, note 7.3) |
 | pump                | the pump bench (`benches/blocks/chargepump.sp`): up and down currents, leakage and offset charge at 0.35 V |
 | noise               | `gumlock.bench.noise.estimate` at the equilibrium of ratios 7.5 and 8 (section 4.6)               |
 | lock at each ratio  | a phase step of a quarter period and frequency steps of -+0.3 % of f_o from the equilibrium, 2000 instants each; a ratio locks when every run ends locked by the transistor loop's test over 20 instants, and fails above T_o/8 of t_align (DR-14) |
@@ -273,7 +274,7 @@ The registers are 8 bits wide, written on a rising ref2 edge with reg_write high
 
 Auto steering is alternate at M = 13 and 15 and same at M = 14 and 16.
 
-Neither the model bench nor the loop bench runs the code above the one it keeps, which would cost about 130 to 150 s of CPU a corner each, so CI shows that each code is within 0.09 rad but not that it is the largest such code. The codes kept were the largest within the limit in the standalone model bench runs and in the loop bench's CI run of commit 8a22bc6 at tt, ss and ff (listed in `signoff/pending`, code_above).
+Neither the model bench nor the loop bench runs the code above the one it keeps, which would cost three held runs a ratio, so CI shows that each code meets the static spur rule but not that it is the largest such code (listed in `signoff/pending`, code_above).
 
 ### 4.4 Simulation cost
 
@@ -314,7 +315,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | Source                        | Bench and method |
 |-------------------------------|------------------|
 | ring devices (ring_white, ring_flicker) | One transient of the ring band bench's fixture with vctrl held and 24 kicks of 1 fC into one ring node, spaced a golden fraction of a period apart, gives the impulse sensitivity function (phase step per kick, fitted to four harmonics: Gamma_rms, Gamma_dc). One cell is then held by sources at 16 phases of the same run, and .noise (default solver, no KLU) gives each device's noise into the held outputs. The cycle means give the 1/f^2 and 1/f^3 parts of the free-running ring's phase noise (Hajimiri-Lee), times four cells. |
-| replica and bias (bias_white, bias_flicker) | .noise of vtail with vctrl held, fitted to white plus 1/f, times (df/dvtail)^2 from a ring run with vtail held and stepped by 10 mV |
+| replica and bias (bias_white, bias_flicker) | .noise of vtail behind its filter, bounded from above by the least white plus 1/f that lies on or above the spectrum from 10 kHz to 100 MHz (design notes, note 8.8), times (df/dvtail)^2 from a ring run with vtail held and stepped by 10 mV |
 | pump and R1 (pump_white, pump_flicker) | .noise of the pump's output current with the up source on and vctrl held; R1's 4kTR in the model |
 | refbuf and injgen (injection_jitter), outbuf (outbuf_jitter) | Each switching node is frozen at its mid-level crossing; its noise current, charged on its capacitance over the ramp before the crossing, divided by the charging current, gives its timing error, added in power over the stages |
 | reference | The architecture's assumed source: -130 dBc/Hz at 10 kHz falling at 20 dB a decade to a floor of -150 dBc/Hz at 625 MHz, stated apart from the IP's own jitter |
@@ -331,4 +332,4 @@ The loop bench's closed run took 19.0, 17.6 and 23.8 minutes of CPU at tt, ss an
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands at both temperature ends of tt (`make ring-band-full`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 6bd79f9). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-19 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs, `make tuning-data`, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 6bd79f9). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
