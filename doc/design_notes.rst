@@ -142,8 +142,8 @@ and its fix. All runs named are schematic simulations.
     0.25 that the sides give are reached only where the correction is
     already 0.005 to 0.01 of a cycle (-46 to -40 dBc of static spur), about
     8 ps of alignment wide. The held runs therefore sit at detunings on
-    both sides of the flat part, and g'(0) is read across it (section 4.2
-    of the README).
+    both sides of the flat part (section 4.2 of the README), and their
+    decays give a slope of the sides rather than of the flat part itself.
 
 1.10 Tail bias filter slower than the bias step
     The first tail filter (60 kOhm, 50 pF) took 1.72, 2.66 and 1.02 us to
@@ -506,6 +506,20 @@ and its fix. All runs named are schematic simulations.
     detuning of each run is taken from its free run, and the settled
     correction must cancel it within 0.0025 of a cycle, the free run's own
     window agreement at ratio 8.
+
+6.9 Held runs aimed from a fixed null
+    The held runs first aimed their first pulse from a null typed in from
+    tt (0.41). In a CI run of the loop bench (commit ed9d3da, not landed)
+    the run at -0.008 of a cycle a pulse failed at every corner: at ff the
+    flat part lay about half a period from that guess, so the run crept
+    0.004 a pulse for 20 pulses; at ss the pull-in started 0.03 from its
+    settled phase and gave four pulses for the decay fit against five
+    needed; at tt the last five pulses still drifted by 0.0021 against
+    0.002. The runs are now aimed from a sweep of the same code, which also
+    gives the path delays of t_align, the decay fit takes three pulses, and
+    a tail still creeping by up to 0.004 is extrapolated. Where the held
+    runs still give no fit, the sweep's fit stands in and the benches print
+    held_fit as 0.
 
 7. Logic and model
 ------------------

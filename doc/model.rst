@@ -59,10 +59,14 @@ to the corner. A missing, non-finite or inconsistent field raises
      - V, C
      - Preset level, supply, and the temperature of R1's noise.
 
-The correction's null is the arrival phase where the whole correction, its
-mean included, falls through zero with the steepest slope. It is the phase
-at which the ring settles at zero detuning, and t_align is measured from it.
-A correction whose mean lies beyond its swing has no null and is refused.
+The correction's null is the arrival phase at which the ring settles at
+zero detuning, and t_align is measured from it. Where the held runs of the
+benches give it (the settled phases against their detunings), the fit
+carries it as the correction's settled null, since the fitted two harmonics
+only bridge the flat part of the correction about the null (design notes,
+note 1.9). Otherwise it is the arrival phase where the whole fitted
+correction, its mean included, falls through zero with the steepest slope,
+and a correction whose mean lies beyond its swing has no null and is refused.
 Its slope g'(0) is the fall of the advance per cycle of arrival phase at the
 null, and its peak is the largest excursion of the varying part in radians.
 
@@ -85,8 +89,9 @@ and side a at every instant under same-side steering. One step is::
 
     g_side(theta) = -advance_side(null_side + theta)
 
-Since the null is a zero of the whole correction, g(0) is zero and the ring
-settles at the null when it runs at r f_ref. In lock the detuning cancels g
+Where the null is the fitted curve's own zero, g(0) is zero and the ring
+settles at the null when it runs at r f_ref. A settled null leaves the
+fitted curve's small value there in g(0). In lock the detuning cancels g
 at every instant.
 The ring runs over the whole step at f_free of vctrl at the step's start.
 

@@ -62,10 +62,25 @@ class Held:
     side_errors: int
     failure: str = ""       # why the held fit did not stand, if it did not
     starts: list = field(default_factory=list)   # first arrival of each held run from the null, cycles
+    sweep_vctrl: float = None
 
     @property
     def source(self):
         return "held" if self.fit is not None else "swept"
+
+    def swept(self, failure):
+        """The same runs with the sweep's fit standing in for the held one."""
+        target = common.RATIOS[self.ratio_m] * common.F_REF
+        coefficients = tuple(float(value) for value in self.sweep.coefficients)
+        try:
+            null = model.Correction(coefficients).null
+        except model.ModelError:
+            null = self.sweep.null          # the mean exceeds the swing: the varying part's null
+        correction = model.Correction(coefficients, null)
+        t_align = fits.alignment(self.ref2_delay, self.fdiv_delay, self.sweep.centre, null, 1 / target)
+        return Held(self.ratio_m, self.band, self.code, None, self.sweep, np.asarray(coefficients), null,
+                    correction.slope, self.sweep_vctrl, self.sweep.free_period, self.sweep.centre, self.sweep.width,
+                    self.ref2_delay, self.fdiv_delay, t_align, self.sweep.side_errors, failure, [], self.sweep_vctrl)
 
 
 def ring_phase(free, instant):
@@ -208,22 +223,16 @@ def measure_ratio(ctx, band, code, ratio_m, curve):
     target = common.RATIOS[ratio_m] * common.F_REF
     label = f"pw{code}_m{ratio_m}"
     swept, swept_vctrl, ref2_delay, fdiv_delay = sweep(ctx, band, code, ratio_m, curve)
-    coefficients = tuple(float(value) for value in swept.coefficients)
+    placeholder = Held(ratio_m, band, code, None, swept, np.zeros(5), 0.0, 0.0, swept_vctrl, swept.free_period,
+                       swept.centre, swept.width, ref2_delay, fdiv_delay, 0.0, swept.side_errors, "", [], swept_vctrl)
+    aim = placeholder.swept("").null
     try:
-        swept_null = model.Correction(coefficients).null
-    except model.ModelError:
-        swept_null = swept.null         # the mean exceeds the swing: the varying part's null
-    swept_correction = model.Correction(coefficients, swept_null)
-    try:
-        fit, curves, free = held_runs(ctx, band, code, ratio_m, curve, swept_correction.null, swept.centre)
+        fit, curves, free = held_runs(ctx, band, code, ratio_m, curve, aim, swept.centre)
     except common.BenchError as error:
         # The held fit is the one the benches want. Where its runs do not
         # settle the sweep stands in, and the bench says so in a figure.
         common.note(f"{label}: the held runs give no fit ({error}); the swept fit stands in")
-        return Held(ratio_m, band, code, None, swept, np.asarray(swept_correction.coefficients), swept_correction.null,
-                    swept_correction.slope, swept_vctrl, swept.free_period, swept.centre, swept.width, ref2_delay,
-                    fdiv_delay, fits.alignment(ref2_delay, fdiv_delay, swept.centre, swept_correction.null, 1 / target),
-                    swept.side_errors, str(error))
+        return placeholder.swept(str(error))
 
     # t_align from the settled null, which the model also takes as its zero
     # of phase; the fitted curve only bridges the flat part about it
@@ -231,9 +240,9 @@ def measure_ratio(ctx, band, code, ratio_m, curve):
     t_align = fits.alignment(ref2_delay, fdiv_delay, centre, fit.null, 1 / target)
     starts = [float(lockfit.wrap(found.arrival[0] - fit.null)) for found in curves]
     common.note(f"{label}: settled null {fit.null:.4f}, null of the fitted curve {fit.harmonic_null:.4f}, null of "
-                f"the sweep {swept_correction.null:.4f}, g'(0) {fit.slope:.4f}, slope of the fitted curve at its null "
-                f"{fit.harmonic_slope:.4f}, across the settled phases {fit.lock_slope:.4f}, of the sweep at its null "
-                f"{swept_correction.slope:.4f}")
+                f"the sweep {aim:.4f}, g'(0) {fit.slope:.4f}, slope of the fitted curve at its null "
+                f"{fit.harmonic_slope:.4f}, across the settled phases {fit.lock_slope:.4f}")
     return Held(ratio_m, band, code, fit, swept, np.asarray(fit.coefficients(), dtype=float), fit.null, fit.slope,
                 free.vctrl, free.period, centre, float(np.median([found.width for found in curves])), ref2_delay,
-                fdiv_delay, t_align, swept.side_errors + sum(found.side_errors for found in curves), "", starts)
+                fdiv_delay, t_align, swept.side_errors + sum(found.side_errors for found in curves), "", starts,
+                swept_vctrl)

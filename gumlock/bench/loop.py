@@ -333,6 +333,7 @@ class Chosen:
     vctrl: float            # the held run at the lock frequency
     free_period: float      # its free-running period
     t_align: float          # of the held run with the divider
+    run: object = None      # the held runs it came from
 
     @property
     def coefficients(self):
@@ -463,6 +464,20 @@ def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, targe
     t_align = fits.alignment(ref2_delay, fdiv_delay, chosen.centre, null, 1 / target)
     fit = fits.build_fit(ctx, RATIO_M, band, {band: tuning_from(tried, staircase)}, chosen.coefficients, t_align,
                          fdiv_delay, 0.5 * ctx.corner.vdd, pumped, reset, null)
+    try:
+        model.linearise(fit)
+    except model.ModelError as refused:
+        # as in the model bench, the sweep's fit stands in for a held fit
+        # whose harmonics give the model no stable lock
+        common.note(f"model: the held fit gives no stable lock ({refused}); the swept fit stands in")
+        swept = chosen.run.swept(str(refused))
+        null = swept.null
+        t_align = fits.alignment(ref2_delay, fdiv_delay, swept.centre, null, 1 / target)
+        fit = fits.build_fit(ctx, RATIO_M, band, {band: tuning_from(tried, staircase)}, swept.coefficients, t_align,
+                             fdiv_delay, 0.5 * ctx.corner.vdd, pumped, reset, null)
+        common.figure("model_held_fit", 0)
+    else:
+        common.figure("model_held_fit", int(chosen.run.fit is not None))
 
     transistor = (np.asarray(phases) - null + 0.5) % 1.0 - 0.5
     # An inj_b pulse first: the model starts one instant earlier, with
@@ -494,12 +509,12 @@ def choose(ctx, band, curve, error):
         correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
         try:
             model.code_rule({code: (correction, run.t_align)}, common.RATIOS[RATIO_M] * common.F_REF, error)
-            return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align)
+            return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run)
         except model.ModelError as refused:
             common.note(f"code {code} refused by the code rule: {refused}")
             if code == 0:
                 common.note("code rule: code 0 kept, since the lock rows need a closed run")
-                return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align)
+                return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run)
             code -= 1
 
 

@@ -116,6 +116,26 @@ def static_spur(correction, t_align, ratio_m, error):
     return model.spur_dbc(model.static_correction(correction, t_align, f_o, error))
 
 
+def stable_fit(ctx, run, curves, vmid, pumped, reset):
+    """The model's fit from a ratio's runs, and the runs it took. The held
+    fit's two harmonics only bridge the flat part about the null, and where
+    they give the model no stable equilibrium the sweep's fit stands in."""
+    def build(each):
+        return fits.build_fit(ctx, each.ratio_m, each.band, curves, each.coefficients, each.t_align,
+                              each.fdiv_delay, vmid, pumped, reset, each.null)
+    fit = build(run)
+    if run.fit is None:
+        return fit, run
+    try:
+        model.linearise(fit)
+        return fit, run
+    except model.ModelError as error:
+        common.note(f"ratio {run.ratio_m / 2:g}: the held fit gives the model no stable lock ({error}); "
+                    "the swept fit stands in")
+        swept = run.swept(f"the held fit gives the model no stable lock: {error}")
+        return build(swept), swept
+
+
 def measured_ratios(ctx, curves, chosen, error):
     """Held runs at ratios 7.5, 6.5 and 8 at the code recorded for the
     corner, stepping down while the code rule refuses it at any ratio. The
@@ -182,7 +202,21 @@ def main(corner_name, temp):
     reset = fits.pfd_reset(ctx)
     error = fits.pfd_error(pumped, reset)
     code, runs = measured_ratios(ctx, curves, chosen, error)
+    fitted = {}
+    for ratio_m in (13, 15, 16):
+        fitted[ratio_m], runs[ratio_m] = stable_fit(ctx, runs[ratio_m], curves, vmid, pumped, reset)
     runs[14] = interpolated(runs[13], runs[15], 14, chosen[14])
+    fitted[14] = fits.build_fit(ctx, 14, runs[14].band, curves, runs[14].coefficients, runs[14].t_align,
+                                runs[14].fdiv_delay, vmid, pumped, reset, runs[14].null)
+    try:
+        model.linearise(fitted[14])
+    except model.ModelError as refused:
+        common.note(f"ratio 7: the interpolated fit gives the model no stable lock ({refused}); it is taken "
+                    "between the sweeps of 6.5 and 7.5")
+        runs[14] = interpolated(runs[13].swept("interpolated between sweeps"),
+                                runs[15].swept("interpolated between sweeps"), 14, chosen[14])
+        fitted[14] = fits.build_fit(ctx, 14, runs[14].band, curves, runs[14].coefficients, runs[14].t_align,
+                                    runs[14].fdiv_delay, vmid, pumped, reset, runs[14].null)
     for ratio_m, run in sorted(runs.items()):
         if ratio_m == 14:
             common.note(f"ratio 7: band {run.band}, null {run.null:.4f}, t_align {run.t_align * 1e12:.1f} ps "
@@ -197,8 +231,6 @@ def main(corner_name, temp):
                     f"ps, centre {run.centre * 1e12:.1f} ps, t_align {run.t_align * 1e12:.1f} ps, side errors "
                     f"{run.side_errors}{held_part}")
 
-    fitted = {m: fits.build_fit(ctx, m, run.band, curves, run.coefficients, run.t_align, run.fdiv_delay,
-                                vmid, pumped, reset, run.null) for m, run in runs.items()}
     for ratio_m in sorted(fitted):
         fitted[ratio_m].to_json(ctx.folder / f"fit_m{ratio_m}.json")
     locked = {m: lock_at(fit) for m, fit in fitted.items()}
