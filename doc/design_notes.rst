@@ -521,6 +521,20 @@ and its fix. All runs named are schematic simulations.
     runs still give no fit, the sweep's fit stands in and the benches print
     held_fit as 0.
 
+6.10 Held fit without a stable model lock at ff
+    In the next CI run (commit 8ff280f, not landed) the held runs settled
+    at tt and ff, and at ss the free runs' detuning disagreed with the
+    settled correction by 0.0034 of a cycle against 0.0025 allowed, so the
+    sweep stood in there. At ff the held fit's two harmonics put their own
+    zero at 0.28 against a settled null of 0.567, with a peak of 0.82 rad:
+    the held runs sample only the curve's two sides, and the harmonics
+    bridge the flat part between them with a swing the ring does not have.
+    At the ff alignment (+14.3 ps) the model then had no stable equilibrium
+    (spectral radius 1.31), the model bench stopped, and the loop bench's
+    comparison slipped (178.6 %). The model bench now tries the model's
+    linearised lock on each held fit and takes the sweep's fit where it has
+    none, and prints held_fit for each ratio.
+
 7. Logic and model
 ------------------
 
