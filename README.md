@@ -42,20 +42,20 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit 314d28e on a clean clone unless another run is named.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 4.14 % (ss 125 °C); ss -40 °C 7.08 %, tt 12.8 / 9.06 %, ff 12.6 / 11.6 % at -40 / 125 °C | ring_band, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.15 % (ss 125 °C); tt -40 °C 12.88 %, tt 125 °C 6.86 %, ss -40 °C 6.21 %, ff -40 °C 13.07 %, ff 125 °C 10.45 % | ring_band, CI | schematic  |
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | not built                                | -                                     | schematic  |
-| lock_typical        | locked at 7.5, tt          | locked                              | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | locked at tt, ss and ff                            | loop bench, CI                        | schematic  |
-| power               | <= 12 mW at tt             | 1.69 mW in lock                     | loop bench, CI                        | schematic  |
+| lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
+| lock                | locked at 7.5, every corner | locked at tt, ss and ff                 | loop bench, CI                        | schematic  |
+| power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 34.5 % at tt, 30.6 % at ss, 11.8 % at ff (open)                   | loop bench, CI                        | model and schematic |
-| cold_start          | <= 8 us                    | 4.82 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
-| jitter_5g           | <= 3.5 ps rms              | 4.00 ps at tt, 4.73 ps at ss, 3.11 ps at ff (open) | model bench, CI             | model estimate |
-| jitter_4g69         | <= 4.0 ps rms              | 6.20 ps at tt, 3.45 ps at ss, 4.27 ps at ff (open) | model bench, CI             | model estimate |
+| model_agreement     | <= 20 %                    | 18.6 % at tt, 8.6 % at ss, 15.7 % at ff | loop bench, CI                        | model and schematic |
+| cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
+| jitter_5g           | <= 3.5 ps rms              | 2.00 ps at tt, 1.03 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
+| jitter_4g69         | <= 4.0 ps rms              | 2.41 ps at tt, 1.12 ps at ss, 1.21 ps at ff | model bench, CI             | model estimate |
 | spur_half_ref       | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
 | spur_ref            | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
@@ -65,98 +65,99 @@ Every row of the specification is listed below with its limit, its present figur
 | reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
-| half_integral_gain (stretch) | >= 3 dB           | 0.83 dB at tt, 1.95 dB at ss, 0.84 dB at ff | model bench, CI                    | model estimate |
+| half_integral_gain (stretch) | >= 3 dB           | 1.89 / 3.29 / 3.04 dB at tt / ss / ff | model bench, CI                    | model estimate |
 | duty_error (stretch) | <= 2 %                    | not built                                | -                                     | schematic  |
 
 ### 2.1 Loop bench
 
-The loop bench prints the following at each corner (CI run of commit 6bd79f9 on a clean clone, 8-core machine, schematic). CPU times vary by about 10 % with the machine's load.
+The loop bench prints the following at each corner (CI run of commit 314d28e, schematic).
 
 | Figure                                 | tt                | ss                | ff                |
 |----------------------------------------|-------------------|-------------------|-------------------|
 | locked                                 | 1                 | 1                 | 1                 |
-| power_mw                               | 1.692             | 1.085             | 2.631             |
-| settle_ns                              | 41.6              | 57.6              | 54.4              |
-| t_align_ps                             | -17.9             | -15.2             | +8.4              |
-| pfd_error_ps                           | -14.6             | +2.8              | +7.1              |
-| phase_drift_pct                        | 0.23              | 0.38              | 0.24              |
-| vctrl_v                                | 0.3817            | 0.3538            | 0.3724            |
-| band, pw_code                          | 6, 2              | 2, 1              | 12, 5             |
-| peak correction of that code, null     | 0.0730 rad, 0.488 | 0.0868 rad, 0.439 | 0.0893 rad, 0.506 |
+| power_mw                               | 1.624             | 1.083             | 2.567             |
+| settle_ns                              | 60.8              | 33.6              | 25.6              |
+| t_align_ps (against the settled null)  | +15.3             | -3.4              | -2.6              |
+| pfd_error_ps                           | +8.9              | +4.0              | -16.7             |
+| phase_drift_pct                        | 0.37              | 0.17              | 0.05              |
+| vctrl_v                                | 0.3508            | 0.3735            | 0.3670            |
+| band                                   | 5                 | 2                 | 11                |
+| pw_code                                | 3                 | 3                 | 3                 |
+| held_fit (1 held, 0 sweep)             | 1                 | 0                 | 1                 |
 | side_errors                            | 0                 | 0                 | 0                 |
-| local oscillator gain (last free runs) | 7.51 GHz/V        | 5.33 GHz/V        | 9.91 GHz/V        |
-| largest step of the free and closed runs | 4 ps            | 4 ps              | 3 ps              |
-| model_error_pct                        | 34.5              | 30.6              | 11.8              |
-| model_t_align_ps                       | -3.2              | -17.7             | +1.6              |
-| loop_cpu_s (closed run)                | 1141              | 1057              | 1428              |
-| bench_cpu_s                            | 2488              | 1871              | 2533              |
-| bench_wall_s                           | 2480              | 1867              | 2424              |
+| model_error_pct                        | 18.6              | 8.6               | 15.7              |
+| model_held_fit                         | 1                 | 0                 | 0                 |
+| model_t_align_ps                       | +6.3              | -7.3              | +2.8              |
+| loop_cpu_s (closed run)                | 458               | 472               | 579               |
+| bench_cpu_s                            | 1097              | 1013              | 1325              |
+| bench_wall_s                           | 1214              | 1131              | 1385              |
 
-|t_align| stays within T_o/8 (26.7 ps at 4.6875 GHz) at every corner, the largest being 17.9 ps at tt. It is read in the 32 ns window that ends 102 ns after the first pulse, before the tracking loop has nulled the PFD error (design notes, note 6.5), while the static t_align that the model takes from the same bench's free run and injection run (model_t_align_ps) is -3.2, -17.7 and +1.6 ps. The pump's mismatch adds an offset sigma of 1.3 ps (`python3 -m gumlock.mismatch chargepump`, ten seeds at tt, schematic). The bands and codes are those of the CI run of commit 8a22bc6. The plans differ at tt, where the top's control inputs now carry their 1 fF wire loads, and the 4 ps step at tt and ss moved the free-running frequency by about 0.06 %, which the free runs take up.
+The loop bench takes the band that the search keeps (band 5 at tt, 2 at ss, 11 at ff) and code 3 from the code rule at every corner. The held runs at ratio 7.5 settled at tt and ff. At ss their free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit stood in (held_fit 0). At ff the held fit's two harmonics gave the model no stable lock, so the sweep's fit stood in for the comparison (model_held_fit 0, design notes, note 6.10). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff.
 
 ### 2.2 Model bench
 
-The model bench prints the following at each corner (CI run of commit 6bd79f9 on a clean clone, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2).
+The model bench prints the following at each corner (CI run of commit 314d28e, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2). g'(0) is the held runs' decay at the measured ratios where their fit stands (held_fit 1), the sweep's slope at its null otherwise, and the interpolated curve's slope at 7.
 
 | Figure                                   | tt                  | ss                  | ff                  |
 |------------------------------------------|---------------------|---------------------|---------------------|
-| locked_6p5, locked_7, locked_7p5, locked_8 | 1, 1, 1, 1        | 1, 1, 1, 1          | 1, 1, 1, 1          |
-| vmid                                     | 0.3517 V            | 0.3324 V            | 0.3704 V            |
-| band at 6.5, 7, 7.5, 8                   | 7, 6, 5, 5          | 3, 2, 2, 1          | 15, 13, 12, 11      |
-| pw_code                                  | 1                   | 0                   | 4                   |
-| peak correction at 6.5, 7, 7.5, 8 (rad)  | 0.058, 0.063, 0.074, 0.056 | 0.052, 0.060, 0.066, 0.058 | 0.068, 0.072, 0.078, 0.069 |
-| slope g'(0) at 6.5, 7, 7.5, 8            | 0.065, 0.051, 0.046, 0.037 | 0.024, 0.041, 0.060, 0.014 | 0.067, 0.045, 0.028, 0.079 |
-| t_align at 6.5, 7, 7.5, 8 (ps)           | +4.9, +7.7, +11.4, -5.3 | -12.5, +1.5, +6.2, -12.9 | -1.5, -0.6, +0.8, -6.4 |
-| T_o/8 at 6.5, 7, 7.5, 8 (ps)             | 30.8, 28.6, 26.7, 25.0 | as tt             | as tt               |
-| null_shift_8 (cycles, ratio 8 same side less 7.5) | -0.082     | -0.092              | -0.035              |
-| cold_start_us                            | 4.82                | 4.82                | 4.82                |
-| tracking_bandwidth_mhz                   | 4.63                | 3.18                | 6.87                |
-| half_integral_gain_db                    | 0.83                | 1.95                | 0.84                |
-| bench_cpu_s                              | 832                 | 783                 | 907                 |
+| locked_6p5, locked_7, locked_7p5, locked_8 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| pw_code                                  | 3 | 3 | 3 |
+| held_fit at 6.5, 7.5, 8                  | 1, 1, 1 | 0, 0, 0 | 1, 0, 0 |
+| g'(0) at 6.5, 7, 7.5, 8                  | 0.132, 0.084, 0.204, 0.204 | 0.111, 0.100, 0.093, 0.122 | 0.120, 0.124, 0.144, 0.139 |
+| injection corner at 6.5, 7, 7.5, 8 (MHz) | 14.1, 8.8, 22.7, 22.7 | 11.7, 10.5, 9.7, 12.9 | 12.7, 13.2, 15.5, 14.8 |
+| static f_ref spur at 6.5, 7, 7.5, 8 (dBc) | -61.4, -70.5, -75.5, -64.5 | -52.6, -49.8, -47.8, -46.4 | -46.5, -50.2, -55.5, -41.4 |
+| t_align at 6.5, 7, 7.5, 8 (ps)           | +10.8, +8.3, +6.4, +8.5 | -3.9, -5.6, -6.8, -6.0 | +15.9, +8.4, +2.8, -12.1 |
+| null at 6.5, 7, 7.5, 8 (cycles)          | 0.547, 0.540, 0.533, 0.546 | 0.497, 0.489, 0.482, 0.483 | 0.565, 0.536, 0.512, 0.437 |
+| pfd_reset_ps                             | 48.2 | 65.3 | 37.5 |
+| kvco at the operating point (GHz/V)      | 6.88 | 5.35 | 8.53 |
+| tracking_bandwidth_mhz                   | 3.06 | 2.15 | 4.12 |
+| tracking_phase_margin_deg                | 61.9 | 61.9 | 61.3 |
+| vtail noise at 1, 3, 10 MHz (nV/sqrt(Hz)) | 2.55, 0.82, 0.24 | 2.19, 0.71, 0.21 | 3.16, 1.02, 0.30 |
+| cold_start_us                            | 6.05 | 6.05 | 6.05 |
+| half_integral_gain_db                    | 1.89 | 3.29 | 3.04 |
+| bench_cpu_s                              | 1569 | 1104 | 1755 |
 
-The cold start's steps, from the RTL around the model at tt, are these against the architecture's budget (every corner gives the same to 0.01 us, since the logic counts ref2 cycles).
+The cold start's steps, from the RTL around the model at tt, are these against the architecture's budget (every corner gives the same to 0.01 us, since the logic counts ref2 cycles). The bias step lasts 480 ref2 cycles, since the tail filter charges through its bypass in 1.40 us at ss (bias block bench, design notes, note 1.10).
 
 | Step                                  | Time    | Budget  |
 |---------------------------------------|---------|---------|
-| bias start-up                         | 0.313 us | 0.307 us |
-| band search, four trials              | 1.232 us | 1.229 us |
-| bands b and b+1 counted again         | 0.614 us | 0.614 us |
-| loop closure and pull-in              | 0.512 us | 0.512 us |
-| two 64-cycle windows before injection | 0.410 us | 0.410 us |
+| bias                                  | 1.542 us | 0.307 us |
+| search trials                         | 1.232 us | 1.229 us |
+| recount                               | 0.614 us | 0.614 us |
+| closure and pull-in                   | 0.512 us | 0.512 us |
+| windows before injection              | 0.410 us | 0.410 us |
 | injection settling                    | 0.102 us | 0.102 us |
-| two 256-cycle windows before lock     | 1.638 us | 1.638 us |
-| total                                 | 4.822 us | 4.81 us  |
-
-The bias step takes two ref2 cycles more than budgeted, for the reset synchroniser, and the search one more, for the cycle that loads its first band.
+| windows before lock                   | 1.638 us | 1.638 us |
+| total                                 | 6.051 us | 4.81 us  |
 
 ### 2.3 Jitter budget by block
 
-The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (model bench, CI run of commit 6bd79f9, model estimates).
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 314d28e, model estimates). The replica and bias figures are bounds (design notes, note 8.8).
 
 | Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|---------|---------|---------|
-| reference source (assumed)      | 0.15 ps | 0.049 ps | 0.047 ps | 0.037 ps | 0.041 ps | 0.059 ps | 0.057 ps |
-| refbuf and injgen edges         | 0.15 ps | 0.019 ps | 0.010 ps | 0.030 ps | 0.045 ps | 0.017 ps | 0.007 ps |
-| ring devices                    | 1.2 ps  | 1.16 ps | 1.28 ps | 1.70 ps | 1.39 ps | 0.61 ps | 0.79 ps |
-| replica and bias                | (in the ring's 1.2 ps) | 3.71 ps | 5.97 ps | 4.32 ps | 3.07 ps | 2.96 ps | 4.08 ps |
-| charge pump and R1              | 0.3 ps  | 0.91 ps | 1.04 ps | 0.88 ps | 0.74 ps | 0.70 ps | 0.97 ps |
-| outbuf                          | 0.1 ps  | 0.039 ps | 0.042 ps | 0.054 ps | 0.056 ps | 0.028 ps | 0.028 ps |
-| total                           | 1.3 ps  | 4.00 ps | 6.20 ps | 4.73 ps | 3.45 ps | 3.11 ps | 4.27 ps |
-| own (without the reference)     |         | 4.00 ps | 6.20 ps | 4.73 ps | 3.45 ps | 3.11 ps | 4.27 ps |
+| reference source (assumed)      | 0.15 ps | 0.04 ps | 0.04 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps |
+| refbuf and injgen edges         | 0.15 ps | 0.03 ps | 0.02 ps | 0.09 ps | 0.08 ps | 0.02 ps | 0.02 ps |
+| ring devices                    | 1.2 ps  | 1.04 ps | 1.30 ps | 0.83 ps | 0.91 ps | 0.54 ps | 0.74 ps |
+| replica and bias (bound)        | 0.3 ps  | 1.61 ps | 1.88 ps | 0.54 ps | 0.54 ps | 0.79 ps | 0.86 ps |
+| charge pump and R1              | 0.3 ps  | 0.59 ps | 0.76 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.40 ps |
+| outbuf                          | 0.1 ps  | 0.04 ps | 0.04 ps | 0.05 ps | 0.06 ps | 0.03 ps | 0.03 ps |
+| total                           | 1.3 ps  | 2.00 ps | 2.41 ps | 1.03 ps | 1.12 ps | 1.05 ps | 1.21 ps |
+| own (without the reference)     |         | 2.00 ps | 2.41 ps | 1.03 ps | 1.11 ps | 1.05 ps | 1.21 ps |
 
-The replica and bias set the jitter at every corner. About three quarters of vtail's noise at 1 MHz comes from the bias reference (the vdd/2 divider, Mref and the amplifier) and a fifth from the replica's 3-fin diode, and the 72-fin tails of every cell mirror it (noise bench, tt). A filtered and wider bias brought both rows within their limits but broke the loop bench, so it was taken back (design notes, note 7.7), and jitter_5g and jitter_4g69 stay open. `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
+The vtail filter takes the replica and bias noise from 3.0 to 6.0 ps to the bounds above, and the ring's own devices and the bias bound now share the total. The charge pump and R1 give 0.59 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
 
 ### 2.4 Model against the transistor loop
 
-The loop bench fits the model from its own runs (free runs of the whole top for the tuning curve, the chosen code's injection run for the correction, the last free run's path delays for t_align, and the pump bench) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step.
+The loop bench fits the model from its own runs (the held runs' correction and settled null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step.
 
-| Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align |
-|--------|-----------------|-----------------------------------------------------|---------------|
-| tt     | 34.5            | +0.011 / +0.083                                      | -3.2 ps       |
-| ss     | 30.6            | +0.021 / +0.070                                      | -17.7 ps      |
-| ff     | 11.8            | -0.018 / -0.038                                      | +1.6 ps       |
+| Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align | fit |
+|--------|-----------------|-----------------------------------------------------|---------------|-----|
+| tt     | 18.6            | -0.0264 / -0.0714                                      | +6.3 ps       | held |
+| ss     | 8.6            | +0.0373 / +0.0167                                      | -7.3 ps       | sweep |
+| ff     | 15.7            | +0.0205 / +0.0665                                      | +2.8 ps       | sweep |
 
-The transistor loop settles past the swept correction's null. Its own pulse-by-pulse corrections at tt give -0.0011 of a period at an arrival phase of 0.55 in lock, where the fit gives -0.0060, and a slow sweep of 0.04 of a period a pulse puts the null at 0.541 against 0.488 at 0.17 (design notes, note 7.2). Three attempts are recorded: the fit of the loop bench's own sweep on the waves of the CI run of commit 8a22bc6 (33.0, 30.6 and 12.2 % at tt, ss and ff), a slow sweep at tt on the same waves (27.6 %), and the CI run above with the pump's offset and leakage and the two-part fdiv delay in the fit (34.5, 30.6 and 11.8 %). The row stays open with 11.8 % at ff as its best figure. The frequency-step comparison is not run: it needs a second closed transistor run of about 14 minutes of CPU a corner, which CI's 150 minutes cannot hold (`signoff/pending`, frequency_step).
+Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, this fit, meets the row at every corner. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
 
 ### 2.5 Open items
 
@@ -164,27 +165,32 @@ These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| tracking bandwidth                     | 4.63 MHz at tt from the model bench's fit (3.18 at ss, 6.87 at ff; CI run of commit 6bd79f9, model), against about 3 MHz | 5.6 |
+| injection slope                        | g'(0) below 0.15 at some ratios and corners (section 2.2), since the correction is flat about its null; wider pulses are the next attempt (`signoff/pending`, injection_slope) | 1.9 |
+| held fit                               | the sweep's fit stands in at ss (free runs' detuning drift) and, for the model, at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
+| vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles a few tenths of a mV away over microseconds (`signoff/pending`, vtail_start) | 1.10 |
+| pump and R1 jitter                     | above the architecture's 0.3 ps line at tt (section 2.3) | 5.6 |
+| cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
-| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench) | 2.3        |
+| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 4-fin switches) | 2.3        |
 | mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
 | start of the whole top at ss           | needs a nodeset on the ring for some points, and some ring band points a forced start | 4.11, 4.4 |
-| correction depends on the slip a pulse | the measured null and peak move with how fast the pulses sweep the ring's phase, so the pw code follows the injection run's vctrl | 7.2 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
 
 The other block figures are these.
 
 | Figure                                              | Value                                   | Run                                  | Source    |
 |-----------------------------------------------------|-----------------------------------------|--------------------------------------|-----------|
-| band 0 top, band 15 bottom, tt 125 °C               | 8.163, 2.200 GHz                        | `make ring-band-full`                | schematic |
-| oscillator gain at 4.6875 GHz, two-point secant, tt -40 / 125 °C | 4.71 / 3.67 GHz/V          | `make ring-band-full`                | schematic |
+| band 0 top, band 15 bottom, tt 125 °C               | 8.016, 2.190 GHz                        | ring_band bench, CI                  | schematic |
+| oscillator gain at 4.6875 GHz, two-point secant, tt -40 / 125 °C | 4.31 / 3.43 GHz/V          | ring_band bench, CI                  | schematic |
+| vtail settling through the bypass, tt / ss / ff     | 0.91 / 1.40 / 0.54 us to within 0.2 mV, against the 1.54 us bias step | bias block bench (`make blocks`), standalone | schematic |
+| vtail step when the bypass opens, tt / ss / ff      | 0.038 / 0.033 / 0.052 mV                | bias block bench, standalone         | schematic |
 | t_align of the alignment bench, tt / ss / ff        | -0.73 / -3.24 / +0.59 ps                | `python3 -m gumlock.block alignment` | schematic |
 | pump up and down current at vctrl 0.15 V, 0.35 V, vdd - 0.15 V, tt | 14.20 / 14.24, 13.83 / 13.85, 9.85 / 9.86 uA | pump bench (`make blocks`) | schematic |
 | the same, ss                                        | 11.27 / 11.33, 10.42 / 10.42, 6.89 / 6.88 uA | pump bench                      | schematic |
 | the same, ff                                        | 18.66 / 18.73, 18.42 / 18.47, 13.92 / 13.95 uA | pump bench                    | schematic |
 | pump current sigma, 15 mV a device, ten seeds, tt   | about 7.5 % mid-range, 14.7 % (down) at vdd - 0.15 V | `python3 -m gumlock.mismatch chargepump` | schematic |
 | serializer clock pin, rising edge, tt / ss / ff     | 0.490 / 0.465 / 0.530 fF (Liberty 0.490 / 0.460 / 0.537 fF) | `make pins`      | schematic |
-| logic after Yosys synthesis                         | 1503 generic cells, 289 flip-flops      | `make rtl` (standalone run)          | RTL       |
+| logic after Yosys synthesis                         | 1500 generic cells, 290 flip-flops      | `make rtl` (standalone run)          | RTL       |
 
 ## 3. Set-up and commands
 
@@ -326,10 +332,15 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 6bd79f9 with an empty HOME, on this 8-core machine, used 187.1 minutes of CPU (186 min 29 s user, 38 s system) and 44.9 minutes of wall time, over the 150 minutes aimed at. The loop bench took 31 to 42 minutes of CPU a corner (115 minutes in all), the model bench 13 to 15 (42 minutes), the logic bench under one minute, and the ring band bench, set-up and tests the other 29. The same benches took a fifth to two fifths less CPU when they ran alone (loop bench at ss 1468 s against 1871 s, the model bench's staircase at vmid 89 s against 152 s), so the machine's load sets much of the figure. The run of the next commit (bafcc78), whose loop bench no longer runs the code above the recorded one and whose benches run one ngspice at a time, gave the same figures with 182.7 minutes of CPU (181 min 57 s user, 43 s system) and 44.0 minutes of wall time, so running one ngspice a bench did not lower the CPU. On a 2-core machine 183 minutes of CPU needs about 92 minutes of wall time, under the 120-minute landing limit, and no single bench can take longer than that against its time-out (100 minutes for the loop bench, 60 for the model bench). The overrun is listed in `signoff/pending` (ci_cpu).
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 314d28e with an empty HOME, on this 8-core machine, used 143.9 minutes of CPU (143 min 26 s user, 32 s system) and 33.8 minutes of wall time, within the 150 minutes aimed at and over the 130 that the spur, mismatch and flow benches need (`signoff/pending`, ci_cpu). The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started.
 
-The loop bench's closed run took 19.0, 17.6 and 23.8 minutes of CPU at tt, ss and ff in that run (4 ps at tt and ss, 3 ps at ff). The whole loop bench is over the 30 minutes a corner at which the specification allows the two-run form, but the single-run form is kept, since the model's comparison needs the transistor loop's own phase-step response, and the two-run form is not built.
+| Bench      | tt    | ss    | ff    | Sum (min) |
+|------------|-------|-------|-------|-----------|
+| loop       | 1097  | 1013  | 1325  | 57.3      |
+| model      | 1569  | 1104  | 1755  | 73.8      |
+
+The ring band bench, the logic bench, the set-up and the tests took the other 12.8 minutes. The loop bench's closed run took 458, 472 and 579 s of CPU (loop_cpu_s), against 1141, 1057 and 1428 s for a closed run of the same length in the CI run of commit 6bd79f9, a difference whose cause was not measured. The model bench's held runs (a sweep, four free runs and three runs of 20 pulses a ratio) take most of its time. On a 2-core machine 144 minutes of CPU needs about 72 minutes of wall time, under the 120-minute landing limit.
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs, `make tuning-data`, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 6bd79f9). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs, `make tuning-data`, then `make plots`; drawn before the injection switches grew to four fins, which moved band 5 at vmid from 4.690 to 4.669 GHz), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 314d28e). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
