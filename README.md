@@ -157,7 +157,7 @@ The loop bench fits the model from its own runs (the held runs' correction and s
 | ss     | 8.6            | +0.0373 / +0.0167                                      | -7.3 ps       | sweep |
 | ff     | 15.7            | +0.0205 / +0.0665                                      | +2.8 ps       | sweep |
 
-Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, this fit, meets the row at every corner. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
+Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, with the held runs' fit at tt and the sweep of the same code standing in at ss and ff (section 2.1), meets the row at every corner, the worst being 18.6 % at tt. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
 
 ### 2.5 Open items
 
