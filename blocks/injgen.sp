@@ -122,7 +122,7 @@ Mgate_a_p3 gate_a select_a vdd vdd pmos_lvt l=20n nfin=1        $ holds the unse
 Mgate_a_n1 gate_a select_a stack_a1 vss nmos_lvt l=20n nfin=3   $ three in series, each sized for a fast fall
 Mgate_a_n2 stack_a1 start stack_a2 vss nmos_lvt l=20n nfin=3    $ three in series, each sized for a fast fall
 Mgate_a_n3 stack_a2 end_n vss vss nmos_lvt l=20n nfin=3         $ three in series, each sized for a fast fall
-Mdrive_a_n inj_a gate_a vss vss nmos_lvt l=20n nfin=3           $ 4 switch gates of 4 fins and 1 fF, full rail at code 3 (tt)
+Mdrive_a_n inj_a gate_a vss vss nmos_lvt l=20n nfin=3           $ 4 switch gates of 2 fins and 1 fF, full rail at code 3 (tt)
 Mdrive_a_p inj_a gate_a vdd vdd pmos_lvt l=20n nfin=3           $ full rail within the narrowest pulse
 
 Mgate_b_p1 gate_b start vdd vdd pmos_lvt l=20n nfin=2           $ same as side a

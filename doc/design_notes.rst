@@ -134,7 +134,7 @@ and its fix. All runs named are schematic simulations.
     show a correction that stays within 0.0005 of a cycle from an arrival
     phase of about 0.37 to 0.46, rises to +0.0076 at 0.311 and +0.028 at
     0.25, and falls to -0.0037 at 0.530 and -0.020 at 0.602, with four
-    4-fin switches a side. A pulse that lands while its output is already
+    4-fin switches a side in these runs (the design keeps four 2-fin ones). A pulse that lands while its output is already
     low changes almost nothing, so the null lies on a flat part. A run at
     zero detuning crept across it at about 0.0003 of a cycle a pulse and
     did not settle in 20 pulses, and with four 2-fin switches the same run

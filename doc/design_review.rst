@@ -211,7 +211,7 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The chosen codes give a per-pulse slope of 0.014 to 0.079, an
        injection corner of 1.4 to 8.2 MHz, on top of the tracking loop's.
      - critical
-     - Four 4-fin injection switches a side, and the code rule of the
+     - Four 2-fin injection switches a side, and the code rule of the
        static spur: the largest code whose whole correction at the
        alignment gives -40 dBc or less (0.063 rad).
      - The model bench prints g'(0), the injection corner and the static

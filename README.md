@@ -171,7 +171,7 @@ These items of the analog design are still open, outside the rows.
 | pump and R1 jitter                     | above the architecture's 0.3 ps line at tt (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
-| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 4-fin switches) | 2.3        |
+| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches) | 2.3        |
 | mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
 | start of the whole top at ss           | needs a nodeset on the ring for some points, and some ring band points a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
@@ -343,4 +343,4 @@ The ring band bench, the logic bench, the set-up and the tests took the other 12
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs, `make tuning-data`, then `make plots`; drawn before the injection switches grew to four fins, which moved band 5 at vmid from 4.690 to 4.669 GHz), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 314d28e). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs, `make tuning-data`, then `make plots`; drawn before the injection switches grew to two fins; band 5 at vmid reads 4.669 GHz in the model bench's staircase of the CI run of commit 314d28e against 4.698 GHz then), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 314d28e). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
