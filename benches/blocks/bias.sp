@@ -3,7 +3,7 @@
 * bias.sp    bias start-up, currents, vmid and vtail settling, disable
 * ----------------------------------------------------------------------------
 
-* The node shunts would pull vtail through the replica's 60 kOhm (0.3 mV at
+* The node shunts would pull vtail through the replica's 100 kOhm (0.5 mV at
 * 100 MOhm), so this bench lifts them.
 .options rshunt=1e15
 
@@ -17,7 +17,8 @@ Ven     en      0   pwl(0 0 20n {vdd} 4500n {vdd} 4500.1n 0)
 * Tail bypass
 * The bypass stays on well past the sequencer's bias step, so that vtail's
 * final value with the bypass on is read rather than assumed.
-Vbypass tail_bypass 0 pwl(0 0 20n {vdd} 4000n {vdd} 4000.1n 0)
+Vbypass bypass_src 0 pwl(0 0 20n {vdd} 4000n {vdd} 4000.1n 0)
+Rbypass bypass_src tail_bypass 200
 
 * Device under test
 Xbias   vdd 0 en ibias_cp ibias_ring vmid bias

@@ -86,6 +86,8 @@ class Held:
 def ring_phase(free, instant):
     """Ring phase in cycles at an instant, from the free run's edge line."""
     slope, offset = free.line
+    if not (math.isfinite(instant) and math.isfinite(offset) and slope > 0):
+        raise common.BenchError(f"ring phase: instant {instant}, edge line {free.line}")
     return ((instant - offset) / slope) % 1.0
 
 
