@@ -535,6 +535,32 @@ and its fix. All runs named are schematic simulations.
     linearised lock on each held fit and takes the sweep's fit where it has
     none, and prints held_fit for each ratio.
 
+6.11 Code rule from the top code
+    Run from code 7 (standalone runs of the loop and model benches side by
+    side, schematic), the code rule kept code 7 at tt, code 6 at ff, where
+    code 7 gave -39.1 dBc at ratio 8 on the sweep's fit, and code 4 at ss,
+    where codes 7, 6 and 5 gave -32.3, -35.9 and -39.5 dBc at their worst
+    ratio. Every ratio at ss took the sweep's fit, since the held runs' free
+    runs disagreed with their settled correction by about 0.0035 of a cycle
+    a pulse (note 6.8).
+
+    At tt, code 7 locked the loop bench within 19.2 ns, against 62.4 ns for
+    code 3, with the PFD error at -3.8 ps against -0.7 ps in the model's
+    equilibrium and model_error_pct 7.4 %. The model bench gave 1.14 and
+    1.10 ps of jitter at 5.0 and 4.6875 GHz, against 2.00 and 2.41 ps for
+    code 3, since its fitted curves are steeper about their nulls.
+
+    At ff, codes 6 and 5 did not lock. The ring reached the null within
+    about 15 ns, then drifted below it at a falling rate while the
+    integrator raised vctrl by 1.5 to 1.7 mV/us, and it ended 0.21 and 0.23
+    of a cycle from the null with the PFD error at +31 and +34 ps and the
+    phase moving 3.1 and 2.5 % of a period in the window. Code 3 locked
+    there within 28.8 ns. At ss, code 4 stopped the loop bench at its first
+    free run, whose two windows disagreed by 0.0203 % against 0.02 %.
+
+    The cause at ff is not found. The rule now starts from code 7 at tt and
+    from code 3 at ss and ff, and the codes above 3 stay open there.
+
 7. Logic and model
 ------------------
 
@@ -671,3 +697,46 @@ and its fix. All runs named are schematic simulations.
     noise above the pole (0.83 ps against about 0.13 ps for the spectrum's
     own shape, on the typed-in tt fit of the tests). The bias figures of the
     jitter budget are therefore bounds.
+
+9. Bench run time
+-----------------
+
+9.1 Ring band bench in staircase rounds
+    Each band of the cover search ran on its own, two points of 2.5 ns with
+    an operating point each. Each round of the search now runs as one
+    staircase at each end of the vctrl range, every band held for 2 ns and
+    read from 0.4 ns after its switch, with the bands in ascending order.
+    The CPU, the cover margin and the largest shift of a band edge against
+    its own run are given below (standalone runs, schematic, two ngspice at
+    a time). Both forms measured the same bands at every point.
+
+    ==========  ===========  ===========  ===========  ===========  ========
+    Point       CPU, own     CPU,         Margin,      Margin,      Largest
+                runs         staircase    own runs     staircase    shift
+    ==========  ===========  ===========  ===========  ===========  ========
+    tt -40 C    147.0 s      78.8 s       12.877 %     12.906 %     0.038 %
+    tt 125 C    74.6 s       72.4 s       6.863 %      6.854 %      0.095 %
+    ss -40 C    109.7 s      72.9 s       6.208 %      6.173 %      0.066 %
+    ss 125 C    63.1 s       61.4 s       3.152 %      3.211 %      0.181 %
+    ff -40 C    100.8 s      66.7 s       13.074 %     13.074 %     0.021 %
+    ff 125 C    114.6 s      70.0 s       10.451 %     10.434 %     0.033 %
+    ==========  ===========  ===========  ===========  ===========  ========
+
+    The staircase reads the bands slower than their own runs, by up to
+    0.18 % at ss 125 C (bands 2 and 3), because it reads them later in the
+    run and the ring is still settling from its start. Runs of bands 2 and
+    3 of their own at ss 125 C, held for 10 ns, slowed by 0.16 to 0.22 %
+    between the windows from 1.2 to 2.5 ns and from 8 to 10 ns, and over a
+    window near the staircase's own they agreed with it within 0.02 %.
+    Neither form reads the settled ring at ss 125 C, and the own runs read
+    it about 0.2 % faster than the window from 8 to 10 ns. The sixteen-band
+    staircase at that point reads band 1 later than the search does and
+    gives a margin of 3.33 %.
+
+    A 1.5 ns step took 14 % less CPU at the other five points, but held a
+    single edge of band 15 at ss -40 C. The staircase read each step up to
+    the next switch, inside the 20 ps ramp of the next band's bits, which
+    read band 7 at tt -40 C 0.53 % fast, and now stops at the start of that
+    ramp. With that stop the model bench's 1.5 ns staircase at vmid held a
+    single edge of band 13 at ss (1.8 GHz) and the bench stopped, so every
+    staircase now holds each band for 2 ns.

@@ -241,9 +241,17 @@ exist yet is held open in ``signoff/pending`` under the name given.
    * - DR-24
      - The lock check ends before the tracking loop's integrator settles.
      - major
-     - Built with the next repairs of the loop bench: the filter's zero
-       node recorded, its drift and the PFD error held to the model's.
-     - Not built yet (``signoff/pending``, lock_integrator).
+     - The closed run records the filter's zero node. ``locked`` also
+       requires that the zero node's slope over the window, times three
+       R1 x C1, keeps vctrl within the lock test's span, and that the PFD
+       error lies within a stated tolerance of the model's equilibrium
+       (the error whose closing moves the correction by half the lock range
+       at g'(0)). t_align is read against the held runs' settled null.
+     - ``tests/test_measure.py`` (a settled case, a drifting zero node of
+       either sign, PFD errors far from the equilibrium, the error's sense,
+       garbled inputs) and ``tests/test_bench_measure.py`` (the tolerance);
+       the loop bench's ``locked``, ``integrator_drift_mv_per_us`` and
+       ``pfd_error_ps`` against ``pfd_equilibrium_ps`` at every corner in CI.
    * - DR-25
      - A typed-in 80 ps stands for the PFD's reset pulse, and the filter's
        values are typed into the fit.
@@ -257,9 +265,14 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The loop bench locks a band and code that the product's search and
        code rule would not choose, and repeats the characterisation.
      - major
-     - The loop bench takes the search's band from the model bench's
-       staircase and the code from the held runs of the code rule; the
-       remaining repairs (at most two free runs, CI within 130 minutes)
-       come with the next repairs of the loop bench.
-     - The loop bench's ``band`` and ``pw_code`` in CI; CI's CPU in the
-       README (``signoff/pending``, ci_cpu).
+     - Both benches take one chain a corner (``gumlock.bench.shared``): the
+       staircases, the pump and PFD reset benches, the held runs of the code
+       rule, the fits and the cold start around the RTL. Whichever bench
+       asks first runs it and the other reads it. The loop bench fails
+       unless its band is the one the RTL's search kept and the nearest at
+       vmid, and unless the code rule accepts its code. It runs at most two
+       free runs of the whole top before the closed run.
+     - ``tests/test_shared.py`` (one run for two benches, a new key for
+       another corner, netlist or argument, a failure passed on, the band
+       check); both benches print ``band``, ``search_band`` and ``pw_code``
+       in CI; CI's CPU by bench and corner in the README.

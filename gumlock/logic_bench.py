@@ -5,6 +5,7 @@
 
 Under signoff the bench works in SIGNOFF_DIR, standalone in runs/logic_bench."""
 
+import dataclasses
 import json
 import math
 import os
@@ -83,6 +84,7 @@ class LogicBenchError(RuntimeError):
 class ColdStart:
     total_us: float
     steps: list             # (name, us, budget_us) in order
+    band: int = None        # the band that the search kept, where the run gives it
 
 
 @dataclass
@@ -494,7 +496,14 @@ def cold_start(fit, folder):
     others = [text for text in record.get("misses", []) if not text.startswith(TOTAL_CHECK)]
     if others:
         raise LogicBenchError(f"cold_start_steps missed: {'; '.join(others)}")
-    return cold_start_steps(record.get("marks"))
+    return dataclasses.replace(cold_start_steps(record.get("marks")), band=kept_band(record.get("band")))
+
+
+def kept_band(value):
+    """The band that the search kept, as the cold-start record gives it."""
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 15:
+        raise LogicBenchError(f"cold-start record: band {value!r} is not a band 0 to 15")
+    return value
 
 
 # ----------------------------------------------------------------------------

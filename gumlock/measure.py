@@ -311,6 +311,62 @@ def lock_report(ring_edges, ref2_edges, inj_instants, vctrl_time, vctrl, ratio_m
     return LockReport(not reasons, counts, drift, excursion, reasons)
 
 
+@dataclass
+class IntegratorReport:
+    settled: bool
+    drift: float            # V/s, slope of the filter's zero node over the window
+    reach: float            # V, that slope over the horizon
+    pfd_error: float        # s, mean fdiv less ref2 in the window
+    equilibrium: float      # s, the same in the model's equilibrium
+    reasons: list = field(default_factory=list)
+
+
+def edge_means(time, value, edges):
+    """Mean of value over each interval between successive edges, and the interval's centre."""
+    time, value = _series(time, value)
+    edges = _edges(edges, least=2, what="interval edges")
+    centres, means = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        chosen = (time >= start) & (time <= stop)
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+        span = time[chosen][-1] - time[chosen][0]
+        means.append(float(np.trapezoid(value[chosen], time[chosen]) / span))
+        centres.append(0.5 * (start + stop))
+    return np.array(centres), np.array(means)
+
+
+def integrator_report(time, zero, fdiv_edges, ref2_edges, start, horizon, span, equilibrium, tolerance):
+    """Whether the tracking loop's integrator has settled in the window from start.
+
+    The zero node (C1) is averaged over each ref2 period of the window and a
+    line fitted through the means; its slope times the horizon (three R1 C1)
+    must keep vctrl within span. The mean PFD error (fdiv less ref2) must lie
+    within tolerance of the model's equilibrium, given in the same sense."""
+    for value, name in ((start, "window start"), (horizon, "horizon"), (span, "span"),
+                        (equilibrium, "equilibrium"), (tolerance, "tolerance")):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if horizon <= 0 or span <= 0 or tolerance <= 0:
+        raise MeasureError("horizon, span and tolerance must be positive")
+    ref2_edges = _edges(ref2_edges, what="ref2 edges")
+    window = ref2_edges[ref2_edges >= start]
+    if window.size < 4:
+        raise MeasureError(f"{max(window.size - 1, 0)} ref2 periods in the window, at least 3 needed")
+    centres, means = edge_means(time, zero, window)
+    drift = float(np.polyfit(centres, means, 1)[0])
+    reach = abs(drift) * horizon
+    error = pfd_error(fdiv_edges, ref2_edges, start)
+    reasons = []
+    if not reach <= span:
+        reasons.append(f"the zero node drifts {drift * 1e-3:+.3f} mV/us, {reach * 1e3:.2f} mV over "
+                       f"{horizon * 1e9:.0f} ns against the span of {span * 1e3:.2f} mV")
+    if not abs(error - equilibrium) <= tolerance:
+        reasons.append(f"PFD error {error * 1e12:+.2f} ps against {equilibrium * 1e12:+.2f} ps in the model's "
+                       f"equilibrium, tolerance {tolerance * 1e12:.2f} ps")
+    return IntegratorReport(not reasons, drift, reach, error, equilibrium, reasons)
+
+
 def settling_time(instants, phases, tolerance):
     """First instant from which every phase error, wrapped to [-0.5, 0.5), stays within tolerance."""
     instants, phases = _series(instants, phases)

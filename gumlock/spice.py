@@ -130,7 +130,8 @@ def kit_cells(names):
         if name not in blocks:
             raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
         order.append(name)
-        wanted += [word for word in set(re.findall(r"[\w%]+", blocks[name]))
+        # sorted, so that every process writes the same netlist
+        wanted += [word for word in sorted(set(re.findall(r"[\w%]+", blocks[name])))
                    if word in blocks and word != name]
     return "\n".join(rename_devices(blocks[name]) for name in reversed(order)) + "\n"
 

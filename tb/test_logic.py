@@ -211,6 +211,7 @@ async def cold_start_steps(dut):
             return no_lock(record, driver)
         marks = bench.cold_start_marks(driver.transitions, driver.release_ps)
         record["marks"] = marks
+        record["band"] = int(driver.outputs["band"])     # the band the search kept, at lock
         result = bench.cold_start_steps(marks)
         for name, time, budget in result.steps:
             record.line(f"{name:<26} {time:6.2f} us   budget {budget:5.2f} us")

@@ -10,7 +10,8 @@ import pytest
 from gumlock.bench import common
 from gumlock.measure import MeasureError
 from gumlock.bench.injection import Curve, choose_code, pulses, side_check, stable_null, vctrl_for
-from gumlock.bench.loop import period_means, vctrl_span
+from gumlock.bench.loop import equilibrium_tolerance, vctrl_span
+from gumlock.measure import edge_means
 from gumlock.bench.ring_band import oscillator_gain
 
 VDD = 0.7
@@ -115,10 +116,10 @@ def test_oscillator_gain_picks_band_nearest_middle():
     assert gain == pytest.approx(1.5e9)
 
 
-def test_period_means_of_a_ramp():
+def test_edge_means_of_a_ramp():
     time = np.linspace(0, 4e-9, 4001)
     value = time * 1e9
-    centres, means = period_means(time, value, np.array([0, 1e-9, 3e-9]))
+    centres, means = edge_means(time, value, np.array([0, 1e-9, 3e-9]))
     assert list(np.round(centres * 1e9, 6)) == [0.5, 2.0]
     assert list(np.round(means, 4)) == [0.5, 2.0]
 
@@ -127,6 +128,16 @@ def test_vctrl_span_half_lock_range():
     # 0.0628 rad a pulse at 625 MHz locks over 6.25 MHz, half of that at 2.5 GHz/V
     span = vctrl_span(0.02 * np.pi, 2.5e9)
     assert span == pytest.approx(0.5 * 0.01 * 625e6 / 2.5e9)
+
+
+def test_equilibrium_tolerance_half_lock_range_at_the_slope():
+    # 0.0628 rad a pulse is 0.01 cycle; half of it at a slope of 0.1 a pulse
+    # is 0.05 cycle of the ring, 10 ps at 5 GHz
+    assert equilibrium_tolerance(0.02 * np.pi, 0.1, 5e9) == pytest.approx(10e-12)
+    assert equilibrium_tolerance(0.02 * np.pi, 0.2, 5e9) == pytest.approx(5e-12)
+    for garbled in ((0.0, 0.1, 5e9), (0.02, -0.1, 5e9), (0.02, float("nan"), 5e9)):
+        with pytest.raises(common.BenchError):
+            equilibrium_tolerance(*garbled)
 
 
 def test_curve_mean_is_taken_out_of_peak_and_null():
@@ -144,10 +155,10 @@ def test_pulses_garbled_signal_fails():
         pulses(time, value, VDD)
 
 
-def test_period_means_without_samples_fails():
+def test_edge_means_without_samples_fails():
     time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(common.BenchError):
-        period_means(time, time, np.array([0.31e-9, 0.32e-9]))
+    with pytest.raises(MeasureError):
+        edge_means(time, time, np.array([0.31e-9, 0.32e-9]))
 
 
 # ----------------------------------------------------------------------------
@@ -281,11 +292,11 @@ def test_starting_state_nodeset_and_ic(monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(common, "with_netlist", lambda ctx, text: ctx)
-    ctx = type("Ctx", (), {"netlist_text": ""})()
+    ctx = type("Ctx", (), {"netlist_text": "", "corner": type("Corner", (), {"vdd": 0.7})()})()
     body = "Vdd vdd 0 0.7\nXtop vdd 0 gumlock\n.ic v(old)=1\n.control\ntran 2p 1n\n.endc\n"
     kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.xloopfilter.zero": 0.38}
     state = common.starting_state(ctx, "run", body, {}, kick)
-    assert ".nodeset v(xtop.xring.n1)=0.1 v(xtop.xring.n2)=0.6" in seen["body"] and "\n.control\nop" in seen["body"]
+    assert ".nodeset v(xtop.xring.n1)=0.105 v(xtop.xring.n2)=0.56" in seen["body"] and "\n.control\nop" in seen["body"]
     assert "v(old)" not in seen["body"] and "zero" not in seen["body"]
     # the kick overrides the operating point, every other printed node keeps its value
     assert ".ic v(xtop.xring.p1)=0.6" in state and ".ic v(xtop.vctrl)=0.38" in state
@@ -318,11 +329,11 @@ def test_starting_state_tries_nodesets_when_the_point_fails(monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(common, "with_netlist", lambda ctx, text: ctx)
-    ctx = type("Ctx", (), {"netlist_text": ""})()
+    ctx = type("Ctx", (), {"netlist_text": "", "corner": type("Corner", (), {"vdd": 0.7})()})()
     body = "Vdd vdd 0 0.7\nXtop vdd 0 gumlock\n.control\ntran 2p 1n\n.endc\n"
     common.starting_state(ctx, "run", body, {}, {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1})
     assert [name for name, _ in decks] == ["run", "run_guess1", "run_guess2"]
-    assert "v(xtop.xring.p4)=0.1" in decks[0][1] and "v(xtop.xring.n4)=0.6" in decks[0][1]
+    assert "v(xtop.xring.p4)=0.105" in decks[0][1] and "v(xtop.xring.n4)=0.56" in decks[0][1]
     assert ".nodeset v(xtop.xring.n1)=0.1 v(xtop.xring.p1)=0.6\n" in decks[1][1]
     assert ".nodeset" not in decks[2][1]
 
@@ -381,3 +392,29 @@ def test_next_code_steps_then_bisects():
         next_code(2, 3)
     with pytest.raises(common.BenchError):
         next_code(-2, 3)
+
+
+# ----------------------------------------------------------------------------
+# Nodesets of the start
+# ----------------------------------------------------------------------------
+
+def test_ring_guesses_carry_the_kick_round_the_ring_at_shares_of_vdd():
+    whole, kicked, plain = common.ring_guesses({"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.zero": 0.35}, 0.665)
+    levels = dict(item.split("=") for item in whole.split())
+    assert float(levels["v(xtop.xring.p1)"]) == pytest.approx(0.532)
+    assert float(levels["v(xtop.xring.n1)"]) == pytest.approx(0.09975)
+    assert float(levels["v(xtop.xring.p2)"]) == pytest.approx(0.09975)
+    assert float(levels["v(xtop.xring.n4)"]) == pytest.approx(0.532)
+    assert len(levels) == 8
+    assert kicked == "v(xtop.xring.n1)=0.1 v(xtop.xring.p1)=0.6"
+    assert plain == ""
+
+    # the opposite kick turns every level over
+    whole, _, _ = common.ring_guesses({"xring.p1": 0.1, "xring.n1": 0.6}, 0.7)
+    levels = dict(item.split("=") for item in whole.split())
+    assert float(levels["v(xring.p1)"]) == pytest.approx(0.105)
+    assert float(levels["v(xring.p2)"]) == pytest.approx(0.56)
+
+
+def test_ring_guesses_without_ring_nodes_give_the_plain_point():
+    assert common.ring_guesses({"xtop.zero": 0.35}, 0.7) == [""]

@@ -65,6 +65,14 @@ def test_steps_follow_their_own_marks():
     assert result.total_us == pytest.approx(4.8128 + 0.021)
 
 
+def test_kept_band_reads_a_band_and_refuses_the_rest():
+    assert bench.kept_band(5) == 5
+    assert bench.kept_band(0) == 0 and bench.kept_band(15) == 15
+    for garbled in (None, 16, -1, 5.0, "5", True):
+        with pytest.raises(bench.LogicBenchError):
+            bench.kept_band(garbled)
+
+
 def test_steps_reject_missing_and_disordered_marks():
     marks = marks_from(BUDGET_PS)
     del marks["recount"]

@@ -304,6 +304,75 @@ def test_lock_report_rejects_stopped_ref2():
         measure.lock_report(*loop_run(ref2_stop=15 * T_REF), vctrl_span=1e-3)
 
 
+# The integrator: a window of 32 ns, R1 C1 of 192 ns, a span of 0.72 mV, the
+# model's equilibrium at +1 ps (fdiv less ref2) and a tolerance of 12 ps.
+HORIZON = 3 * 192e-9
+SPAN = 0.72e-3
+WINDOW = 40 * T_REF
+
+
+def integrator_run(slope=0.0, error=1e-12, ripple=0.3e-3, stop=60 * T_REF):
+    """The zero node ramping at slope (V/s) with the pump's ripple at the
+    ref2 rate, on uneven samples, and fdiv at error after each ref2 edge."""
+    time = uneven_time(stop, 9000)
+    zero = 0.35 + slope * time + ripple * np.sin(2 * np.pi * time / T_REF2)
+    ref2 = np.arange(0, stop, T_REF2) + 0.4e-9
+    fdiv = ref2 + error
+    return time, zero, fdiv, ref2
+
+
+def integrator(run, equilibrium=1e-12, tolerance=12e-12):
+    return measure.integrator_report(*run, start=WINDOW, horizon=HORIZON, span=SPAN,
+                                     equilibrium=equilibrium, tolerance=tolerance)
+
+
+def test_integrator_settled():
+    report = integrator(integrator_run(slope=0.2e3, error=3e-12))
+    assert report.settled, report.reasons
+    assert report.drift == pytest.approx(0.2e3, rel=0.02)    # 0.2 mV/us, the ripple averaged out
+    assert report.reach == pytest.approx(0.2e3 * HORIZON, rel=0.02)
+    assert report.pfd_error == pytest.approx(3e-12, rel=1e-6)
+    assert report.equilibrium == 1e-12
+
+
+@pytest.mark.parametrize("slope", [2.5e3, -2.5e3])
+def test_integrator_drifting_zero_node_fails(slope):
+    # 2.5 mV/us gives 1.44 mV over three R1 C1, twice the span
+    report = integrator(integrator_run(slope=slope))
+    assert not report.settled
+    assert report.drift == pytest.approx(slope, rel=0.02)
+    assert len(report.reasons) == 1 and "zero node" in report.reasons[0]
+
+
+@pytest.mark.parametrize("error", [20e-12, -18e-12])
+def test_integrator_pfd_error_far_from_equilibrium_fails(error):
+    report = integrator(integrator_run(error=error))
+    assert not report.settled
+    assert report.pfd_error == pytest.approx(error, rel=1e-6)
+    assert len(report.reasons) == 1 and "PFD error" in report.reasons[0]
+
+
+def test_integrator_equilibrium_sense():
+    # fdiv 8 ps after ref2 agrees with an equilibrium of +8 ps, not with -8 ps
+    assert integrator(integrator_run(error=8e-12), equilibrium=8e-12, tolerance=2e-12).settled
+    assert not integrator(integrator_run(error=8e-12), equilibrium=-8e-12, tolerance=2e-12).settled
+
+
+def test_integrator_rejects_garbled_input():
+    time, zero, fdiv, ref2 = integrator_run()
+    zero[4000] = np.nan
+    with pytest.raises(MeasureError):
+        integrator((time, zero, fdiv, ref2))
+    time, zero, fdiv, ref2 = integrator_run()
+    with pytest.raises(MeasureError):
+        integrator((time, zero, fdiv, ref2[ref2 < WINDOW + 2 * T_REF2]))
+    with pytest.raises(MeasureError):
+        integrator((time, zero, np.array([]), ref2))
+    with pytest.raises(MeasureError):
+        measure.integrator_report(time, zero, fdiv, ref2, start=WINDOW, horizon=HORIZON, span=SPAN,
+                                  equilibrium=float("nan"), tolerance=12e-12)
+
+
 def test_settling_time():
     instants = np.arange(60) * T_REF
     error = 0.25 * np.exp(-np.arange(60) / 8.0)

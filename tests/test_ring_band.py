@@ -2,6 +2,10 @@
 # test_ring_band.py    band search and cover margin of the ring band bench
 # ----------------------------------------------------------------------------
 
+import re
+import types
+
+import numpy as np
 import pytest
 
 from gumlock import measure
@@ -119,3 +123,164 @@ def test_band_other_failure_is_not_retried(monkeypatch):
     with pytest.raises(spice.SimulationError):
         ring_band.measure_band(None, 9, [0.15, 0.55])
     assert calls == ["band09"]
+
+
+# ----------------------------------------------------------------------------
+# Staircase rounds
+# ----------------------------------------------------------------------------
+
+GRID = [0.15, 0.55]
+
+
+def line_of(table, band, vctrl):
+    low, high = table[band]
+    return low + (high - low) * (vctrl - GRID[0]) / (GRID[1] - GRID[0])
+
+
+def deck_bands(body):
+    """Band of each step of a staircase deck, decoded from its bit sources."""
+    bits = []
+    for name in ("b3", "b2", "b1", "b0"):
+        levels = re.search(rf"(?m)^V{name} {name}_src 0 pwl\((.*)\)$", body)[1]
+        bits.append([int(level) for level in re.findall(r"\{(\d)\*vdd\}", levels)][0::2])
+    return [8 * b3 + 4 * b2 + 2 * b1 + b0 for b3, b2, b1, b0 in zip(*bits)]
+
+
+def write_stair(folder, frequencies, step, points_per_period=40):
+    stop = ring_band.STAIR_START + len(frequencies) * step
+    time = np.linspace(0, stop, int(stop * max(frequencies) * points_per_period))
+    index = np.clip(((time - ring_band.STAIR_START) // step).astype(int), 0, len(frequencies) - 1)
+    phase = np.concatenate(([0.0], np.cumsum(np.asarray(frequencies)[index][1:] * np.diff(time))))
+    plus = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+    rows = ["time v(xring.p1) v(xring.n1) v(vmid)"]
+    rows += [f"{t:.9e} {p:.6f} {0.7 - p:.6f} 0.35" for t, p in zip(time, plus)]
+    (folder / "stair.txt").write_text("\n".join(rows) + "\n")
+
+
+def fake_ngspice(tmp_path, table, names, orders=None):
+    def fake_run(ctx, name, body, seconds_cap=None):
+        names.append(name)
+        folder = tmp_path / name
+        folder.mkdir()
+        vctrl = float(re.search(r"(?m)^Vvctrl vctrl 0 (\S+)$", body)[1])
+        stop = float(re.search(r"(?m)^tran \S+ (\S+) ", body)[1])
+        bands = deck_bands(body)
+        if orders is not None:
+            orders.append(bands)
+        step = (stop - ring_band.STAIR_START) / len(bands)
+        write_stair(folder, [line_of(table, band, vctrl) for band in bands], step)
+        return folder, ""
+
+    return fake_run
+
+
+def test_band_curves_pair_each_band_with_its_vctrl():
+    readings = [{0: 6.8e9, 15: 2.3e9}, {15: 3.3e9, 0: 9.4e9}]
+    assert ring_band.band_curves([0, 15], GRID, readings) == {0: [6.8e9, 9.4e9], 15: [2.3e9, 3.3e9]}
+
+
+@pytest.mark.parametrize("readings", [
+    [{0: 6.8e9}, {0: 9.4e9, 15: 3.3e9}],
+    [{0: 6.8e9, 15: 2.3e9, 7: 4.0e9}, {0: 9.4e9, 15: 3.3e9}],
+    [{0: 6.8e9, 15: 2.3e9}],
+    [{0: 9.4e9, 15: 2.3e9}, {0: 6.8e9, 15: 3.3e9}],
+    [{0: 6.8e9, 15: float("nan")}, {0: 9.4e9, 15: 3.3e9}],
+])
+def test_band_curves_reject_a_missing_stray_or_falling_reading(readings):
+    with pytest.raises(common.BenchError):
+        ring_band.band_curves([0, 15], GRID, readings)
+
+
+def test_round_reads_each_band_at_each_vctrl(monkeypatch, tmp_path):
+    from gumlock import spice
+    table = bands_from(9.4e9, 2.3e9, spread=1.4)
+    names = []
+    monkeypatch.setattr(spice, "run", fake_ngspice(tmp_path, table, names))
+    curves = ring_band.measure_round(None, [4, 5, 6, 9], GRID, "round2")
+    assert sorted(names) == ["round2_150mv", "round2_550mv"]
+    for band in (4, 5, 6, 9):
+        assert curves[band] == pytest.approx(list(table[band]), rel=1e-3)
+
+
+def test_round_reads_band_15_near_1_4_ghz(monkeypatch, tmp_path):
+    from gumlock import spice
+    table = bands_from(7.3e9, 1.4e9, spread=1.4)
+    monkeypatch.setattr(spice, "run", fake_ngspice(tmp_path, table, []))
+    curves = ring_band.measure_round(None, [0, 15], GRID, "round1")
+    assert curves[15] == pytest.approx(list(table[15]), rel=1e-3)
+    assert curves[0] == pytest.approx(list(table[0]), rel=1e-3)
+
+
+def test_round_falls_back_to_forced_start(monkeypatch, tmp_path):
+    from gumlock import spice
+    table = bands_from(9.4e9, 2.3e9, spread=1.4)
+    names = []
+    plain = fake_ngspice(tmp_path, table, names)
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        if name == "round1_550mv":
+            names.append(name)
+            assert ".ic v(xring.p1)" not in body
+            raise spice.SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
+        assert name != "round1_550mv_forced" or ".ic v(xring.p1)=0.6" in body
+        return plain(ctx, name, body, seconds_cap)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    curves = ring_band.measure_round(None, [0, 15], GRID, "round1")
+    assert sorted(names) == ["round1_150mv", "round1_550mv", "round1_550mv_forced"]
+    assert curves[15] == pytest.approx(list(table[15]), rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "v(xring.p1) v(xring.n1) v(vmid)\n0 0.1 0.6 0.35\n1e-12 0.2 0.5 0.35\n",
+    "time v(xring.p1) v(xring.n1) v(vmid)\n0 0.1 0.6 0.35\n1e-12 0.2 0.5\n2e-12 0.3 0.4 0.35\n",
+    "time v(xring.p1) v(xring.n1) v(vmid)\n0 0.1 0.6 0.35\n1e-12 nan 0.5 0.35\n2e-12 0.3 0.4 0.35\n",
+])
+def test_round_fails_on_a_missing_or_garbled_waveform(monkeypatch, tmp_path, text):
+    from gumlock import spice
+
+    def fake_run(ctx, name, body, seconds_cap=None):
+        folder = tmp_path / name
+        folder.mkdir()
+        if text is not None:
+            (folder / "stair.txt").write_text(text)
+        return folder, ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(measure.MeasureError):
+        ring_band.measure_round(None, [0, 15], GRID, "round1")
+
+
+def test_bench_runs_the_search_in_staircase_rounds(monkeypatch, tmp_path):
+    from gumlock import spice
+    table = bands_from(9.4e9, 2.3e9, spread=1.4)
+    names, orders = [], []
+    monkeypatch.setattr(spice, "run", fake_ngspice(tmp_path, table, names, orders))
+    bench = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7), folder=tmp_path)
+    monkeypatch.setattr(common, "context", lambda *args, **kwargs: bench)
+    grid, curves, margin, _ = ring_band.run("tt", -40)
+    full, _ = measure.cover_margin_pct([table[band] for band in range(16)], TARGETS)
+    assert grid == pytest.approx(GRID)
+    assert margin == pytest.approx(full, abs=0.05)
+    assert "round1_150mv" in names and "round1_550mv" in names
+    assert len(names) == 2 * len({name.split("_")[0] for name in names})
+    assert orders[:2] == [[0, 15], [0, 15]]
+    assert all(bands == sorted(bands) for bands in orders)
+    assert sum(len(bands) for bands in orders) == 2 * len(curves)
+    assert (tmp_path / "tuning.csv").read_text().count("\n") == len(curves) + 1
+
+
+def test_staircase_stops_each_step_before_the_next_ramp():
+    # The ring runs at 50 GHz while the next band's bits ramp, as a fast edge there would read
+    frequencies = [6.0e9, 5.0e9, 4.0e9]
+    stop = ring_band.STAIR_START + len(frequencies) * ring_band.STEP
+    time = np.linspace(0, stop, int(stop * 50e9 * 40))
+    index = np.clip(((time - ring_band.STAIR_START) // ring_band.STEP).astype(int), 0, len(frequencies) - 1)
+    rate = np.asarray(frequencies)[index]
+    switch = ring_band.STAIR_START + ring_band.STEP * (index + 1)
+    rate[(index < len(frequencies) - 1) & (time >= switch - ring_band.STAIR_RAMP)] = 50e9
+    phase = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time))))
+    plus = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+    found = ring_band.staircase_read(time, plus, 0.7 - plus, [0, 7, 15])
+    assert [found[band] for band in (0, 7, 15)] == pytest.approx(frequencies, rel=2e-3)

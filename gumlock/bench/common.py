@@ -165,10 +165,19 @@ def transient(ctx):
     return dataclasses.replace(ctx, options="")
 
 
-def ring_guesses(kick):
+# Nodeset levels of the ring, as shares of vdd. The kick's 0.6 V on the high
+# nodes failed the whole top's point at ss (0.665 V, vctrl 0.370 V) under
+# gmin and source stepping. These shares converged without stepping at tt,
+# ss and ff, to the points that converged before within 30 uV (standalone
+# operating points of the loop bench's first free run, schematic).
+GUESS_HIGH = 0.8
+GUESS_LOW = 0.15
+
+
+def ring_guesses(kick, vdd):
     """Nodesets for the start's operating point, in the order tried: every
-    ring node with the kick's polarity carried round the loop, the kick's
-    ring nodes, and none."""
+    ring node with the kick's polarity carried round the loop at the shares
+    of vdd above, the kick's ring nodes, and none."""
     ring = {node: value for node, value in kick.items() if re.match(r"(\w+\.)*xring\.[pn]\d$", node)}
     if not ring:
         return [""]
@@ -178,8 +187,8 @@ def ring_guesses(kick):
     whole = {}
     for cell in range(1, 5):
         plus_high = first if cell % 2 else not first
-        whole[f"{prefix}.p{cell}"] = high if plus_high else low
-        whole[f"{prefix}.n{cell}"] = low if plus_high else high
+        whole[f"{prefix}.p{cell}"] = GUESS_HIGH * vdd if plus_high else GUESS_LOW * vdd
+        whole[f"{prefix}.n{cell}"] = GUESS_LOW * vdd if plus_high else GUESS_HIGH * vdd
 
     def line(nodes):
         return " ".join(f"v({node})={value:g}" for node, value in sorted(nodes.items()))
@@ -203,7 +212,7 @@ def starting_state(ctx, name, body, left_out, kick):
     # in about 16 s at tt, ss and ff, to the plain point within 20 uV where
     # both converged, so it is tried first.
     analog = with_netlist(ctx, without(ctx.netlist_text, left_out))
-    guesses = ring_guesses(kick)
+    guesses = ring_guesses(kick, ctx.corner.vdd)
     for attempt, guess in enumerate(guesses):
         deck = text.replace(".control", f".nodeset {guess}\n.control", 1) if guess else text
         try:

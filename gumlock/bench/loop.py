@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
 # loop.py    closed transistor loop at ratio 7.5
 # ----------------------------------------------------------------------------
-"""The band and injection benches give the band, the pw code, the null of
-the correction and the free-running curve. Short open-loop runs of the whole
-analog top then fix the preset vctrl, the ring's trajectory and the
+"""The corner's chain, shared with the model bench, gives the band that the
+search keeps, the pw code that the code rule keeps, and the held runs of
+ratio 7.5 with their settled null and path delays. Two free runs of the
+whole analog top then fix the preset vctrl, the ring's trajectory and the
 divider's latency, from which the reference delay and the reset release are
-chosen: the first pulse arrives a quarter period from the lock point, and
-fdiv lines up with ref2 once the ring has moved there. The closed loop runs
-from that state through its settling and the lock window."""
+chosen: the first pulse arrives a quarter period from the null, and fdiv
+lines up with ref2 once the ring has moved there. The closed loop runs from
+that state through its settling and the lock window, in which the ring, the
+phase, vctrl, the integrator's zero node and the PFD error are judged."""
 
 import csv
 import math
@@ -18,7 +20,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import measure, model, spice
-from . import common, fits, held
+from . import common, fits
 from .injection import pulses
 
 RATIO_M = 15
@@ -26,7 +28,11 @@ PHASE_STEP = 0.25           # ring periods from the lock point at the first puls
 FIRST_PULSE = 3.8e-9        # earliest first pulse
 FREE_RELEASE = 0.5e-9       # rst_n in the free runs
 FREE_STOP = 9.2e-9
-FREE_WINDOWS = (5.0e-9, 7.0e-9, 9.0e-9)  # at ss the ring still settles until about 7 ns
+FREE_WINDOWS = (5.0e-9, 7.0e-9, 9.0e-9)
+# At ss the ring slowed by 0.02 % between the windows above and ran within
+# 0.0001 % from 7 ns on (a free run of 13 ns at vctrl 0.370 V, standalone,
+# schematic), so its free runs read two ns later.
+FREE_LATER = {"ss": (11.2e-9, (7.0e-9, 9.0e-9, 11.0e-9))}
 MIN_RELEASE = 0.3e-9
 RELEASE_CLEARANCE = 40e-12  # release to the nearest reference edge
 CLOCK_CLEARANCE = 50e-12    # release to the nearest divider clock
@@ -34,9 +40,10 @@ CP_AFTER_EDGES = 0.3e-9
 PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run against the plan
 FREE_AGREEMENT = 2e-4       # two successive windows, relative
 FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relative
-PRESET_RUNS = 5
-FIRST_CODE = {"tt": 3, "ss": 3, "ff": 3}   # where the code rule starts, stepping down only
-SETTLE_PERIODS = 44         # reference periods allowed for settling
+PRESET_RUNS = 2             # whole-top free runs before the closed run
+PRESET_LIMIT = 1e-3         # free-running error of the last of them, relative: about the half lock range at tt
+HORIZONS = 3                # R1 C1 over which the integrator's drift must keep vctrl within the span
+SETTLE_PERIODS = 34         # reference periods allowed for settling, about 1.3 times the slowest measured (ss)
 LOCK_WINDOW = 20            # reference periods
 T_REF = 1 / common.F_REF
 
@@ -84,7 +91,8 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
     body.append("set wr_vecnames")
     body.append(f"tran 2p {stop:.6g} 0 {step}")
     body.append("wrdata wave.txt v(xtop.xring.p3) v(xtop.xring.n3) v(xtop.clk_div) v(xtop.ref) "
-                "v(ref2) v(fdiv) v(xtop.inj_a) v(xtop.inj_b) v(xtop.vctrl) i(Vdd) v(clk_out)")
+                "v(ref2) v(fdiv) v(xtop.inj_a) v(xtop.inj_b) v(xtop.vctrl) i(Vdd) v(clk_out) "
+                "v(xtop.xloopfilter.zero)")
     body.append("rusage time")
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
@@ -134,6 +142,7 @@ class Waves:
         self.pulses_a = [centre for centre, _ in pulses(self.time, wave["v(xtop.inj_a)"], vdd)]
         self.pulses_b = [centre for centre, _ in pulses(self.time, wave["v(xtop.inj_b)"], vdd)]
         self.vctrl = wave["v(xtop.vctrl)"]
+        self.zero = wave["v(xtop.xloopfilter.zero)"]
         self.supply = wave["i(vdd)"]
         self.clk_out = wave["v(clk_out)"]
 
@@ -149,18 +158,6 @@ class Waves:
         return instants, (measure.phase_at(instants, self.ring, period) + shift) % 1.0
 
 
-def period_means(time, value, edges):
-    """Mean of value over each interval between successive edges."""
-    centres, means = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        chosen = (time >= start) & (time <= stop)
-        if np.count_nonzero(chosen) < 2:
-            raise common.BenchError(f"no samples between {start:.4g} and {stop:.4g} s")
-        means.append(np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
-        centres.append(0.5 * (start + stop))
-    return np.array(centres), np.array(means)
-
-
 # ----------------------------------------------------------------------------
 # Open-loop runs and timing choices
 # ----------------------------------------------------------------------------
@@ -168,29 +165,32 @@ def period_means(time, value, edges):
 def free_run(ctx, band, code, vctrl, period_guess, name):
     """An open-loop run of the whole top, and its free-running frequency from
     two successive windows that must agree."""
-    folder, _ = run_top(ctx, name, vctrl, deck(band, code, vctrl, 0.0, FREE_RELEASE, FREE_STOP, FREE_STOP,
-                                               FREE_STOP, False, step=STEPS.get(ctx.corner.name, STEP)))
+    stop, windows = FREE_LATER.get(ctx.corner.name, (FREE_STOP, FREE_WINDOWS))
+    folder, _ = run_top(ctx, name, vctrl, deck(band, code, vctrl, 0.0, FREE_RELEASE, stop, stop, stop, False,
+                                               step=STEPS.get(ctx.corner.name, STEP)))
     waves = Waves(folder, ctx.corner.vdd, period_guess)
-    return measure.settled_frequency(waves.ring, FREE_WINDOWS, FREE_AGREEMENT), waves
+    return measure.settled_frequency(waves.ring, windows, FREE_AGREEMENT), waves
 
 
 def preset(ctx, band, code, vctrl, gain, target, period_guess):
-    """vctrl at which the ring runs free at target, by free runs of the whole
-    top, and the waves of the run that met it. The band curve's gain takes
-    the first step, the secant of the last two runs every later one."""
+    """vctrl at which the ring runs free at target, by at most PRESET_RUNS
+    free runs of the whole top, and the waves of the last. The band curve's
+    gain takes the step. The second run is kept whatever it reads within
+    PRESET_LIMIT, and the closed run starts from it."""
     tried = []
     for attempt in range(PRESET_RUNS):
         frequency, waves = free_run(ctx, band, code, vctrl, period_guess, f"free_run{attempt}")
         error = frequency - target
-        common.note(f"free run {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz")
+        common.note(f"free run {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
+                    f"{error / target * 100:+.4f} % from the preset's aim")
         tried.append((vctrl, frequency))
-        if abs(error) < FREE_TOLERANCE * target:
-            return vctrl, waves, 1 / frequency, gain, tried
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if abs(error) < FREE_TOLERANCE * target or attempt == PRESET_RUNS - 1:
+            break
         vctrl -= error / gain
-    raise common.BenchError(f"free-running frequency still {error / target * 100:.3f} % off "
-                            f"after {PRESET_RUNS} runs")
+    if not abs(error) < PRESET_LIMIT * target:
+        raise common.BenchError(f"free-running frequency still {error / target * 100:.3f} % off "
+                                f"after {PRESET_RUNS} runs, against {PRESET_LIMIT * 100:.2f} %")
+    return vctrl, waves, 1 / frequency, tried
 
 
 @dataclass
@@ -333,6 +333,7 @@ class Chosen:
     vctrl: float            # the held run at the lock frequency
     free_period: float      # its free-running period
     t_align: float          # of the held run with the divider
+    slope: float            # g'(0) of the held runs' decay, or of the sweep
     run: object = None      # the held runs it came from
 
     @property
@@ -353,7 +354,7 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     static = model.static_correction(chosen.correction, chosen.t_align, target, fits.pfd_error(pumped, reset))
     free = target - static / (2 * math.pi) * common.F_REF
     first = chosen.vctrl - (1 / chosen.free_period - free) / gain
-    vctrl, waves, period, gain, tried = preset(ctx, band, chosen.code, first, gain, free, 1 / target)
+    vctrl, waves, period, tried = preset(ctx, band, chosen.code, first, gain, free, 1 / target)
     late = latency(waves, FREE_RELEASE)
     plan = timing_plan(waves, period, late, chosen.null, chosen.centre, PHASE_STEP)
     common.note(f"preset vctrl {vctrl:.5f} V, gain {gain / 1e9:.2f} GHz/V, divider latency {late.clocks} clocks, reference delay "
@@ -376,11 +377,10 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
             raise common.BenchError(f"first {name} edge at {found}, the plan has {predicted * 1e9:.4f} ns")
 
     instants, phases = loop.arrivals(plan.first_pulse - 0.1e-9, 1 / target)
-    ref2_centres, vctrl_means = period_means(loop.time, loop.vctrl, loop.ref2)
+    ref2_centres, vctrl_means = measure.edge_means(loop.time, loop.vctrl, loop.ref2)
+    span = vctrl_span(chosen.peak, gain)
     report = measure.lock_report(loop.ring, loop.ref2, instants, loop.time, loop.vctrl, RATIO_M,
-                                 1 / target, vctrl_span(chosen.peak, gain), LOCK_WINDOW, T_REF)
-    for reason in report.reasons:
-        common.note(reason)
+                                 1 / target, span, LOCK_WINDOW, T_REF)
     counts = measure.cycles_per_window(loop.ring, loop.ref2)
     write_track(folder / "track.csv", instants, phases, ref2_centres, vctrl_means, counts)
 
@@ -393,22 +393,51 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
         settle = None
     t_align = measure.alignment(phases[instants > window], chosen.null, 1 / target)
     power = measure.mean_power(loop.time, loop.supply, ctx.corner.vdd, window, loop.time[-1])
-    common.figure("locked", 1 if report.locked else 0)
+
+    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset,
+                         staircase)
+
+    # The integrator (DR-24): the zero node's drift over three R1 C1 within
+    # the span, and the PFD error at the model's equilibrium. The model's
+    # error is ref2 less fdiv, the bench's fdiv less ref2.
+    passive = fits.loop_filter(ctx)
+    horizon = HORIZONS * passive["r1"] * passive["c1"]
+    equilibrium = -model.linear.solve(fit).error
+    tolerance = equilibrium_tolerance(chosen.peak, chosen.slope, target)
+    integrator = measure.integrator_report(loop.time, loop.zero, loop.fdiv, loop.ref2, window, horizon, span,
+                                           equilibrium, tolerance)
+    for reason in report.reasons + integrator.reasons:
+        common.note(reason)
+    common.note(f"integrator: zero node {integrator.drift * 1e-3:+.3f} mV/us, {integrator.reach * 1e3:.3f} mV over "
+                f"{horizon * 1e9:.0f} ns against the span of {span * 1e3:.3f} mV; PFD error "
+                f"{integrator.pfd_error * 1e12:+.2f} ps against {equilibrium * 1e12:+.2f} ps in the model's "
+                f"equilibrium, tolerance {tolerance * 1e12:.2f} ps")
+
+    common.figure("locked", 1 if report.locked and integrator.settled else 0)
     common.figure("power_mw", power * 1e3)
     if settle is not None:
         common.figure("settle_ns", settle * 1e9)
     common.figure("t_align_ps", t_align * 1e12)
-    # the PFD's own error in the lock window, which the tracking loop nulls
-    # only over microseconds (design notes, note 6.5)
-    common.figure("pfd_error_ps", measure.pfd_error(loop.fdiv, loop.ref2, window) * 1e12)
+    common.figure("pfd_error_ps", integrator.pfd_error * 1e12)
+    common.figure("pfd_equilibrium_ps", equilibrium * 1e12)
+    common.figure("pfd_tolerance_ps", tolerance * 1e12)
+    common.figure("integrator_drift_mv_per_us", integrator.drift * 1e-3)
+    common.figure("integrator_reach_mv", integrator.reach * 1e3)
+    common.figure("vctrl_span_mv", span * 1e3)
     common.figure("phase_drift_pct", report.phase_drift * 100)
     common.figure("vctrl_v", float(np.mean(loop.vctrl[loop.time > window])))
     common.figure("loop_cpu_s", cpu)
-
-    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset,
-                         staircase)
     common.figure("model_error_pct", error * 100)
     common.figure("model_t_align_ps", fit.t_align * 1e12)
+
+
+def equilibrium_tolerance(peak_rad, slope, f_o):
+    """PFD error (s) that, closed by the integrator, moves the ring's static
+    phase far enough that the correction, at its slope g'(0) a pulse, shifts
+    by half the lock range: the move that vctrl_span allows vctrl."""
+    if not (peak_rad > 0 and slope > 0 and f_o > 0):
+        raise common.BenchError(f"equilibrium tolerance: peak {peak_rad}, slope {slope}, f_o {f_o}")
+    return 0.5 * peak_rad / (2 * math.pi) / (slope * f_o)
 
 
 # ----------------------------------------------------------------------------
@@ -500,46 +529,38 @@ def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, targe
     return error, fit
 
 
-def choose(ctx, band, curve, error):
-    """Held runs at the corner's recorded code, stepping down while the code
-    rule refuses it. The code above is not run in CI."""
-    code = FIRST_CODE.get(ctx.corner.name, 3)
-    while True:
-        run = held.measure_ratio(ctx, band, code, RATIO_M, curve)
-        correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
-        try:
-            model.code_rule({code: (correction, run.t_align)}, common.RATIOS[RATIO_M] * common.F_REF, error)
-            return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run)
-        except model.ModelError as refused:
-            common.note(f"code {code} refused by the code rule: {refused}")
-            if code == 0:
-                common.note("code rule: code 0 kept, since the lock rows need a closed run")
-                return run, Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run)
-            code -= 1
-
-
 def main(corner_name, temp):
     wall = clock.time()
     ctx = common.context("loop", corner_name, temp)
     target = common.RATIOS[RATIO_M] * common.F_REF
 
-    # The model bench's chain: the search's band and its curve, the pump,
-    # the PFD's reset and the held runs of the code rule
-    from .model import tunings
-    curves, bands, vmid, _ = tunings(ctx, (RATIO_M,))
-    band = bands[RATIO_M]
-    pumped = fits.pump(ctx)
-    reset = fits.pfd_reset(ctx)
-    run, chosen = choose(ctx, band, curves[band], fits.pfd_error(pumped, reset))
-    gain = curves[band].gain(curves[band].inverse(target))
-    common.note(f"band {band}, pw code {chosen.code}, {run.source} fit, null {chosen.null:.4f}, g'(0) {run.slope:.4f}, peak "
-                f"{chosen.peak:.4f} rad, centre {chosen.centre * 1e12:.1f} ps, t_align of the held run "
-                f"{chosen.t_align * 1e12:.1f} ps, gain {gain / 1e9:.2f} GHz/V")
+    # The model bench's chain, run once for both benches: the band the
+    # search keeps, the code the code rule keeps, and the held runs of 7.5
+    from .model import chain, product_choice
+    found = chain(ctx)
+    band, code = product_choice(found, RATIO_M)
+    run = found.measured[RATIO_M]
+    correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
+    judged = found.runs[RATIO_M]
+    if code > 0:
+        try:
+            model.code_rule({code: (model.Correction(tuple(float(value) for value in judged.coefficients), judged.null),
+                                    judged.t_align)}, target, found.error)
+        except model.ModelError as refused:
+            raise common.BenchError(f"pw code {code} of the chain is refused by the code rule at 7.5: {refused}")
+    chosen = Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run.slope, run)
+    curve = found.curves[band]
+    gain = curve.gain(curve.inverse(target))
+    common.note(f"band {band} (the search around the RTL kept band {found.cold.band}), pw code {code}, {run.source} "
+                f"fit, null {chosen.null:.4f}, g'(0) {run.slope:.4f}, peak {chosen.peak:.4f} rad, centre "
+                f"{chosen.centre * 1e12:.1f} ps, t_align of the held run {chosen.t_align * 1e12:.1f} ps, gain "
+                f"{gain / 1e9:.2f} GHz/V")
 
-    closed_loop(ctx, band, chosen, gain, target, pumped, reset, curves[band])
+    closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
 
     common.figure("band", band)
-    common.figure("pw_code", chosen.code)
+    common.figure("search_band", found.cold.band)
+    common.figure("pw_code", code)
     common.figure("side_errors", run.side_errors)
     common.figure("held_fit", int(run.fit is not None))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

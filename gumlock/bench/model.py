@@ -17,12 +17,16 @@ import numpy as np
 
 from .. import model
 from ..model.injection import SPUR_LIMIT_DBC
-from . import common, fits, held, ring_band
+from . import common, fits, held, ring_band, shared
 
 TARGET_RATIO = 15
 MEASURED_RATIOS = (13, 16)    # besides 15; ratio 7 lies between 6.5 and 7.5 and is interpolated
 SPREAD = 0.04               # V either side of vmid for the local tuning curves
-FIRST_CODE = {"tt": 3, "ss": 3, "ff": 3}   # where the code rule starts, stepping down only
+# Where the code rule starts, stepping down only. At tt it starts from the
+# top code. Run from the top at ss and ff, it kept codes 4 and 6, on which
+# the loop bench stopped at ss and did not lock at ff (design notes, note
+# 6.11), so those corners start from code 3.
+FIRST_CODE = {"tt": 7, "ss": 3, "ff": 3}
 PHASE_STEP = 0.25           # ring cycles
 FREQUENCY_STEP = 0.003      # of f_o, twice the injection's lock range
 STEP_INSTANTS = 2000        # 3.2 us
@@ -136,10 +140,13 @@ def stable_fit(ctx, run, curves, vmid, pumped, reset):
         return build(swept), swept
 
 
-def measured_ratios(ctx, curves, chosen, error):
+def measured_ratios(ctx, curves, chosen, vmid, pumped, reset):
     """Held runs at ratios 7.5, 6.5 and 8 at the code recorded for the
     corner, stepping down while the code rule refuses it at any ratio. The
-    code above the one kept is not run in CI."""
+    rule judges the correction that the model takes at each ratio, the
+    sweep's where the held fit gives the model no stable lock. The code
+    above the one kept is not run in CI."""
+    error = fits.pfd_error(pumped, reset)
     code = FIRST_CODE.get(ctx.corner.name, 3)
     ratios = (TARGET_RATIO,) + MEASURED_RATIOS
     while True:
@@ -147,12 +154,13 @@ def measured_ratios(ctx, curves, chosen, error):
         runs = dict(zip(ratios, found))
         refused = []
         for ratio_m, run in runs.items():
-            correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
-            spur = static_spur(correction, run.t_align, ratio_m, error)
-            common.note(f"ratio {ratio_m / 2:g}, code {code}: {run.source} fit, null {run.null:.4f}, g'(0) "
-                        f"{run.slope:.4f}, t_align {run.t_align * 1e12:.1f} ps, static spur {spur:.1f} dBc")
+            _, judged = stable_fit(ctx, run, curves, vmid, pumped, reset)
+            correction = model.Correction(tuple(float(value) for value in judged.coefficients), judged.null)
+            spur = static_spur(correction, judged.t_align, ratio_m, error)
+            common.note(f"ratio {ratio_m / 2:g}, code {code}: {judged.source} fit, null {judged.null:.4f}, g'(0) "
+                        f"{judged.slope:.4f}, t_align {judged.t_align * 1e12:.1f} ps, static spur {spur:.1f} dBc")
             try:
-                model.code_rule({code: (correction, run.t_align)}, common.RATIOS[ratio_m] * common.F_REF, error)
+                model.code_rule({code: (correction, judged.t_align)}, common.RATIOS[ratio_m] * common.F_REF, error)
             except model.ModelError:
                 refused.append(ratio_m)
         if not refused:
@@ -190,21 +198,40 @@ def lock_at(fit):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main(corner_name, temp):
-    wall = clock.time()
-    ctx = common.context("model", corner_name, temp)
+@dataclass
+class Chain:
+    """What the model bench and the loop bench both take at a corner."""
+    curves: dict            # band: model.Tuning
+    chosen: dict            # ratio_m: band that the search keeps
+    vmid: float
+    at_vmid: dict
+    pumped: object
+    reset: float            # PFD reset pulse, s
+    code: int               # pw code that the code rule keeps
+    measured: dict          # ratio_m: held.Held as measured, 6.5, 7.5 and 8
+    runs: dict              # ratio_m: the runs the model's fit took (the sweep where the held fit gives no lock)
+    fitted: dict            # ratio_m: model.Fit, 6.5 to 8
+    cold: object            # logic_bench.ColdStart around the RTL on the fit of 7.5
 
+    @property
+    def error(self):
+        return fits.pfd_error(self.pumped, self.reset)
+
+
+def characterise(ctx):
+    """The corner's chain: staircases, pump and PFD reset, held runs of the
+    code rule, the fits, and the cold start around the RTL that gives the
+    band its search keeps."""
     curves, chosen, vmid, at_vmid = tunings(ctx)
     common.note("bands at vmid " + ", ".join(f"{band}: {value / 1e9:.4f} GHz" for band, value in at_vmid.items()))
     common.note(f"vmid {vmid:.4f} V, bands by ratio " + ", ".join(f"{m / 2:g}: {b}" for m, b in chosen.items()))
 
     pumped = fits.pump(ctx)
     reset = fits.pfd_reset(ctx)
-    error = fits.pfd_error(pumped, reset)
-    code, runs = measured_ratios(ctx, curves, chosen, error)
-    fitted = {}
+    code, measured = measured_ratios(ctx, curves, chosen, vmid, pumped, reset)
+    runs, fitted = dict(measured), {}
     for ratio_m in (13, 15, 16):
-        fitted[ratio_m], runs[ratio_m] = stable_fit(ctx, runs[ratio_m], curves, vmid, pumped, reset)
+        fitted[ratio_m], runs[ratio_m] = stable_fit(ctx, measured[ratio_m], curves, vmid, pumped, reset)
     runs[14] = interpolated(runs[13], runs[15], 14, chosen[14])
     fitted[14] = fits.build_fit(ctx, 14, runs[14].band, curves, runs[14].coefficients, runs[14].t_align,
                                 runs[14].fdiv_delay, vmid, pumped, reset, runs[14].null)
@@ -217,6 +244,40 @@ def main(corner_name, temp):
                                 runs[15].swept("interpolated between sweeps"), 14, chosen[14])
         fitted[14] = fits.build_fit(ctx, 14, runs[14].band, curves, runs[14].coefficients, runs[14].t_align,
                                     runs[14].fdiv_delay, vmid, pumped, reset, runs[14].null)
+
+    from .. import logic_bench
+    cold = logic_bench.cold_start(fitted[TARGET_RATIO], ctx.folder / COLD_FOLDER)
+    return Chain(curves, chosen, vmid, at_vmid, pumped, reset, code, measured, runs, fitted, cold)
+
+
+def chain(ctx):
+    """The corner's chain, run once for both benches (shared)."""
+    return shared.result(ctx, "chain", lambda: characterise(ctx))
+
+
+def product_choice(found, target_ratio=TARGET_RATIO):
+    """The band and code that the product takes at a ratio: the band must be
+    the one that the RTL's search kept, and the nearest at vmid, which the
+    staircase gives."""
+    band = found.chosen[target_ratio]
+    nearest = nearest_band(found.at_vmid, common.RATIOS[target_ratio] * common.F_REF)
+    if found.cold.band is None:
+        raise common.BenchError("the cold start around the RTL did not say which band its search kept")
+    if not band == nearest == found.cold.band:
+        raise common.BenchError(f"ratio {target_ratio / 2:g}: band {band} taken, the search around the RTL kept "
+                                f"band {found.cold.band}, the nearest at vmid is band {nearest}")
+    return band, found.code
+
+
+def main(corner_name, temp):
+    wall = clock.time()
+    ctx = common.context("model", corner_name, temp)
+
+    found = chain(ctx)
+    curves, chosen, vmid, pumped, reset = found.curves, found.chosen, found.vmid, found.pumped, found.reset
+    code, runs, fitted, cold = found.code, dict(found.runs), dict(found.fitted), found.cold
+    band, _ = product_choice(found)
+    common.note(f"ratio 7.5: band {band} (the search around the RTL kept band {cold.band}), pw code {code}")
     for ratio_m, run in sorted(runs.items()):
         if ratio_m == 14:
             common.note(f"ratio 7: band {run.band}, null {run.null:.4f}, t_align {run.t_align * 1e12:.1f} ps "
@@ -235,8 +296,6 @@ def main(corner_name, temp):
         fitted[ratio_m].to_json(ctx.folder / f"fit_m{ratio_m}.json")
     locked = {m: lock_at(fit) for m, fit in fitted.items()}
 
-    from .. import logic_bench
-    cold = logic_bench.cold_start(fitted[TARGET_RATIO], ctx.folder / COLD_FOLDER)
     for name, time_us, budget_us in cold.steps:
         common.note(f"cold start step {name}: {time_us:.3f} us, budget {budget_us:.3f} us")
 
@@ -270,6 +329,10 @@ def main(corner_name, temp):
     common.figure("pump_budget_line_ps", line * 1e12)
     common.figure("half_integral_gain_db", model.half_integral_gain_db(fitted[15], estimates[15]))
     common.figure("pw_code", code)
+    common.figure("band", band)
+    common.figure("search_band", cold.band)
+    for ratio_m, name in ((13, "6p5"), (14, "7"), (16, "8")):
+        common.figure(f"band_{name}", chosen[ratio_m])
     common.figure("pfd_reset_ps", reset * 1e12)
     theta, vctrl = model.equilibrium(fitted[TARGET_RATIO])
     bandwidth, margin = fits.tracking_loop(fitted[TARGET_RATIO], vctrl)

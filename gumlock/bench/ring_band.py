@@ -10,11 +10,11 @@ import numpy as np
 from .. import measure, spice
 from . import common
 
-# The cover runs read from 1.2 ns to 2.5 ns. Against 1.5 ns to 3 ns, bands 0
-# and 15 at both ends of vctrl read within 0.07 % at ss -40 and 125 C
-# (standalone runs). The loop bench's band curves keep 1.5 ns to 3 ns, since
-# they set its injection runs' vctrl, and the measured correction, and so
-# the pw code, follow the ring's slip a pulse (design notes, note 7.2).
+# A band run of its own reads from 1.2 ns to 2.5 ns. Against 1.5 ns to 3 ns,
+# bands 0 and 15 at both ends of vctrl read within 0.07 % at ss -40 and
+# 125 C (standalone runs). The loop bench's band curves keep 1.5 ns to 3 ns,
+# since they set its injection runs' vctrl, and the measured correction, and
+# so the pw code, follow the ring's slip a pulse (design notes, note 7.2).
 SETTLE = 1.2e-9
 STOP = 2.5e-9
 CURVE_WINDOW = (1.5e-9, 3e-9)
@@ -125,13 +125,15 @@ def run(corner_name="tt", temp=None, points=2, every_band=False):
     low, high = common.vctrl_range(ctx.corner.vdd)
     grid = list(np.linspace(low, high, points))
     curves = {}
+    rounds = []
 
     def add(bands):
         bands = sorted(set(bands) - set(curves))
-        for band, curve in zip(bands, common.parallel(lambda band: measure_band(ctx, band, grid), bands)):
-            if not all(np.diff(curve) > 0):
-                raise common.BenchError(f"band {band} does not rise with vctrl: {curve}")
-            curves[band] = curve
+        if not bands:
+            return
+        rounds.append(bands)
+        common.note(f"round {len(rounds)}: bands {', '.join(map(str, bands))}")
+        curves.update(measure_round(ctx, bands, grid, f"round{len(rounds)}"))
 
     if every_band:
         add(range(16))
@@ -146,6 +148,44 @@ def run(corner_name="tt", temp=None, points=2, every_band=False):
         for band in sorted(curves):
             writer.writerow([band] + [f"{value:.6e}" for value in curves[band]])
     return grid, curves, margin, table
+
+
+# ----------------------------------------------------------------------------
+# Cover rounds
+# ----------------------------------------------------------------------------
+# Each round of the search runs one staircase a vctrl point, with its bands
+# in ascending order so that the frequency falls at every switch. After the
+# fall from band 0 to band 15 the first period read lay within 0.003 % of
+# the step's mean, and after the rise from band 15 to band 0 it was 0.17 %
+# short (ss -40 C, standalone runs, schematic).
+
+
+def measure_round(ctx, bands, grid, name):
+    """Curves of the given bands along grid, from one staircase run at each
+    vctrl of grid."""
+    readings = common.parallel(
+        lambda vctrl: staircase(ctx, bands, vctrl, f"{name}_{vctrl * 1e3:.0f}mv")[0], grid)
+    return band_curves(bands, grid, readings)
+
+
+def band_curves(bands, grid, readings):
+    """band -> frequency at each vctrl of grid, from one staircase reading
+    (band -> frequency) a vctrl. Every band must be read at every vctrl and
+    rise with it, and no reading may hold another band."""
+    if len(readings) != len(grid):
+        raise common.BenchError(f"{len(readings)} staircase readings for {len(grid)} vctrl points")
+    curves = {}
+    for vctrl, reading in zip(grid, readings):
+        stray = sorted(set(reading) - set(bands))
+        missing = sorted(set(bands) - set(reading))
+        if stray or missing:
+            raise common.BenchError(f"staircase at vctrl {vctrl:.3f} V: bands {missing} missing, {stray} not asked for")
+    for band in bands:
+        curve = [float(reading[band]) for reading in readings]
+        if not all(np.isfinite(curve)) or not all(np.diff(curve) > 0):
+            raise common.BenchError(f"band {band} does not rise with vctrl: {curve}")
+        curves[band] = curve
+    return curves
 
 
 def cover_margin(bands, targets):
@@ -211,11 +251,18 @@ def main(corner_name, temp, every_band=False):
 # nanosecond, so each band is read from STAIR_SETTLE after its switch. With
 # 1.5 ns steps, bands 0, 3, 6, 9 and 12 at tt and 0.35 V read within 0.06 %
 # of runs of their own, where 1 ns steps were off by up to 0.5 % (standalone
-# runs, schematic).
+# runs, schematic). Steps are 2 ns, since a 1.5 ns step read over 1.08 ns
+# held a single edge of band 15 at ss -40 C and 0.15 V (1.5 GHz) and of
+# band 13 at ss and vmid.
+#
+# The bits of the next band ramp over STAIR_RAMP ahead of its switch, so a
+# step is read only up to the start of that ramp. A ring edge inside the
+# ramp once read band 7 at tt -40 C 0.53 % fast (standalone run, schematic).
 
 STAIR_START = 1.5e-9
-STEP = 1.5e-9
+STEP = 2e-9
 STAIR_SETTLE = 0.4e-9
+STAIR_RAMP = 20e-12
 
 
 def staircase_deck(bands, vctrl, step=STEP, forced=False):
@@ -226,7 +273,7 @@ def staircase_deck(bands, vctrl, step=STEP, forced=False):
         points = ["0", f"{{{(bands[0] >> bit) & 1}*vdd}}"]
         for index in range(1, len(bands)):
             switch = STAIR_START + index * step
-            points += [f"{switch - 20e-12:.6g}", f"{{{(bands[index - 1] >> bit) & 1}*vdd}}",
+            points += [f"{switch - STAIR_RAMP:.6g}", f"{{{(bands[index - 1] >> bit) & 1}*vdd}}",
                        f"{switch:.6g}", f"{{{(bands[index] >> bit) & 1}*vdd}}"]
         source = f"V{name} {name}_src 0 pwl({' '.join(points)})"
         fixture, found = re.subn(rf"(?m)^V{name} {name}_src 0 .*$", source, fixture)
@@ -244,14 +291,15 @@ def staircase_deck(bands, vctrl, step=STEP, forced=False):
 
 
 def staircase_read(time, plus, minus, bands, step=STEP):
-    """Frequency of each band of a staircase run, from STAIR_SETTLE after its switch, over its whole periods."""
+    """Frequency of each band of a staircase run, over its whole periods from
+    STAIR_SETTLE after its switch to the start of the next band's ramp."""
     if len(bands) == 0 or len(set(bands)) != len(bands):
         raise common.BenchError(f"staircase bands {list(bands)} empty or repeated")
     edges = measure.differential_crossings(time, plus, minus, "rise")
     found = {}
     for index, band in enumerate(bands):
         start = STAIR_START + index * step + (STAIR_SETTLE if index else 0.0)
-        stop = STAIR_START + (index + 1) * step
+        stop = STAIR_START + (index + 1) * step - (STAIR_RAMP if index < len(bands) - 1 else 0.0)
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 2:
             raise common.BenchError(f"band {band}: {inside.size} ring edges in its step, at least 2 needed")

@@ -230,18 +230,28 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 | Bench      | What it runs                                                                                          | Figures                                   |
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
-| ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
-| loop       | the band and injection runs it needs, open-loop runs of the whole top, the closed transistor loop at ratio 7.5, then the model fitted from those runs from the same start | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, band, pw_code, side_errors, bench_cpu_s, bench_wall_s |
-| model      | every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, side_errors, bench_cpu_s, bench_wall_s |
+| ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies, each round of the search one staircase run at each vctrl (design notes, note 9.1) | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
+| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5, then the model fitted from those runs from the same start | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
+| model      | the corner's chain, shared with the loop bench: every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, side_errors, bench_cpu_s, bench_wall_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 
 ### 4.1 Loop bench
 
-The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the model bench's chain: the staircase of all sixteen bands at vmid gives the band that the logic's search keeps (the one nearest 4.6875 GHz at vmid), and the staircase of that band at vmid -+ 40 mV its curve. The held runs of section 4.2 at ratio 7.5 then give the correction, its settled null and the pulse centre, and the code rule chooses the pw code from them. The code rule starts from code 3 at every corner and steps down only, so the code above the one kept is not run in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
+The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the corner's chain, which the model bench shares (`gumlock.bench.shared`): the staircases, the pump and PFD reset benches, the held runs of the code rule at 6.5, 7.5 and 8, the fits and the cold start of the RTL around the model. Whichever of the two benches asks first runs the chain in its own folder, and the other waits and reads the result, which is kept under a key of the corner's header, the cells and the text of every source file. The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved with a nodeset on every ring node, and without it if that fails (design notes, note 4.11). Open-loop free runs of the whole top set vctrl until the ring runs at 4.6875 GHz plus the share of the static correction that the lock will hold, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 %. The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 44 reference periods of settling and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, and without it if that fails (design notes, note 4.11). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, about the half lock range at tt, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 34 reference periods of settling, about 1.3 times the slowest settling measured (41.6 ns at ss), and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
-`locked` is 1 when the ring holds exactly 15 periods in every ref2 period of the window, its phase at the pulses moves by less than 1 % of a period, and vctrl stays within the span that keeps the ring inside half its lock range. t_align_ps is the circular mean of the settled null less the ring's phase at the pulses in the window, and pfd_error_ps the mean of fdiv less ref2 there. The tracking loop nulls the PFD error only over microseconds (design notes, note 6.5), so the two differ in a 32 ns window.
+`locked` is 1 when every check below holds in the 20-period window.
+
+| Check                | Holds when                                                                                          |
+|----------------------|-----------------------------------------------------------------------------------------------------|
+| ring periods         | the ring holds exactly 15 periods in every ref2 period                                              |
+| phase                | the ring's phase at the pulses moves by less than 1 % of a period                                  |
+| vctrl                | vctrl stays within the span that keeps the ring inside half its lock range                          |
+| integrator           | the slope of the filter's zero node (C1), fitted through its means over each ref2 period, times three R1 x C1 keeps vctrl within that span |
+| PFD error            | the mean of fdiv less ref2 lies within the model's equilibrium error (the pump's offset) by at most the tolerance: the error whose closing moves the ring's static phase far enough to shift the correction, at the held runs' g'(0), by half the lock range |
+
+The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the held runs did not settle and the sweep stands in (held_fit 0), it is read against the sweep's null.
 
 ### 4.2 Model bench
 
@@ -249,14 +259,14 @@ The model bench fits the sampled loop model (`gumlock.model`, doc/model.rst) at 
 
 | Part                | Runs                                                                                              |
 |---------------------|---------------------------------------------------------------------------------------------------|
-| tuning curves       | staircase runs of the ring band bench's fixture, which step the band bits every 1.5 ns at one vctrl: all sixteen bands at vmid, and the bands nearest each ratio at vmid -+ 40 mV, so each of those has a three-point curve |
+| tuning curves       | staircase runs of the ring band bench's fixture, which step the band bits every 2 ns at one vctrl: all sixteen bands at vmid, and the bands nearest each ratio at vmid -+ 40 mV, so each of those has a three-point curve |
 | band by ratio       | the band whose frequency at vmid lies nearest the ratio's, as the logic's search keeps it          |
-| pw code and corrections | held runs of the injection bench's deck at ratios 7.5 (alternate sides), 6.5 (alternate) and 8 (same side): at each ratio three runs with vctrl held at detunings of -0.008, +0.008 and +0.016 of a cycle a pulse, each set by free runs of the same deck and started a quarter period beyond the null on the side where it settles, 20 pulses a run. The fit (`gumlock.bench.lockfit`) takes the null from the settled phases against their detunings, g'(0) from the decay ratios, and the correction's two harmonics from all 60 pulses. The code rule keeps the largest code whose whole correction at the alignment, the pump's offset counted, gives a static f_ref spur estimate of -40 dBc or lower (0.063 rad) at every ratio, starting from code 3 and stepping down only; ratio 7 lies between 6.5 and 7.5 and takes their coefficients, null, pulse centre and path delays linear in the ring period |
+| pw code and corrections | held runs of the injection bench's deck at ratios 7.5 (alternate sides), 6.5 (alternate) and 8 (same side): at each ratio three runs with vctrl held at detunings of -0.008, +0.008 and +0.016 of a cycle a pulse, each set by free runs of the same deck and started a quarter period beyond the null on the side where it settles, 20 pulses a run. The fit (`gumlock.bench.lockfit`) takes the null from the settled phases against their detunings, g'(0) from the decay ratios, and the correction's two harmonics from all 60 pulses. The code rule keeps the largest code whose whole correction at the alignment, the pump's offset counted, gives a static f_ref spur estimate of -40 dBc or lower (0.063 rad) at every ratio, judged on the correction that the model takes (the sweep's where the held fit gives the model no stable lock), starting from code 7 at tt and from code 3 at ss and ff and stepping down only (design notes, note 6.11); ratio 7 lies between 6.5 and 7.5 and takes their coefficients, null, pulse centre and path delays linear in the ring period |
 | t_align             | from the held run with the divider: reference to ref2, ring edge to divider clock to fdiv, reference to pulse centre, and the settled null (design notes, note 7.3) |
 | pump                | the pump bench (`benches/blocks/chargepump.sp`): up and down currents, leakage and offset charge at 0.35 V |
 | noise               | `gumlock.bench.noise.estimate` at the equilibrium of ratios 7.5 and 8 (section 4.6)               |
 | lock at each ratio  | a phase step of a quarter period and frequency steps of -+0.3 % of f_o from the equilibrium, 2000 instants each; a ratio locks when every run ends locked by the transistor loop's test over 20 instants, and fails above T_o/8 of t_align (DR-14) |
-| cold start          | cocotb runs the RTL around the model fitted at ratio 7.5 with all sixteen bands, from reset to the lock flag, each step printed against the architecture's budget |
+| cold start          | cocotb runs the RTL around the model fitted at ratio 7.5 with all sixteen bands, from reset to the lock flag, each step printed against the architecture's budget; the band its search kept (search_band) must be the band taken at 7.5 |
 | jitter              | the model's closed-form spectrum by source, integrated from 10 kHz to 100 MHz at 5.0 and 4.6875 GHz; the totals include the assumed reference source, which is also printed apart |
 
 ### 4.3 Logic and its benches
