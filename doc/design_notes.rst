@@ -380,6 +380,24 @@ and its fix. All runs named are schematic simulations.
     used 182.7 minutes, so one ngspice a bench did not lower the CPU, and
     the overrun stays open.
 
+4.13 Ring nodeset above the high level at ss
+    The nodeset on all eight ring nodes held the high nodes at 0.6 V, the
+    kick's level. At ss (0.665 V) and vctrl 0.370 V the whole top's point
+    then failed under gmin and source stepping, and the start fell back to
+    the nodeset on p1 and n1, which converged to the same point. With the
+    nodeset at 0.8 and 0.15 of vdd the point converged without stepping at
+    tt, ss and ff, within 30 uV of the earlier points (standalone operating
+    points of the loop bench's first free run, schematic), so the nodeset
+    now takes those shares of the corner's supply.
+
+4.14 Free run at ss still slowing
+    At ss the first free run of the whole top read 4.6733 GHz from 5 to
+    7 ns and 4.6723 GHz from 7 to 9 ns, 0.0218 % apart against 0.02 %, and
+    the loop bench stopped. The same run carried on to 13 ns read
+    4.67188 GHz from 7 to 11 ns and from 9 to 13 ns alike (standalone,
+    schematic). Free runs at ss now last 11.2 ns and read the windows from
+    7 to 9 and from 9 to 11 ns.
+
 5. Bias and charge pump
 -----------------------
 
@@ -561,6 +579,16 @@ and its fix. All runs named are schematic simulations.
     The cause at ff is not found. The rule now starts from code 7 at tt and
     from code 3 at ss and ff, and the codes above 3 stay open there.
 
+    At ff the rule then refused code 3 once the staircases moved to 2 ns
+    steps (note 9.1): the held fit at 7.5 gave -37.1 dBc, against -46.9 dBc
+    on the 1.5 ns staircases, since its two harmonics swing far from the
+    ring's correction between the sides that the held runs sample (note
+    6.10), and the model takes the sweep's fit there anyway. Code 2 did not
+    lock: its phase still crept by 0.0015 of a cycle a pulse at the end of
+    the run. The rule now judges at each ratio the correction that the model
+    takes, the sweep's where the held fit gives the model no stable lock,
+    and keeps code 3 at ff, which locked within 27.2 ns.
+
 7. Logic and model
 ------------------
 
@@ -740,3 +768,12 @@ and its fix. All runs named are schematic simulations.
     ramp. With that stop the model bench's 1.5 ns staircase at vmid held a
     single edge of band 13 at ss (1.8 GHz) and the bench stopped, so every
     staircase now holds each band for 2 ns.
+
+9.2 Netlist text that followed the string hash
+    The two benches' shared chain is kept under a key that holds the
+    corner's netlist. The kit cells behind the bench drivers were gathered
+    from a set of names, so their order in the netlist followed Python's
+    string hash and changed from one process to the next, and the model and
+    loop benches of one corner computed different keys and ran the chain
+    twice. The names are now sorted before they are followed, and a test
+    writes the kit cells under three hash seeds.

@@ -246,7 +246,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
        R1 x C1, keeps vctrl within the lock test's span, and that the PFD
        error lies within a stated tolerance of the model's equilibrium
        (the error whose closing moves the correction by half the lock range
-       at g'(0)). t_align is read against the held runs' settled null.
+       at g'(0)). t_align is read against the held runs' settled null, or
+       the sweep's where the held runs do not settle (``signoff/pending``,
+       held_fit).
      - ``tests/test_measure.py`` (a settled case, a drifting zero node of
        either sign, PFD errors far from the equilibrium, the error's sense,
        garbled inputs) and ``tests/test_bench_measure.py`` (the tolerance);

@@ -42,20 +42,20 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit 314d28e on a clean clone unless another run is named.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit 5848665 on a clean clone unless another run is named.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.15 % (ss 125 °C); tt -40 °C 12.88 %, tt 125 °C 6.86 %, ss -40 °C 6.21 %, ff -40 °C 13.07 %, ff 125 °C 10.45 % | ring_band, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.91 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | not built                                | -                                     | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | locked at tt, ss and ff                 | loop bench, CI                        | schematic  |
+| lock                | locked at 7.5, every corner | locked at tt, ss and ff, the integrator and the PFD error checked | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 18.6 % at tt, 8.6 % at ss, 15.7 % at ff | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 7.5 % at tt, 11.6 % at ss, 16.3 % at ff | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
-| jitter_5g           | <= 3.5 ps rms              | 2.00 ps at tt, 1.03 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
-| jitter_4g69         | <= 4.0 ps rms              | 2.41 ps at tt, 1.12 ps at ss, 1.21 ps at ff | model bench, CI             | model estimate |
+| jitter_5g           | <= 3.5 ps rms              | 1.15 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
+| jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.24 ps at ff | model bench, CI             | model estimate |
 | spur_half_ref       | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
 | spur_ref            | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
@@ -65,57 +65,63 @@ Every row of the specification is listed below with its limit, its present figur
 | reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
-| half_integral_gain (stretch) | >= 3 dB           | 1.89 / 3.29 / 3.04 dB at tt / ss / ff | model bench, CI                    | model estimate |
+| half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.00 dB at tt / ss / ff | model bench, CI                    | model estimate |
 | duty_error (stretch) | <= 2 %                    | not built                                | -                                     | schematic  |
 
 ### 2.1 Loop bench
 
-The loop bench prints the following at each corner (CI run of commit 314d28e, schematic).
+The loop bench prints the following at each corner (CI run of commit 5848665, schematic).
 
 | Figure                                 | tt                | ss                | ff                |
 |----------------------------------------|-------------------|-------------------|-------------------|
 | locked                                 | 1                 | 1                 | 1                 |
-| power_mw                               | 1.624             | 1.083             | 2.567             |
-| settle_ns                              | 60.8              | 33.6              | 25.6              |
-| t_align_ps (against the settled null)  | +15.3             | -3.4              | -2.6              |
-| pfd_error_ps                           | +8.9              | +4.0              | -16.7             |
-| phase_drift_pct                        | 0.37              | 0.17              | 0.05              |
-| vctrl_v                                | 0.3508            | 0.3735            | 0.3670            |
-| band                                   | 5                 | 2                 | 11                |
-| pw_code                                | 3                 | 3                 | 3                 |
-| held_fit (1 held, 0 sweep)             | 1                 | 0                 | 1                 |
+| power_mw                               | 1.625             | 1.083             | 2.568             |
+| settle_ns                              | 19.2              | 43.2              | 27.2              |
+| t_align_ps (against the null taken)    | -14.8             | +1.9              | -9.0              |
+| pfd_error_ps                           | -3.70             | +8.50             | -23.62            |
+| pfd_equilibrium_ps                     | -0.66             | -0.63             | -0.14             |
+| pfd_tolerance_ps                       | 41.5              | 49.8              | 86.2              |
+| integrator_drift_mv_per_us             | -0.065            | +0.361            | -1.272            |
+| integrator_reach_mv                    | 0.038             | 0.299             | 0.469             |
+| vctrl_span_mv                          | 2.25              | 2.68              | 6.19              |
+| phase_drift_pct                        | 0.19              | 0.51              | 0.06              |
+| vctrl_v                                | 0.3515            | 0.3733            | 0.3674            |
+| band, search_band                      | 5, 5              | 2, 2              | 11, 11            |
+| pw_code                                | 7                 | 3                 | 3                 |
+| held_fit (1 held, 0 sweep)             | 0                 | 0                 | 1                 |
 | side_errors                            | 0                 | 0                 | 0                 |
-| model_error_pct                        | 18.6              | 8.6               | 15.7              |
-| model_held_fit                         | 1                 | 0                 | 0                 |
-| model_t_align_ps                       | +6.3              | -7.3              | +2.8              |
-| loop_cpu_s (closed run)                | 458               | 472               | 579               |
-| bench_cpu_s                            | 1097              | 1013              | 1325              |
-| bench_wall_s                           | 1214              | 1131              | 1385              |
+| model_error_pct                        | 7.5               | 11.6              | 16.3              |
+| model_held_fit                         | 0                 | 0                 | 0                 |
+| model_t_align_ps                       | -10.9             | -6.4              | +3.2              |
+| loop_cpu_s (closed run)                | 314               | 300               | 385               |
+| bench_cpu_s (with the chain)           | 1643              | 1257              | 1823              |
+| bench_wall_s                           | 1645              | 1259              | 1825              |
 
-The loop bench takes the band that the search keeps (band 5 at tt, 2 at ss, 11 at ff) and code 3 from the code rule at every corner. The held runs at ratio 7.5 settled at tt and ff. At ss their free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit stood in (held_fit 0). At ff the held fit's two harmonics gave the model no stable lock, so the sweep's fit stood in for the comparison (model_held_fit 0, design notes, note 6.10). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff.
+The band is the one that the RTL's search kept in the cold start at every corner, and the pw code the one that the code rule kept (code 7 at tt, the top code, and code 3 at ss and ff, section 4.1). The held runs at 7.5 settled at ff only. At tt the run at +0.008 of a cycle a pulse still drifted 0.0052 of a cycle over its last five pulses, against 0.004, and at ss the free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit and its null stood in (held_fit 0). At ff the held fit gave the model no stable lock, so the sweep's fit stood in for the comparison (model_held_fit 0, design notes, note 6.10). The lock check's span and the PFD error's tolerance take the peak of the correction that the bench runs on. At ff that is the held fit's, whose harmonics swing wider than the ring's correction, so both are wide there (`signoff/pending`, lock_peak). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff. In this run the loop bench asked for the chain first at every corner, so its bench_cpu_s holds the chain's runs and the model bench's only its own.
 
 ### 2.2 Model bench
 
-The model bench prints the following at each corner (CI run of commit 314d28e, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2). g'(0) is the held runs' decay at the measured ratios where their fit stands (held_fit 1), the sweep's slope at its null otherwise, and the interpolated curve's slope at 7.
+The model bench prints the following at each corner (CI run of commit 5848665, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2). g'(0) is the held runs' decay at the measured ratios where their fit stands (held_fit 1), the sweep's slope at its null otherwise, and the interpolated curve's slope at 7.
 
 | Figure                                   | tt                  | ss                  | ff                  |
 |------------------------------------------|---------------------|---------------------|---------------------|
 | locked_6p5, locked_7, locked_7p5, locked_8 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
-| pw_code                                  | 3 | 3 | 3 |
-| held_fit at 6.5, 7.5, 8                  | 1, 1, 1 | 0, 0, 0 | 1, 0, 0 |
-| g'(0) at 6.5, 7, 7.5, 8                  | 0.132, 0.084, 0.204, 0.204 | 0.111, 0.100, 0.093, 0.122 | 0.120, 0.124, 0.144, 0.139 |
-| injection corner at 6.5, 7, 7.5, 8 (MHz) | 14.1, 8.8, 22.7, 22.7 | 11.7, 10.5, 9.7, 12.9 | 12.7, 13.2, 15.5, 14.8 |
-| static f_ref spur at 6.5, 7, 7.5, 8 (dBc) | -61.4, -70.5, -75.5, -64.5 | -52.6, -49.8, -47.8, -46.4 | -46.5, -50.2, -55.5, -41.4 |
-| t_align at 6.5, 7, 7.5, 8 (ps)           | +10.8, +8.3, +6.4, +8.5 | -3.9, -5.6, -6.8, -6.0 | +15.9, +8.4, +2.8, -12.1 |
-| null at 6.5, 7, 7.5, 8 (cycles)          | 0.547, 0.540, 0.533, 0.546 | 0.497, 0.489, 0.482, 0.483 | 0.565, 0.536, 0.512, 0.437 |
+| pw_code                                  | 7 | 3 | 3 |
+| band at 6.5, 7, 7.5, 8; search_band      | 7, 6, 5, 4; 5 | 3, 2, 2, 1; 2 | 14, 12, 11, 10; 11 |
+| held_fit at 6.5, 7.5, 8                  | 1, 0, 1 | 0, 0, 0 | 1, 0, 0 |
+| g'(0) at 6.5, 7, 7.5, 8                  | 0.170, 0.108, 0.127, 0.214 | 0.108, 0.102, 0.098, 0.125 | 0.121, 0.123, 0.142, 0.140 |
+| injection corner at 6.5, 7, 7.5, 8 (MHz) | 18.5, 11.3, 13.5, 23.9 | 11.4, 10.7, 10.3, 13.3 | 12.8, 13.1, 15.2, 15.0 |
+| static f_ref spur at 6.5, 7, 7.5, 8 (dBc) | -47.0, -43.7, -41.6, -41.2 | -53.5, -50.8, -48.9, -46.7 | -46.6, -50.0, -54.6, -41.4 |
+| t_align at 6.5, 7, 7.5, 8 (ps)           | -3.2, -7.6, -10.8, -9.4 | -3.6, -4.9, -5.8, -5.6 | +16.0, +8.7, +3.1, -12.0 |
+| null at 6.5, 7, 7.5, 8 (cycles)          | 0.496, 0.476, 0.459, 0.465 | 0.498, 0.492, 0.487, 0.486 | 0.565, 0.538, 0.514, 0.438 |
 | pfd_reset_ps                             | 48.2 | 65.3 | 37.5 |
-| kvco at the operating point (GHz/V)      | 6.88 | 5.35 | 8.53 |
-| tracking_bandwidth_mhz                   | 3.06 | 2.15 | 4.12 |
+| kvco at the operating point (GHz/V)      | 6.92 | 5.34 | 8.53 |
+| tracking_bandwidth_mhz                   | 3.07 | 2.14 | 4.12 |
 | tracking_phase_margin_deg                | 61.9 | 61.9 | 61.3 |
 | vtail noise at 1, 3, 10 MHz (nV/sqrt(Hz)) | 2.55, 0.82, 0.24 | 2.19, 0.71, 0.21 | 3.16, 1.02, 0.30 |
 | cold_start_us                            | 6.05 | 6.05 | 6.05 |
-| half_integral_gain_db                    | 1.89 | 3.29 | 3.04 |
-| bench_cpu_s                              | 1569 | 1104 | 1755 |
+| half_integral_gain_db                    | 3.48 | 3.30 | 3.00 |
+| bench_cpu_s (without the chain)          | 49 | 47 | 59 |
 
 The cold start's steps, from the RTL around the model at tt, are these against the architecture's budget (every corner gives the same to 0.01 us, since the logic counts ref2 cycles). The bias step lasts 480 ref2 cycles, since the tail filter charges through its bypass in 1.40 us at ss (bias block bench, design notes, note 1.10).
 
@@ -132,20 +138,20 @@ The cold start's steps, from the RTL around the model at tt, are these against t
 
 ### 2.3 Jitter budget by block
 
-The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 314d28e, model estimates). The replica and bias figures are bounds (design notes, note 8.8).
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 5848665, model estimates). The replica and bias figures are bounds (design notes, note 8.8).
 
 | Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|---------|---------|---------|
-| reference source (assumed)      | 0.15 ps | 0.04 ps | 0.04 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps |
-| refbuf and injgen edges         | 0.15 ps | 0.03 ps | 0.02 ps | 0.09 ps | 0.08 ps | 0.02 ps | 0.02 ps |
-| ring devices                    | 1.2 ps  | 1.04 ps | 1.30 ps | 0.83 ps | 0.91 ps | 0.54 ps | 0.74 ps |
-| replica and bias (bound)        | 0.3 ps  | 1.61 ps | 1.88 ps | 0.54 ps | 0.54 ps | 0.79 ps | 0.86 ps |
-| charge pump and R1              | 0.3 ps  | 0.59 ps | 0.76 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.40 ps |
+| reference source (assumed)      | 0.15 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps |
+| refbuf and injgen edges         | 0.15 ps | 0.05 ps | 0.06 ps | 0.09 ps | 0.08 ps | 0.02 ps | 0.02 ps |
+| ring devices                    | 1.2 ps  | 0.78 ps | 0.80 ps | 0.82 ps | 0.91 ps | 0.54 ps | 0.76 ps |
+| replica and bias (bound)        | 0.3 ps  | 0.78 ps | 0.69 ps | 0.53 ps | 0.54 ps | 0.79 ps | 0.88 ps |
+| charge pump and R1              | 0.3 ps  | 0.30 ps | 0.29 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.41 ps |
 | outbuf                          | 0.1 ps  | 0.04 ps | 0.04 ps | 0.05 ps | 0.06 ps | 0.03 ps | 0.03 ps |
-| total                           | 1.3 ps  | 2.00 ps | 2.41 ps | 1.03 ps | 1.12 ps | 1.05 ps | 1.21 ps |
-| own (without the reference)     |         | 2.00 ps | 2.41 ps | 1.03 ps | 1.11 ps | 1.05 ps | 1.21 ps |
+| total                           | 1.3 ps  | 1.15 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.24 ps |
+| own (without the reference)     |         | 1.15 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.04 ps | 1.23 ps |
 
-The vtail filter takes the replica and bias noise from 3.0 to 6.0 ps to the bounds above, and the ring's own devices and the bias bound now share the total. The charge pump and R1 give 0.59 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
+At tt code 7 takes the total from 2.00 to 1.15 ps at 5.0 GHz against code 3 in the CI run of commit 314d28e, since the fitted corrections are steeper about their nulls and suppress the ring and bias noise over a wider band (design notes, note 6.11). The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
 
 ### 2.4 Model against the transistor loop
 
@@ -153,11 +159,11 @@ The loop bench fits the model from its own runs (the held runs' correction and s
 
 | Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align | fit |
 |--------|-----------------|-----------------------------------------------------|---------------|-----|
-| tt     | 18.6            | -0.0264 / -0.0714                                      | +6.3 ps       | held |
-| ss     | 8.6            | +0.0373 / +0.0167                                      | -7.3 ps       | sweep |
-| ff     | 15.7            | +0.0205 / +0.0665                                      | +2.8 ps       | sweep |
+| tt     | 7.5             | +0.0549 / +0.0705                                      | -10.9 ps      | sweep (code 7) |
+| ss     | 11.6            | +0.0183 / -0.0108                                      | -6.4 ps       | sweep |
+| ff     | 16.3            | +0.0507 / +0.0976                                      | +3.2 ps       | sweep |
 
-Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, with the held runs' fit at tt and the sweep of the same code standing in at ss and ff (section 2.1), meets the row at every corner, the worst being 18.6 % at tt. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
+Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, with the held runs' fit at tt and the sweep of the same code standing in at ss and ff, met the row at every corner in the CI run of commit 314d28e (18.6 / 8.6 / 15.7 %). In this run (CI of commit 5848665, code 7 at tt, the sweep standing in at every corner) the worst is 16.3 % at ff. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
 
 ### 2.5 Open items
 
@@ -166,14 +172,16 @@ These items of the analog design are still open, outside the rows.
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
 | injection slope                        | g'(0) below 0.15 at some ratios and corners (section 2.2), since the correction is flat about its null; wider pulses are the next attempt (`signoff/pending`, injection_slope) | 1.9 |
-| held fit                               | the sweep's fit stands in at ss (free runs' detuning drift) and, for the model, at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
+| held fit                               | the sweep's fit stands in at 7.5 at tt (a held run still drifting after 20 pulses) and at every ratio at ss (free runs' detuning drift), and for the model at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
+| codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
+| span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles a few tenths of a mV away over microseconds (`signoff/pending`, vtail_start) | 1.10 |
-| pump and R1 jitter                     | above the architecture's 0.3 ps line at tt (section 2.3) | 5.6 |
+| pump and R1 jitter                     | at the architecture's 0.3 ps line at tt and above it at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches) | 2.3        |
 | mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
-| start of the whole top at ss           | needs a nodeset on the ring for some points, and some ring band points a forced start | 4.11, 4.4 |
+| start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
 
 The other block figures are these.
@@ -290,7 +298,7 @@ The registers are 8 bits wide, written on a rising ref2 edge with reg_write high
 
 Auto steering is alternate at M = 13 and 15 and same at M = 14 and 16.
 
-Neither the model bench nor the loop bench runs the code above the one it keeps, which would cost three held runs a ratio, so CI shows that each code meets the static spur rule but not that it is the largest such code (listed in `signoff/pending`, code_above).
+At tt the code rule starts from code 7, the top code, so CI shows that the code kept there is the largest that meets the static spur rule. At ss and ff it starts from code 3 and does not run the codes above, which would cost three held-run sets a code, so CI shows there only that the code meets the rule (listed in `signoff/pending`, code_above, design notes, note 6.11).
 
 ### 4.4 Simulation cost
 
@@ -342,15 +350,15 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 314d28e with an empty HOME, on this 8-core machine, used 143.9 minutes of CPU (143 min 26 s user, 32 s system) and 33.8 minutes of wall time, within the 150 minutes aimed at and over the 130 that the spur, mismatch and flow benches need (`signoff/pending`, ci_cpu). The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 5848665 with an empty HOME, on this 8-core machine, used 90.6 minutes of CPU (90 min 13 s user, 23 s system) and 32.2 minutes of wall time, within the 130 minutes that leave room for the spur, mismatch and flow benches. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started.
 
 | Bench      | tt    | ss    | ff    | Sum (min) |
 |------------|-------|-------|-------|-----------|
-| loop       | 1097  | 1013  | 1325  | 57.3      |
-| model      | 1569  | 1104  | 1755  | 73.8      |
+| loop       | 1643  | 1257  | 1823  | 78.7      |
+| model      | 49    | 47    | 59    | 2.6       |
 
-The ring band bench, the logic bench, the set-up and the tests took the other 12.8 minutes. The loop bench's closed run took 458, 472 and 579 s of CPU (loop_cpu_s), against 1141, 1057 and 1428 s for a closed run of the same length in the CI run of commit 6bd79f9, a difference whose cause was not measured. The model bench's held runs (a sweep, four free runs and three runs of 20 pulses a ratio) take most of its time. On a 2-core machine 144 minutes of CPU needs about 72 minutes of wall time, under the 120-minute landing limit.
+The loop bench asked for the corner's chain first at every corner in that run, so its figures hold the chain (staircases, pump and PFD reset, three held-run sets and the cold start), and the model bench's only its noise estimates and model runs. The two together took 81.3 minutes, against 131.1 minutes in the CI run of commit 314d28e (143.9 minutes in all), where each ran the chain itself. The loop bench's closed run took 314, 300 and 385 s of CPU (loop_cpu_s), against 458, 472 and 579 s, since it now covers 34 periods of settling rather than 44 and the stronger injection at tt settles in 19 ns. The ring band bench in staircase rounds (design notes, note 9.1), the logic bench, the set-up and the tests took the other 9.3 minutes. On a 2-core machine 91 minutes of CPU needs about 46 minutes of wall time, under the 120-minute landing limit.
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs, `make tuning-data`, then `make plots`; drawn before the injection switches grew to two fins; band 5 at vmid reads 4.669 GHz in the model bench's staircase of the CI run of commit 314d28e against 4.698 GHz then), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 314d28e). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 5848665). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
