@@ -19,7 +19,7 @@ M7   outp  outp  vdd   vdd  pmos_lvt l=40n nfin=12   $ diode keeps the high leve
 M8   outn  outn  vdd   vdd  pmos_lvt l=40n nfin=12   $ equal to M7
 
 * injection switches, repeated for matching
-M9   outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ one of four, g'(0) 0.20 at 7.5 and 8 at tt, where 1 fin gave 0.13 to 0.14
+M9   outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ one of four, g'(0) 0.20 at 7.5 and 8 at tt with pw code 3, where 1 fin gave 0.13 to 0.14
 M10  outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
 M11  outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching
 M12  outp  inj_a vss   vss  nmos_lvt l=20n nfin=2    $ repeated for matching

@@ -555,39 +555,45 @@ and its fix. All runs named are schematic simulations.
 
 6.11 Code rule from the top code
     Run from code 7 (standalone runs of the loop and model benches side by
-    side, schematic), the code rule kept code 7 at tt, code 6 at ff, where
-    code 7 gave -39.1 dBc at ratio 8 on the sweep's fit, and code 4 at ss,
-    where codes 7, 6 and 5 gave -32.3, -35.9 and -39.5 dBc at their worst
-    ratio. Every ratio at ss took the sweep's fit, since the held runs' free
-    runs disagreed with their settled correction by about 0.0035 of a cycle
-    a pulse (note 6.8).
+    side on the working tree before commit 5848665, with the 1.5 ns
+    staircases and the rule still judging the held fit, schematic), the
+    code rule kept code 7 at tt, code 6 at ff, where code 7 gave -39.1 dBc
+    at ratio 8 on the sweep's fit, and code 4 at ss, where codes 7, 6 and 5
+    gave -32.3, -35.9 and -39.5 dBc at their worst ratio. Every ratio at ss
+    took the sweep's fit, since the held runs' free runs disagreed with
+    their settled correction by about 0.0035 of a cycle a pulse (note 6.8).
 
     At tt, code 7 locked the loop bench within 19.2 ns, against 62.4 ns for
-    code 3, with the PFD error at -3.8 ps against -0.7 ps in the model's
-    equilibrium and model_error_pct 7.4 %. The model bench gave 1.14 and
-    1.10 ps of jitter at 5.0 and 4.6875 GHz, against 2.00 and 2.41 ps for
-    code 3, since its fitted curves are steeper about their nulls.
+    code 3 in a standalone run of the same working tree, with the PFD error
+    at -3.8 ps against -0.7 ps in the model's equilibrium and
+    model_error_pct 7.4 %. The model bench gave 1.14 and 1.10 ps of jitter
+    at 5.0 and 4.6875 GHz, against 2.00 and 2.41 ps for code 3 in the CI
+    run of commit 314d28e. The CI run of commit 5848665 gave 19.2 ns, 7.5 %
+    and 1.15 and 1.10 ps.
 
-    At ff, codes 6 and 5 did not lock. The ring reached the null within
-    about 15 ns, then drifted below it at a falling rate while the
-    integrator raised vctrl by 1.5 to 1.7 mV/us, and it ended 0.21 and 0.23
-    of a cycle from the null with the PFD error at +31 and +34 ps and the
-    phase moving 3.1 and 2.5 % of a period in the window. Code 3 locked
-    there within 28.8 ns. At ss, code 4 stopped the loop bench at its first
-    free run, whose two windows disagreed by 0.0203 % against 0.02 %.
+    At ff, codes 6 and 5 did not lock (the same standalone runs). The ring
+    reached the null within about 15 ns, then drifted below it at a falling
+    rate while the integrator raised vctrl by 1.5 to 1.7 mV/us, and it
+    ended 0.21 and 0.23 of a cycle from the null with the PFD error at +31
+    and +34 ps and the phase moving 3.1 and 2.5 % of a period in the
+    window. Code 3 locked there within 28.8 ns. At ss, code 4 stopped the
+    loop bench at its first free run, whose two windows disagreed by
+    0.0203 % against 0.02 % (note 4.14 moved those windows later since;
+    code 4 was not run again).
 
     The cause at ff is not found. The rule now starts from code 7 at tt and
     from code 3 at ss and ff, and the codes above 3 stay open there.
 
     At ff the rule then refused code 3 once the staircases moved to 2 ns
-    steps (note 9.1): the held fit at 7.5 gave -37.1 dBc, against -46.9 dBc
-    on the 1.5 ns staircases, since its two harmonics swing far from the
-    ring's correction between the sides that the held runs sample (note
-    6.10), and the model takes the sweep's fit there anyway. Code 2 did not
-    lock: its phase still crept by 0.0015 of a cycle a pulse at the end of
-    the run. The rule now judges at each ratio the correction that the model
-    takes, the sweep's where the held fit gives the model no stable lock,
-    and keeps code 3 at ff, which locked within 27.2 ns.
+    steps (note 9.1, standalone run): the held fit at 7.5 gave -37.1 dBc,
+    against -46.9 dBc on the 1.5 ns staircases, since its two harmonics
+    swing far from the ring's correction between the sides that the held
+    runs sample (note 6.10), and the model takes the sweep's fit there
+    anyway. Code 2 did not lock in that run: its phase still crept by
+    0.0015 of a cycle a pulse at the end. The rule now judges at each ratio
+    the correction that the model takes, the sweep's where the held fit
+    gives the model no stable lock, and keeps code 3 at ff, which locked
+    within 27.2 ns in the CI run of commit 5848665.
 
 7. Logic and model
 ------------------

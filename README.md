@@ -151,7 +151,7 @@ The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals i
 | total                           | 1.3 ps  | 1.15 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.24 ps |
 | own (without the reference)     |         | 1.15 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.04 ps | 1.23 ps |
 
-At tt code 7 takes the total from 2.00 to 1.15 ps at 5.0 GHz against code 3 in the CI run of commit 314d28e, since the fitted corrections are steeper about their nulls and suppress the ring and bias noise over a wider band (design notes, note 6.11). The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
+At tt the total at 5.0 GHz is 1.15 ps with code 7, against 2.00 ps with code 3 in the CI run of commit 314d28e (design notes, note 6.11). The fitted curve at ratio 8 is steeper about its null with code 7 (0.100 a pulse in this run, against 0.031 for code 3 in a standalone run at tt), but which share of the fall that explains was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
 
 ### 2.4 Model against the transistor loop
 
@@ -176,7 +176,7 @@ These items of the analog design are still open, outside the rows.
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
 | span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles a few tenths of a mV away over microseconds (`signoff/pending`, vtail_start) | 1.10 |
-| pump and R1 jitter                     | at the architecture's 0.3 ps line at tt and above it at ff (section 2.3) | 5.6 |
+| pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches) | 2.3        |
@@ -247,7 +247,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the corner's chain, which the model bench shares (`gumlock.bench.shared`): the staircases, the pump and PFD reset benches, the held runs of the code rule at 6.5, 7.5 and 8, the fits and the cold start of the RTL around the model. Whichever of the two benches asks first runs the chain in its own folder, and the other waits and reads the result, which is kept under a key of the corner's header, the cells and the text of every source file. The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, and without it if that fails (design notes, note 4.11). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, about the half lock range at tt, and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 34 reference periods of settling, about 1.3 times the slowest settling measured (41.6 ns at ss), and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, and without it if that fails (design notes, note 4.11). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.31 % at ss to 1.13 % at ff in the CI run of commit 5848665, the ff figure on the held fit's peak, `signoff/pending`, lock_peak), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 34 reference periods of settling, about 1.3 times the slowest settling measured (41.6 ns at ss), and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
 `locked` is 1 when every check below holds in the 20-period window.
 
