@@ -9,7 +9,7 @@ BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test signoff tables plots tuning-data sim-ring_band sim-loop sim-model model logic rtl noise \
-        ring-band-full injection cost pins blocks clean
+        ring-band-full injection cost pins blocks crossings wire_double wire-double-table clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -88,6 +88,47 @@ pins: setup
 blocks: setup
 	for block in $(BLOCKS); do for corner in tt ss ff; do \
 	  $(PYTHON) -m gumlock.block $$block --corner $$corner || exit 1; done; done
+
+# Each block's shortest bench between the corners, into doc/crossings.csv.
+# CROSSINGS_RUNS moves the run folders from runs/crossings.
+crossings: setup
+	$(PYTHON) -m gumlock.crossings $(BLOCKS) pfd_reset alignment ring_band \
+	  $(if $(CROSSINGS_RUNS),--out $(CROSSINGS_RUNS)) --table doc/crossings.csv
+
+# ----------------------------------------------------------------------------
+# Wire loads doubled, every bench at every corner
+# ----------------------------------------------------------------------------
+
+WIRE_DOUBLE := build/wire_double
+
+# One signoff sim call a corner, so the loop and model benches share the
+# corner's chain in one output folder, and the corners run side by side,
+# two ngspice runs each. Exit 1 (a row missed or a run failed) goes into the
+# table, and any other status stops the target.
+wire_double: setup
+	rm -rf $(WIRE_DOUBLE)
+	mkdir -p $(WIRE_DOUBLE)
+	echo "$$(git rev-parse HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')" \
+	  > $(WIRE_DOUBLE)/commit.txt
+	corners=$$($(PYTHON) -m gumlock.wire_double --corners) || exit 1; \
+	for corner in $$corners; do \
+	  benches=$$($(PYTHON) -m gumlock.wire_double --benches $$corner) || exit 1; \
+	  if [ -z "$$benches" ]; then echo "no bench has a row at $$corner"; continue; fi; \
+	  echo "signoff sim at $$corner, wire_scale 2: $$benches"; \
+	  ( GUMLOCK_JOBS=2 signoff sim signoff/gumlock.toml $$benches --corner $$corner --at wire_scale=2 -j 1 \
+	    --out $(WIRE_DOUBLE)/$$corner > $(WIRE_DOUBLE)/$$corner.log 2>&1; \
+	    echo $$? > $(WIRE_DOUBLE)/$$corner.status ) & \
+	done; \
+	wait; \
+	for corner in $$corners; do \
+	  [ -f $(WIRE_DOUBLE)/$$corner.status ] || continue; \
+	  cat $(WIRE_DOUBLE)/$$corner.log; status=$$(cat $(WIRE_DOUBLE)/$$corner.status); \
+	  [ $$status -le 1 ] || { echo "signoff sim at $$corner exited $$status"; exit 1; }; \
+	done
+	$(MAKE) --no-print-directory wire-double-table
+
+wire-double-table: setup
+	$(PYTHON) -m gumlock.wire_double $(if $(BASE_COMMIT),--base-commit $(BASE_COMMIT))
 
 tables: setup
 	$(PYTHON) -m gumlock.tables

@@ -234,6 +234,15 @@ and its fix. All runs named are schematic simulations.
     and high (up_n, dn_n), and the PFD starts from zero. Its first reference
     cycle settles it, before the charge pump is enabled.
 
+3.6 Alignment bench too short for a slow first band
+    The alignment bench's band search times five rising ring edges from
+    1.6 ns, in runs of 2.8 ns, from a first band chosen by the supply. At
+    ff devices with passives at 1.2 (-40 C, 0.735 V, make crossings) that
+    band ran near 3.8 GHz, every search run held too few edges and the
+    bench stopped. The search runs now last 3.4 ns, which holds five edges
+    down to 2.9 GHz. At that crossing the bench then read t_align of
+    -2.71 ps (standalone run, schematic).
+
 4. Simulation
 -------------
 
@@ -783,3 +792,46 @@ and its fix. All runs named are schematic simulations.
     loop benches of one corner computed different keys and ran the chain
     twice. The names are now sorted before they are followed, and a test
     writes the kit cells under three hash seeds.
+
+10. Mismatch runs
+-----------------
+
+10.1 Repeated instances drew the same shift
+    gumlock.mismatch wrote one delvtrand into each subcircuit's text, so
+    the four ring cells, the band capacitors and the buffers of one seed
+    all moved alike. mismatch.uniquify now gives each target instance, and
+    every level on its path, a copy of its own, and draws each transistor
+    from the seed, the target's role and the device's path below it. The
+    same role draws the same shift in every deck, so the pump bench and the
+    whole top agree on a seed.
+
+10.2 Seeds out of lock at the loop's vctrl
+    The first injection-path runs held every seed at the vctrl for zero
+    detuning without mismatch. The draws on cell 1 and its buffers moved the
+    free ring by -1.6 % to +2.5 % at tt, far past the lock range, so seeds
+    2, 5 and 7 slipped through the pulses and seeds 1 and 8 sat on the
+    correction's peak. The fit then left up to 0.058 of a cycle, and the
+    nulls lay up to half a cycle apart (standalone run on the chain of the
+    CI run of commit 5848665, schematic). Each seed now has a free ring run
+    of its own first, and vctrl moves by its frequency shift at the chain's
+    oscillator gain, as the tracking loop would. The fits then leave 0.0001
+    to 0.0006 of a cycle.
+
+    The chain's held run, moved to the lock frequency by the staircase's
+    gain, put the injection deck's ring 0.31 % slow at tt. Two free runs of
+    the injection deck now set the vctrl that the seeds start from (the
+    second read -0.015 %).
+
+10.3 Slope of a short pull-in
+    A line through the correction of each seed's pull-in (eight pulses
+    from 0.06 of a cycle off) read g' of 0.137 and 0.247 for seeds 0 and 1,
+    and their nulls 0.08 of a cycle apart. The correction is flat about its
+    null (note 1.9), so a short pull-in does not fix the slope. The slope is
+    now the chain's g'(0), every pulse starts from on the null without
+    mismatch, and each pulse gives the null and the side difference.
+
+10.4 Operating point of a shifted ring
+    With cell 1 shifted, the whole ring's nodeset failed at tt (seed 1) and
+    the next guess took about 60 s. Every seed now starts from the states of
+    the runs without mismatch, which the ring leaves behind within the
+    first nanosecond.

@@ -481,3 +481,140 @@ def spur_dbc(time, value, f_carrier, f_offset):
         raise MeasureError("no carrier")
     sideband = max(amplitude(f_carrier - f_offset), amplitude(f_carrier + f_offset))
     return 20 * math.log10(max(sideband, 1e-300) / carrier)
+
+
+# ----------------------------------------------------------------------------
+# Spurs and duty from the clock's edges
+# ----------------------------------------------------------------------------
+# Every rising and falling edge of the clock in the window is fitted at once
+# to a line (the mean period), a parabola (what is left of the settling),
+# the falling edges' offset (the duty error) and the harmonics of f_ref/2
+# that the edges can resolve. The window holds an even number of reference
+# periods, so the harmonics are orthogonal over it and the spurs leak into
+# each other by nothing but the pattern of edge times. What the fit leaves
+# is projected on the window's other lines, whose largest is the floor.
+
+@dataclass
+class ClockSpurs:
+    half_rad: float         # peak phase deviation at f_ref/2
+    ref_rad: float          # at f_ref
+    floor_rad: float        # largest line of the residual off the harmonics of f_ref/2
+    trend_db: float         # largest move of either spur with the parabola left out
+    duty: float             # high time over the period
+    period: float
+    edges: int
+    window: tuple
+
+    @property
+    def half_dbc(self):
+        return phase_dbc(self.half_rad)
+
+    @property
+    def ref_dbc(self):
+        return phase_dbc(self.ref_rad)
+
+    @property
+    def floor_dbc(self):
+        return phase_dbc(self.floor_rad)
+
+    @property
+    def duty_error_pct(self):
+        return abs(self.duty - 0.5) * 100.0
+
+
+def phase_dbc(amplitude_rad):
+    """Sideband of a small sinusoidal phase deviation of this peak, dBc."""
+    if not (math.isfinite(amplitude_rad) and amplitude_rad >= 0):
+        raise MeasureError(f"phase amplitude {amplitude_rad!r} rad")
+    return 20 * math.log10(max(amplitude_rad, 1e-15) / 2)
+
+
+def clock_spurs(rises, falls, start, f_ref, periods, f_clock):
+    """Spurs at f_ref/2 and f_ref and the duty cycle of a clock near f_clock,
+    from its edges in periods reference periods (even) from start."""
+    if not (f_ref > 0 and f_clock > f_ref and math.isfinite(start)):
+        raise MeasureError(f"clock spurs: f_ref {f_ref}, f_clock {f_clock}, start {start}")
+    if periods < 2 or periods % 2:
+        raise MeasureError(f"{periods} reference periods, an even number of two or more needed")
+    stop = start + periods / f_ref
+    rises = _edges(rises, what="rising edges")
+    falls = _edges(falls, what="falling edges")
+    rises = rises[(rises >= start) & (rises < stop)]
+    falls = falls[(falls >= start) & (falls < stop)]
+    expected = (stop - start) * f_clock
+    for name, found in (("rising", rises), ("falling", falls)):
+        if abs(found.size - expected) > 0.01 * expected + 1:
+            raise MeasureError(f"{found.size} {name} edges in the window, about {expected:.0f} expected")
+        if found[0] - start > 1.5 / f_clock or stop - found[-1] > 1.5 / f_clock:
+            raise MeasureError(f"the {name} edges do not reach both ends of the window")
+
+    # whole periods from the first rising edge, falls half a period on
+    period = float(np.median(np.diff(rises)))
+    count_rise = np.round((rises - rises[0]) / period)
+    count_fall = np.round((falls - rises[0]) / period - 0.5) + 0.5
+    if np.any(np.diff(count_rise) != 1) or np.any(np.diff(count_fall) != 1):
+        raise MeasureError("a clock period is missing or doubled in the window")
+    times = np.concatenate((rises, falls))
+    counts = np.concatenate((count_rise, count_fall))
+    falling = np.concatenate((np.zeros(rises.size), np.ones(falls.size)))
+
+    # harmonics of f_ref/2 below the edges' own rate, the clock frequency
+    f_half = 0.5 * f_ref
+    highest = int(math.ceil(f_clock / f_half)) - 1
+    centred = (counts - counts.mean()) / max(float(np.ptp(counts)), 1.0)
+    angle = 2 * np.pi * f_half * (times - start)
+    slow = [np.ones_like(times), counts, falling, centred ** 2]
+    waves = []
+    for harmonic in range(1, highest + 1):
+        waves += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+
+    def fit(columns):
+        basis = np.column_stack(columns + waves)
+        if basis.shape[0] <= basis.shape[1] + 4:
+            raise MeasureError(f"{basis.shape[0]} edges for {basis.shape[1]} unknowns")
+        solution, *_ = np.linalg.lstsq(basis, times, rcond=None)
+        return solution, times - basis @ solution
+
+    solution, residual = fit(slow)
+    base = len(slow)
+    mean_period = solution[1]
+    to_rad = 2 * np.pi / mean_period
+
+    def amplitude(values, harmonic):
+        return float(math.hypot(values[base + 2 * harmonic - 2], values[base + 2 * harmonic - 1]) * to_rad)
+
+    half, ref = amplitude(solution, 1), amplitude(solution, 2)
+    plain, _ = fit(slow[:3])
+    base = 3
+    moved = [abs(20 * math.log10(max(amplitude(plain, h), 1e-15) / max(value, 1e-15)))
+             for h, value in ((1, half), (2, ref))]
+
+    # residual on the window's lines that are not harmonics of f_ref/2
+    lines = int(round(highest * periods / 2 + periods / 2))
+    floor = 0.0
+    for line in range(1, lines):
+        if line % (periods // 2) == 0:
+            continue
+        phasor = np.exp(-2j * np.pi * line * f_ref / periods * (times - start))
+        floor = max(floor, 2 * abs(np.mean(residual * phasor)) * to_rad)
+
+    duty = 0.5 + solution[2] / mean_period
+    return ClockSpurs(half, ref, floor, max(moved), float(duty), float(mean_period), int(times.size), (start, stop))
+
+
+def duty_cycle(rises, falls, start, stop):
+    """High time over the period of a free-running clock, from the whole
+    periods between start and stop."""
+    rises = _edges(rises, what="rising edges")
+    falls = _edges(falls, what="falling edges")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} rising edges between {start:.4g} and {stop:.4g} s, at least 3 needed")
+    periods = np.diff(rises)
+    if np.max(periods) > 1.5 * np.min(periods):
+        raise MeasureError("a clock period is missing or doubled in the window")
+    after = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(after >= falls.size) or np.any(falls[np.minimum(after, falls.size - 1)] >= rises[1:]):
+        raise MeasureError("a period holds no falling edge")
+    high = falls[after] - rises[:-1]
+    return float(np.sum(high) / (rises[-1] - rises[0]))

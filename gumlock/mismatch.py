@@ -10,6 +10,7 @@ import argparse
 import dataclasses
 import re
 import sys
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -87,6 +88,166 @@ def apply(text, seed, sigma=SIGMA_V):
         body, mark, comment = lines[last].partition("$")
         lines[last] = f"{body.rstrip()} delvtrand={value:.6e}" + (f"   {mark}{comment}" if mark else "")
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
+# ----------------------------------------------------------------------------
+# Draws a placed instance
+# ----------------------------------------------------------------------------
+# A .subckt holds one set of devices for all of its instances, so a draw on
+# its text gives every instance the same shift. Here each target instance,
+# and every level on the path down to it, gets a copy of its own, and each
+# transistor in the copy a shift keyed by the seed, the target's role and
+# the device's path below the target. The same role and path draw the same
+# shift in any deck, so a block bench and the whole top agree on a seed.
+
+_COMMENT = re.compile(r"\s(\$|;).*$")
+
+
+def logical_lines(lines):
+    """Lines with '+' continuations joined and trailing comments dropped."""
+    joined = []
+    for line in lines:
+        if line.lstrip().startswith("*"):
+            continue
+        text = _COMMENT.sub("", " " + line).strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + text[1:].strip()
+        else:
+            joined.append(text)
+    return [line for line in joined if line]
+
+
+def subckts(text):
+    """{name (lower case): (header, body lines)} of every .subckt in the text."""
+    found, name, header, body = {}, None, None, []
+    for line in logical_lines(text.splitlines()):
+        opened = _SUBCKT.match(line)
+        if opened:
+            if name is not None:
+                raise MismatchError(f".subckt {opened[1]} opens inside {name}")
+            name, header, body = opened[1].lower(), line, []
+        elif _ENDS.match(line):
+            if name is None:
+                raise MismatchError(".ends outside a .subckt")
+            found[name] = (header, body)
+            name = None
+        elif name is not None:
+            body.append(line)
+    if name is not None:
+        raise MismatchError(f".subckt {name} has no .ends")
+    return found
+
+
+def instance_cell(line):
+    """Index and name of the cell an X line calls: its last word without '='."""
+    words = line.split()
+    for index in range(len(words) - 1, 0, -1):
+        if "=" not in words[index]:
+            return index, words[index]
+    raise MismatchError(f"no cell named in {line!r}")
+
+
+def shift(seed, role, path, sigma=SIGMA_V):
+    key = f"{role}/{path}".lower().encode()
+    return float(np.random.default_rng([seed, zlib.crc32(key)]).normal(0.0, sigma))
+
+
+def uniquify(netlist, body, targets, seed, sigma=SIGMA_V):
+    """The netlist and deck body with a threshold shift on every transistor
+    of each target instance. targets maps an instance path from the deck
+    (xring.xcell1) to the role its draws are keyed by (cell1). Returns the
+    netlist with the copies added, the body calling them, and the shifts
+    as {role/path: volts}."""
+    cells = subckts(netlist)
+    wanted = {}
+    for path, role in targets.items():
+        parts = path.lower().split(".")
+        if not all(parts):
+            raise MismatchError(f"instance path {path!r} has an empty level")
+        node = wanted
+        for part in parts[:-1]:
+            node = node.setdefault(part, {})
+            if isinstance(node, str):
+                raise MismatchError(f"{path} lies inside another target")
+        if parts[-1] in node:
+            raise MismatchError(f"{path} is named twice or holds another target")
+        node[parts[-1]] = role
+    copies, drawn, found = {}, {}, set()
+
+    def copy(cell, where, below, role, inner):
+        if cell.lower() not in cells:
+            raise MismatchError(f"{'.'.join(where)} calls {cell}, which the netlist does not hold")
+        if cell.endswith(KIT_SUFFIX) and role is not None:
+            raise MismatchError(f"{'.'.join(where)} is a kit cell, which takes no draw here")
+        name = f"{cell}__{'_'.join(where)}"
+        if name in copies:
+            return name
+        header, lines = cells[cell.lower()]
+        text = [re.sub(r"(?i)^(\.subckt\s+)\S+", lambda match: match[1] + name, header)]
+        for line in lines:
+            first = line.split()[0]
+            if role is not None and _DEVICE.match(line):
+                if re.search(r"(?i)\bdelvtrand\s*=", line):
+                    raise MismatchError(f"{name}.{first} already carries a delvtrand")
+                path = ".".join(inner + [first]).lower()
+                value = shift(seed, role, path, sigma)
+                drawn[f"{role}/{path}"] = value
+                line = f"{line} delvtrand={value:.6e}"
+            elif first[0] in "xX":
+                index, child = instance_cell(line)
+                level = first.lower()
+                if role is not None and not child.endswith(KIT_SUFFIX):
+                    words = line.split()
+                    words[index] = copy(child, where + [level], None, role, inner + [level])
+                    line = " ".join(words)
+                elif below and level in below:
+                    words = line.split()
+                    words[index] = enter(child, where + [level], below[level])
+                    line = " ".join(words)
+            text.append(line)
+        copies[name] = "\n".join(text + [f".ends {name}"])
+        return name
+
+    def enter(cell, where, node):
+        found.add(".".join(where))
+        if isinstance(node, str):
+            return copy(cell, where, None, node, [])
+        return copy(cell, where, node, None, [])
+
+    # Only the target lines of the body are rewritten, since its control
+    # section may hold '$' and ';' that are not comments there.
+    lines, source = [], body.splitlines()
+    index = 0
+    while index < len(source):
+        line = source[index]
+        index += 1
+        words = line.split()
+        if not words or words[0].lower() not in wanted or words[0][0] not in "xX":
+            lines.append(line)
+            continue
+        while index < len(source) and source[index].startswith("+"):
+            line += " " + source[index][1:]
+            index += 1
+        line, = logical_lines([line])
+        position, child = instance_cell(line)
+        words = line.split()
+        words[position] = enter(child, [words[0].lower()], wanted[words[0].lower()])
+        lines.append(" ".join(words))
+
+    def paths(node, where):
+        for key, value in node.items():
+            if isinstance(value, str):
+                yield ".".join(where + [key])
+            else:
+                yield from paths(value, where + [key])
+
+    missing = [path for path in paths(wanted, []) if path not in found]
+    if missing:
+        raise MismatchError(f"no instance {', '.join(missing)} in the deck")
+    if not drawn:
+        raise MismatchError("the targets hold no transistor")
+    extra = "\n".join(copies[name] for name in sorted(copies))
+    return netlist.rstrip("\n") + "\n" + extra + "\n", "\n".join(lines) + "\n", drawn
 
 
 # ----------------------------------------------------------------------------

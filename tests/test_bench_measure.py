@@ -9,7 +9,7 @@ import pytest
 
 from gumlock.bench import common
 from gumlock.measure import MeasureError
-from gumlock.bench.injection import Curve, choose_code, pulses, side_check, stable_null, vctrl_for
+from gumlock.bench.injection import Curve, pulses, side_check, stable_null, vctrl_for
 from gumlock.bench.loop import equilibrium_tolerance, vctrl_span
 from gumlock.measure import edge_means
 from gumlock.bench.ring_band import oscillator_gain
@@ -80,19 +80,6 @@ def test_curve_with_too_few_pulses_fails():
 def test_stable_null_without_zero_fails():
     with pytest.raises(common.BenchError):
         stable_null(lambda phase: 0.01 + 0 * phase, 101)
-
-
-def test_choose_code_takes_largest_within_limit_in_either_order():
-    small = curve_of(lambda phase: -0.010 * np.sin(2 * np.pi * phase), code=2)   # 0.063 rad
-    large = curve_of(lambda phase: -0.020 * np.sin(2 * np.pi * phase), code=5)   # 0.126 rad
-    assert choose_code([small, large]).code == 2
-    assert choose_code([large, small]).code == 2
-
-
-def test_choose_code_fails_when_every_code_is_too_strong():
-    large = curve_of(lambda phase: -0.020 * np.sin(2 * np.pi * phase), code=0)
-    with pytest.raises(common.BenchError):
-        choose_code([large])
 
 
 # ----------------------------------------------------------------------------
@@ -382,16 +369,6 @@ def test_stable_null_at_phase_zero():
     null = stable_null(lambda phase: -np.sin(2 * np.pi * phase), 721)
     assert min(null, 1 - null) == pytest.approx(0.0, abs=1e-6)
 
-
-def test_next_code_steps_then_bisects():
-    from gumlock.bench.injection import next_code
-    assert next_code(-1, 3) == 2
-    assert next_code(4, 8) == 5
-    assert next_code(1, 6) == 3
-    with pytest.raises(common.BenchError):
-        next_code(2, 3)
-    with pytest.raises(common.BenchError):
-        next_code(-2, 3)
 
 
 # ----------------------------------------------------------------------------

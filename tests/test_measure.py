@@ -522,3 +522,149 @@ def test_pfd_error_pairs_the_nearer_edge_in_both_orders():
     # 5 ps before and 3 ps after: the later one is nearer
     fdiv = np.sort(np.concatenate((ref2 - 5e-12, ref2 + 3e-12)))
     assert measure.pfd_error(fdiv, ref2, -1.0) == pytest.approx(3e-12, abs=1e-16)
+
+
+# ----------------------------------------------------------------------------
+# Spurs and duty from the clock's edges
+# ----------------------------------------------------------------------------
+
+F_REF = 1 / T_REF
+
+
+def clock_edges(phase, stop=40 * T_REF, duty=0.5, start=0.3e-9, period=T_RING):
+    """Rising and falling edges of a clock whose phase deviation (rad, a
+    function of time) delays every edge."""
+    nominal = start + np.arange(int(stop / period) + 2) * period
+    rises = nominal + phase(nominal) / (2 * np.pi) * period
+    falls_at = nominal + duty * period
+    falls = falls_at + phase(falls_at) / (2 * np.pi) * period
+    return rises, falls
+
+
+def tone(amplitude, frequency, offset=0.0):
+    return lambda t: amplitude * np.sin(2 * np.pi * frequency * t + offset)
+
+
+def test_clock_spurs_known_tones():
+    both = lambda t: tone(0.02, F_REF / 2, 0.4)(t) + tone(0.006, F_REF, 1.3)(t)
+    rises, falls = clock_edges(both)
+    found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+    assert found.half_dbc == pytest.approx(20 * np.log10(0.01), abs=0.1)
+    assert found.ref_dbc == pytest.approx(20 * np.log10(0.003), abs=0.1)
+    assert found.floor_dbc < found.ref_dbc - 40
+    assert found.duty == pytest.approx(0.5, abs=1e-4)
+    assert found.edges > 290
+
+    # swapped tones swap the spurs
+    swapped = lambda t: tone(0.006, F_REF / 2)(t) + tone(0.02, F_REF)(t)
+    rises, falls = clock_edges(swapped)
+    found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+    assert found.half_dbc == pytest.approx(20 * np.log10(0.003), abs=0.1)
+    assert found.ref_dbc == pytest.approx(20 * np.log10(0.01), abs=0.1)
+
+
+def test_clock_spurs_duty_both_signs():
+    for duty in (0.52, 0.485):
+        rises, falls = clock_edges(tone(0.01, F_REF), duty=duty)
+        found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+        assert found.duty == pytest.approx(duty, abs=1e-4)
+        assert found.duty_error_pct == pytest.approx(abs(duty - 0.5) * 100, abs=0.01)
+        assert found.ref_dbc == pytest.approx(20 * np.log10(0.005), abs=0.1)
+
+
+def stepped_phase(jump_a, jump_b, count=60):
+    """Phase of a ring locked by pulses at each reference edge: it gains the
+    mean step a period and is set back by each pulse's own step, the pulses
+    alternating between sides a and b."""
+    edges = np.arange(count) * T_REF
+    steps = np.where(np.arange(count) % 2 == 0, jump_a, jump_b)
+    before = np.concatenate(([0.0], np.cumsum(steps)))[:-1]
+
+    def phase(t):
+        index = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, count - 1)
+        return 0.5 * (jump_a + jump_b) * t / T_REF - before[index] - steps[index]
+    return phase
+
+
+def test_clock_spurs_locked_steps():
+    # one step a period of 0.063 rad gives the architecture's -40 dBc at f_ref
+    rises, falls = clock_edges(stepped_phase(0.063, 0.063))
+    found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+    assert found.ref_dbc == pytest.approx(20 * np.log10(0.063 / (2 * np.pi)), abs=0.3)
+    assert found.half_dbc < -90
+
+    # sides that differ by 0.02 rad add (0.02 / pi) rad at f_ref/2
+    rises, falls = clock_edges(stepped_phase(0.073, 0.053))
+    found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+    assert found.half_dbc == pytest.approx(20 * np.log10(0.02 / (2 * np.pi)), abs=0.3)
+    assert found.ref_dbc == pytest.approx(20 * np.log10(0.063 / (2 * np.pi)), abs=0.3)
+
+
+def test_clock_spurs_ignore_frequency_offset_and_settling():
+    drifting = lambda t: tone(0.02, F_REF / 2)(t) + 3e7 * 2 * np.pi * t + 0.3 * ((t - 30e-9) / 30e-9) ** 2
+    rises, falls = clock_edges(drifting)
+    found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+    assert found.half_dbc == pytest.approx(20 * np.log10(0.01), abs=0.1)
+    assert found.ref_dbc < -80
+
+
+def test_clock_spurs_floor_sees_an_off_line_tone():
+    off = lambda t: tone(0.02, F_REF / 2)(t) + tone(0.004, 3 * F_REF / 20)(t)
+    rises, falls = clock_edges(off)
+    found = measure.clock_spurs(rises, falls, 1.6e-9, F_REF, 20, F_RING)
+    assert found.floor_dbc == pytest.approx(20 * np.log10(0.002), abs=0.5)
+    assert found.half_dbc == pytest.approx(20 * np.log10(0.01), abs=0.2)
+
+
+@pytest.mark.parametrize("change", ["odd", "short", "nan", "no_falls", "missing_edge", "slow_clock"])
+def test_clock_spurs_rejects(change):
+    rises, falls = clock_edges(tone(0.01, F_REF))
+    periods, f_clock = 20, F_RING
+    if change == "odd":
+        periods = 19
+    elif change == "short":
+        periods = 40
+    elif change == "nan":
+        rises = rises.copy()
+        rises[100] = np.nan
+    elif change == "no_falls":
+        falls = falls[:0]
+    elif change == "missing_edge":
+        rises = np.delete(rises, 100)
+    elif change == "slow_clock":
+        f_clock = F_REF / 2
+    with pytest.raises(MeasureError):
+        measure.clock_spurs(rises, falls, 1.6e-9, F_REF, periods, f_clock)
+
+
+def test_phase_dbc():
+    assert measure.phase_dbc(0.02) == pytest.approx(-40.0)
+    with pytest.raises(MeasureError):
+        measure.phase_dbc(float("nan"))
+    with pytest.raises(MeasureError):
+        measure.phase_dbc(-0.01)
+
+
+@pytest.mark.parametrize("duty", [0.515, 0.47])
+def test_duty_cycle_known_answer(duty):
+    rises, falls = clock_edges(tone(0.0, F_REF), duty=duty, stop=10 * T_REF)
+    assert measure.duty_cycle(rises, falls, 1e-9, 12e-9) == pytest.approx(duty, abs=1e-6)
+    # falling and rising edges swapped read the complement
+    assert measure.duty_cycle(falls, rises[1:], 1e-9, 12e-9) == pytest.approx(1 - duty, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["few", "no_fall", "missing", "nan"])
+def test_duty_cycle_rejects(change):
+    rises, falls = clock_edges(tone(0.0, F_REF), duty=0.5, stop=10 * T_REF)
+    start, stop = 1e-9, 12e-9
+    if change == "few":
+        stop = start + 1.5 * T_RING
+    elif change == "no_fall":
+        falls = np.delete(falls, 20)
+    elif change == "missing":
+        rises = np.delete(rises, 20)
+    elif change == "nan":
+        falls = falls.copy()
+        falls[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(rises, falls, start, stop)

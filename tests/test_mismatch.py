@@ -129,3 +129,107 @@ def test_summary_mean_and_sample_sigma():
     mean, sigma = mismatch.summary(results)["x"]
     assert mean == pytest.approx(2.0)
     assert sigma == pytest.approx(1.0)
+
+
+# ----------------------------------------------------------------------------
+# Draws a placed instance
+# ----------------------------------------------------------------------------
+
+CELL = """.subckt cell vdd vss in out
+NMn  out in vss vss nmos_lvt l=20n nfin=2   $ pull-down
+NMp  out in vdd vdd pmos_lvt
++    l=20n nfin=2
+.ends cell
+.subckt chain vdd vss a d
+Xc1 vdd vss a b cell
+Xc2 vdd vss b c cell
+Xinv vss vdd c d INVx1_ASAP7_75t_L
+.ends chain
+"""
+
+BODY = """* deck
+Vdd vdd 0 0.7
+Xchain vdd 0 in out chain
+Xlone vdd 0 out y cell
+.control
+set level = $&v(out) ; kept
+tran 1p 1n
+.endc
+"""
+
+
+def cell_of(text, instance):
+    """The cell that an X line of the text calls."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
+    return line.split()[-1]
+
+
+def test_placed_instances_draw_apart():
+    netlist, body, drawn = mismatch.uniquify(KIT + CELL, BODY, {"xchain.xc1": "first", "xchain.xc2": "second"}, 4)
+    assert set(drawn) == {"first/nmn", "first/nmp", "second/nmn", "second/nmp"}
+    assert drawn["first/nmn"] != drawn["second/nmn"]
+    chain = cell_of(body, "Xchain")
+    assert chain != "chain"
+    copied = mismatch.subckts(netlist)[chain.lower()][1]
+    called = {line.split()[0]: line.split()[-1] for line in copied}
+    assert called["Xc1"] != "cell" and called["Xc2"] != "cell" and called["Xc1"] != called["Xc2"]
+    assert called["Xinv"] == "INVx1_ASAP7_75t_L"
+
+    # the lone instance and the original cells keep no draw
+    assert cell_of(body, "Xlone") == "cell"
+    assert "delvtrand" not in "".join(mismatch.subckts(netlist)["cell"][1])
+
+
+def test_placed_draw_lands_on_every_transistor_once():
+    netlist, _, drawn = mismatch.uniquify(KIT + CELL, BODY, {"xchain.xc1": "first"}, 4)
+    copy = next(name for name in mismatch.subckts(netlist) if name.startswith("cell__"))
+    lines = mismatch.subckts(netlist)[copy][1]
+    assert [len(re.findall("delvtrand=", line)) for line in lines] == [1, 1]
+    assert float(re.search(r"delvtrand=(\S+)", lines[0])[1]) == pytest.approx(drawn["first/nmn"], rel=1e-5)
+    assert "l=20n nfin=2 delvtrand=" in lines[1]
+
+
+def test_whole_target_copies_every_level_below():
+    _, _, drawn = mismatch.uniquify(KIT + CELL, BODY, {"xchain": "chain"}, 4)
+    assert set(drawn) == {"chain/xc1.nmn", "chain/xc1.nmp", "chain/xc2.nmn", "chain/xc2.nmp"}
+    assert len(set(drawn.values())) == 4
+
+
+def test_role_and_path_draw_the_same_in_any_deck():
+    _, _, nested = mismatch.uniquify(KIT + CELL, BODY, {"xchain.xc1": "unit"}, 7)
+    _, _, alone = mismatch.uniquify(KIT + CELL, BODY, {"xlone": "unit"}, 7)
+    _, _, other = mismatch.uniquify(KIT + CELL, BODY, {"xlone": "unit"}, 8)
+    assert nested == alone
+    assert other != alone
+
+
+def test_placed_sample_sigma_near_15_mv():
+    values = [mismatch.shift(3, "unit", f"nm{index}") for index in range(4000)]
+    assert 0.0135 < np.std(values, ddof=1) < 0.0165
+    assert abs(np.mean(values)) < 0.001
+
+
+def test_control_section_kept_as_written():
+    _, body, _ = mismatch.uniquify(KIT + CELL, BODY, {"xlone": "unit"}, 1)
+    assert "set level = $&v(out) ; kept" in body
+    assert body.splitlines()[0] == "* deck"
+
+
+@pytest.mark.parametrize("targets", [
+    {"xchain.xc3": "none"},
+    {"xnothing": "none"},
+    {"xchain.xinv": "kit"},
+    {"xchain": "whole", "xchain.xc1": "part"},
+    {"xchain..xc1": "empty"},
+])
+def test_placed_bad_target_fails(targets):
+    with pytest.raises(MismatchError):
+        mismatch.uniquify(KIT + CELL, BODY, targets, 1)
+
+
+def test_placed_second_draw_fails():
+    netlist, body, _ = mismatch.uniquify(KIT + CELL, BODY, {"xlone": "unit"}, 1)
+    copy = cell_of(body, "Xlone")
+    again = body.replace(f"Xlone vdd 0 out y {copy}", f"Xlone vdd 0 out y {copy}")
+    with pytest.raises(MismatchError):
+        mismatch.uniquify(netlist, again, {"xlone": "unit"}, 2)

@@ -110,6 +110,9 @@ Cinj_b    inj_b     0 {1f*wire_scale}
 * ----------------------------------------------------------------------------
 * Band at vctrl 0.35 V
 * ----------------------------------------------------------------------------
+* Each search run lasts 3.4 ns, so that five rising edges after 1.6 ns come
+* down to 2.9 GHz. Runs of 2.8 ns held too few at ff devices with passives
+* at 1.2, where the first band ran near 3.8 GHz.
 set runs = 0
 while $runs lt 5
   if $runs gt 0
@@ -124,7 +127,7 @@ while $runs lt 5
     alterparam b0v = $&bit0
     reset
   end
-  tran 2p 2.8n
+  tran 2p 3.4n
   if $runs = 0
     let code = floor((8*v(b3)[0] + 4*v(b2)[0] + 2*v(b1)[0] + v(b0)[0])/v(vdd)[0] + 0.5)
     set band = $&code
@@ -150,7 +153,7 @@ end
 * ----------------------------------------------------------------------------
 alterparam vc = 0.45
 reset
-tran 2p 2.8n
+tran 2p 3.4n
 let ring_diff = v(xring.p1) - v(xring.n1)
 meas tran edge_a when ring_diff=0 rise=1 td=1.6n
 meas tran edge_b when ring_diff=0 rise=5 td=1.6n

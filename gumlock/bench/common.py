@@ -236,13 +236,14 @@ def starting_state(ctx, name, body, left_out, kick):
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(chosen.items())) + "\n"
 
 
-def from_state(ctx, name, body, left_out, kick):
+def from_state(ctx, name, body, left_out, kick, state=None):
     """The deck with the analog part's state as its start, to run with uic in
-    the context that transient() gives.
+    the context that transient() gives. A state given is used as it is.
 
     KLU runs these decks about 1.5 times faster. It is left out of every
     operating point, since it fails some that the default solver finds."""
-    state = starting_state(ctx, f"{name}_op", body, left_out, kick)
+    if state is None:
+        state = starting_state(ctx, f"{name}_op", body, left_out, kick)
     body = re.sub(r"(?m)^\.ic .*$", "", body)
     body = re.sub(r"(?m)^(tran .*)$", r"\1 uic", body)
     return ".options klu\n" + state + body

@@ -55,16 +55,25 @@ def fdiv_delay(rises, falls, clocks, fdiv, period):
     if not period > 0:
         raise common.BenchError(f"period {period} is not positive")
     clock_to_fdiv = float(np.median(delays(None, fdiv, clocks)))
+    if not 0 <= clock_to_fdiv < period:
+        raise common.BenchError(f"fdiv {clock_to_fdiv * 1e12:.1f} ps after the divider clock: not within a period")
+    return clock_to_fdiv + ring_to_clock(rises, falls, clocks, period)
+
+
+def ring_to_clock(rises, falls, clocks, period):
+    """Ring edge to the divider clock, a falling crossing counted from the
+    rising one half a lock period before it."""
+    if not period > 0:
+        raise common.BenchError(f"period {period} is not positive")
     from_rise = delays(None, clocks, rises)
     from_fall = delays(None, clocks, falls)
     count = min(from_rise.size, from_fall.size)
     from_rise, from_fall = from_rise[-count:], from_fall[-count:]
     falling = np.count_nonzero(from_fall < from_rise) > count / 2
     crossing = float(np.median(from_fall if falling else from_rise))
-    if not 0 <= clock_to_fdiv < period or not 0 <= crossing < 0.5 * period * 1.1:
-        raise common.BenchError(f"divider clock {crossing * 1e12:.1f} ps after the ring, fdiv "
-                                f"{clock_to_fdiv * 1e12:.1f} ps after the clock: not within a period")
-    return clock_to_fdiv + crossing + (0.5 * period if falling else 0.0)
+    if not 0 <= crossing < 0.5 * period * 1.1:
+        raise common.BenchError(f"divider clock {crossing * 1e12:.1f} ps after the ring: not within half a period")
+    return crossing + (0.5 * period if falling else 0.0)
 
 
 # ----------------------------------------------------------------------------

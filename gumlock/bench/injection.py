@@ -20,7 +20,6 @@ SLIP = 0.17                 # ring periods gained a pulse, beyond lock range
 PULSES = 9
 START = 3.6e-9              # first pulse, once the ring has settled
 LEVEL = 0.5                 # of vdd, for pulse edges
-G_MAX = 0.09                # rad, largest peak correction the code may give
 KICK = {"xring.p1": 0.6, "xring.n1": 0.1}
 
 
@@ -136,7 +135,7 @@ def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False,
     body.append("set wr_vecnames")
     body.append(f"tran 2p {stop:g} 0 {step}")
     waves = "v(xring.p3) v(xring.n3) v(ref) v(ref2) v(inj_a) v(inj_b)"
-    body.append(f"wrdata wave.txt {waves}" + (" v(clk_div) v(fdiv)" if divider else ""))
+    body.append(f"wrdata wave.txt {waves}" + (" v(clk_div) v(fdiv) v(clk_ser)" if divider else ""))
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
     return "\n".join(body)
@@ -338,69 +337,34 @@ def choose_band(ctx, target, first_guess=None, points=3):
 # Bench
 # ----------------------------------------------------------------------------
 
-def characterise(ctx, ratio_m=15, steer_alt=1, first=(3,), upward=True):
-    """Band, vctrl and the correction curves that the code choice needs at one ratio.
-
-    The peak grows with the width, so the largest code whose peak stays
-    within G_MAX is found by bisection from the codes in first, which run
-    side by side. Without upward a code within G_MAX is kept without
-    running the codes above it, and the search only steps down."""
+def characterise(ctx, ratio_m=15, steer_alt=1):
+    """Band, vctrl and the swept correction of every code at one ratio."""
     ratio = common.RATIOS[ratio_m]
     target = ratio * common.F_REF
     band, grid, found = choose_band(ctx, target)
     vctrl = vctrl_for(grid, found, target * (1 + SLIP / ratio))
-
-    def measure_codes(chosen):
-        return [result[0] for result in common.parallel(
-            lambda code: run_code(ctx, band, vctrl, code, steer_alt, ratio_m, 1 / target), chosen)]
-
-    curves = {c.code: c for c in measure_codes(list(first))}
-    while True:
-        within = [code for code, c in curves.items() if c.peak <= G_MAX]
-        beyond = [code for code, c in curves.items() if c.peak > G_MAX]
-        low = max(within, default=-1)
-        high = min((code for code in beyond if code > low), default=8)
-        if high - low <= 1 or (not upward and low >= 0 and high > 7):
-            break
-        middle = next_code(low, high)
-        curves[middle] = measure_codes([middle])[0]
-    return band, grid, found, [curves[code] for code in sorted(curves)]
-
-
-def next_code(low, high):
-    """The code to measure next between the largest code within the limit
-    (low, -1 for none) and the smallest beyond it (high, 8 for none). The
-    peak grows by about a fifth a code, so a search from a recorded code
-    steps to its neighbour first and bisects once both ends are known."""
-    if not -1 <= low < high - 1 <= 7:
-        raise common.BenchError(f"no code left between {low} and {high}")
-    if low < 0:
-        return high - 1
-    if high > 7:
-        return low + 1
-    return (low + high) // 2
-
-
-def choose_code(curves):
-    """Largest measured code whose peak correction stays within G_MAX."""
-    allowed = [c for c in curves if c.peak <= G_MAX]
-    if not allowed:
-        raise common.BenchError(f"every code exceeds {G_MAX} rad (code 0 peaks at {curves[0].peak:.3f} rad)")
-    return max(allowed, key=lambda c: c.code)
+    curves = common.parallel(lambda code: run_code(ctx, band, vctrl, code, steer_alt, ratio_m, 1 / target)[0],
+                             list(range(8)))
+    return band, grid, found, curves
 
 
 def main(corner_name, temp):
+    """Every code at ratio 7.5: its pulse and the null of its swept
+    correction, so that the moves of the centre and the null with the code
+    show."""
     ctx = common.context("injection", corner_name, temp)
     band, grid, found, curves = characterise(ctx)
     for c in curves:
         common.note(f"code {c.code}: width {c.width * 1e12:.1f} ps, centre {c.centre * 1e12:.1f} ps, "
                     f"peak {c.peak:.4f} rad, null {c.null:.3f}, side errors {c.side_errors}")
-    chosen = choose_code(curves)
+        common.figure(f"null_code{c.code}", c.null)
+        common.figure(f"centre_code{c.code}_ps", c.centre * 1e12)
+        common.figure(f"width_code{c.code}_ps", c.width * 1e12)
+        common.figure(f"peak_code{c.code}_rad", c.peak)
+    moves = [(c.null - curves[0].null + 0.5) % 1.0 - 0.5 for c in curves]
+    common.figure("null_spread_ps", (max(moves) - min(moves)) / (common.RATIOS[15] * common.F_REF) * 1e12)
     centres = [c.centre for c in curves]
     common.figure("band", band)
-    common.figure("pw_code", chosen.code)
-    common.figure("peak_rad", chosen.peak)
-    common.figure("null_phase", chosen.null)
     common.figure("centre_spread_ps", (max(centres) - min(centres)) * 1e12)
     common.figure("side_errors", sum(c.side_errors for c in curves))
     return 0

@@ -9,18 +9,22 @@ divider's latency, from which the reference delay and the reset release are
 chosen: the first pulse arrives a quarter period from the null, and fdiv
 lines up with ref2 once the ring has moved there. The closed loop runs from
 that state through its settling and the lock window, in which the ring, the
-phase, vctrl, the integrator's zero node and the PFD error are judged."""
+phase, vctrl, the integrator's zero node and the PFD error are judged, and
+clk_out's edges give the spurs and the duty cycle. The injection-path
+mismatch runs (mismatch_path) go on beside the closed run, and their worst
+seeds are added to its spurs and duty cycle."""
 
 import csv
 import math
 import resource
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
 from .. import measure, model, spice
-from . import common, fits
+from . import common, fits, mismatch_path
 from .injection import pulses
 
 RATIO_M = 15
@@ -394,6 +398,19 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     t_align = measure.alignment(phases[instants > window], chosen.null, 1 / target)
     power = measure.mean_power(loop.time, loop.supply, ctx.corner.vdd, window, loop.time[-1])
 
+    # spurs and duty cycle of clk_out over the lock window, 20 reference periods
+    half = 0.5 * ctx.corner.vdd
+    output = measure.clock_spurs(measure.crossings(loop.time, loop.clk_out, half, "rise"),
+                                 measure.crossings(loop.time, loop.clk_out, half, "fall"), window, common.F_REF,
+                                 LOCK_WINDOW, target)
+    inside = loop.time >= window
+    spectrum = [measure.spur_dbc(loop.time[inside], loop.clk_out[inside], target, offset)
+                for offset in (0.5 * common.F_REF, common.F_REF)]
+    common.note(f"clk_out over {LOCK_WINDOW} reference periods from {window * 1e9:.2f} ns, {output.edges} edges: "
+                f"f_ref/2 {output.half_dbc:.1f} dBc, f_ref {output.ref_dbc:.1f} dBc, floor {output.floor_dbc:.1f} dBc, "
+                f"parabola moves a spur by {output.trend_db:.2f} dB; spectrum of the waveform "
+                f"{spectrum[0]:.1f} and {spectrum[1]:.1f} dBc; duty cycle {output.duty * 100:.2f} %")
+
     error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset,
                          staircase)
 
@@ -429,6 +446,37 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     common.figure("loop_cpu_s", cpu)
     common.figure("model_error_pct", error * 100)
     common.figure("model_t_align_ps", fit.t_align * 1e12)
+    common.figure("loop_spur_half_dbc", output.half_dbc)
+    common.figure("loop_spur_ref_dbc", output.ref_dbc)
+    common.figure("spur_floor_dbc", output.floor_dbc)
+    common.figure("spur_trend_db", output.trend_db)
+    common.figure("loop_duty_error_pct", output.duty_error_pct)
+    return output
+
+
+def spurs_with_mismatch(nominal, seeds, output, slope, target):
+    """The spur and duty rows: the lock window's own lines, and the worst
+    seed's side difference, static offset and duty move added at the
+    worst phase (mismatch_path)."""
+    for seed in [nominal] + list(seeds):
+        common.note(f"mismatch seed {seed.seed}: side difference {seed.side:+.5f} rad (fit leaves "
+                    f"{seed.spread:.5f} cycles), t_align {seed.t_align * 1e12:+.2f} ps, static PFD error "
+                    f"{seed.pfd_error * 1e12:+.2f} ps, pump up {seed.i_up * 1e6:.3f} uA, down {seed.i_dn * 1e6:.3f} uA, "
+                    f"duty {seed.duty * 100:.2f} %, ref2 {seed.ref2_delay * 1e12:.2f} ps, fdiv "
+                    f"{seed.clock_delay * 1e12:.2f} ps, centre {seed.centre * 1e12:.2f} ps, null {seed.null:.4f}")
+    summary = mismatch_path.summarise(nominal, seeds)
+    half = mismatch_path.half_amplitude(output.half_rad, summary.side, slope)
+    ref = mismatch_path.ref_amplitude(output.ref_rad, summary.offset, slope, target)
+    common.figure("mismatch_side_rad", abs(summary.side))
+    common.figure("mismatch_side_seed", summary.side_seed)
+    common.figure("mismatch_offset_ps", abs(summary.offset) * 1e12)
+    common.figure("mismatch_offset_seed", summary.offset_seed)
+    common.figure("mismatch_t_align_sigma_ps", summary.t_align_sigma * 1e12)
+    common.figure("mismatch_pump_sigma_pct", summary.pump_sigma * 100)
+    common.figure("mismatch_duty_pct", abs(summary.duty) * 100)
+    common.figure("spur_half_dbc", measure.phase_dbc(half))
+    common.figure("spur_ref_dbc", measure.phase_dbc(ref))
+    common.figure("duty_error_pct", output.duty_error_pct + abs(summary.duty) * 100)
 
 
 def equilibrium_tolerance(peak_rad, slope, f_o):
@@ -556,7 +604,15 @@ def main(corner_name, temp):
                 f"{chosen.centre * 1e12:.1f} ps, t_align of the held run {chosen.t_align * 1e12:.1f} ps, gain "
                 f"{gain / 1e9:.2f} GHz/V")
 
-    closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
+    # The mismatch runs take the band and code of the lock and vctrl for
+    # zero detuning, and run beside the closed loop.
+    zero = chosen.vctrl - (1 / chosen.free_period - target) / gain
+    with ThreadPoolExecutor(1) as pool:
+        seeded = pool.submit(mismatch_path.run, ctx, band, code, zero, chosen.null, chosen.centre, chosen.slope,
+                             found.reset, gain, target)
+        output = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
+        nominal, seeds = seeded.result()
+    spurs_with_mismatch(nominal, seeds, output, chosen.slope, target)
 
     common.figure("band", band)
     common.figure("search_band", found.cold.band)
