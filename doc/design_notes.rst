@@ -835,3 +835,14 @@ and its fix. All runs named are schematic simulations.
     the next guess took about 60 s. Every seed now starts from the states of
     the runs without mismatch, which the ring leaves behind within the
     first nanosecond.
+
+10.5 Output buffer's duty cycle under mismatch (open)
+    clk_out's duty cycle in lock is 51.03 % at tt over the lock window of
+    the loop bench, and the ten injection-path seeds move the output
+    buffer's duty cycle by up to 1.70 % more (seed 4), which gives 2.73 %
+    against the 2 % of the stretch row duty_error (standalone loop run on
+    the chain of the CI run of commit 5848665, schematic). The buffer's
+    input pairs are nine 1-fin units a side (design review DR-10), and the
+    buffer alone reads 48.4 % at 5.0 GHz at ss -40 C (make crossings). Which
+    of its devices sets the seeds' spread was not isolated. The row is
+    printed and gates nothing, and stays open in ``signoff/pending``.

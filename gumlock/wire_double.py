@@ -201,8 +201,12 @@ def locate(path):
 
 
 def stamped_commit(run):
-    stamp = run.folder.parent / STAMP
-    return stamp.read_text().strip() if stamp.is_file() else ""
+    """The commit of a run: its own stamp (CORNER.commit.txt beside it, for
+    a corner run again alone), else the stamp of the whole target."""
+    for stamp in (run.folder.parent / f"{run.folder.name}.{STAMP}", run.folder.parent / STAMP):
+        if stamp.is_file():
+            return stamp.read_text().strip()
+    return ""
 
 
 def normal_where(where, scale, values):

@@ -395,3 +395,11 @@ def test_ring_guesses_carry_the_kick_round_the_ring_at_shares_of_vdd():
 
 def test_ring_guesses_without_ring_nodes_give_the_plain_point():
     assert common.ring_guesses({"xtop.zero": 0.35}, 0.7) == [""]
+
+
+def test_point_guess_takes_nodes_only():
+    from gumlock.bench.common import point_guess
+    guess = point_guess({"xtop.vtail": 0.2512345678, "vdd#branch": -1e-3, "a": 0.7, "n.x#dnode": 0.1})
+    assert guess == "v(a)=0.7 v(xtop.vtail)=0.251235"
+    with pytest.raises(common.BenchError):
+        point_guess({"vdd#branch": 1e-3})

@@ -165,3 +165,13 @@ def test_spurs_with_mismatch_prints_rows(capsys, monkeypatch):
     assert float(printed["spur_half_dbc"]) == pytest.approx(20 * math.log10(half / 2), abs=1e-3)
     assert float(printed["spur_ref_dbc"]) == pytest.approx(20 * math.log10(ref / 2), abs=1e-3)
     assert float(printed["duty_error_pct"]) == pytest.approx(1.0 + 1.7, abs=1e-4)
+
+
+def test_pump_deck_holds_the_mid_point_only():
+    from gumlock import spice
+    deck = path.pump_deck()
+    assert "alter vhold dc = 0.35" in deck and "let offset_fc_0p35" in deck
+    assert "alter vhold dc = 0.15" not in deck and "vcp_en dc = 0" not in deck and "preset_ohm" not in deck
+    assert deck.rstrip().endswith(f"echo {spice.DONE}\n.endc")
+    assert deck.count(".control") == 1 and "\nop\n" in deck
+    assert "tran 2p 10n 0 2p" in deck and "0 10p" not in deck

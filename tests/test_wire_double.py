@@ -198,6 +198,14 @@ def test_stamp_names_command_runs_and_commits(runs):
     assert f"{tt} (commit {COMMIT})" in stamp and f"{ss} (commit {COMMIT})" in stamp
 
 
+def test_corner_run_again_takes_its_own_stamp(runs):
+    tmp_path, base, tt, ss = runs
+    (ss.parent / "ss.commit.txt").write_text("abc1234\n")
+    assert generate(tmp_path / "table.csv", base, tt, ss) == 0
+    stamp = read_table(tmp_path / "table.csv")[0]
+    assert f"{tt} (commit {COMMIT})" in stamp and f"{ss} (commit abc1234)" in stamp
+
+
 def test_summary_lists_moved_and_failing_rows(runs, capsys):
     tmp_path, base, tt, ss = runs
     assert generate(tmp_path / "table.csv", base, tt, ss) == 0

@@ -196,12 +196,22 @@ def ring_guesses(kick, vdd):
     return [line(whole), line(ring), ""]
 
 
-def starting_state(ctx, name, body, left_out, kick):
+def point_guess(values):
+    """A nodeset on every node of an operating point that converged, to try
+    on a deck of the same circuit at a nearby bias."""
+    nodes = {node: value for node, value in values.items() if "#" not in node}
+    if not nodes:
+        raise BenchError("the operating point holds no node to start from")
+    return " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items()))
+
+
+def starting_state(ctx, name, body, left_out, kick, last_guess=None, found=None):
     """.ic lines for the analog part's nodes, and the kick that starts the ring.
 
     left_out maps instances, in the bench or inside the levels above, to the
     lines that stand in for them in the operating point. Their own nodes
-    start from zero."""
+    start from zero. last_guess is a nodeset tried after every other, and
+    found, a dict, takes the converged point's node values."""
     text = without(body, left_out)
     text = re.sub(r"(?s)\.control.*\.endc", f".control\nop\nprint all\necho {spice.DONE}\n.endc", text)
     text = re.sub(r"(?m)^\.ic .*$", "", text)
@@ -212,7 +222,7 @@ def starting_state(ctx, name, body, left_out, kick):
     # in about 16 s at tt, ss and ff, to the plain point within 20 uV where
     # both converged, so it is tried first.
     analog = with_netlist(ctx, without(ctx.netlist_text, left_out))
-    guesses = ring_guesses(kick, ctx.corner.vdd)
+    guesses = ring_guesses(kick, ctx.corner.vdd) + ([last_guess] if last_guess else [])
     for attempt, guess in enumerate(guesses):
         deck = text.replace(".control", f".nodeset {guess}\n.control", 1) if guess else text
         try:
@@ -223,6 +233,8 @@ def starting_state(ctx, name, body, left_out, kick):
                 raise
             note(f"{name}: no operating point, tried again with the next nodeset")
     values = {node: float(value) for node, value in _NODE.findall(log)}
+    if found is not None:
+        found.update(values)
     # KLU cannot give an initial condition to a node that only one source
     # touches. Every other node keeps its own, supplies too, since uic takes
     # a node without one as 0 V and would charge every capacitor to the
@@ -236,14 +248,14 @@ def starting_state(ctx, name, body, left_out, kick):
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(chosen.items())) + "\n"
 
 
-def from_state(ctx, name, body, left_out, kick, state=None):
+def from_state(ctx, name, body, left_out, kick, state=None, last_guess=None, found=None):
     """The deck with the analog part's state as its start, to run with uic in
     the context that transient() gives. A state given is used as it is.
 
     KLU runs these decks about 1.5 times faster. It is left out of every
     operating point, since it fails some that the default solver finds."""
     if state is None:
-        state = starting_state(ctx, f"{name}_op", body, left_out, kick)
+        state = starting_state(ctx, f"{name}_op", body, left_out, kick, last_guess, found)
     body = re.sub(r"(?m)^\.ic .*$", "", body)
     body = re.sub(r"(?m)^(tran .*)$", r"\1 uic", body)
     return ".options klu\n" + state + body

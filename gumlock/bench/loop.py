@@ -120,10 +120,22 @@ LEFT_OUT = {"Xpfd": ["Vhold_up up vss 0", "Vhold_up_n up_n vss {vdd}", "Vhold_dn
             "Xdivider": ["Vhold_fdiv fdiv vss 0"]}
 
 
+# The last operating point of the whole top that converged, tried as a
+# nodeset after the ring's own guesses. At ss with every wire load doubled
+# the second free run's point failed under all of those (vctrl 0.350 V,
+# where the first run's at 0.344 V had converged).
+_last_point = {}
+
+
 def run_top(ctx, name, vctrl, body):
     left_out = LEFT_OUT | {"Xloopfilter": [f"Vhold_vctrl vctrl vss {vctrl:.6g}"]}
     kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.xloopfilter.zero": vctrl}
-    return common.run_transient(ctx, name, common.from_state(ctx, name, body, left_out, kick))
+    guess = common.point_guess(_last_point) if _last_point else None
+    found = {}
+    deck = common.from_state(ctx, name, body, left_out, kick, last_guess=guess, found=found)
+    _last_point.clear()
+    _last_point.update(found)
+    return common.run_transient(ctx, name, deck)
 
 
 # ----------------------------------------------------------------------------

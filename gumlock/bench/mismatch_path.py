@@ -16,6 +16,7 @@ without mismatch, which start from the same states."""
 
 import dataclasses
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -168,9 +169,32 @@ def with_draws(ctx, body, targets, seed, name):
     return dataclasses.replace(folder, netlist_text=netlist), body
 
 
+PUMP_STEP = "2p"            # largest step of the seeds' pump run
+
+
+def pump_deck():
+    """The pump bench up to its point at vctrl 0.35 V, the one the loop
+    takes, at a 2 ps largest step. Its later runs (0.15 V below vdd,
+    tri-state, preset) ended in NaN at ff for seed 2, and none of them
+    serves here. At the bench's 10 ps step the 0.35 V run stopped on a
+    timestep too small at ff for seed 7."""
+    text = (spice.ROOT / "benches" / "blocks" / "chargepump.sp").read_text()
+    try:
+        start = text.index("alter vhold dc = 0.15")
+        middle = text.index("alter vhold dc = 0.35")
+        end = text.index("alter vhold dc = $vtop_v")
+    except ValueError:
+        raise PathError("the pump bench no longer holds its three vctrl points in order") from None
+    if not start < middle < end:
+        raise PathError("the pump bench's vctrl points are out of order")
+    point, found = re.subn(r"(?m)^tran 2p 10n 0 10p$", f"tran 2p 10n 0 {PUMP_STEP}", text[middle:end])
+    if found != 1:
+        raise PathError(f"the pump bench's 0.35 V point holds {found} runs of the expected form, one expected")
+    return text[:start] + point + f"echo {spice.DONE}\n.endc\n"
+
+
 def pump_seed(ctx, seed, reset):
-    deck = (spice.ROOT / "benches" / "blocks" / "chargepump.sp").read_text()
-    seeded, deck = with_draws(ctx, deck, PUMP_TARGETS, seed, f"seed{seed}")
+    seeded, deck = with_draws(ctx, pump_deck(), PUMP_TARGETS, seed, f"seed{seed}")
     _, text = spice.run(seeded, "chargepump", deck)
     pumped = {name: fits.printed(text, name, "pump") for name in fits.PUMP_FIGURES}
     i_up, i_dn, _ = fits.pump_currents(pumped)

@@ -224,13 +224,15 @@ The other targets are listed below. The longer sweeps are run by hand and their 
 | `make rtl`              | Verilator lint, Yosys read and synthesis, and the reset test of `rtl/` |
 | `make noise`            | the noise estimates at `CORNER` for 4.6875 and 5.0 GHz                |
 | `make ring-band-full`   | all sixteen tuning curves at both temperature ends of `CORNER`        |
-| `make injection`        | the injection bench alone                                             |
+| `make injection`        | the injection bench alone: every pw code's pulse and swept null at ratio 7.5 at `CORNER` |
 | `make cost`             | CPU per simulated ns of the whole top by block group (section 4.4)    |
 | `make pins`             | the serializer clock pin model against the kit cell (section 4.5)     |
 | `make blocks`           | every block bench at tt, ss and ff                                    |
 | `make tables`           | gm/ID and gate-delay tables under `tables/`                           |
 | `make tuning-data`      | the staircase runs behind `doc/tuning_tt.csv`, nine vctrl points a band at -40 and 125 °C of tt |
 | `make plots`            | `doc/tuning_tt.png` from that file, `doc/lock_tt.png` and `doc/phase_noise_tt.png` from the CI run's folders |
+| `make crossings`        | every block bench and the ring band bench at the four crossings of the ranges, writing `doc/crossings.csv` (section 2.8) |
+| `make wire_double`      | every bench of `signoff/gumlock.toml` at tt, ss and ff with every wire load doubled, then `doc/wire_double.csv` against a signoff run's figures (section 2.7) |
 
 ## 4. Benches
 
