@@ -158,6 +158,20 @@ and its fix. All runs named are schematic simulations.
     ss, tt and ff (bias block bench, standalone runs), and the cold start
     grows to 6.05 us (logic bench).
 
+1.11 No release at 40 ps from the reference edge
+    At ss with every wire load doubled (band 1, a standalone run of the
+    loop bench on the chain of make wire_double at commit 2f35659, once the
+    operating point of note 4.15 had converged) the timing plan again found
+    no release within half a ring period, the best leaving fdiv 189 ps off
+    (note 1.8). The release
+    that lines fdiv up must lie before a reference edge that comes 71 ps
+    after a divider clock, so 40 ps before that edge is only 31 ps after
+    the clock, against the 50 ps the plan keeps. Where no plan is found,
+    the plan is now made again with the release 30 ps and then 20 ps
+    before the reference edges. At 30 ps it plans a PFD error of 14.2 ps on
+    that run's free run (offline, on the run's waveforms, schematic). At
+    the corners' own wire loads the 40 ps plan is found first, as before.
+
 2. Injection generator
 ----------------------
 
@@ -406,6 +420,16 @@ and its fix. All runs named are schematic simulations.
     4.67188 GHz from 7 to 11 ns and from 9 to 13 ns alike (standalone,
     schematic). Free runs at ss now last 11.2 ns and read the windows from
     7 to 9 and from 9 to 11 ns.
+
+4.15 Whole-top operating point at ss with doubled wire loads
+    At ss with every wire load doubled (make wire_double at commit
+    2f35659) the loop bench's second free run, at vctrl 0.350 V, found no
+    operating point under any of the ring's three guesses, where the first
+    run's at 0.344 V had converged. The last point that converged is now
+    tried as a fourth nodeset. On that run's chain it converged, and the
+    free run read +0.004 % from its aim (standalone run, schematic). The
+    ring's own guesses still come first, so the runs at the corners' own
+    wire loads are unchanged.
 
 5. Bias and charge pump
 -----------------------
@@ -846,3 +870,13 @@ and its fix. All runs named are schematic simulations.
     buffer alone reads 48.4 % at 5.0 GHz at ss -40 C (make crossings). Which
     of its devices sets the seeds' spread was not isolated. The row is
     printed and gates nothing, and stays open in ``signoff/pending``.
+
+10.6 Pump bench of a seed at ff
+    In the CI run of commit 2f35659 the loop bench stopped at ff, because
+    the pump bench of seed 2 ended in NaN in its tri-state run, after the
+    three vctrl points. Run again on its own, seed 7 stopped at the
+    0.35 V point on a timestep too small at the bench's 10 ps largest step
+    (both near the bias cell's enable node). The seeds' pump run now holds
+    only the operating point and the 0.35 V point that the loop takes, at a
+    2 ps largest step, for seed 0 as for the others. Seeds 2 and 7 then ran
+    at ff (standalone runs, schematic).

@@ -403,3 +403,11 @@ def test_point_guess_takes_nodes_only():
     assert guess == "v(a)=0.7 v(xtop.vtail)=0.251235"
     with pytest.raises(common.BenchError):
         point_guess({"vdd#branch": 1e-3})
+
+
+def test_releases_at_a_shorter_clearance():
+    from gumlock.bench.loop import releases
+    clocks = np.arange(3) * 213e-12
+    # 40 ps before the edge at 85 ps lies 45 ps after the clock, too near; 30 ps before does not
+    assert not np.any(np.isclose(releases(clocks, np.array([85e-12])), 45e-12, rtol=0, atol=1e-15))
+    assert np.any(np.isclose(releases(clocks, np.array([85e-12]), 30e-12), 55e-12, rtol=0, atol=1e-15))

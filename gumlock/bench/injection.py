@@ -192,9 +192,10 @@ def intended_sides(ref_edges, ref2_edges, steer_alt):
     return intended
 
 
-def curve(folder, code, steer_alt, vdd, period_guess, start=START, top=""):
+def curve(folder, code, steer_alt, vdd, period_guess, start=START, top="", fit=True):
     """The correction curve of one run. top is the hierarchy that holds the
-    ring and the reference path ('xtop.' in a run of the whole top)."""
+    ring and the reference path ('xtop.' in a run of the whole top).
+    Without fit the harmonics are left out, for runs too short to fit."""
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
     ring = measure.differential_crossings(time, wave[f"v({top}xring.p3)"], wave[f"v({top}xring.n3)"], "rise")
@@ -247,8 +248,9 @@ def curve(folder, code, steer_alt, vdd, period_guess, start=START, top=""):
 
     widths = [width for _, width, _ in every]
     centres = [centre - edge for centre, _, _ in every for edge in ref_edges[ref_edges < centre][-1:]]
-    return Curve(code, steer_alt, np.array(arrival), np.array(correction), sides_used,
-                 float(np.median(widths)), float(np.median(centres)), errors).fit(), period
+    found = Curve(code, steer_alt, np.array(arrival), np.array(correction), sides_used,
+                  float(np.median(widths)), float(np.median(centres)), errors)
+    return (found.fit() if fit else found), period
 
 
 LEFT_OUT = {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"],

@@ -39,6 +39,11 @@ FREE_WINDOWS = (5.0e-9, 7.0e-9, 9.0e-9)
 FREE_LATER = {"ss": (11.2e-9, (7.0e-9, 9.0e-9, 11.0e-9))}
 MIN_RELEASE = 0.3e-9
 RELEASE_CLEARANCE = 40e-12  # release to the nearest reference edge
+# Shorter clearances, tried in turn only where no release at the one above
+# lines fdiv up with ref2. At ss with every wire load doubled the release
+# that does lay 31 ps after a divider clock when 40 ps before the reference
+# edge (design notes, note 1.11). The closed run's plan check still holds.
+FALLBACK_CLEARANCES = (30e-12, 20e-12)
 CLOCK_CLEARANCE = 50e-12    # release to the nearest divider clock
 CP_AFTER_EDGES = 0.3e-9
 PLAN_TOLERANCE = 10e-12     # first fdiv and ref2 edges of the closed run against the plan
@@ -243,25 +248,25 @@ class Plan:
     ref2_first: float
 
 
-def releases(clocks, refs):
+def releases(clocks, refs, clearance=RELEASE_CLEARANCE):
     """Reset releases to try, in time order: midway between divider clocks,
-    and RELEASE_CLEARANCE before each reference edge that leaves
-    CLOCK_CLEARANCE to both clocks around it. The second kind reaches the
-    alignments that the midway ones leave a ring period off."""
+    and clearance before each reference edge that leaves CLOCK_CLEARANCE
+    to both clocks around it. The second kind reaches the alignments that
+    the midway ones leave a ring period off."""
     clocks = np.asarray(clocks, dtype=float)
     if clocks.size < 2 or not np.all(np.isfinite(clocks)) or np.any(np.diff(clocks) <= 0):
         raise common.BenchError("divider clocks missing, NaN or not increasing")
     found = []
     for before, after in zip(clocks[:-1], clocks[1:]):
         found.append(0.5 * (before + after))
-        for edge in refs[(refs > before) & (refs < after + RELEASE_CLEARANCE)]:
-            release = edge - RELEASE_CLEARANCE
+        for edge in refs[(refs > before) & (refs < after + clearance)]:
+            release = edge - clearance
             if before + CLOCK_CLEARANCE <= release <= after - CLOCK_CLEARANCE:
                 found.append(float(release))
     return sorted(found)
 
 
-def timing_plan(waves, period, late, null, centre, phase_step):
+def timing_plan(waves, period, late, null, centre, phase_step, clearance=RELEASE_CLEARANCE):
     """Reference delay, reset release and enable times for the closed run.
 
     The first pulse lands phase_step periods ahead of the null, on the side
@@ -278,7 +283,7 @@ def timing_plan(waves, period, late, null, centre, phase_step):
     is enabled once the PFD has seen both its first ref2 and its first fdiv
     edge, since until then it holds up or dn high."""
     # a whole ref2 period of releases before the first pulse
-    earliest = max(FIRST_PULSE, MIN_RELEASE + (late.ref2_edge + 2) * T_REF + RELEASE_CLEARANCE)
+    earliest = max(FIRST_PULSE, MIN_RELEASE + (late.ref2_edge + 2) * T_REF + clearance)
     edges = waves.ring[waves.ring > earliest][:RATIO_M + 1]
     candidates = []
     for first_edge in edges:
@@ -289,8 +294,8 @@ def timing_plan(waves, period, late, null, centre, phase_step):
             if ref_delay >= T_REF:
                 continue
             shifted = waves.ref + ref_delay
-            for release in releases(waves.clk_div, shifted):
-                if release < MIN_RELEASE or np.min(np.abs(shifted - release)) < RELEASE_CLEARANCE - 1e-15:
+            for release in releases(waves.clk_div, shifted, clearance):
+                if release < MIN_RELEASE or np.min(np.abs(shifted - release)) < clearance - 1e-15:
                     continue
                 refs = shifted[shifted > release]
                 if refs.size == 0 or refs[0] > pulse_edge + 1e-12:
@@ -372,7 +377,14 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     first = chosen.vctrl - (1 / chosen.free_period - free) / gain
     vctrl, waves, period, tried = preset(ctx, band, chosen.code, first, gain, free, 1 / target)
     late = latency(waves, FREE_RELEASE)
-    plan = timing_plan(waves, period, late, chosen.null, chosen.centre, PHASE_STEP)
+    for clearance in (RELEASE_CLEARANCE,) + FALLBACK_CLEARANCES:
+        try:
+            plan = timing_plan(waves, period, late, chosen.null, chosen.centre, PHASE_STEP, clearance)
+            break
+        except common.BenchError as error:
+            if clearance == FALLBACK_CLEARANCES[-1]:
+                raise
+            common.note(f"timing plan at {clearance * 1e12:.0f} ps from the reference edges: {error}")
     common.note(f"preset vctrl {vctrl:.5f} V, gain {gain / 1e9:.2f} GHz/V, divider latency {late.clocks} clocks, reference delay "
                 f"{plan.ref_delay * 1e12:.1f} ps, release {plan.release * 1e9:.3f} ns, charge pump on at "
                 f"{plan.cp_enable * 1e9:.3f} ns, first pulse on inj_{plan.side} at {plan.first_pulse * 1e9:.3f} ns, "

@@ -26,10 +26,14 @@ from .. import measure, mismatch, spice
 from . import common, fits, held, injection
 
 SEEDS = tuple(range(1, 11))
-PULSES = 7
+# Five pulses leave two a side for the fit. Against seven, the worst
+# seed's side difference at tt read 0.0068 rather than 0.0076 rad, and its
+# static offset and duty move stayed within 0.03 ps and 0.01 % (standalone
+# runs on the chain of one CI run, schematic).
+PULSES = 5
 FIRST_FITTED = 1            # pulses left out of the side fit at the start
-RING_STOP = 3.6e-9          # free ring run
-RING_WINDOW = (1.6e-9, 3.6e-9)
+RING_STOP = 3.0e-9          # free ring run
+RING_WINDOW = (1.4e-9, 3.0e-9)
 RATIO_M = 15
 
 TARGETS = {"xrefdiv2": "refdiv2", "xinjgen": "injgen", "xring.xcell1": "cell1",
@@ -244,7 +248,7 @@ def path_seed(ctx, seed, band, code, vctrl, delay, target, slope, state):
     seeded, body = with_draws(ctx, path_deck(band, code, vctrl, delay), TARGETS, seed, f"seed{seed}")
     folder, _ = common.run_transient(seeded, "path", common.from_state(seeded, "path", body, injection.LEFT_OUT,
                                                                        injection.KICK, state))
-    found, _ = injection.curve(folder, code, 1, ctx.corner.vdd, period, start=held.START)
+    found, _ = injection.curve(folder, code, 1, ctx.corner.vdd, period, start=held.START, fit=False)
     if found.side_errors:
         raise PathError(f"seed {seed}: {found.side_errors} pulses on the wrong side")
 

@@ -249,7 +249,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the corner's chain, which the model bench shares (`gumlock.bench.shared`): the staircases, the pump and PFD reset benches, the held runs of the code rule at 6.5, 7.5 and 8, the fits and the cold start of the RTL around the model. Whichever of the two benches asks first runs the chain in its own folder, and the other waits and reads the result, which is kept under a key of the corner's header, the cells and the text of every source file. The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, and without it if that fails (design notes, note 4.11). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.31 % at ss to 1.13 % at ff in the CI run of commit 5848665, the ff figure on the held fit's peak, `signoff/pending`, lock_peak), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 34 reference periods of settling, about 1.3 times the slowest settling measured (41.6 ns at ss), and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.31 % at ss to 1.13 % at ff in the CI run of commit 5848665, the ff figure on the held fit's peak, `signoff/pending`, lock_peak), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 34 reference periods of settling, about 1.3 times the slowest settling measured (41.6 ns at ss), and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
 `locked` is 1 when every check below holds in the 20-period window.
 
