@@ -42,7 +42,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
        vctrl 0.55 V) at tt 125 °C; gain 3.7 to 4.7 GHz/V at tt, above
        the plan's 2.8 GHz/V (CI run, ring_band, schematic).
      - ``ring_band`` at both temperature ends of every corner (row
-       band_cover). The mismatch run is not built (``ring_band_mismatch``).
+       band_cover), ``ring_band_mismatch`` over ten seeds at tt (row
+       band_cover_mismatch), and the ring band bench at the four crossings
+       (``make crossings``, ``doc/crossings.csv``).
    * - DR-03
      - Exact-count windows sampled on the aligned edge stall lock detection.
      - major
@@ -101,15 +103,20 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - Outbuf offset breaks the duty-cycle budget.
      - major
      - Input pair of nine or more repeated devices a side.
-     - Stretch row duty_error with outbuf mismatch (not built).
+     - The loop bench prints duty_error_pct at every corner: clk_out's duty
+       cycle in the lock window plus the worst of ten injection-path seeds
+       on the output buffers. The stretch row is missed (design notes,
+       note 10.5, ``signoff/pending``, duty_error).
    * - DR-11
      - The alignment budget left out the pulse centre and the charge pump
        offset.
      - minor
      - Pulse centred on a fixed delay for every code, charge pump offset
        counted in t_align.
-     - Injection bench prints the centre spread over the codes; the loop
-       bench prints ``t_align_ps``.
+     - ``make injection`` prints the pulse centre and the swept null of
+       every code at ratio 7.5, run at tt, ss and ff (README, section 2.5);
+       the loop bench prints ``t_align_ps``, and its mismatch run the
+       spread of t_align with the pump's static PFD error.
    * - DR-12
      - The tracking loop erodes the half-integral gain to 1.5 to 2.4 dB.
      - minor
@@ -182,8 +189,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The pump bench over ten seeds (``python3 -m gumlock.mismatch
        chargepump``): about 7.5 % in mid-range, 14.7 % for the down current
        at vdd - 0.15 V, which stays open (design notes, note 5.5). The
-       injection-path mismatch bench is not built (rows spur_ref,
-       spur_half_ref).
+       loop bench's injection-path mismatch run prints the pump current's
+       spread and the spread of t_align at every corner, and adds the worst
+       seed to the spur rows (README, section 2.6).
    * - DR-19
      - The kit cells' parasitic networks set the simulation cost, so the
        closed loop cannot run in CI.
@@ -217,7 +225,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The model bench prints g'(0), the injection corner and the static
        spur estimate at 6.5, 7, 7.5 and 8 at tt, ss and ff in CI. The
        correction is flat about its null (design notes, note 1.9), so
-       g'(0) stays below 0.15 (``signoff/pending``, injection_slope).
+       g'(0) stays below 0.15 (``signoff/pending``, injection_slope). The
+       spur rows, with the side difference of the mismatch run added, are
+       met at every corner (README, section 2.6).
    * - DR-22
      - The filter and pump were sized for 3.3 to 4.7 GHz/V, while the gain
        at the operating point is 5.3 to 9.9 GHz/V, so the tracking

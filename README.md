@@ -42,12 +42,12 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit 5848665 on a clean clone unless another run is named.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit @@COMMIT@@ on a clean clone unless another run is named. That run gave every figure of the CI run of commit 5848665 again, so the sections that name the earlier run hold for both.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
 | band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.91 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
-| band_cover_mismatch | >= 0 %, ten seeds at tt    | not built                                | -                                     | schematic  |
+| band_cover_mismatch | >= 0 %, ten seeds at tt    | least @@BCM@@ % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
 | lock                | locked at 7.5, every corner | locked at tt, ss and ff, the integrator and the PFD error checked | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
@@ -56,8 +56,8 @@ Every row of the specification is listed below with its limit, its present figur
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
 | jitter_5g           | <= 3.5 ps rms              | 1.15 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
 | jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.24 ps at ff | model bench, CI             | model estimate |
-| spur_half_ref       | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
-| spur_ref            | <= -35 dBc                 | mismatch run not built                   | -                                     | schematic  |
+| spur_half_ref       | <= -35 dBc                 | @@HALF@@ dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | @@REF@@ dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
@@ -66,7 +66,7 @@ Every row of the specification is listed below with its limit, its present figur
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
 | half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.00 dB at tt / ss / ff | model bench, CI                    | model estimate |
-| duty_error (stretch) | <= 2 %                    | not built                                | -                                     | schematic  |
+| duty_error (stretch) | <= 2 %                    | @@DUTY@@ % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
 
 ### 2.1 Loop bench
 
@@ -178,9 +178,10 @@ These items of the analog design are still open, outside the rows.
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles a few tenths of a mV away over microseconds (`signoff/pending`, vtail_start) | 1.10 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
-| pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 % | 5.5  |
-| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches) | 2.3        |
-| mismatch runs                          | gumlock.mismatch gives repeated instances of a block the same draw    | 5.5          |
+| pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
+| pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
+| mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
+| duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
 
@@ -192,13 +193,46 @@ The other block figures are these.
 | oscillator gain at 4.6875 GHz, two-point secant, tt -40 / 125 °C | 4.31 / 3.43 GHz/V          | ring_band bench, CI                  | schematic |
 | vtail settling through the bypass, tt / ss / ff     | 0.91 / 1.40 / 0.54 us to within 0.2 mV, against the 1.54 us bias step | bias block bench (`make blocks`), standalone | schematic |
 | vtail step when the bypass opens, tt / ss / ff      | 0.038 / 0.033 / 0.052 mV                | bias block bench, standalone         | schematic |
-| t_align of the alignment bench, tt / ss / ff        | -0.73 / -3.24 / +0.59 ps                | `python3 -m gumlock.block alignment` | schematic |
+| t_align of the alignment bench, tt / ss / ff        | -0.73 / -3.24 / +0.59 ps; -0.71 ps at tt with the search runs of 3.4 ns (note 3.6, standalone, ss and ff not run again) | `python3 -m gumlock.block alignment` | schematic |
 | pump up and down current at vctrl 0.15 V, 0.35 V, vdd - 0.15 V, tt | 14.20 / 14.24, 13.83 / 13.85, 9.85 / 9.86 uA | pump bench (`make blocks`) | schematic |
 | the same, ss                                        | 11.27 / 11.33, 10.42 / 10.42, 6.89 / 6.88 uA | pump bench                      | schematic |
 | the same, ff                                        | 18.66 / 18.73, 18.42 / 18.47, 13.92 / 13.95 uA | pump bench                    | schematic |
 | pump current sigma, 15 mV a device, ten seeds, tt   | about 7.5 % mid-range, 14.7 % (down) at vdd - 0.15 V | `python3 -m gumlock.mismatch chargepump` | schematic |
+| pulse centre of pw codes 0 to 7 at ratio 7.5, tt / ss / ff | 59.0 to 60.5 / 86.6 to 90.0 / 41.1 to 42.1 ps after the reference edge, a spread of 1.44 / 3.46 / 0.99 ps | `make injection` at each corner, standalone runs on the working tree before commit 2f35659 | schematic |
+| swept null of pw codes 0 to 7, same runs        | 0.488 to 0.530 / 0.472 to 0.546 / 0.482 to 0.513 of a ring period, a spread of 8.9 / 15.8 / 6.6 ps; a swept null reads off the locked one (design review DR-23) | `make injection`, same runs | schematic |
 | serializer clock pin, rising edge, tt / ss / ff     | 0.490 / 0.465 / 0.530 fF (Liberty 0.490 / 0.460 / 0.537 fF) | `make pins`      | schematic |
 | logic after Yosys synthesis                         | 1500 generic cells, 290 flip-flops      | `make rtl` (standalone run)          | RTL       |
+
+### 2.6 Spurs, mismatch and duty cycle
+
+The loop bench takes the spurs and the duty cycle of clk_out from its lock window, the last 20 reference periods of the closed run (32 ns, 150 ring periods and 300 edges at 4.6875 GHz), after the code rule's pw code. Every rising and falling edge is fitted at once to a line (the mean period), a parabola (what is left of the settling), an offset of the falling edges (the duty error) and the harmonics of f_ref/2 up to the clock frequency. The window holds a whole number of periods of both spurs, so they leak into each other by nothing but the edge times. A sideband is 20 log10 of half the peak phase deviation (the small-deviation form). What the fit leaves is projected on the window's other lines, 31.25 MHz apart, and the largest is printed as spur_floor_dbc. spur_trend_db is the largest move of either spur when the parabola is left out. The spectrum of the clk_out waveform over the same window (Hann window) is printed beside the fit as a cross-check, and agreed within 2 dB at every corner. The tests hold the fit to known tones within 0.1 dB, to the locked phase of steps of 0.063 rad (-40 dBc at f_ref, the architecture's static spur) within 0.3 dB, and to a side difference of 0.02 rad at f_ref/2.
+
+The injection-path mismatch run goes on beside the closed run at every corner. Seeds 1 to 10 draw a threshold shift of 15 mV sigma for every transistor of refdiv2, injgen, ring cell 1, the output buffers (clk_out's, the divider's and the copy in the ref2 path) and, in the pump bench, the charge pump and its bias cell, one draw a placed instance (design notes, note 10.1). Each seed runs the free ring, which gives its frequency, the delay to the divider clock and the output buffer's duty cycle, then moves vctrl by the seed's frequency shift at the chain's oscillator gain, as the tracking loop would, and runs the injection path for five pulses from the null without mismatch. With the chain's g'(0), every pulse gives the null and the side difference of the correction at equal phase of the reference grid. The pump bench's 0.35 V point gives the seed's static PFD error. Each figure is taken against seed 0, the same runs without mismatch (notes 10.2 to 10.4 and 10.6).
+
+The worst seed is added to the lock window's own lines at the worst phase. A side difference D makes the locked phase alternate, and the steps then differ by 2 D / (2 - g'), which puts that difference over pi of peak deviation at f_ref/2. A move dt of the static offset (the PFD error less t_align) moves the steady correction by 2 pi g' dt f_o, and the f_ref line by 2 g' dt f_o of peak deviation. The duty error is the lock window's plus the worst seed's move of the buffer's duty cycle. The table below gives the figures of the CI run of commit @@COMMIT@@ (schematic).
+
+| Figure                                            | tt        | ss        | ff        |
+|---------------------------------------------------|-----------|-----------|-----------|
+@@TABLE@@
+
+The spur rows are met at every corner, by @@MARGIN@@ dB at least (spur_ref at ff). At ss the lock window's f_ref/2 line lies below its floor (the settling left in the window, spur_trend_db @@SSTREND@@ dB), so the figure there is a bound. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 2.0 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, through the bias cell's small amplifier devices, and the band search takes it back.
+
+### 2.7 Doubled wire loads
+
+@@WIRE@@
+
+### 2.8 Crossings
+
+Each block bench and the ring band bench ran once at the four crossings of the ranges (`make crossings`, standalone runs on the working tree before commit 2f35659, schematic). The table `doc/crossings.csv` holds every figure with the command that made it, and a verdict where the block has a target (the targets are typed in `gumlock/crossings.py`, each with its reason).
+
+| Crossing                         | Corner, temperature, supply, passives | Judged figures that work | Least cover margin |
+|----------------------------------|---------------------------------------|--------------------------|--------------------|
+| slow and cold                    | ss, -40 °C, 0.665 V, 1.2              | 35 of 35                 | 6.17 %             |
+| fast and hot at low supply       | ff, 125 °C, 0.665 V, 0.8              | 34 of 35                 | 7.24 %             |
+| ss devices, fast passives        | ss, 125 °C, 0.665 V, 0.8              | 35 of 35                 | 1.85 %             |
+| ff devices, slow passives        | ff, -40 °C, 0.735 V, 1.2              | 33 of 34, the alignment bench stopped | 26.72 % |
+
+Fast and hot at low supply, pw code 0's pulses stay below half of vdd on the switch gates (peaks 0.244 and 0.323 V against 0.3325 V), as at ff 125 °C before the 2-fin switches. Code 1 reaches 0.85 of vdd, and the code rule keeps codes 3 to 7, so this stays listed (`signoff/pending`, crossing_code0). With ff devices and slow passives the alignment bench stopped, since its band search ran too short for a first band near 3.8 GHz. The search now runs longer (design notes, note 3.6), and the bench then read t_align of -2.71 ps there (standalone run, schematic). Slow and cold, the output buffer's duty cycle at 5.0 GHz was 48.4 % and the bias cell's vctrl settling 1.59 us against the 1.64 us before the first search count, both within their targets. The ring band bench's least margin, 1.85 % with ss devices and fast passives at 125 °C, stays above zero.
 
 ## 3. Set-up and commands
 
@@ -241,7 +275,8 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 | Bench      | What it runs                                                                                          | Figures                                   |
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
 | ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies, each round of the search one staircase run at each vctrl (design notes, note 9.1) | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
-| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5, then the model fitted from those runs from the same start | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
+| ring_band_mismatch | the ring band bench's staircases at tt for seeds 1 to 10, a threshold shift of 15 mV sigma drawn for every transistor of the ring and the bias, each seed starting from the bands of the search without draws | cover_margin_pct (least over the seeds) |
+| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window, the injection-path mismatch run over ten seeds beside it, then the model fitted from those runs from the same start | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
 | model      | the corner's chain, shared with the loop bench: every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, side_errors, bench_cpu_s, bench_wall_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 
@@ -363,4 +398,4 @@ The loop bench asked for the corner's chain first at every corner in that run, s
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 5848665). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 5848665). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
