@@ -880,3 +880,21 @@ and its fix. All runs named are schematic simulations.
     only the operating point and the 0.35 V point that the loop takes, at a
     2 ps largest step, for seed 0 as for the others. Seeds 2 and 7 then ran
     at ff (standalone runs, schematic).
+
+11. Doubled wire loads
+----------------------
+
+11.1 Free runs of the injection deck still settling (open)
+    With every wire load doubled (make wire_double at commit 699a31f) two
+    free runs of the injection deck read windows from 3.4 to 4.9 ns and
+    from 4.9 to 6.4 ns further apart than the 0.03 % they must agree
+    within: the held runs' free run of ratio 7.5 at ff (-0.0304 %) and the
+    mismatch run's first free run at ss (-0.0341 %). At ff the swept
+    correction then stood in for the held fit. Its null lies 0.17 of a
+    cycle from the held runs' null at 1x and its g'(0) is 0.073, so t_align
+    read -38.5 ps, model_agreement 28.4 % against 20 % and jitter_5g 3.06
+    ps. At ss the loop bench stopped after its closed run had locked. The
+    ring is slower to settle with the doubled loads, as at ss at 1x (note
+    4.14). Later windows for these free runs where the two disagree are the
+    next attempt, not made yet, and the findings stay open in
+    ``signoff/pending``.

@@ -486,7 +486,7 @@ def spurs_with_mismatch(nominal, seeds, output, slope, target):
         common.note(f"mismatch seed {seed.seed}: side difference {seed.side:+.5f} rad (fit leaves "
                     f"{seed.spread:.5f} cycles), t_align {seed.t_align * 1e12:+.2f} ps, static PFD error "
                     f"{seed.pfd_error * 1e12:+.2f} ps, pump up {seed.i_up * 1e6:.3f} uA, down {seed.i_dn * 1e6:.3f} uA, "
-                    f"duty {seed.duty * 100:.2f} %, ref2 {seed.ref2_delay * 1e12:.2f} ps, fdiv "
+                    f"duty {seed.duty * 100:.2f} %, ref2 {seed.ref2_delay * 1e12:.2f} ps, divider clock "
                     f"{seed.clock_delay * 1e12:.2f} ps, centre {seed.centre * 1e12:.2f} ps, null {seed.null:.4f}")
     summary = mismatch_path.summarise(nominal, seeds)
     half = mismatch_path.half_amplitude(output.half_rad, summary.side, slope)

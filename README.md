@@ -42,12 +42,12 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit @@COMMIT@@ on a clean clone unless another run is named. That run gave every figure of the CI run of commit 5848665 again, so the sections that name the earlier run hold for both.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit 8ec7eb0 on a clean clone unless another run is named. That run gave every figure of the CI run of commit 5848665 again, so the sections that name the earlier run hold for both.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
 | band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.91 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
-| band_cover_mismatch | >= 0 %, ten seeds at tt    | least @@BCM@@ % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
+| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.30 % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
 | lock                | locked at 7.5, every corner | locked at tt, ss and ff, the integrator and the PFD error checked | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
@@ -56,8 +56,8 @@ Every row of the specification is listed below with its limit, its present figur
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
 | jitter_5g           | <= 3.5 ps rms              | 1.15 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
 | jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.24 ps at ff | model bench, CI             | model estimate |
-| spur_half_ref       | <= -35 dBc                 | @@HALF@@ dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
-| spur_ref            | <= -35 dBc                 | @@REF@@ dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
+| spur_half_ref       | <= -35 dBc                 | -56.0 / -53.6 / -51.2 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | -39.3 / -43.1 / -37.8 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
@@ -66,7 +66,7 @@ Every row of the specification is listed below with its limit, its present figur
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
 | half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.00 dB at tt / ss / ff | model bench, CI                    | model estimate |
-| duty_error (stretch) | <= 2 %                    | @@DUTY@@ % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
+| duty_error (stretch) | <= 2 %                    | 2.73 / 3.33 / 2.23 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
 
 ### 2.1 Loop bench
 
@@ -181,6 +181,8 @@ These items of the analog design are still open, outside the rows.
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
+| free runs at doubled wire loads        | the injection deck's free runs still settle past their 0.03 % agreement at ff and ss with every wire load doubled, so the sweep stands in at ff (model_agreement 28.4 % there) and the loop bench stops at ss (section 2.7, `signoff/pending`, wire_double_free_runs) | 11.1 |
+| CI's CPU                               | 147.4 minutes against 150, with no room for the flow bench (section 4.7, `signoff/pending`, ci_cpu) | - |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
@@ -209,17 +211,51 @@ The loop bench takes the spurs and the duty cycle of clk_out from its lock windo
 
 The injection-path mismatch run goes on beside the closed run at every corner. Seeds 1 to 10 draw a threshold shift of 15 mV sigma for every transistor of refdiv2, injgen, ring cell 1, the output buffers (clk_out's, the divider's and the copy in the ref2 path) and, in the pump bench, the charge pump and its bias cell, one draw a placed instance (design notes, note 10.1). Each seed runs the free ring, which gives its frequency, the delay to the divider clock and the output buffer's duty cycle, then moves vctrl by the seed's frequency shift at the chain's oscillator gain, as the tracking loop would, and runs the injection path for five pulses from the null without mismatch. With the chain's g'(0), every pulse gives the null and the side difference of the correction at equal phase of the reference grid. The pump bench's 0.35 V point gives the seed's static PFD error. Each figure is taken against seed 0, the same runs without mismatch (notes 10.2 to 10.4 and 10.6).
 
-The worst seed is added to the lock window's own lines at the worst phase. A side difference D makes the locked phase alternate, and the steps then differ by 2 D / (2 - g'), which puts that difference over pi of peak deviation at f_ref/2. A move dt of the static offset (the PFD error less t_align) moves the steady correction by 2 pi g' dt f_o, and the f_ref line by 2 g' dt f_o of peak deviation. The duty error is the lock window's plus the worst seed's move of the buffer's duty cycle. The table below gives the figures of the CI run of commit @@COMMIT@@ (schematic).
+The worst seed is added to the lock window's own lines at the worst phase. A side difference D makes the locked phase alternate, and the steps then differ by 2 D / (2 - g'), which puts that difference over pi of peak deviation at f_ref/2. A move dt of the static offset (the PFD error less t_align) moves the steady correction by 2 pi g' dt f_o, and the f_ref line by 2 g' dt f_o of peak deviation. The duty error is the lock window's plus the worst seed's move of the buffer's duty cycle. The table below gives the figures of the CI run of commit 8ec7eb0 (schematic).
 
 | Figure                                            | tt        | ss        | ff        |
 |---------------------------------------------------|-----------|-----------|-----------|
-@@TABLE@@
+| spur at f_ref/2 in the lock window (loop_spur_half_dbc) | -67.0 | -79.5 | -64.1 |
+| spur at f_ref in the lock window (loop_spur_ref_dbc) | -41.6 | -54.9 | -40.5 |
+| largest other line of the fit's residual (spur_floor_dbc) | -86.0 | -72.3 | -83.9 |
+| spur move with the parabola left out (spur_trend_db) | 0.01 | 1.48 | 0.01 |
+| duty error in the lock window (loop_duty_error_pct) | 1.03 % | 1.28 % | 0.83 % |
+| worst side difference against seed 0 (mismatch_side_rad), seed | 0.0068 rad, 7 | 0.0118 rad, 7 | 0.0119 rad, 7 |
+| worst move of the static offset (mismatch_offset_ps), seed | 4.18 ps, 4 | 11.38 ps, 5 | 3.54 ps, 7 |
+| sigma of t_align over the seeds (mismatch_t_align_sigma_ps) | 1.52 ps | 3.15 ps | 2.23 ps |
+| sigma of the pump current at 0.35 V (mismatch_pump_sigma_pct) | 5.9 % | 5.0 % | 6.6 % |
+| worst move of the buffer's duty cycle (mismatch_duty_pct) | 1.69 % | 2.05 % | 1.40 % |
+| spur_half_dbc (row spur_half_ref, -35 dBc) | -56.0 | -53.6 | -51.2 |
+| spur_ref_dbc (row spur_ref, -35 dBc) | -39.3 | -43.1 | -37.8 |
+| duty_error_pct (stretch row duty_error, 2 %) | 2.73 % | 3.33 % | 2.23 % |
 
-The spur rows are met at every corner, by @@MARGIN@@ dB at least (spur_ref at ff). At ss the lock window's f_ref/2 line lies below its floor (the settling left in the window, spur_trend_db @@SSTREND@@ dB), so the figure there is a bound. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 2.0 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, through the bias cell's small amplifier devices, and the band search takes it back.
+The spur rows are met at every corner, by 2.8 dB at least (spur_ref at ff). At ss the lock window's f_ref/2 line lies below its floor (the settling left in the window, spur_trend_db 1.48 dB), so the figure there is a bound. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 2.1 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, through the bias cell's small amplifier devices, and the band search takes it back.
 
 ### 2.7 Doubled wire loads
 
-@@WIRE@@
+Nothing analog is drawn, so doubling every wire load stands in for the layout's parasitics. `make wire_double` ran every bench at tt, ss and ff with wire_scale = 2 (commit 699a31f, whose code is that of commit 8ec7eb0), and `doc/wire_double.csv` holds every row's figure and margin at 1x (the CI run of commit 8ec7eb0) and 2x, with the move as a share of the 1x margin. All figures are schematic or model figures as in the results table. The rows below moved by more than a tenth of their margin.
+
+| Row                | Point     | 1x            | 2x            | Margin, 1x to 2x   |
+|--------------------|-----------|---------------|---------------|--------------------|
+| band_cover         | tt -40 °C | 12.91 %       | 11.42 %       | 12.91 to 11.42 %   |
+| band_cover         | tt 125 °C | 6.85 %        | 8.06 %        | 6.85 to 8.06 %     |
+| band_cover         | ss 125 °C | 3.21 %        | 3.68 %        | 3.21 to 3.68 %     |
+| band_cover         | ff -40 °C | 13.07 %       | 15.14 %       | 13.07 to 15.14 %   |
+| model_agreement    | tt        | 7.5 %         | 3.5 %         | 12.5 to 16.5 %     |
+| model_agreement    | ff        | 16.3 %        | 28.4 %        | 3.7 to -8.4 %, fails |
+| jitter_5g          | ff        | 1.05 ps       | 3.06 ps       | 2.45 to 0.44 ps    |
+| jitter_4g69        | ff        | 1.24 ps       | 2.21 ps       | 2.76 to 1.79 ps    |
+| spur_half_ref      | ff        | -51.2 dBc     | -60.4 dBc     | 16.2 to 25.4 dB    |
+| spur_ref           | tt        | -39.3 dBc     | -38.7 dBc     | 4.3 to 3.7 dB      |
+| spur_ref           | ff        | -37.8 dBc     | -44.6 dBc     | 2.8 to 9.6 dB      |
+| jitter_5g_stretch (stretch) | ff | 1.05 ps    | 3.06 ps       | 1.95 to -0.06 ps, fails |
+| half_integral_gain (stretch) | tt, ss, ff | 3.48, 3.30, 3.00 dB | 3.62, 3.21, 1.73 dB | ff fails |
+| duty_error (stretch) | tt, ff  | 2.73, 2.23 %  | 3.27, 2.69 %  | missed at both     |
+
+Every other row moved by less than a tenth of its margin: band_cover at ss -40 °C and ff 125 °C, band_cover_mismatch (7.30 to 6.77 %), the lock rows, cold_start, jitter_5g and jitter_4g69 at tt and ss, spur_half_ref at tt, and power (1.625 to 1.624 mW). The logic rows do not see wire loads.
+
+Twice at 2x a free run of the injection deck was still settling against the 0.03 % agreement of its two windows, and these are the findings (design notes, note 11.1, `signoff/pending`, wire_double_free_runs). At ff the held runs of ratio 7.5 stopped at -0.0304 %, so the sweep's correction stood in. Its null lies 0.17 of a cycle from the held runs' (0.395 against 0.570 at 1x), and its g'(0) is 0.073, which gives the failing model_agreement, the jitter at ff and the lower f_ref spur. At ss the closed loop locked at 2x (with the operating point and release fallbacks of notes 4.15 and 1.11), but the mismatch run's first free run then stopped at -0.0341 %, so the loop bench gave no figure and lock, model_agreement, the spurs and duty_error at ss have none at 2x.
+
 
 ### 2.8 Crossings
 
@@ -230,7 +266,7 @@ Each block bench and the ring band bench ran once at the four crossings of the r
 | slow and cold                    | ss, -40 °C, 0.665 V, 1.2              | 35 of 35                 | 6.17 %             |
 | fast and hot at low supply       | ff, 125 °C, 0.665 V, 0.8              | 34 of 35                 | 7.24 %             |
 | ss devices, fast passives        | ss, 125 °C, 0.665 V, 0.8              | 35 of 35                 | 1.85 %             |
-| ff devices, slow passives        | ff, -40 °C, 0.735 V, 1.2              | 33 of 34, the alignment bench stopped | 26.72 % |
+| ff devices, slow passives        | ff, -40 °C, 0.735 V, 1.2              | 34 of 35, the alignment bench stopped | 26.72 % |
 
 Fast and hot at low supply, pw code 0's pulses stay below half of vdd on the switch gates (peaks 0.244 and 0.323 V against 0.3325 V), as at ff 125 °C before the 2-fin switches. Code 1 reaches 0.85 of vdd, and the code rule keeps codes 3 to 7, so this stays listed (`signoff/pending`, crossing_code0). With ff devices and slow passives the alignment bench stopped, since its band search ran too short for a first band near 3.8 GHz. The search now runs longer (design notes, note 3.6), and the bench then read t_align of -2.71 ps there (standalone run, schematic). Slow and cold, the output buffer's duty cycle at 5.0 GHz was 48.4 % and the bias cell's vctrl settling 1.59 us against the 1.64 us before the first search count, both within their targets. The ring band bench's least margin, 1.85 % with ss devices and fast passives at 125 °C, stays above zero.
 
@@ -297,6 +333,8 @@ Every whole-top run starts from an operating point solved with vctrl held at its
 | PFD error            | the mean of fdiv less ref2 lies within the model's equilibrium error (the pump's offset) by at most the tolerance: the error whose closing moves the ring's static phase far enough to shift the correction, at the held runs' g'(0), by half the lock range |
 
 The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the held runs did not settle and the sweep stands in (held_fit 0), it is read against the sweep's null.
+
+The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds goes on beside the closed run, in threads of the same process, from the chain's band, code, null and g'(0). Section 2.6 gives both methods and the formula that adds the worst seed.
 
 ### 4.2 Model bench
 
@@ -387,14 +425,14 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 5848665 with an empty HOME, on this 8-core machine, used 90.6 minutes of CPU (90 min 13 s user, 23 s system) and 32.2 minutes of wall time, within the 130 minutes that leave room for the spur, mismatch and flow benches. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 8ec7eb0 with an empty HOME, alone on this 8-core machine, used 147.4 minutes of CPU (146 min 48 s user, 34 s system) and 39.2 minutes of wall time. That is under the 150-minute bound by 2.6 minutes only, and leaves no room for the flow bench (`signoff/pending`, ci_cpu). The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started.
 
 | Bench      | tt    | ss    | ff    | Sum (min) |
 |------------|-------|-------|-------|-----------|
-| loop       | 1643  | 1257  | 1823  | 78.7      |
-| model      | 49    | 47    | 59    | 2.6       |
+| loop       | 2512  | 2047  | 2751  | 121.8     |
+| model      | 58    | 56    | 63    | 3.0       |
 
-The loop bench asked for the corner's chain first at every corner in that run, so its figures hold the chain (staircases, pump and PFD reset, three held-run sets and the cold start), and the model bench's only its noise estimates and model runs. The two together took 81.3 minutes, against 131.1 minutes in the CI run of commit 314d28e (143.9 minutes in all), where each ran the chain itself. The loop bench's closed run took 314, 300 and 385 s of CPU (loop_cpu_s), against 458, 472 and 579 s, since it now covers 34 periods of settling rather than 44 and the stronger injection at tt settles in 19 ns. The ring band bench in staircase rounds (design notes, note 9.1), the logic bench, the set-up and the tests took the other 9.3 minutes. On a 2-core machine 91 minutes of CPU needs about 46 minutes of wall time, under the 120-minute landing limit.
+The loop bench holds the corner's chain (it asked for it first at every corner), the closed run (loop_cpu_s 390, 368 and 487 s) and the injection-path mismatch run beside it. Against the CI run of commit 5848665 (1643, 1257 and 1823 s, closed runs of 314, 300 and 385 s) the loop bench took 43.1 minutes more. About 8.5 minutes a corner of that is the mismatch run (510 s at tt on its own, standalone), and the closed run took a quarter more CPU with the mismatch runs beside it. The ring band bench, the ring band mismatch bench (656 s at tt, standalone), the logic bench, the set-up and the tests took the other 22.6 minutes. On a 2-core machine 147 minutes of CPU needs about 74 minutes of wall time, under the 120-minute landing limit. An earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes, so the figure moves with the machine's load.
 
 ## 5. Documents
 
