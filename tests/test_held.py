@@ -43,3 +43,13 @@ def test_ring_phase_garbled_fails(line, instant):
     ring = held.Free(vctrl=0.35, period=PERIOD, line=line, first_ref=2.0e-9, first_side="a")
     with pytest.raises(common.BenchError):
         held.ring_phase(ring, instant)
+
+
+def test_late_free_run_reads_later_windows():
+    from gumlock.bench import common, held
+    assert held.LATE_PULSES == held.FREE_PULSES + 2
+    for early, late in zip(held.FREE_WINDOWS, held.LATE_WINDOWS):
+        assert late - early == pytest.approx(2 / common.F_REF)
+    # the late run stops 0.6 of a reference period after its last window opens
+    stop = held.START + (held.LATE_PULSES + 0.6) / common.F_REF
+    assert held.LATE_WINDOWS[-1] < stop

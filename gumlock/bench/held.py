@@ -22,6 +22,11 @@ STEP = "4p"                 # largest step, 50 a period at 5 GHz, as the whole t
 FREE_PULSES = 2             # the free run stops (FREE_PULSES + 0.6) reference periods after START
 FREE_WINDOWS = (3.4e-9, 4.9e-9, 6.4e-9)
 FREE_AGREEMENT = 3e-4       # two windows of the free run, relative
+# A free run whose windows disagree runs again two reference periods longer
+# and is read 3.2 ns later. With every wire load doubled the ring still
+# settled past the agreement at ff and ss (design notes, note 11.1).
+LATE_PULSES = FREE_PULSES + 2
+LATE_WINDOWS = tuple(window + 2 / common.F_REF for window in FREE_WINDOWS)
 SLOPE_PLAN = 0.125          # a slope on the correction's sides, which sets the detunings
 FREE_RUNS = 3               # free runs to bring a run to its detuning
 DETUNING_TOLERANCE = 0.002  # cycles a pulse, 0.03 % of the ring frequency at ratio 7.5
@@ -96,20 +101,24 @@ def free_run(ctx, band, code, ratio_m, vctrl, name, divider):
     period and its edges near the first pulse, and the side and reference
     edge of the first pulse."""
     steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
-    body = common.from_state(ctx, name, injection.deck(band, vctrl, code, steer, FREE_PULSES, ratio_m, divider, START,
-                                                       BASE_DELAY, inject=False, step=STEP),
-                             injection.LEFT_OUT, injection.KICK)
-    folder, _ = common.run_transient(ctx, name, body)
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time = wave["time"]
     vdd = ctx.corner.vdd
     target = common.RATIOS[ratio_m] * common.F_REF
-    ring = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], "rise")
-    ring = ring[np.concatenate(([True], np.diff(ring) > 0.5 / target))]
-    try:
-        frequency = measure.settled_frequency(ring, FREE_WINDOWS, FREE_AGREEMENT)
-    except measure.MeasureError as error:
-        raise common.BenchError(f"{name}: {error}") from None
+    for pulses, windows, run_name in ((FREE_PULSES, FREE_WINDOWS, name), (LATE_PULSES, LATE_WINDOWS, f"{name}_late")):
+        body = common.from_state(ctx, run_name, injection.deck(band, vctrl, code, steer, pulses, ratio_m, divider,
+                                                               START, BASE_DELAY, inject=False, step=STEP),
+                                 injection.LEFT_OUT, injection.KICK)
+        folder, _ = common.run_transient(ctx, run_name, body)
+        wave = measure.read_wrdata(folder / "wave.txt")
+        time = wave["time"]
+        ring = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], "rise")
+        ring = ring[np.concatenate(([True], np.diff(ring) > 0.5 / target))]
+        try:
+            frequency = measure.settled_frequency(ring, windows, FREE_AGREEMENT)
+            break
+        except measure.MeasureError as error:
+            if pulses == LATE_PULSES or "not settled" not in str(error):
+                raise common.BenchError(f"{run_name}: {error}") from None
+            common.note(f"{run_name}: {error}; run again {LATE_PULSES - FREE_PULSES} reference periods longer")
     near = ring[(ring > START - 1.0e-9) & (ring < START + 1.0e-9)]
     if near.size < 4:
         raise common.BenchError(f"{name}: {near.size} ring edges near the first pulse")
