@@ -895,6 +895,21 @@ and its fix. All runs named are schematic simulations.
     read -38.5 ps, model_agreement 28.4 % against 20 % and jitter_5g 3.06
     ps. At ss the loop bench stopped after its closed run had locked. The
     ring is slower to settle with the doubled loads, as at ss at 1x (note
-    4.14). Later windows for these free runs where the two disagree are the
-    next attempt, not made yet, and the findings stay open in
-    ``signoff/pending``.
+    4.14). A free run whose windows disagree now runs again two reference
+    periods longer and is read 3.2 ns later. At the corners' own wire loads
+    every free run agreed at the first try in CI, so those runs are
+    unchanged. Run again at commit 07dee6d, ss and ff locked at 2x with
+    model_agreement of 4.6 and 9.1 %. At ff the held fit of ratio 7.5 then
+    stood but gave the model no stable lock, as at 1x (note 6.10), and
+    the sweep's g'(0) of 0.073 gives jitter_5g 3.06 ps, which stays open.
+
+10.7 t_align wrapped by a ring period
+    The mismatch run's t_align leaves out the divider's clock to fdiv and
+    is wrapped into one ring period. At ss with every wire load doubled it
+    lay near the end of that range, one seed's wrapped to the other end,
+    and the summary read a move of 216 ps and a spur_ref of -22.8 dBc
+    (make wire_double, ss at commit 07dee6d). The summary now takes every
+    seed within half a period of seed 0 before it picks the worst. From
+    that run's printed seeds it gives 12.5 ps and -43.6 dBc. At the
+    corners' own wire loads the seeds lay within 5 ps of seed 0 and are
+    unchanged.

@@ -139,12 +139,12 @@ def test_summarise_picks_worst_in_both_orders():
     seeds = [seed(1, side=0.004, t_align=2e-12, duty=0.512), seed(2, side=-0.006, pfd_error=-3e-12, duty=0.505),
              seed(3, side=0.002, t_align=-1e-12, current=15e-6, duty=0.51)]
     for order in (seeds, seeds[::-1]):
-        found = path.summarise(nominal, order)
+        found = path.summarise(nominal, order, T_RING)
         assert found.side_seed == 2 and found.side == pytest.approx(-0.007)
         assert found.offset_seed == 2 and found.offset == pytest.approx(-3e-12)
         assert found.duty_seed == 2 and found.duty == pytest.approx(-0.005)
     with pytest.raises(PathError):
-        path.summarise(nominal, seeds[:1])
+        path.summarise(nominal, seeds[:1], T_RING)
 
 
 def test_spurs_with_mismatch_prints_rows(capsys, monkeypatch):
@@ -175,3 +175,15 @@ def test_pump_deck_holds_the_mid_point_only():
     assert deck.rstrip().endswith(f"echo {spice.DONE}\n.endc")
     assert deck.count(".control") == 1 and "\nop\n" in deck
     assert "tran 2p 10n 0 2p" in deck and "0 10p" not in deck
+
+
+def test_summarise_wraps_t_align_by_a_ring_period():
+    # seed 1's t_align wrapped to the other end of the period: 2 ps from seed 0, not a period
+    nominal = seed(0, t_align=100e-12)
+    seeds = [seed(1, t_align=100e-12 + 2e-12 - T_RING), seed(2, t_align=99e-12)]
+    for order in (seeds, seeds[::-1]):
+        found = path.summarise(nominal, order, T_RING)
+        assert found.offset == pytest.approx(-2e-12, abs=1e-15) and found.offset_seed == 1
+        assert found.t_align_sigma == pytest.approx(np.std([102e-12, 99e-12], ddof=1), abs=1e-15)
+    with pytest.raises(PathError):
+        path.summarise(nominal, seeds, 0.0)

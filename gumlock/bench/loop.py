@@ -488,7 +488,7 @@ def spurs_with_mismatch(nominal, seeds, output, slope, target):
                     f"{seed.pfd_error * 1e12:+.2f} ps, pump up {seed.i_up * 1e6:.3f} uA, down {seed.i_dn * 1e6:.3f} uA, "
                     f"duty {seed.duty * 100:.2f} %, ref2 {seed.ref2_delay * 1e12:.2f} ps, divider clock "
                     f"{seed.clock_delay * 1e12:.2f} ps, centre {seed.centre * 1e12:.2f} ps, null {seed.null:.4f}")
-    summary = mismatch_path.summarise(nominal, seeds)
+    summary = mismatch_path.summarise(nominal, seeds, 1 / target)
     half = mismatch_path.half_amplitude(output.half_rad, summary.side, slope)
     ref = mismatch_path.ref_amplitude(output.ref_rad, summary.offset, slope, target)
     common.figure("mismatch_side_rad", abs(summary.side))

@@ -331,13 +331,22 @@ class Summary:
     duty_seed: int
 
 
-def summarise(nominal, seeds):
+def summarise(nominal, seeds, period):
+    """The worst seeds against seed 0. t_align is wrapped into one ring
+    period, so each seed's offset is taken within half a period of seed
+    0's before the worst is picked."""
     if len(seeds) < 2:
         raise PathError(f"{len(seeds)} seeds, at least two needed")
+    if not period > 0:
+        raise PathError(f"ring period {period!r}")
+
+    def near(value):
+        return nominal.offset + ((value - nominal.offset) / period + 0.5) % 1.0 * period - 0.5 * period
+
     side_index, side = worst_shift([seed.side for seed in seeds], nominal.side)
-    offset_index, offset = worst_shift([seed.offset for seed in seeds], nominal.offset)
+    offset_index, offset = worst_shift([near(seed.offset) for seed in seeds], nominal.offset)
     duty_index, duty = worst_shift([seed.duty for seed in seeds], nominal.duty)
     pump = np.array([0.5 * (seed.i_up + seed.i_dn) for seed in seeds])
     return Summary(side, seeds[side_index].seed, offset, seeds[offset_index].seed,
-                   float(np.std([seed.t_align for seed in seeds], ddof=1)),
+                   float(np.std([seed.pfd_error - near(seed.offset) for seed in seeds], ddof=1)),
                    float(np.std(pump, ddof=1) / np.mean(pump)), duty, seeds[duty_index].seed)

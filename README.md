@@ -181,7 +181,7 @@ These items of the analog design are still open, outside the rows.
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
-| free runs at doubled wire loads        | the injection deck's free runs still settle past their 0.03 % agreement at ff and ss with every wire load doubled, so the sweep stands in at ff (model_agreement 28.4 % there) and the loop bench stops at ss (section 2.7, `signoff/pending`, wire_double_free_runs) | 11.1 |
+| jitter at doubled wire loads           | at ff the model takes the sweep at 7.5 (g'(0) 0.073), which gives jitter_5g 3.06 ps against 3.5 and the stretch rows missed (section 2.7, `signoff/pending`, wire_double_jitter) | 11.1 |
 | CI's CPU                               | 147.4 minutes against 150, with no room for the flow bench (section 4.7, `signoff/pending`, ci_cpu) | - |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
@@ -233,7 +233,7 @@ The spur rows are met at every corner, by 2.8 dB at least (spur_ref at ff). At s
 
 ### 2.7 Doubled wire loads
 
-Nothing analog is drawn, so doubling every wire load stands in for the layout's parasitics. `make wire_double` ran every bench at tt, ss and ff with wire_scale = 2 (commit 699a31f, whose code is that of commit 8ec7eb0), and `doc/wire_double.csv` holds every row's figure and margin at 1x (the CI run of commit 8ec7eb0) and 2x, with the move as a share of the 1x margin. All figures are schematic or model figures as in the results table. The rows below moved by more than a tenth of their margin.
+Nothing analog is drawn, so doubling every wire load stands in for the layout's parasitics. `make wire_double` ran every bench with wire_scale = 2 at tt (commit 699a31f, whose code is that of commit 8ec7eb0), and ss and ff were run again in the same way at commit 07dee6d, after the mends of design notes 11.1, 4.15 and 1.11. `doc/wire_double.csv` holds every row's figure and margin at 1x (the CI run of commit 8ec7eb0) and 2x, with the move as a share of the 1x margin. All figures are schematic or model figures as in the results table. The rows below moved by more than a tenth of their margin.
 
 | Row                | Point     | 1x            | 2x            | Margin, 1x to 2x   |
 |--------------------|-----------|---------------|---------------|--------------------|
@@ -241,21 +241,19 @@ Nothing analog is drawn, so doubling every wire load stands in for the layout's 
 | band_cover         | tt 125 °C | 6.85 %        | 8.06 %        | 6.85 to 8.06 %     |
 | band_cover         | ss 125 °C | 3.21 %        | 3.68 %        | 3.21 to 3.68 %     |
 | band_cover         | ff -40 °C | 13.07 %       | 15.14 %       | 13.07 to 15.14 %   |
-| model_agreement    | tt        | 7.5 %         | 3.5 %         | 12.5 to 16.5 %     |
-| model_agreement    | ff        | 16.3 %        | 28.4 %        | 3.7 to -8.4 %, fails |
+| model_agreement    | tt, ss, ff | 7.5, 11.6, 16.3 % | 3.5, 4.6, 9.1 % | 12.5 to 16.5, 8.4 to 15.4, 3.7 to 10.9 % |
 | jitter_5g          | ff        | 1.05 ps       | 3.06 ps       | 2.45 to 0.44 ps    |
 | jitter_4g69        | ff        | 1.24 ps       | 2.21 ps       | 2.76 to 1.79 ps    |
-| spur_half_ref      | ff        | -51.2 dBc     | -60.4 dBc     | 16.2 to 25.4 dB    |
+| spur_half_ref      | ss        | -53.6 dBc     | -59.4 dBc     | 18.6 to 24.4 dB    |
 | spur_ref           | tt        | -39.3 dBc     | -38.7 dBc     | 4.3 to 3.7 dB      |
-| spur_ref           | ff        | -37.8 dBc     | -44.6 dBc     | 2.8 to 9.6 dB      |
+| spur_ref           | ss        | -43.1 dBc     | -22.8 dBc as printed, -43.6 dBc with t_align unwrapped | 8.1 to -12.2 dB as printed, 8.6 dB unwrapped |
 | jitter_5g_stretch (stretch) | ff | 1.05 ps    | 3.06 ps       | 1.95 to -0.06 ps, fails |
 | half_integral_gain (stretch) | tt, ss, ff | 3.48, 3.30, 3.00 dB | 3.62, 3.21, 1.73 dB | ff fails |
-| duty_error (stretch) | tt, ff  | 2.73, 2.23 %  | 3.27, 2.69 %  | missed at both     |
+| duty_error (stretch) | tt, ss, ff | 2.73, 3.33, 2.23 % | 3.27, 3.97, 2.69 % | missed at all |
 
-Every other row moved by less than a tenth of its margin: band_cover at ss -40 °C and ff 125 °C, band_cover_mismatch (7.30 to 6.77 %), the lock rows, cold_start, jitter_5g and jitter_4g69 at tt and ss, spur_half_ref at tt, and power (1.625 to 1.624 mW). The logic rows do not see wire loads.
+Every other row moved by less than a tenth of its margin: band_cover at ss -40 °C and ff 125 °C, band_cover_mismatch (7.30 to 6.77 %), the lock rows (locked at 2x at tt, ss and ff), cold_start, jitter_5g and jitter_4g69 at tt and ss, the spur rows at ff and spur_half_ref at tt, and power (1.625 to 1.624 mW). The logic rows do not see wire loads.
 
-Twice at 2x a free run of the injection deck was still settling against the 0.03 % agreement of its two windows, and these are the findings (design notes, note 11.1, `signoff/pending`, wire_double_free_runs). At ff the held runs of ratio 7.5 stopped at -0.0304 %, so the sweep's correction stood in. Its null lies 0.17 of a cycle from the held runs' (0.395 against 0.570 at 1x), and its g'(0) is 0.073, which gives the failing model_agreement, the jitter at ff and the lower f_ref spur. At ss the closed loop locked at 2x (with the operating point and release fallbacks of notes 4.15 and 1.11), but the mismatch run's first free run then stopped at -0.0341 %, so the loop bench gave no figure and lock, model_agreement, the spurs and duty_error at ss have none at 2x.
-
+At ss the printed spur_ref of -22.8 dBc is a fault of the mismatch run's summary, not of the design: one seed's t_align (less the divider's clock to fdiv, which sits near the end of its one-period range there) wrapped by a ring period, and the summary read a move of 216 ps. The summary now takes each seed within half a period of seed 0 (design notes, note 10.7), and with it the run's printed seeds give a worst move of 12.5 ps and -43.6 dBc (recomputed from that run's log, not run again). At ff the model's row figures come from the sweep, since the held fit of ratio 7.5 gives the model no stable lock there, as at 1x (`signoff/pending`, held_fit), and the sweep's g'(0) of 0.073 gives jitter_5g 3.06 ps and half_integral_gain 1.73 dB (`signoff/pending`, wire_double_jitter).
 
 ### 2.8 Crossings
 
