@@ -252,9 +252,9 @@ and its fix. All runs named are schematic simulations.
     The alignment bench's band search times five rising ring edges from
     1.6 ns, in runs of 2.8 ns, from a first band chosen by the supply. At
     ff devices with passives at 1.2 (-40 C, 0.735 V, make crossings) that
-    band ran near 3.8 GHz, every search run held too few edges and the
+    band ran near 3.2 GHz, every search run held too few edges and the
     bench stopped. The search runs now last 3.4 ns, which holds five edges
-    down to 2.9 GHz. At that crossing the bench then read t_align of
+    down to about 2.8 GHz. At that crossing the bench then read t_align of
     -2.71 ps (standalone run, schematic).
 
 4. Simulation
@@ -847,7 +847,7 @@ and its fix. All runs named are schematic simulations.
     second read -0.015 %).
 
 10.3 Slope of a short pull-in
-    A line through the correction of each seed's pull-in (eight pulses
+    A line through the correction of each seed's pull-in (sixteen pulses
     from 0.06 of a cycle off) read g' of 0.137 and 0.247 for seeds 0 and 1,
     and their nulls 0.08 of a cycle apart. The correction is flat about its
     null (note 1.9), so a short pull-in does not fix the slope. The slope is

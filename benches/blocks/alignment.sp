@@ -111,8 +111,8 @@ Cinj_b    inj_b     0 {1f*wire_scale}
 * Band at vctrl 0.35 V
 * ----------------------------------------------------------------------------
 * Each search run lasts 3.4 ns, so that five rising edges after 1.6 ns come
-* down to 2.9 GHz. Runs of 2.8 ns held too few at ff devices with passives
-* at 1.2, where the first band ran near 3.8 GHz.
+* down to about 2.8 GHz. Runs of 2.8 ns held too few at ff devices with passives
+* at 1.2, where the first band ran near 3.2 GHz.
 set runs = 0
 while $runs lt 5
   if $runs gt 0

@@ -229,7 +229,7 @@ The worst seed is added to the lock window's own lines at the worst phase. A sid
 | spur_ref_dbc (row spur_ref, -35 dBc) | -39.3 | -43.1 | -37.8 |
 | duty_error_pct (stretch row duty_error, 2 %) | 2.73 % | 3.33 % | 2.23 % |
 
-The spur rows are met at every corner, by 2.8 dB at least (spur_ref at ff). At ss the lock window's f_ref/2 line lies below its floor (the settling left in the window, spur_trend_db 1.48 dB), so the figure there is a bound. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 2.1 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, through the bias cell's small amplifier devices, and the band search takes it back.
+The spur rows are met at every corner, by 2.8 dB at least (spur_ref at ff). At ss the lock window's f_ref/2 line lies below its floor (the settling left in the window, spur_trend_db 1.48 dB), so the figure there is a bound. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 2.1 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, and the band search takes it back. The bias cell's small amplifier devices are the likely cause, which was not isolated.
 
 ### 2.7 Doubled wire loads
 
@@ -266,7 +266,7 @@ Each block bench and the ring band bench ran once at the four crossings of the r
 | ss devices, fast passives        | ss, 125 °C, 0.665 V, 0.8              | 35 of 35                 | 1.85 %             |
 | ff devices, slow passives        | ff, -40 °C, 0.735 V, 1.2              | 34 of 35, the alignment bench stopped | 26.72 % |
 
-Fast and hot at low supply, pw code 0's pulses stay below half of vdd on the switch gates (peaks 0.244 and 0.323 V against 0.3325 V), as at ff 125 °C before the 2-fin switches. Code 1 reaches 0.85 of vdd, and the code rule keeps codes 3 to 7, so this stays listed (`signoff/pending`, crossing_code0). With ff devices and slow passives the alignment bench stopped, since its band search ran too short for a first band near 3.8 GHz. The search now runs longer (design notes, note 3.6), and the bench then read t_align of -2.71 ps there (standalone run, schematic). Slow and cold, the output buffer's duty cycle at 5.0 GHz was 48.4 % and the bias cell's vctrl settling 1.59 us against the 1.64 us before the first search count, both within their targets. The ring band bench's least margin, 1.85 % with ss devices and fast passives at 125 °C, stays above zero.
+Fast and hot at low supply, pw code 0's pulses stay below half of vdd on the switch gates (peaks 0.244 and 0.323 V against 0.3325 V), as at ff 125 °C before the 2-fin switches. Code 1 reaches 0.85 of vdd, and the code rule keeps codes 3 to 7, so this stays listed (`signoff/pending`, crossing_code0). With ff devices and slow passives the alignment bench stopped, since its band search ran too short for a first band near 3.2 GHz. The search now runs longer (design notes, note 3.6), and the bench then read t_align of -2.71 ps there (standalone run, schematic). Slow and cold, the output buffer's duty cycle at 5.0 GHz was 48.4 % and the bias cell's vctrl settling 1.59 us against the 1.64 us before the first search count, both within their targets. The ring band bench's least margin, 1.85 % with ss devices and fast passives at 125 °C, stays above zero.
 
 ## 3. Set-up and commands
 
