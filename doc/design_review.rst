@@ -12,7 +12,8 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases at the worst corner. A second reading of the plan and
 the specification added three cases (DR-13 to DR-15), and a review of the
 landed netlists and benches four more (DR-16 to DR-19), and a review of the
-loop at every corner seven more (DR-20 to DR-26). Each finding is listed
+loop at every corner seven more (DR-20 to DR-26), and a review of the
+spurs, mismatch and wire loads five more (DR-27 to DR-31). Each finding is listed
 below with the test or run that covers it. A test named here that does not
 exist yet is held open in ``signoff/pending`` under the name given.
 
@@ -288,3 +289,61 @@ exist yet is held open in ``signoff/pending`` under the name given.
        another corner, netlist or argument, a failure passed on, the band
        check); both benches print ``band``, ``search_band`` and ``pw_code``
        in CI; CI's CPU by bench and corner in the README.
+   * - DR-27
+     - The correction is flat about its null, and the delay-matched ref2
+       path puts the locked phase there. At ss a closed transistor run with
+       a +2 ps step of the reference recovers 41 % of the step in 24 pulses,
+       where the model's g'(0) of 0.098 gives 92 %, so the jitter rows rest
+       on a slope that the closed loop does not have.
+     - critical
+     - Not built yet. The locked phase is to sit where the correction has a
+       slope of at least 0.15 a pulse at every corner and ratio, by a
+       designed offset in the ref2 path's delay copy or by an injector whose
+       correction has slope at its null. The model and the jitter rows take
+       the slope that the closed loop shows.
+     - Open (``signoff/pending``, step_recovery and injection_slope). The
+       loop bench is to end with a +2 ps and a -2 ps step of the reference
+       and print step_recovery_plus_pct and step_recovery_minus_pct, at
+       least 85 % at every corner, with the model's shares within 10 points.
+   * - DR-28
+     - At ff the lock test's span, the PFD error's tolerance and the preset
+       come from the held fit's peak of 1.06 rad, while the model refuses
+       that fit and takes the sweep's 0.156 rad. On the sweep's peak the
+       PFD error of -23.6 ps fails a tolerance of 12.7 ps.
+     - major
+     - Not built yet. The preset, span, tolerance and slope are to come from
+       the fit that the model locks on, the span from the measured lock
+       range, the pump's offset from the PFD driving the pump, and the
+       closed run is to last until the PFD error has settled.
+     - Open (``signoff/pending``, lock_peak). The loop bench's ``locked``
+       at ff under the tolerance of the model's fit, with the PFD error's
+       trend over the last windows printed.
+   * - DR-29
+     - The spur rows' mismatch draws neither ring cells 2 to 4, the divider
+       nor the PFD, and drives the pump with ideal pulses.
+     - major
+     - Not built yet. Every device of the four cells, the divider, the PFD,
+       the bias cell and the replica is to be drawn, with the pump driven by
+       the PFD and the side difference taken at the locked phase.
+     - Open (``signoff/pending``, mismatch_path_whole). The loop bench's
+       ``mismatch_offset_ps``, ``spur_ref_dbc`` and ``spur_half_dbc`` at
+       every corner with all of these drawn.
+   * - DR-30
+     - The ring's tail current hangs on single bias devices: one device's
+       15 mV moves vtail by up to 14.3 mV, about 30 mV sigma in all.
+     - major
+     - Not built yet. The bias cell's reference amplifier, the ring's mirror
+       and the replica diode are to be repeated units at moderate gm/ID,
+       drawn in the injection-path seeds, with the bias bench loading vtail
+       with the four tails.
+     - Open (``signoff/pending``, tail_bias_match and vtail_start). A
+       ten-seed run printing vtail's sigma against 10 mV.
+   * - DR-31
+     - The model and loop benches share a pickled chain under a file lock,
+       where benches must share no results and write no cache.
+     - major
+     - Not built yet. Each bench is to run, in its own folder, the block
+       runs that its own figures need (``gumlock.bench.shared`` removed).
+     - Open (``signoff/pending``, shared_chain). No bench reads or writes
+       outside its own folder; CI's CPU table by bench and corner in the
+       README.
