@@ -291,10 +291,11 @@ exist yet is held open in ``signoff/pending`` under the name given.
        in CI; CI's CPU by bench and corner in the README.
    * - DR-27
      - The correction is flat about its null, and the delay-matched ref2
-       path puts the locked phase there. At ss a closed transistor run with
-       a +2 ps step of the reference recovers 41 % of the step in 24 pulses,
-       where the model's g'(0) of 0.098 gives 92 %, so the jitter rows rest
-       on a slope that the closed loop does not have.
+       path puts the locked phase there. At ss the review's closed transistor
+       run (schematic) with a +2 ps step of the reference recovered 41 % of
+       the step in 24 pulses, where the model's g'(0) of 0.098 gives 92 %,
+       so the jitter rows rest on a slope that the closed loop does not
+       have.
      - critical
      - Not built yet. The locked phase is to sit where the correction has a
        slope of at least 0.15 a pulse at every corner and ratio, by a
@@ -309,7 +310,8 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - At ff the lock test's span, the PFD error's tolerance and the preset
        come from the held fit's peak of 1.06 rad, while the model refuses
        that fit and takes the sweep's 0.156 rad. On the sweep's peak the
-       PFD error of -23.6 ps fails a tolerance of 12.7 ps.
+       PFD error of -23.6 ps fails a tolerance of 12.7 ps (CI run of commit
+       5848665, schematic).
      - major
      - Not built yet. The preset, span, tolerance and slope are to come from
        the fit that the model locks on, the span from the measured lock
@@ -329,8 +331,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
        ``mismatch_offset_ps``, ``spur_ref_dbc`` and ``spur_half_dbc`` at
        every corner with all of these drawn.
    * - DR-30
-     - The ring's tail current hangs on single bias devices: one device's
-       15 mV moves vtail by up to 14.3 mV, about 30 mV sigma in all.
+     - The ring's tail current hangs on single bias devices. In the
+       review's DC deck at tt (schematic) a 15 mV shift of one device moved
+       vtail by up to 14.3 mV, about 30 mV sigma in all.
      - major
      - Not built yet. The bias cell's reference amplifier, the ring's mirror
        and the replica diode are to be repeated units at moderate gm/ID,

@@ -175,7 +175,7 @@ These items of the analog design are still open, outside the rows.
 | held fit                               | the sweep's fit stands in at 7.5 at tt (a held run still drifting after 20 pulses) and at every ratio at ss (free runs' detuning drift), and for the model at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
 | span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
-| vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles a few tenths of a mV away over microseconds (`signoff/pending`, vtail_start) | 1.10 |
+| vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30, not simulated, `signoff/pending`, vtail_start) | 1.10 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
@@ -434,4 +434,4 @@ The loop bench holds the corner's chain (it asked for it first at every corner),
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 5848665). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-26 and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 5848665). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-27 to DR-31 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
