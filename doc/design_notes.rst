@@ -172,6 +172,63 @@ and its fix. All runs named are schematic simulations.
     that run's free run (offline, on the run's waveforms, schematic). At
     the corners' own wire loads the 40 ps plan is found first, as before.
 
+1.12 Locked phase in the flat part of the correction (design review DR-27)
+    The loop bench now ends its closed run with a +2 ps and then a -2 ps
+    step of the reference phase and reads the share of each that the
+    arrival phase has taken back after 12 pulses. With the delay copy as
+    it stands (Cdl1 of 1 fF) it read 84.2 / 88.3 % at tt (code 7), 37.5 /
+    25.8 % at ss and 104.6 / 81.8 % at ff (code 3), against 85 % for a
+    slope of 0.15 a pulse (standalone loop bench runs at each corner,
+    schematic, with the mismatch runs cut to one or two seeds). At ss the
+    loop sits in the flat part. The model's shares were 95.4 / 84.3,
+    77.6 / 61.7 and 123.0 / 61.0 %, more than 10 points off at ss and ff.
+
+    Three attempts at a designed offset in refdiv2's delay copy were run
+    the same way. Cdl1 moves ref2's rising edge by 11.8, 21 and 6.5 ps a
+    fF at tt, ss and ff (refdiv2 block bench, standalone runs).
+
+    1. Cdl1 of 0.4 fF puts the lock later, on the side where the pulse
+       lands as the pulled output rises. There the slope comes only with a
+       large static correction, and the code rule refused code 7 at tt
+       (-35.7 dBc at 7.5), codes 3 to 1 at ss (down to code 0) and kept
+       code 3 at ff, where the steps read 96.8 / 77.9 %.
+    2. Cdl1 of 1.8 fF puts the lock earlier, on the side where the pulse
+       lands ahead of the pulled output's fall. At ss the steps read
+       66.9 / 84.9 % (loop t_align +30.8 ps, lock window f_ref line
+       -44.0 dBc). At tt the same capacitor moves the lock into the flat
+       part (held-run t_align -1.2 ps).
+    3. Cdl1 of 2.6 fF at ss read 77.8 / 89.4 % (loop t_align +35.8 ps,
+       -39.5 dBc in the lock window, code 3 kept at -43.2 dBc).
+
+    Held runs on the early side at small detunings (injection deck, 20
+    pulses, standalone runs, schematic) map where the slope lies. At tt
+    (code 7) the run settled at an arrival phase of 0.376 with a
+    correction of +0.0032 of a cycle and a decay slope of 0.21, and at
+    0.358 with +0.0064 and 0.26. At ss (code 3) it settled at 0.345 with
+    +0.0058 and at 0.331 with +0.0083, and at ff (code 3) at 0.310 with
+    +0.0017 and 0.11 and at 0.283 with +0.0043 and 0.18. On the late side
+    the chain's held runs reached a slope of about 0.25 only at -0.015 of
+    a cycle (tt, 0.557), which the code rule does not allow. A slope of
+    0.2 on the early side costs about +0.006 of a cycle, -44 dBc, but lies
+    32, 38 and 49 ps of ref2 delay beyond today's equilibrium at tt, ss
+    and ff. That puts t_align against the null at about 21, 33 and 52 ps,
+    beyond the T_o/8 of 26.7 ps at which the model's lock test fails
+    (DR-14), and no single capacitor gives the three offsets, since the
+    capacitor's delay falls at ff where the most is needed. The band code
+    tells the corners apart (bands 0 to 3 at ss, 4 to 7 at tt and 10 to
+    14 at ff), so a trim keyed by the band bits could set each offset.
+    Neither the trim nor a measure of t_align that DR-14's bound can take
+    at a designed offset is built, so the delay copy is unchanged and the
+    rows step_recovery_plus and step_recovery_minus stay open.
+
+    The closed run also ends away from its equilibrium. The preset puts
+    the free-running ring where the fitted correction says the lock will
+    hold it, and the ring then locks where the real correction matches
+    that detuning. The tracking loop moves it from there at a pace that
+    needs microseconds (PFD errors of +8.5 ps at ss and -23.6 ps at ff
+    against about -0.6 and -0.1 ps in the model's equilibrium), so the
+    steps are read where the preset, not the delay copy, put the lock.
+
 2. Injection generator
 ----------------------
 
@@ -486,6 +543,27 @@ and its fix. All runs named are schematic simulations.
     lose the current density that note 5.5 needs. The pump stays at 14 uA
     for now and the bandwidth stays open, to be set when the loop model fits
     the gain at the operating point.
+
+5.7 Tail bias of single devices (design review DR-30, open)
+    With its amplifier devices, the replica's diode and the mirrors drawn
+    once each, the bias cell's vtail spreads by 25.4 / 20.8 / 28.9 mV over
+    ten seeds at tt / ss / ff (bias mismatch bench, DC, with the four ring
+    tail gates now on vtail, standalone runs, schematic), against the
+    architecture's 10 mV. The seeds draw 15 mV a device whatever its fin
+    count, so only more devices lower the spread. A cell rebuilt from
+    1-fin units in series levels (123 units in all) gave 3.1 / 2.3 /
+    4.1 mV on the same seeds, 7.2 mV at tt and 8.5 mV at ff over 200
+    seeds, and kept vtail within 3 mV at every corner. The units raised
+    the whole top's CPU per simulated ns by about 14 % (open-loop runs at
+    tt, 1 and 5 ns stops, schematic), and a cut to 82 units by about 9 %
+    with 9.6 mV over 200 seeds at ff. CI's CPU holds neither, so the cell
+    is unchanged until repeated units can run as one device of their fin
+    count in nominal runs.
+
+    The DC bench needed one change of its own. At ff two of 200 seeds
+    ended gmin and source stepping on a singular matrix at the tail gates'
+    internal nodes, and every seed now starts from seed 0's operating
+    point, which converged both.
 
 6. Measurement
 --------------

@@ -378,6 +378,56 @@ def settling_time(instants, phases, tolerance):
     return float(instants[outside[-1] + 1])
 
 
+@dataclass
+class StepRecovery:
+    share: float            # of the nominal step recovered after the pulses
+    first: float            # the first pulse's move as a share of the nominal step
+    residue: float          # cycles still left from the baseline
+
+
+def step_recovery(instants, phases, sides, step_time, step_cycles, pulses=12, baseline=6):
+    """Share of a reference phase step that the arrival phase has recovered
+    after a number of pulses.
+
+    phases are arrival phases (cycles) at the injection instants and sides
+    the side of each pulse. A reference delayed by dt raises the arrival
+    phase by step_cycles = dt f_o at the first pulse after step_time. The
+    baseline of each side is the mean of the last baseline pulses before the
+    step, so a side difference does not read as a residue. The residue is
+    taken at the pulse that follows the given number of corrected pulses,
+    against the nominal step: 1 - (1 - g)^pulses for a slope g a pulse."""
+    instants = _edges(instants, least=2, what="injection instants")
+    phases = np.asarray(phases, dtype=float).ravel()
+    sides = list(sides)
+    if phases.size != instants.size or len(sides) != instants.size:
+        raise MeasureError(f"{instants.size} instants, {phases.size} phases and {len(sides)} sides")
+    if not np.all(np.isfinite(phases)) or not math.isfinite(step_time):
+        raise MeasureError("NaN among the phases or the step time")
+    if not step_cycles or not math.isfinite(step_cycles):
+        raise MeasureError(f"step of {step_cycles} cycles")
+    if pulses < 1 or baseline < 2:
+        raise MeasureError(f"{pulses} pulses and a baseline of {baseline}")
+    before = np.flatnonzero(instants < step_time)
+    after = np.flatnonzero(instants > step_time)
+    if before.size < baseline:
+        raise MeasureError(f"{before.size} pulses before the step, {baseline} needed for the baseline")
+    if after.size < pulses + 1:
+        raise MeasureError(f"{after.size} pulses after the step, {pulses + 1} needed")
+    chosen = before[-baseline:]
+    base = {}
+    for side in set(sides[index] for index in chosen):
+        own = [index for index in chosen if sides[index] == side]
+        reference = phases[own[0]]
+        base[side] = reference + float(np.mean(_wrap(phases[own] - reference)))
+    first, last = after[0], after[pulses]
+    for index in (first, last):
+        if sides[index] not in base:
+            raise MeasureError(f"side {sides[index]!r} has no pulse in the baseline")
+    jump = float(_wrap(phases[first] - base[sides[first]]))
+    residue = float(_wrap(phases[last] - base[sides[last]]))
+    return StepRecovery(1 - residue / step_cycles, jump / step_cycles, residue)
+
+
 # ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------

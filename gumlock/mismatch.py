@@ -21,6 +21,9 @@ from . import spice
 SIGMA_V = 0.015
 KIT_SUFFIX = "_ASAP7_75t_L"
 
+# Sigma bounds of the architecture, in each figure's own unit
+SIGMA_LIMITS = {"vtail_open_mv": 10.0}
+
 _SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
 _ENDS = re.compile(r"(?i)^\s*\.ends\b")
 _DEVICE = re.compile(r"(?i)^N\S*\s")
@@ -311,6 +314,17 @@ def summary(results):
     return {name: (mean, sigma) for name, mean, sigma in zip(names, table.mean(axis=0), spread)}
 
 
+def limit_lines(table, limits=SIGMA_LIMITS):
+    """One verdict line for every figure of the summary whose sigma is bounded."""
+    lines = []
+    for name, limit in limits.items():
+        if name in table:
+            sigma = table[name][1]
+            verdict = "within" if sigma <= limit else "over"
+            lines.append(f"{name} sigma {sigma:.4g} against {limit:g}: {verdict}")
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -336,9 +350,12 @@ def main(argv=None):
     for seed in sorted(results):
         for name, value in sorted(results[seed].items()):
             print(f"{name}_seed{seed} = {value:.6g}")
-    for name, (mean, sigma) in summary(results).items():
+    table = summary(results)
+    for name, (mean, sigma) in table.items():
         print(f"{name}_mean = {mean:.6g}")
         print(f"{name}_sigma = {sigma:.6g}")
+    for line in limit_lines(table):
+        print(line)
     return 0
 
 

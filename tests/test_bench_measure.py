@@ -411,3 +411,43 @@ def test_releases_at_a_shorter_clearance():
     # 40 ps before the edge at 85 ps lies 45 ps after the clock, too near; 30 ps before does not
     assert not np.any(np.isclose(releases(clocks, np.array([85e-12])), 45e-12, rtol=0, atol=1e-15))
     assert np.any(np.isclose(releases(clocks, np.array([85e-12]), 30e-12), 55e-12, rtol=0, atol=1e-15))
+
+
+# ----------------------------------------------------------------------------
+# Reference with phase steps
+# ----------------------------------------------------------------------------
+
+def test_reference_edges_follow_the_steps():
+    period = 1 / common.F_REF
+    points = common.reference_edges(0.1e-9, 6e-9, [(2.0e-9, 2e-12), (4.0e-9, -2e-12)])
+    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1]
+    assert rises[0] == pytest.approx(0.1e-9)
+    assert rises[1] == pytest.approx(0.1e-9 + period)
+    assert rises[2] == pytest.approx(0.1e-9 + 2 * period + 2e-12)
+    assert rises[3] == pytest.approx(0.1e-9 + 3 * period)
+    assert all(later > earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+
+
+def test_reference_edges_without_steps_match_the_pulse_source():
+    period = 1 / common.F_REF
+    points = common.reference_edges(0.0, 3.3e-9, [])
+    assert points[:4] == [(0.0, 0.0), (pytest.approx(20e-12), 1.0), (pytest.approx(0.5 * period), 1.0),
+                          (pytest.approx(0.5 * period + 20e-12), 0.0)]
+
+
+def test_reference_step_too_large_fails():
+    with pytest.raises(common.BenchError):
+        common.reference_edges(0.1e-9, 6e-9, [(2.0e-9, 0.5e-9)])
+    with pytest.raises(common.BenchError):
+        common.reference_edges(-1e-12, 6e-9, [])
+
+
+def test_pfd_trend_of_a_closing_error():
+    from gumlock.bench.loop import pfd_trend
+    ref2 = np.arange(12) * 3.2e-9 + 1e-9
+    errors = np.linspace(8e-12, -3e-12, 12)
+    trend = pfd_trend(ref2 + errors, ref2, 0.5e-9)
+    assert len(trend) == 6
+    assert trend[0] == pytest.approx(errors[:2].mean()) and trend[-1] == pytest.approx(errors[-2:].mean())
+    with pytest.raises(common.BenchError):
+        pfd_trend(ref2 + errors, ref2, ref2[-2])

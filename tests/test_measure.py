@@ -668,3 +668,64 @@ def test_duty_cycle_rejects(change):
         falls[3] = np.nan
     with pytest.raises(MeasureError):
         measure.duty_cycle(rises, falls, start, stop)
+
+
+# ----------------------------------------------------------------------------
+# Reference step recovery
+# ----------------------------------------------------------------------------
+
+def stepped_trace(slope, step, sides_offset=0.03, pulses=40, step_index=20):
+    """Arrival phases that settle geometrically after a step, the b side
+    sitting sides_offset above the a side."""
+    instants = np.arange(pulses) * T_REF + 1e-9
+    sides = ["a", "b"] * (pulses // 2)
+    base = np.where(np.array(sides) == "a", 0.40, 0.40 + sides_offset)
+    count = np.arange(pulses) - step_index
+    phases = base + np.where(count >= 0, step * (1 - slope) ** np.maximum(count, 0), 0.0)
+    return instants, phases % 1.0, sides, instants[step_index] - 0.4 * T_REF
+
+
+def test_step_recovery_of_a_known_slope():
+    step = 2e-12 * F_RING
+    for slope in (0.15, 0.06):
+        instants, phases, sides, time = stepped_trace(slope, step)
+        found = measure.step_recovery(instants, phases, sides, time, step, 12)
+        assert found.share == pytest.approx(1 - (1 - slope) ** 12, abs=1e-9)
+        assert found.first == pytest.approx(1.0)
+
+
+def test_step_recovery_of_a_negative_step_and_a_side_difference():
+    step = -2e-12 * F_RING
+    instants, phases, sides, time = stepped_trace(0.2, step, sides_offset=0.05)
+    found = measure.step_recovery(instants, phases, sides, time, step, 12)
+    assert found.share == pytest.approx(1 - 0.8 ** 12, abs=1e-9)
+
+
+def test_step_recovery_against_the_wrong_sign_reads_negative():
+    step = 2e-12 * F_RING
+    instants, phases, sides, time = stepped_trace(0.15, step)
+    found = measure.step_recovery(instants, phases, sides, time, -step, 12)
+    assert found.share == pytest.approx(1 + 0.85 ** 12) and found.first == pytest.approx(-1.0)
+
+
+def test_step_recovery_across_the_wrap():
+    step = 2e-12 * F_RING
+    instants, phases, sides, time = stepped_trace(0.15, step)
+    shifted = (phases + 0.595) % 1.0
+    found = measure.step_recovery(instants, shifted, sides, time, step, 12)
+    assert found.share == pytest.approx(1 - 0.85 ** 12, abs=1e-9)
+
+
+def test_step_recovery_without_enough_pulses_fails():
+    step = 2e-12 * F_RING
+    instants, phases, sides, time = stepped_trace(0.15, step, pulses=30)
+    with pytest.raises(MeasureError):
+        measure.step_recovery(instants, phases, sides, time, step, 12)
+    with pytest.raises(MeasureError):
+        measure.step_recovery(instants, phases, sides, instants[3], step, 12)
+    bad = phases.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_recovery(instants, bad, sides, time, step, 4)
+    with pytest.raises(MeasureError):
+        measure.step_recovery(instants, phases, sides[:-1], time, step, 4)

@@ -131,6 +131,14 @@ def test_summary_mean_and_sample_sigma():
     assert sigma == pytest.approx(1.0)
 
 
+def test_bounded_sigma_gets_a_verdict_and_a_line_not_read_as_a_figure():
+    table = {"vtail_open_mv": (496.0, 6.5), "ibias_ring_ua": (47.0, 1.0)}
+    lines = mismatch.limit_lines(table)
+    assert lines == ["vtail_open_mv sigma 6.5 against 10: within"]
+    assert mismatch.limit_lines({"vtail_open_mv": (496.0, 12.0)})[0].endswith("over")
+    assert mismatch.figures("\n".join(lines)) == {}
+
+
 # ----------------------------------------------------------------------------
 # Draws a placed instance
 # ----------------------------------------------------------------------------

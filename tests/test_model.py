@@ -164,6 +164,28 @@ def test_phase_step_decays_at_the_injection_slope(fit):
     assert loop.vctrl == pytest.approx(vctrl, abs=1e-12)
 
 
+def test_reference_delay_steps_the_error_and_decays(fit):
+    """A reference 2 ps late raises the error by r f_ref 2 ps, which the
+    injection then takes back at its slope, as a phase step does."""
+    fit = dataclasses.replace(fit, leakage=0.0, t_align=0.0)
+    correction = fit.corrections["a"]
+    vctrl = fit.tunings[6].inverse(fit.f_o - correction(correction.null) * fit.f_ref)
+    loop = Loop(fit, theta=0.0, vctrl=vctrl)
+    loop.cp_en = False
+    loop.delay_reference(2e-12)
+    step = fit.ratio * fit.f_ref * 2e-12
+    assert loop.theta == pytest.approx(step, rel=1e-12)
+    theta = [loop.theta]
+    for _ in range(12):
+        loop.step()
+        theta.append(loop.theta)
+    assert theta[-1] == pytest.approx(step * (1 - correction.slope) ** 12, rel=5e-3)
+    loop.delay_reference(-2e-12)
+    assert loop.theta == pytest.approx(theta[-1] - step, rel=1e-12)
+    with pytest.raises(ModelError):
+        loop.delay_reference(float("nan"))
+
+
 def test_filter_step_response_from_leakage(fit):
     """A constant current into vctrl from rest, against the R1, C1, C2 closed form."""
     current = 2e-7

@@ -37,6 +37,17 @@ Cw_ring  ring_diode  0 {1f*wire_scale}
 Cw_vtail vtail       0 {1f*wire_scale}
 Cw_byp   tail_bypass 0 {1f*wire_scale}
 
+* Ring tail gates
+* The four ring cells' tail devices (M5) hang their gates on vtail. Drain and
+* source sit on a source at the tail node's level, so each gate carries its
+* inverted channel while the bench draws no tail current. A held tail node
+* leaves out the charge that the swing pumps into vtail in oscillation.
+Vtail_node tail_node 0     0.12
+Ntail1     tail_node vtail tail_node 0 nmos_lvt l=40n nfin=72   $ cell 1 tail, as M5
+Ntail2     tail_node vtail tail_node 0 nmos_lvt l=40n nfin=72   $ cell 2 tail, as M5
+Ntail3     tail_node vtail tail_node 0 nmos_lvt l=40n nfin=72   $ cell 3 tail, as M5
+Ntail4     tail_node vtail tail_node 0 nmos_lvt l=40n nfin=72   $ cell 4 tail, as M5
+
 * Preset path into the loop filter
 Npre_n  vmid vdd vctrl 0   nmos_lvt l=20n nfin=16
 Npre_p  vmid 0   vctrl vdd pmos_lvt l=20n nfin=16
@@ -85,6 +96,11 @@ meas tran vtail_settle_ns when vtail_error=0.2m fall=last from=20n to=3990n
 let vtail_settle_ns  = (vtail_settle_ns - 20n) * 1e9
 let vtail_release_mv = (vtail_after_v - vtail_before_v) * 1e3
 print vtail_final_v vtail_settle_ns vtail_release_mv
+
+* vtail with the bypass open, as the ring runs
+meas tran vtail_open_v avg v(vtail) from=4400n to=4490n
+let vtail_open_mv = vtail_open_v * 1e3
+print vtail_open_mv
 
 * A settling that reaches into the window of the final value reads short,
 * so the run ends there without its end mark.

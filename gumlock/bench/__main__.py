@@ -35,7 +35,8 @@ def between_corners(context, vdd=None, folder=None, **params):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gumlock.bench")
-    parser.add_argument("bench", choices=["ring_band", "ring_band_mismatch", "injection", "loop", "model", "pins"])
+    parser.add_argument("bench", choices=["ring_band", "ring_band_mismatch", "bias_mismatch", "injection", "loop",
+                                          "model", "pins"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--every-band", action="store_true", help="ring_band: all sixteen bands")
@@ -49,6 +50,8 @@ def main(argv=None):
         from .ring_band import main as bench
     elif args.bench == "ring_band_mismatch":
         from .ring_band_mismatch import main as bench
+    elif args.bench == "bias_mismatch":
+        from .bias_mismatch import main as bench
     elif args.bench == "injection":
         from .injection import main as bench
     elif args.bench == "pins":

@@ -129,6 +129,45 @@ def reference_drive(node, delay="0", supply="vdd"):
             f"Cref_in {node} 0 {{4f*wire_scale}}\n")
 
 
+def reference_edges(delay, stop, steps=()):
+    """Corner times of the reference source's trapezoid up to stop, as
+    reference_drive's pulse has them: 20 ps edges, each half period
+    starting at delay plus a whole number of half periods. steps holds
+    (time, seconds) pairs: every edge that starts after time comes that much
+    later, the steps adding up."""
+    period = 1 / F_REF
+    steps = sorted((float(time), float(shift)) for time, shift in steps)
+    for time, shift in steps:
+        if not (math.isfinite(time) and math.isfinite(shift)) or abs(shift) >= 0.25 * period:
+            raise BenchError(f"reference step of {shift} s at {time} s")
+    if delay < 0:
+        raise BenchError(f"reference delay of {delay} s")
+    points = [(0.0, 0.0)] if delay > 0 else []
+    half = 0
+    while True:
+        start = delay + half * 0.5 * period
+        start += sum(shift for time, shift in steps if start > time)
+        if start > stop:
+            break
+        low, high = (0.0, 1.0) if half % 2 == 0 else (1.0, 0.0)
+        if not points or start > points[-1][0]:
+            points.append((start, low))
+            points.append((start + 20e-12, high))
+        half += 1
+    return points
+
+
+def reference_step_drive(node, delay, stop, steps, supply="vdd"):
+    """reference_drive's 625 MHz with steps of its phase, as a PWL source
+    through the same kit buffer and wire."""
+    points = reference_edges(delay, stop, steps)
+    pairs = [f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points]
+    lines = "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+    return (f"Vref ref_src 0 pwl(\n+ {lines})\n"
+            f"Xrefdrv 0 {supply} ref_src {node} BUFx4_ASAP7_75t_L\n"
+            f"Cref_in {node} 0 {{4f*wire_scale}}\n")
+
+
 # ----------------------------------------------------------------------------
 # Starting state
 # ----------------------------------------------------------------------------

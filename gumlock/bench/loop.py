@@ -10,15 +10,17 @@ chosen: the first pulse arrives a quarter period from the null, and fdiv
 lines up with ref2 once the ring has moved there. The closed loop runs from
 that state through its settling and the lock window, in which the ring, the
 phase, vctrl, the integrator's zero node and the PFD error are judged, and
-clk_out's edges give the spurs and the duty cycle. The injection-path
-mismatch runs (mismatch_path) go on beside the closed run, and their worst
-seeds are added to its spurs and duty cycle."""
+clk_out's edges give the spurs and the duty cycle. A +2 ps and then a -2 ps
+step of the reference phase follow, and the share of each that the arrival
+phase recovers in 12 pulses gives the injection's slope where the loop
+locks, on the transistors and in the model. The injection-path mismatch
+runs (mismatch_path) follow, and their worst seeds are added to the spurs
+and the duty cycle."""
 
 import csv
 import math
 import resource
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -54,6 +56,13 @@ PRESET_LIMIT = 1e-3         # free-running error of the last of them, relative: 
 HORIZONS = 3                # R1 C1 over which the integrator's drift must keep vctrl within the span
 SETTLE_PERIODS = 34         # reference periods allowed for settling, about 1.3 times the slowest measured (ss)
 LOCK_WINDOW = 20            # reference periods
+# After the lock window the reference's phase steps by +2 ps and then back by
+# 2 ps, each held for STEP_HOLD reference periods, and the arrival phase
+# must have recovered the step after RECOVERY_PULSES pulses (design review
+# DR-27): 85 % in 12 pulses is what a slope of 0.15 a pulse gives.
+REFERENCE_STEP = 2e-12      # s
+STEP_HOLD = 13              # reference periods, so the thirteenth pulse after a step comes before the next
+RECOVERY_PULSES = 12
 T_REF = 1 / common.F_REF
 
 # The whole top runs at a 4 ps largest step, 53 steps a period at 4.6875 GHz.
@@ -70,9 +79,10 @@ STEP = "4p"
 # ----------------------------------------------------------------------------
 
 def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, closed, ratio_m=RATIO_M,
-         steer_alt=1, injection_only=False, step=STEP):
+         steer_alt=1, injection_only=False, step=STEP, ref_steps=()):
     """The whole top with its bench drivers. closed enables injection and
-    the charge pump at their times, injection_only injection alone."""
+    the charge pump at their times, injection_only injection alone.
+    ref_steps holds (time, seconds) steps of the reference's phase."""
     if ratio_m not in common.RATIOS:
         raise common.BenchError(f"divider ratio {ratio_m} outside 13 to 16")
     levels = dict(zip(("b3", "b2", "b1", "b0"), common.band_bits(band)))
@@ -80,7 +90,10 @@ def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, clo
     levels |= {"m1": (ratio_m - 13) >> 1, "m0": (ratio_m - 13) & 1, "steer_alt": steer_alt, "preset": 0,
                "bias_en": 1, "tail_bypass": 0}
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
-    body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
+    if ref_steps:
+        body.append(common.reference_step_drive("ref_in", ref_delay, stop, ref_steps, supply="vbench"))
+    else:
+        body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
     body += [common.logic_level(name, value) for name, value in levels.items()]
     enabled = {"inj_en": closed or injection_only, "cp_en": closed and not injection_only}
     for name, enable in (("inj_en", inj_enable), ("cp_en", cp_enable)):
@@ -167,16 +180,33 @@ class Waves:
         self.supply = wave["i(vdd)"]
         self.clk_out = wave["v(clk_out)"]
 
-    def arrivals(self, after, period):
+    def arrivals(self, after, period, sides=False):
         """Injection instants after a time, and their arrival phases with
-        inj_b pulses moved by half a period, as the injection bench takes them."""
+        inj_b pulses moved by half a period, as the injection bench takes
+        them; with sides, the side of each pulse too."""
         every = sorted([(time, 0.0) for time in self.pulses_a if time > after] +
                        [(time, 0.5) for time in self.pulses_b if time > after])
         if not every:
             raise common.BenchError(f"no injection pulse after {after:.4g} s")
         instants = np.array([time for time, _ in every])
         shift = np.array([value for _, value in every])
-        return instants, (measure.phase_at(instants, self.ring, period) + shift) % 1.0
+        phases = (measure.phase_at(instants, self.ring, period) + shift) % 1.0
+        if sides:
+            return instants, phases, ["b" if value else "a" for value in shift]
+        return instants, phases
+
+    def until(self, stop):
+        """The same waves cut at a time, for the judgements of the lock window."""
+        cut = Waves.__new__(Waves)
+        inside = self.time <= stop
+        for name, value in vars(self).items():
+            if isinstance(value, np.ndarray) and value.shape == self.time.shape:
+                setattr(cut, name, value[inside])
+            elif isinstance(value, np.ndarray):
+                setattr(cut, name, value[value <= stop])
+            else:
+                setattr(cut, name, [time for time in value if time <= stop])
+        return cut
 
 
 # ----------------------------------------------------------------------------
@@ -390,12 +420,16 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
                 f"{plan.cp_enable * 1e9:.3f} ns, first pulse on inj_{plan.side} at {plan.first_pulse * 1e9:.3f} ns, "
                 f"expected PFD error {plan.expected_error * 1e12:.1f} ps")
 
-    stop = plan.first_pulse + (SETTLE_PERIODS + LOCK_WINDOW) * T_REF
+    lock_end = plan.first_pulse + (SETTLE_PERIODS + LOCK_WINDOW) * T_REF
+    steps = reference_steps(plan.ref_delay, lock_end)
+    stop = steps[-1][0] + STEP_HOLD * T_REF
     body = deck(band, chosen.code, vctrl, plan.ref_delay, plan.release, plan.inj_enable, plan.cp_enable, stop, True,
-                step=STEPS.get(ctx.corner.name, STEP))
+                step=STEPS.get(ctx.corner.name, STEP), ref_steps=steps)
     folder, text = run_top(ctx, "closed_loop", vctrl, body)
-    loop = Waves(folder, ctx.corner.vdd, period)
+    whole = Waves(folder, ctx.corner.vdd, period)
     cpu = spice.cpu_seconds(text)
+    # the lock is judged over the window before the steps
+    loop = whole.until(lock_end)
 
     # The dividers must leave reset as the plan has it, or the run starts a
     # reference period off.
@@ -435,8 +469,17 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
                 f"parabola moves a spur by {output.trend_db:.2f} dB; spectrum of the waveform "
                 f"{spectrum[0]:.1f} and {spectrum[1]:.1f} dBc; duty cycle {output.duty * 100:.2f} %")
 
-    error, fit = compare(ctx, band, chosen, tried, waves, vctrl, plan, instants, phases, target, pumped, reset,
-                         staircase)
+    # The reference steps, on the transistors and in the model from the same start
+    traced, traced_phases, sides = whole.arrivals(plan.first_pulse - 0.1e-9, 1 / target, sides=True)
+    error, fit, theta = compare(ctx, band, chosen, tried, waves, vctrl, plan, traced, traced_phases, target, pumped,
+                                reset, staircase, steps)
+    recovery = step_shares(traced, traced_phases, sides, steps, target)
+    modelled = step_shares(traced, theta, sides, steps, target)
+    for (time, shift), found, model_found in zip(steps, recovery, modelled):
+        common.note(f"reference step of {shift * 1e12:+.1f} ps at {time * 1e9:.3f} ns: the first pulse moved by "
+                    f"{found.first * 100:.0f} % of it, {found.share * 100:.1f} % recovered after {RECOVERY_PULSES} "
+                    f"pulses ({found.residue:+.5f} cycles left); model {model_found.share * 100:.1f} % "
+                    f"({model_found.residue:+.5f} cycles left)")
 
     # The integrator (DR-24): the zero node's drift over three R1 C1 within
     # the span, and the PFD error at the model's equilibrium. The model's
@@ -449,6 +492,9 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
                                            equilibrium, tolerance)
     for reason in report.reasons + integrator.reasons:
         common.note(reason)
+    trend = pfd_trend(loop.fdiv, loop.ref2, window)
+    common.note("PFD error over the lock window, " + ", ".join(f"{value * 1e12:+.2f}" for value in trend) +
+                f" ps by {TREND_EDGES} ref2 periods")
     common.note(f"integrator: zero node {integrator.drift * 1e-3:+.3f} mV/us, {integrator.reach * 1e3:.3f} mV over "
                 f"{horizon * 1e9:.0f} ns against the span of {span * 1e3:.3f} mV; PFD error "
                 f"{integrator.pfd_error * 1e12:+.2f} ps against {equilibrium * 1e12:+.2f} ps in the model's "
@@ -475,7 +521,43 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     common.figure("spur_floor_dbc", output.floor_dbc)
     common.figure("spur_trend_db", output.trend_db)
     common.figure("loop_duty_error_pct", output.duty_error_pct)
+    for name, found, model_found in zip(("plus", "minus"), recovery, modelled):
+        common.figure(f"step_recovery_{name}_pct", found.share * 100)
+        common.figure(f"model_step_recovery_{name}_pct", model_found.share * 100)
+    common.figure("step_model_gap_pts", max(abs(found.share - model_found.share) * 100
+                                            for found, model_found in zip(recovery, modelled)))
     return output
+
+
+TREND_EDGES = 2             # ref2 periods a mean of the PFD error's trend
+
+
+def pfd_trend(fdiv, ref2, start):
+    """Mean PFD error (fdiv less ref2) of each group of TREND_EDGES ref2
+    edges after start, in time order."""
+    edges = np.asarray(ref2, dtype=float)
+    edges = edges[edges > start]
+    if edges.size < 2 * TREND_EDGES:
+        raise common.BenchError(f"{edges.size} ref2 edges in the lock window for the PFD error's trend")
+    groups = [edges[index:index + TREND_EDGES] for index in range(0, edges.size - TREND_EDGES + 1, TREND_EDGES)]
+    return [measure.pfd_error(fdiv, group, group[0] - 1e-12) for group in groups]
+
+
+def reference_steps(ref_delay, lock_end):
+    """The +REFERENCE_STEP and -REFERENCE_STEP steps after the lock window,
+    each three quarters of a period after a reference rising edge, so that
+    no edge is split and the last pulse of the window comes before them."""
+    first = ref_delay + (math.ceil((lock_end - ref_delay - 0.75 * T_REF) / T_REF) + 0.75) * T_REF
+    return [(first, REFERENCE_STEP), (first + STEP_HOLD * T_REF, -REFERENCE_STEP)]
+
+
+def step_shares(instants, phases, sides, steps, target):
+    """step_recovery of each reference step, against its nominal move of the arrival phase."""
+    try:
+        return [measure.step_recovery(instants, phases, sides, time, shift * target, RECOVERY_PULSES)
+                for time, shift in steps]
+    except measure.MeasureError as error:
+        raise common.BenchError(f"reference steps: {error}") from None
 
 
 def spurs_with_mismatch(nominal, seeds, output, slope, target):
@@ -556,9 +638,12 @@ def step_error(model_theta, transistor_theta):
     return float(np.max(np.abs(difference)) / abs(transistor_theta[0]))
 
 
-def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target, pumped, reset, staircase):
+def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, target, pumped, reset, staircase,
+            steps=()):
     """The model's phase-step response against the transistor loop's at the
-    injection instants, both taken from the settled null."""
+    injection instants, both taken from the settled null, with the same
+    reference steps before the same pulses. Returns the largest difference,
+    the fit and the model's phase at each instant."""
     null = chosen.correction.null
     ref2_delay = float(np.median(fits.delays(free.time, free.ref2[free.ref2 > FREE_RELEASE], free.ref)))
     fdiv_delay = fits.fdiv_delay(free.ring, free.ring_fall, free.clk_div, free.fdiv, 1 / target)
@@ -587,10 +672,14 @@ def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, targe
     start = transistor[0] - early * (fit.tunings[band](vctrl) - target) / common.F_REF
     ring = model.Loop(fit, theta=start, vctrl=vctrl)
     ring.inj_en = ring.cp_en = not early
+    instants = np.asarray(instants, dtype=float)
+    delays = {early + int(np.searchsorted(instants, time)): shift for time, shift in steps}
     theta = []
     for _ in range(early + transistor.size):
         if ring.instant == early:
             ring.inj_en = ring.cp_en = True
+        if ring.instant in delays:
+            ring.delay_reference(delays[ring.instant])
         if ring.instant >= early:
             theta.append(ring.theta)
         ring.step()
@@ -598,7 +687,7 @@ def compare(ctx, band, chosen, tried, free, vctrl, plan, instants, phases, targe
     common.note(f"model: t_align {t_align * 1e12:.1f} ps (ref2 {ref2_delay * 1e12:.1f} ps, fdiv {fdiv_delay * 1e12:.1f} ps "
                 f"after its ring edge), slope {fit.corrections['a'].slope:.4f}, phase error at the end "
                 f"{theta[-1]:+.4f} model, {transistor[-1]:+.4f} transistors, cycles")
-    return error, fit
+    return error, fit, np.asarray(theta)
 
 
 def main(corner_name, temp):
@@ -629,13 +718,12 @@ def main(corner_name, temp):
                 f"{gain / 1e9:.2f} GHz/V")
 
     # The mismatch runs take the band and code of the lock and vctrl for
-    # zero detuning, and run beside the closed loop.
+    # zero detuning. They follow the closed run rather than run beside it,
+    # since the closed run took a quarter more CPU with them beside it.
+    output = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
     zero = chosen.vctrl - (1 / chosen.free_period - target) / gain
-    with ThreadPoolExecutor(1) as pool:
-        seeded = pool.submit(mismatch_path.run, ctx, band, code, zero, chosen.null, chosen.centre, chosen.slope,
-                             found.reset, gain, target)
-        output = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
-        nominal, seeds = seeded.result()
+    nominal, seeds = mismatch_path.run(ctx, band, code, zero, chosen.null, chosen.centre, chosen.slope, found.reset,
+                                       gain, target)
     spurs_with_mismatch(nominal, seeds, output, chosen.slope, target)
 
     common.figure("band", band)

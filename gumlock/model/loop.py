@@ -191,6 +191,13 @@ class Loop:
         """Ring phase against the nominal reference, ring cycles: theta plus r times the reference's own phase."""
         return self._theta + self._ratio * self._reference
 
+    def delay_reference(self, seconds):
+        """The reference delayed by seconds from the next instant on: the
+        ring's phase error against it grows by r f_ref seconds, and the PFD
+        sees ref2 that much later against fdiv, as the reference noise moves it."""
+        seconds = _finite(seconds, "delay")
+        self._theta += self._ratio * self.fit.f_ref * seconds
+
     def ref2_edge(self, j):
         return 2 * j * self._interval + self.fit.divider_latency + self.fit.t_align
 
