@@ -189,14 +189,16 @@ and its fix. All runs named are schematic simulations.
 
     1. Cdl1 of 0.4 fF puts the lock later, on the side where the pulse
        lands as the pulled output rises. There the slope comes only with a
-       large static correction, and the code rule refused code 7 at tt
-       (-35.7 dBc at 7.5), codes 3 to 1 at ss (down to code 0) and kept
-       code 3 at ff, where the steps read 96.8 / 77.9 %.
+       large static correction, and the code rule refused codes 7 and 6
+       at tt (-35.7 and -37.6 dBc at 7.5) and kept code 5, with which the
+       steps read 87.9 / 95.4 %. It refused codes 3 to 1 at ss (down to
+       code 0, whose closed run was not made) and kept code 3 at ff, where
+       the steps read 96.8 / 77.9 %.
     2. Cdl1 of 1.8 fF puts the lock earlier, on the side where the pulse
        lands ahead of the pulled output's fall. At ss the steps read
        66.9 / 84.9 % (loop t_align +30.8 ps, lock window f_ref line
        -44.0 dBc). At tt the same capacitor moves the lock into the flat
-       part (held-run t_align -1.2 ps).
+       part (loop t_align -1.3 ps), and the steps read 46.2 / 58.6 %.
     3. Cdl1 of 2.6 fF at ss read 77.8 / 89.4 % (loop t_align +35.8 ps,
        -39.5 dBc in the lock window, code 3 kept at -43.2 dBc).
 

@@ -171,11 +171,12 @@ These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| injection slope                        | g'(0) below 0.15 at some ratios and corners (section 2.2), since the correction is flat about its null; wider pulses are the next attempt (`signoff/pending`, injection_slope) | 1.9 |
+| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy are recorded, and a trim keyed by the band bits is the next attempt (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
 | held fit                               | the sweep's fit stands in at 7.5 at tt (a held run still drifting after 20 pulses) and at every ratio at ss (free runs' detuning drift), and for the model at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
 | span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30, not simulated, `signoff/pending`, vtail_start) | 1.10 |
+| tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs); a cell of repeated units meets it but adds about 14 % to the whole top's CPU (`signoff/pending`, tail_bias_match) | 5.7 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
@@ -310,8 +311,9 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
 | ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies, each round of the search one staircase run at each vctrl (design notes, note 9.1) | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
 | ring_band_mismatch | the ring band bench's staircases at tt for seeds 1 to 10, a threshold shift of 15 mV sigma drawn for every transistor of the ring and the bias, each seed starting from the bands of the search without draws | cover_margin_pct (least over the seeds) |
-| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window, the injection-path mismatch run over ten seeds beside it, then the model fitted from those runs from the same start | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
+| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the injection-path mismatch run over ten seeds after it, then the model fitted from those runs from the same start and through the same steps | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
 | model      | the corner's chain, shared with the loop bench: every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, side_errors, bench_cpu_s, bench_wall_s |
+| bias_mismatch | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 
 ### 4.1 Loop bench
@@ -332,7 +334,9 @@ Every whole-top run starts from an operating point solved with vctrl held at its
 
 The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the held runs did not settle and the sweep stands in (held_fit 0), it is read against the sweep's null.
 
-The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds goes on beside the closed run, in threads of the same process, from the chain's band, code, null and g'(0). Section 2.6 gives both methods and the formula that adds the worst seed.
+The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds follows the closed run, from the chain's band, code, null and g'(0). It ran beside the closed run until the closed run was seen to take a quarter more CPU with it there. Section 2.6 gives both methods and the formula that adds the worst seed. The PFD error's mean over each two ref2 periods of the lock window is printed as its trend.
+
+After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12).
 
 ### 4.2 Model bench
 
