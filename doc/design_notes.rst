@@ -198,7 +198,9 @@ and its fix. All runs named are schematic simulations.
        lands ahead of the pulled output's fall. At ss the steps read
        66.9 / 84.9 % (loop t_align +30.8 ps, lock window f_ref line
        -44.0 dBc). At tt the same capacitor moves the lock into the flat
-       part (loop t_align -1.3 ps), and the steps read 46.2 / 58.6 %.
+       part (loop t_align -1.3 ps), and the steps read 46.2 / 58.6 %. At
+       ff the loop did not lock with it (PFD error -110 ps over the lock
+       window, loop t_align -88.8 ps).
     3. Cdl1 of 2.6 fF at ss read 77.8 / 89.4 % (loop t_align +35.8 ps,
        -39.5 dBc in the lock window, code 3 kept at -43.2 dBc).
 
@@ -214,8 +216,8 @@ and its fix. All runs named are schematic simulations.
     0.2 on the early side costs about +0.006 of a cycle, -44 dBc, but lies
     32, 38 and 49 ps of ref2 delay beyond today's equilibrium at tt, ss
     and ff. That puts t_align against the null at about 21, 33 and 52 ps,
-    beyond the T_o/8 of 26.7 ps at which the model's lock test fails
-    (DR-14), and no single capacitor gives the three offsets, since the
+    so at ss and ff beyond the T_o/8 of 26.7 ps at which the model's lock
+    test fails (DR-14), and no single capacitor gives the three offsets, since the
     capacitor's delay falls at ff where the most is needed. The band code
     tells the corners apart (bands 0 to 3 at ss, 4 to 7 at tt and 10 to
     14 at ff), so a trim keyed by the band bits could set each offset.
@@ -489,6 +491,23 @@ and its fix. All runs named are schematic simulations.
     free run read +0.004 % from its aim (standalone run, schematic). The
     ring's own guesses still come first, so the runs at the corners' own
     wire loads are unchanged.
+
+4.16 CI over its CPU with the reference steps
+    The reference steps lengthened the closed run from 54 to 80 reference
+    periods, and CI on a clean clone then used 156.0 minutes of CPU against
+    150, the loop bench taking 2609 / 2193 / 3029 s at tt / ss / ff and its
+    closed runs 580 / 537 / 734 s (CI run of commit 24de3b8, with the
+    mismatch runs already moved after the closed run). Three cuts of what
+    runs followed. A held run now starts from the operating point of the
+    free run that set its vctrl, since both decks start with inj_en and the
+    reference low (the point had been solved twice; a held run at tt read
+    the same settled phase, correction and slope as before, standalone).
+    Staircases step every 1.5 ns on tt and ff devices, which at tt read
+    within 0.06 % of single-band runs (note 9.1), and every 2 ns on ss
+    devices, where a band at 1.5 GHz held a single edge in 1.08 ns. The
+    closed
+    run settles for 31 reference periods, 1.15 times the 27 that ss
+    needed.
 
 5. Bias and charge pump
 -----------------------

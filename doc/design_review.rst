@@ -297,15 +297,16 @@ exist yet is held open in ``signoff/pending`` under the name given.
        so the jitter rows rest on a slope that the closed loop does not
        have.
      - critical
-     - Not built yet. The locked phase is to sit where the correction has a
-       slope of at least 0.15 a pulse at every corner and ratio, by a
-       designed offset in the ref2 path's delay copy or by an injector whose
-       correction has slope at its null. The model and the jitter rows take
-       the slope that the closed loop shows.
-     - Open (``signoff/pending``, step_recovery and injection_slope). The
-       loop bench is to end with a +2 ps and a -2 ps step of the reference
-       and print step_recovery_plus_pct and step_recovery_minus_pct, at
-       least 85 % at every corner, with the model's shares within 10 points.
+     - The test is built: the loop bench ends its closed run with a +2 ps
+       and a -2 ps step of the reference and prints the shares recovered in
+       12 pulses on the transistors and in the model. The designed offset
+       is not built. Three offsets of the delay copy are recorded (design
+       notes, note 1.12), and none met 85 % at every corner. The jitter
+       rows still take the fitted slope.
+     - Open (``signoff/pending``, step_recovery_plus, step_recovery_minus,
+       step_model_agreement, jitter_closed_slope and injection_slope).
+       The rows step_recovery_plus, step_recovery_minus and
+       step_model_agreement of the loop bench at every corner.
    * - DR-28
      - At ff the lock test's span, the PFD error's tolerance and the preset
        come from the held fit's peak of 1.06 rad, while the model refuses
@@ -313,10 +314,12 @@ exist yet is held open in ``signoff/pending`` under the name given.
        PFD error of -23.6 ps fails a tolerance of 12.7 ps (CI run of commit
        5848665, schematic).
      - major
-     - Not built yet. The preset, span, tolerance and slope are to come from
-       the fit that the model locks on, the span from the measured lock
-       range, the pump's offset from the PFD driving the pump, and the
-       closed run is to last until the PFD error has settled.
+     - The loop bench prints the PFD error's mean over each two ref2
+       periods of the lock window. The preset, span, tolerance and slope
+       are still to come from the fit that the model locks on, the span
+       from the measured lock range, the pump's offset from the PFD driving
+       the pump, and the closed run is to last until the PFD error has
+       settled.
      - Open (``signoff/pending``, lock_peak). The loop bench's ``locked``
        at ff under the tolerance of the model's fit, with the PFD error's
        trend over the last windows printed.
@@ -335,12 +338,14 @@ exist yet is held open in ``signoff/pending`` under the name given.
        review's DC deck at tt (schematic) a 15 mV shift of one device moved
        vtail by up to 14.3 mV, about 30 mV sigma in all.
      - major
-     - Not built yet. The bias cell's reference amplifier, the ring's mirror
-       and the replica diode are to be repeated units at moderate gm/ID,
-       drawn in the injection-path seeds, with the bias bench loading vtail
-       with the four tails.
-     - Open (``signoff/pending``, tail_bias_match and vtail_start). A
-       ten-seed run printing vtail's sigma against 10 mV.
+     - The bias block bench hangs the four tail gates on vtail, and the
+       bias mismatch bench prints vtail's ten-seed sigma against 10 mV at
+       every corner (25.4 / 20.8 / 28.9 mV today). A cell of repeated units
+       met it but added about 14 % to the whole top's CPU, so it is not
+       built in (design notes, note 5.7), and the injection-path seeds do
+       not draw the bias cell.
+     - Open (``signoff/pending``, tail_bias_match and vtail_start). The
+       bias mismatch bench's ``vtail_sigma_mv`` at every corner.
    * - DR-31
      - The model and loop benches share a pickled chain under a file lock,
        where benches must share no results and write no cache.

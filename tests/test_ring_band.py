@@ -14,6 +14,9 @@ from gumlock.bench import common, ring_band
 TARGETS = [4.0625e9, 4.375e9, 4.6875e9, 5.0e9]
 
 
+# a context of ss devices, whose staircases step every 2 ns as the fakes below
+SLOW = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7, process="ss"))
+
 def bands_from(fast, slow, spread=1.6):
     """Sixteen bands whose period is linear in the band number, each reaching
     spread times its bottom frequency."""
@@ -196,7 +199,7 @@ def test_round_reads_each_band_at_each_vctrl(monkeypatch, tmp_path):
     table = bands_from(9.4e9, 2.3e9, spread=1.4)
     names = []
     monkeypatch.setattr(spice, "run", fake_ngspice(tmp_path, table, names))
-    curves = ring_band.measure_round(None, [4, 5, 6, 9], GRID, "round2")
+    curves = ring_band.measure_round(SLOW, [4, 5, 6, 9], GRID, "round2")
     assert sorted(names) == ["round2_150mv", "round2_550mv"]
     for band in (4, 5, 6, 9):
         assert curves[band] == pytest.approx(list(table[band]), rel=1e-3)
@@ -206,7 +209,7 @@ def test_round_reads_band_15_near_1_4_ghz(monkeypatch, tmp_path):
     from gumlock import spice
     table = bands_from(7.3e9, 1.4e9, spread=1.4)
     monkeypatch.setattr(spice, "run", fake_ngspice(tmp_path, table, []))
-    curves = ring_band.measure_round(None, [0, 15], GRID, "round1")
+    curves = ring_band.measure_round(SLOW, [0, 15], GRID, "round1")
     assert curves[15] == pytest.approx(list(table[15]), rel=1e-3)
     assert curves[0] == pytest.approx(list(table[0]), rel=1e-3)
 
@@ -226,7 +229,7 @@ def test_round_falls_back_to_forced_start(monkeypatch, tmp_path):
         return plain(ctx, name, body, seconds_cap)
 
     monkeypatch.setattr(spice, "run", fake_run)
-    curves = ring_band.measure_round(None, [0, 15], GRID, "round1")
+    curves = ring_band.measure_round(SLOW, [0, 15], GRID, "round1")
     assert sorted(names) == ["round1_150mv", "round1_550mv", "round1_550mv_forced"]
     assert curves[15] == pytest.approx(list(table[15]), rel=1e-3)
 
@@ -249,7 +252,7 @@ def test_round_fails_on_a_missing_or_garbled_waveform(monkeypatch, tmp_path, tex
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(measure.MeasureError):
-        ring_band.measure_round(None, [0, 15], GRID, "round1")
+        ring_band.measure_round(SLOW, [0, 15], GRID, "round1")
 
 
 def test_bench_runs_the_search_in_staircase_rounds(monkeypatch, tmp_path):
@@ -257,7 +260,7 @@ def test_bench_runs_the_search_in_staircase_rounds(monkeypatch, tmp_path):
     table = bands_from(9.4e9, 2.3e9, spread=1.4)
     names, orders = [], []
     monkeypatch.setattr(spice, "run", fake_ngspice(tmp_path, table, names, orders))
-    bench = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7), folder=tmp_path)
+    bench = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7, process="ss"), folder=tmp_path)
     monkeypatch.setattr(common, "context", lambda *args, **kwargs: bench)
     grid, curves, margin, _ = ring_band.run("tt", -40)
     full, _ = measure.cover_margin_pct([table[band] for band in range(16)], TARGETS)
@@ -284,3 +287,11 @@ def test_staircase_stops_each_step_before_the_next_ramp():
     plus = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
     found = ring_band.staircase_read(time, plus, 0.7 - plus, [0, 7, 15])
     assert [found[band] for band in (0, 7, 15)] == pytest.approx(frequencies, rel=2e-3)
+
+
+def test_staircase_step_follows_the_devices():
+    fast = types.SimpleNamespace(corner=types.SimpleNamespace(process="ff"))
+    typical = types.SimpleNamespace(corner=types.SimpleNamespace(process="tt"))
+    assert ring_band.corner_step(SLOW) == pytest.approx(2e-9)
+    assert ring_band.corner_step(typical) == pytest.approx(1.5e-9)
+    assert ring_band.corner_step(fast) == pytest.approx(1.5e-9)

@@ -197,7 +197,8 @@ def line_of(table, band, vctrl):
 def fake_rounds(tables, names, failing=None):
     """measure_round from a band table a seed (0 for no draws)."""
 
-    def measure_round(ctx, bands, grid, name):
+    def measure_round(ctx, bands, grid, name, step=None):
+        assert step == mismatch_bench.STEP
         seed = getattr(ctx, "seed", 0)
         names.append((seed, name, list(bands)))
         if seed == failing:

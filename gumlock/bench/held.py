@@ -43,6 +43,7 @@ class Free:
     line: tuple             # edge time = line[0] * number + line[1], fitted near the first pulse
     first_ref: float        # reference edge whose pulse comes first, without the fine delay
     first_side: str
+    state: str = None       # .ic lines of its operating point, which a held run at its vctrl shares
 
 
 @dataclass
@@ -103,10 +104,15 @@ def free_run(ctx, band, code, ratio_m, vctrl, name, divider):
     steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
     vdd = ctx.corner.vdd
     target = common.RATIOS[ratio_m] * common.F_REF
+    state = None
     for pulses, windows, run_name in ((FREE_PULSES, FREE_WINDOWS, name), (LATE_PULSES, LATE_WINDOWS, f"{name}_late")):
-        body = common.from_state(ctx, run_name, injection.deck(band, vctrl, code, steer, pulses, ratio_m, divider,
-                                                               START, BASE_DELAY, inject=False, step=STEP),
-                                 injection.LEFT_OUT, injection.KICK)
+        deck = injection.deck(band, vctrl, code, steer, pulses, ratio_m, divider, START, BASE_DELAY, inject=False,
+                              step=STEP)
+        # inj_en and the reference stay low at the start of this deck and of
+        # a held run's at the same vctrl, so all of them share one point
+        if state is None:
+            state = common.starting_state(ctx, f"{name}_op", deck, injection.LEFT_OUT, injection.KICK)
+        body = common.from_state(ctx, run_name, deck, injection.LEFT_OUT, injection.KICK, state)
         folder, _ = common.run_transient(ctx, run_name, body)
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]
@@ -131,7 +137,7 @@ def free_run(ctx, band, code, ratio_m, vctrl, name, divider):
     after = [(edge, side) for edge, side in zip(refs, sides) if edge > enable]
     if not after:
         raise common.BenchError(f"{name}: no reference edge after inj_en")
-    return Free(vctrl, 1 / frequency, line, float(after[0][0]), after[0][1])
+    return Free(vctrl, 1 / frequency, line, float(after[0][0]), after[0][1], state)
 
 
 def fine_delay(free, aim, centre):
@@ -150,7 +156,7 @@ def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider):
     delay = BASE_DELAY + fine_delay(free, aim, centre)
     body = common.from_state(ctx, name, injection.deck(band, free.vctrl, code, steer, PULSES, ratio_m, divider, START,
                                                        delay, step=STEP),
-                             injection.LEFT_OUT, injection.KICK)
+                             injection.LEFT_OUT, injection.KICK, free.state)
     folder, _ = common.run_transient(ctx, name, body)
     found, _ = injection.curve(folder, code, steer, ctx.corner.vdd, 1 / target, start=START)
     try:

@@ -54,7 +54,7 @@ FREE_TOLERANCE = 2e-4       # free-running frequency against its target, relativ
 PRESET_RUNS = 2             # whole-top free runs before the closed run
 PRESET_LIMIT = 1e-3         # free-running error of the last of them, relative: inside the half lock range of the lock test's span
 HORIZONS = 3                # R1 C1 over which the integrator's drift must keep vctrl within the span
-SETTLE_PERIODS = 34         # reference periods allowed for settling, about 1.3 times the slowest measured (ss)
+SETTLE_PERIODS = 31         # reference periods allowed for settling, 1.15 times the slowest measured (27 at ss)
 LOCK_WINDOW = 20            # reference periods
 # After the lock window the reference's phase steps by +2 ps and then back by
 # 2 ps, each held for STEP_HOLD reference periods, and the arrival phase

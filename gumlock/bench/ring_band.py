@@ -160,11 +160,11 @@ def run(corner_name="tt", temp=None, points=2, every_band=False):
 # short (ss -40 C, standalone runs, schematic).
 
 
-def measure_round(ctx, bands, grid, name):
+def measure_round(ctx, bands, grid, name, step=None):
     """Curves of the given bands along grid, from one staircase run at each
-    vctrl of grid."""
+    vctrl of grid, at the staircase's own step unless one is given."""
     readings = common.parallel(
-        lambda vctrl: staircase(ctx, bands, vctrl, f"{name}_{vctrl * 1e3:.0f}mv")[0], grid)
+        lambda vctrl: staircase(ctx, bands, vctrl, f"{name}_{vctrl * 1e3:.0f}mv", step)[0], grid)
     return band_curves(bands, grid, readings)
 
 
@@ -251,9 +251,11 @@ def main(corner_name, temp, every_band=False):
 # nanosecond, so each band is read from STAIR_SETTLE after its switch. With
 # 1.5 ns steps, bands 0, 3, 6, 9 and 12 at tt and 0.35 V read within 0.06 %
 # of runs of their own, where 1 ns steps were off by up to 0.5 % (standalone
-# runs, schematic). Steps are 2 ns, since a 1.5 ns step read over 1.08 ns
-# held a single edge of band 15 at ss -40 C and 0.15 V (1.5 GHz) and of
-# band 13 at ss and vmid.
+# runs, schematic). Steps are 2 ns on ss devices, since a 1.5 ns step read
+# over 1.08 ns held a single edge of band 15 at ss -40 C and 0.15 V
+# (1.5 GHz) and of band 13 at ss and vmid. Elsewhere the slowest band runs
+# at 2.19 GHz or more (band 15 at tt 125 C and 0.15 V), two periods and more
+# in 1.08 ns, and steps are 1.5 ns.
 #
 # The bits of the next band ramp over STAIR_RAMP ahead of its switch, so a
 # step is read only up to the start of that ramp. A ring edge inside the
@@ -261,6 +263,7 @@ def main(corner_name, temp, every_band=False):
 
 STAIR_START = 1.5e-9
 STEP = 2e-9
+FAST_STEP = 1.5e-9
 STAIR_SETTLE = 0.4e-9
 STAIR_RAMP = 20e-12
 
@@ -307,9 +310,15 @@ def staircase_read(time, plus, minus, bands, step=STEP):
     return found
 
 
-def staircase(ctx, bands, vctrl, name, step=STEP):
+def corner_step(ctx):
+    """The staircase's step for the corner's devices."""
+    return STEP if ctx.corner.process == "ss" else FAST_STEP
+
+
+def staircase(ctx, bands, vctrl, name, step=None):
     """Free-running frequency of each band at one vctrl, and vmid. A run
     whose ring operating point fails runs again from a forced one."""
+    step = corner_step(ctx) if step is None else step
     bands = list(bands)
     try:
         folder, _ = spice.run(ctx, name, staircase_deck(bands, vctrl, step))

@@ -14,6 +14,10 @@ from .. import mismatch, spice
 from . import common, ring_band
 
 SEEDS = range(1, 11)
+# The seeds run at tt only, where the bands about the targets run above
+# 3 GHz. There 1.5 ns steps read within 0.06 % of runs of their own (design
+# notes, note 9.1), and the ring band bench's 2 ns serve the slow bands at ss.
+STEP = 1.5e-9
 PLACED = {"xring": "ring", "xbias": "bias"}
 
 
@@ -63,7 +67,7 @@ def measurer(ctx, grid, name, curves):
             done.append(bands)
             label = f"{name}_round{len(done)}"
             common.note(f"{label}: bands {', '.join(map(str, bands))}")
-            curves.update(ring_band.measure_round(ctx, bands, grid, label))
+            curves.update(ring_band.measure_round(ctx, bands, grid, label, STEP))
         return edges_of(curves)
 
     return measure_bands

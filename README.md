@@ -313,14 +313,14 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 | ring_band_mismatch | the ring band bench's staircases at tt for seeds 1 to 10, a threshold shift of 15 mV sigma drawn for every transistor of the ring and the bias, each seed starting from the bands of the search without draws | cover_margin_pct (least over the seeds) |
 | loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the injection-path mismatch run over ten seeds after it, then the model fitted from those runs from the same start and through the same steps | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
 | model      | the corner's chain, shared with the loop bench: every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, side_errors, bench_cpu_s, bench_wall_s |
-| bias_mismatch | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
+| bias_mismatch (standalone, `python3 -m gumlock.bench bias_mismatch`; signoff runs no bench that no row uses, and its vtail row comes with the repeated units) | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 
 ### 4.1 Loop bench
 
 The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the corner's chain, which the model bench shares (`gumlock.bench.shared`): the staircases, the pump and PFD reset benches, the held runs of the code rule at 6.5, 7.5 and 8, the fits and the cold start of the RTL around the model. Whichever of the two benches asks first runs the chain in its own folder, and the other waits and reads the result, which is kept under a key of the corner's header, the cells and the text of every source file. The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.31 % at ss to 1.13 % at ff in the CI run of commit 5848665, the ff figure on the held fit's peak, `signoff/pending`, lock_peak), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 34 reference periods of settling, about 1.3 times the slowest settling measured (41.6 ns at ss), and the 20-period lock window, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.31 % at ss to 1.13 % at ff in the CI run of commit 5848665, the ff figure on the held fit's peak, `signoff/pending`, lock_peak), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 31 reference periods of settling, about 1.15 times the slowest settling measured (43.2 ns, 27 periods, at ss in the CI run of commit 5848665), and the 20-period lock window, then the two reference steps, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
 `locked` is 1 when every check below holds in the 20-period window.
 
