@@ -225,6 +225,12 @@ and its fix. All runs named are schematic simulations.
     at a designed offset is built, so the delay copy is unchanged and the
     rows step_recovery_plus and step_recovery_minus stay open.
 
+    In the CI run of commit 067695a, with the delay copy unchanged, the
+    steps read 84.8 / 86.5 % at tt, 43.0 / 18.9 % at ss and 77.7 / 34.7 %
+    at ff, and the model's shares differ by 9.7, 39.4 and 29.8 points. At
+    ff that run's preset put the lock 0.4 ps from the null, where the CI
+    run of commit 24de3b8 had it 9.0 ps off and read 104.6 / 78.9 %.
+
     The closed run also ends away from its equilibrium. The preset puts
     the free-running ring where the fitted correction says the lock will
     hold it, and the ring then locks where the real correction matches

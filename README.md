@@ -42,22 +42,22 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure below comes from the CI run of commit 8ec7eb0 on a clean clone unless another run is named. That run gave every figure of the CI run of commit 5848665 again, so the sections that name the earlier run hold for both.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 067695a on a clean clone unless another run is named. Against the CI run of commit 8ec7eb0, that run moved the staircases of tt and ff devices to 1.5 ns steps and the closed run's settling to 31 reference periods, and it changed the ff figures of the loop bench, since the ff preset moved with the band curve (section 2.1). The sections that name the earlier runs of commits 8ec7eb0 and 5848665 hold for those runs.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.91 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
-| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.30 % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.90 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
+| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.29 % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
 | lock                | locked at 7.5, every corner | locked at tt, ss and ff, the integrator and the PFD error checked | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 7.5 % at tt, 11.6 % at ss, 16.3 % at ff | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 7.4 % at tt, 11.8 % at ss, 14.6 % at ff | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
-| jitter_5g           | <= 3.5 ps rms              | 1.15 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
-| jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.24 ps at ff | model bench, CI             | model estimate |
-| spur_half_ref       | <= -35 dBc                 | -56.0 / -53.6 / -51.2 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
-| spur_ref            | <= -35 dBc                 | -39.3 / -43.1 / -37.8 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
+| jitter_5g           | <= 3.5 ps rms              | 1.14 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
+| jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.21 ps at ff | model bench, CI             | model estimate |
+| spur_half_ref       | <= -35 dBc                 | -56.4 / -53.6 / -51.5 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | -39.3 / -43.0 / -44.1 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
@@ -65,37 +65,48 @@ Every row of the specification is listed below with its limit, its present figur
 | reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
-| half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.00 dB at tt / ss / ff | model bench, CI                    | model estimate |
+| half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.04 dB at tt / ss / ff | model bench, CI                    | model estimate |
 | duty_error (stretch) | <= 2 %                    | 2.73 / 3.33 / 2.23 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
+| step_recovery_plus (design) | >= 85 % at every corner | 84.8 / 43.0 / 77.7 % at tt / ss / ff, missed (section 2.1) | loop bench, CI | schematic |
+| step_recovery_minus (design) | >= 85 % at every corner | 86.5 / 18.9 / 34.7 % at tt / ss / ff, missed | loop bench, CI | schematic |
+| step_model_agreement (design) | <= 10 points | 9.7 / 39.4 / 29.8 points at tt / ss / ff, missed | loop bench, CI | model and schematic |
 
 ### 2.1 Loop bench
 
-The loop bench prints the following at each corner (CI run of commit 5848665, schematic).
+The loop bench prints the following at each corner (CI run of commit 067695a, schematic).
 
 | Figure                                 | tt                | ss                | ff                |
 |----------------------------------------|-------------------|-------------------|-------------------|
 | locked                                 | 1                 | 1                 | 1                 |
-| power_mw                               | 1.625             | 1.083             | 2.568             |
-| settle_ns                              | 19.2              | 43.2              | 27.2              |
-| t_align_ps (against the null taken)    | -14.8             | +1.9              | -9.0              |
-| pfd_error_ps                           | -3.70             | +8.50             | -23.62            |
+| power_mw                               | 1.625             | 1.083             | 2.566             |
+| settle_ns                              | 19.2              | 41.6              | 28.8              |
+| t_align_ps (against the null taken)    | -14.8             | +1.7              | +0.4              |
+| pfd_error_ps                           | -3.68             | +8.36             | -13.66            |
 | pfd_equilibrium_ps                     | -0.66             | -0.63             | -0.14             |
-| pfd_tolerance_ps                       | 41.5              | 49.8              | 86.2              |
-| integrator_drift_mv_per_us             | -0.065            | +0.361            | -1.272            |
-| integrator_reach_mv                    | 0.038             | 0.299             | 0.469             |
-| vctrl_span_mv                          | 2.25              | 2.68              | 6.19              |
-| phase_drift_pct                        | 0.19              | 0.51              | 0.06              |
-| vctrl_v                                | 0.3515            | 0.3733            | 0.3674            |
+| pfd_tolerance_ps                       | 41.5              | 49.8              | 67.4              |
+| PFD error over the lock window, by two ref2 periods (ps) | -3.58 to -3.79 | +7.64 to +8.85 | -13.71 to -13.63 |
+| integrator_drift_mv_per_us             | -0.067            | +0.346            | -0.812            |
+| integrator_reach_mv                    | 0.038             | 0.287             | 0.299             |
+| vctrl_span_mv                          | 2.25              | 2.68              | 4.76              |
+| phase_drift_pct                        | 0.18              | 0.64              | 0.13              |
+| vctrl_v                                | 0.3515            | 0.3733            | 0.3669            |
 | band, search_band                      | 5, 5              | 2, 2              | 11, 11            |
 | pw_code                                | 7                 | 3                 | 3                 |
 | held_fit (1 held, 0 sweep)             | 0                 | 0                 | 1                 |
 | side_errors                            | 0                 | 0                 | 0                 |
-| model_error_pct                        | 7.5               | 11.6              | 16.3              |
+| step_recovery_plus_pct                 | 84.8              | 43.0              | 77.7              |
+| step_recovery_minus_pct                | 86.5              | 18.9              | 34.7              |
+| model_step_recovery_plus_pct           | 94.6              | 75.8              | 105.1             |
+| model_step_recovery_minus_pct          | 80.6              | 58.3              | 64.6              |
+| step_model_gap_pts                     | 9.7               | 39.4              | 29.8              |
+| model_error_pct                        | 7.4               | 11.8              | 14.6              |
 | model_held_fit                         | 0                 | 0                 | 0                 |
-| model_t_align_ps                       | -10.9             | -6.4              | +3.2              |
-| loop_cpu_s (closed run)                | 314               | 300               | 385               |
-| bench_cpu_s (with the chain)           | 1643              | 1257              | 1823              |
-| bench_wall_s                           | 1645              | 1259              | 1825              |
+| model_t_align_ps                       | -10.8             | -6.4              | +2.4              |
+| loop_cpu_s (closed run)                | 473               | 418               | 632               |
+| bench_cpu_s (with the chain)           | 2177              | 1875              | 2466              |
+| bench_wall_s                           | 2180              | 1878              | 2469              |
+
+The reference steps show where the loop locks. At tt it locks 14.8 ps from the null, on the correction's late side, and takes back 85 to 87 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part and takes back 43 and 19 %. At ff the preset of this run put the lock 0.4 ps from the null, where the CI run of commit 24de3b8 had it 9.0 ps off (104.6 and 78.9 % of the steps then, against 77.7 and 34.7 % now). The staircases' 1.5 ns steps moved ff's band curve, and with it the preset, by a few tenths of a mV. The lock's phase in this 80 ns run is thus set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring towards its equilibrium at a pace that needs microseconds (the PFD errors of the table move by at most 1.2 ps over the window, design notes, note 1.12). The model takes its fitted correction's slope at its own lock and recovers more at ss and ff. These rows stay open (`signoff/pending`).
 
 The band is the one that the RTL's search kept in the cold start at every corner, and the pw code the one that the code rule kept (code 7 at tt, the top code, and code 3 at ss and ff, section 4.1). The held runs at 7.5 settled at ff only. At tt the run at +0.008 of a cycle a pulse still drifted 0.0052 of a cycle over its last five pulses, against 0.004, and at ss the free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit and its null stood in (held_fit 0). At ff the held fit gave the model no stable lock, so the sweep's fit stood in for the comparison (model_held_fit 0, design notes, note 6.10). The lock check's span and the PFD error's tolerance take the peak of the correction that the bench runs on. At ff that is the held fit's, whose harmonics swing wider than the ring's correction, so both are wide there (`signoff/pending`, lock_peak). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff. In this run the loop bench asked for the chain first at every corner, so its bench_cpu_s holds the chain's runs and the model bench's only its own.
 
@@ -138,30 +149,30 @@ The cold start's steps, from the RTL around the model at tt, are these against t
 
 ### 2.3 Jitter budget by block
 
-The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 5848665, model estimates). The replica and bias figures are bounds (design notes, note 8.8).
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 067695a, model estimates). These figures still take the fitted correction's slope at the model's own lock, not the slope that the closed loop shows there, which the reference steps find lower at ss and ff (section 2.1, `signoff/pending`, jitter_closed_slope). The replica and bias figures are bounds (design notes, note 8.8).
 
 | Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|---------|---------|---------|
 | reference source (assumed)      | 0.15 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps |
 | refbuf and injgen edges         | 0.15 ps | 0.05 ps | 0.06 ps | 0.09 ps | 0.08 ps | 0.02 ps | 0.02 ps |
-| ring devices                    | 1.2 ps  | 0.78 ps | 0.80 ps | 0.82 ps | 0.91 ps | 0.54 ps | 0.76 ps |
-| replica and bias (bound)        | 0.3 ps  | 0.78 ps | 0.69 ps | 0.53 ps | 0.54 ps | 0.79 ps | 0.88 ps |
-| charge pump and R1              | 0.3 ps  | 0.30 ps | 0.29 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.41 ps |
+| ring devices                    | 1.2 ps  | 0.77 ps | 0.80 ps | 0.82 ps | 0.91 ps | 0.54 ps | 0.74 ps |
+| replica and bias (bound)        | 0.3 ps  | 0.79 ps | 0.69 ps | 0.53 ps | 0.54 ps | 0.79 ps | 0.86 ps |
+| charge pump and R1              | 0.3 ps  | 0.30 ps | 0.29 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.40 ps |
 | outbuf                          | 0.1 ps  | 0.04 ps | 0.04 ps | 0.05 ps | 0.06 ps | 0.03 ps | 0.03 ps |
-| total                           | 1.3 ps  | 1.15 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.24 ps |
-| own (without the reference)     |         | 1.15 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.04 ps | 1.23 ps |
+| total                           | 1.3 ps  | 1.14 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.21 ps |
+| own (without the reference)     |         | 1.14 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.21 ps |
 
-At tt the total at 5.0 GHz is 1.15 ps with code 7, against 2.00 ps with code 3 in the CI run of commit 314d28e (design notes, note 6.11). The fitted curve at ratio 8 is steeper about its null with code 7 (0.100 a pulse in this run, against 0.031 for code 3 in a standalone run at tt), but which share of the fall that explains was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
+At tt the total at 5.0 GHz is 1.14 ps with code 7, against 2.00 ps with code 3 in the CI run of commit 314d28e (design notes, note 6.11). The fitted curve at ratio 8 is steeper about its null with code 7 (0.100 a pulse in this run, against 0.031 for code 3 in a standalone run at tt), but which share of the fall that explains was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
 
 ### 2.4 Model against the transistor loop
 
-The loop bench fits the model from its own runs (the held runs' correction and settled null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step.
+The loop bench fits the model from its own runs (the held runs' correction and settled null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step. The model now runs on through the two reference steps, so the phase error at the end is read after them (CI run of commit 067695a below).
 
 | Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align | fit |
 |--------|-----------------|-----------------------------------------------------|---------------|-----|
-| tt     | 7.5             | +0.0549 / +0.0705                                      | -10.9 ps      | sweep (code 7) |
-| ss     | 11.6            | +0.0183 / -0.0108                                      | -6.4 ps       | sweep |
-| ff     | 16.3            | +0.0507 / +0.0976                                      | +3.2 ps       | sweep |
+| tt     | 7.4             | +0.0543 / +0.0708                                      | -10.8 ps      | sweep (code 7) |
+| ss     | 11.8            | +0.0173 / -0.0122                                      | -6.4 ps       | sweep |
+| ff     | 14.6            | +0.0130 / +0.0498                                      | +2.4 ps       | sweep |
 
 Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, with the held runs' fit at tt and the sweep of the same code standing in at ss and ff, met the row at every corner in the CI run of commit 314d28e (18.6 / 8.6 / 15.7 %). In this run (CI of commit 5848665, code 7 at tt, the sweep standing in at every corner) the worst is 16.3 % at ff. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
 
@@ -183,7 +194,7 @@ These items of the analog design are still open, outside the rows.
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
 | jitter at doubled wire loads           | at ff the model takes the sweep at 7.5 (g'(0) 0.073), which gives jitter_5g 3.06 ps against 3.5 and the stretch rows missed (section 2.7, `signoff/pending`, wire_double_jitter) | 11.1 |
-| CI's CPU                               | 147.4 minutes against 150, with no room for the flow bench (section 4.7, `signoff/pending`, ci_cpu) | - |
+| CI's CPU                               | 128.8 minutes against 150 with the reference steps (section 4.7) | 4.16 |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
@@ -427,15 +438,19 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 8ec7eb0 with an empty HOME, alone on this 8-core machine, used 147.4 minutes of CPU (146 min 48 s user, 34 s system) and 39.2 minutes of wall time. That is under the 150-minute bound by 2.6 minutes only, and leaves no room for the flow bench (`signoff/pending`, ci_cpu). The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 067695a with an empty HOME, alone on this 8-core machine, used 128.8 minutes of CPU (128 min 16 s user, 31 s system) and 42.7 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, and the ring band benches' figures are the wall time of their run folders, which ran one ngspice at a time.
 
-| Bench      | tt    | ss    | ff    | Sum (min) |
-|------------|-------|-------|-------|-----------|
-| loop       | 2512  | 2047  | 2751  | 121.8     |
-| model      | 58    | 56    | 63    | 3.0       |
+| Bench              | tt    | ss    | ff    | Sum (min) |
+|--------------------|-------|-------|-------|-----------|
+| loop               | 2177  | 1875  | 2466  | 108.6     |
+| loop, closed run   | 473   | 418   | 632   | 25.4      |
+| model              | 50    | 55    | 52    | 2.6       |
+| ring_band, -40 °C  | 78    | 83    | 66    | 3.8       |
+| ring_band, 125 °C  | 63    | 64    | 63    | 3.2       |
+| ring_band_mismatch | 539   | -     | -     | 9.0       |
 
-The loop bench holds the corner's chain (it asked for it first at every corner), the closed run (loop_cpu_s 390, 368 and 487 s) and the injection-path mismatch run beside it. Against the CI run of commit 5848665 (1643, 1257 and 1823 s, closed runs of 314, 300 and 385 s) the loop bench took 43.1 minutes more. About 8.5 minutes a corner of that is the mismatch run (510 s at tt on its own, standalone), and the closed run took a quarter more CPU with the mismatch runs beside it. The ring band bench, the ring band mismatch bench (656 s at tt, standalone), the logic bench, the set-up and the tests took the other 22.6 minutes. On a 2-core machine 147 minutes of CPU needs about 74 minutes of wall time, under the 120-minute landing limit. An earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes, so the figure moves with the machine's load.
+The loop bench holds the corner's chain (it asked for it first at every corner), the closed run and the injection-path mismatch run after it. The closed run now lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each), against 54 before, and the CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time. Three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. The mismatch runs had already moved from beside the closed run to after it, since the closed run took a quarter more CPU with them beside it. On a 2-core machine 129 minutes of CPU needs about 65 minutes of wall time, under the 120-minute landing limit, and the 21 minutes left under 150 are the room for the flow bench and the faults. The figure moves with the machine's load: an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes.
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 5848665). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-27 to DR-31 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 067695a, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-27 to DR-31 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
