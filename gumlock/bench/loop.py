@@ -63,6 +63,7 @@ LOCK_WINDOW = 20            # reference periods
 REFERENCE_STEP = 2e-12      # s
 STEP_HOLD = 13              # reference periods, so the thirteenth pulse after a step comes before the next
 RECOVERY_PULSES = 12
+STEP_MOVE = (0.5, 1.5)      # first pulse's move after a step, as a share of the step, for a trustworthy share
 T_REF = 1 / common.F_REF
 
 # The whole top runs at a 4 ps largest step, 53 steps a period at 4.6875 GHz.
@@ -521,11 +522,18 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     common.figure("spur_floor_dbc", output.floor_dbc)
     common.figure("spur_trend_db", output.trend_db)
     common.figure("loop_duty_error_pct", output.duty_error_pct)
-    for name, found, model_found in zip(("plus", "minus"), recovery, modelled):
-        common.figure(f"step_recovery_{name}_pct", found.share * 100)
-        common.figure(f"model_step_recovery_{name}_pct", model_found.share * 100)
-    common.figure("step_model_gap_pts", max(abs(found.share - model_found.share) * 100
-                                            for found, model_found in zip(recovery, modelled)))
+    # A share is read only from a locked loop whose first pulse after each
+    # step moved by about the step, or it could pass on a slipping ring.
+    moved = all(STEP_MOVE[0] <= found.first <= STEP_MOVE[1] for found in recovery)
+    if report.locked and integrator.settled and moved:
+        for name, found, model_found in zip(("plus", "minus"), recovery, modelled):
+            common.figure(f"step_recovery_{name}_pct", found.share * 100)
+            common.figure(f"model_step_recovery_{name}_pct", model_found.share * 100)
+        common.figure("step_model_gap_pts", max(abs(found.share - model_found.share) * 100
+                                                for found, model_found in zip(recovery, modelled)))
+    else:
+        common.note("no step recovery figures: the loop is not locked, or a step's first pulse moved by "
+                    f"{', '.join(f'{found.first * 100:.0f} %' for found in recovery)} of the step")
     return output
 
 
