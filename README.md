@@ -347,7 +347,7 @@ The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach 
 
 The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds follows the closed run, from the chain's band, code, null and g'(0). It ran beside the closed run until the closed run was seen to take a quarter more CPU with it there. Section 2.6 gives both methods and the formula that adds the worst seed. The PFD error's mean over each two ref2 periods of the lock window is printed as its trend.
 
-After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12).
+After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The shares are printed only when the loop is locked and the first pulse after each step moved by half to one and a half times the step, since a slipping ring can read any share. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12).
 
 ### 4.2 Model bench
 
