@@ -575,14 +575,18 @@ and its fix. All runs named are schematic simulations.
     With its amplifier devices, the replica's diode and the mirrors drawn
     once each, the bias cell's vtail spreads by 25.4 / 20.8 / 28.9 mV over
     ten seeds at tt / ss / ff (bias mismatch bench, DC, with the four ring
-    tail gates now on vtail, standalone runs, schematic), against the
+    tail gates now on vtail, standalone runs on the tree of commit
+    037c572, schematic), against the
     architecture's 10 mV. The seeds draw 15 mV a device whatever its fin
     count, so only more devices lower the spread. A cell rebuilt from
     1-fin units in series levels (123 units in all) gave 3.1 / 2.3 /
     4.1 mV on the same seeds, 7.2 mV at tt and 8.5 mV at ff over 200
-    seeds, and kept vtail within 3 mV at every corner. The units raised
-    the whole top's CPU per simulated ns by about 14 % (open-loop runs at
-    tt, 1 and 5 ns stops, schematic), and a cut to 82 units by about 9 %
+    seeds, and kept vtail within 3 mV at every corner (the same DC bench
+    and the bias block bench on a working copy with that cell, standalone,
+    schematic; the cell is not committed). The units raised the whole
+    top's CPU per simulated ns by about 14 % (the mean of seven open-loop
+    runs at tt with 1 and 5 ns stops on a loaded machine, where single
+    runs spread from 4.0 to 6.1 s a ns, schematic), and a cut to 82 units by about 9 %
     with 9.6 mV over 200 seeds at ff. CI's CPU holds neither, so the cell
     is unchanged until repeated units can run as one device of their fin
     count in nominal runs.

@@ -451,3 +451,29 @@ def test_pfd_trend_of_a_closing_error():
     assert trend[0] == pytest.approx(errors[:2].mean()) and trend[-1] == pytest.approx(errors[-2:].mean())
     with pytest.raises(common.BenchError):
         pfd_trend(ref2 + errors, ref2, ref2[-2])
+
+
+def test_step_figures_take_the_larger_gap_in_both_orders():
+    from gumlock.bench.loop import step_figures
+    from gumlock.measure import StepRecovery
+    near = [StepRecovery(0.90, 1.0, 0.001), StepRecovery(0.80, 1.1, 0.002)]
+    model = [StepRecovery(0.95, 1.0, 0.0005), StepRecovery(0.50, 1.0, 0.005)]
+    found = step_figures(near, model, True)
+    assert found["step_recovery_plus_pct"] == pytest.approx(90.0)
+    assert found["step_recovery_minus_pct"] == pytest.approx(80.0)
+    assert found["model_step_recovery_minus_pct"] == pytest.approx(50.0)
+    assert found["step_model_gap_pts"] == pytest.approx(30.0)
+    swapped = step_figures(near[::-1], model[::-1], True)
+    assert swapped["step_model_gap_pts"] == pytest.approx(30.0)
+    assert swapped["step_recovery_plus_pct"] == pytest.approx(80.0)
+
+
+def test_step_figures_withheld_when_unlocked_or_slipping():
+    from gumlock.bench.loop import step_figures
+    from gumlock.measure import StepRecovery
+    good = [StepRecovery(0.90, 1.0, 0.001), StepRecovery(0.88, 1.1, 0.001)]
+    slipping = [StepRecovery(5.6, -0.22, -0.04), StepRecovery(-7.7, 2.54, -0.08)]
+    assert step_figures(good, good, False) == {}
+    assert step_figures(slipping, good, True) == {}
+    with pytest.raises(common.BenchError):
+        step_figures(good[:1], good, True)

@@ -522,19 +522,34 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     common.figure("spur_floor_dbc", output.floor_dbc)
     common.figure("spur_trend_db", output.trend_db)
     common.figure("loop_duty_error_pct", output.duty_error_pct)
-    # A share is read only from a locked loop whose first pulse after each
-    # step moved by about the step, or it could pass on a slipping ring.
-    moved = all(STEP_MOVE[0] <= found.first <= STEP_MOVE[1] for found in recovery)
-    if report.locked and integrator.settled and moved:
-        for name, found, model_found in zip(("plus", "minus"), recovery, modelled):
-            common.figure(f"step_recovery_{name}_pct", found.share * 100)
-            common.figure(f"model_step_recovery_{name}_pct", model_found.share * 100)
-        common.figure("step_model_gap_pts", max(abs(found.share - model_found.share) * 100
-                                                for found, model_found in zip(recovery, modelled)))
+    figures = step_figures(recovery, modelled, report.locked and integrator.settled)
+    if figures:
+        for name, value in figures.items():
+            common.figure(name, value)
     else:
         common.note("no step recovery figures: the loop is not locked, or a step's first pulse moved by "
                     f"{', '.join(f'{found.first * 100:.0f} %' for found in recovery)} of the step")
     return output
+
+
+def step_figures(recovery, modelled, locked):
+    """The step rows' figures from the plus and minus steps, on the
+    transistors and in the model, and the larger gap between them. A share
+    is read only from a locked loop whose first pulse after each step moved
+    by about the step, or it could pass on a slipping ring, so otherwise
+    none is given."""
+    if len(recovery) != 2 or len(modelled) != 2:
+        raise common.BenchError(f"{len(recovery)} and {len(modelled)} steps, two of each expected")
+    moved = all(STEP_MOVE[0] <= found.first <= STEP_MOVE[1] for found in recovery)
+    if not (locked and moved):
+        return {}
+    figures = {}
+    for name, found, model_found in zip(("plus", "minus"), recovery, modelled):
+        figures[f"step_recovery_{name}_pct"] = found.share * 100
+        figures[f"model_step_recovery_{name}_pct"] = model_found.share * 100
+    figures["step_model_gap_pts"] = max(abs(found.share - model_found.share) * 100
+                                        for found, model_found in zip(recovery, modelled))
+    return figures
 
 
 TREND_EDGES = 2             # ref2 periods a mean of the PFD error's trend

@@ -187,7 +187,7 @@ These items of the analog design are still open, outside the rows.
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
 | span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30, not simulated, `signoff/pending`, vtail_start) | 1.10 |
-| tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs); a cell of repeated units meets it but adds about 14 % to the whole top's CPU (`signoff/pending`, tail_bias_match) | 5.7 |
+| tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it but adds about 14 % to the whole top's CPU (`signoff/pending`, tail_bias_match) | 5.7 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
@@ -449,7 +449,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 | ring_band, 125 °C  | 63    | 64    | 63    | 3.2       |
 | ring_band_mismatch | 539   | -     | -     | 9.0       |
 
-The loop bench holds the corner's chain (it asked for it first at every corner), the closed run and the injection-path mismatch run after it. The closed run now lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each), against 54 before, and the CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time. Three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. The mismatch runs had already moved from beside the closed run to after it, since the closed run took a quarter more CPU with them beside it. On a 2-core machine 129 minutes of CPU needs about 65 minutes of wall time, under the 120-minute landing limit, and the 21 minutes left under 150 are the room for the flow bench and the faults. The figure moves with the machine's load: an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes.
+The loop bench holds the corner's chain (it asked for it first at every corner), the closed run and the injection-path mismatch run after it. The closed run now lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each), against 54 before, and the CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time. Three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. The mismatch runs had already moved from beside the closed run to after it, since the closed run took a quarter more CPU with them beside it. On a 2-core machine 129 minutes of CPU needs about 65 minutes of wall time, under the 120-minute landing limit. A later CI run on a clean clone of commit 6350b7d, which only withholds the step figures from an unlocked loop, gave the same figures with 137.0 minutes of CPU (136 min 28 s user, 33 s system) and 45.8 minutes of wall time, so the room left under 150 for the flow bench and the faults is 13 to 21 minutes. The figure moves with the machine's load: an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes.
 
 ## 5. Documents
 
