@@ -203,6 +203,34 @@ and its fix. All runs named are schematic simulations.
        window, loop t_align -88.8 ps).
     3. Cdl1 of 2.6 fF at ss read 77.8 / 89.4 % (loop t_align +35.8 ps,
        -39.5 dBc in the lock window, code 3 kept at -43.2 dBc).
+    4. The closed run's preset took a static correction on the early side
+       in place of the fitted one, with the delay copy unchanged
+       (standalone loop bench runs without the mismatch runs, on a working
+       tree with the bias cell of repeated units, the units merged and the
+       PFD-driven pump charge, note 1.13, schematic).
+       At tt (code 7) +0.004 of a cycle a pulse put the lock at t_align
+       +18.7 ps, and the steps read 74.0 / 71.2 % with the f_ref line at
+       -52.0 dBc. The ring's phase still drifted by 0.020 of a period over
+       the lock window, so the run was not judged locked. At ss (code 3)
+       +0.007 put the lock at +35.3 ps, and the steps read 76.9 / 86.9 %
+       with the f_ref line at -40.6 dBc. At ff (code 3) +0.006 put it at
+       +49.4 ps, the PFD error rose from +25.9 to +40.7 ps over the
+       window, and the first pulse after the +2 ps step moved by 35 % of
+       it. An offset alone, at the static corrections the spur rows can
+       take, thus gives about 0.1 a pulse at tt and ss. The tracking loop
+       would hold these locks only with about 25, 36 and 36 ps more delay
+       in the copy (the PFD errors less the model's equilibrium).
+    5. Stronger injection switches, six and eight 2-fin units a side in
+       every cell in place of four, were run at tt the same way with the
+       preset at +0.002 and +0.004 of a cycle a pulse (standalone loop
+       bench runs without the mismatch runs, schematic). They slow every
+       band by 0.18 and 0.36 %. With eight units the code rule refused code
+       7 (-38.9 dBc at ratio 8) and kept code 6. Only six units at +0.004
+       locked, at t_align +24.6 ps, and read 73.0 / 89.9 % with the f_ref
+       line at -47.1 dBc. Every run at +0.002 drifted by 1.3 to 2.0 % of a
+       period over the lock window, and eight units at +0.004 by 1.3 %,
+       where four units at +0.004 had read 74.0 / 71.2 %. The +2 ps step
+       stays near 73 % however strong the switches.
 
     Held runs on the early side at small detunings (injection deck, 20
     pulses, standalone runs, schematic) map where the slope lies. At tt
@@ -238,6 +266,39 @@ and its fix. All runs named are schematic simulations.
     needs microseconds (PFD errors of +8.5 ps at ss and -23.6 ps at ff
     against about -0.6 and -0.1 ps in the model's equilibrium), so the
     steps are read where the preset, not the delay copy, put the lock.
+
+1.13 Closed runs at ss and ff that lost their lock
+    A working tree built the bias cell from repeated units (note 5.7), ran
+    parallel units as one device a level, started vtail at the replica
+    diode's level rather than where the operating point's node shunts leave
+    it (about 1 mV lower), and took the static PFD error from the
+    PFD-driven pump bench (note 5.8). CI on a clean clone of that tree
+    found the closed runs at ss and ff out of lock. The ring's phase drifted
+    by 4.4 and 6.3 % of a period over the lock window, against 1 %, and
+    the PFD error rose by about 8 and 11 ps. At tt the loop locked and the
+    steps read 76.0 / 52.5 %. Standalone loop bench runs without the
+    mismatch runs (schematic) then took the changes apart. The table gives
+    the phase drift over the lock window.
+
+    ===============================================  ==========  ==========
+    Tree                                             ss          ff
+    ===============================================  ==========  ==========
+    as in CI, pulsed PFD error                       1.77 %      6.35 %
+    former bias cell, pulsed PFD error               0.83 %      9.28 %
+    as in CI, 91 periods of settling                 0.20 %      0.87 %
+    former bias cell, units merged, vtail as solved  not run     0.04 %
+    ===============================================  ==========  ==========
+
+    With 91 periods of settling the ss run locked at t_align +22.5 ps with
+    the PFD error steady at +28 ps, and the ff run stopped drifting at
+    t_align +48.6 ps, but its PFD error of +33.6 ps lay 35 ps from the
+    model's equilibrium, beyond the tolerance of 23.7 ps. Starting vtail
+    at the diode moved the code that the code rule keeps at ff from 3 to
+    2, and the last row, without that start, locked at ff with the steps
+    at 100.8 / 74.3 %. Where the closed run ends thus rests on where the
+    preset puts the ring in the flat part of the correction (note 1.12),
+    and small moves of the chain turn a lock into a slow drift. None of
+    these changes is in the product until the lock sits on a slope.
 
 2. Injection generator
 ----------------------
@@ -591,10 +652,44 @@ and its fix. All runs named are schematic simulations.
     is unchanged until repeated units can run as one device of their fin
     count in nominal runs.
 
+    Such a merge was then tried on a working tree: every deck wrote each
+    group of parallel units of an own block (same terminals, model and
+    length) as one device with the fins summed, and a drawn group took the
+    fin-weighted mean of its units' shifts. A device of n fins gave the
+    same current and gate and drain capacitance as n 1-fin devices
+    (ngspice DC and AC decks on the kit's models, tt), and the unit cell's
+    vtail read 497.351 mV with its units apart and 497.352 mV merged
+    (bias mismatch bench at tt). Merged, the unit cell gave 3.18 / 2.34 /
+    4.14 mV over ten seeds and 7.26 / 5.42 / 8.54 mV over 200 at tt / ss
+    / ff, and the whole top's open-loop runs at tt took 2.75 s of CPU a
+    simulated ns against 3.41 s for the committed tree, since the pump,
+    the PFD, the output buffers and the injection switches hold units too
+    (standalone runs, schematic). CI on that tree ran in 101.7 minutes of
+    CPU, but its closed runs at ss and ff lost their lock (note 1.13), so
+    neither the cell nor the merge is in the product yet.
+
     The DC bench needed one change of its own. At ff two of 200 seeds
     ended gmin and source stepping on a singular matrix at the tail gates'
     internal nodes, and every seed now starts from seed 0's operating
     point, which converged both.
+
+5.8 Static PFD error from the pulsed pump (design review DR-28)
+    The loop's static PFD error is taken from the pump bench's lone pulses
+    and the reset width of the PFD bench, with the pulses' overlap taken
+    out of the offset charge. With the PFD driving the pump from aligned
+    ref2 and fdiv edges (benches/blocks/pfd_pump.sp) the charge of a ref2
+    period is -0.0293 / -0.0334 / +0.0251 fC at tt / ss / ff, a static
+    error of -2.12 / -3.21 / +1.36 ps against +0.66 / +0.63 / +0.14 ps
+    from the pulsed figures (standalone runs, schematic, on a working tree
+    with the bias cell of repeated units). The model bench prints both
+    (pfd_error_pulsed_ps and pfd_error_driven_ps). The chain keeps the
+    pulsed estimate for the preset until the lock sits on a slope of the
+    correction, since the closed runs at ss and ff lock or drift with
+    small moves of the preset (note 1.13). At ff the detector's operating
+    point failed with NaN even with a nodeset, and its idle state is held
+    for the point. The charge of the third ref2 period still differed from
+    the later ones by up to a factor of two, so the fifth and sixth are
+    read.
 
 6. Measurement
 --------------

@@ -301,8 +301,10 @@ exist yet is held open in ``signoff/pending`` under the name given.
        and a -2 ps step of the reference and prints the shares recovered in
        12 pulses on the transistors and in the model. The designed offset
        is not built. Three offsets of the delay copy are recorded (design
-       notes, note 1.12), and none met 85 % at every corner. The jitter
-       rows still take the fitted slope.
+       notes, note 1.12), a fourth run set the preset on the early side of
+       the correction, and a fifth added stronger injection switches to it
+       at tt. None met 85 % at every corner. The jitter rows still take
+       the fitted slope.
      - Open (``signoff/pending``, step_recovery_plus, step_recovery_minus,
        step_model_agreement, jitter_closed_slope and injection_slope).
        The rows step_recovery_plus, step_recovery_minus and
@@ -315,11 +317,12 @@ exist yet is held open in ``signoff/pending`` under the name given.
        5848665, schematic).
      - major
      - The loop bench prints the PFD error's mean over each two ref2
-       periods of the lock window. The preset, span, tolerance and slope
-       are still to come from the fit that the model locks on, the span
-       from the measured lock range, the pump's offset from the PFD driving
-       the pump, and the closed run is to last until the PFD error has
-       settled.
+       periods of the lock window, and the model bench prints the static
+       PFD error with the PFD driving the pump beside the pulsed estimate
+       (design notes, note 5.8). The preset, span, tolerance and slope are
+       still to come from the fit that the model locks on, the span from
+       the measured lock range, the preset from the PFD-driven error, and
+       the closed run is to last until the PFD error has settled.
      - Open (``signoff/pending``, lock_peak). The loop bench's ``locked``
        at ff under the tolerance of the model's fit, with the PFD error's
        trend over the last windows printed.
@@ -341,9 +344,11 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The bias block bench hangs the four tail gates on vtail, and the
        bias mismatch bench prints vtail's ten-seed sigma against 10 mV at
        every corner (25.4 / 20.8 / 28.9 mV today). A cell of repeated units
-       met it but added about 14 % to the whole top's CPU, so it is not
-       built in (design notes, note 5.7), and the injection-path seeds do
-       not draw the bias cell.
+       met it but added about 14 % to the whole top's CPU. Run as one
+       device a level it cost less CPU than today's tree, but CI on that
+       working tree found the closed runs at ss and ff out of lock, so it
+       is not built in (design notes, notes 1.13 and 5.7), and the
+       injection-path seeds do not draw the bias cell.
      - Open (``signoff/pending``, tail_bias_match and vtail_start). The
        bias mismatch bench's ``vtail_sigma_mv`` at every corner.
    * - DR-31

@@ -105,13 +105,34 @@ def test_delays_take_the_latest_earlier_edge():
 def test_pump_figures_parsed_and_missing_one_fails(monkeypatch):
     printed = "\n".join(["iup_ua_0p35 = 1.38e+01", "idn_ua_0p35 = 1.39e+01", "leak_na_0p35 = -1.0e-02",
                          "offset_fc_0p35 = 8.5e-03"])
-    monkeypatch.setattr(fits.spice, "run", lambda ctx, name, deck: (None, printed))
+    aligned = "aligned_fc_0p35 = -2.92e-02\naligned_step_fc = -2.7e-04\n"
+    texts = {"chargepump": printed, "pfd_pump": aligned}
+    monkeypatch.setattr(fits.spice, "run", lambda ctx, name, deck: (None, texts[name]))
     values = fits.pump(None)
     assert values["iup_ua_0p35"] == pytest.approx(13.8)
     assert values["offset_fc_0p35"] == pytest.approx(8.5e-3)
-    monkeypatch.setattr(fits.spice, "run", lambda ctx, name, deck: (None, printed.replace("idn_ua_0p35", "idn")))
+    assert values["aligned_fc_0p35"] == pytest.approx(-2.92e-2)
+    texts["chargepump"] = printed.replace("idn_ua_0p35", "idn")
     with pytest.raises(common.BenchError):
         fits.pump(None)
+    texts["chargepump"] = printed
+    texts["pfd_pump"] = aligned.replace("aligned_step_fc", "step")
+    with pytest.raises(common.BenchError, match="aligned_step_fc"):
+        fits.pump(None)
+
+
+def test_aligned_charge_only_once_settled():
+    assert fits.aligned_charge("aligned_fc_0p35 = 2.51e-02\naligned_step_fc = 1.0e-03\n") == \
+        {"aligned_fc_0p35": pytest.approx(0.0251)}
+    # a step of a fifth of the charge, either sign, is not settled
+    for step in ("5.0e-03", "-5.0e-03"):
+        with pytest.raises(common.BenchError, match="still moves"):
+            fits.aligned_charge(f"aligned_fc_0p35 = 2.51e-02\naligned_step_fc = {step}\n")
+    # near zero charge the floor holds
+    assert fits.aligned_charge("aligned_fc_0p35 = 1.0e-04\naligned_step_fc = 5.0e-04\n")
+    for text in ("aligned_fc_0p35 = nan\naligned_step_fc = 0\n", "aligned_step_fc = 0\n", ""):
+        with pytest.raises(common.BenchError):
+            fits.aligned_charge(text)
 
 
 def test_printed_figure_once_finite_and_a_number():
@@ -248,6 +269,19 @@ def test_pfd_error_from_the_pump_figures():
     assert fits.pfd_error(swapped, 50e-12) == pytest.approx(-1e-6 * 50e-12 / 13e-6, rel=1e-9)
     with pytest.raises(common.BenchError):
         fits.pfd_error(PUMPED, None)
+
+
+def test_pfd_error_from_the_pfd_driven_charge():
+    # -0.0293 fC a ref2 period, more down than up: made up by up alone
+    driven = dict(PUMPED, iup_ua_0p35=13.83, idn_ua_0p35=13.85, aligned_fc_0p35=-0.0293)
+    assert fits.driven_pfd_error(driven) == pytest.approx(-0.0293e-15 / 13.83e-6, rel=1e-9)
+    driven["aligned_fc_0p35"] = 0.0251
+    assert fits.driven_pfd_error(driven) == pytest.approx(0.0251e-15 / 13.85e-6, rel=1e-9)
+    # the chain's estimate stays the pulsed one
+    assert fits.pfd_error(driven, 50e-12) == pytest.approx(fits.pfd_error(dict(PUMPED, iup_ua_0p35=13.83,
+                                                                                idn_ua_0p35=13.85), 50e-12))
+    with pytest.raises(common.BenchError, match="PFD-driven"):
+        fits.driven_pfd_error(PUMPED)
 
 
 # ----------------------------------------------------------------------------

@@ -103,11 +103,48 @@ PUMP_FIGURES = ("iup_ua_0p35", "idn_ua_0p35", "leak_na_0p35", "offset_fc_0p35")
 PUMP_OVERLAP = 80e-12       # up and down together in the pump bench's stimulus
 
 
+# The PFD drives the pump in its own bench, ref2 and fdiv aligned, and the
+# charge of a ref2 period there holds the reset pulse's up and down
+# mismatch, the switches' charge and the leakage together. Its step over
+# two periods must stay within ALIGNED_SETTLED of the charge, or
+# ALIGNED_FLOOR where the charge is near zero.
+ALIGNED_SETTLED = 0.05
+ALIGNED_FLOOR = 1e-3         # fC
+
+
 def pump(ctx):
-    """Up and down currents, leakage and offset charge at 0.35 V from the pump bench."""
+    """Up and down currents, leakage and offset charge at 0.35 V from the
+    pump bench, and the charge of a ref2 period with the PFD driving it."""
     deck = (spice.ROOT / "benches" / "blocks" / "chargepump.sp").read_text()
     _, text = spice.run(ctx, "chargepump", deck)
-    return {name: printed(text, name, "pump") for name in PUMP_FIGURES}
+    found = {name: printed(text, name, "pump") for name in PUMP_FIGURES}
+    deck = (spice.ROOT / "benches" / "blocks" / "pfd_pump.sp").read_text()
+    _, text = spice.run(ctx, "pfd_pump", deck)
+    return found | aligned_charge(text)
+
+
+def aligned_charge(text):
+    """The PFD-driven bench's charge of a ref2 period, once settled."""
+    charge = printed(text, "aligned_fc_0p35", "PFD and pump")
+    step = printed(text, "aligned_step_fc", "PFD and pump")
+    if abs(step) > max(ALIGNED_SETTLED * abs(charge), ALIGNED_FLOOR):
+        raise common.BenchError(f"the PFD and pump bench's charge {charge:.5f} fC a ref2 period still moves by "
+                                f"{step:+.5f} fC over two periods")
+    return {"aligned_fc_0p35": charge}
+
+
+def driven_pfd_error(pumped):
+    """Static PFD error (s, ref2 less fdiv) at which the PFD-driven charge
+    of a ref2 period is made up by the pump's down or up current."""
+    if "aligned_fc_0p35" not in pumped:
+        raise common.BenchError("no charge of the PFD-driven pump bench")
+    i_up, i_dn, _ = pump_currents(pumped)
+    charge = pumped["aligned_fc_0p35"] * 1e-15
+    if charge > 0:
+        return charge / i_dn
+    if charge < 0:
+        return charge / i_up
+    return 0.0
 
 
 def pump_currents(pumped):

@@ -228,6 +228,9 @@ def characterise(ctx):
 
     pumped = fits.pump(ctx)
     reset = fits.pfd_reset(ctx)
+    common.note(f"static PFD error {fits.pfd_error(pumped, reset) * 1e12:+.2f} ps from the pump's own pulses and the "
+                f"reset width, which the chain takes, and {fits.driven_pfd_error(pumped) * 1e12:+.2f} ps with the PFD "
+                f"driving the pump ({pumped['aligned_fc_0p35']:+.5f} fC a ref2 period)")
     code, measured = measured_ratios(ctx, curves, chosen, vmid, pumped, reset)
     runs, fitted = dict(measured), {}
     for ratio_m in (13, 15, 16):
@@ -334,6 +337,8 @@ def main(corner_name, temp):
     for ratio_m, name in ((13, "6p5"), (14, "7"), (16, "8")):
         common.figure(f"band_{name}", chosen[ratio_m])
     common.figure("pfd_reset_ps", reset * 1e12)
+    common.figure("pfd_error_pulsed_ps", fits.pfd_error(pumped, reset) * 1e12)
+    common.figure("pfd_error_driven_ps", fits.driven_pfd_error(pumped) * 1e12)
     theta, vctrl = model.equilibrium(fitted[TARGET_RATIO])
     bandwidth, margin = fits.tracking_loop(fitted[TARGET_RATIO], vctrl)
     common.figure("tracking_bandwidth_mhz", bandwidth / 1e6)
