@@ -286,7 +286,8 @@ and its fix. All runs named are schematic simulations.
     as in CI, pulsed PFD error                       1.77 %      6.35 %
     former bias cell, pulsed PFD error               0.83 %      9.28 %
     as in CI, 91 periods of settling                 0.20 %      0.87 %
-    former bias cell, units merged, vtail as solved  not run     0.04 %
+    former bias cell, units merged, vtail as solved  0.90 %      0.04 %
+    former bias cell, units apart, vtail at diode    not run     9.78 %
     ===============================================  ==========  ==========
 
     With 91 periods of settling the ss run locked at t_align +22.5 ps with
@@ -294,10 +295,12 @@ and its fix. All runs named are schematic simulations.
     t_align +48.6 ps, but its PFD error of +33.6 ps lay 35 ps from the
     model's equilibrium, beyond the tolerance of 23.7 ps. Starting vtail
     at the diode moved the code that the code rule keeps at ff from 3 to
-    2, and the last row, without that start, locked at ff with the steps
-    at 100.8 / 74.3 %. Where the closed run ends thus rests on where the
-    preset puts the ring in the flat part of the correction (note 1.12),
-    and small moves of the chain turn a lock into a slow drift. None of
+    2 with the former bias cell, its units merged or apart, and the ring
+    then drifted at ff. Without that start, the former cell with its units
+    merged locked at ss and ff, with the steps at 47.6 / 3.1 % and 100.8 /
+    74.3 %. Where the closed run ends thus rests on where the preset puts
+    the ring in the flat part of the correction (note 1.12), and small
+    moves of the chain turn a lock into a slow drift. None of
     these changes is in the product until the lock sits on a slope.
 
 2. Injection generator
@@ -679,10 +682,11 @@ and its fix. All runs named are schematic simulations.
     out of the offset charge. With the PFD driving the pump from aligned
     ref2 and fdiv edges (benches/blocks/pfd_pump.sp) the charge of a ref2
     period is -0.0293 / -0.0334 / +0.0251 fC at tt / ss / ff, a static
-    error of -2.12 / -3.21 / +1.36 ps against +0.66 / +0.63 / +0.14 ps
-    from the pulsed figures (standalone runs, schematic, on a working tree
-    with the bias cell of repeated units). The model bench prints both
-    (pfd_error_pulsed_ps and pfd_error_driven_ps). The chain keeps the
+    error of -2.11 / -3.20 / +1.36 ps against +0.66 / +0.63 / +0.14 ps
+    from the pulsed figures (model bench, CI run of commit df655e9,
+    schematic), which the model bench prints as pfd_error_driven_ps and
+    pfd_error_pulsed_ps. A working tree with the bias cell of repeated
+    units read the same charges. The chain keeps the
     pulsed estimate for the preset until the lock sits on a slope of the
     correction, since the closed runs at ss and ff lock or drift with
     small moves of the preset (note 1.13). At ff the detector's operating

@@ -42,7 +42,7 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 067695a on a clean clone unless another run is named. Against the CI run of commit 8ec7eb0, that run moved the staircases of tt and ff devices to 1.5 ns steps and the closed run's settling to 31 reference periods, and it changed the ff figures of the loop bench, since the ff preset moved with the band curve (section 2.1). The sections that name the earlier runs of commits 8ec7eb0 and 5848665 hold for those runs.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 067695a on a clean clone unless another run is named, and the CI run of commit df655e9 gave the same figures to the digits printed. Against the CI run of commit 8ec7eb0, that run moved the staircases of tt and ff devices to 1.5 ns steps and the closed run's settling to 31 reference periods, and it changed the ff figures of the loop bench, since the ff preset moved with the band curve (section 2.1). The sections that name the earlier runs of commits 8ec7eb0 and 5848665 hold for those runs.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
@@ -126,6 +126,7 @@ The model bench prints the following at each corner (CI run of commit 5848665, s
 | t_align at 6.5, 7, 7.5, 8 (ps)           | -3.2, -7.6, -10.8, -9.4 | -3.6, -4.9, -5.8, -5.6 | +16.0, +8.7, +3.1, -12.0 |
 | null at 6.5, 7, 7.5, 8 (cycles)          | 0.496, 0.476, 0.459, 0.465 | 0.498, 0.492, 0.487, 0.486 | 0.565, 0.538, 0.514, 0.438 |
 | pfd_reset_ps                             | 48.2 | 65.3 | 37.5 |
+| pfd_error_pulsed_ps (taken by the chain), pfd_error_driven_ps (CI run of commit df655e9) | +0.66, -2.11 | +0.63, -3.20 | +0.14, +1.36 |
 | kvco at the operating point (GHz/V)      | 6.92 | 5.34 | 8.53 |
 | tracking_bandwidth_mhz                   | 3.07 | 2.14 | 4.12 |
 | tracking_phase_margin_deg                | 61.9 | 61.9 | 61.3 |
@@ -194,7 +195,7 @@ These items of the analog design are still open, outside the rows.
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
 | jitter at doubled wire loads           | at ff the model takes the sweep at 7.5 (g'(0) 0.073), which gives jitter_5g 3.06 ps against 3.5 and the stretch rows missed (section 2.7, `signoff/pending`, wire_double_jitter) | 11.1 |
-| CI's CPU                               | 128.8 minutes against 150 with the reference steps (section 4.7) | 4.16 |
+| CI's CPU                               | 139.3 minutes against 150 with the reference steps (CI run of commit df655e9, section 4.7) | 4.16, 5.7 |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
@@ -449,7 +450,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 | ring_band, 125 °C  | 63    | 64    | 63    | 3.2       |
 | ring_band_mismatch | 539   | -     | -     | 9.0       |
 
-The loop bench holds the corner's chain (it asked for it first at every corner), the closed run and the injection-path mismatch run after it. The closed run now lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each), against 54 before, and the CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time. Three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. The mismatch runs had already moved from beside the closed run to after it, since the closed run took a quarter more CPU with them beside it. On a 2-core machine 129 minutes of CPU needs about 65 minutes of wall time, under the 120-minute landing limit. A later CI run on a clean clone of commit 6350b7d, which only withholds the step figures from an unlocked loop, gave the same figures with 137.0 minutes of CPU (136 min 28 s user, 33 s system) and 45.8 minutes of wall time, so the room left under 150 for the flow bench and the faults is 13 to 21 minutes. The figure moves with the machine's load: an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes.
+The loop bench holds the corner's chain (it asked for it first at every corner), the closed run and the injection-path mismatch run after it. The closed run now lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each), against 54 before, and the CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time. Three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. The mismatch runs had already moved from beside the closed run to after it, since the closed run took a quarter more CPU with them beside it. On a 2-core machine 129 minutes of CPU needs about 65 minutes of wall time, under the 120-minute landing limit. A later CI run on a clean clone of commit 6350b7d, which only withholds the step figures from an unlocked loop, gave the same figures with 137.0 minutes of CPU (136 min 28 s user, 33 s system) and 45.8 minutes of wall time, so the room left under 150 for the flow bench and the faults is 13 to 21 minutes. The CI run of commit df655e9 on a clean clone, which adds the PFD-driven pump bench to the chain, gave the same figures again with 139.3 minutes of CPU (138 min 46 s user, 33 s system) and 47.7 minutes of wall time, the loop bench taking 2366 / 2014 / 2654 s at tt / ss / ff and its closed runs 493 / 444 / 608 s, while two standalone loop bench runs ran beside it for part of its time. A working tree that ran parallel units as one device took 101.7 minutes of CPU in CI (design notes, note 5.7), but it is not in the product (note 1.13). The figure moves with the machine's load: an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes.
 
 ## 5. Documents
 
