@@ -223,7 +223,8 @@ and its fix. All runs named are schematic simulations.
     5. Stronger injection switches, six and eight 2-fin units a side in
        every cell in place of four, were run at tt the same way with the
        preset at +0.002 and +0.004 of a cycle a pulse (standalone loop
-       bench runs without the mismatch runs, schematic). They slow every
+       bench runs without the mismatch runs, on the working tree of the
+       fourth attempt, schematic). They slow every
        band by 0.18 and 0.36 %. With eight units the code rule refused code
        7 (-38.9 dBc at ratio 8) and kept code 6. Only six units at +0.004
        locked, at t_align +24.6 ps, and read 73.0 / 89.9 % with the f_ref
@@ -270,15 +271,16 @@ and its fix. All runs named are schematic simulations.
 1.13 Closed runs at ss and ff that lost their lock
     A working tree built the bias cell from repeated units (note 5.7), ran
     parallel units as one device a level, started vtail at the replica
-    diode's level rather than where the operating point's node shunts leave
-    it (about 1 mV lower), and took the static PFD error from the
+    diode's level rather than where the operating point's node shunts
+    leave it (about 1 mV lower), and took the static PFD error from the
     PFD-driven pump bench (note 5.8). CI on a clean clone of that tree
-    found the closed runs at ss and ff out of lock. The ring's phase drifted
-    by 4.4 and 6.3 % of a period over the lock window, against 1 %, and
-    the PFD error rose by about 8 and 11 ps. At tt the loop locked and the
-    steps read 76.0 / 52.5 %. Standalone loop bench runs without the
-    mismatch runs (schematic) then took the changes apart. The table gives
-    the phase drift over the lock window.
+    (commit aaa8f10, kept on the branch units) found the closed runs at ss
+    and ff out of lock. The ring's phase drifted by 4.4 and 6.3 % of a
+    period over the lock window, against 1 %, and the PFD error rose by
+    about 8 and 11 ps. At tt the loop locked and the steps read 76.0 /
+    52.5 %. Standalone loop bench runs without the mismatch runs
+    (schematic) then took the changes apart. The table gives the phase
+    drift over the lock window.
 
     ===============================================  ==========  ==========
     Tree                                             ss          ff
@@ -661,15 +663,15 @@ and its fix. All runs named are schematic simulations.
     fin-weighted mean of its units' shifts. A device of n fins gave the
     same current and gate and drain capacitance as n 1-fin devices
     (ngspice DC and AC decks on the kit's models, tt), and the unit cell's
-    vtail read 497.351 mV with its units apart and 497.352 mV merged
-    (bias mismatch bench at tt). Merged, the unit cell gave 3.18 / 2.34 /
-    4.14 mV over ten seeds and 7.26 / 5.42 / 8.54 mV over 200 at tt / ss
-    / ff, and the whole top's open-loop runs at tt took 2.75 s of CPU a
+    vtail read 497.351 mV with its units apart and 497.352 mV merged (bias
+    mismatch bench at tt). Merged, the unit cell gave 3.18 / 2.34 / 4.14
+    mV over ten seeds and 7.26 / 5.42 / 8.54 mV over 200 at tt / ss / ff,
+    and the whole top's open-loop runs at tt took 2.75 s of CPU a
     simulated ns against 3.41 s for the committed tree, since the pump,
     the PFD, the output buffers and the injection switches hold units too
-    (standalone runs, schematic). CI on that tree ran in 101.7 minutes of
-    CPU, but its closed runs at ss and ff lost their lock (note 1.13), so
-    neither the cell nor the merge is in the product yet.
+    (standalone runs, schematic). CI on that tree (commit aaa8f10) ran in
+    101.7 minutes of CPU, but its closed runs at ss and ff lost their lock
+    (note 1.13), so neither the cell nor the merge is in the product yet.
 
     The DC bench needed one change of its own. At ff two of 200 seeds
     ended gmin and source stepping on a singular matrix at the tail gates'
@@ -686,7 +688,7 @@ and its fix. All runs named are schematic simulations.
     from the pulsed figures (model bench, CI run of commit df655e9,
     schematic), which the model bench prints as pfd_error_driven_ps and
     pfd_error_pulsed_ps. A working tree with the bias cell of repeated
-    units read the same charges. The chain keeps the
+    units read the same errors within 0.01 ps (standalone runs). The chain keeps the
     pulsed estimate for the preset until the lock sits on a slope of the
     correction, since the closed runs at ss and ff lock or drift with
     small moves of the preset (note 1.13). At ff the detector's operating

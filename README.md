@@ -187,7 +187,7 @@ These items of the analog design are still open, outside the rows.
 | held fit                               | the sweep's fit stands in at 7.5 at tt (a held run still drifting after 20 pulses) and at every ratio at ss (free runs' detuning drift), and for the model at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
 | span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
-| vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30, not simulated, `signoff/pending`, vtail_start) | 1.10 |
+| vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30). With the bias cell of repeated units on a working tree the injection deck's point at tt put vtail 1.0 mV below the replica diode (standalone, schematic), and starting vtail at the diode there left the ff closed run drifting (`signoff/pending`, vtail_start) | 1.10, 1.13 |
 | tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it, and run as one device a level it costs less CPU than today's tree, but on that working tree the closed runs at ss and ff lost their lock (`signoff/pending`, tail_bias_match) | 1.13, 5.7 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
