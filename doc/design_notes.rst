@@ -274,8 +274,8 @@ and its fix. All runs named are schematic simulations.
     diode's level rather than where the operating point's node shunts
     leave it (about 1 mV lower), and took the static PFD error from the
     PFD-driven pump bench (note 5.8). CI on a clean clone of that tree
-    (commit aaa8f10, kept on the branch units) found the closed runs at ss
-    and ff out of lock. The ring's phase drifted by 4.4 and 6.3 % of a
+    (commit aaa8f10, which did not land and is not in the repository)
+    found the closed runs at ss and ff out of lock. The ring's phase drifted by 4.4 and 6.3 % of a
     period over the lock window, against 1 %, and the PFD error rose by
     about 8 and 11 ps. At tt the loop locked and the steps read 76.0 /
     52.5 %. Standalone loop bench runs without the mismatch runs
@@ -304,6 +304,42 @@ and its fix. All runs named are schematic simulations.
     the ring in the flat part of the correction (note 1.12), and small
     moves of the chain turn a lock into a slow drift. None of
     these changes is in the product until the lock sits on a slope.
+
+1.14 No lock at ff on the fit that the model takes (design review DR-28)
+    The loop bench took the held runs' fit of 7.5 at ff for its preset,
+    its lock test's span, the PFD error's tolerance and its slope, while
+    the model refuses that fit and takes the sweep's. The loop bench now
+    takes the runs that the model's fit takes at every corner, which
+    changes ff alone (the sweep stands in at tt and ss already). At ff the
+    sweep's peak of 0.157 rad gives a span of 0.92 mV and a tolerance of
+    18.5 ps, against 4.76 mV and 67.4 ps from the held fit. The closed run
+    then does not hold its phase (standalone loop bench runs at ff on the
+    tree of this change, schematic). The table gives the ring's phase
+    drift over the lock window, limit 1 %, and the PFD error's mean over
+    the first and the last two ref2 periods of it.
+
+    ===========================================  ==========  =================
+    Run                                          Drift       PFD error (ps)
+    ===========================================  ==========  =================
+    31 periods of settling                       2.52 %      +2.18 to +6.95
+    preset from the PFD-driven error (+1.36 ps)  2.06 %      +0.20 to +4.08
+    preset moved by +0.002 of a cycle a pulse    3.12 %      +8.71 to +13.75
+    91 periods of settling                       1.20 %      +4.44 to +1.83
+    ===========================================  ==========  =================
+
+    Every run stayed within the tolerance, and the integrator's reach
+    within the span, but the phase crept. The +2 ps step's first pulse
+    moved by 78, 81, 59 and 127 % of the step, and after 91 periods the
+    +2 ps step ran away (-124.8 %), so no step share was read. The preset
+    itself lands 0.016 to 0.022 % from its aim, 0.0012 to 0.0016 of a
+    cycle a pulse, which is as large as the moves tried. The ring locks
+    where the real correction meets the preset's detuning, which at ff
+    with the sweep's fit lies in the flat part about the null, and the
+    tracking loop then carries it across that part (notes 1.12 and 1.13).
+    The row lock thus stays open at ff until the loop locks on a slope of
+    the correction, which the injection-phase-error monitor of the
+    architecture provides. Codes 5 and 6 at ff are not run again, since
+    the lock is not yet on a slope.
 
 2. Injection generator
 ----------------------
@@ -920,6 +956,29 @@ and its fix. All runs named are schematic simulations.
     bias's settling within the free runs' windows, or a quieter reference,
     is the next attempt. The tail filter at vtail itself of note 1.10 meets both rows at
     every corner (CI run of commit 314d28e, README, section 2.3).
+
+7.8 Jitter rows on a slope the closed loop does not show (design review DR-27)
+    The model bench's jitter rows take the fitted correction's slope at
+    the model's equilibrium, while the loop bench's reference steps show a
+    lower one where the transistor loop locks. At 7.5 the model's
+    linearised slope on the loop bench's own fit is 0.187 a pulse at tt
+    and 0.147 at ss, and the lower step (84.85 % and 18.88 % back in 12
+    pulses) gives 1 - (1 - share)^(1/12), 0.146 and 0.017 (standalone loop
+    bench runs on the tree of this change, schematic). A bench reads no
+    other bench's figures, so the loop bench now runs the noise estimates
+    itself and takes the model's slope down by that share, 0.778 at tt and
+    0.118 at ss, at both instants on the fits of 7.5 and 8. It prints
+    jitter_5g_closed_ps and jitter_4g69_closed_ps: 1.32 / 1.27 ps at tt
+    and 2.86 / 2.86 ps at ss, against 1.14 / 1.10 and 1.02 / 1.11 ps at the
+    fitted slope (model estimates). At ss the ring's part rises from 0.82
+    to 1.95 ps and the bias part from 0.53 to 1.92 ps at 5.0 GHz, since the
+    weak injection no longer high-passes them. The rows jitter_5g_closed
+    and jitter_4g69_closed hold these figures to 3.5 and 4.0 ps. The slope
+    read from a share counts the whole recovery as the injection's, the
+    tracking loop's part included. Where
+    the loop does not lock, or a step's first pulse moves by less than half
+    or more than one and a half times the step, no share is read and no
+    figure is printed. The model bench's rows keep the fitted slope.
 
 8. Noise estimates
 ------------------

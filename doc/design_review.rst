@@ -303,12 +303,18 @@ exist yet is held open in ``signoff/pending`` under the name given.
        is not built. Three offsets of the delay copy are recorded (design
        notes, note 1.12), a fourth run set the preset on the early side of
        the correction, and a fifth added stronger injection switches to it
-       at tt. None met 85 % at every corner. The jitter rows still take
-       the fitted slope.
+       at tt. None met 85 % at every corner. The loop bench takes the
+       model's slope down to the lower step's and prints the jitter at 5.0
+       and 4.6875 GHz there (design notes, note 7.8), while the model
+       bench's jitter rows keep the fitted slope.
      - Open (``signoff/pending``, step_recovery_plus, step_recovery_minus,
-       step_model_agreement, jitter_closed_slope and injection_slope).
-       The rows step_recovery_plus, step_recovery_minus and
-       step_model_agreement of the loop bench at every corner.
+       step_model_agreement, jitter_5g_closed, jitter_4g69_closed,
+       jitter_closed_slope and injection_slope). The rows
+       step_recovery_plus, step_recovery_minus, step_model_agreement,
+       jitter_5g_closed and jitter_4g69_closed of the loop bench at every
+       corner; ``tests/test_bench_measure.py`` and ``tests/test_model.py``
+       (the slope of a share, the lower step in both orders, the model at
+       a lower slope).
    * - DR-28
      - At ff the lock test's span, the PFD error's tolerance and the preset
        come from the held fit's peak of 1.06 rad, while the model refuses
@@ -316,16 +322,19 @@ exist yet is held open in ``signoff/pending`` under the name given.
        PFD error of -23.6 ps fails a tolerance of 12.7 ps (CI run of commit
        5848665, schematic).
      - major
-     - The loop bench prints the PFD error's mean over each two ref2
-       periods of the lock window, and the model bench prints the static
-       PFD error with the PFD driving the pump beside the pulsed estimate
-       (design notes, note 5.8). The preset, span, tolerance and slope are
-       still to come from the fit that the model locks on, the span from
-       the measured lock range, the preset from the PFD-driven error, and
-       the closed run is to last until the PFD error has settled.
-     - Open (``signoff/pending``, lock_peak). The loop bench's ``locked``
-       at ff under the tolerance of the model's fit, with the PFD error's
-       trend over the last windows printed.
+     - The loop bench takes its preset, span, tolerance and slope from the
+       fit that the model locks on, and prints the PFD error's mean over
+       each two ref2 periods of the lock window. The model bench prints the
+       static PFD error with the PFD driving the pump beside the pulsed
+       estimate (design notes, note 5.8). On the model's fit the ff loop
+       does not hold its phase, with the preset from the PFD-driven error,
+       with the preset moved by +0.002 of a cycle a pulse, or after 91
+       periods of settling (design notes, note 1.14). The span from the
+       measured lock range and a closed run until the PFD error settles
+       are not built.
+     - Open (``signoff/pending``, lock and lock_peak). The loop bench's
+       ``locked`` at ff under the tolerance of the model's fit, with the
+       PFD error's trend over the last windows printed.
    * - DR-29
      - The spur rows' mismatch draws neither ring cells 2 to 4, the divider
        nor the PFD, and drives the pump with ideal pulses.

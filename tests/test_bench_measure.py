@@ -477,3 +477,76 @@ def test_step_figures_withheld_when_unlocked_or_slipping():
     assert step_figures(slipping, good, True) == {}
     with pytest.raises(common.BenchError):
         step_figures(good[:1], good, True)
+
+
+def test_step_slope_inverts_a_geometric_decay():
+    from gumlock.bench.loop import step_slope
+    for slope in (0.15, 0.046, 0.3):
+        share = 1 - (1 - slope) ** 12
+        assert step_slope(share) == pytest.approx(slope, rel=1e-12)
+    # 85 % in 12 pulses is a slope just under 0.15, not half or twice it
+    assert step_slope(0.85) == pytest.approx(0.1462, abs=2e-4)
+    assert step_slope(1.0) == math.inf and step_slope(1.046) == math.inf
+    assert step_slope(0.0) == 0.0 and step_slope(-0.2) == 0.0
+
+
+@pytest.mark.parametrize("share", [math.nan, math.inf, None, "0.8", True])
+def test_step_slope_rejects_garbled_share(share):
+    from gumlock.bench.loop import step_slope
+    with pytest.raises(common.BenchError):
+        step_slope(share)
+
+
+def test_closed_slope_scale_takes_the_lower_step_in_both_orders():
+    from gumlock.bench.loop import closed_slope_scale, step_slope
+    model_slopes = (0.10, 0.096)
+    fitted = 1 - math.sqrt(0.90 * 0.904)
+    for shares in ([0.43, 0.189], [0.189, 0.43]):
+        closed, model_slope, scale = closed_slope_scale(shares, model_slopes)
+        assert closed == pytest.approx(step_slope(0.189))
+        assert model_slope == pytest.approx(fitted)
+        assert scale == pytest.approx(step_slope(0.189) / fitted)
+    # steps that recover more than the model's slope leave it as it is
+    closed, _, scale = closed_slope_scale([0.95, 1.05], model_slopes)
+    assert scale == 1.0 and closed > fitted
+    assert closed_slope_scale([1.02, 1.1], model_slopes)[2] == 1.0
+
+
+@pytest.mark.parametrize("shares, slopes", [([0.5], (0.1, 0.1)), ([0.5, 0.6, 0.7], (0.1, 0.1)),
+                                            ([0.5, 0.6], (0.1,)), ([0.5, 0.6], (0.1, math.nan)),
+                                            ([0.5, 0.6], (0.0, 0.1)), ([0.5, 0.6], (0.1, 1.2)),
+                                            ([0.5, math.nan], (0.1, 0.1))])
+def test_closed_slope_scale_rejects_garbled_input(shares, slopes):
+    from gumlock.bench.loop import closed_slope_scale
+    with pytest.raises(common.BenchError):
+        closed_slope_scale(shares, slopes)
+
+
+def test_jitter_at_closed_slope_takes_the_steps_slope_down(monkeypatch):
+    """Steps that recover more than the model's own slope leave the model's
+    jitter as it is; weak steps raise it at both frequencies."""
+    from pathlib import Path
+    from types import SimpleNamespace
+    from gumlock import model
+    from gumlock.bench import loop, model as model_bench
+    from gumlock.measure import StepRecovery
+    from gumlock.model.parameters import Fit, NoiseSources
+    cases = Path(__file__).parent / "cases"
+    fit = Fit.from_json(cases / "model_fit_tt.json")
+    noise = NoiseSources.from_json(cases / "model_noise_tt.json")
+    found = SimpleNamespace(fitted={15: fit, 16: fit})
+    monkeypatch.setattr(model_bench, "noise_estimates", lambda ctx, fitted, code: {15: noise, 16: noise})
+    own = model.budget(fit, noise)["total"] * 1e12
+
+    strong = [StepRecovery(1.0, 1.0, 0.0), StepRecovery(1.02, 1.0, 0.0)]
+    figures = loop.jitter_at_closed_slope(None, found, 7, (strong, strong), fit)
+    assert figures["closed_slope_scale"] == 1.0
+    assert "closed_slope" not in figures
+    assert figures["jitter_5g_closed_ps"] == pytest.approx(own)
+
+    weak = [StepRecovery(0.43, 1.0, 0.0), StepRecovery(0.189, 1.0, 0.0)]
+    figures = loop.jitter_at_closed_slope(None, found, 7, (weak, strong), fit)
+    assert figures["closed_slope"] == pytest.approx(loop.step_slope(0.189))
+    assert figures["closed_slope_scale"] < 0.5
+    assert figures["jitter_5g_closed_ps"] > 1.2 * own
+    assert figures["jitter_4g69_closed_ps"] == pytest.approx(figures["jitter_5g_closed_ps"])

@@ -351,6 +351,24 @@ def test_budget_adds_in_power(fit, noise):
     assert result["outbuf"] == pytest.approx(noise.outbuf_jitter * math.sqrt((1e8 - 1e4) / (fit.f_o / 2)), rel=1e-6)
 
 
+def test_budget_at_a_lower_slope(fit, noise):
+    """slope_scale takes the correction's slope down at both instants, and
+    the ring's noise, high-passed by the injection, then rises."""
+    slopes = model.linearise(fit).slopes
+    assert model.linearise(fit, slope_scale=0.25).slopes == pytest.approx(tuple(0.25 * g for g in slopes))
+    assert model.budget(fit, noise, slope_scale=1.0) == model.budget(fit, noise)
+    totals = [model.budget(fit, noise, slope_scale=scale)["total"] for scale in (1.0, 0.5, 0.17, 0.0)]
+    assert all(later > earlier for earlier, later in zip(totals, totals[1:]))
+    ring = [model.budget(fit, noise, slope_scale=scale)["ring"] for scale in (1.0, 0.5)]
+    assert ring[1] > 1.2 * ring[0]
+
+
+@pytest.mark.parametrize("scale", [-0.1, 1.5, math.nan, "0.5", None])
+def test_budget_rejects_a_garbled_slope_scale(fit, noise, scale):
+    with pytest.raises(ModelError, match="slope_scale"):
+        model.budget(fit, noise, slope_scale=scale)
+
+
 def test_half_integral_gain_without_tracking(fit, noise):
     """Injection alone, on white ring noise: the output before each ref2 pulse is
     y[j+1] = p^2 y[j] + p n + n at 625 MHz and y[j+1] = p y[j] + n + n at 312.5 MHz,

@@ -2,20 +2,23 @@
 # loop.py    closed transistor loop at ratio 7.5
 # ----------------------------------------------------------------------------
 """The corner's chain, shared with the model bench, gives the band that the
-search keeps, the pw code that the code rule keeps, and the held runs of
-ratio 7.5 with their settled null and path delays. Two free runs of the
-whole analog top then fix the preset vctrl, the ring's trajectory and the
-divider's latency, from which the reference delay and the reset release are
-chosen: the first pulse arrives a quarter period from the null, and fdiv
-lines up with ref2 once the ring has moved there. The closed loop runs from
-that state through its settling and the lock window, in which the ring, the
-phase, vctrl, the integrator's zero node and the PFD error are judged, and
-clk_out's edges give the spurs and the duty cycle. A +2 ps and then a -2 ps
-step of the reference phase follow, and the share of each that the arrival
-phase recovers in 12 pulses gives the injection's slope where the loop
-locks, on the transistors and in the model. The injection-path mismatch
-runs (mismatch_path) follow, and their worst seeds are added to the spurs
-and the duty cycle."""
+search keeps, the pw code that the code rule keeps, and the runs of ratio
+7.5 that the model's fit takes (the held runs where their fit gives the
+model a stable lock, the sweep otherwise) with the path delays. Two free
+runs of the whole analog top then fix the preset vctrl, the ring's
+trajectory and the divider's latency, from which the reference delay and
+the reset release are chosen: the first pulse arrives a quarter period
+from the null, and fdiv lines up with ref2 once the ring has moved there.
+The closed loop runs from that state through its settling and the lock
+window, in which the ring, the phase, vctrl, the integrator's zero node and
+the PFD error are judged, and clk_out's edges give the spurs and the duty
+cycle. A +2 ps and then a -2 ps step of the reference phase follow, and
+the share of each that the arrival phase recovers in 12 pulses gives the
+injection's slope where the loop locks, on the transistors and in the
+model. The lower of the two steps' slopes takes the model's slope down for
+the jitter at 4.6875 and 5.0 GHz. The injection-path mismatch runs
+(mismatch_path) follow, and their worst seeds are added to the spurs and
+the duty cycle."""
 
 import csv
 import math
@@ -529,7 +532,7 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     else:
         common.note("no step recovery figures: the loop is not locked, or a step's first pulse moved by "
                     f"{', '.join(f'{found.first * 100:.0f} %' for found in recovery)} of the step")
-    return output
+    return output, ((recovery, modelled) if figures else None), fit
 
 
 def step_figures(recovery, modelled, locked):
@@ -549,6 +552,59 @@ def step_figures(recovery, modelled, locked):
         figures[f"model_step_recovery_{name}_pct"] = model_found.share * 100
     figures["step_model_gap_pts"] = max(abs(found.share - model_found.share) * 100
                                         for found, model_found in zip(recovery, modelled))
+    return figures
+
+
+def step_slope(share, pulses=RECOVERY_PULSES):
+    """Slope a pulse that leaves 1 - share of a step after the pulses, as
+    step_recovery reads it. A share of 1 or more bounds the slope from
+    below only and gives infinity; no recovery at all gives 0."""
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not math.isfinite(share):
+        raise common.BenchError(f"step share {share!r}")
+    if pulses < 1:
+        raise common.BenchError(f"{pulses} pulses")
+    if share >= 1:
+        return math.inf
+    if share <= 0:
+        return 0.0
+    return 1 - (1 - share) ** (1 / pulses)
+
+
+def closed_slope_scale(shares, slopes):
+    """The closed loop's slope, the lower of the steps' (step_slope), and
+    the share of the model's slope at its equilibrium that it is, at most 1.
+    slopes are the model's g' at the even and the odd instant, whose mean
+    effect over a step is 1 - sqrt((1 - g_even)(1 - g_odd)) a pulse."""
+    if len(shares) != 2:
+        raise common.BenchError(f"{len(shares)} step shares, two expected")
+    if len(slopes) != 2 or not all(isinstance(g, (int, float)) and math.isfinite(g) and 0 < g < 1 for g in slopes):
+        raise common.BenchError(f"model slopes {slopes}")
+    closed = min(step_slope(share) for share in shares)
+    fitted = 1 - math.sqrt((1 - slopes[0]) * (1 - slopes[1]))
+    return closed, fitted, min(1.0, closed / fitted)
+
+
+def jitter_at_closed_slope(ctx, found, code, steps, fit):
+    """jitter_5g and jitter_4g69 of the model on the chain's fits of 8 and
+    7.5, with the correction's slope taken down to what the reference steps
+    show at 7.5 where they show less than the model's own slope there; at 8
+    by the same share. steps holds the transistors' and the model's
+    step_recovery of both steps."""
+    from .model import noise_estimates
+    recovery, modelled = steps
+    closed, fitted, scale = closed_slope_scale([each.share for each in recovery], model.linearise(fit).slopes)
+    own = min(step_slope(each.share) for each in modelled)
+    common.note(f"slope the reference steps show {closed:.4f} a pulse against the model's {fitted:.4f} at its "
+                f"equilibrium ({own:.4f} from the model's own steps); slope scale {scale:.3f}")
+    estimates = noise_estimates(ctx, found.fitted, code)
+    # both steps recovered at least in full: no upper bound, the model's slope stands
+    figures = {"closed_slope": closed} if math.isfinite(closed) else {}
+    figures["closed_slope_scale"] = scale
+    for ratio_m, name in ((16, "5g"), (15, "4g69")):
+        budget = model.budget(found.fitted[ratio_m], estimates[ratio_m], slope_scale=scale)
+        common.note(f"jitter at {found.fitted[ratio_m].f_o / 1e9:.4f} GHz at the closed loop's slope: "
+                    + ", ".join(f"{source} {value * 1e12:.3f} ps" for source, value in budget.items()))
+        figures[f"jitter_{name}_closed_ps"] = budget["total"] * 1e12
     return figures
 
 
@@ -723,13 +779,14 @@ def main(corner_name, temp):
     from .model import chain, product_choice
     found = chain(ctx)
     band, code = product_choice(found, RATIO_M)
-    run = found.measured[RATIO_M]
+    # The preset, the lock test's span, the PFD error's tolerance and the
+    # slope all take the fit that the model locks on: the sweep's where the
+    # held fit gives the model no stable lock (design review DR-28).
+    run = found.runs[RATIO_M]
     correction = model.Correction(tuple(float(value) for value in run.coefficients), run.null)
-    judged = found.runs[RATIO_M]
     if code > 0:
         try:
-            model.code_rule({code: (model.Correction(tuple(float(value) for value in judged.coefficients), judged.null),
-                                    judged.t_align)}, target, found.error)
+            model.code_rule({code: (correction, run.t_align)}, target, found.error)
         except model.ModelError as refused:
             raise common.BenchError(f"pw code {code} of the chain is refused by the code rule at 7.5: {refused}")
     chosen = Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run.slope, run)
@@ -743,7 +800,12 @@ def main(corner_name, temp):
     # The mismatch runs take the band and code of the lock and vctrl for
     # zero detuning. They follow the closed run rather than run beside it,
     # since the closed run took a quarter more CPU with them beside it.
-    output = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
+    output, steps, fit = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
+    if steps is None:
+        common.note("no jitter at the closed loop's slope, since the steps gave no trustworthy share")
+    else:
+        for name, value in jitter_at_closed_slope(ctx, found, code, steps, fit).items():
+            common.figure(name, value)
     zero = chosen.vctrl - (1 / chosen.free_period - target) / gain
     nominal, seeds = mismatch_path.run(ctx, band, code, zero, chosen.null, chosen.centre, chosen.slope, found.reset,
                                        gain, target)
@@ -752,7 +814,7 @@ def main(corner_name, temp):
     common.figure("band", band)
     common.figure("search_band", found.cold.band)
     common.figure("pw_code", code)
-    common.figure("side_errors", run.side_errors)
+    common.figure("side_errors", found.measured[RATIO_M].side_errors)
     common.figure("held_fit", int(run.fit is not None))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.figure("bench_cpu_s", usage.ru_utime + usage.ru_stime)

@@ -272,6 +272,20 @@ def product_choice(found, target_ratio=TARGET_RATIO):
     return band, found.code
 
 
+def noise_estimates(ctx, fitted, code):
+    """NoiseSources at 4.6875 and 5.0 GHz, at the model's equilibrium on the
+    fits of 7.5 and 8, each written to the bench's folder."""
+    from . import noise
+    estimates = {}
+    for ratio_m in (15, 16):
+        fit = fitted[ratio_m]
+        theta, vctrl = model.equilibrium(fit)
+        gain = fit.tunings[fit.band].gain(vctrl)
+        estimates[ratio_m] = noise.estimate(ctx, fit.band, vctrl, fit.f_o, gain, code=code)
+        (ctx.folder / f"noise_m{ratio_m}.json").write_text(json.dumps(estimates[ratio_m].to_dict(), indent=1) + "\n")
+    return estimates
+
+
 def main(corner_name, temp):
     wall = clock.time()
     ctx = common.context("model", corner_name, temp)
@@ -302,14 +316,7 @@ def main(corner_name, temp):
     for name, time_us, budget_us in cold.steps:
         common.note(f"cold start step {name}: {time_us:.3f} us, budget {budget_us:.3f} us")
 
-    from . import noise
-    estimates = {}
-    for ratio_m in (15, 16):
-        fit = fitted[ratio_m]
-        theta, vctrl = model.equilibrium(fit)
-        gain = fit.tunings[fit.band].gain(vctrl)
-        estimates[ratio_m] = noise.estimate(ctx, fit.band, vctrl, fit.f_o, gain, code=code)
-        (ctx.folder / f"noise_m{ratio_m}.json").write_text(json.dumps(estimates[ratio_m].to_dict(), indent=1) + "\n")
+    estimates = noise_estimates(ctx, fitted, code)
     budgets = {m: model.budget(fitted[m], estimates[m]) for m in estimates}
     for ratio_m, found in budgets.items():
         common.note(f"jitter at {fitted[ratio_m].f_o / 1e9:.4f} GHz by source: "

@@ -141,8 +141,14 @@ class Linear:
     network: Filter
 
 
-def linearise(fit, state=None, half_rate=False):
-    """The loop about its equilibrium, lifted to the ref2 period; raises when it is not stable."""
+def linearise(fit, state=None, half_rate=False, slope_scale=1.0):
+    """The loop about its equilibrium, lifted to the ref2 period; raises when it is not stable.
+
+    slope_scale multiplies the correction's slope at both instants, for a
+    loop whose measured slope is below the fitted curve's."""
+    slope_scale = _number(slope_scale, "slope_scale", nonnegative=True)
+    if slope_scale > 1:
+        raise ModelError(f"slope_scale: {slope_scale:.4g} above 1")
     state = solve(fit, half_rate) if state is None else state
     interval = 1 / fit.f_ref
     tuning = fit.tunings[fit.band]
@@ -151,7 +157,7 @@ def linearise(fit, state=None, half_rate=False):
     r = fit.ratio
 
     (_, slope_even), (_, slope_odd) = _corrections(fit, half_rate)
-    slopes = (slope_even(state.theta[0]), slope_odd(state.theta[1]))
+    slopes = (slope_scale * slope_even(state.theta[0]), slope_scale * slope_odd(state.theta[1]))
     gains = (tuning.gain(state.vctrl[0]), tuning.gain(state.vctrl[1]))
 
     # Charge per cycle of theta at the comparison, dumped on C2 before the filter step

@@ -86,11 +86,11 @@ def _grid(frequencies, interval):
 # Closed form
 # ----------------------------------------------------------------------------
 
-def _spectra(fit, noise, frequencies, half_rate=False):
+def _spectra(fit, noise, frequencies, half_rate=False, slope_scale=1.0):
     if not isinstance(noise, NoiseSources):
         raise ModelError(f"noise: {type(noise).__name__} is not NoiseSources")
     noise.validate()
-    linear = linearise(fit, half_rate=half_rate)
+    linear = linearise(fit, half_rate=half_rate, slope_scale=slope_scale)
     interval = linear.interval
     f = _grid(frequencies, interval)
 
@@ -114,9 +114,9 @@ def _spectra(fit, noise, frequencies, half_rate=False):
     return spectra
 
 
-def phase_spectrum(fit, noise, frequencies):
+def phase_spectrum(fit, noise, frequencies, slope_scale=1.0):
     """source -> one-sided phase noise of clk_out, rad^2/Hz, closed form."""
-    return _spectra(fit, noise, frequencies)
+    return _spectra(fit, noise, frequencies, slope_scale=slope_scale)
 
 
 # ----------------------------------------------------------------------------
@@ -200,10 +200,11 @@ def integrated_jitter(frequencies, s_phi, f_carrier, low=LOW, high=HIGH):
     return math.sqrt(float(np.sum(area))) / (2 * math.pi * f_carrier)
 
 
-def budget(fit, noise, points=GRID):
-    """source -> integrated jitter (s), 10 kHz to 100 MHz, with 'total' and 'own' (without the reference)."""
+def budget(fit, noise, points=GRID, slope_scale=1.0):
+    """source -> integrated jitter (s), 10 kHz to 100 MHz, with 'total' and 'own' (without the reference).
+    slope_scale takes the correction's slope down, as linearise does."""
     frequencies = np.logspace(math.log10(LOW), math.log10(HIGH), int(points))
-    spectra = phase_spectrum(fit, noise, frequencies)
+    spectra = phase_spectrum(fit, noise, frequencies, slope_scale=slope_scale)
     result = {source: integrated_jitter(frequencies, spectra[source], fit.f_o) for source in SOURCES}
     result["total"] = math.sqrt(sum(result[source] ** 2 for source in SOURCES))
     result["own"] = math.sqrt(sum(result[source] ** 2 for source in OWN))

@@ -323,7 +323,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
 | ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies, each round of the search one staircase run at each vctrl (design notes, note 9.1) | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
 | ring_band_mismatch | the ring band bench's staircases at tt for seeds 1 to 10, a threshold shift of 15 mV sigma drawn for every transistor of the ring and the bias, each seed starting from the bands of the search without draws | cover_margin_pct (least over the seeds) |
-| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the injection-path mismatch run over ten seeds after it, then the model fitted from those runs from the same start and through the same steps | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
+| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the model fitted from those runs from the same start and through the same steps, the noise estimates at 4.6875 and 5.0 GHz for the jitter at the slope that the steps show, then the injection-path mismatch run over ten seeds | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, closed_slope, closed_slope_scale, jitter_5g_closed_ps, jitter_4g69_closed_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
 | model      | the corner's chain, shared with the loop bench: every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, bench_cpu_s, bench_wall_s |
 | bias_mismatch (standalone, `python3 -m gumlock.bench bias_mismatch`; signoff runs no bench that no row uses, and its vtail row comes with the repeated units) | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
