@@ -313,8 +313,10 @@ and its fix. All runs named are schematic simulations.
     changes ff alone (the sweep stands in at tt and ss already). At ff the
     sweep's peak of 0.157 rad gives a span of 0.92 mV and a tolerance of
     18.5 ps, against 4.76 mV and 67.4 ps from the held fit. The closed run
-    then does not hold its phase (standalone loop bench runs at ff on the
-    tree of this change, schematic). The table gives the ring's phase
+    then does not hold its phase (loop bench runs at ff, schematic: the
+    first in the CI run of commit 9e56e96, the others standalone on a
+    working tree that differs from that commit in the change named and in
+    what the jitter function prints). The table gives the ring's phase
     drift over the lock window, limit 1 %, and the PFD error's mean over
     the first and the last two ref2 periods of it.
 
@@ -334,12 +336,12 @@ and its fix. All runs named are schematic simulations.
     itself lands 0.016 to 0.022 % from its aim, 0.0012 to 0.0016 of a
     cycle a pulse, which is as large as the moves tried. The ring locks
     where the real correction meets the preset's detuning, which at ff
-    with the sweep's fit lies in the flat part about the null, and the
-    tracking loop then carries it across that part (notes 1.12 and 1.13).
-    The row lock thus stays open at ff until the loop locks on a slope of
-    the correction, which the injection-phase-error monitor of the
-    architecture provides. Codes 5 and 6 at ff are not run again, since
-    the lock is not yet on a slope.
+    with the sweep's fit lies 7.1 ps from the null (t_align), where the
+    correction is flat (note 1.9), and the tracking loop then carries it
+    across that part (notes 1.12 and 1.13). The row lock thus stays open
+    at ff until the loop locks on a slope of the correction, the task that
+    the architecture now gives to the injection-phase-error monitor. Codes
+    5 and 6 at ff are not run again, since the lock is not yet on a slope.
 
 2. Injection generator
 ----------------------
@@ -963,8 +965,8 @@ and its fix. All runs named are schematic simulations.
     lower one where the transistor loop locks. At 7.5 the model's
     linearised slope on the loop bench's own fit is 0.187 a pulse at tt
     and 0.147 at ss, and the lower step (84.85 % and 18.88 % back in 12
-    pulses) gives 1 - (1 - share)^(1/12), 0.146 and 0.017 (standalone loop
-    bench runs on the tree of this change, schematic). A bench reads no
+    pulses) gives 1 - (1 - share)^(1/12), 0.146 and 0.017 (CI run of commit
+    9e56e96, schematic). A bench reads no
     other bench's figures, so the loop bench now runs the noise estimates
     itself and takes the model's slope down by that share, 0.778 at tt and
     0.118 at ss, at both instants on the fits of 7.5 and 8. It prints

@@ -42,22 +42,22 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 067695a on a clean clone unless another run is named, and the CI run of commit df655e9 gave the same figures to the digits printed. Against the CI run of commit 8ec7eb0, that run moved the staircases of tt and ff devices to 1.5 ns steps and the closed run's settling to 31 reference periods, and it changed the ff figures of the loop bench, since the ff preset moved with the band curve (section 2.1). The sections that name the earlier runs of commits 8ec7eb0 and 5848665 hold for those runs.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 9e56e96 on a clean clone unless another run is named. That run takes the loop bench's preset, span, tolerance and slope from the fit that the model locks on, which changed the ff figures of the loop bench only (section 2.1), and its other figures are those of the CI runs of commits 067695a and df655e9 to the digits printed. Against the CI run of commit 8ec7eb0, the run of commit 067695a had moved the staircases of tt and ff devices to 1.5 ns steps and the closed run's settling to 31 reference periods. The sections that name the earlier runs of commits 8ec7eb0 and 5848665 hold for those runs.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
 | band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.90 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.29 % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | locked at tt, ss and ff, the integrator and the PFD error checked | loop bench, CI | schematic  |
+| lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.52 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 7.4 % at tt, 11.8 % at ss, 14.6 % at ff | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 7.4 % at tt, 11.8 % at ss, 16.2 % at ff | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
 | jitter_5g           | <= 3.5 ps rms              | 1.14 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
 | jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.21 ps at ff | model bench, CI             | model estimate |
-| spur_half_ref       | <= -35 dBc                 | -56.4 / -53.6 / -51.5 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
-| spur_ref            | <= -35 dBc                 | -39.3 / -43.0 / -44.1 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
+| spur_half_ref       | <= -35 dBc                 | -56.4 / -53.6 / -58.6 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | -39.3 / -43.0 / -43.6 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
@@ -66,49 +66,57 @@ Every row of the specification is listed below with its limit, its present figur
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
 | half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.04 dB at tt / ss / ff | model bench, CI                    | model estimate |
-| duty_error (stretch) | <= 2 %                    | 2.73 / 3.33 / 2.23 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
-| step_recovery_plus (design) | >= 85 % at every corner | 84.8 / 43.0 / 77.7 % at tt / ss / ff, missed (section 2.1) | loop bench, CI | schematic |
-| step_recovery_minus (design) | >= 85 % at every corner | 86.5 / 18.9 / 34.7 % at tt / ss / ff, missed | loop bench, CI | schematic |
-| step_model_agreement (design) | <= 10 points | 9.7 / 39.4 / 29.8 points at tt / ss / ff, missed | loop bench, CI | model and schematic |
+| duty_error (stretch) | <= 2 %                    | 2.73 / 3.33 / 2.22 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
+| step_recovery_plus (design) | >= 85 % at every corner | 84.8 / 43.0 % at tt / ss, none at ff (not locked), missed (section 2.1) | loop bench, CI | schematic |
+| step_recovery_minus (design) | >= 85 % at every corner | 86.5 / 18.9 % at tt / ss, none at ff, missed | loop bench, CI | schematic |
+| step_model_agreement (design) | <= 10 points | 9.7 / 39.4 points at tt / ss, none at ff, missed | loop bench, CI | model and schematic |
+| jitter_5g_closed (design) | <= 3.5 ps rms | 1.32 / 2.86 ps at tt / ss at the slope of the steps, none at ff (section 2.3) | loop bench, CI | model estimate on the transistor loop's steps |
+| jitter_4g69_closed (design) | <= 4.0 ps rms | 1.27 / 2.86 ps at tt / ss, none at ff | loop bench, CI | model estimate on the transistor loop's steps |
 
 ### 2.1 Loop bench
 
-The loop bench prints the following at each corner (CI run of commit 067695a, schematic).
+The loop bench prints the following at each corner (CI run of commit 9e56e96, schematic).
 
 | Figure                                 | tt                | ss                | ff                |
 |----------------------------------------|-------------------|-------------------|-------------------|
-| locked                                 | 1                 | 1                 | 1                 |
+| locked                                 | 1                 | 1                 | 0                 |
 | power_mw                               | 1.625             | 1.083             | 2.566             |
-| settle_ns                              | 19.2              | 41.6              | 28.8              |
-| t_align_ps (against the null taken)    | -14.8             | +1.7              | +0.4              |
-| pfd_error_ps                           | -3.68             | +8.36             | -13.66            |
+| settle_ns                              | 19.2              | 41.6              | 56.0              |
+| t_align_ps (against the null taken)    | -14.8             | +1.7              | +7.1              |
+| pfd_error_ps                           | -3.68             | +8.36             | +4.86             |
 | pfd_equilibrium_ps                     | -0.66             | -0.63             | -0.14             |
-| pfd_tolerance_ps                       | 41.5              | 49.8              | 67.4              |
-| PFD error over the lock window, by two ref2 periods (ps) | -3.58 to -3.79 | +7.64 to +8.85 | -13.71 to -13.63 |
-| integrator_drift_mv_per_us             | -0.067            | +0.346            | -0.812            |
-| integrator_reach_mv                    | 0.038             | 0.287             | 0.299             |
-| vctrl_span_mv                          | 2.25              | 2.68              | 4.76              |
-| phase_drift_pct                        | 0.18              | 0.64              | 0.13              |
-| vctrl_v                                | 0.3515            | 0.3733            | 0.3669            |
+| pfd_tolerance_ps                       | 41.5              | 49.8              | 18.5              |
+| PFD error over the lock window, by two ref2 periods (ps) | -3.58 to -3.79 | +7.64 to +8.85 | +2.18 to +6.95 |
+| integrator_drift_mv_per_us             | -0.067            | +0.346            | +0.466            |
+| integrator_reach_mv                    | 0.038             | 0.287             | 0.172             |
+| vctrl_span_mv                          | 2.25              | 2.68              | 0.92              |
+| phase_drift_pct                        | 0.18              | 0.64              | 2.52              |
+| vctrl_v                                | 0.3515            | 0.3733            | 0.3667            |
 | band, search_band                      | 5, 5              | 2, 2              | 11, 11            |
 | pw_code                                | 7                 | 3                 | 3                 |
-| held_fit (1 held, 0 sweep)             | 0                 | 0                 | 1                 |
+| held_fit (fit taken: 1 held, 0 sweep)  | 0                 | 0                 | 0                 |
 | side_errors                            | 0                 | 0                 | 0                 |
-| step_recovery_plus_pct                 | 84.8              | 43.0              | 77.7              |
-| step_recovery_minus_pct                | 86.5              | 18.9              | 34.7              |
-| model_step_recovery_plus_pct           | 94.6              | 75.8              | 105.1             |
-| model_step_recovery_minus_pct          | 80.6              | 58.3              | 64.6              |
-| step_model_gap_pts                     | 9.7               | 39.4              | 29.8              |
-| model_error_pct                        | 7.4               | 11.8              | 14.6              |
+| step_recovery_plus_pct                 | 84.8              | 43.0              | none              |
+| step_recovery_minus_pct                | 86.5              | 18.9              | none              |
+| model_step_recovery_plus_pct           | 94.6              | 75.8              | none              |
+| model_step_recovery_minus_pct          | 80.6              | 58.3              | none              |
+| step_model_gap_pts                     | 9.7               | 39.4              | none              |
+| closed_slope (a pulse)                 | 0.146             | 0.017             | none              |
+| closed_slope_scale                     | 0.778             | 0.118             | none              |
+| jitter_5g_closed_ps                    | 1.32              | 2.86              | none              |
+| jitter_4g69_closed_ps                  | 1.27              | 2.86              | none              |
+| model_error_pct                        | 7.4               | 11.8              | 16.2              |
 | model_held_fit                         | 0                 | 0                 | 0                 |
 | model_t_align_ps                       | -10.8             | -6.4              | +2.4              |
-| loop_cpu_s (closed run)                | 473               | 418               | 632               |
-| bench_cpu_s (with the chain)           | 2177              | 1875              | 2466              |
-| bench_wall_s                           | 2180              | 1878              | 2469              |
+| loop_cpu_s (closed run)                | 542               | 438               | 643               |
+| bench_cpu_s (with the chain)           | 2329              | 1980              | 2685              |
+| bench_wall_s                           | 2332              | 1983              | 2688              |
 
-The reference steps show where the loop locks. At tt it locks 14.8 ps from the null, on the correction's late side, and takes back 85 to 87 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part and takes back 43 and 19 %. At ff the preset of this run put the lock 0.4 ps from the null, where the CI run of commit 24de3b8 had it 9.0 ps off (104.6 and 78.9 % of the steps then, against 77.7 and 34.7 % now). The staircases' 1.5 ns steps moved ff's band curve, and with it the preset, by a few tenths of a mV. The lock's phase in this 80 ns run is thus set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring towards its equilibrium at a pace that needs microseconds (the PFD errors of the table move by at most 1.2 ps over the window, design notes, note 1.12). The model takes its fitted correction's slope at its own lock and recovers more at ss and ff. These rows stay open (`signoff/pending`).
+The reference steps show where the loop locks. At tt it locks 14.8 ps from the null, on the correction's late side, and takes back 85 to 87 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part and takes back 43 and 19 %. At ff the bench now takes the fit that the model locks on, the sweep's, for its preset, span, tolerance and slope, as at tt and ss (design review DR-28). With it the ring's phase crept by 2.52 % of a period over the lock window and the PFD error rose from +2.18 to +6.95 ps, so the loop is not locked at ff, and no step share is read there (the first pulse after the +2 ps step moved by 78 % of it, the one after the -2 ps step by 106 %). The CI run of commit 067695a judged ff on the held fit's span of 4.76 mV and tolerance of 67.4 ps and found it locked 0.4 ps from the null, with 77.7 and 34.7 % of the steps taken back. Three more runs at ff, with the preset from the PFD-driven error, with the preset moved by +0.002 of a cycle a pulse and with 91 periods of settling, did not hold the phase either (design notes, note 1.14). The lock's phase in this 80 ns run is set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring at a pace that needs microseconds (note 1.12). The row lock at ff and the step rows stay open (`signoff/pending`).
 
-The band is the one that the RTL's search kept in the cold start at every corner, and the pw code the one that the code rule kept (code 7 at tt, the top code, and code 3 at ss and ff, section 4.1). The held runs at 7.5 settled at ff only. At tt the run at +0.008 of a cycle a pulse still drifted 0.0052 of a cycle over its last five pulses, against 0.004, and at ss the free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit and its null stood in (held_fit 0). At ff the held fit gave the model no stable lock, so the sweep's fit stood in for the comparison (model_held_fit 0, design notes, note 6.10). The lock check's span and the PFD error's tolerance take the peak of the correction that the bench runs on. At ff that is the held fit's, whose harmonics swing wider than the ring's correction, so both are wide there (`signoff/pending`, lock_peak). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff. In this run the loop bench asked for the chain first at every corner, so its bench_cpu_s holds the chain's runs and the model bench's only its own.
+The jitter at the closed loop's slope takes the model's slope at its equilibrium down to the lower step's, 1 - (1 - share)^(1/12) a pulse, at both instants on the chain's fits of 7.5 and 8, with the bench's own noise estimates (section 2.3, design notes, note 7.8). The model's linearised slope on the bench's own fit is 0.187 at tt and 0.147 at ss, so the scale is 0.778 and 0.118.
+
+The band is the one that the RTL's search kept in the cold start at every corner, and the pw code the one that the code rule kept (code 7 at tt, the top code, and code 3 at ss and ff, section 4.1). The held runs at 7.5 settled at ff only. At tt the run at +0.008 of a cycle a pulse still drifted 0.0052 of a cycle over its last five pulses, against 0.004, and at ss the free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit and its null stood in. At ff the held fit gave the model no stable lock, so the sweep's fit stands in for the model and for the bench (held_fit and model_held_fit 0, design notes, notes 6.10 and 1.14). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff. In this run the loop bench asked for the chain first at every corner, so its bench_cpu_s holds the chain's runs and the model bench's only its own. At tt and ss it also holds the noise estimates for the jitter at the closed loop's slope, which ff, not locked, did not run.
 
 ### 2.2 Model bench
 
@@ -150,7 +158,7 @@ The cold start's steps, from the RTL around the model at tt, are these against t
 
 ### 2.3 Jitter budget by block
 
-The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 067695a, model estimates). These figures still take the fitted correction's slope at the model's own lock, not the slope that the closed loop shows there, which the reference steps find lower at ss and ff (section 2.1, `signoff/pending`, jitter_closed_slope). The replica and bias figures are bounds (design notes, note 8.8).
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 9e56e96, model estimates). The first table takes the fitted correction's slope at the model's equilibrium, as the model bench's rows jitter_5g and jitter_4g69 do. The replica and bias figures are bounds (design notes, note 8.8).
 
 | Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|---------|---------|---------|
@@ -163,17 +171,29 @@ The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals i
 | total                           | 1.3 ps  | 1.14 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.21 ps |
 | own (without the reference)     |         | 1.14 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.21 ps |
 
-At tt the total at 5.0 GHz is 1.14 ps with code 7, against 2.00 ps with code 3 in the CI run of commit 314d28e (design notes, note 6.11). The fitted curve at ratio 8 is steeper about its null with code 7 (0.100 a pulse in this run, against 0.031 for code 3 in a standalone run at tt), but which share of the fall that explains was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt.
+At tt the total at 5.0 GHz is 1.14 ps with code 7, against 2.00 ps with code 3 in the CI run of commit 314d28e (design notes, note 6.11). The fitted curve at ratio 8 is steeper about its null with code 7 (0.100 a pulse in this run, against 0.031 for code 3 in a standalone run at tt), but which share of the fall that explains was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt at the fitted slope.
+
+At the slope that the loop bench's reference steps show at 7.5 (section 2.1, design notes, note 7.8), the same sources give the figures below, which the loop bench's rows jitter_5g_closed and jitter_4g69_closed hold to 3.5 and 4.0 ps (CI run of commit 9e56e96, model estimates on the transistor loop's steps). ff has none, since its loop does not lock on the fit that the model takes. At ss the injection's slope falls from 0.147 to 0.017 a pulse, so it no longer high-passes the ring's and the bias's noise, and both rise to about 2 ps.
+
+| Source                          | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz |
+|---------------------------------|---------|---------|---------|---------|
+| reference source (assumed)      | 0.06 ps | 0.06 ps | 0.03 ps | 0.03 ps |
+| refbuf and injgen edges         | 0.05 ps | 0.05 ps | 0.03 ps | 0.02 ps |
+| ring devices                    | 0.86 ps | 0.90 ps | 1.95 ps | 2.04 ps |
+| replica and bias (bound)        | 0.94 ps | 0.82 ps | 1.92 ps | 1.75 ps |
+| charge pump and R1              | 0.36 ps | 0.35 ps | 0.85 ps | 0.98 ps |
+| outbuf                          | 0.04 ps | 0.04 ps | 0.05 ps | 0.06 ps |
+| total                           | 1.32 ps | 1.27 ps | 2.86 ps | 2.86 ps |
 
 ### 2.4 Model against the transistor loop
 
-The loop bench fits the model from its own runs (the held runs' correction and settled null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step. The model now runs on through the two reference steps, so the phase error at the end is read after them (CI run of commit 067695a below).
+The loop bench fits the model from its own runs (the held runs' correction and settled null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step. The model now runs on through the two reference steps, so the phase error at the end is read after them (CI run of commit 9e56e96 below, whose loop bench at ff takes the fit that the model takes, section 2.1).
 
 | Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align | fit |
 |--------|-----------------|-----------------------------------------------------|---------------|-----|
 | tt     | 7.4             | +0.0543 / +0.0708                                      | -10.8 ps      | sweep (code 7) |
 | ss     | 11.8            | +0.0173 / -0.0122                                      | -6.4 ps       | sweep |
-| ff     | 14.6            | +0.0130 / +0.0498                                      | +2.4 ps       | sweep |
+| ff     | 16.2            | -0.0118 / -0.0438                                      | +2.4 ps       | sweep |
 
 Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, with the held runs' fit at tt and the sweep of the same code standing in at ss and ff, met the row at every corner in the CI run of commit 314d28e (18.6 / 8.6 / 15.7 %). In this run (CI of commit 5848665, code 7 at tt, the sweep standing in at every corner) the worst is 16.3 % at ff. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
 
@@ -183,10 +203,10 @@ These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
+| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and at the steps' slope the jitter is 2.86 ps at ss against 1.02 ps at the fitted slope (section 2.3), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
 | held fit                               | the sweep's fit stands in at 7.5 at tt (a held run still drifting after 20 pulses) and at every ratio at ss (free runs' detuning drift), and for the model at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
-| span and PFD tolerance at ff           | taken from the held fit's peak, whose harmonics swing wider than the ring's correction (`signoff/pending`, lock_peak) | 6.10 |
+| lock at ff                             | on the fit that the model takes (the sweep's peak, span 0.92 mV, tolerance 18.5 ps) the ring's phase drifts by 2.52 % of a period over the lock window; the preset from the PFD-driven error, a preset moved by +0.002 of a cycle a pulse and 91 periods of settling did not hold it either (`signoff/pending`, lock and lock_peak) | 1.14, 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30). With the bias cell of repeated units on a working tree the injection deck's point at tt put vtail 1.0 mV below the replica diode (standalone, schematic), and starting vtail at the diode there left the ff closed run drifting (`signoff/pending`, vtail_start) | 1.10, 1.13 |
 | tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it, and run as one device a level it costs less CPU than today's tree, but on that working tree the closed runs at ss and ff lost their lock (`signoff/pending`, tail_bias_match) | 1.13, 5.7 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
@@ -195,7 +215,7 @@ These items of the analog design are still open, outside the rows.
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
 | jitter at doubled wire loads           | at ff the model takes the sweep at 7.5 (g'(0) 0.073), which gives jitter_5g 3.06 ps against 3.5 and the stretch rows missed (section 2.7, `signoff/pending`, wire_double_jitter) | 11.1 |
-| CI's CPU                               | 139.3 minutes against 150 with the reference steps (CI run of commit df655e9, section 4.7) | 4.16, 5.7 |
+| CI's CPU                               | 136.7 minutes against 150 with the reference steps and the loop bench's noise estimates (CI run of commit 9e56e96, section 4.7) | 4.16, 5.7 |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
@@ -332,7 +352,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the corner's chain, which the model bench shares (`gumlock.bench.shared`): the staircases, the pump, PFD reset and PFD-driven pump benches, the held runs of the code rule at 6.5, 7.5 and 8, the fits and the cold start of the RTL around the model. Whichever of the two benches asks first runs the chain in its own folder, and the other waits and reads the result, which is kept under a key of the corner's header, the cells and the text of every source file. The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.31 % at ss to 1.13 % at ff in the CI run of commit 5848665, the ff figure on the held fit's peak, `signoff/pending`, lock_peak), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 31 reference periods of settling, about 1.15 times the slowest settling measured (43.2 ns, 27 periods, at ss in the CI run of commit 5848665), and the 20-period lock window, then the two reference steps, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.17 % at ff to 0.33 % at tt on the sweep's peak in the CI run of commit 9e56e96), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 31 reference periods of settling, about 1.15 times the slowest settling measured (43.2 ns, 27 periods, at ss in the CI run of commit 5848665), and the 20-period lock window, then the two reference steps, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
 `locked` is 1 when every check below holds in the 20-period window.
 
@@ -342,13 +362,13 @@ Every whole-top run starts from an operating point solved with vctrl held at its
 | phase                | the ring's phase at the pulses moves by less than 1 % of a period                                  |
 | vctrl                | vctrl stays within the span that keeps the ring inside half its lock range                          |
 | integrator           | the slope of the filter's zero node (C1), fitted through its means over each ref2 period, times three R1 x C1 keeps vctrl within that span |
-| PFD error            | the mean of fdiv less ref2 lies within the model's equilibrium error (the pump's offset) by at most the tolerance: the error whose closing moves the ring's static phase far enough to shift the correction, at the held runs' g'(0), by half the lock range |
+| PFD error            | the mean of fdiv less ref2 lies within the model's equilibrium error (the pump's offset) by at most the tolerance: the error whose closing moves the ring's static phase far enough to shift the correction, at the slope of the fit that the model takes, by half the lock range |
 
-The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the held runs did not settle and the sweep stands in (held_fit 0), it is read against the sweep's null.
+The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the sweep stands in (held_fit 0), because the held runs did not settle or their fit gives the model no stable lock, it is read against the sweep's null.
 
 The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds follows the closed run, from the chain's band, code, null and g'(0). It ran beside the closed run until the closed run was seen to take a quarter more CPU with it there. Section 2.6 gives both methods and the formula that adds the worst seed. The PFD error's mean over each two ref2 periods of the lock window is printed as its trend.
 
-After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The shares are printed only when the loop is locked and the first pulse after each step moved by half to one and a half times the step, since a slipping ring can read any share. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12).
+After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The shares are printed only when the loop is locked and the first pulse after each step moved by half to one and a half times the step, since a slipping ring can read any share. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12). From a locked loop whose steps gave shares, the lower step's share gives the slope 1 - (1 - share)^(1/12) a pulse (closed_slope). Its ratio to the model's slope at its equilibrium on the bench's own fit, 1 - sqrt((1 - g_even)(1 - g_odd)), at most 1, is closed_slope_scale. The bench then runs the noise estimates of section 4.6 at 4.6875 and 5.0 GHz on the chain's fits of 7.5 and 8 and prints the model's jitter with the slope at both instants multiplied by that scale (jitter_5g_closed_ps, jitter_4g69_closed_ps, design notes, note 7.8).
 
 ### 4.2 Model bench
 
@@ -439,18 +459,18 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 067695a with an empty HOME, alone on this 8-core machine, used 128.8 minutes of CPU (128 min 16 s user, 31 s system) and 42.7 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, and the ring band benches' figures are the wall time of their run folders, which ran one ngspice at a time.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 9e56e96 with an empty HOME, alone on this 8-core machine, used 136.7 minutes of CPU (136 min 7 s user, 32 s system) and 46.4 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
 
 | Bench              | tt    | ss    | ff    | Sum (min) |
 |--------------------|-------|-------|-------|-----------|
-| loop               | 2177  | 1875  | 2466  | 108.6     |
-| loop, closed run   | 473   | 418   | 632   | 25.4      |
-| model              | 50    | 55    | 52    | 2.6       |
-| ring_band, -40 °C  | 78    | 83    | 66    | 3.8       |
-| ring_band, 125 °C  | 63    | 64    | 63    | 3.2       |
-| ring_band_mismatch | 539   | -     | -     | 9.0       |
+| loop               | 2329  | 1980  | 2685  | 116.6     |
+| loop, closed run   | 542   | 438   | 643   | 27.1      |
+| model              | 54    | 53    | 61    | 2.8       |
+| ring_band, -40 °C  | 76    | 82    | 62    | 3.7       |
+| ring_band, 125 °C  | 68    | 65    | 63    | 3.3       |
+| ring_band_mismatch | 533   | -     | -     | 8.9       |
 
-The loop bench holds the corner's chain (it asked for it first at every corner), the closed run and the injection-path mismatch run after it. The closed run now lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each), against 54 before, and the CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time. Three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. The mismatch runs had already moved from beside the closed run to after it, since the closed run took a quarter more CPU with them beside it. On a 2-core machine 129 minutes of CPU needs about 65 minutes of wall time, under the 120-minute landing limit. A later CI run on a clean clone of commit 6350b7d, which only withholds the step figures from an unlocked loop, gave the same figures with 137.0 minutes of CPU (136 min 28 s user, 33 s system) and 45.8 minutes of wall time, so the room left under 150 for the flow bench and the faults is 13 to 21 minutes. The CI run of commit df655e9 on a clean clone, which adds the PFD-driven pump bench to the chain, gave the same figures again with 139.3 minutes of CPU (138 min 46 s user, 33 s system) and 47.7 minutes of wall time, the loop bench taking 2366 / 2014 / 2654 s at tt / ss / ff and its closed runs 493 / 444 / 608 s, while two standalone loop bench runs ran beside it for part of its time. A working tree that ran parallel units as one device took 101.7 minutes of CPU in CI (design notes, note 5.7), but it is not in the product (note 1.13). The figure moves with the machine's load: an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes.
+The loop bench holds the corner's chain (it asked for it first at every corner), the closed run, the noise estimates for the jitter at the closed loop's slope at tt and ss (ff, not locked, ran none), and the injection-path mismatch run after them. Against the CI run of commit 067695a (128.8 minutes of CPU, 42.7 of wall time, loop bench 2177 / 1875 / 2466 s) the loop bench took 152 and 105 s more at tt and ss, where the noise estimates take about 110 s (section 4.6), and 219 s more at ff, where the fit that it now takes changes its closed run and its mismatch runs. The closed run lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each). The CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time, and three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. On a 2-core machine 137 minutes of CPU needs about 69 minutes of wall time, under the 120-minute landing limit, and the room left under 150 minutes for the flow bench and the faults is about 13 minutes. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes, and an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes. A working tree that ran parallel units as one device took 101.7 minutes of CPU in CI (design notes, note 5.7), but it is not in the product (note 1.13).
 
 ## 5. Documents
 
