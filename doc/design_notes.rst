@@ -275,8 +275,9 @@ and its fix. All runs named are schematic simulations.
     leave it (about 1 mV lower), and took the static PFD error from the
     PFD-driven pump bench (note 5.8). CI on a clean clone of that tree
     (commit aaa8f10, which did not land and is not in the repository)
-    found the closed runs at ss and ff out of lock. The ring's phase drifted by 4.4 and 6.3 % of a
-    period over the lock window, against 1 %, and the PFD error rose by
+    found the closed runs at ss and ff out of lock. The ring's phase
+    drifted by 4.4 and 6.3 % of a period over the lock window, against
+    1 %, and the PFD error rose by
     about 8 and 11 ps. At tt the loop locked and the steps read 76.0 /
     52.5 %. Standalone loop bench runs without the mismatch runs
     (schematic) then took the changes apart. The table gives the phase
@@ -965,22 +966,25 @@ and its fix. All runs named are schematic simulations.
     lower one where the transistor loop locks. At 7.5 the model's
     linearised slope on the loop bench's own fit is 0.187 a pulse at tt
     and 0.147 at ss, and the lower step (84.85 % and 18.88 % back in 12
-    pulses) gives 1 - (1 - share)^(1/12), 0.146 and 0.017 (CI run of commit
-    9e56e96, schematic). A bench reads no
-    other bench's figures, so the loop bench now runs the noise estimates
-    itself and takes the model's slope down by that share, 0.778 at tt and
-    0.118 at ss, at both instants on the fits of 7.5 and 8. It prints
+    pulses) gives 1 - (1 - share)^(1/12), 0.146 and 0.017 (CI run of
+    commit 9e56e96, schematic). The model bench runs no closed transistor
+    loop, and its noise estimates are not in the chain that the two
+    benches share (design review DR-31), so the loop bench now runs the
+    noise estimates itself and takes the model's slope down by the ratio
+    of the lower step's slope to the model's, 0.778 at tt and 0.118 at ss,
+    at both instants on the fits of 7.5 and 8. It prints
     jitter_5g_closed_ps and jitter_4g69_closed_ps: 1.32 / 1.27 ps at tt
-    and 2.86 / 2.86 ps at ss, against 1.14 / 1.10 and 1.02 / 1.11 ps at the
-    fitted slope (model estimates). At ss the ring's part rises from 0.82
-    to 1.95 ps and the bias part from 0.53 to 1.92 ps at 5.0 GHz, since the
-    weak injection no longer high-passes them. The rows jitter_5g_closed
-    and jitter_4g69_closed hold these figures to 3.5 and 4.0 ps. The slope
+    and 2.86 / 2.86 ps at ss, against 1.14 / 1.10 and 1.02 / 1.11 ps at
+    the fitted slope (model estimates, the model bench of the same CI
+    run). At ss the ring's part rises from 0.82 to 1.95 ps and the bias
+    part from 0.53 to 1.92 ps at 5.0 GHz, since the weak injection no
+    longer high-passes them. The rows jitter_5g_closed and
+    jitter_4g69_closed hold these figures to 3.5 and 4.0 ps. The slope
     read from a share counts the whole recovery as the injection's, the
-    tracking loop's part included. Where
-    the loop does not lock, or a step's first pulse moves by less than half
-    or more than one and a half times the step, no share is read and no
-    figure is printed. The model bench's rows keep the fitted slope.
+    tracking loop's part included. Where the loop does not lock, or a
+    step's first pulse moves by less than half or more than one and a half
+    times the step, no share is read and no figure is printed. The model
+    bench's rows keep the fitted slope.
 
 8. Noise estimates
 ------------------

@@ -112,7 +112,7 @@ The loop bench prints the following at each corner (CI run of commit 9e56e96, sc
 | bench_cpu_s (with the chain)           | 2329              | 1980              | 2685              |
 | bench_wall_s                           | 2332              | 1983              | 2688              |
 
-The reference steps show where the loop locks. At tt it locks 14.8 ps from the null, on the correction's late side, and takes back 85 to 87 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part and takes back 43 and 19 %. At ff the bench now takes the fit that the model locks on, the sweep's, for its preset, span, tolerance and slope, as at tt and ss (design review DR-28). With it the ring's phase crept by 2.52 % of a period over the lock window and the PFD error rose from +2.18 to +6.95 ps, so the loop is not locked at ff, and no step share is read there (the first pulse after the +2 ps step moved by 78 % of it, the one after the -2 ps step by 106 %). The CI run of commit 067695a judged ff on the held fit's span of 4.76 mV and tolerance of 67.4 ps and found it locked 0.4 ps from the null, with 77.7 and 34.7 % of the steps taken back. Three more runs at ff, with the preset from the PFD-driven error, with the preset moved by +0.002 of a cycle a pulse and with 91 periods of settling, did not hold the phase either (design notes, note 1.14). The lock's phase in this 80 ns run is set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring at a pace that needs microseconds (note 1.12). The row lock at ff and the step rows stay open (`signoff/pending`).
+The reference steps show where the loop locks. At tt it locks 14.8 ps from the null, on the correction's late side, and takes back 85 to 87 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part and takes back 43 and 19 %. At ff the bench now takes the fit that the model locks on, the sweep's, for its preset, span, tolerance and slope, as at tt and ss (design review DR-28). With it the ring's phase crept by 2.52 % of a period over the lock window and the PFD error rose from +2.18 to +6.95 ps, so the loop is not locked at ff, and no step share is read there, since shares are read only from a locked loop (the first pulse after the +2 ps step moved by 78 % of it, the one after the -2 ps step by 106 %). The CI run of commit 067695a judged ff on the held fit's span of 4.76 mV and tolerance of 67.4 ps and found it locked 0.4 ps from the null, with 77.7 and 34.7 % of the steps taken back. Three more runs at ff, with the preset from the PFD-driven error, with the preset moved by +0.002 of a cycle a pulse and with 91 periods of settling, did not hold the phase either (design notes, note 1.14). The lock's phase in this 80 ns run is set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring at a pace that needs microseconds (note 1.12). The row lock at ff and the step rows stay open (`signoff/pending`).
 
 The jitter at the closed loop's slope takes the model's slope at its equilibrium down to the lower step's, 1 - (1 - share)^(1/12) a pulse, at both instants on the chain's fits of 7.5 and 8, with the bench's own noise estimates (section 2.3, design notes, note 7.8). The model's linearised slope on the bench's own fit is 0.187 at tt and 0.147 at ss, so the scale is 0.778 and 0.118.
 
@@ -470,7 +470,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 | ring_band, 125 °C  | 68    | 65    | 63    | 3.3       |
 | ring_band_mismatch | 533   | -     | -     | 8.9       |
 
-The loop bench holds the corner's chain (it asked for it first at every corner), the closed run, the noise estimates for the jitter at the closed loop's slope at tt and ss (ff, not locked, ran none), and the injection-path mismatch run after them. Against the CI run of commit 067695a (128.8 minutes of CPU, 42.7 of wall time, loop bench 2177 / 1875 / 2466 s) the loop bench took 152 and 105 s more at tt and ss, where the noise estimates take about 110 s (section 4.6), and 219 s more at ff, where the fit that it now takes changes its closed run and its mismatch runs. The closed run lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each). The CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time, and three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. On a 2-core machine 137 minutes of CPU needs about 69 minutes of wall time, under the 120-minute landing limit, and the room left under 150 minutes for the flow bench and the faults is about 13 minutes. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes, and an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes. A working tree that ran parallel units as one device took 101.7 minutes of CPU in CI (design notes, note 5.7), but it is not in the product (note 1.13).
+The loop bench holds the corner's chain (it asked for it first at every corner), the closed run, the noise estimates for the jitter at the closed loop's slope at tt and ss (ff, not locked, ran none), and the injection-path mismatch run after them. Against the CI run of commit 067695a (128.8 minutes of CPU, 42.7 of wall time, loop bench 2177 / 1875 / 2466 s) the loop bench took 152 and 105 s more at tt and ss, where the noise estimates take about 110 s (section 4.6), and 219 s more at ff, whose closed run and mismatch runs now take the sweep's fit. The closed run lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each). The CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time, and three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. On a 2-core machine 137 minutes of CPU needs about 69 minutes of wall time, under the 120-minute landing limit, and the room left under 150 minutes for the flow bench and the faults is about 13 minutes. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes, and an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes. A working tree that ran parallel units as one device took 101.7 minutes of CPU in CI (design notes, note 5.7), but it is not in the product (note 1.13).
 
 ## 5. Documents
 
