@@ -9,7 +9,7 @@ BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test signoff tables plots tuning-data sim-ring_band sim-loop sim-model model logic rtl noise \
-        ring-band-full injection cost pins blocks crossings wire_double wire-double-table clean
+        ring-band-full injection cost pins blocks crossings wire_double wire-double-table held clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -82,6 +82,16 @@ ring-band-full: setup
 cost: setup
 	$(PYTHON) -m gumlock.bench.cost --corner $(CORNER)
 
+# The model bench on the held runs' fits (design review DR-23), which CI's
+# benches do not make (design notes, note 4.18), at each corner in its own
+# folder. A corner that fails is recorded and the next one runs.
+held: setup
+	mkdir -p runs/held
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m gumlock.bench model --corner $$corner --held --out runs/held/$$corner \
+	    > runs/held_$$corner.log 2>&1; echo "model bench on the held fits at $$corner: exit $$?"; \
+	done
+
 pins: setup
 	for corner in tt ss ff; do $(PYTHON) -m gumlock.bench pins --corner $$corner || exit 1; done
 
@@ -101,9 +111,8 @@ crossings: setup
 
 WIRE_DOUBLE := build/wire_double
 
-# One signoff sim call a corner, so the loop and model benches share the
-# corner's chain in one output folder, and the corners run side by side,
-# two ngspice runs each. Exit 1 (a row missed or a run failed) goes into the
+# One signoff sim call a corner, each bench in its own folder, and the
+# corners run side by side, two ngspice runs each. Exit 1 (a row missed or a run failed) goes into the
 # table, and any other status stops the target.
 wire_double: setup
 	rm -rf $(WIRE_DOUBLE)

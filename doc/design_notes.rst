@@ -620,6 +620,48 @@ and its fix. All runs named are schematic simulations.
     run settles for 31 reference periods, 1.15 times the 27 that ss
     needed.
 
+4.17 Parallel units as one device
+    The blocks repeat matching units of one size on the same four nets
+    (the ring cell's injection switches, the output buffers' input pairs,
+    the pump's, the PFD's and the bias cell's units). Every deck now
+    writes each such group of a block of the project's own as one device
+    with the fins summed (spice.merge_units), and a drawn group takes the
+    fin-weighted mean of its units' threshold shifts, which is a draw of
+    sigma over the square root of the group's size. A held run of ratio
+    7.5 at tt (code 7, 35.4 ns, the deck of a loop bench run) then gave
+    the same 167 rising edges of cell 3 within 0.0003 ps and took 59.3 s
+    of CPU against 94.3 s, and the output buffer's edges agree within
+    0.04 ps, and a seed's move of them within 0.05 ps of a move of 0.6 to
+    0.8 ps (standalone runs and a test of the kit's models at tt,
+    schematic). The noise bench's cell deck names each device, so its
+    units stay apart. The README gives the CPU a simulated ns of each deck
+    with its units apart and merged (section 4.4).
+
+4.18 Held runs that the model bench's CPU cannot hold (design review DR-23, DR-31)
+    With no chain shared, the model and loop benches each measure the
+    blocks in their own folder. The held fit of a ratio needs three held
+    runs of 20 pulses (60 pulses, as DR-23 asks), each at a detuning set
+    by free runs of the same deck, and the sweep. With the units merged
+    the model bench on the held fits took 895 / 874 / 1101 s of CPU at tt
+    / ss / ff (make held, standalone runs with three ngspice runs side by
+    side, schematic), where the limit for the model bench with its
+    characterisation is 6 minutes a corner, so that the faults can rerun
+    it. 60 pulses of the injection deck at 1.67 s of CPU a simulated ns
+    already take 160 s a ratio, 480 s for the three. In those runs the held fit stood at
+    ratios 6.5 and 8 at tt and at 6.5 at ff only; the sweep stood in at
+    7.5 at every corner (held runs not settled at tt, settled correction
+    against detuning at ss, no stable model lock at ff: notes 6.8 and
+    6.10), as it did in the CI runs since commit 5848665, so the loop
+    bench locked on the sweep's fit at every corner. CI's benches now take
+    the sweep's fit at every ratio, and make held runs the model bench on
+    the held fits (the README records its figures). On the sweeps the
+    model bench took 243 / 248 / 253 s (standalone, beside five other
+    benches) and every model row held; at tt the fits of 6.5 and 8 have
+    g'(0) of 0.072 and 0.141 against the held fits' 0.172 and 0.214, and
+    jitter_5g is 1.00 ps against 1.14 ps. The held runs wait for a locked
+    phase where the correction has slope, where they settle in fewer
+    pulses.
+
 5. Bias and charge pump
 -----------------------
 

@@ -245,10 +245,14 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - major
      - The correction is fitted from three runs at held detunings, each
        started a quarter period off the null (``gumlock.bench.held``,
-       ``gumlock.bench.lockfit``).
-     - The fit's tests on synthetic pulse trains (``tests/test_lockfit.py``);
-       the model bench's null and g'(0) at each ratio; the loop bench's
-       ``model_error_pct``.
+       ``gumlock.bench.lockfit``). Those runs cost about 300 s of CPU a
+       ratio, which the model bench's 6 minutes a corner cannot hold, so
+       CI's benches take the sweep's fit, and ``make held`` runs the model
+       bench on the held fits (design notes, note 4.18).
+     - Open (``signoff/pending``, held_fit). The fit's tests on synthetic
+       pulse trains (``tests/test_lockfit.py``); the model bench's null and
+       g'(0) at each ratio on the held fits in ``make held``, recorded in
+       the README; the loop bench's ``model_error_pct``.
    * - DR-24
      - The lock check ends before the tracking loop's integrator settles.
      - major
@@ -278,17 +282,17 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The loop bench locks a band and code that the product's search and
        code rule would not choose, and repeats the characterisation.
      - major
-     - Both benches take one chain a corner (``gumlock.bench.shared``): the
-       staircases, the pump and PFD reset benches, the held runs of the code
-       rule, the fits and the cold start around the RTL. Whichever bench
-       asks first runs it and the other reads it. The loop bench fails
-       unless its band is the one the RTL's search kept and the nearest at
-       vmid, and unless the code rule accepts its code. It runs at most two
-       free runs of the whole top before the closed run.
-     - ``tests/test_shared.py`` (one run for two benches, a new key for
-       another corner, netlist or argument, a failure passed on, the band
-       check); both benches print ``band``, ``search_band`` and ``pw_code``
-       in CI; CI's CPU by bench and corner in the README.
+     - Each bench measures the blocks in its own folder
+       (``gumlock.bench.model.characterise``): the staircases, the pump and
+       PFD reset benches, the sweeps of the code rule, the fits and the
+       cold start around the RTL; the shared chain of the first fix is gone
+       (DR-31). The loop bench fails unless its band is the one the RTL's
+       search kept and the nearest at vmid, and unless the code rule
+       accepts its code. It runs at most two free runs of the whole top
+       before the closed run.
+     - ``tests/test_bench_folders.py`` (each bench characterises in its own
+       folder); both benches print ``band``, ``search_band`` and
+       ``pw_code`` in CI; CI's CPU by bench and corner in the README.
    * - DR-27
      - The correction is flat about its null, and the delay-matched ref2
        path puts the locked phase there. At ss the review's closed transistor
@@ -339,12 +343,17 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The spur rows' mismatch draws neither ring cells 2 to 4, the divider
        nor the PFD, and drives the pump with ideal pulses.
      - major
-     - Not built yet. Every device of the four cells, the divider, the PFD,
-       the bias cell and the replica is to be drawn, with the pump driven by
-       the PFD and the side difference taken at the locked phase.
-     - Open (``signoff/pending``, mismatch_path_whole). The loop bench's
-       ``mismatch_offset_ps``, ``spur_ref_dbc`` and ``spur_half_dbc`` at
-       every corner with all of these drawn.
+     - The seeds draw every device of the whole ring (the four cells, their
+       band capacitors, the replica, the output buffers and dummies), the
+       bias cell, the divider, refdiv2, injgen, the ref2 path's buffer copy,
+       the PFD and the pump. The seed's injection run carries the divider,
+       its pump run is the PFD-driven bench, and its first pulse lands at
+       the phase where the closed loop locked, with the slope that the
+       loop's steps show there (design notes, note 10.8).
+     - ``tests/test_mismatch_path.py`` (every block drawn in each seed's
+       decks, the PFD-driven error of a seed, a stopped run again at a finer
+       step); the loop bench's ``mismatch_offset_ps``, ``spur_ref_dbc`` and
+       ``spur_half_dbc`` at every corner in CI.
    * - DR-30
      - The ring's tail current hangs on single bias devices. In the
        review's DC deck at tt (schematic) a 15 mV shift of one device moved
@@ -353,19 +362,25 @@ exist yet is held open in ``signoff/pending`` under the name given.
      - The bias block bench hangs the four tail gates on vtail, and the
        bias mismatch bench prints vtail's ten-seed sigma against 10 mV at
        every corner (25.4 / 20.8 / 28.9 mV today). A cell of repeated units
-       met it but added about 14 % to the whole top's CPU. Run as one
-       device a level it cost less CPU than today's tree, but CI on that
-       working tree found the closed runs at ss and ff out of lock, so it
-       is not built in (design notes, notes 1.13 and 5.7), and the
-       injection-path seeds do not draw the bias cell.
+       met it but added about 14 % to the whole top's CPU. Parallel units
+       now run as one device in every deck (design notes, note 4.17), and
+       the injection-path seeds draw the bias cell and the replica (DR-29).
+       The cell of repeated units is not built in, since CI on a working
+       tree with it found the closed runs at ss and ff out of lock (notes
+       1.13 and 5.7).
      - Open (``signoff/pending``, tail_bias_match and vtail_start). The
        bias mismatch bench's ``vtail_sigma_mv`` at every corner.
    * - DR-31
      - The model and loop benches share a pickled chain under a file lock,
        where benches must share no results and write no cache.
      - major
-     - Not built yet. Each bench is to run, in its own folder, the block
-       runs that its own figures need (``gumlock.bench.shared`` removed).
-     - Open (``signoff/pending``, shared_chain). No bench reads or writes
-       outside its own folder; CI's CPU table by bench and corner in the
-       README.
+     - Each bench runs, in its own folder, the block runs that its own
+       figures need (``gumlock.bench.shared`` removed): the model bench at
+       6.5, 7.5 and 8, the loop bench at 7.5 for its code and 8 for the
+       jitter at 5.0 GHz. Parallel units run as one device (design notes,
+       note 4.17), and the held runs left CI (note 4.18), so that both fit
+       the CPU.
+     - ``tests/test_bench_folders.py`` (no shared store, each bench's
+       characterisation in its own folder, a run's files in its folder);
+       ``tests/test_units.py`` (units merged against apart on the kit's
+       models); CI's CPU table by bench and corner in the README.

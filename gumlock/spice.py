@@ -149,6 +149,76 @@ def netlist(cells):
     return (kit_cells(sorted(kit)) if kit else "") + "\n".join(parts)
 
 
+# ----------------------------------------------------------------------------
+# Parallel units
+# ----------------------------------------------------------------------------
+# The blocks repeat matching units (injection switches, pump mirrors, buffer
+# input pairs) as devices of one size on the same four nets. In a deck each
+# such group is one device with the fins summed: BSIM-CMG scales current and
+# capacitance with nfin, so the ring's edges of a held injection run at tt
+# agree within 0.001 ps either way, and the run takes about 37 % less CPU
+# (design notes, note 4.17). A drawn group takes the fin-weighted mean of its
+# units' threshold shifts, which is a draw of sigma over the square root of
+# the group's fins a unit of fins, and to first order the same current.
+
+_UNIT = re.compile(r"(?i)^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)*)\s*(?:[$;].*)?$")
+
+
+def _unit(line):
+    """(name, nets and model, l, nfin, delvtrand or None) of a device line
+    that takes only l, nfin and a delvtrand, or None for any other line."""
+    found = _UNIT.match(line.strip())
+    if not found:
+        return None
+    params = dict(word.split("=", 1) for word in found[7].split())
+    params = {key.lower(): value for key, value in params.items()}
+    if not {"l", "nfin"} <= set(params) <= {"l", "nfin", "delvtrand"}:
+        return None
+    try:
+        fins = int(params["nfin"])
+        shift = float(params["delvtrand"]) if "delvtrand" in params else None
+    except ValueError:
+        return None
+    return found[1], tuple(word.lower() for word in found.group(2, 3, 4, 5, 6)), params["l"].lower(), fins, shift
+
+
+def merge_units(text):
+    """The netlist with each group of parallel devices inside a block of the
+    project's own (same drain, gate, source, bulk, model and length) written
+    as one device of the summed fins. Kit cells and lines of any other form
+    stay as they are."""
+    lines = text.splitlines()
+    out, block, groups = [], None, None
+    for line in lines:
+        opened = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
+        if opened:
+            block = None if opened[1].endswith("_ASAP7_75t_L") else opened[1]
+            groups = {}
+            out.append(line)
+            continue
+        if re.match(r"(?i)^\s*\.ends\b", line):
+            block = None
+        unit = _unit(line) if block is not None else None
+        if unit is None:
+            out.append(line)
+            continue
+        name, nets, length, fins, shift = unit
+        key = (nets, length, shift is None)
+        if key in groups:
+            index, members = groups[key]
+            members.append((fins, shift))
+        else:
+            groups[key] = (len(out), [(fins, shift)])
+            out.append(None)
+        index, members = groups[key]
+        total = sum(each for each, _ in members)
+        merged = f"{name if len(members) == 1 else out[index].split()[0]} {' '.join(nets)} l={length} nfin={total}"
+        if shift is not None:
+            merged += f" delvtrand={sum(each * value for each, value in members) / total:.6e}"
+        out[index] = merged
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
 def level(name):
     """A level above the leaf blocks (ring, gumlock), as its text, so that a
     bench can leave instances out of it."""
@@ -174,10 +244,14 @@ class Context:
     # stepping unless every node has a shunt to ground. 100 MOhm draws under
     # 10 nA a node.
     options: str = "rshunt=1e8"
+    # Parallel units as one device (merge_units). A deck that names single
+    # units, as the noise bench's does, turns it off.
+    merged: bool = True
 
     def deck(self, title, body):
         options = f".options {self.options}\n" if self.options else ""
-        return f"* {title}\n{self.header_text}\n{options}{self.netlist_text}\n{body}\n.end\n"
+        cells = merge_units(self.netlist_text) if self.merged else self.netlist_text
+        return f"* {title}\n{self.header_text}\n{options}{cells}\n{body}\n.end\n"
 
 
 def context(cells, corner_name="tt", folder=None, temp=None, **params):

@@ -187,3 +187,113 @@ def test_summarise_wraps_t_align_by_a_ring_period():
         assert found.t_align_sigma == pytest.approx(np.std([102e-12, 99e-12], ddof=1), abs=1e-15)
     with pytest.raises(PathError):
         path.summarise(nominal, seeds, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# The whole offset path is drawn (design review DR-29)
+# ----------------------------------------------------------------------------
+
+def whole_netlist():
+    from gumlock import spice
+    from gumlock.bench import common
+    return spice.netlist(common.CELLS) + spice.level("ring") + spice.level("gumlock")
+
+
+def drawn_levels(drawn):
+    """role/first level below the target of every drawn device."""
+    return {"/".join([key.split("/")[0], key.split("/")[1].split(".")[0]]) for key in drawn}
+
+
+def test_path_seed_draws_every_block_of_the_offset_path():
+    from gumlock import mismatch
+    netlist = whole_netlist()
+    _, body, drawn = mismatch.uniquify(netlist, path.path_deck(5, 3, 0.35, 0.7e-9), path.TARGETS, 1)
+    levels = drawn_levels(drawn)
+    for cell in ("xcell1", "xcell2", "xcell3", "xcell4", "xreplica", "xbufser", "xbufdiv", "xbandp3",
+                 "xdummy1"):
+        assert f"ring/{cell}" in levels
+    roles = {key.split("/")[0] for key in drawn}
+    assert roles == {"refdiv2", "injgen", "ring", "refcopy", "bias", "divider"}
+    # every transistor of the divider and of a ring cell carries a draw
+    assert sum(key.startswith("divider/") for key in drawn) == (spice_devices("divider"))
+    assert sum(key.startswith("ring/xcell3.") for key in drawn) == spice_devices("ringcell")
+    assert "Xdivider" in body
+
+
+def spice_devices(cell):
+    from gumlock import spice
+    return sum(1 for line in (spice.BLOCKS / f"{cell}.sp").read_text().splitlines() if line.startswith("M"))
+
+
+def test_ring_seed_draws_the_ring_and_bias():
+    from gumlock import mismatch
+    _, _, drawn = mismatch.uniquify(whole_netlist(), path.ring_deck(5, 0.35), path.RING_TARGETS, 2)
+    assert {key.split("/")[0] for key in drawn} == {"ring", "bias"}
+    assert sum(key.startswith("bias/") for key in drawn) == spice_devices("bias")
+
+
+def test_pump_seed_drives_the_pump_from_the_pfd(monkeypatch, tmp_path):
+    # the pump bench's currents and the PFD-driven bench's charge, each with
+    # the seed's draws on the PFD, the pump and the bias cell
+    from gumlock import spice
+    from gumlock.bench import common
+    ctx = spice.Context(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, "", whole_netlist(), False)
+    seen = {}
+
+    def fake_run(context, name, body):
+        seen[name] = context.netlist_text
+        if name == "chargepump":
+            return tmp_path, ("iup_ua_0p35 = 14.0\nidn_ua_0p35 = 14.2\nleak_na_0p35 = 0.0\n"
+                              "offset_fc_0p35 = 0.0\n")
+        return tmp_path, "aligned_fc_0p35 = 0.0284\naligned_step_fc = 0.0001\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    error, i_up, i_dn = path.pump_seed(ctx, 4)
+    assert i_up == pytest.approx(14.0e-6) and i_dn == pytest.approx(14.2e-6)
+    # positive charge a ref2 period is made up by the down current
+    assert error == pytest.approx(0.0284e-15 / 14.2e-6)
+    assert "pfd__x_pfd" in seen["pfd_pump"] and "chargepump__xcp" in seen["pfd_pump"]
+    assert "bias__xbias" in seen["chargepump"] and "pfd__" not in seen["chargepump"]
+    monkeypatch.setattr(common, "_printed", set())
+    # a charge that has not settled fails the seed
+    monkeypatch.setattr(spice, "run", lambda context, name, body: (tmp_path, (
+        "iup_ua_0p35 = 14.0\nidn_ua_0p35 = 14.2\nleak_na_0p35 = 0.0\noffset_fc_0p35 = 0.0\n"
+        if name == "chargepump" else "aligned_fc_0p35 = 0.0284\naligned_step_fc = 0.01\n")))
+    with pytest.raises(common.BenchError):
+        path.pump_seed(ctx, 4)
+
+
+def test_driven_deck_sets_the_step_once(monkeypatch, tmp_path):
+    from gumlock import spice
+    assert "tran 2p 19.5n 0 1p" in path.driven_deck("1p") and "0 3p\n" not in path.driven_deck("1p")
+    assert path.driven_deck("3p") == (spice.ROOT / "benches" / "blocks" / "pfd_pump.sp").read_text()
+    bench = tmp_path / "benches" / "blocks"
+    bench.mkdir(parents=True)
+    for garbled in ("tran 2p 19.5n 0 5p\n", "tran 2p 19.5n 0 3p\ntran 2p 19.5n 0 3p\n"):
+        (bench / "pfd_pump.sp").write_text(garbled)
+        monkeypatch.setattr(spice, "ROOT", tmp_path)
+        with pytest.raises(PathError):
+            path.driven_deck("1p")
+
+
+def test_pump_seed_runs_a_stopped_deck_again_finer(monkeypatch, tmp_path):
+    from gumlock import spice
+    ctx = spice.Context(spice.Corner("ff", "ff", 0.735, 25.0), tmp_path, "", whole_netlist(), False)
+    steps = []
+
+    def fake_run(context, name, body):
+        if name == "chargepump":
+            return tmp_path, "iup_ua_0p35 = 18.0\nidn_ua_0p35 = 18.0\nleak_na_0p35 = 0.0\noffset_fc_0p35 = 0.0\n"
+        steps.append("0 1p" in body)
+        if not steps[-1]:
+            raise spice.SimulationError("pfd_pump: doAnalyses: TRAN:  Timestep too small; time : 3.4e-10")
+        return tmp_path, "aligned_fc_0p35 = -0.0573\naligned_step_fc = 0.0000\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    error, _, _ = path.pump_seed(ctx, 1)
+    assert steps == [False, True] and error == pytest.approx(-0.0573e-15 / 18e-6)
+    # any other failure is not run again
+    monkeypatch.setattr(spice, "run", lambda context, name, body: (_ for _ in ()).throw(
+        spice.SimulationError("pfd_pump: exit code 1")) if name == "pfd_pump" else fake_run(context, name, body))
+    with pytest.raises(spice.SimulationError):
+        path.pump_seed(ctx, 1)

@@ -65,7 +65,10 @@ Cw_vctrl vctrl 0 {1f*wire_scale}
 .save i(Vm) v(up) v(dn)
 
 .control
-tran 2p 19.5n 0 5p
+* The charge is a small difference of the up and down charges: at a 5 ps
+* largest step it read 0.02 to 0.04 fC off the 1 ps run, at 3 ps within
+* 0.02 fC at tt, ss and ff (design notes, note 10.8).
+tran 2p 19.5n 0 3p
 
 * Charge into vctrl over each ref2 period, from 0.1 ns before its edge
 meas tran q4 integ i(Vm) from=9.8n  to=13.0n

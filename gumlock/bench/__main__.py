@@ -2,7 +2,7 @@
 # __main__.py    entry point of the command benches
 # ----------------------------------------------------------------------------
 """python3 -m gumlock.bench BENCH [--corner tt] [--temp T] [--every-band]
-[--vdd V] [--res-scale S] [--cap-scale S] [--out FOLDER]
+[--held] [--vdd V] [--res-scale S] [--cap-scale S] [--out FOLDER]
 
 Under signoff the corner comes from the environment and the options are
 ignored. --vdd, --res-scale and --cap-scale replace the corner's own values,
@@ -40,6 +40,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--every-band", action="store_true", help="ring_band: all sixteen bands")
+    parser.add_argument("--held", action="store_true", help="model: the held runs' fits (make held)")
     parser.add_argument("--vdd", type=positive)
     parser.add_argument("--res-scale", type=positive)
     parser.add_argument("--cap-scale", type=positive)
@@ -61,6 +62,10 @@ def main(argv=None):
     else:
         from .loop import main as bench
     options = {"every_band": True} if args.every_band else {}
+    if args.held:
+        if args.bench != "model":
+            parser.error("--held serves the model bench only")
+        options = {"held_runs": True}
     from .. import logic_bench, model
     scales = {name: value for name, value in (("res_scale", args.res_scale), ("cap_scale", args.cap_scale))
               if value is not None}

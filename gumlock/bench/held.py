@@ -234,14 +234,17 @@ def held_runs(ctx, band, code, ratio_m, curve, null_guess, centre):
     return lockfit.fit([run for _, run, _ in done]), [found for found, _, _ in done], done[0][2]
 
 
-def measure_ratio(ctx, band, code, ratio_m, curve):
+def measure_ratio(ctx, band, code, ratio_m, curve, hold=True):
     """The sweep and the held runs of one ratio and code. curve is the
-    band's tuning curve (model.Tuning), which sets vctrl for each run."""
+    band's tuning curve (model.Tuning), which sets vctrl for each run.
+    Without hold the sweep's fit is taken, and no held run is made."""
     target = common.RATIOS[ratio_m] * common.F_REF
     label = f"pw{code}_m{ratio_m}"
     swept, swept_vctrl, ref2_delay, fdiv_delay = sweep(ctx, band, code, ratio_m, curve)
     placeholder = Held(ratio_m, band, code, None, swept, np.zeros(5), 0.0, 0.0, swept_vctrl, swept.free_period,
                        swept.centre, swept.width, ref2_delay, fdiv_delay, 0.0, swept.side_errors, "", [], swept_vctrl)
+    if not hold:
+        return placeholder.swept("no held runs made")
     aim = placeholder.swept("").null
     try:
         fit, curves, free = held_runs(ctx, band, code, ratio_m, curve, aim, swept.centre)

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # loop.py    closed transistor loop at ratio 7.5
 # ----------------------------------------------------------------------------
-"""The corner's chain, shared with the model bench, gives the band that the
-search keeps, the pw code that the code rule keeps, and the runs of ratio
-7.5 that the model's fit takes (the held runs where their fit gives the
-model a stable lock, the sweep otherwise) with the path delays. Two free
+"""The bench first measures the blocks in its own folder as the model bench
+does (model.characterise), at ratios 7.5 and 8: the band that the search
+keeps, the pw code that the code rule keeps, and the sweep of ratio 7.5
+that the model's fit takes, with the path delays, besides the fit of 8 for
+the jitter at 5.0 GHz. Two free
 runs of the whole analog top then fix the preset vctrl, the ring's
 trajectory and the divider's latency, from which the reference delay and
 the reset release are chosen: the first pulse arrives a quarter period
@@ -17,8 +18,8 @@ the share of each that the arrival phase recovers in 12 pulses gives the
 injection's slope where the loop locks, on the transistors and in the
 model. The lower of the two steps' slopes takes the model's slope down for
 the jitter at 4.6875 and 5.0 GHz. The injection-path mismatch runs
-(mismatch_path) follow, and their worst seeds are added to the spurs and
-the duty cycle."""
+(mismatch_path) follow from the phase at which the loop locked, and their
+worst seeds are added to the spurs and the duty cycle."""
 
 import csv
 import math
@@ -532,7 +533,7 @@ def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     else:
         common.note("no step recovery figures: the loop is not locked, or a step's first pulse moved by "
                     f"{', '.join(f'{found.first * 100:.0f} %' for found in recovery)} of the step")
-    return output, ((recovery, modelled) if figures else None), fit
+    return output, ((recovery, modelled) if figures else None), fit, final
 
 
 def step_figures(recovery, modelled, locked):
@@ -585,7 +586,7 @@ def closed_slope_scale(shares, slopes):
 
 
 def jitter_at_closed_slope(ctx, found, code, steps, fit):
-    """jitter_5g and jitter_4g69 of the model on the chain's fits of 8 and
+    """jitter_5g and jitter_4g69 of the model on the bench's fits of 8 and
     7.5, with the correction's slope taken down to what the reference steps
     show at 7.5 where they show less than the model's own slope there; at 8
     by the same share. steps holds the transistors' and the model's
@@ -648,7 +649,7 @@ def spurs_with_mismatch(nominal, seeds, output, slope, target):
                     f"{seed.spread:.5f} cycles), t_align {seed.t_align * 1e12:+.2f} ps, static PFD error "
                     f"{seed.pfd_error * 1e12:+.2f} ps, pump up {seed.i_up * 1e6:.3f} uA, down {seed.i_dn * 1e6:.3f} uA, "
                     f"duty {seed.duty * 100:.2f} %, ref2 {seed.ref2_delay * 1e12:.2f} ps, divider clock "
-                    f"{seed.clock_delay * 1e12:.2f} ps, centre {seed.centre * 1e12:.2f} ps, null {seed.null:.4f}")
+                    f"{seed.fdiv_delay * 1e12:.2f} ps to fdiv, centre {seed.centre * 1e12:.2f} ps, null {seed.null:.4f}")
     summary = mismatch_path.summarise(nominal, seeds, 1 / target)
     half = mismatch_path.half_amplitude(output.half_rad, summary.side, slope)
     ref = mismatch_path.ref_amplitude(output.ref_rad, summary.offset, slope, target)
@@ -774,10 +775,11 @@ def main(corner_name, temp):
     ctx = common.context("loop", corner_name, temp)
     target = common.RATIOS[RATIO_M] * common.F_REF
 
-    # The model bench's chain, run once for both benches: the band the
-    # search keeps, the code the code rule keeps, and the held runs of 7.5
-    from .model import chain, product_choice
-    found = chain(ctx)
+    # The bench's own runs of the blocks (design review DR-31): the band the
+    # search keeps, the code the code rule keeps at 7.5 and 8, and their
+    # fits, 8 for the jitter at 5.0 GHz
+    from .model import characterise, product_choice
+    found = characterise(ctx, ratios=(RATIO_M, 16))
     band, code = product_choice(found, RATIO_M)
     # The preset, the lock test's span, the PFD error's tolerance and the
     # slope all take the fit that the model locks on: the sweep's where the
@@ -788,7 +790,7 @@ def main(corner_name, temp):
         try:
             model.code_rule({code: (correction, run.t_align)}, target, found.error)
         except model.ModelError as refused:
-            raise common.BenchError(f"pw code {code} of the chain is refused by the code rule at 7.5: {refused}")
+            raise common.BenchError(f"pw code {code} is refused by the code rule at 7.5: {refused}")
     chosen = Chosen(code, correction, run.null, run.centre, run.vctrl, run.free_period, run.t_align, run.slope, run)
     curve = found.curves[band]
     gain = curve.gain(curve.inverse(target))
@@ -800,15 +802,21 @@ def main(corner_name, temp):
     # The mismatch runs take the band and code of the lock and vctrl for
     # zero detuning. They follow the closed run rather than run beside it,
     # since the closed run took a quarter more CPU with them beside it.
-    output, steps, fit = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
+    output, steps, fit, locked = closed_loop(ctx, band, chosen, gain, target, found.pumped, found.reset, curve)
     if steps is None:
         common.note("no jitter at the closed loop's slope, since the steps gave no trustworthy share")
     else:
         for name, value in jitter_at_closed_slope(ctx, found, code, steps, fit).items():
             common.figure(name, value)
+    # The seeds' pulses land where the loop locked. Their side fit and the
+    # spur sums take one slope, the fit's g'(0): a seed's move of the
+    # correction at that phase then enters the f_ref line whole whatever
+    # the slope, and a move of the path delays at the fit's slope. With the
+    # steps' slope in the fit alone, the nulls of the seeds at ss scattered
+    # over the whole period (design notes, note 10.8).
     zero = chosen.vctrl - (1 / chosen.free_period - target) / gain
-    nominal, seeds = mismatch_path.run(ctx, band, code, zero, chosen.null, chosen.centre, chosen.slope, found.reset,
-                                       gain, target)
+    common.note(f"mismatch runs from the locked phase {locked:.4f}, the null {chosen.null:.4f}")
+    nominal, seeds = mismatch_path.run(ctx, band, code, zero, locked, chosen.centre, chosen.slope, gain, target)
     spurs_with_mismatch(nominal, seeds, output, chosen.slope, target)
 
     common.figure("band", band)

@@ -1,18 +1,23 @@
 # ----------------------------------------------------------------------------
 # mismatch_path.py    injection-path mismatch over fixed seeds
 # ----------------------------------------------------------------------------
-"""Ten fixed seeds of threshold mismatch, 15 mV sigma a transistor, on the
-blocks whose matching sets the spurs and the duty cycle: refdiv2, injgen,
-ring cell 1, the output buffers, and the charge pump with its bias. For
-each seed a free run of the ring gives its frequency, the delay to the
-divider clock and the output's duty cycle. vctrl then moves the seed's
-ring to zero detuning, as the tracking loop would, and the injection path
-runs a few pulses from on the null without mismatch. With the slope
-g'(0) of the loop's chain, every pulse gives the null and the side
-difference of the correction at equal phase of the reference grid,
-without waiting for the pull-in to settle. The pump bench gives the
-seed's static PFD error. Every figure is taken against the same runs
-without mismatch, which start from the same states."""
+"""Ten fixed seeds of threshold mismatch, 15 mV sigma a transistor, on every
+block of the path that sets the static offset, the spurs and the duty
+cycle: refdiv2, injgen, the whole ring (four cells, their band capacitors,
+the replica, the output buffers and dummies), the bias cell, the divider,
+the output buffer's copy in the ref2 path, the PFD and the charge pump.
+For each seed a free run of the ring gives its frequency and the output's
+duty cycle. vctrl then moves the seed's ring to zero detuning, as the
+tracking loop would, and the injection deck with the divider runs a few
+pulses from the phase at which the closed loop locked without mismatch.
+With the fit's slope g'(0), which the spur sums also take, every pulse
+gives the null and the side difference of the correction at equal phase
+of the reference grid, without waiting for a pull-in, and the divider's
+edges give the path delays of t_align. The PFD drives the pump in the seed's pump run,
+so its up and down paths count in the static PFD error. Every figure is
+taken against the same runs without mismatch, which start from the same
+states. A group of parallel units takes the mean of its units' draws
+(spice.merge_units)."""
 
 import dataclasses
 import math
@@ -32,17 +37,16 @@ SEEDS = tuple(range(1, 11))
 # runs on the chain of one CI run, schematic).
 PULSES = 5
 FIRST_FITTED = 1            # pulses left out of the side fit at the start
-RING_STOP = 3.0e-9          # free ring run
-RING_WINDOW = (1.4e-9, 3.0e-9)
 RATIO_M = 15
 
-TARGETS = {"xrefdiv2": "refdiv2", "xinjgen": "injgen", "xring.xcell1": "cell1",
-           "xring.xbufser": "bufser", "xring.xbufdiv": "bufdiv", "xrefcopy": "refcopy"}
-RING_TARGETS = {path: role for path, role in TARGETS.items() if path.startswith("xring.")}
-# The pump bench's bias cell sets the pump current, so its draw counts in
-# the current's spread. In the ring decks the bias only moves the free
-# frequency, which vctrl and the band take back.
+# The bias cell draws the same shifts in every deck (the same role and
+# path), so the pump's current, the tail current and the ring's frequency
+# move together as in the product.
+TARGETS = {"xrefdiv2": "refdiv2", "xinjgen": "injgen", "xring": "ring", "xrefcopy": "refcopy",
+           "xbias": "bias", "xdivider": "divider"}
+RING_TARGETS = {"xring": "ring", "xbias": "bias"}
 PUMP_TARGETS = {"xcp": "chargepump", "xbias": "bias"}
+DRIVEN_TARGETS = PUMP_TARGETS | {"x_pfd": "pfd"}
 
 
 class PathError(common.BenchError):
@@ -63,7 +67,8 @@ class SideFit:
 def side_fit(phase, correction, sides, slope):
     """Correction = -slope x (phase - null) +- side / 2, by least squares
     over the pulses of both sides, slope (g'(0), positive) given. phase is
-    unwrapped, in cycles, and near the null, where the line holds."""
+    unwrapped, in cycles, and near the phase the run starts from, where
+    the line holds."""
     phase = np.asarray(phase, dtype=float)
     correction = np.asarray(correction, dtype=float)
     sides = list(sides)
@@ -145,15 +150,15 @@ class Seed:
     seed: int
     side: float             # rad
     spread: float           # of the side fit, cycles
-    t_align: float          # s, less the divider's clock to fdiv, which no draw reaches
-    pfd_error: float        # s
+    t_align: float          # s
+    pfd_error: float        # s, with the PFD driving the pump
     i_up: float             # A
     i_dn: float
     duty: float
     frequency: float        # free ring at the nominal vctrl
     vctrl: float            # of the injection run
     ref2_delay: float
-    clock_delay: float      # ring edge to the divider clock
+    fdiv_delay: float       # ring edge to fdiv
     centre: float
     null: float
 
@@ -197,53 +202,81 @@ def pump_deck():
     return text[:start] + point + f"echo {spice.DONE}\n.endc\n"
 
 
-def pump_seed(ctx, seed, reset):
+# The PFD-driven bench runs at a 3 ps largest step (its deck says why). At
+# 5 ps the deck of seed 1 stopped on a timestep too small at ff, and at 2 ps
+# seed 0's and seed 1's did there (standalone runs, schematic, design
+# notes, note 10.8), so a seed's deck that stops runs again at 1 ps, which
+# moved seed 1's charge at ff by 0.005 fC against 3 ps.
+DRIVEN_STEPS = ("3p", "1p")
+
+
+def driven_deck(step):
+    """The PFD-driven pump bench at the given largest step."""
+    text = (spice.ROOT / "benches" / "blocks" / "pfd_pump.sp").read_text()
+    deck, found = re.subn(r"(?m)^tran 2p 19.5n 0 3p$", f"tran 2p 19.5n 0 {step}", text)
+    if found != 1:
+        raise PathError(f"the PFD-driven pump bench holds {found} runs of the expected form, one expected")
+    return deck
+
+
+def pump_seed(ctx, seed):
+    """The seed's static PFD error with the PFD driving the pump (the
+    PFD-driven bench's charge of a ref2 period over the pump bench's
+    currents), and the up and down currents at 0.35 V."""
     seeded, deck = with_draws(ctx, pump_deck(), PUMP_TARGETS, seed, f"seed{seed}")
     _, text = spice.run(seeded, "chargepump", deck)
     pumped = {name: fits.printed(text, name, "pump") for name in fits.PUMP_FIGURES}
+    for step in DRIVEN_STEPS:
+        seeded, deck = with_draws(ctx, driven_deck(step), DRIVEN_TARGETS, seed, f"seed{seed}")
+        try:
+            _, text = spice.run(seeded, "pfd_pump", deck)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == DRIVEN_STEPS[-1]:
+                raise
+            common.note(f"seed {seed}: the PFD-driven pump bench stopped at a {step} step ({error}); "
+                        f"run again at {DRIVEN_STEPS[-1]}")
+    pumped |= fits.aligned_charge(text)
     i_up, i_dn, _ = fits.pump_currents(pumped)
-    return fits.pfd_error(pumped, reset), i_up, i_dn
+    return fits.driven_pfd_error(pumped), i_up, i_dn
+
+
+RING_STOP = 3.0e-9          # free ring run of a seed
+RING_WINDOW = (1.4e-9, 3.0e-9)
 
 
 def ring_deck(band, vctrl):
     return "\n".join(["Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.6f}", common.ring_fixture(band),
                       "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring",
                       ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {RING_STOP:g} 0 {held.STEP}",
-                      "wrdata wave.txt v(xring.p3) v(xring.n3) v(clk_ser) v(clk_div)", f"echo {spice.DONE}",
+                      "wrdata wave.txt v(xring.p3) v(xring.n3) v(clk_ser)", f"echo {spice.DONE}",
                       ".endc"])
 
 
 def ring_seed(ctx, seed, band, vctrl, target, state):
-    """Frequency, ring edge to divider clock and output duty cycle of the
-    free ring with one seed's draws."""
+    """Frequency and output duty cycle of the free ring with one seed's draws."""
     seeded, body = with_draws(ctx, ring_deck(band, vctrl), RING_TARGETS, seed, f"seed{seed}")
     folder, _ = common.run_transient(seeded, "ring", common.from_state(seeded, "ring", body, {}, injection.KICK,
                                                                        state))
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
     half = 0.5 * ctx.corner.vdd
-    edges = {}
-    for sign in ("rise", "fall"):
-        crossings = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
-        edges[sign] = crossings[np.concatenate(([True], np.diff(crossings) > 0.5 / target))]
-    frequency = measure.frequency(edges["rise"], *RING_WINDOW)
-    clocks = measure.crossings(time, wave["v(clk_div)"], half, "rise")
-    late = RING_WINDOW[0]
-    delay = fits.ring_to_clock(edges["rise"][edges["rise"] > late], edges["fall"][edges["fall"] > late],
-                               clocks[clocks > late + 0.5 / target], 1 / frequency)
+    rises = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], "rise")
+    rises = rises[np.concatenate(([True], np.diff(rises) > 0.5 / target))]
+    frequency = measure.frequency(rises, *RING_WINDOW)
     duty = measure.duty_cycle(measure.crossings(time, wave["v(clk_ser)"], half, "rise"),
                               measure.crossings(time, wave["v(clk_ser)"], half, "fall"), *RING_WINDOW)
-    return frequency, delay, duty
+    return frequency, duty
 
 
 def path_deck(band, code, vctrl, delay):
-    return injection.deck(band, vctrl, code, 1, PULSES, RATIO_M, False, held.START, delay, step=held.STEP)
+    return injection.deck(band, vctrl, code, 1, PULSES, RATIO_M, True, held.START, delay, step=held.STEP)
 
 
 def path_seed(ctx, seed, band, code, vctrl, delay, target, slope, state):
-    """One seed's injection run, from the state of the run without
-    mismatch: side difference (rad), the fit's spread, ref2's delay, the
-    pulse centre and the null."""
+    """One seed's injection run with the divider, from the state of the run
+    without mismatch: side difference (rad), the fit's spread, ref2's
+    delay, the ring edge to fdiv, the pulse centre and the null."""
     period = 1 / target
     seeded, body = with_draws(ctx, path_deck(band, code, vctrl, delay), TARGETS, seed, f"seed{seed}")
     folder, _ = common.run_transient(seeded, "path", common.from_state(seeded, "path", body, injection.LEFT_OUT,
@@ -254,9 +287,16 @@ def path_seed(ctx, seed, band, code, vctrl, delay, target, slope, state):
 
     wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
-    refs = measure.crossings(time, wave["v(ref)"], 0.5 * ctx.corner.vdd, "rise")
-    ref2 = measure.crossings(time, wave["v(ref2)"], 0.5 * ctx.corner.vdd, "rise")
+    half = 0.5 * ctx.corner.vdd
+    refs = measure.crossings(time, wave["v(ref)"], half, "rise")
+    ref2 = measure.crossings(time, wave["v(ref2)"], half, "rise")
     ref2_delay = float(np.median(fits.delays(time, ref2, refs)))
+    edges = {}
+    for sign in ("rise", "fall"):
+        crossings = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
+        edges[sign] = crossings[np.concatenate(([True], np.diff(crossings) > 0.5 / target))]
+    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], measure.crossings(time, wave["v(clk_div)"], half, "rise"),
+                                 measure.crossings(time, wave["v(fdiv)"], half, "rise"), period)
 
     # pulse centres in the order the curve took them
     every = sorted([centre for centre, _ in injection.pulses(time, wave["v(inj_a)"], ctx.corner.vdd)] +
@@ -264,7 +304,7 @@ def path_seed(ctx, seed, band, code, vctrl, delay, target, slope, state):
     centres = np.array(every[:found.arrival.size])
     phase, centre = grid_phases(found.arrival, centres, refs, period)
     fitted = side_fit(phase[FIRST_FITTED:], found.correction[FIRST_FITTED:], found.sides[FIRST_FITTED:], slope)
-    return 2 * math.pi * fitted.side, fitted.spread, ref2_delay, centre, fitted.null % 1.0
+    return 2 * math.pi * fitted.side, fitted.spread, ref2_delay, fdiv_delay, centre, fitted.null % 1.0
 
 
 def aim(ctx, band, code, vctrl, gain, target):
@@ -280,13 +320,15 @@ def aim(ctx, band, code, vctrl, gain, target):
     return vctrl, free
 
 
-def run(ctx, band, code, vctrl, null, centre, slope, reset, gain, target):
+def run(ctx, band, code, vctrl, locked, centre, slope, gain, target):
     """The runs without mismatch (seed 0) and with seeds 1 to 10, about
-    vctrl for zero detuning. null and centre aim the first pulse, slope is
-    g'(0) at the null and gain the oscillator's, Hz/V."""
+    vctrl for zero detuning. locked is the arrival phase (cycles) at which
+    the closed loop locked, which the first pulse is aimed at, centre the
+    pulse centre, slope the correction's slope there a pulse and gain the
+    oscillator's, Hz/V."""
     scope = dataclasses.replace(ctx, folder=Path(ctx.folder) / "mismatch")
     vctrl, free = aim(scope, band, code, vctrl, gain, target)
-    delay = held.BASE_DELAY + held.fine_delay(free, null, centre)
+    delay = held.BASE_DELAY + held.fine_delay(free, locked, centre)
     low, high = common.vctrl_range(ctx.corner.vdd)
 
     # Every seed starts from the operating points without mismatch. The
@@ -303,17 +345,17 @@ def run(ctx, band, code, vctrl, null, centre, slope, reset, gain, target):
     rings = dict(zip((0,) + SEEDS, common.parallel(ring, (0,) + SEEDS)))
 
     def one(seed):
-        frequency, clock_delay, duty = rings[seed]
+        frequency, duty = rings[seed]
         moved = vctrl - (frequency - rings[0][0]) / gain
         if not low <= moved <= high:
             raise PathError(f"seed {seed}: the ring runs {(frequency / rings[0][0] - 1) * 100:+.3f} % off, which "
                             f"vctrl {moved:.4f} V outside {low:.3f} to {high:.3f} V would take back")
-        side, spread, ref2_delay, centre_found, null_found = path_seed(scope, seed, band, code, moved, delay, target,
-                                                                       slope, path_state)
-        t_align = fits.alignment(ref2_delay, clock_delay, centre_found, null_found, 1 / target)
-        pfd_error, i_up, i_dn = pump_seed(scope, seed, reset)
+        side, spread, ref2_delay, fdiv_delay, centre_found, null_found = path_seed(
+            scope, seed, band, code, moved, delay, target, slope, path_state)
+        t_align = fits.alignment(ref2_delay, fdiv_delay, centre_found, null_found, 1 / target)
+        pfd_error, i_up, i_dn = pump_seed(scope, seed)
         return Seed(seed, side, spread, t_align, pfd_error, i_up, i_dn, duty, frequency, moved, ref2_delay,
-                    clock_delay, centre_found, null_found)
+                    fdiv_delay, centre_found, null_found)
 
     found = common.parallel(one, (0,) + SEEDS)
     return found[0], found[1:]

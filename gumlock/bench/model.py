@@ -17,7 +17,7 @@ import numpy as np
 
 from .. import model
 from ..model.injection import SPUR_LIMIT_DBC
-from . import common, fits, held, ring_band, shared
+from . import common, fits, held, ring_band
 
 TARGET_RATIO = 15
 MEASURED_RATIOS = (13, 16)    # besides 15; ratio 7 lies between 6.5 and 7.5 and is interpolated
@@ -140,17 +140,18 @@ def stable_fit(ctx, run, curves, vmid, pumped, reset):
         return build(swept), swept
 
 
-def measured_ratios(ctx, curves, chosen, vmid, pumped, reset):
-    """Held runs at ratios 7.5, 6.5 and 8 at the code recorded for the
-    corner, stepping down while the code rule refuses it at any ratio. The
-    rule judges the correction that the model takes at each ratio, the
-    sweep's where the held fit gives the model no stable lock. The code
-    above the one kept is not run in CI."""
+def measured_ratios(ctx, curves, chosen, vmid, pumped, reset, held_runs=False, ratios=(TARGET_RATIO,) + MEASURED_RATIOS):
+    """The sweep, and with held_runs the held runs, of the ratios (7.5, 6.5
+    and 8) at the code recorded for the corner, stepping down while the
+    code rule refuses it at any of them. The rule judges the correction
+    that the model takes at each ratio: the sweep's, or with held_runs the
+    held fit where it gives the model a stable lock. The code above the one
+    kept is not run in CI."""
     error = fits.pfd_error(pumped, reset)
     code = FIRST_CODE.get(ctx.corner.name, 3)
-    ratios = (TARGET_RATIO,) + MEASURED_RATIOS
     while True:
-        found = common.parallel(lambda m: held.measure_ratio(ctx, chosen[m], code, m, curves[chosen[m]]), ratios)
+        found = common.parallel(lambda m: held.measure_ratio(ctx, chosen[m], code, m, curves[chosen[m]], held_runs),
+                                ratios)
         runs = dict(zip(ratios, found))
         refused = []
         for ratio_m, run in runs.items():
@@ -200,7 +201,7 @@ def lock_at(fit):
 
 @dataclass
 class Chain:
-    """What the model bench and the loop bench both take at a corner."""
+    """What a bench measures of the blocks at a corner, in its own folder."""
     curves: dict            # band: model.Tuning
     chosen: dict            # ratio_m: band that the search keeps
     vmid: float
@@ -208,9 +209,9 @@ class Chain:
     pumped: object
     reset: float            # PFD reset pulse, s
     code: int               # pw code that the code rule keeps
-    measured: dict          # ratio_m: held.Held as measured, 6.5, 7.5 and 8
+    measured: dict          # ratio_m: held.Held as measured, 6.5, 7.5 and 8 (7.5 and 8 for the loop bench)
     runs: dict              # ratio_m: the runs the model's fit took (the sweep where the held fit gives no lock)
-    fitted: dict            # ratio_m: model.Fit, 6.5 to 8
+    fitted: dict            # ratio_m: model.Fit, 6.5 to 8 (7.5 and 8 for the loop bench)
     cold: object            # logic_bench.ColdStart around the RTL on the fit of 7.5
 
     @property
@@ -218,23 +219,33 @@ class Chain:
         return fits.pfd_error(self.pumped, self.reset)
 
 
-def characterise(ctx):
-    """The corner's chain: staircases, pump and PFD reset, held runs of the
-    code rule, the fits, and the cold start around the RTL that gives the
-    band its search keeps."""
-    curves, chosen, vmid, at_vmid = tunings(ctx)
+def characterise(ctx, held_runs=False, ratios=(TARGET_RATIO,) + MEASURED_RATIOS):
+    """The blocks at the corner, run in the bench's own folder: staircases,
+    pump and PFD reset, the injection runs of the code rule at the ratios,
+    their fits with ratio 7 between 6.5 and 7.5, and the cold start around
+    the RTL on the fit of 7.5, which gives the band its search keeps. The
+    model bench takes 6.5, 7.5 and 8, the loop bench 7.5 for its code and
+    8 for the jitter at 5.0 GHz. The fits are the sweeps' unless held_runs
+    (design notes, note 4.18)."""
+    if TARGET_RATIO not in ratios or not set(ratios) <= {TARGET_RATIO} | set(MEASURED_RATIOS):
+        raise common.BenchError(f"ratios {ratios}: 7.5 and any of 6.5 and 8")
+    curves, chosen, vmid, at_vmid = tunings(ctx, ratios)
     common.note("bands at vmid " + ", ".join(f"{band}: {value / 1e9:.4f} GHz" for band, value in at_vmid.items()))
     common.note(f"vmid {vmid:.4f} V, bands by ratio " + ", ".join(f"{m / 2:g}: {b}" for m, b in chosen.items()))
 
     pumped = fits.pump(ctx)
     reset = fits.pfd_reset(ctx)
     common.note(f"static PFD error {fits.pfd_error(pumped, reset) * 1e12:+.2f} ps from the pump's own pulses and the "
-                f"reset width, which the chain takes, and {fits.driven_pfd_error(pumped) * 1e12:+.2f} ps with the PFD "
+                f"reset width, which the fits take, and {fits.driven_pfd_error(pumped) * 1e12:+.2f} ps with the PFD "
                 f"driving the pump ({pumped['aligned_fc_0p35']:+.5f} fC a ref2 period)")
-    code, measured = measured_ratios(ctx, curves, chosen, vmid, pumped, reset)
+    code, measured = measured_ratios(ctx, curves, chosen, vmid, pumped, reset, held_runs, ratios)
     runs, fitted = dict(measured), {}
-    for ratio_m in (13, 15, 16):
+    for ratio_m in ratios:
         fitted[ratio_m], runs[ratio_m] = stable_fit(ctx, measured[ratio_m], curves, vmid, pumped, reset)
+    if 13 not in ratios:
+        from .. import logic_bench
+        cold = logic_bench.cold_start(fitted[TARGET_RATIO], ctx.folder / COLD_FOLDER)
+        return Chain(curves, chosen, vmid, at_vmid, pumped, reset, code, measured, runs, fitted, cold)
     runs[14] = interpolated(runs[13], runs[15], 14, chosen[14])
     fitted[14] = fits.build_fit(ctx, 14, runs[14].band, curves, runs[14].coefficients, runs[14].t_align,
                                 runs[14].fdiv_delay, vmid, pumped, reset, runs[14].null)
@@ -251,11 +262,6 @@ def characterise(ctx):
     from .. import logic_bench
     cold = logic_bench.cold_start(fitted[TARGET_RATIO], ctx.folder / COLD_FOLDER)
     return Chain(curves, chosen, vmid, at_vmid, pumped, reset, code, measured, runs, fitted, cold)
-
-
-def chain(ctx):
-    """The corner's chain, run once for both benches (shared)."""
-    return shared.result(ctx, "chain", lambda: characterise(ctx))
 
 
 def product_choice(found, target_ratio=TARGET_RATIO):
@@ -286,11 +292,11 @@ def noise_estimates(ctx, fitted, code):
     return estimates
 
 
-def main(corner_name, temp):
+def main(corner_name, temp, held_runs=False):
     wall = clock.time()
     ctx = common.context("model", corner_name, temp)
 
-    found = chain(ctx)
+    found = characterise(ctx, held_runs)
     curves, chosen, vmid, pumped, reset = found.curves, found.chosen, found.vmid, found.pumped, found.reset
     code, runs, fitted, cold = found.code, dict(found.runs), dict(found.fitted), found.cold
     band, _ = product_choice(found)

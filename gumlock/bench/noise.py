@@ -7,6 +7,7 @@ transient, device noise from .noise at frozen points of a cycle or an edge,
 and the Hajimiri-Lee relations join the two."""
 
 import argparse
+import dataclasses
 import math
 import re
 import resource
@@ -663,7 +664,8 @@ class CellNoise:
 def cell_noise(ctx, run, vctrl, name):
     phases, points = cycle_points(run)
     devices = cell_devices(ctx)
-    folder, log = spice.run(quiet(ctx), name, cell_deck(devices, vctrl, points))
+    # The deck names each device of the cell, so its units stay apart.
+    folder, log = spice.run(dataclasses.replace(quiet(ctx), merged=False), name, cell_deck(devices, vctrl, points))
     transfers = echoed(log, "transfer")
 
     sensitivity = run.sensitivity

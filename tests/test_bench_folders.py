@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# test_bench_folders.py    each bench runs its own blocks in its own folder
+# ----------------------------------------------------------------------------
+# Benches share no results and write no cache (design review DR-31): the
+# model and loop benches each characterise the blocks in their own folder.
+
+import importlib
+import re
+from pathlib import Path
+
+import pytest
+
+from gumlock import spice
+from gumlock.bench import common, loop, model
+
+# the benches that signoff runs (the wire-load table reads run folders, and
+# is no bench)
+SOURCES = [*Path(spice.ROOT, "gumlock", "bench").rglob("*.py"), Path(spice.ROOT, "gumlock", "logic_bench.py")]
+
+
+class Stop(Exception):
+    pass
+
+
+def test_no_shared_store():
+    with pytest.raises(ModuleNotFoundError):
+        importlib.import_module("gumlock.bench.shared")
+    for path in SOURCES:
+        text = path.read_text()
+        assert not re.search(r"(?m)^\s*(import|from)\s+(pickle|fcntl|shelve)\b", text), path
+        assert "folder).parent" not in text and "folder.parent" not in text, path
+
+
+@pytest.mark.parametrize("bench", [model, loop])
+def test_each_bench_characterises_in_its_own_folder(bench, monkeypatch, tmp_path):
+    seen = []
+
+    def context(name, corner_name="tt", temp=None, **params):
+        return spice.Context(spice.Corner(corner_name, corner_name, 0.7, 25.0), tmp_path / name / corner_name,
+                             "", "", False)
+
+    def characterise(ctx, held_runs=False, ratios=(15, 13, 16)):
+        seen.append((Path(ctx.folder), held_runs, tuple(sorted(ratios))))
+        raise Stop
+
+    monkeypatch.setattr(common, "context", context)
+    monkeypatch.setattr(model, "characterise", characterise)
+    with pytest.raises(Stop):
+        bench.main("tt", None)
+    name = "model" if bench is model else "loop"
+    assert seen == [(tmp_path / name / "tt", False, (13, 15, 16) if bench is model else (15, 16))]
+
+
+def test_a_run_writes_in_its_own_folder(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "pdk_root", lambda: tmp_path / "kit")
+    monkeypatch.setattr(spice, "ngspice", lambda folder, deck, seconds_cap=None: spice.DONE)
+    ctx = spice.Context(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path / "loop" / "tt", "", "", False)
+    spice.run(ctx, "free_run0", "V1 a 0 1")
+    written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
+    assert written == [Path("loop/tt/free_run0/.spiceinit"), Path("loop/tt/free_run0/free_run0.sp")]
