@@ -344,6 +344,26 @@ and its fix. All runs named are schematic simulations.
     the architecture now gives to the injection-phase-error monitor. Codes
     5 and 6 at ff are not run again, since the lock is not yet on a slope.
 
+1.15 The steps at ss with the units merged (design review DR-27)
+    With parallel units as one device (note 4.17) the closed run at ss
+    locked 1.6 ps further from the null, at t_align +3.3 ps against +1.7
+    ps, with a phase drift of 0.90 % against 0.64 % (limit 1 %), and its
+    steps recovered 47.6 and 3.1 % of +2 and -2 ps in 12 pulses against
+    43.0 and 18.9 %. The lower step's slope fell from 0.017 to 0.0026 a
+    pulse, and jitter_5g_closed rose from 2.86 to 4.20 ps (limit 3.5 ps),
+    jitter_4g69_closed from 2.86 to 3.91 ps (limit 4.0 ps). The same bench
+    with every unit apart gave the figures of the CI run of commit 9e56e96
+    to the digits printed (loop bench runs at ss, standalone, schematic,
+    on the working tree before commit cbfc60c, one with the merge turned
+    off). A held run's edges move by under 0.001 ps with the merge, so the
+    loop at ss ends where a small move of the blocks puts it in the flat
+    part of the correction, as in note 1.13, and the steps there read the
+    flat part's slope. The row jitter_5g_closed stays open at ss with
+    step_recovery_plus and step_recovery_minus, whose attempts are those
+    of notes 1.12 and 1.14 (eight runs that did not put the lock on a
+    slope), until the injection-phase-error monitor holds the lock where
+    the correction has slope.
+
 2. Injection generator
 ----------------------
 

@@ -58,3 +58,42 @@ def test_a_run_writes_in_its_own_folder(monkeypatch, tmp_path):
     spice.run(ctx, "free_run0", "V1 a 0 1")
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
     assert written == [Path("loop/tt/free_run0/.spiceinit"), Path("loop/tt/free_run0/free_run0.sp")]
+
+
+def test_held_option_runs_the_model_bench_on_held_fits(monkeypatch, tmp_path):
+    from gumlock.bench.__main__ import main
+    seen = []
+
+    def bench(corner_name, temp, held_runs=False):
+        seen.append((corner_name, held_runs))
+        return 0
+
+    monkeypatch.setattr(model, "main", bench)
+    assert main(["model", "--corner", "ss", "--held"]) == 0
+    assert main(["model", "--corner", "ff"]) == 0
+    assert seen == [("ss", True), ("ff", False)]
+    with pytest.raises(SystemExit):
+        main(["loop", "--held"])
+
+
+@pytest.mark.parametrize("ratios, bands", [((15, 13, 16), (13, 14, 15, 16)), ((15, 16), (15, 16)),
+                                           ((16, 15), (15, 16))])
+def test_characterise_reads_the_bands_of_its_ratios(ratios, bands, monkeypatch, tmp_path):
+    seen = []
+
+    def tunings(ctx, asked):
+        seen.append(tuple(sorted(asked)))
+        raise Stop
+
+    monkeypatch.setattr(model, "tunings", tunings)
+    ctx = spice.Context(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, "", "", False)
+    with pytest.raises(Stop):
+        model.characterise(ctx, ratios=ratios)
+    assert seen == [bands]
+
+
+@pytest.mark.parametrize("ratios", [(13, 16), (15, 14), (15, 17), ()])
+def test_characterise_refuses_other_ratios(ratios, tmp_path):
+    ctx = spice.Context(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, "", "", False)
+    with pytest.raises(common.BenchError):
+        model.characterise(ctx, ratios=ratios)

@@ -229,7 +229,8 @@ def characterise(ctx, held_runs=False, ratios=(TARGET_RATIO,) + MEASURED_RATIOS)
     (design notes, note 4.18)."""
     if TARGET_RATIO not in ratios or not set(ratios) <= {TARGET_RATIO} | set(MEASURED_RATIOS):
         raise common.BenchError(f"ratios {ratios}: 7.5 and any of 6.5 and 8")
-    curves, chosen, vmid, at_vmid = tunings(ctx, ratios)
+    # ratio 7 takes its band's curve where it lies between 6.5 and 7.5
+    curves, chosen, vmid, at_vmid = tunings(ctx, tuple(ratios) + ((14,) if 13 in ratios else ()))
     common.note("bands at vmid " + ", ".join(f"{band}: {value / 1e9:.4f} GHz" for band, value in at_vmid.items()))
     common.note(f"vmid {vmid:.4f} V, bands by ratio " + ", ".join(f"{m / 2:g}: {b}" for m, b in chosen.items()))
 

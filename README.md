@@ -204,11 +204,11 @@ These items of the analog design are still open, outside the rows.
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
 | injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and at the steps' slope the jitter is 2.86 ps at ss against 1.02 ps at the fitted slope (section 2.3), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
-| held fit                               | the sweep's fit stands in at 7.5 at tt (a held run still drifting after 20 pulses) and at every ratio at ss (free runs' detuning drift), and for the model at ff (no stable lock from the held harmonics) | 6.8, 6.10 |
+| held fit                               | CI's benches take the sweep's fit at every ratio, since the held runs cost about 300 s of CPU a ratio and the model bench may take 6 minutes a corner; make held runs the model bench on the held fits, which stood at 6.5 and 8 at tt and at 6.5 at ff only (section 4.2.1, `signoff/pending`, held_fit) | 4.18, 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
 | lock at ff                             | on the fit that the model takes (the sweep's peak, span 0.92 mV, tolerance 18.5 ps) the ring's phase drifts by 2.52 % of a period over the lock window; the preset from the PFD-driven error, a preset moved by +0.002 of a cycle a pulse and 91 periods of settling did not hold it either (`signoff/pending`, lock and lock_peak) | 1.14, 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30). With the bias cell of repeated units on a working tree the injection deck's point at tt put vtail 1.0 mV below the replica diode (standalone, schematic), and starting vtail at the diode there left the ff closed run drifting (`signoff/pending`, vtail_start) | 1.10, 1.13 |
-| tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it, and run as one device a level it costs less CPU than today's tree, but on that working tree the closed runs at ss and ff lost their lock (`signoff/pending`, tail_bias_match) | 1.13, 5.7 |
+| tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it, but on a working tree with it the closed runs at ss and ff lost their lock; parallel units now run as one device in every deck, and the injection-path seeds draw the bias cell and the replica (`signoff/pending`, tail_bias_match) | 1.13, 4.17, 5.7 |
 | pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
@@ -242,7 +242,7 @@ The other block figures are these.
 
 The loop bench takes the spurs and the duty cycle of clk_out from its lock window, the last 20 reference periods of the closed run (32 ns, 150 ring periods and 300 edges at 4.6875 GHz), after the code rule's pw code. Every rising and falling edge is fitted at once to a line (the mean period), a parabola (what is left of the settling), an offset of the falling edges (the duty error) and the harmonics of f_ref/2 up to the clock frequency. The window holds a whole number of periods of both spurs, so they leak into each other by nothing but the edge times. A sideband is 20 log10 of half the peak phase deviation (the small-deviation form). What the fit leaves is projected on the window's other lines, 31.25 MHz apart, and the largest is printed as spur_floor_dbc. spur_trend_db is the largest move of either spur when the parabola is left out. The spectrum of the clk_out waveform over the same window (Hann window) is printed beside the fit as a cross-check, and agreed within 2 dB at every corner. The tests hold the fit to known tones within 0.1 dB, to the locked phase of steps of 0.063 rad (-40 dBc at f_ref, the architecture's static spur) within 0.3 dB, and to a side difference of 0.02 rad at f_ref/2.
 
-The injection-path mismatch run goes on beside the closed run at every corner. Seeds 1 to 10 draw a threshold shift of 15 mV sigma for every transistor of refdiv2, injgen, ring cell 1, the output buffers (clk_out's, the divider's and the copy in the ref2 path) and, in the pump bench, the charge pump and its bias cell, one draw a placed instance (design notes, note 10.1). Each seed runs the free ring, which gives its frequency, the delay to the divider clock and the output buffer's duty cycle, then moves vctrl by the seed's frequency shift at the chain's oscillator gain, as the tracking loop would, and runs the injection path for five pulses from the null without mismatch. With the chain's g'(0), every pulse gives the null and the side difference of the correction at equal phase of the reference grid. The pump bench's 0.35 V point gives the seed's static PFD error. Each figure is taken against seed 0, the same runs without mismatch (notes 10.2 to 10.4 and 10.6).
+The injection-path mismatch run follows the closed run at every corner. Seeds 1 to 10 draw a threshold shift of 15 mV sigma for every transistor of the whole offset path, one draw a placed instance (design notes, note 10.1): refdiv2, injgen, the whole ring (the four cells, their band capacitors, the replica, clk_out's and the divider's output buffers and the dummies), the bias cell, the divider, the output buffer's copy in the ref2 path, and in the pump runs the charge pump, its bias cell and the PFD. A group of parallel units takes the mean of its units' draws (note 4.17). Each seed runs the free ring, which gives its frequency and the output buffer's duty cycle, then moves vctrl by the seed's frequency shift at the oscillator's gain, as the tracking loop would, and runs the injection deck with the divider for five pulses from the phase at which the closed loop locked without mismatch. With the fit's g'(0), every pulse gives the null and the side difference of the correction at equal phase of the reference grid, and the divider's edges give the ring edge to fdiv for t_align. The pump bench's 0.35 V point gives the seed's up and down currents, and the PFD-driven pump bench, with ref2 and fdiv aligned, the charge of a ref2 period, so the seed's static PFD error holds the PFD's up and down paths (design review DR-29). Each figure is taken against seed 0, the same runs without mismatch (notes 10.2 to 10.4, 10.6 and 10.8).
 
 The worst seed is added to the lock window's own lines at the worst phase. A side difference D makes the locked phase alternate, and the steps then differ by 2 D / (2 - g'), which puts that difference over pi of peak deviation at f_ref/2. A move dt of the static offset (the PFD error less t_align) moves the steady correction by 2 pi g' dt f_o, and the f_ref line by 2 g' dt f_o of peak deviation. The duty error is the lock window's plus the worst seed's move of the buffer's duty cycle. The table below gives the figures of the CI run of commit 8ec7eb0 (schematic).
 
@@ -350,7 +350,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 ### 4.1 Loop bench
 
-The loop bench runs the whole transistor loop in one run at tt, ss and ff. It takes the corner's chain, which the model bench shares (`gumlock.bench.shared`): the staircases, the pump, PFD reset and PFD-driven pump benches, the held runs of the code rule at 6.5, 7.5 and 8, the fits and the cold start of the RTL around the model. Whichever of the two benches asks first runs the chain in its own folder, and the other waits and reads the result, which is kept under a key of the corner's header, the cells and the text of every source file. The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The held runs count side errors (DR-01).
+The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first measures the blocks in its own folder, as the model bench does (`gumlock.bench.model.characterise`, section 4.2), at ratios 7.5 and 8: the staircases, the pump, PFD reset and PFD-driven pump benches, the sweeps of the code rule, the fits and the cold start of the RTL around the model. No bench reads or writes outside its own folder (design review DR-31). The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept at 7.5 and 8. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The sweeps count side errors (DR-01). The fit of 8 serves the jitter at 5.0 GHz at the closed loop's slope.
 
 Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.17 % at ff to 0.33 % at tt on the sweep's peak in the CI run of commit 9e56e96), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 31 reference periods of settling, about 1.15 times the slowest settling measured (43.2 ns, 27 periods, at ss in the CI run of commit 5848665), and the 20-period lock window, then the two reference steps, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
@@ -366,9 +366,9 @@ Every whole-top run starts from an operating point solved with vctrl held at its
 
 The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the sweep stands in (held_fit 0), because the held runs did not settle or their fit gives the model no stable lock, it is read against the sweep's null.
 
-The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds follows the closed run, from the chain's band, code, null and g'(0). It ran beside the closed run until the closed run was seen to take a quarter more CPU with it there. Section 2.6 gives both methods and the formula that adds the worst seed. The PFD error's mean over each two ref2 periods of the lock window is printed as its trend.
+The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds follows the closed run, on its band, code and g'(0), from the phase at which it locked. It ran beside the closed run until the closed run was seen to take a quarter more CPU with it there. Section 2.6 gives both methods and the formula that adds the worst seed. The PFD error's mean over each two ref2 periods of the lock window is printed as its trend.
 
-After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The shares are printed only when the loop is locked and the first pulse after each step moved by half to one and a half times the step, since a slipping ring can read any share. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12). From a locked loop whose steps gave shares, the lower step's share gives the slope 1 - (1 - share)^(1/12) a pulse (closed_slope). Its ratio to the model's slope at its equilibrium on the bench's own fit, 1 - sqrt((1 - g_even)(1 - g_odd)), at most 1, is closed_slope_scale. The bench then runs the noise estimates of section 4.6 at 4.6875 and 5.0 GHz on the chain's fits of 7.5 and 8 and prints the model's jitter with the slope at both instants multiplied by that scale (jitter_5g_closed_ps, jitter_4g69_closed_ps, design notes, note 7.8).
+After the lock window the reference phase steps by +2 ps and, 13 reference periods later, back by 2 ps, and the run ends 13 periods after that. The reference source is then a PWL copy of the pulse source with every edge after a step moved by it. A step moves the arrival phase of the next pulse by 2 ps times f_o, 0.0094 of a cycle, and step_recovery_plus_pct and step_recovery_minus_pct give the share of it that the arrival phase has taken back at the thirteenth pulse after the step, against the mean of each side's last pulses before it. A slope g a pulse takes back 1 - (1 - g)^12, so 85 % stands for 0.15 a pulse. The shares are printed only when the loop is locked and the first pulse after each step moved by half to one and a half times the step, since a slipping ring can read any share. The model runs through the same steps from the transistor loop's start, the reference's delay entering its phase error before the same pulses, and model_step_recovery_plus_pct, model_step_recovery_minus_pct and their larger gap (step_model_gap_pts) are printed beside them (design review DR-27, design notes, note 1.12). From a locked loop whose steps gave shares, the lower step's share gives the slope 1 - (1 - share)^(1/12) a pulse (closed_slope). Its ratio to the model's slope at its equilibrium on the bench's own fit, 1 - sqrt((1 - g_even)(1 - g_odd)), at most 1, is closed_slope_scale. The bench then runs the noise estimates of section 4.6 at 4.6875 and 5.0 GHz on its own fits of 7.5 and 8 and prints the model's jitter with the slope at both instants multiplied by that scale (jitter_5g_closed_ps, jitter_4g69_closed_ps, design notes, note 7.8).
 
 ### 4.2 Model bench
 
@@ -378,13 +378,28 @@ The model bench fits the sampled loop model (`gumlock.model`, doc/model.rst) at 
 |---------------------|---------------------------------------------------------------------------------------------------|
 | tuning curves       | staircase runs of the ring band bench's fixture, which step the band bits every 2 ns at one vctrl: all sixteen bands at vmid, and the bands nearest each ratio at vmid -+ 40 mV, so each of those has a three-point curve |
 | band by ratio       | the band whose frequency at vmid lies nearest the ratio's, as the logic's search keeps it          |
-| pw code and corrections | held runs of the injection bench's deck at ratios 7.5 (alternate sides), 6.5 (alternate) and 8 (same side): at each ratio three runs with vctrl held at detunings of -0.008, +0.008 and +0.016 of a cycle a pulse, each set by free runs of the same deck and started a quarter period beyond the null on the side where it settles, 20 pulses a run. The fit (`gumlock.bench.lockfit`) takes the null from the settled phases against their detunings, g'(0) from the decay ratios, and the correction's two harmonics from all 60 pulses. The code rule keeps the largest code whose whole correction at the alignment, the pump's offset counted, gives a static f_ref spur estimate of -40 dBc or lower (0.063 rad) at every ratio, judged on the correction that the model takes (the sweep's where the held fit gives the model no stable lock), starting from code 7 at tt and from code 3 at ss and ff and stepping down only (design notes, note 6.11); ratio 7 lies between 6.5 and 7.5 and takes their coefficients, null, pulse centre and path delays linear in the ring period |
-| t_align             | from the held run with the divider: reference to ref2, ring edge to divider clock to fdiv, reference to pulse centre, and the settled null (design notes, note 7.3) |
-| pump                | the pump bench (`benches/blocks/chargepump.sp`): up and down currents, leakage and offset charge at 0.35 V, which give the static PFD error that the chain takes; the PFD-driven pump bench (`benches/blocks/pfd_pump.sp`): the charge of a ref2 period with ref2 and fdiv aligned, printed as pfd_error_driven_ps (design notes, note 5.8) |
+| pw code and corrections | one injection run a ratio at 7.5 (alternate sides), 6.5 (alternate) and 8 (same side), the sweep: the ring held 2.3 % fast with the divider on, seven pulses, whose correction is fitted to two harmonics against the arrival phase. The code rule keeps the largest code whose whole correction at the alignment, the pump's offset counted, gives a static f_ref spur estimate of -40 dBc or lower (0.063 rad) at every ratio, starting from code 7 at tt and from code 3 at ss and ff and stepping down only (design notes, note 6.11); ratio 7 lies between 6.5 and 7.5 and takes their coefficients, null, pulse centre and path delays linear in the ring period. The held runs of design review DR-23 (three runs a ratio at vctrl held at detunings of -0.008, +0.008 and +0.016 of a cycle a pulse, each started a quarter period beyond the null, 20 pulses a run, fitted by `gumlock.bench.lockfit`) cost about 300 s of CPU a ratio, which the bench's 6 minutes a corner cannot hold, so CI takes the sweep's fit, and `make held` runs the bench on the held fits (section 4.2.1, design notes, note 4.18) |
+| t_align             | from the sweep: reference to ref2, ring edge to divider clock to fdiv, reference to pulse centre, and the sweep's null (design notes, note 7.3) |
+| pump                | the pump bench (`benches/blocks/chargepump.sp`): up and down currents, leakage and offset charge at 0.35 V, which give the static PFD error that the fits take; the PFD-driven pump bench (`benches/blocks/pfd_pump.sp`): the charge of a ref2 period with ref2 and fdiv aligned, printed as pfd_error_driven_ps (design notes, notes 5.8 and 10.8) |
 | noise               | `gumlock.bench.noise.estimate` at the equilibrium of ratios 7.5 and 8 (section 4.6)               |
 | lock at each ratio  | a phase step of a quarter period and frequency steps of -+0.3 % of f_o from the equilibrium, 2000 instants each; a ratio locks when every run ends locked by the transistor loop's test over 20 instants, and fails above T_o/8 of t_align (DR-14) |
 | cold start          | cocotb runs the RTL around the model fitted at ratio 7.5 with all sixteen bands, from reset to the lock flag, each step printed against the architecture's budget; the band its search kept (search_band) must be the band taken at 7.5 |
 | jitter              | the model's closed-form spectrum by source, integrated from 10 kHz to 100 MHz at 5.0 and 4.6875 GHz; the totals include the assumed reference source, which is also printed apart |
+
+#### 4.2.1 Held fits (make held)
+
+`make held` runs the model bench on the held runs' fits (`--held`) at tt, ss and ff, each corner in its own folder under `runs/held`, and prints each corner's exit status. A ratio whose held runs do not settle, or whose held fit gives the model no stable lock, takes the sweep's fit, as the bench says in its log. The figures below come from standalone runs on the working tree of commit cbfc60c before that commit, which differed from it in the PFD-driven pump bench's step (a figure no row of this table takes) and in the loop bench, with three ngspice runs side by side (schematic blocks and the model fitted from them). Every model row was met at every corner.
+
+| Figure                                   | tt                  | ss                  | ff                  |
+|------------------------------------------|---------------------|---------------------|---------------------|
+| held fit stands at 6.5, 7.5, 8           | yes, no (not settled), yes | no, no, no (settled correction against detuning) | yes, no, no (no stable model lock) |
+| g'(0) at 6.5, 7, 7.5, 8                  | 0.172, 0.108, 0.127, 0.214 | 0.106, 0.103, 0.102, 0.127 | 0.121, 0.126, 0.142, 0.140 |
+| null at 6.5, 7.5, 8 (cycles)             | 0.496, 0.459, 0.465 | 0.499, 0.489, 0.487 | 0.565, 0.514, 0.438 |
+| t_align at 6.5, 7.5, 8 (ps)              | -3.2, -10.8, -9.4 | -3.4, -5.2, -5.4 | +16.1, +3.1, -11.9 |
+| locked_6p5, locked_7, locked_7p5, locked_8 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| jitter_5g_ps, jitter_4g69_ps             | 1.14, 1.10 | 1.02, 1.11 | 1.05, 1.23 |
+| half_integral_gain_db                    | 3.48 | 3.30 | 3.01 |
+| bench_cpu_s                              | 895 | 874 | 1101 |
 
 ### 4.3 Logic and its benches
 
@@ -436,6 +451,21 @@ With those kit cells replaced by hand-written circuits, the serializer load repl
 | whole top                    | 11.45                |
 
 The two runs shared an 8-core machine with other simulations, so the figures carry a few percent of noise (the serializer group's small negative share after the change is such noise).
+
+Every deck now writes each group of parallel units of a block of the project's own as one device with the fins summed (design notes, note 4.17). `python3 -m gumlock.bench.deck_cost RUN DECK...` runs decks of a bench's run folder again as they were written and with every own block taken from the run's cells, its units apart, one ngspice at a time, and prints the CPU (user plus system) of each over its simulated time. The table gives it for the decks of the loop and model benches at tt (standalone runs on the working tree of commit cbfc60c, with up to ten other ngspice runs on the machine, so the figures carry some tens of percent of load; the held run's pair ran on an otherwise idle machine, from a held run's deck of a loop bench run before the merge, merged by a script of the same rule that gave the same 464 devices; schematic). The pump bench's deck holds four transients and is not in the table.
+
+| Deck                                                  | Simulated | Units apart | Merged   | Cut  |
+|-------------------------------------------------------|-----------|-------------|----------|------|
+| staircase, 16 bands at vmid                           | 25.5 ns   | 2.05 s/ns   | 1.34 s/ns | 35 % |
+| sweep, injection deck with the divider, 3 ps step     | 14.2 ns   | 4.71 s/ns   | 3.28 s/ns | 30 % |
+| held run, injection deck, 4 ps step (make held)       | 35.4 ns   | 2.67 s/ns   | 1.68 s/ns | 37 % |
+| free run of the injection deck                        | 6.6 ns    | 2.04 s/ns   | 1.46 s/ns | 28 % |
+| free run of the whole top                             | 9.2 ns    | 3.57 s/ns   | 2.71 s/ns | 24 % |
+| closed run of the whole top, its first 20 ns          | 20.0 ns   | 3.40 s/ns   | 2.86 s/ns | 16 % |
+| mismatch seed's injection run with the divider        | 11.4 ns   | 3.01 s/ns   | 2.10 s/ns | 30 % |
+| mismatch seed's free ring                             | 3.0 ns    | 1.19 s/ns   | 0.72 s/ns | 39 % |
+| noise estimate: ring with kicks, vctrl held           | 9.4 ns    | 1.61 s/ns   | 1.01 s/ns | 37 % |
+| noise estimate: ring with vtail stepped               | 3.2 ns    | 1.47 s/ns   | 0.93 s/ns | 37 % |
 
 ### 4.5 Serializer clock load
 
