@@ -676,11 +676,16 @@ and its fix. All runs named are schematic simulations.
     the sweep's fit at every ratio, and make held runs the model bench on
     the held fits (the README records its figures). On the sweeps the
     model bench took 243 / 248 / 253 s (standalone, beside five other
-    benches) and every model row held; at tt the fits of 6.5 and 8 have
+    benches), and 232 / 231 / 237 s in the CI run of commit 3c9a2ee, and
+    every model row held; at tt the fits of 6.5 and 8 have
     g'(0) of 0.072 and 0.141 against the held fits' 0.172 and 0.214, and
     jitter_5g is 1.00 ps against 1.14 ps. The held runs wait for a locked
     phase where the correction has slope, where they settle in fewer
-    pulses.
+    pulses. The loop bench measures 7.5 and 8 alone, and in the first CI
+    run of the change (commit cbfc60c) the model bench's staircase, asked
+    for the ratios' bands only, no longer read ratio 7's band, and the
+    bench stopped at every corner; it reads it again where 6.5 and 7.5 are
+    measured, and a test holds the bands that each bench reads.
 
 5. Bias and charge pump
 -----------------------
@@ -1030,8 +1035,8 @@ and its fix. All runs named are schematic simulations.
     and 0.147 at ss, and the lower step (84.85 % and 18.88 % back in 12
     pulses) gives 1 - (1 - share)^(1/12), 0.146 and 0.017 (CI run of
     commit 9e56e96, schematic). The model bench runs no closed transistor
-    loop, and its noise estimates are not in the chain that the two
-    benches share (design review DR-31), so the loop bench now runs the
+    loop, and no bench reads another's figures (design review DR-31),
+    so the loop bench runs the
     noise estimates itself and takes the model's slope down by the ratio
     of the lower step's slope to the model's, 0.778 at tt and 0.118 at ss,
     at both instants on the fits of 7.5 and 8. It prints
@@ -1146,8 +1151,8 @@ and its fix. All runs named are schematic simulations.
     staircase now holds each band for 2 ns.
 
 9.2 Netlist text that followed the string hash
-    The two benches' shared chain is kept under a key that holds the
-    corner's netlist. The kit cells behind the bench drivers were gathered
+    The two benches' shared chain, since removed (design review DR-31,
+    note 4.18), was kept under a key that held the corner's netlist. The kit cells behind the bench drivers were gathered
     from a set of names, so their order in the netlist followed Python's
     string hash and changed from one process to the next, and the model and
     loop benches of one corner computed different keys and ran the chain
@@ -1250,3 +1255,42 @@ and its fix. All runs named are schematic simulations.
     that run's printed seeds it gives 12.5 ps and -43.6 dBc. At the
     corners' own wire loads the seeds lay within 5 ps of seed 0 and are
     unchanged.
+
+10.8 The whole offset path in the seeds (design review DR-29)
+    The seeds now draw the whole ring, the bias cell, the divider and the
+    PFD besides the blocks of note 10.1, the seed's injection run carries
+    the divider, and its pump figure is the PFD-driven pump bench's charge
+    of a ref2 period over the pump bench's currents. Three failures came
+    first (loop bench runs, standalone, on the working tree before commit
+    cbfc60c, schematic).
+
+    At ff the PFD-driven bench of seed 1 stopped at 0.34 ns on a timestep
+    too small at its 5 ps largest step. Run at other steps, the charge of
+    a ref2 period did not hold still: with no draw it read -0.029, -0.007,
+    +0.010 and +0.008 fC at 5, 3, 1 and 0.5 ps at tt, -0.033, +0.007 and
+    +0.003 fC at 5, 3 and 1 ps at ss, and +0.025, +0.005 and +0.003 fC at
+    ff, where 2 ps stopped on a timestep too small for seed 0 and seed 1
+    alike. The charge is a small difference of the up and down charges,
+    and 0.04 fC is 2.8 ps of PFD error at tt, so pfd_error_driven_ps of
+    the earlier CI runs (-2.11 / -3.20 / +1.36 ps) was the 5 ps step's
+    error more than the PFD's. The bench now runs at 3 ps, within 0.02 fC
+    of 1 ps at every corner, and a seed's deck that stops there runs again
+    at 1 ps; seed 1's move against seed 0 at ff read -0.065 fC at 3 ps and
+    -0.061 fC at 1 ps. The model bench then prints -0.51 / +0.67 / +0.30 ps
+    (standalone model bench runs on commit 3c9a2ee's code).
+
+    With the slope that the steps show in the seeds' side fit (0.0026 a
+    pulse at ss) the side fit's null, its level over the slope, scattered
+    over the whole period, seed 0's at 0.9985 of a cycle, and the worst
+    move of the static offset read 96.5 ps, spur_ref -26.5 dBc at ss. The
+    spur sums take the fit's g'(0), so the side fit now takes it too: a
+    seed's move of the correction at the locked phase then enters the f_ref
+    line whole whatever the slope taken, and a move of the path delays at
+    the fit's slope.
+
+    With the PFD drawn, the seeds' PFD-driven errors spread from -6.6 to
+    +4.7 ps about seed 0's -0.5 ps at tt (the seeds' decks of a loop bench
+    run at tt, run again at 3 ps, standalone), and the worst move of the static offset rose to 9.0 / 16.0 / 19.4 ps at tt / ss /
+    ff against 4.2 / 11.4 / 3.5 ps with ring cell 1 alone drawn (CI run of
+    commit cbfc60c against that of commit 8ec7eb0). spur_ref reads -37.2
+    / -40.8 / -37.6 dBc, still met, by 2.2 dB at tt.

@@ -381,16 +381,16 @@ def write_track(path, instants, phases, ref2_centres, vctrl_means, counts):
 
 @dataclass
 class Chosen:
-    """The pw code and the locked-state fit of its held runs."""
+    """The pw code and the fit that the model takes: the sweep's, or the held runs'."""
     code: int
     correction: model.Correction
     null: float             # settled phase at zero detuning
     centre: float
-    vctrl: float            # the held run at the lock frequency
+    vctrl: float            # a run whose free-running period is known
     free_period: float      # its free-running period
-    t_align: float          # of the held run with the divider
+    t_align: float          # of the run with the divider
     slope: float            # g'(0) of the held runs' decay, or of the sweep
-    run: object = None      # the held runs it came from
+    run: object = None      # the runs it came from (held.Held)
 
     @property
     def coefficients(self):
@@ -405,7 +405,7 @@ class Chosen:
 
 def closed_loop(ctx, band, chosen, gain, target, pumped, reset, staircase):
     """The whole transistor loop from a quarter period off, to lock. The
-    first free run starts from the held run's own free-running frequency,
+    first free run starts from the run's own free-running frequency,
     moved by the static correction that the lock will hold."""
     static = model.static_correction(chosen.correction, chosen.t_align, target, fits.pfd_error(pumped, reset))
     free = target - static / (2 * math.pi) * common.F_REF

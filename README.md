@@ -42,22 +42,22 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 9e56e96 on a clean clone unless another run is named. That run takes the loop bench's preset, span, tolerance and slope from the fit that the model locks on, which changed the ff figures of the loop bench only (section 2.1), and its other figures are those of the CI runs of commits 067695a and df655e9 to the digits printed. Against the CI run of commit 8ec7eb0, the run of commit 067695a had moved the staircases of tt and ff devices to 1.5 ns steps and the closed run's settling to 31 reference periods. The sections that name the earlier runs of commits 8ec7eb0 and 5848665 hold for those runs.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 3c9a2ee on a clean clone unless another run is named. In that run each bench measures the blocks itself, parallel units run as one device, the fits are the sweeps' and the mismatch seeds draw the whole offset path (sections 2.6 and 4.7, design notes, notes 4.17, 4.18 and 10.8). The sections that name earlier runs hold for those runs.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.90 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
-| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.29 % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.20 % (ss 125 °C); tt -40 °C 12.89 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.06 %, ff 125 °C 10.44 % | ring_band, CI | schematic  |
+| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.21 % (seed 5, 4.6875 GHz in bands 6 and 7) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.52 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
+| lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.58 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 7.4 % at tt, 11.8 % at ss, 16.2 % at ff | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 7.4 % at tt, 14.7 % at ss, 15.4 % at ff | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
-| jitter_5g           | <= 3.5 ps rms              | 1.14 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
-| jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.21 ps at ff | model bench, CI             | model estimate |
-| spur_half_ref       | <= -35 dBc                 | -56.4 / -53.6 / -58.6 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI            | schematic  |
-| spur_ref            | <= -35 dBc                 | -39.3 / -43.0 / -43.6 dBc at tt / ss / ff, worst seed added (section 2.6) | loop bench, CI             | schematic  |
+| jitter_5g           | <= 3.5 ps rms              | 1.00 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
+| jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.23 ps at ff | model bench, CI             | model estimate |
+| spur_half_ref       | <= -35 dBc                 | -43.1 / -48.8 / -48.5 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | -37.2 / -40.8 / -37.6 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6) | loop bench, CI             | schematic  |
 | logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
@@ -65,83 +65,84 @@ Every row of the specification is listed below with its limit, its present figur
 | reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
 | logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
-| half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.04 dB at tt / ss / ff | model bench, CI                    | model estimate |
-| duty_error (stretch) | <= 2 %                    | 2.73 / 3.33 / 2.22 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
-| step_recovery_plus (design) | >= 85 % at every corner | 84.8 / 43.0 % at tt / ss, none at ff (not locked), missed (section 2.1) | loop bench, CI | schematic |
-| step_recovery_minus (design) | >= 85 % at every corner | 86.5 / 18.9 % at tt / ss, none at ff, missed | loop bench, CI | schematic |
-| step_model_agreement (design) | <= 10 points | 9.7 / 39.4 points at tt / ss, none at ff, missed | loop bench, CI | model and schematic |
-| jitter_5g_closed (design) | <= 3.5 ps rms | 1.32 / 2.86 ps at tt / ss at the slope of the steps, none at ff (section 2.3) | loop bench, CI | model estimate on the transistor loop's steps |
-| jitter_4g69_closed (design) | <= 4.0 ps rms | 1.27 / 2.86 ps at tt / ss, none at ff | loop bench, CI | model estimate on the transistor loop's steps |
+| half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.01 dB at tt / ss / ff | model bench, CI                    | model estimate |
+| duty_error (stretch) | <= 2 %                    | 2.66 / 3.09 / 2.21 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
+| step_recovery_plus (design) | >= 85 % at every corner | 84.7 / 47.6 % at tt / ss, none at ff (not locked), missed (section 2.1) | loop bench, CI | schematic |
+| step_recovery_minus (design) | >= 85 % at every corner | 85.8 / 3.1 % at tt / ss, none at ff, missed | loop bench, CI | schematic |
+| step_model_agreement (design) | <= 10 points | 9.9 / 55.2 points at tt / ss, none at ff, missed | loop bench, CI | model and schematic |
+| jitter_5g_closed (design) | <= 3.5 ps rms | 1.17 / 4.20 ps at tt / ss at the slope of the steps, missed at ss, none at ff (section 2.3) | loop bench, CI | model estimate on the transistor loop's steps |
+| jitter_4g69_closed (design) | <= 4.0 ps rms | 1.27 / 3.91 ps at tt / ss, none at ff | loop bench, CI | model estimate on the transistor loop's steps |
 
 ### 2.1 Loop bench
 
-The loop bench prints the following at each corner (CI run of commit 9e56e96, schematic).
+The loop bench prints the following at each corner (CI run of commit 3c9a2ee, schematic). Its bench_cpu_s holds its own measurement of the blocks at 7.5 and 8 (section 4.1), the closed run, the noise estimates for the jitter at the closed loop's slope (at tt and ss) and the mismatch runs.
 
 | Figure                                 | tt                | ss                | ff                |
 |----------------------------------------|-------------------|-------------------|-------------------|
 | locked                                 | 1                 | 1                 | 0                 |
 | power_mw                               | 1.625             | 1.083             | 2.566             |
-| settle_ns                              | 19.2              | 41.6              | 56.0              |
-| t_align_ps (against the null taken)    | -14.8             | +1.7              | +7.1              |
-| pfd_error_ps                           | -3.68             | +8.36             | +4.86             |
+| settle_ns                              | 19.2              | 43.2              | 56.0              |
+| t_align_ps (against the sweep's null)  | -14.9             | +3.3              | +8.0              |
+| pfd_error_ps                           | -3.75             | +9.46             | +5.40             |
 | pfd_equilibrium_ps                     | -0.66             | -0.63             | -0.14             |
-| pfd_tolerance_ps                       | 41.5              | 49.8              | 18.5              |
-| PFD error over the lock window, by two ref2 periods (ps) | -3.58 to -3.79 | +7.64 to +8.85 | +2.18 to +6.95 |
-| integrator_drift_mv_per_us             | -0.067            | +0.346            | +0.466            |
-| integrator_reach_mv                    | 0.038             | 0.287             | 0.172             |
-| vctrl_span_mv                          | 2.25              | 2.68              | 0.92              |
-| phase_drift_pct                        | 0.18              | 0.64              | 2.52              |
-| vctrl_v                                | 0.3515            | 0.3733            | 0.3667            |
+| pfd_tolerance_ps                       | 41.5              | 48.3              | 18.7              |
+| PFD error over the lock window, by two ref2 periods (ps) | -3.65 to -3.84 | +8.49 to +10.16 | +2.78 to +7.32 |
+| integrator_drift_mv_per_us             | -0.071            | +0.365            | +0.493            |
+| integrator_reach_mv                    | 0.041             | 0.303             | 0.182             |
+| vctrl_span_mv                          | 2.25              | 2.70              | 0.91              |
+| phase_drift_pct                        | 0.18              | 0.90              | 2.58              |
+| vctrl_v                                | 0.3514            | 0.3732            | 0.3667            |
 | band, search_band                      | 5, 5              | 2, 2              | 11, 11            |
 | pw_code                                | 7                 | 3                 | 3                 |
 | held_fit (fit taken: 1 held, 0 sweep)  | 0                 | 0                 | 0                 |
 | side_errors                            | 0                 | 0                 | 0                 |
-| step_recovery_plus_pct                 | 84.8              | 43.0              | none              |
-| step_recovery_minus_pct                | 86.5              | 18.9              | none              |
-| model_step_recovery_plus_pct           | 94.6              | 75.8              | none              |
-| model_step_recovery_minus_pct          | 80.6              | 58.3              | none              |
-| step_model_gap_pts                     | 9.7               | 39.4              | none              |
-| closed_slope (a pulse)                 | 0.146             | 0.017             | none              |
-| closed_slope_scale                     | 0.778             | 0.118             | none              |
-| jitter_5g_closed_ps                    | 1.32              | 2.86              | none              |
-| jitter_4g69_closed_ps                  | 1.27              | 2.86              | none              |
-| model_error_pct                        | 7.4               | 11.8              | 16.2              |
-| model_held_fit                         | 0                 | 0                 | 0                 |
-| model_t_align_ps                       | -10.8             | -6.4              | +2.4              |
-| loop_cpu_s (closed run)                | 542               | 438               | 643               |
-| bench_cpu_s (with the chain)           | 2329              | 1980              | 2685              |
-| bench_wall_s                           | 2332              | 1983              | 2688              |
+| step_recovery_plus_pct                 | 84.7              | 47.6              | none              |
+| step_recovery_minus_pct                | 85.8              | 3.1               | none              |
+| model_step_recovery_plus_pct           | 94.6              | 75.7              | none              |
+| model_step_recovery_minus_pct          | 80.5              | 58.3              | none              |
+| step_model_gap_pts                     | 9.9               | 55.2              | none              |
+| closed_slope (a pulse)                 | 0.145             | 0.0026            | none              |
+| closed_slope_scale                     | 0.776             | 0.018             | none              |
+| jitter_5g_closed_ps                    | 1.17              | 4.20              | none              |
+| jitter_4g69_closed_ps                  | 1.27              | 3.91              | none              |
+| model_error_pct                        | 7.4               | 14.7              | 15.4              |
+| model_t_align_ps                       | -10.9             | -5.9              | +2.8              |
+| loop_cpu_s (closed run)                | 364               | 338               | 451               |
+| bench_cpu_s (with its own measurement of the blocks) | 1047 | 1001         | 1135              |
+| bench_wall_s                           | 1050              | 1004              | 1138              |
 
-The reference steps show where the loop locks. At tt it locks 14.8 ps from the null, on the correction's late side, and takes back 85 to 87 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part and takes back 43 and 19 %. At ff the bench now takes the fit that the model locks on, the sweep's, for its preset, span, tolerance and slope, as at tt and ss (design review DR-28). With it the ring's phase crept by 2.52 % of a period over the lock window and the PFD error rose from +2.18 to +6.95 ps, so the loop is not locked at ff, and no step share is read there, since shares are read only from a locked loop (the first pulse after the +2 ps step moved by 78 % of it, the one after the -2 ps step by 106 %). The CI run of commit 067695a judged ff on the held fit's span of 4.76 mV and tolerance of 67.4 ps and found it locked 0.4 ps from the null, with 77.7 and 34.7 % of the steps taken back. Three more runs at ff, with the preset from the PFD-driven error, with the preset moved by +0.002 of a cycle a pulse and with 91 periods of settling, did not hold the phase either (design notes, note 1.14). The lock's phase in this 80 ns run is set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring at a pace that needs microseconds (note 1.12). The row lock at ff and the step rows stay open (`signoff/pending`).
+The reference steps show where the loop locks. At tt it locks 14.9 ps from the null, on the correction's late side, and takes back 85 to 86 % of a 2 ps step in 12 pulses, a slope near 0.15 a pulse. At ss it locks in the flat part, 3.3 ps on the other side of the null, and takes back 48 and 3 %. With the parallel units merged (design notes, note 4.17) the ss lock moved 1.6 ps from where it lay in the CI run of commit 9e56e96 (43.0 and 18.9 % then), while the same bench with the units apart gave that run's figures again (note 1.15). At ff the ring's phase crept by 2.58 % of a period over the lock window and the PFD error rose from +2.78 to +7.32 ps, so the loop is not locked at ff, and no step share is read there, since shares are read only from a locked loop (the first pulse after the +2 ps step moved by 77 % of it, the one after the -2 ps step by 107 %). Three runs at ff on the tree of commit 9e56e96, with the preset from the PFD-driven error, with the preset moved by +0.002 of a cycle a pulse and with 91 periods of settling, did not hold the phase either (note 1.14). The lock's phase in this 80-period run is set by the preset's detuning rather than by the delay copy, since the tracking loop moves the ring at a pace that needs microseconds (note 1.12). The row lock at ff, the step rows and jitter_5g_closed at ss stay open (`signoff/pending`).
 
-The jitter at the closed loop's slope takes the model's slope at its equilibrium down to the lower step's, 1 - (1 - share)^(1/12) a pulse, at both instants on the chain's fits of 7.5 and 8, with the bench's own noise estimates (section 2.3, design notes, note 7.8). The model's linearised slope on the bench's own fit is 0.187 at tt and 0.147 at ss, so the scale is 0.778 and 0.118.
+The jitter at the closed loop's slope takes the model's slope at its equilibrium down to the lower step's, 1 - (1 - share)^(1/12) a pulse, at both instants on the bench's own fits of 7.5 and 8, with the bench's own noise estimates (section 2.3, design notes, note 7.8). The model's linearised slope on the bench's own fit is 0.187 at tt and 0.147 at ss, so the scale is 0.776 and 0.018.
 
-The band is the one that the RTL's search kept in the cold start at every corner, and the pw code the one that the code rule kept (code 7 at tt, the top code, and code 3 at ss and ff, section 4.1). The held runs at 7.5 settled at ff only. At tt the run at +0.008 of a cycle a pulse still drifted 0.0052 of a cycle over its last five pulses, against 0.004, and at ss the free runs' detuning disagreed with the settled correction by more than the 0.0025 of a cycle allowed, so the sweep's fit and its null stood in. At ff the held fit gave the model no stable lock, so the sweep's fit stands in for the model and for the bench (held_fit and model_held_fit 0, design notes, notes 6.10 and 1.14). The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff. In this run the loop bench asked for the chain first at every corner, so its bench_cpu_s holds the chain's runs and the model bench's only its own. At tt and ss it also holds the noise estimates for the jitter at the closed loop's slope, which ff, not locked, did not run.
+The band is the one that the RTL's search kept in the cold start at every corner, and the pw code the one that the code rule kept (code 7 at tt, the top code, and code 3 at ss and ff, section 4.1). The fits are the sweeps', as the held runs are not made in CI (design notes, note 4.18); in the CI runs that made them the held runs of 7.5 did not stand at any corner. The closed run takes a 4 ps largest step at tt and ss and 3 ps at ff. At tt and ss bench_cpu_s also holds the noise estimates for the jitter at the closed loop's slope, which ff, not locked, did not run.
 
 ### 2.2 Model bench
 
-The model bench prints the following at each corner (CI run of commit 5848665, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2). g'(0) is the held runs' decay at the measured ratios where their fit stands (held_fit 1), the sweep's slope at its null otherwise, and the interpolated curve's slope at 7.
+The model bench prints the following at each corner (CI run of commit 3c9a2ee, schematic blocks and the model fitted from them). The band at each ratio is the one nearest the ratio's frequency at vmid, as the logic's search keeps it, and ratio 7 is interpolated between 6.5 and 7.5 (section 4.2). The fits are the sweeps' at every ratio, and g'(0) is the sweep's slope at its null at the measured ratios and the interpolated curve's at 7; section 4.2.1 gives the same bench on the held fits. bench_cpu_s now holds the bench's own measurement of the blocks.
 
 | Figure                                   | tt                  | ss                  | ff                  |
 |------------------------------------------|---------------------|---------------------|---------------------|
 | locked_6p5, locked_7, locked_7p5, locked_8 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
 | pw_code                                  | 7 | 3 | 3 |
 | band at 6.5, 7, 7.5, 8; search_band      | 7, 6, 5, 4; 5 | 3, 2, 2, 1; 2 | 14, 12, 11, 10; 11 |
-| held_fit at 6.5, 7.5, 8                  | 1, 0, 1 | 0, 0, 0 | 1, 0, 0 |
-| g'(0) at 6.5, 7, 7.5, 8                  | 0.170, 0.108, 0.127, 0.214 | 0.108, 0.102, 0.098, 0.125 | 0.121, 0.123, 0.142, 0.140 |
-| injection corner at 6.5, 7, 7.5, 8 (MHz) | 18.5, 11.3, 13.5, 23.9 | 11.4, 10.7, 10.3, 13.3 | 12.8, 13.1, 15.2, 15.0 |
-| static f_ref spur at 6.5, 7, 7.5, 8 (dBc) | -47.0, -43.7, -41.6, -41.2 | -53.5, -50.8, -48.9, -46.7 | -46.6, -50.0, -54.6, -41.4 |
-| t_align at 6.5, 7, 7.5, 8 (ps)           | -3.2, -7.6, -10.8, -9.4 | -3.6, -4.9, -5.8, -5.6 | +16.0, +8.7, +3.1, -12.0 |
-| null at 6.5, 7, 7.5, 8 (cycles)          | 0.496, 0.476, 0.459, 0.465 | 0.498, 0.492, 0.487, 0.486 | 0.565, 0.538, 0.514, 0.438 |
+| g'(0) at 6.5, 7, 7.5, 8                  | 0.072, 0.099, 0.127, 0.141 | 0.106, 0.103, 0.102, 0.127 | 0.144, 0.121, 0.142, 0.140 |
+| injection corner at 6.5, 7, 7.5, 8 (MHz) | 7.4, 10.4, 13.5, 15.1 | 11.1, 10.8, 10.7, 13.5 | 15.4, 12.8, 15.2, 15.0 |
+| static f_ref spur at 6.5, 7, 7.5, 8 (dBc) | -44.0, -42.7, -41.6, -40.9 | -54.1, -51.4, -49.6, -47.0 | -43.8, -54.0, -54.7, -41.5 |
+| t_align at 6.5, 7, 7.5, 8 (ps)           | -16.0, -13.1, -10.8, -9.7 | -3.4, -4.4, -5.2, -5.4 | -11.0, -2.9, +3.1, -11.9 |
+| null at 6.5, 7, 7.5, 8 (cycles)          | 0.443, 0.451, 0.459, 0.461 | 0.499, 0.494, 0.489, 0.487 | 0.454, 0.486, 0.514, 0.438 |
 | pfd_reset_ps                             | 48.2 | 65.3 | 37.5 |
-| pfd_error_pulsed_ps (taken by the chain), pfd_error_driven_ps (CI run of commit df655e9) | +0.66, -2.11 | +0.63, -3.20 | +0.14, +1.36 |
-| kvco at the operating point (GHz/V)      | 6.92 | 5.34 | 8.53 |
+| pfd_error_pulsed_ps (taken by the fits), pfd_error_driven_ps | +0.66, -0.51 | +0.63, +0.67 | +0.14, +0.30 |
+| kvco at the operating point (GHz/V)      | 6.91 | 5.33 | 8.52 |
 | tracking_bandwidth_mhz                   | 3.07 | 2.14 | 4.12 |
 | tracking_phase_margin_deg                | 61.9 | 61.9 | 61.3 |
 | vtail noise at 1, 3, 10 MHz (nV/sqrt(Hz)) | 2.55, 0.82, 0.24 | 2.19, 0.71, 0.21 | 3.16, 1.02, 0.30 |
 | cold_start_us                            | 6.05 | 6.05 | 6.05 |
-| half_integral_gain_db                    | 3.48 | 3.30 | 3.00 |
-| bench_cpu_s (without the chain)          | 49 | 47 | 59 |
+| jitter_5g_ps, jitter_4g69_ps             | 1.00, 1.10 | 1.02, 1.11 | 1.05, 1.23 |
+| half_integral_gain_db                    | 3.48 | 3.30 | 3.01 |
+| bench_cpu_s (with its own measurement of the blocks) | 232 | 231 | 237 |
+
+pfd_error_driven_ps comes from the PFD-driven pump bench at a 3 ps largest step; the -2.11 / -3.20 / +1.36 ps of the earlier CI runs came from its 5 ps step, whose error was larger than the figure (design notes, note 10.8).
 
 The cold start's steps, from the RTL around the model at tt, are these against the architecture's budget (every corner gives the same to 0.01 us, since the logic counts ref2 cycles). The bias step lasts 480 ref2 cycles, since the tail filter charges through its bypass in 1.40 us at ss (bias block bench, design notes, note 1.10).
 
@@ -158,42 +159,42 @@ The cold start's steps, from the RTL around the model at tt, are these against t
 
 ### 2.3 Jitter budget by block
 
-The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 9e56e96, model estimates). The first table takes the fitted correction's slope at the model's equilibrium, as the model bench's rows jitter_5g and jitter_4g69 do. The replica and bias figures are bounds (design notes, note 8.8).
+The jitter is integrated from 10 kHz to 100 MHz and added in power. The totals include the assumed reference source, which is also listed apart, and "own" is the IP's jitter without it (CI run of commit 3c9a2ee, model estimates). The first table takes the fitted correction's slope at the model's equilibrium, as the model bench's rows jitter_5g and jitter_4g69 do, on the sweeps' fits. The replica and bias figures are bounds (design notes, note 8.8).
 
 | Source                          | Budget at 5.0 GHz | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz | ff 5.0 GHz | ff 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|---------|---------|---------|
-| reference source (assumed)      | 0.15 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps |
-| refbuf and injgen edges         | 0.15 ps | 0.05 ps | 0.06 ps | 0.09 ps | 0.08 ps | 0.02 ps | 0.02 ps |
-| ring devices                    | 1.2 ps  | 0.77 ps | 0.80 ps | 0.82 ps | 0.91 ps | 0.54 ps | 0.74 ps |
-| replica and bias (bound)        | 0.3 ps  | 0.79 ps | 0.69 ps | 0.53 ps | 0.54 ps | 0.79 ps | 0.86 ps |
-| charge pump and R1              | 0.3 ps  | 0.30 ps | 0.29 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.40 ps |
+| reference source (assumed)      | 0.15 ps | 0.07 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps | 0.06 ps |
+| refbuf and injgen edges         | 0.15 ps | 0.06 ps | 0.06 ps | 0.09 ps | 0.08 ps | 0.02 ps | 0.02 ps |
+| ring devices                    | 1.2 ps  | 0.70 ps | 0.80 ps | 0.82 ps | 0.91 ps | 0.54 ps | 0.76 ps |
+| replica and bias (bound)        | 0.3 ps  | 0.67 ps | 0.69 ps | 0.53 ps | 0.54 ps | 0.79 ps | 0.88 ps |
+| charge pump and R1              | 0.3 ps  | 0.26 ps | 0.29 ps | 0.25 ps | 0.32 ps | 0.41 ps | 0.41 ps |
 | outbuf                          | 0.1 ps  | 0.04 ps | 0.04 ps | 0.05 ps | 0.06 ps | 0.03 ps | 0.03 ps |
-| total                           | 1.3 ps  | 1.14 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.21 ps |
-| own (without the reference)     |         | 1.14 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.21 ps |
+| total                           | 1.3 ps  | 1.00 ps | 1.10 ps | 1.02 ps | 1.11 ps | 1.05 ps | 1.23 ps |
+| own (without the reference)     |         | 1.00 ps | 1.10 ps | 1.01 ps | 1.11 ps | 1.04 ps | 1.23 ps |
 
-At tt the total at 5.0 GHz is 1.14 ps with code 7, against 2.00 ps with code 3 in the CI run of commit 314d28e (design notes, note 6.11). The fitted curve at ratio 8 is steeper about its null with code 7 (0.100 a pulse in this run, against 0.031 for code 3 in a standalone run at tt), but which share of the fall that explains was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt at the fitted slope.
+At tt the fit of 8 is now the sweep's (g'(0) 0.141 against the held fit's 0.214, section 4.2.1), and the total at 5.0 GHz is 1.00 ps against 1.14 ps on the held fit; the ring's and the bias's parts fell, which part of the model gives that was not isolated. The replica and bias bound is still over its 0.3 ps line at every corner, and the charge pump and R1 give 0.26 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line (`signoff/pending`, pump_jitter). `doc/phase_noise_tt.png` shows the phase noise at 5.0 GHz by source at tt at the fitted slope, from the CI run of commit 067695a.
 
-At the slope that the loop bench's reference steps show at 7.5 (section 2.1, design notes, note 7.8), the same sources give the figures below, which the loop bench's rows jitter_5g_closed and jitter_4g69_closed hold to 3.5 and 4.0 ps (CI run of commit 9e56e96, model estimates on the transistor loop's steps). ff has none, since its loop does not lock on the fit that the model takes. At ss the injection's slope falls from 0.147 to 0.017 a pulse, so it no longer high-passes the ring's and the bias's noise, and both rise to about 2 ps.
+At the slope that the loop bench's reference steps show at 7.5 (section 2.1, design notes, note 7.8), the same sources give the figures below, which the loop bench's rows jitter_5g_closed and jitter_4g69_closed hold to 3.5 and 4.0 ps (CI run of commit 3c9a2ee, model estimates on the transistor loop's steps and the loop bench's own fits). ff has none, since its loop does not lock on the fit that the model takes. At ss the injection's slope falls from 0.147 to 0.0026 a pulse, so it no longer high-passes the ring's and the bias's noise, and the total at 5.0 GHz reaches 4.20 ps, over the row's 3.5 ps (note 1.15).
 
 | Source                          | tt 5.0 GHz | tt 4.6875 GHz | ss 5.0 GHz | ss 4.6875 GHz |
 |---------------------------------|---------|---------|---------|---------|
 | reference source (assumed)      | 0.06 ps | 0.06 ps | 0.03 ps | 0.03 ps |
-| refbuf and injgen edges         | 0.05 ps | 0.05 ps | 0.03 ps | 0.02 ps |
-| ring devices                    | 0.86 ps | 0.90 ps | 1.95 ps | 2.04 ps |
-| replica and bias (bound)        | 0.94 ps | 0.82 ps | 1.92 ps | 1.75 ps |
-| charge pump and R1              | 0.36 ps | 0.35 ps | 0.85 ps | 0.98 ps |
-| outbuf                          | 0.04 ps | 0.04 ps | 0.05 ps | 0.06 ps |
-| total                           | 1.32 ps | 1.27 ps | 2.86 ps | 2.86 ps |
+| refbuf and injgen edges         | 0.05 ps | 0.05 ps | 0.01 ps | 0.00 ps |
+| ring devices                    | 0.78 ps | 0.90 ps | 2.70 ps | 2.67 ps |
+| replica and bias (bound)        | 0.80 ps | 0.83 ps | 2.96 ps | 2.51 ps |
+| charge pump and R1              | 0.31 ps | 0.35 ps | 1.25 ps | 1.35 ps |
+| outbuf                          | 0.04 ps | 0.04 ps | 0.06 ps | 0.06 ps |
+| total                           | 1.17 ps | 1.27 ps | 4.20 ps | 3.91 ps |
 
 ### 2.4 Model against the transistor loop
 
-The loop bench fits the model from its own runs (the held runs' correction and settled null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step. The model now runs on through the two reference steps, so the phase error at the end is read after them (CI run of commit 9e56e96 below, whose loop bench at ff takes the fit that the model takes, section 2.1).
+The loop bench fits the model from its own runs (the sweep's correction and null, the staircase curve of its band scaled through the last free run of the whole top, that free run's path delays for t_align, and the pump and PFD benches) and runs it from the transistor loop's own start. model_error_pct is the largest difference of the phase errors at the injection instants as a share of the initial step. The model runs on through the two reference steps, so the phase error at the end is read after them (CI run of commit 3c9a2ee below).
 
 | Corner | model_error_pct | phase error at the end, model / transistors (cycles) | model t_align | fit |
 |--------|-----------------|-----------------------------------------------------|---------------|-----|
-| tt     | 7.4             | +0.0543 / +0.0708                                      | -10.8 ps      | sweep (code 7) |
-| ss     | 11.8            | +0.0173 / -0.0122                                      | -6.4 ps       | sweep |
-| ff     | 16.2            | -0.0118 / -0.0438                                      | +2.4 ps       | sweep |
+| tt     | 7.4             | +0.0549 / +0.0713                                      | -10.9 ps      | sweep (code 7) |
+| ss     | 14.7            | +0.0143 / -0.0224                                      | -5.9 ps       | sweep |
+| ff     | 15.4            | -0.0133 / -0.0482                                      | +2.8 ps       | sweep |
 
 Three attempts with the swept correction are recorded in the earlier runs (33.0 / 30.6 / 12.2 %, a slow sweep at tt 27.6 %, and 34.5 / 30.6 / 11.8 % in the CI run of commit 6bd79f9). The fourth, with the held runs' fit at tt and the sweep of the same code standing in at ss and ff, met the row at every corner in the CI run of commit 314d28e (18.6 / 8.6 / 15.7 %). In this run (CI of commit 5848665, code 7 at tt, the sweep standing in at every corner) the worst is 16.3 % at ff. The frequency-step comparison is not run: it needs a second closed transistor run a corner (`signoff/pending`, frequency_step).
 
@@ -203,19 +204,19 @@ These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and at the steps' slope the jitter is 2.86 ps at ss against 1.02 ps at the fitted slope (section 2.3), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
+| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and at the steps' slope the jitter at 5.0 GHz is 4.20 ps at ss against 1.02 ps at the fitted slope (section 2.3, CI run of commit 3c9a2ee), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
 | held fit                               | CI's benches take the sweep's fit at every ratio, since the held runs cost about 300 s of CPU a ratio and the model bench may take 6 minutes a corner; make held runs the model bench on the held fits, which stood at 6.5 and 8 at tt and at 6.5 at ff only (section 4.2.1, `signoff/pending`, held_fit) | 4.18, 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
-| lock at ff                             | on the fit that the model takes (the sweep's peak, span 0.92 mV, tolerance 18.5 ps) the ring's phase drifts by 2.52 % of a period over the lock window; the preset from the PFD-driven error, a preset moved by +0.002 of a cycle a pulse and 91 periods of settling did not hold it either (`signoff/pending`, lock and lock_peak) | 1.14, 6.10 |
+| lock at ff                             | on the fit that the model takes (the sweep's peak, span 0.91 mV, tolerance 18.7 ps) the ring's phase drifts by 2.58 % of a period over the lock window (CI run of commit 3c9a2ee); the preset from the PFD-driven error, a preset moved by +0.002 of a cycle a pulse and 91 periods of settling did not hold it either (`signoff/pending`, lock and lock_peak) | 1.14, 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30). With the bias cell of repeated units on a working tree the injection deck's point at tt put vtail 1.0 mV below the replica diode (standalone, schematic), and starting vtail at the diode there left the ff closed run drifting (`signoff/pending`, vtail_start) | 1.10, 1.13 |
 | tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it, but on a working tree with it the closed runs at ss and ff lost their lock; parallel units now run as one device in every deck, and the injection-path seeds draw the bias cell and the replica (`signoff/pending`, tail_bias_match) | 1.13, 4.17, 5.7 |
-| pump and R1 jitter                     | 0.30 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at tt by 0.001 ps and at ff (section 2.3) | 5.6 |
+| pump and R1 jitter                     | 0.26 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at ff (section 2.3, CI run of commit 3c9a2ee) | 5.6 |
 | cold start against its budget          | 6.05 us against the architecture's 4.81 us, the bias step being 1.54 us (limit 8 us) | 1.10 |
 | pump current sigma                     | 14.7 % for the down current at vdd - 0.15 V (ten-seed pump run), against 10 %; the loop bench's seeds give the mean of up and down at 0.35 V with the bias cell drawn (section 2.6) | 5.5, 10.1 |
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
 | jitter at doubled wire loads           | at ff the model takes the sweep at 7.5 (g'(0) 0.073), which gives jitter_5g 3.06 ps against 3.5 and the stretch rows missed (section 2.7, `signoff/pending`, wire_double_jitter) | 11.1 |
-| CI's CPU                               | 136.7 minutes against 150 with the reference steps and the loop bench's noise estimates (CI run of commit 9e56e96, section 4.7) | 4.16, 5.7 |
+| CI's CPU                               | 74.9 minutes against 110 with each bench measuring the blocks itself and the whole offset path in the seeds, leaving the flow bench and the faults about 40 (CI run of commit 3c9a2ee, section 4.7) | 4.16, 4.17, 4.18 |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
@@ -244,25 +245,26 @@ The loop bench takes the spurs and the duty cycle of clk_out from its lock windo
 
 The injection-path mismatch run follows the closed run at every corner. Seeds 1 to 10 draw a threshold shift of 15 mV sigma for every transistor of the whole offset path, one draw a placed instance (design notes, note 10.1): refdiv2, injgen, the whole ring (the four cells, their band capacitors, the replica, clk_out's and the divider's output buffers and the dummies), the bias cell, the divider, the output buffer's copy in the ref2 path, and in the pump runs the charge pump, its bias cell and the PFD. A group of parallel units takes the mean of its units' draws (note 4.17). Each seed runs the free ring, which gives its frequency and the output buffer's duty cycle, then moves vctrl by the seed's frequency shift at the oscillator's gain, as the tracking loop would, and runs the injection deck with the divider for five pulses from the phase at which the closed loop locked without mismatch. With the fit's g'(0), every pulse gives the null and the side difference of the correction at equal phase of the reference grid, and the divider's edges give the ring edge to fdiv for t_align. The pump bench's 0.35 V point gives the seed's up and down currents, and the PFD-driven pump bench, with ref2 and fdiv aligned, the charge of a ref2 period, so the seed's static PFD error holds the PFD's up and down paths (design review DR-29). Each figure is taken against seed 0, the same runs without mismatch (notes 10.2 to 10.4, 10.6 and 10.8).
 
-The worst seed is added to the lock window's own lines at the worst phase. A side difference D makes the locked phase alternate, and the steps then differ by 2 D / (2 - g'), which puts that difference over pi of peak deviation at f_ref/2. A move dt of the static offset (the PFD error less t_align) moves the steady correction by 2 pi g' dt f_o, and the f_ref line by 2 g' dt f_o of peak deviation. The duty error is the lock window's plus the worst seed's move of the buffer's duty cycle. The table below gives the figures of the CI run of commit 8ec7eb0 (schematic).
+The worst seed is added to the lock window's own lines at the worst phase. A side difference D makes the locked phase alternate, and the steps then differ by 2 D / (2 - g'), which puts that difference over pi of peak deviation at f_ref/2. A move dt of the static offset (the PFD error less t_align) moves the steady correction by 2 pi g' dt f_o, and the f_ref line by 2 g' dt f_o of peak deviation. The duty error is the lock window's plus the worst seed's move of the buffer's duty cycle. The seeds' side fit and these sums take one slope, the fit's g'(0), so a seed's move of the correction at the locked phase enters the f_ref line whole (design notes, note 10.8). The table below gives the figures of the CI run of commit 3c9a2ee (schematic), and for comparison the worst seeds of the CI run of commit 8ec7eb0, whose seeds drew ring cell 1 alone of the ring, no divider and no PFD.
 
 | Figure                                            | tt        | ss        | ff        |
 |---------------------------------------------------|-----------|-----------|-----------|
-| spur at f_ref/2 in the lock window (loop_spur_half_dbc) | -67.0 | -79.5 | -64.1 |
-| spur at f_ref in the lock window (loop_spur_ref_dbc) | -41.6 | -54.9 | -40.5 |
-| largest other line of the fit's residual (spur_floor_dbc) | -86.0 | -72.3 | -83.9 |
-| spur move with the parabola left out (spur_trend_db) | 0.01 | 1.48 | 0.01 |
-| duty error in the lock window (loop_duty_error_pct) | 1.03 % | 1.28 % | 0.83 % |
-| worst side difference against seed 0 (mismatch_side_rad), seed | 0.0068 rad, 7 | 0.0118 rad, 7 | 0.0119 rad, 7 |
-| worst move of the static offset (mismatch_offset_ps), seed | 4.18 ps, 4 | 11.38 ps, 5 | 3.54 ps, 7 |
-| sigma of t_align over the seeds (mismatch_t_align_sigma_ps) | 1.52 ps | 3.15 ps | 2.23 ps |
-| sigma of the pump current at 0.35 V (mismatch_pump_sigma_pct) | 5.9 % | 5.0 % | 6.6 % |
-| worst move of the buffer's duty cycle (mismatch_duty_pct) | 1.69 % | 2.05 % | 1.40 % |
-| spur_half_dbc (row spur_half_ref, -35 dBc) | -56.0 | -53.6 | -51.2 |
-| spur_ref_dbc (row spur_ref, -35 dBc) | -39.3 | -43.1 | -37.8 |
-| duty_error_pct (stretch row duty_error, 2 %) | 2.73 % | 3.33 % | 2.23 % |
+| spur at f_ref/2 in the lock window (loop_spur_half_dbc) | -66.9 | -77.6 | -85.7 |
+| spur at f_ref in the lock window (loop_spur_ref_dbc) | -41.5 | -56.3 | -70.3 |
+| largest other line of the fit's residual (spur_floor_dbc) | -86.3 | -66.1 | -60.9 |
+| spur move with the parabola left out (spur_trend_db) | 0.00 | 1.09 | 6.84 |
+| duty error in the lock window (loop_duty_error_pct) | 1.03 % | 1.28 % | 0.82 % |
+| worst side difference against seed 0 (mismatch_side_rad), seed | 0.0384 rad, 4 | 0.0209 rad, 3 | 0.0215 rad, 10 |
+| worst move of the static offset (mismatch_offset_ps), seed | 9.04 ps, 8 | 16.02 ps, 4 | 19.43 ps, 4 |
+| the same in the CI run of commit 8ec7eb0          | 4.18 ps, 4 | 11.38 ps, 5 | 3.54 ps, 7 |
+| sigma of t_align over the seeds (mismatch_t_align_sigma_ps) | 2.88 ps | 5.19 ps | 6.53 ps |
+| sigma of the pump current at 0.35 V (mismatch_pump_sigma_pct) | 5.8 % | 4.9 % | 6.6 % |
+| worst move of the buffer's duty cycle (mismatch_duty_pct) | 1.63 % | 1.81 % | 1.38 % |
+| spur_half_dbc (row spur_half_ref, -35 dBc) | -43.1 | -48.8 | -48.5 |
+| spur_ref_dbc (row spur_ref, -35 dBc) | -37.2 | -40.8 | -37.6 |
+| duty_error_pct (stretch row duty_error, 2 %) | 2.66 % | 3.09 % | 2.21 % |
 
-The spur rows are met at every corner, by 2.8 dB at least (spur_ref at ff). At ss the lock window's f_ref/2 line lies below its floor (the settling left in the window, spur_trend_db 1.48 dB), so the figure there is a bound. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 2.1 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, and the band search takes it back. The bias cell's small amplifier devices are the likely cause, which was not isolated.
+The spur rows are met at every corner, by 2.2 dB at least (spur_ref at tt). With the whole path drawn the worst offset is 1.4 to 5.5 times what ring cell 1 alone gave, and spur_half_ref lost 3 to 13 dB of margin against that run; the seeds' PFD-driven errors alone spread over about 11 ps at tt, so the PFD's up and down paths now set much of the static offset (design notes, note 10.8). At ff the loop is not locked (row lock), and its lock window's lines lie under the fit's floor (spur_trend_db 6.84 dB), so ff's spur figures rest mostly on the seeds. At ss the f_ref/2 line lies below the floor too. The stretch row duty_error is missed at every corner: clk_out's duty cycle in lock is 0.8 to 1.3 % from 50 %, and the worst seed moves the output buffer's by 1.4 to 1.8 % more (design notes, note 10.5, `signoff/pending`, duty_error). The band coverage of the ring band mismatch bench, over the same kind of draws on every transistor of the ring and the bias at tt, is given in the results table (row band_cover_mismatch). Seeds 1 and 7 slow the ring by about 30 % at vctrl 0.15 V there, and the band search takes it back. The bias cell's small amplifier devices are the likely cause, which was not isolated.
 
 ### 2.7 Doubled wire loads
 
@@ -343,8 +345,8 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
 | ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies, each round of the search one staircase run at each vctrl (design notes, note 9.1) | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
 | ring_band_mismatch | the ring band bench's staircases at tt for seeds 1 to 10, a threshold shift of 15 mV sigma drawn for every transistor of the ring and the bias, each seed starting from the bands of the search without draws | cover_margin_pct (least over the seeds) |
-| loop       | the corner's chain shared with the model bench, at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the model fitted from those runs from the same start and through the same steps, the noise estimates at 4.6875 and 5.0 GHz for the jitter at the slope that the steps show, then the injection-path mismatch run over ten seeds | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, closed_slope, closed_slope_scale, jitter_5g_closed_ps, jitter_4g69_closed_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
-| model      | the corner's chain, shared with the loop bench: every block that the loop model needs at the corner (staircase tuning curves, the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump bench, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, bench_cpu_s, bench_wall_s |
+| loop       | its own measurement of the blocks at ratios 7.5 and 8 (as the model bench's, section 4.1), at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the model fitted from those runs from the same start and through the same steps, the noise estimates at 4.6875 and 5.0 GHz for the jitter at the slope that the steps show, then the injection-path mismatch run over ten seeds | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, closed_slope, closed_slope_scale, jitter_5g_closed_ps, jitter_4g69_closed_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
+| model      | its own measurement of every block that the loop model needs at the corner (staircase tuning curves, the sweep of the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump and PFD benches, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, bench_cpu_s, bench_wall_s |
 | bias_mismatch (standalone, `python3 -m gumlock.bench bias_mismatch`; signoff runs no bench that no row uses, and its vtail row comes with the repeated units) | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 
@@ -352,7 +354,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 
 The loop bench runs the whole transistor loop in one run at tt, ss and ff. It first measures the blocks in its own folder, as the model bench does (`gumlock.bench.model.characterise`, section 4.2), at ratios 7.5 and 8: the staircases, the pump, PFD reset and PFD-driven pump benches, the sweeps of the code rule, the fits and the cold start of the RTL around the model. No bench reads or writes outside its own folder (design review DR-31). The band is the one that the RTL's search kept in the cold start, which must also be the nearest to 4.6875 GHz at vmid in the staircase, and the pw code the one that the code rule kept at 7.5 and 8. The bench fails when the band differs from either, or when the code rule refuses the code at 7.5. The code rule starts from code 7 at tt and from code 3 at ss and ff and steps down only, so the codes above 3 are not run at ss and ff in CI (`signoff/pending`, code_above). The sweeps count side errors (DR-01). The fit of 8 serves the jitter at 5.0 GHz at the closed loop's slope.
 
-Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the held run's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.17 % at ff to 0.33 % at tt on the sweep's peak in the CI run of commit 9e56e96), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 31 reference periods of settling, about 1.15 times the slowest settling measured (43.2 ns, 27 periods, at ss in the CI run of commit 5848665), and the 20-period lock window, then the two reference steps, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
+Every whole-top run starts from an operating point solved with vctrl held at its preset by a source in place of the loop filter, so every node that follows vctrl starts where it will stay (DR-16). vtail is solved there with its filter in place (section 2.5). The PFD and the divider are left out of that point and start from zero. The point is solved first with a nodeset on every ring node, at every corner, then with the kick's ring nodes only, then without a nodeset (design notes, note 4.11), and last from the last point of the bench that converged (note 4.15). At most two open-loop free runs of the whole top set vctrl: the first at the sweep's own free-running point moved by the band's gain to 4.6875 GHz plus the share of the static correction that the lock will hold, the second moved again by the first one's error unless that lay within 0.02 %. The second is kept when it lies within 0.1 % of its aim, inside the half lock range that the lock test's span allows at every corner (0.17 % at ff to 0.33 % at tt on the sweep's peak in the CI run of commit 9e56e96), and a free run's frequency is used only when the windows from 5 to 7 ns and from 7 to 9 ns agree within 0.02 % (7 to 9 and 9 to 11 ns at ss, where the ring still slows until about 7 ns). The last free run also gives the ring's edges and the dividers' reset latency, from which the reference delay, the reset release and the enables are chosen, so that the first pulse arrives a quarter of a ring period from the settled null and fdiv lands on a ref2 edge once the ring has moved there. The closed run then covers 31 reference periods of settling, about 1.15 times the slowest settling measured (43.2 ns, 27 periods, at ss in the CI run of commit 5848665), and the 20-period lock window, then the two reference steps, and fails if its first fdiv or ref2 edge is more than 10 ps from the plan. The free runs and the closed run take a 4 ps largest step at tt and ss and 3 ps at ff, where the bench drivers' nodes stop the 4 ps runs, and a run that stops on a timestep too small runs again at 3 ps and then 2 ps.
 
 `locked` is 1 when every check below holds in the 20-period window.
 
@@ -364,7 +366,7 @@ Every whole-top run starts from an operating point solved with vctrl held at its
 | integrator           | the slope of the filter's zero node (C1), fitted through its means over each ref2 period, times three R1 x C1 keeps vctrl within that span |
 | PFD error            | the mean of fdiv less ref2 lies within the model's equilibrium error (the pump's offset) by at most the tolerance: the error whose closing moves the ring's static phase far enough to shift the correction, at the slope of the fit that the model takes, by half the lock range |
 
-The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the settled null of the held runs less the ring's phase at the pulses in the window; where the sweep stands in (held_fit 0), because the held runs did not settle or their fit gives the model no stable lock, it is read against the sweep's null.
+The bench prints the integrator's drift (integrator_drift_mv_per_us), its reach over three R1 x C1 against the span (integrator_reach_mv, vctrl_span_mv), and the PFD error against the model's equilibrium and the tolerance (pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps). t_align_ps is the circular mean of the fit's null less the ring's phase at the pulses in the window; in CI the fit is the sweep's (held_fit 0), whose null it is read against.
 
 The same lock window gives clk_out's spurs and duty cycle, and the injection-path mismatch run over ten seeds follows the closed run, on its band, code and g'(0), from the phase at which it locked. It ran beside the closed run until the closed run was seen to take a quarter more CPU with it there. Section 2.6 gives both methods and the formula that adds the worst seed. The PFD error's mean over each two ref2 periods of the lock window is printed as its trend.
 
@@ -388,7 +390,7 @@ The model bench fits the sampled loop model (`gumlock.model`, doc/model.rst) at 
 
 #### 4.2.1 Held fits (make held)
 
-`make held` runs the model bench on the held runs' fits (`--held`) at tt, ss and ff, each corner in its own folder under `runs/held`, and prints each corner's exit status. A ratio whose held runs do not settle, or whose held fit gives the model no stable lock, takes the sweep's fit, as the bench says in its log. The figures below come from standalone runs on the working tree of commit cbfc60c before that commit, which differed from it in the PFD-driven pump bench's step (a figure no row of this table takes) and in the loop bench, with three ngspice runs side by side (schematic blocks and the model fitted from them). Every model row was met at every corner.
+`make held` runs the model bench on the held runs' fits (`--held`) at tt, ss and ff, each corner in its own folder under `runs/held`, and prints each corner's exit status. A ratio whose held runs do not settle, or whose held fit gives the model no stable lock, takes the sweep's fit, as the bench says in its log. The figures below come from standalone runs on the working tree before commit cbfc60c, whose model bench ran as that of commit 3c9a2ee but for the PFD-driven pump bench's step (a figure no row of this table takes), with three ngspice runs side by side (schematic blocks and the model fitted from them). Every model row was met at every corner.
 
 | Figure                                   | tt                  | ss                  | ff                  |
 |------------------------------------------|---------------------|---------------------|---------------------|
@@ -452,7 +454,7 @@ With those kit cells replaced by hand-written circuits, the serializer load repl
 
 The two runs shared an 8-core machine with other simulations, so the figures carry a few percent of noise (the serializer group's small negative share after the change is such noise).
 
-Every deck now writes each group of parallel units of a block of the project's own as one device with the fins summed (design notes, note 4.17). `python3 -m gumlock.bench.deck_cost RUN DECK...` runs decks of a bench's run folder again as they were written and with every own block taken from the run's cells, its units apart, one ngspice at a time, and prints the CPU (user plus system) of each over its simulated time. The table gives it for the decks of the loop and model benches at tt (standalone runs on the working tree of commit cbfc60c, with up to ten other ngspice runs on the machine, so the figures carry some tens of percent of load; the held run's pair ran on an otherwise idle machine, from a held run's deck of a loop bench run before the merge, merged by a script of the same rule that gave the same 464 devices; schematic). The pump bench's deck holds four transients and is not in the table.
+Every deck now writes each group of parallel units of a block of the project's own as one device with the fins summed (design notes, note 4.17). `python3 -m gumlock.bench.deck_cost RUN DECK...` runs decks of a bench's run folder again as they were written and with every own block taken from the run's cells, its units apart, one ngspice at a time, and prints the CPU (user plus system) of each over its simulated time. The table gives it for the decks of the loop and model benches at tt (standalone runs on the working tree before commit cbfc60c, with up to ten other ngspice runs on the machine, so the figures carry some tens of percent of load; the held run's pair ran on an otherwise idle machine, from a held run's deck of a loop bench run before the merge, merged by a script of the same rule that gave the same 464 devices; schematic). The pump bench's deck holds four transients and is not in the table.
 
 | Deck                                                  | Simulated | Units apart | Merged   | Cut  |
 |-------------------------------------------------------|-----------|-------------|----------|------|
@@ -489,19 +491,19 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 9e56e96 with an empty HOME, alone on this 8-core machine, used 136.7 minutes of CPU (136 min 7 s user, 32 s system) and 46.4 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 3c9a2ee with an empty HOME, alone on this 8-core machine, used 74.9 minutes of CPU (74 min 33 s user, 24 s system) and 20.1 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
 
-| Bench              | tt    | ss    | ff    | Sum (min) |
-|--------------------|-------|-------|-------|-----------|
-| loop               | 2329  | 1980  | 2685  | 116.6     |
-| loop, closed run   | 542   | 438   | 643   | 27.1      |
-| model              | 54    | 53    | 61    | 2.8       |
-| ring_band, -40 °C  | 76    | 82    | 62    | 3.7       |
-| ring_band, 125 °C  | 68    | 65    | 63    | 3.3       |
-| ring_band_mismatch | 533   | -     | -     | 8.9       |
+| Bench              | tt    | ss    | ff    | Sum (min) | CI run of commit 9e56e96 (s) |
+|--------------------|-------|-------|-------|-----------|------------------------------|
+| loop               | 1047  | 1001  | 1135  | 53.0      | 2329 / 1980 / 2685, with the shared chain |
+| loop, closed run   | 364   | 338   | 451   | 19.2      | 542 / 438 / 643 |
+| model              | 232   | 231   | 237   | 11.7      | 54 / 53 / 61, reading the shared chain |
+| ring_band, -40 °C  | 35    | 38    | 29    | 1.7       | 76 / 82 / 62 |
+| ring_band, 125 °C  | 33    | 34    | 33    | 1.7       | 68 / 65 / 63 |
+| ring_band_mismatch | 327   | -     | -     | 5.5       | 533 |
 
-The loop bench holds the corner's chain (it asked for it first at every corner), the closed run, the noise estimates for the jitter at the closed loop's slope at tt and ss (ff, not locked, ran none), and the injection-path mismatch run after them. Against the CI run of commit 067695a (128.8 minutes of CPU, 42.7 of wall time, loop bench 2177 / 1875 / 2466 s) the loop bench took 152 and 105 s more at tt and ss, where the noise estimates take about 110 s (section 4.6), and 219 s more at ff, whose closed run and mismatch runs now take the sweep's fit. The closed run lasts 80 reference periods (31 of settling, the 20-period lock window and the two reference steps of 13 periods each). The CI run of commit 24de3b8, which had those steps with 34 periods of settling, used 156.0 minutes of CPU and 52.5 of wall time, and three cuts of what runs brought it back (design notes, note 4.16): a held run starts from the operating point of its free run, the staircases step every 1.5 ns on tt and ff devices, and the closed run settles for 31 periods. On a 2-core machine 137 minutes of CPU needs about 69 minutes of wall time, under the 120-minute landing limit, and the room left under 150 minutes for the flow bench and the faults is about 13 minutes. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes, and an earlier CI run of commit f1c58d0, with `make wire_double` running beside it at a lower priority, used 155.3 minutes. A working tree that ran parallel units as one device took 101.7 minutes of CPU in CI (design notes, note 5.7), but it is not in the product (note 1.13).
+The model bench takes at most 3.9 minutes a corner and the loop bench at most 18.9, against the 6 and 20 minutes that leave room for the faults, which rerun a row's bench at every corner, and CI's 74.9 minutes leave about 35 under 110 and 75 under 150 for the flow bench and the faults. Three changes brought it there from 136.7 minutes, with no check left out. Parallel units run as one device in every deck, 16 to 39 % less CPU a simulated ns by deck (section 4.4, design notes, note 4.17). CI makes no held runs: both benches take the sweep's fit, as the loop bench already did at every corner, and `make held` gives the held fits (section 4.2.1, note 4.18). The loop bench measures ratios 7.5 and 8 only, 7.5 for its code and 8 for the jitter at 5.0 GHz. The mismatch seeds now draw the whole offset path and carry the divider and the PFD-driven pump bench, which adds to each seed's runs. A first CI run of commit cbfc60c stopped the model bench at every corner on ratio 7's band, which its staircase no longer read (mended in commit 3c9a2ee, with a test of the bands each bench reads); its loop benches took 1006 / 959 / 1109 s with no model bench beside them. On a 2-core machine 75 minutes of CPU needs about 38 minutes of wall time. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes.
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 067695a, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-27 to DR-31 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 067695a, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-23, DR-27, DR-28 and DR-30 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
