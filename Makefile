@@ -112,8 +112,8 @@ crossings: setup
 WIRE_DOUBLE := build/wire_double
 
 # One signoff sim call a corner, each bench in its own folder, and the
-# corners run side by side, two ngspice runs each. Exit 1 (a row missed or a run failed) goes into the
-# table, and any other status stops the target.
+# corners run side by side, two ngspice runs each. Exit 1 (a row missed or
+# a run failed) goes into the table, and any other status stops the target.
 wire_double: setup
 	rm -rf $(WIRE_DOUBLE)
 	mkdir -p $(WIRE_DOUBLE)

@@ -291,8 +291,9 @@ exist yet is held open in ``signoff/pending`` under the name given.
        accepts its code. It runs at most two free runs of the whole top
        before the closed run.
      - ``tests/test_bench_folders.py`` (each bench characterises in its own
-       folder); both benches print ``band``, ``search_band`` and
-       ``pw_code`` in CI; CI's CPU by bench and corner in the README.
+       folder, the band check); both benches print ``band``,
+       ``search_band`` and ``pw_code`` in CI; CI's CPU by bench and corner
+       in the README.
    * - DR-27
      - The correction is flat about its null, and the delay-matched ref2
        path puts the locked phase there. At ss the review's closed transistor

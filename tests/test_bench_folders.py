@@ -97,3 +97,43 @@ def test_characterise_refuses_other_ratios(ratios, tmp_path):
     ctx = spice.Context(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, "", "", False)
     with pytest.raises(common.BenchError):
         model.characterise(ctx, ratios=ratios)
+
+
+# ----------------------------------------------------------------------------
+# The product's band
+# ----------------------------------------------------------------------------
+
+def chain_of(kept, at_vmid=None):
+    from gumlock.logic_bench import ColdStart
+    at_vmid = at_vmid or {4: 4.90e9, 5: 4.70e9, 6: 4.52e9}
+    cold = ColdStart(6.05, [], kept)
+    return model.Chain({}, {15: 5}, 0.35, at_vmid, {}, 50e-12, 3, {}, {}, {}, cold)
+
+
+def test_product_choice_takes_the_band_the_search_kept():
+    assert model.product_choice(chain_of(5)) == (5, 3)
+
+
+@pytest.mark.parametrize("kept", [4, 6, None])
+def test_product_choice_fails_when_the_search_kept_another_band(kept):
+    with pytest.raises(common.BenchError):
+        model.product_choice(chain_of(kept))
+
+
+def test_product_choice_fails_when_the_bench_s_band_is_not_the_nearest():
+    # band 6 nearest 4.6875 GHz at vmid, while the bench and the search took 5
+    with pytest.raises(common.BenchError):
+        model.product_choice(chain_of(5, {4: 4.90e9, 5: 4.75e9, 6: 4.66e9}))
+
+
+def test_kit_cells_are_written_alike_in_every_process():
+    # every process must write the same decks, whatever the string hash seed
+    import os
+    import subprocess
+    import sys
+    script = ("import hashlib; from gumlock import spice; "
+              "print(hashlib.sha256(spice.kit_cells(['DFFHQNx2_ASAP7_75t_L', 'BUFx4_ASAP7_75t_L']).encode()).hexdigest())")
+    digests = {subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                              cwd=Path(__file__).parents[1], env=os.environ | {"PYTHONHASHSEED": seed}).stdout
+               for seed in ("1", "2", "3")}
+    assert len(digests) == 1

@@ -5,11 +5,11 @@
 does (model.characterise), at ratios 7.5 and 8: the band that the search
 keeps, the pw code that the code rule keeps, and the sweep of ratio 7.5
 that the model's fit takes, with the path delays, besides the fit of 8 for
-the jitter at 5.0 GHz. Two free
-runs of the whole analog top then fix the preset vctrl, the ring's
-trajectory and the divider's latency, from which the reference delay and
-the reset release are chosen: the first pulse arrives a quarter period
-from the null, and fdiv lines up with ref2 once the ring has moved there.
+the jitter at 5.0 GHz. Two free runs of the whole analog top then fix the
+preset vctrl, the ring's trajectory and the divider's latency, from which
+the reference delay and the reset release are chosen: the first pulse
+arrives a quarter period from the null, and fdiv lines up with ref2 once
+the ring has moved there.
 The closed loop runs from that state through its settling and the lock
 window, in which the ring, the phase, vctrl, the integrator's zero node and
 the PFD error are judged, and clk_out's edges give the spurs and the duty

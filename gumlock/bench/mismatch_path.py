@@ -13,11 +13,11 @@ pulses from the phase at which the closed loop locked without mismatch.
 With the fit's slope g'(0), which the spur sums also take, every pulse
 gives the null and the side difference of the correction at equal phase
 of the reference grid, without waiting for a pull-in, and the divider's
-edges give the path delays of t_align. The PFD drives the pump in the seed's pump run,
-so its up and down paths count in the static PFD error. Every figure is
-taken against the same runs without mismatch, which start from the same
-states. A group of parallel units takes the mean of its units' draws
-(spice.merge_units)."""
+edges give the path delays of t_align. The PFD drives the pump in the
+seed's pump run, so its up and down paths count in the static PFD error.
+Every figure is taken against the same runs without mismatch, which start
+from the same states. A group of parallel units takes the mean of its
+units' draws (spice.merge_units)."""
 
 import dataclasses
 import math
@@ -295,8 +295,9 @@ def path_seed(ctx, seed, band, code, vctrl, delay, target, slope, state):
     for sign in ("rise", "fall"):
         crossings = measure.differential_crossings(time, wave["v(xring.p3)"], wave["v(xring.n3)"], sign)
         edges[sign] = crossings[np.concatenate(([True], np.diff(crossings) > 0.5 / target))]
-    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], measure.crossings(time, wave["v(clk_div)"], half, "rise"),
-                                 measure.crossings(time, wave["v(fdiv)"], half, "rise"), period)
+    clocks = measure.crossings(time, wave["v(clk_div)"], half, "rise")
+    fdiv = measure.crossings(time, wave["v(fdiv)"], half, "rise")
+    fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, period)
 
     # pulse centres in the order the curve took them
     every = sorted([centre for centre, _ in injection.pulses(time, wave["v(inj_a)"], ctx.corner.vdd)] +
@@ -324,8 +325,8 @@ def run(ctx, band, code, vctrl, locked, centre, slope, gain, target):
     """The runs without mismatch (seed 0) and with seeds 1 to 10, about
     vctrl for zero detuning. locked is the arrival phase (cycles) at which
     the closed loop locked, which the first pulse is aimed at, centre the
-    pulse centre, slope the correction's slope there a pulse and gain the
-    oscillator's, Hz/V."""
+    pulse centre, slope the fit's g'(0) a pulse, which the side fit takes,
+    and gain the oscillator's, Hz/V."""
     scope = dataclasses.replace(ctx, folder=Path(ctx.folder) / "mismatch")
     vctrl, free = aim(scope, band, code, vctrl, gain, target)
     delay = held.BASE_DELAY + held.fine_delay(free, locked, centre)

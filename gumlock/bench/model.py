@@ -140,7 +140,8 @@ def stable_fit(ctx, run, curves, vmid, pumped, reset):
         return build(swept), swept
 
 
-def measured_ratios(ctx, curves, chosen, vmid, pumped, reset, held_runs=False, ratios=(TARGET_RATIO,) + MEASURED_RATIOS):
+def measured_ratios(ctx, curves, chosen, vmid, pumped, reset, held_runs=False,
+                    ratios=(TARGET_RATIO,) + MEASURED_RATIOS):
     """The sweep, and with held_runs the held runs, of the ratios (7.5, 6.5
     and 8) at the code recorded for the corner, stepping down while the
     code rule refuses it at any of them. The rule judges the correction
