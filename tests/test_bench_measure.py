@@ -12,7 +12,7 @@ from gumlock.measure import MeasureError
 from gumlock.bench.injection import Curve, pulses, side_check, stable_null, vctrl_for
 from gumlock.bench.loop import equilibrium_tolerance, vctrl_span
 from gumlock.measure import edge_means
-from gumlock.bench.ring_band import oscillator_gain
+from gumlock.bench.ring_band import gain_within_cover, oscillator_gain
 
 VDD = 0.7
 
@@ -101,6 +101,21 @@ def test_oscillator_gain_picks_band_nearest_middle():
     assert band == 1
     assert vctrl == pytest.approx(0.35)
     assert gain == pytest.approx(1.5e9)
+
+
+def test_gain_within_cover_in_a_gap():
+    grid = [0.15, 0.35, 0.55]
+    curves = {0: [5.0e9, 5.5e9, 6.0e9], 1: [3.6e9, 3.8e9, 4.0e9]}
+
+    # 4.7 GHz lies between the bands, which a negative margin reports
+    assert gain_within_cover(grid, curves, 4.7e9, -12.6) is None
+    band, _, gain = gain_within_cover(grid, curves, 5.5e9, -12.6)
+    assert (band, gain) == (0, pytest.approx(2.5e9))
+
+    # a gap with a margin that is not negative cannot be
+    for margin in (0.0, 3.2, float("nan")):
+        with pytest.raises(common.BenchError):
+            gain_within_cover(grid, curves, 4.7e9, margin)
 
 
 def test_edge_means_of_a_ramp():

@@ -229,14 +229,30 @@ def oscillator_gain(grid, curves, target):
     return band, vctrl, gain
 
 
+def gain_within_cover(grid, curves, target, margin):
+    """oscillator_gain, or None where a gap in the bands leaves target in
+    none of them and the cover margin is already negative."""
+    try:
+        return oscillator_gain(grid, curves, target)
+    except common.BenchError as error:
+        # The negative margin reports the gap, and the row fails on it, so
+        # the bench prints its figures rather than stop.
+        if not margin < 0:
+            raise
+        common.note(f"{error}, inside the gap of a cover margin of {margin:.2f} %, so no oscillator gain")
+        return None
+
+
 def main(corner_name, temp, every_band=False):
     grid, curves, margin, table = run(corner_name, temp, every_band=every_band)
     for target, pair, value in table:
         common.note(f"{target / 1e9:.4f} GHz in bands {pair[0]} and {pair[1]}, margin {value:.2f} %")
-    band, vctrl, gain = oscillator_gain(grid, curves, 7.5 * common.F_REF)
-    common.note(f"4.6875 GHz in band {band} at vctrl {vctrl:.3f} V")
     common.figure("cover_margin_pct", margin)
-    common.figure("kvco_ghz_per_v", gain / 1e9)
+    found = gain_within_cover(grid, curves, 7.5 * common.F_REF, margin)
+    if found is not None:
+        band, vctrl, gain = found
+        common.note(f"4.6875 GHz in band {band} at vctrl {vctrl:.3f} V")
+        common.figure("kvco_ghz_per_v", gain / 1e9)
     common.figure("band0_high_ghz", curves[0][-1] / 1e9)
     common.figure("band15_low_ghz", curves[15][0] / 1e9)
     common.figure("bands_measured", len(curves))
