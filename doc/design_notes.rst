@@ -1223,28 +1223,6 @@ and its fix. All runs named are schematic simulations.
     2 ps largest step, for seed 0 as for the others. Seeds 2 and 7 then ran
     at ff (standalone runs, schematic).
 
-11. Doubled wire loads
-----------------------
-
-11.1 Free runs of the injection deck still settling (open)
-    With every wire load doubled (make wire_double at commit 699a31f) two
-    free runs of the injection deck read windows from 3.4 to 4.9 ns and
-    from 4.9 to 6.4 ns further apart than the 0.03 % they must agree
-    within: the held runs' free run of ratio 7.5 at ff (-0.0304 %) and the
-    mismatch run's first free run at ss (-0.0341 %). At ff the swept
-    correction then stood in for the held fit. Its null lies 0.17 of a
-    cycle from the held runs' null at 1x and its g'(0) is 0.073, so t_align
-    read -38.5 ps, model_agreement 28.4 % against 20 % and jitter_5g 3.06
-    ps. At ss the loop bench stopped after its closed run had locked. The
-    ring is slower to settle with the doubled loads, as at ss at 1x (note
-    4.14). A free run whose windows disagree now runs again two reference
-    periods longer and is read 3.2 ns later. At the corners' own wire loads
-    every free run agreed at the first try in CI, so those runs are
-    unchanged. Run again at commit 07dee6d, ss and ff locked at 2x with
-    model_agreement of 4.6 and 9.1 %. At ff the held fit of ratio 7.5 then
-    stood but gave the model no stable lock, as at 1x (note 6.10), and
-    the sweep's g'(0) of 0.073 gives jitter_5g 3.06 ps, which stays open.
-
 10.7 t_align wrapped by a ring period
     The mismatch run's t_align leaves out the divider's clock to fdiv and
     is wrapped into one ring period. At ss with every wire load doubled it
@@ -1294,3 +1272,26 @@ and its fix. All runs named are schematic simulations.
     ff against 4.2 / 11.4 / 3.5 ps with ring cell 1 alone drawn (CI run of
     commit cbfc60c against that of commit 8ec7eb0). spur_ref reads -37.2
     / -40.8 / -37.6 dBc, still met, by 2.2 dB at tt.
+
+
+11. Doubled wire loads
+----------------------
+
+11.1 Free runs of the injection deck still settling (open)
+    With every wire load doubled (make wire_double at commit 699a31f) two
+    free runs of the injection deck read windows from 3.4 to 4.9 ns and
+    from 4.9 to 6.4 ns further apart than the 0.03 % they must agree
+    within: the held runs' free run of ratio 7.5 at ff (-0.0304 %) and the
+    mismatch run's first free run at ss (-0.0341 %). At ff the swept
+    correction then stood in for the held fit. Its null lies 0.17 of a
+    cycle from the held runs' null at 1x and its g'(0) is 0.073, so t_align
+    read -38.5 ps, model_agreement 28.4 % against 20 % and jitter_5g 3.06
+    ps. At ss the loop bench stopped after its closed run had locked. The
+    ring is slower to settle with the doubled loads, as at ss at 1x (note
+    4.14). A free run whose windows disagree now runs again two reference
+    periods longer and is read 3.2 ns later. At the corners' own wire loads
+    every free run agreed at the first try in CI, so those runs are
+    unchanged. Run again at commit 07dee6d, ss and ff locked at 2x with
+    model_agreement of 4.6 and 9.1 %. At ff the held fit of ratio 7.5 then
+    stood but gave the model no stable lock, as at 1x (note 6.10), and
+    the sweep's g'(0) of 0.073 gives jitter_5g 3.06 ps, which stays open.
