@@ -9,7 +9,8 @@ BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test signoff tables plots tuning-data sim-ring_band sim-loop sim-model model logic rtl noise \
-        ring-band-full injection cost pins blocks crossings wire_double wire-double-table held clean
+        ring-band-full injection cost pins blocks crossings wire_double wire-double-table held clean \
+        block-power datasheet flow layout-plot
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -149,6 +150,39 @@ plots: setup
 	$(PYTHON) -m gumlock.plots tuning
 	$(PYTHON) -m gumlock.plots lock
 	$(PYTHON) -m gumlock.plots phase_noise
+
+# ----------------------------------------------------------------------------
+# Block power and datasheet
+# ----------------------------------------------------------------------------
+
+BLOCK_POWER := runs/block_power
+
+# Every block bench at tt, ss and ff, one at a time, then doc/block_power.csv.
+block-power: setup
+	rm -rf $(BLOCK_POWER)
+	mkdir -p $(BLOCK_POWER)
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')" \
+	  > $(BLOCK_POWER)/commit.txt
+	for block in $(BLOCKS); do for corner in tt ss ff; do \
+	  $(PYTHON) -m gumlock.block $$block --corner $$corner --out $(BLOCK_POWER)/$${block}_$$corner || exit 1; \
+	done; done
+	$(PYTHON) -m gumlock.block_power --runs $(BLOCK_POWER)
+
+datasheet: setup
+	$(PYTHON) -m gumlock.datasheet
+
+# ----------------------------------------------------------------------------
+# Layout of the logic
+# ----------------------------------------------------------------------------
+
+FLOW_RUN := build/flow
+
+# The OpenROAD flow and its timing, as the flow bench runs them under signoff
+flow: setup
+	$(PYTHON) -m gumlock.flow --out $(FLOW_RUN)
+
+layout-plot: setup
+	$(PYTHON) -m gumlock.layout_plot --run $(FLOW_RUN) --out doc/layout_logic.png
 
 clean:
 	rm -rf build runs

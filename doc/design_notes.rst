@@ -1053,6 +1053,16 @@ and its fix. All runs named are schematic simulations.
     times the step, no share is read and no figure is printed. The model
     bench's rows keep the fitted slope.
 
+7.9 Watchdog Gray code decoded before its crossing
+    The watchdog's three-bit Gray count of ref2 was the XOR of a binary
+    count, so the first fdiv flop could sample the glitch of an XOR whose
+    two inputs changed together. A wrong sample reads as a change and only
+    restarts the quiet count while ref2 runs, but the crossing must carry
+    a code that moves one bit at a time. The Gray code is now a register
+    of its own on the falling edge of ref2, as the fdiv counter's already
+    was. It was found in a reading of the RTL while its flow was set up,
+    and the logic bench and the reset test pass with it (standalone runs).
+
 8. Noise estimates
 ------------------
 
@@ -1295,3 +1305,98 @@ and its fix. All runs named are schematic simulations.
     model_agreement of 4.6 and 9.1 %. At ff the held fit of ratio 7.5 then
     stood but gave the model no stable lock, as at 1x (note 6.10), and
     the sweep's g'(0) of 0.073 gives jitter_5g 3.06 ps, which stays open.
+
+12. Faults
+----------
+
+12.1 Ring band bench stopped on a gap in the bands
+    With the band capacitor's largest switch planted on band bit 2, bands
+    4 to 7 switch both large capacitors and no band lies between 5.0 and
+    about 4 GHz. The ring band bench measured cover margins of -19.7 to
+    -5.6 % at tt 125 °C and then stopped, since it asked for the
+    oscillator gain at 4.6875 GHz, which no band held. A stopped bench is
+    not a failed row. The bench now prints the cover margin first and
+    leaves the gain out only where the margin is already negative, and it
+    still stops on a missing gain with a margin of zero or more. The
+    planted fault then read -10.5 % at ss -40 °C and -0.27 % at ss 125 °C
+    (signoff sim at tt and ss on a copy of commit c4e0ea5's tree, the ss
+    run with the bench of commit fba6715, schematic).
+
+12.2 Slips that do not move a row of the model (open)
+    Four circuit slips were planted in turn and the model bench run at tt
+    on each (standalone runs on copies of the tree between commits c4e0ea5
+    and ab3deb9, whose model bench did not change; patches kept under
+    tests/faults/tried/). None fails a model row.
+
+    * Ring cell 1's injection inputs swapped. The nulls moved by half a
+      period (0.97 to 0.92 of a cycle), t_align read 82 to 117 ps and the
+      bench stopped on the model's unstable equilibrium (spectral radius
+      1.013 at ratio 7.5) after 20.4 minutes, the code rule having stepped
+      from code 7 to code 1.
+    * The divider's clock taken from cell 4 in place of cell 3. fdiv came
+      an eighth of a period later and t_align read -34.0 to -45.6 ps, past
+      the lock check's eighth of a period, but the static spur estimate at
+      that phase read -27.8 to -30.6 dBc at code 7 and -28.9 to -32.2 dBc
+      at code 6, so the code rule steps down code by code toward a refusal
+      that stops the bench before the lock check runs. The run was stopped
+      at code 5.
+    * The pump master's resistor at ten times its value. The pump current
+      fell to about 1.4 uA, the tracking bandwidth to 0.56 MHz at 31 deg,
+      and every ratio still locked, with jitter_5g 1.13 ps and jitter_4g69
+      1.24 ps against 1.00 and 1.10 ps, since the injection holds the phase
+      in the lock check's steps.
+    * The side flop fed from inj_en in place of steer_alt, so the pulses
+      alternate sides at ratio 8 too. The bench counted 4 side errors at
+      ratio 8, whose sweep read g'(0) 0.239, and jitter_5g fell to 0.83 ps.
+
+    The model's lock check fails on an alignment past an eighth of a ring
+    period, which the code rule's spur estimate refuses first, and the
+    injection holds lock and jitter whatever the tracking loop does. A
+    jitter_5g over 3.5 ps at tt needs the injection's slope below about a
+    twentieth of its value (the budget at tt's fit of 8 read 3.02 ps at a
+    tenth and 3.57 ps at a twentieth), which no single slip tried gives.
+    The fault stays open (signoff/pending, fault_circuit_model).
+
+12.3 Logic slip that stopped the logic bench
+    The frequency monitor's last sub-window cycle written as 1024, which
+    is 0 in ten bits, made the monitor flag in lock, and the logic bench
+    stopped on a flag delay of monitor_flag_0p1pct that could not be formed
+    (both runs lost lock or flagged before the frequency moved). A stopped
+    bench is no catch. The configured logic fault is the band search's
+    last comparison written the wrong way round: the bench kept band 5
+    where band 6 was nearest and counted one failed case (signoff sim on
+    a copy of the tree of commit c4e0ea5). The first slip is kept under
+    tests/faults/tried/.
+
+13. Logic flow
+--------------
+
+13.1 Flow scripts without PyYAML
+    The flow's helper scripts run python3 from PATH and need PyYAML, which
+    the project's venv lacks, so the flow stopped under make and signoff.
+    flow/run.sh now links python3 to the machine's tool Python
+    (PYTHON_EXE) in the run's own bin folder. /usr/bin is not put first,
+    since it holds another klayout.
+
+13.2 Reset port without an input delay
+    With only a false path on rst_n, OpenSTA's constraint check reported
+    the port as lacking an input delay. It now has an input delay of 0, a
+    bound of half a period on its data path and no hold check. The flow
+    bench fails on any warning of the constraint check.
+
+13.3 Drivers without parasitics
+    The parasitics report lists about 50 drivers with no parasitics: the
+    unused outputs of half adders, the clock tree's dummy loads and the
+    unused reg_wdata[7]. None has a load, so the bench fails only on a
+    loaded net without parasitics.
+
+13.4 Fast and slow Liberty of different releases
+    The kit's fast simple-cell Liberty is a link to a newer release whose
+    XOR, XNOR and half-adder arcs the slow one lacks, which gives warnings
+    in the flow's two-corner sessions. The bench times each corner in a
+    session of its own, so its figures do not depend on it.
+
+13.5 Empty router report when clean
+    The detailed router's DRC report is empty when the routing is clean.
+    The bench reads the router's count from its metrics and requires the
+    report to list the same number of markers.

@@ -137,8 +137,10 @@ groups.
    first samples on the falling edge of ref2, since in lock the rising edges
    of fdiv and ref2 coincide (design review DR-03), and the next two on the
    rising edge. The count is converted to binary after the third stage.
-2. A three-bit Gray count of ref2, clocked on its falling edge, crosses into
-   the fdiv domain through three flops.
+2. A three-bit Gray count of ref2, held in flops clocked on its falling
+   edge, crosses into the fdiv domain through three flops. The Gray code
+   is registered, not decoded from the binary count, so the first fdiv
+   flop never samples the glitch of an XOR whose inputs change together.
 3. ``ref_lost`` crosses into the ref2 domain through two flops.
 4. That ref2-domain copy crosses back into the fdiv domain through two flops
    as the acknowledgement of section 8.

@@ -28,12 +28,17 @@ module watchdog (
     // A three-bit Gray count on the falling edge of ref2. In lock fdiv rises
     // with ref2, half a period from these changes, and a sampled count can
     // only stand still over eight fdiv cycles when fdiv is below ref2 / 8,
-    // where a single toggle would alias with any fdiv near ref2 / 2.
+    // where a single toggle would alias with any fdiv near ref2 / 2. The
+    // Gray code is registered, so the fdiv flops never sample the glitch of
+    // an XOR whose inputs change together.
     always_ff @(negedge ref2 or negedge ref2_rst_n)
-        if (!ref2_rst_n) count <= '0;
-        else             count <= count + 3'd1;
-
-    assign gray = count ^ (count >> 1);
+        if (!ref2_rst_n) begin
+            count <= '0;
+            gray  <= '0;
+        end else begin
+            count <= count + 3'd1;
+            gray  <= (count + 3'd1) ^ ((count + 3'd1) >> 1);
+        end
 
     // ------------------------------------------------------------------------
     // fdiv domain
