@@ -2,7 +2,7 @@
 
 gumlock is an injection-locked clock multiplier for the transmit clock of a 10 Gb/s half-rate serial link, on ASAP7 LVT FinFETs at 0.7 V ±5 %, -40 to 125 °C. Narrow pulses made from every rising edge of a 625 MHz reference switch the first cell of a four-stage differential ring wired as a Möbius loop. Successive pulses are steered to alternate sides of that cell, so the ring locks at 6.5, 7, 7.5 and 8 times the reference (4.0625, 4.375, 4.6875 and 5.0 GHz). A tracking loop (TSPC divider, tri-state PFD, charge pump and passive filter) holds the ring's free-running frequency near the locked one, so injection only corrects phase. The technique follows Kobayashi et al., "A low-phase-noise injection-locked differential ring-VCO with half-integral subharmonic locking in 0.18 µm CMOS", ESSCIRC 2009, Sections II and III.
 
-This is a pre-layout design on predictive models. Every circuit is a hand-written SPICE subcircuit under `blocks/`, one block a file, with the reason for each size beside the device. The logic is synthesisable SystemVerilog under `rtl/`, and the sampled loop model is the Python package `gumlock.model`. The logic's layout is not built yet.
+This is a pre-layout design on predictive models. Every circuit is a hand-written SPICE subcircuit under `blocks/`, one block a file, with the reason for each size beside the device. The logic is synthesisable SystemVerilog under `rtl/`, placed and routed by the kit's stock OpenROAD flow (`flow/`), and the sampled loop model is the Python package `gumlock.model`. Nothing analog is drawn. `doc/datasheet.md` is the datasheet, generated from a signoff run by `make datasheet`.
 
 ## 1. Block diagram
 
@@ -305,7 +305,7 @@ Fast and hot at low supply, pw code 0's pulses stay below half of vdd on the swi
 
 ## 3. Set-up and commands
 
-The project needs the machine's ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang` (`.ci/run` installs Debian's Icarus, Verilator and Yosys when they are missing), and the `signoff` command. cocotb 2.1.0 comes into the project's venv from `requirements.txt`. `signoff` is the project's sign-off, and only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Its verdict now is `SIGNOFF OPEN`, with every unmet row in `signoff/pending`.
+The project needs the machine's ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang` (`.ci/run` installs Debian's Icarus, Verilator and Yosys when they are missing), OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` with its asap7 platform for the logic's flow, and the `signoff` command. The flow's own `make lvs` fails as installed, so it is not used; nothing analog is drawn, and the logic's netlist is the flow's own. cocotb 2.1.0 comes into the project's venv from `requirements.txt`. `signoff` is the project's sign-off, and only a last line of `SIGNOFF PASS` from `signoff run` means signed off. Its verdict now is `SIGNOFF OPEN`, with every unmet row in `signoff/pending`.
 
 Run the main job (venv set-up, then `signoff run signoff/gumlock.toml`, whole):
 
@@ -335,6 +335,10 @@ The other targets are listed below. The longer sweeps are run by hand and their 
 | `make tuning-data`      | the staircase runs behind `doc/tuning_tt.csv`, nine vctrl points a band at -40 and 125 °C of tt |
 | `make plots`            | `doc/tuning_tt.png` from that file, `doc/lock_tt.png` and `doc/phase_noise_tt.png` from the CI run's folders |
 | `make crossings`        | every block bench and the ring band bench at the four crossings of the ranges, writing `doc/crossings.csv` (section 2.8) |
+| `make flow`             | the flow bench standalone into `build/flow`: the stock OpenROAD flow on `rtl/`, then timing, routing violations and power (section 4.8) |
+| `make layout-plot`      | `doc/layout_logic.png` from the GDS of the flow run in `build/flow` (`FLOW_RUN=` another run folder) |
+| `make datasheet`        | `doc/datasheet.md` from the last signoff run (`build/signoff/gumlock`), `signoff/pending`, `doc/wire_double.csv` and `doc/block_power.csv` (section 5) |
+| `make block-power`      | every block bench at tt, ss and ff one at a time into `runs/block_power`, then `doc/block_power.csv` of their printed power |
 | `make wire_double`      | every bench of `signoff/gumlock.toml` at tt, ss and ff with every wire load doubled, then `doc/wire_double.csv` against a signoff run's figures (section 2.7) |
 
 ## 4. Benches
@@ -349,6 +353,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 | model      | its own measurement of every block that the loop model needs at the corner (staircase tuning curves, the sweep of the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump and PFD benches, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, bench_cpu_s, bench_wall_s |
 | bias_mismatch (standalone, `python3 -m gumlock.bench bias_mismatch`; signoff runs no bench that no row uses, and its vtail row comes with the repeated units) | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
 | logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
+| flow       | `flow/run.sh`, the kit's stock OpenROAD flow on `rtl/` through routing and the final stage in its own run folder, one thread, then OpenSTA on the routed netlist and its extracted parasitics once at the slow and once at the fast Liberty set, each with a 5 % derate, and the power at the typical set (section 4.8), no corners | period_ns, setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw, cell_count, bench_cpu_s, bench_wall_s |
 
 ### 4.1 Loop bench
 
