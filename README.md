@@ -50,7 +50,7 @@ Every row of the specification is listed below with its limit, its present figur
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.21 % (seed 5, 4.6875 GHz in bands 6 and 7) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
 | lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.58 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
-| power               | <= 12 mW at tt             | 1.62 mW in lock                          | loop bench, CI                        | schematic  |
+| power               | <= 12 mW at tt             | 1.62 mW in lock, every analog block; the logic adds 0.21 mW (typical Liberty, 312.5 MHz, the flow's default activity of 0.1, CI run of commit af66073) | loop bench and flow bench, CI | schematic, routed layout (logic) |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
 | model_agreement     | <= 20 %                    | 7.4 % at tt, 14.7 % at ss, 15.4 % at ff | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
@@ -63,7 +63,10 @@ Every row of the specification is listed below with its limit, its present figur
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
 | search_fail         | reported                   | 1 (ring too slow and too fast)           | logic bench, CI                       | RTL        |
 | reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
-| logic_period, setup_slack, hold_slack, route_clean | as the specification | flow not built | -                          | layout     |
+| logic_period        | <= 3.2 ns                  | 3.2 ns, ref2 and fdiv                    | flow bench, CI run of commit af66073  | routed layout (logic) |
+| setup_slack         | >= 0 ns, slow and fast, 5 % derate | 0.617 ns (slow), 0.799 ns (fast) | flow bench, CI run of commit af66073  | routed layout (logic) |
+| hold_slack          | >= 0 ns, slow and fast, 5 % derate | 0.024 ns (fast), 0.054 ns (slow) | flow bench, CI run of commit af66073  | routed layout (logic) |
+| route_clean         | 0 violations               | 0, 2067 cells                            | flow bench, CI run of commit af66073  | routed layout (logic) |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
 | half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.01 dB at tt / ss / ff | model bench, CI                    | model estimate |
 | duty_error (stretch) | <= 2 %                    | 2.66 / 3.09 / 2.21 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
@@ -496,7 +499,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 3c9a2ee with an empty HOME, alone on this 8-core machine, used 74.9 minutes of CPU (74 min 33 s user, 24 s system) and 20.1 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit af66073 with an empty HOME, with the flow bench and the three faults, used 89.7 minutes of CPU (88 min 25 s user, 1 min 20 s system) and 27.4 minutes of wall time, of which the flow bench took 448 s and the faults check 448 s. The table below is of the earlier run. Its run on a clean clone of commit 3c9a2ee with an empty HOME, alone on this 8-core machine, used 74.9 minutes of CPU (74 min 33 s user, 24 s system) and 20.1 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
 
 | Bench              | tt    | ss    | ff    | Sum (min) | CI run of commit 9e56e96 (s) |
 |--------------------|-------|-------|-------|-----------|------------------------------|
@@ -509,6 +512,22 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 The model bench takes at most 3.9 minutes a corner and the loop bench at most 18.9, against the 6 and 20 minutes that leave room for the faults, which rerun a row's bench at every corner, and CI's 74.9 minutes leave about 35 under 110 and 75 under 150 for the flow bench and the faults. Three changes brought it there from 136.7 minutes, with no check left out. Parallel units run as one device in every deck, 16 to 39 % less CPU a simulated ns by deck (section 4.4, design notes, note 4.17). CI makes no held runs: both benches take the sweep's fit, as the loop bench already did at every corner, and `make held` gives the held fits (section 4.2.1, note 4.18). The loop bench measures ratios 7.5 and 8 only, 7.5 for its code and 8 for the jitter at 5.0 GHz. The mismatch seeds now draw the whole offset path and carry the divider and the PFD-driven pump bench, which adds to each seed's runs. A first CI run of commit cbfc60c stopped the model bench at every corner on ratio 7's band, which its staircase no longer read (mended in commit 3c9a2ee, with a test of the bands each bench reads); its loop benches took 1006 / 959 / 1109 s with no model bench beside them. On a 2-core machine 75 minutes of CPU needs about 38 minutes of wall time. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes.
 
+### 4.8 Logic flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform asap7) on `rtl/` with the settings of `flow/config.mk`: synthesis through slang at the slow corner, repair at the slow and fast corners with a 20 ps hold margin, and the repair after the clock tree in `flow/post_cts.tcl`, which reads `flow/constraint.sdc` again with the tree built. The SDC sets ref2 and fdiv at 3.2 ns, asynchronous, with each crossing's data path bounded to half a period and a written reason for every exception. The flow bench (`python3 -m gumlock.flow`) then times the routed netlist with its extracted parasitics in one OpenSTA session at the slow and one at the fast Liberty set, each with a 5 % derate early and late. In the CI run of commit af66073 it read the figures of the results table, with 448 s of CPU on one thread. The worst setup path is the fdiv to ref2 bound of the lock output. `doc/layout_logic.png` shows the routed logic of that run (`make layout-plot FLOW_RUN=` its folder).
+
+### 4.9 Faults
+
+Three planted slips, each a patch under `tests/faults/` applied by signoff's faults check to a copy, were caught in the CI run of commit af66073 (448 s of CPU in all).
+
+| Fault                  | Slip                                                    | Caught by                            |
+|------------------------|---------------------------------------------------------|--------------------------------------|
+| bandcap_msb_on_b2      | the band capacitor's largest switch on band bit 2       | band_cover, -20.7 % at tt 125 °C     |
+| search_farther_band    | the band search's last comparison the wrong way round   | logic_bench, 1 failed case           |
+| flow_route_cut_short   | detailed routing stopped after its second pass          | route_clean, 54 violations           |
+
+No circuit slip tried moves a row of the model. Four were planted and the model bench run at tt on each (`tests/faults/tried/`, design notes, note 12.2): the injection inputs swapped and the divider clock from cell 4 stop the bench (an unstable equilibrium, and a code rule whose spur estimate refuses the misaligned phase), while a tenth of the pump current and pulses alternating at ratio 8 leave every ratio locked with jitter_5g at 1.13 and 0.83 ps. The model fault stays open (`signoff/pending`, fault_circuit_model).
+
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 067695a, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-23, DR-27, DR-28 and DR-30 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 067695a, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `make datasheet` from the CI run of commit af66073, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/layout_logic.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png` now come from the CI run of commit af66073, and `doc/tuning_tt.png` from `make tuning-data` at commit a176119. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-23, DR-27, DR-28 and DR-30 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
