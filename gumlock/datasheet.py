@@ -94,16 +94,17 @@ POWER_SHARES = [
     ("outbuf",     "power_uw",         2, "outbuf, two (clk_out and the divider's tap)"),
 ]
 
-# Plots, with the runs that made them as the README's section 5 gives them
+# Plots, with the runs that made them as the README's section 5 gives them.
+# The tuning data names its own commit, which the plot's title repeats.
 PLOTS = [
     ("doc/tuning_tt.png", "Tuning curves of the sixteen bands and their local gain at -40 and 125 °C of tt",
-     "schematic", "staircase runs of make tuning-data at commit 5848665"),
+     "schematic", "staircase runs of make tuning-data at commit {tuning}"),
     ("doc/lock_tt.png", "The ring's phase at the pulses, vctrl and the ring periods in each ref2 period "
-     "over the closed run at tt", "schematic", "CI run of commit 067695a"),
+     "over the closed run at tt", "schematic", "CI run of commit af66073"),
     ("doc/phase_noise_tt.png", "Phase noise at 5.0 GHz by source at tt", "model estimate",
-     "CI run of commit 067695a"),
+     "CI run of commit af66073"),
     ("doc/layout_logic.png", "The logic's routed layout", "routed layout",
-     "the flow run that the plot's title names (make flow, then make layout-plot)"),
+     "the flow bench of the CI run of commit af66073, as the plot's title names it"),
 ]
 
 # Pins of the IP, each a port of the analog top or of the logic
@@ -999,8 +1000,15 @@ def power_section(run, block_power, block_runs):
 
 
 def plots_section(out):
+    from .plots import tuning_commit
+
+    try:
+        tuning = tuning_commit()
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"the tuning data names no run: {error}") from None
     lines, shown = [], []
     for path, about, kind, made in PLOTS:
+        made = made.format(tuning=tuning)
         present = (ROOT / path).is_file()
         if present:
             shown.append(f"![{about}]({relative(ROOT / path, out)})")

@@ -291,6 +291,8 @@ Nothing analog is drawn, so doubling every wire load stands in for the layout's 
 
 Every other row moved by less than a tenth of its margin: band_cover at ss -40 °C and ff 125 °C, band_cover_mismatch (7.30 to 6.77 %), the lock rows (locked at 2x at tt, ss and ff), cold_start, jitter_5g and jitter_4g69 at tt and ss, the spur rows at ff and spur_half_ref at tt, and power (1.625 to 1.624 mW). The logic rows do not see wire loads.
 
+`make wire_double` was run again at commit ab3deb9 (standalone). At 2x ff then locked, with jitter_5g 1.87 ps, model_agreement 30.2 % against 20 and half_integral_gain 1.73 dB, but `gumlock.wire_double` refused to build the table from it, since the runs hold the design rows (step_recovery_plus and others) and it reads only the specification's, so the table above still holds the older runs (`signoff/pending`, wire_double_jitter).
+
 At ss the printed spur_ref of -22.8 dBc is a fault of the mismatch run's summary, not of the design: one seed's t_align (less the divider's clock to fdiv, which sits near the end of its one-period range there) wrapped by a ring period, and the summary read a move of 216 ps. The summary now takes each seed within half a period of seed 0 (design notes, note 10.7), and with it the run's printed seeds give a worst move of 12.5 ps and -43.6 dBc (recomputed from that run's log, not run again). At ff the model's row figures come from the sweep, since the held fit of ratio 7.5 gives the model no stable lock there, as at 1x (`signoff/pending`, held_fit), and the sweep's g'(0) of 0.073 gives jitter_5g 3.06 ps and half_integral_gain 1.73 dB (`signoff/pending`, wire_double_jitter).
 
 ### 2.8 Crossings
@@ -499,7 +501,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit af66073 with an empty HOME, with the flow bench and the three faults, used 89.7 minutes of CPU (88 min 25 s user, 1 min 20 s system) and 27.4 minutes of wall time, of which the flow bench took 448 s and the faults check 448 s. The table below is of the earlier run. Its run on a clean clone of commit 3c9a2ee with an empty HOME, alone on this 8-core machine, used 74.9 minutes of CPU (74 min 33 s user, 24 s system) and 20.1 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit af66073 with an empty HOME, with the flow bench and the three faults, used 89.7 minutes of CPU (88 min 25 s user, 1 min 20 s system) and 27.4 minutes of wall time, of which the flow bench took 448 s of CPU and the faults check 448 s of wall time. The table below is of the CI run of commit 3c9a2ee, which, alone on this 8-core machine, used 74.9 minutes of CPU (74 min 33 s user, 24 s system) and 20.1 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
 
 | Bench              | tt    | ss    | ff    | Sum (min) | CI run of commit 9e56e96 (s) |
 |--------------------|-------|-------|-------|-----------|------------------------------|
@@ -518,7 +520,7 @@ The model bench takes at most 3.9 minutes a corner and the loop bench at most 18
 
 ### 4.9 Faults
 
-Three planted slips, each a patch under `tests/faults/` applied by signoff's faults check to a copy, were caught in the CI run of commit af66073 (448 s of CPU in all).
+Three planted slips, each a patch under `tests/faults/` applied by signoff's faults check to a copy, were caught in the CI run of commit af66073 (448 s of wall time for the faults check).
 
 | Fault                  | Slip                                                    | Caught by                            |
 |------------------------|---------------------------------------------------------|--------------------------------------|
@@ -530,4 +532,4 @@ No circuit slip tried moves a row of the model. Four were planted and the model 
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit 5848665, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit 067695a, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `make datasheet` from the CI run of commit af66073, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/layout_logic.png`, `doc/lock_tt.png` and `doc/phase_noise_tt.png` now come from the CI run of commit af66073, and `doc/tuning_tt.png` from `make tuning-data` at commit a176119. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-23, DR-27, DR-28 and DR-30 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit a176119, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit af66073, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/layout_logic.png` shows the routed logic of the flow bench in the same CI run. `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `python3 -m gumlock.datasheet` (as `make datasheet`) from the run folder of the CI run of commit af66073, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-23, DR-27, DR-28 and DR-30 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
