@@ -5,12 +5,12 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt
-BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf
+BLOCKS  := refbuf refdiv2 injgen divider pfd chargepump bias outbuf bbpump
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test signoff tables plots tuning-data sim-ring_band sim-loop sim-model model logic rtl noise \
         ring-band-full injection cost pins blocks crossings wire_double wire-double-table held clean \
-        block-power datasheet flow layout-plot
+        block-power datasheet flow layout-plot handover
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -105,6 +105,20 @@ blocks: setup
 crossings: setup
 	$(PYTHON) -m gumlock.crossings $(BLOCKS) pfd_reset alignment ring_band \
 	  $(if $(CROSSINGS_RUNS),--out $(CROSSINGS_RUNS)) --table doc/crossings.csv
+
+# One transistor run across the monitor's hand-over at each corner, one after
+# another, then doc/handover.csv. A corner that fails goes into the table
+# with its reason, and the next one runs.
+HANDOVER := runs/handover
+
+handover: setup
+	mkdir -p $(HANDOVER)
+	for corner in tt ss ff; do \
+	  rm -f $(HANDOVER)/$$corner/handover.json; \
+	  GUMLOCK_JOBS=2 $(PYTHON) -m gumlock.bench.handover --corner $$corner --out $(HANDOVER)/$$corner \
+	    > $(HANDOVER)/$$corner.log 2>&1; echo "hand-over run at $$corner: exit $$?"; \
+	done
+	$(PYTHON) -m gumlock.bench.handover --table doc/handover.csv --runs $(HANDOVER)
 
 # ----------------------------------------------------------------------------
 # Wire loads doubled, every bench at every corner

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * injgen.sp    steered injection pulse generator with width trim
 * ----------------------------------------------------------------------------
-.subckt injgen vdd vss ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b
+.subckt injgen vdd vss ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b inj_clk
 
 * ----------------------------------------------------------------------------
 * Side and enable flops
@@ -60,6 +60,10 @@ Mselect_b_p2 select_b   side_n    select_bx  vdd pmos_lvt l=20n nfin=2  $ same a
 Mselect_b_n1 select_b   side_n    vss        vss nmos_lvt l=20n nfin=1  $ same as select_a
 Mselect_b_n2 select_b   enable_n  vss        vss nmos_lvt l=20n nfin=1  $ same as select_a
 
+* The sampler clock fires on every pulse of either side.
+Mselect_c_n  select_c   enable_n  vss        vss nmos_lvt l=20n nfin=1  $ static while enabled, minimum
+Mselect_c_p  select_c   enable_n  vdd        vdd pmos_lvt l=20n nfin=1  $ static while enabled, minimum
+
 * code complement for the start line
 Mpw0_n       pw0_n      pw0       vss        vss nmos_lvt l=20n nfin=1  $ static switch gate, minimum
 Mpw0_p       pw0_n      pw0       vdd        vdd pmos_lvt l=20n nfin=1  $ static switch gate, minimum
@@ -82,8 +86,8 @@ Mstart_s2  start1 pw2_n start_c2 vss nmos_lvt l=20n nfin=4      $ four units, sa
 Cstart_0   start_c0 vss {0.34f*cap_scale}
 Cstart_1   start_c1 vss {0.68f*cap_scale}
 Cstart_2   start_c2 vss {1.36f*cap_scale}
-Mstart2_n  start start1 vss vss nmos_lvt l=20n nfin=2           $ drives two NAND3 inputs
-Mstart2_p  start start1 vdd vdd pmos_lvt l=20n nfin=2           $ sets the pulse's rising edge
+Mstart2_n  start start1 vss vss nmos_lvt l=20n nfin=3           $ drives three NAND3 inputs
+Mstart2_p  start start1 vdd vdd pmos_lvt l=20n nfin=3           $ sets the pulse's rising edge, three NAND3 inputs
 
 * ----------------------------------------------------------------------------
 * End line
@@ -107,8 +111,8 @@ Mend4_n    end4 end3 vss vss nmos_lvt l=20n nfin=1              $ slow stage, pa
 Mend4_p    end4 end3 vdd vdd pmos_lvt l=20n nfin=1              $ slow stage, part of the fixed delay
 Cend3_fixed end3 vss {1.0f*cap_scale}
 Cend4_fixed end4 vss {1.0f*cap_scale}
-Mend5_n    end_n end4 vss vss nmos_lvt l=20n nfin=2             $ drives two NAND3 inputs
-Mend5_p    end_n end4 vdd vdd pmos_lvt l=20n nfin=2             $ sets the pulse's falling edge
+Mend5_n    end_n end4 vss vss nmos_lvt l=20n nfin=3             $ drives three NAND3 inputs
+Mend5_p    end_n end4 vdd vdd pmos_lvt l=20n nfin=3             $ sets the pulse's falling edge, three NAND3 inputs
 
 * ----------------------------------------------------------------------------
 * Output gates
@@ -133,6 +137,17 @@ Mgate_b_n2 stack_b1 start stack_b2 vss nmos_lvt l=20n nfin=3    $ same as side a
 Mgate_b_n3 stack_b2 end_n vss vss nmos_lvt l=20n nfin=3         $ same as side a
 Mdrive_b_n inj_b gate_b vss vss nmos_lvt l=20n nfin=3           $ same as side a
 Mdrive_b_p inj_b gate_b vdd vdd pmos_lvt l=20n nfin=3           $ same as side a
+
+* Replica of the switch-gate drive for the sampler clock. The sampler's clock
+* input loads it as the switches load inj_a, so its edges follow inj_a's.
+Mgate_c_p1 gate_clk start vdd vdd pmos_lvt l=20n nfin=2         $ same as side a
+Mgate_c_p2 gate_clk end_n vdd vdd pmos_lvt l=20n nfin=3         $ same as side a
+Mgate_c_p3 gate_clk select_c vdd vdd pmos_lvt l=20n nfin=1      $ same as side a
+Mgate_c_n1 gate_clk select_c stack_c1 vss nmos_lvt l=20n nfin=3 $ same as side a
+Mgate_c_n2 stack_c1 start stack_c2 vss nmos_lvt l=20n nfin=3    $ same as side a
+Mgate_c_n3 stack_c2 end_n vss vss nmos_lvt l=20n nfin=3         $ same as side a
+Mdrive_c_n inj_clk gate_clk vss vss nmos_lvt l=20n nfin=3       $ same as side a
+Mdrive_c_p inj_clk gate_clk vdd vdd pmos_lvt l=20n nfin=3       $ same as side a
 
 * ----------------------------------------------------------------------------
 * Local wires
@@ -179,4 +194,8 @@ Cstack_a2   stack_a2  vss {0.15f*wire_scale}
 Cgate_b     gate_b    vss {0.15f*wire_scale}
 Cstack_b1   stack_b1  vss {0.15f*wire_scale}
 Cstack_b2   stack_b2  vss {0.15f*wire_scale}
+Cselect_c   select_c  vss {0.15f*wire_scale}
+Cgate_clk   gate_clk  vss {0.15f*wire_scale}
+Cstack_c1   stack_c1  vss {0.15f*wire_scale}
+Cstack_c2   stack_c2  vss {0.15f*wire_scale}
 .ends injgen

@@ -2,7 +2,7 @@
 * ring.sp    four-cell Moebius ring with bands, replica and buffers
 * ----------------------------------------------------------------------------
 
-.subckt ring vdd vss vctrl ibias inj_a inj_b b3 b2 b1 b0 clk_ser clk_div tail_bypass
+.subckt ring vdd vss vctrl ibias inj_a inj_b b3 b2 b1 b0 clk_ser clk_div tail_bypass inj_clk early early_n
 
 * tail bias
 Xreplica vdd vss ibias vtail tail_bypass replica
@@ -23,13 +23,13 @@ Xbandn3 vss n3 b3 b2 b1 b0 bandcap
 Xbandp4 vss p4 b3 b2 b1 b0 bandcap
 Xbandn4 vss n4 b3 b2 b1 b0 bandcap
 
-* buffers, one a cell so every output sees the same load
+* buffers and the sampler, one a cell so every output sees the same load
 * The divider takes cell 3 inverted, half a period after p3, which puts
 * fdiv on the injection null once the ref2 path adds its copy of the fdiv
 * path and the pulse centre delay.
 Xbufser  vdd vss p4 n4 clk_ser outbuf
 Xbufdiv  vdd vss n3 p3 clk_div outbuf
-Xdummy1  vdd vss p1 n1 outdummy
+Xsampler vdd vss p1 n1 inj_clk early early_n sampler
 Xdummy2  vdd vss p2 n2 outdummy
 
 * wires between blocks

@@ -1400,3 +1400,27 @@ and its fix. All runs named are schematic simulations.
     The detailed router's DRC report is empty when the routing is clean.
     The bench reads the router's count from its metrics and requires the
     report to list the same number of markers.
+
+14. Injection-phase-error monitor
+---------------------------------
+
+14.1 Sampler decisions on the unwrapped phase
+    The model's sampler first compared the ring's phase from the null with
+    the threshold as it stood, so a phase that had slipped by a whole
+    cycle read as early for ever and the bang-bang pump ran the zero node
+    to a rail. The decision now takes the distance to the threshold
+    wrapped into half a cycle either side, as the transistor sampler sees
+    it. A test runs the model's sampler across one ring cycle
+    (``test_model_sampler_decides_within_one_ring_cycle``).
+
+14.2 Icarus and a function's bit-select in always_comb
+    Icarus Verilog 13 stopped with a "sorry" on a bit-select of a function's
+    result inside an always_comb block of the monitor's side counts. The
+    selects moved to continuous assignments, which Verilator, Yosys and
+    Icarus all accept.
+
+14.3 Reset test stream shifted by the new inputs
+    The reset test drives its inputs from one seeded random stream, so the
+    two new decision inputs (early_a, early_b) shifted every later draw and
+    changed the seeded run's stimulus. Each input now takes a stream of its
+    own, so a new input leaves the others' stimulus as it was.

@@ -33,6 +33,16 @@ set_load 2.0 [all_outputs]
 set_input_delay  [expr {$ref2_period * $port_share}] -clock ref2 $register_inputs
 set_output_delay [expr {$ref2_period * $port_share}] -clock ref2 [all_outputs]
 
+# The sampler's decisions come from the bang-bang pump's flops, which are
+# clocked by the reference's pulses and so locked to ref2. They are timed
+# against ref2 rather than bounded as a crossing. early_a changes after the
+# falling ref2 edge and early_b after the rising one, each at most a port
+# share late. Hold assumes a change at the edge itself.
+set_input_delay -max [expr {$ref2_period * $port_share}] -clock ref2 -clock_fall [get_ports early_a]
+set_input_delay -min 0 -clock ref2 -clock_fall [get_ports early_a]
+set_input_delay -max [expr {$ref2_period * $port_share}] -clock ref2 [get_ports early_b]
+set_input_delay -min 0 -clock ref2 [get_ports early_b]
+
 # The pin reset asserts asynchronously and is released through the two-flop
 # synchroniser of each domain, whose first stage may go metastable safely.
 # Its recovery and removal against either clock mean nothing, so the path

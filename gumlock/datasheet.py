@@ -65,7 +65,7 @@ SOURCES = [
     (r"\bmodel estimate\b",              "model estimate",      {"model", "loop"}),
     (r"^model and transistor loop run$", "model and schematic", {"loop"}),
     (r"^model$",                         "model",               {"model"}),
-    (r"\bschematic\b",                   "schematic",           {"ring_band", "ring_band_mismatch", "loop"}),
+    (r"\bschematic\b",                   "schematic",           {"ring_band", "ring_band_mismatch", "loop", "sampler"}),
     (r"\bRTL\b|\bIcarus\b",              "RTL",                 {"logic", "model"}),
     (r"\brouted\b|\bOpenROAD flow\b",    "routed layout",       {"flow"}),
 ]
@@ -122,41 +122,48 @@ PINS = [
     ("ref_lost",         "out",    "logic",  None),
     ("search_fail",      "out",    "logic",  None),
     ("monitor_flag",     "out",    "logic",  None),
+    ("monitor_stuck",    "out",    "logic",  None),
 ]
 
 # Ports between the analog top and the logic, inside the IP
 INTERNAL = {
     "analog": {"ref2", "fdiv", "b3", "b2", "b1", "b0", "m1", "m0", "pw2", "pw1", "pw0", "steer_alt",
-               "inj_en", "cp_en", "preset", "bias_en", "tail_bypass"},
+               "inj_en", "cp_en", "preset", "bias_en", "tail_bypass", "bb_en", "early_a", "early_b"},
     "logic":  {"ref2", "fdiv", "bias_en", "tail_bypass", "band", "m", "pw", "steer_alt", "preset",
-               "cp_en", "inj_en"},
+               "cp_en", "inj_en", "bb_en", "early_a", "early_b"},
 }
 
 DIAGRAM = r"""
  ref_in -> refbuf -> ref, ref_n -+---------------------> injgen -> inj_a, inj_b -> ring cell 1
-                                 |                         ^ steer_alt, pw[2:0], inj_en
-                                 +-> outbuf copy -> refdiv2 -> ref2 (312.5 MHz) -+-> pfd <- fdiv <- divider (M) <- outbuf <- ring cell 3
+                                 |                         | ^ steer_alt, pw[2:0], inj_en
+                                 |                         +-> inj_clk -> sampler on cell 1 -> early, early_n
+                                 |                                                               |
+                                 +-> outbuf copy -> refdiv2 -> ref2 (312.5 MHz) -+---------> bbpump -> vzero (in lock, bb_en)
+                                                                                 |                |   early_a, early_b -> logic
+                                                                                 +-> pfd <- fdiv <- divider (M) <- outbuf <- ring cell 3
                                                                                  |     |
-                                                                                 |     v up, dn
-                                                                                 |  chargepump -> loopfilter -> vctrl -> ring
+                                                                                 |     v up, dn (acquisition, cp_en)
+                                                                                 |  chargepump -> loopfilter (vctrl, vzero) -> vctrl -> ring
                                                                                  v
-                                                                       logic -> band[3:0], m[1:0], pw, steer_alt, enables
- ring (4 ringcell, 8 bandcap, replica, 2 outbuf, 2 outdummy) -> outbuf on cell 4 -> clk_out -> serializer clock pins
+                                                                       logic (rtl/) -> band[3:0], m[1:0], pw, steer_alt, enables, monitor mode
+ ring (4 ringcell, 8 bandcap, replica, 2 outbuf, sampler, outdummy) -> outbuf on cell 4 -> clk_out -> serializer clock pins
 """.strip("\n")
 
 BLOCKS = [
     ("refbuf",     "CMOS buffer that sharpens the incoming reference, with its complement for the outbuf copy"),
     ("refdiv2",    "Static divide-by-2 of the reference behind copies of the divider's first stages"),
-    ("injgen",     "Pulse centred on a fixed delay, width set by pw, side latched from ref2"),
+    ("injgen",     "Pulse centred on a fixed delay, width set by pw, side latched from ref2, and inj_clk for the sampler"),
     ("ringcell",   "nMOS pair, pMOS latch load, vctrl control devices, injection switches"),
     ("bandcap",    "4-bit switched capacitor on one cell output"),
     ("replica",    "Tail bias of the ring cells behind a 53 kHz filter, bypassed in the bias step"),
     ("outbuf",     "Differential-to-CMOS buffer on cells 3 and 4, and the copy in the reference path"),
-    ("outdummy",   "Input load of an outbuf on cells 1 and 2, so the Möbius loop stays symmetric"),
+    ("outdummy",   "Input load of an outbuf on cell 2, so the Möbius loop stays symmetric"),
+    ("sampler",    "Clocked comparator behind the outbuf's input stage on cell 1, clocked by inj_clk"),
+    ("bbpump",     "Two resynchronising flops and a switched current pair into the filter's zero node"),
     ("divider",    "TSPC divider by 13 to 16"),
     ("pfd",        "Tri-state PFD of resettable edge stages with a delay in its reset"),
     ("chargepump", "14 uA current-steering pump with a servoed down current and a preset switch"),
-    ("loopfilter", "R1 3.2 kOhm, C1 60 pF, C2 4 pF"),
+    ("loopfilter", "R1 3.2 kOhm, C1 60 pF, C2 4 pF, the zero node brought out as vzero"),
     ("bias",       "Bias currents and vmid"),
     ("logic",      "Start-up sequence, band search, lock detection, frequency monitor, watchdog and registers"),
 ]

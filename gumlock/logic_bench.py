@@ -5,6 +5,7 @@
 
 Under signoff the bench works in SIGNOFF_DIR, standalone in runs/logic_bench."""
 
+import bisect
 import dataclasses
 import json
 import math
@@ -35,9 +36,16 @@ RECORDS_ENV = "GUMLOCK_LOGIC_RECORDS"
 REF2_CYCLE_US = 3.2e-3
 PS_PER_US     = 1e6
 
+# injection-phase-error monitor: decisions a side in a window, the flops
+# between the decision inputs and the counters, and the largest reading
+WINDOW         = 256
+SYNC_FLOPS     = 2
+COUNT_READ_MAX = 255
+
 CASES = ("lock_aligned_edges", "cold_start_steps", "search_too_slow", "search_too_fast",
          "search_nearest_band", "monitor_quiet_100us", "monitor_flag_0p1pct",
-         "monitor_0p5pct_fast", "monitor_0p5pct_slow", "reference_stops")
+         "monitor_0p5pct_fast", "monitor_0p5pct_slow", "reference_stops",
+         "monitor_hand_over", "monitor_relock", "monitor_cannot_settle", "monitor_side_counts")
 
 FIGURES = ("failures", "monitor_flag_us", "false_flags", "search_fail_reported",
            "reset_unknown_outputs")
@@ -239,6 +247,17 @@ def rises(transitions, name):
     return times
 
 
+def falls(transitions, name):
+    """Times at which the signal went from 1 to 0."""
+    times, previous = [], None
+    for time, signal, value in _checked(transitions):
+        if signal == name:
+            if previous and not value:
+                times.append(time)
+            previous = value
+    return times
+
+
 def falls_after(transitions, name, start):
     """Falls of the signal from 1 to 0 later than start."""
     count, previous = 0, None
@@ -270,6 +289,63 @@ def flags_in_lock(transitions):
             elif signal == "lock":
                 lock = value
     return count
+
+
+def window_end_rises(transitions, name, rises_ps):
+    """Indices into rises_ps of the ref2 rises that ended a monitor window:
+    the last rise before each sample at which the window's cycle counter,
+    sampled under name, went from its last value to 0."""
+    rises = [_number(rise, "ref2 rise") for rise in rises_ps]
+    if any(later <= earlier for earlier, later in zip(rises, rises[1:])):
+        raise LogicBenchError("ref2 rises are not in time order")
+    ends, previous = [], None
+    for time, signal, value in _checked(transitions):
+        if signal != name:
+            continue
+        if previous == WINDOW - 1 and value == 0:
+            index = bisect.bisect_left(rises, time) - 1
+            if index < 0:
+                raise LogicBenchError(f"a window ended at {time} ps before any ref2 rise")
+            ends.append(index)
+        previous = value
+    return ends
+
+
+def side_counts(sampled, end):
+    """Early decisions of each side in the window that the RTL closed at
+    rise index end, from (time, early_a, early_b) at every ref2 rise. The
+    window holds the last WINDOW rises whose samples had passed the
+    resynchronising flops by then."""
+    if isinstance(end, bool) or not isinstance(end, int):
+        raise LogicBenchError(f"window end {end!r} is not a rise index")
+    last = end - SYNC_FLOPS
+    first = last - WINDOW + 1
+    if first < 0 or end >= len(sampled):
+        raise LogicBenchError(f"the window ending at rise {end} lies outside the {len(sampled)} samples")
+    counts = [0, 0]
+    for row in sampled[first:last + 1]:
+        if not isinstance(row, (list, tuple)) or len(row) != 3 or any(level not in (0, 1) for level in row[1:]):
+            raise LogicBenchError(f"garbled decision sample {row!r}")
+        counts[0] += row[1]
+        counts[1] += row[2]
+    return tuple(counts)
+
+
+def count_reading(count):
+    """A window's count of early decisions as its register reads it: a
+    window of WINDOW early decisions reads COUNT_READ_MAX, as does one fewer."""
+    if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= WINDOW:
+        raise LogicBenchError(f"count {count!r} is not 0 to {WINDOW}")
+    return min(count, COUNT_READ_MAX)
+
+
+def first_at_or_below(values, threshold, start=0):
+    """Index of the first value from start on at or below the threshold, or None."""
+    _number(threshold, "threshold")
+    for index in range(start, len(values)):
+        if _number(values[index], f"value {index}") <= threshold:
+            return index
+    return None
 
 
 def nearest_band(frequencies, target):

@@ -7,9 +7,7 @@ module registers (
     input  logic       rst_n,
     input  logic       write,
     input  logic [2:0] address,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [7:0] wdata,               // bit 7 of every register is unused
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [7:0] wdata,
     output logic [7:0] rdata,
     input  logic       lock,
     input  logic       ref_lost,
@@ -18,10 +16,14 @@ module registers (
     input  logic [3:0] state,
     input  logic [3:0] result,
     input  logic [7:0] monitor,
+    input  logic       monitor_stuck,
+    input  logic [8:0] count_a,
+    input  logic [8:0] count_b,
     output logic [1:0] ratio,
     output logic       steer_alt,
     output logic       hold_band,
     output logic       override_en,
+    output logic       pfd_only,
     output logic [3:0] override_band,
     output logic [2:0] pw,
     output logic       restart,
@@ -34,6 +36,8 @@ module registers (
     localparam logic [2:0] ADDRESS_STATUS  = 3'd3;
     localparam logic [2:0] ADDRESS_RESULT  = 3'd4;
     localparam logic [2:0] ADDRESS_MONITOR = 3'd5;
+    localparam logic [2:0] ADDRESS_SIDE_A  = 3'd6;
+    localparam logic [2:0] ADDRESS_SIDE_B  = 3'd7;
 
     localparam logic [1:0] RATIO_RESET     = 2'd2;
     localparam logic [2:0] PW_RESET        = 3'd2;
@@ -47,6 +51,8 @@ module registers (
     logic [1:0] ratio_next;
     logic [1:0] steering_next;
     logic       steer_alt_next;
+    logic [7:0] side_a;
+    logic [7:0] side_b;
 
     function automatic logic steer_of(input logic [1:0] mode, input logic odd_code);
         case (mode)
@@ -77,6 +83,7 @@ module registers (
             steer_alt     <= steer_of(STEER_AUTO, RATIO_RESET[0]);
             hold_band     <= 1'b0;
             override_en   <= 1'b0;
+            pfd_only      <= 1'b0;
             pw            <= PW_RESET;
             override_band <= 4'd0;
         end else begin
@@ -86,6 +93,7 @@ module registers (
             if (control_write) begin
                 hold_band   <= wdata[4];
                 override_en <= wdata[5];
+                pfd_only    <= wdata[7];
             end
             if (write && address == ADDRESS_PW)   pw            <= wdata[2:0];
             if (write && address == ADDRESS_BAND) override_band <= wdata[3:0];
@@ -95,15 +103,20 @@ module registers (
     // Reads
     // ------------------------------------------------------------------------
 
+    // A window of 256 early decisions reads 255, as does one of 255
+    assign side_a = count_a[8] ? 8'hff : count_a[7:0];
+    assign side_b = count_b[8] ? 8'hff : count_b[7:0];
+
     always_comb
         case (address)
-            ADDRESS_CONTROL: rdata = {2'b00, override_en, hold_band, steering, ratio};
+            ADDRESS_CONTROL: rdata = {pfd_only, 1'b0, override_en, hold_band, steering, ratio};
             ADDRESS_PW:      rdata = {5'b00000, pw};
             ADDRESS_BAND:    rdata = {4'b0000, override_band};
             ADDRESS_STATUS:  rdata = {state, monitor_flag, search_fail, ref_lost, lock};
-            ADDRESS_RESULT:  rdata = {4'b0000, result};
+            ADDRESS_RESULT:  rdata = {3'b000, monitor_stuck, result};
             ADDRESS_MONITOR: rdata = monitor;
-            default:         rdata = 8'h00;
+            ADDRESS_SIDE_A:  rdata = side_a;
+            ADDRESS_SIDE_B:  rdata = side_b;
         endcase
 
 endmodule

@@ -20,7 +20,8 @@ module sequencer (
     output logic       bias_en,
     output logic       tail_bypass,
     output logic       preset,
-    output logic       cp_en,
+    output logic       closing_next,     // the next state closes the loop
+    output logic       injecting_next,   // the next state enables injection
     output logic       inj_en,
     output logic       lock,
     output logic       search_fail
@@ -167,7 +168,6 @@ module sequencer (
             bias_en     <= 1'b0;
             tail_bypass <= 1'b0;
             preset      <= 1'b1;
-            cp_en       <= 1'b0;
             inj_en      <= 1'b0;
             lock        <= 1'b0;
             search_fail <= 1'b0;
@@ -178,11 +178,15 @@ module sequencer (
             bias_en     <= 1'b1;
             tail_bypass <= state_next == BIAS;
             preset      <= ~closed(state_next);
-            cp_en       <= closed(state_next);
             inj_en      <= injecting(state_next);
             lock        <= state_next == LOCKED;
             search_fail <= state_next == FAILED;
         end
+
+    // The two pumps' enables are registered from these in inj_monitor, on
+    // the same edge as inj_en
+    assign closing_next   = closed(state_next);
+    assign injecting_next = injecting(state_next);
 
     // ------------------------------------------------------------------------
     // Controls of the search and the windows

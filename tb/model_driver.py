@@ -23,11 +23,19 @@ WRITE_AFTER   = 4           # ref2 edges after the release before a write, past 
 # moved early by jitter still falls after the step that computed it.
 EDGE_DELAY_PS = 100
 
-CONTROL = 0
-STATUS  = 3
+# The bang-bang pump's flops hand each side's decision on this long after the
+# ref2 edge that follows its pulse: early_a after the falling edge, early_b
+# after the next rising one, so both are settled at the rising edge that
+# samples them.
+DECISION_DELAY_PS = 200
 
-OUTPUTS = ("bias_en", "tail_bypass", "band", "m", "pw", "steer_alt", "preset", "cp_en", "inj_en",
-           "lock", "ref_lost", "search_fail", "monitor_flag")
+CONTROL  = 0
+STATUS   = 3
+PFD_ONLY = 0x80             # control bit 7
+
+OUTPUTS = ("bias_en", "tail_bypass", "band", "m", "pw", "steer_alt", "preset", "cp_en", "bb_en",
+           "inj_en", "lock", "ref_lost", "search_fail", "monitor_flag", "monitor_stuck")
+SIDES   = ("early_a", "early_b")
 
 
 class CouplingError(AssertionError):
@@ -55,11 +63,17 @@ class ModelDriver:
 
     Before each step the RTL's outputs are read and set the model's controls;
     the fdiv edges of the step and the model's ref2 edges are then driven on
-    the RTL's inputs. Times kept here are in ps from the case's origin."""
+    the RTL's inputs. Times kept here are in ps from the case's origin.
 
-    def __init__(self, dut, fit, jitter_ps=0, seed=1):
+    The monitor's mode follows the fit unless given: a fit without the
+    sampler and the bang-bang pump runs the PFD-only mode, which the driver
+    writes after the release."""
+
+    def __init__(self, dut, fit, jitter_ps=0, seed=1, monitor=None):
         self.dut = dut
         self.fit = fit
+        self.mode = monitor
+        self.monitor = None
         self.jitter_ps = jitter_ps
         self.random = random.Random(seed)
         self.step_ps = _ps(1 / fit.f_ref)
@@ -77,6 +91,9 @@ class ModelDriver:
         """A fresh model, rst_n low for a few ref2 cycles, then released."""
         if fit is not None:
             self.fit = fit
+        self.monitor = self.fit.monitor if self.mode is None else bool(self.mode)
+        if self.monitor and not self.fit.monitor:
+            raise CouplingError("the monitor's mode needs a fit with sampler_theta and i_bb")
         self.loop = model.Loop(dataclasses.replace(self.fit))
         dut = self.dut
         dut.rst_n.value = 0
@@ -85,6 +102,8 @@ class ModelDriver:
         dut.reg_write.value = 0
         dut.reg_address.value = STATUS
         dut.reg_wdata.value = 0
+        for side in SIDES:
+            getattr(dut, side).value = 0
 
         now = int(round(get_sim_time("ps")))
         self.origin_ps = (now // self.step_ps + 2) * self.step_ps
@@ -99,6 +118,13 @@ class ModelDriver:
         self.forced = {}
         self.writes = []
         self.writing = False
+        self.reads = []
+        self.reading = None
+        self.read_values = []
+        self.driven = dict.fromkeys(SIDES, 0)
+        self.forced_decisions = {}
+        self.sampled = []
+        self.phases = []
         self.released = False
         self.rises_since_release = 0
         self.ref2_running = True
@@ -115,8 +141,8 @@ class ModelDriver:
             self.ref2_index += 1
         self.release_ps = _ps(self.loop.ref2_edge(self.ref2_index + RESET_CYCLES)) + EDGE_DELAY_PS + REF2_HIGH_PS
         self._push(self.release_ps, "rst_n", 1)
-        if self.ratio_code != RESET_RATIO:
-            self.write(CONTROL, self.ratio_code)
+        if self.ratio_code != RESET_RATIO or not self.monitor:
+            self.write(CONTROL, self.ratio_code | (0 if self.monitor else PFD_ONLY))
 
     def probe(self, name, handle):
         """An inner signal sampled with the outputs."""
@@ -125,6 +151,18 @@ class ModelDriver:
     def write(self, address, data):
         """A register write, made over the next ref2 rising edge."""
         self.writes.append((address, data))
+
+    def read(self, address):
+        """A register read, from one ref2 falling edge to the next; the value
+        goes into read_values as (time in ps, address, value)."""
+        self.reads.append(address)
+
+    def force_decisions(self, **sides):
+        """early_a or early_b held at a level against the model's decisions."""
+        unknown = set(sides) - set(SIDES)
+        if unknown:
+            raise CouplingError(f"no decision input {', '.join(sorted(unknown))}")
+        self.forced_decisions.update({side: int(bool(level)) for side, level in sides.items()})
 
     def force(self, **controls):
         """Model controls held against the RTL's outputs (a stuck loop)."""
@@ -163,7 +201,10 @@ class ModelDriver:
         self._control()
 
         end = (self.step + 1) / self.fit.f_ref
-        for edge in self.loop.advance_to(end):
+        edges = self.loop.advance_to(end)
+        self.phases.append(self.loop.theta - round(self.loop.theta))
+        self._decision(self.step)
+        for edge in edges:
             self.model_fdiv_s.append(edge)
             jitter = self.random.randint(-self.jitter_ps, self.jitter_ps) if self.jitter_ps else 0
             self._fdiv_rise(_ps(edge) + EDGE_DELAY_PS + jitter)
@@ -182,7 +223,7 @@ class ModelDriver:
                 values[name] = value.to_unsigned() if isinstance(value, LogicArray) else int(value)
             except ValueError as error:
                 raise CouplingError(f"output {name} is unknown ({value})") from error
-        if not self.writing:
+        if not self.writing and self.reading is None:
             try:
                 values["state"] = self.dut.reg_rdata.value.to_unsigned() >> 4
             except ValueError as error:
@@ -202,14 +243,32 @@ class ModelDriver:
         if (values["cp_en"] or values["inj_en"]) and bool(values["steer_alt"]) != self.alternate:
             raise CouplingError(f"RTL steer_alt {values['steer_alt']} against the model's "
                                 f"{self.fit.steering} steering")
+        if values["bb_en"] and not self.fit.monitor:
+            raise CouplingError("RTL bb_en high with a fit that holds no sampler or bang-bang pump")
 
     def _control(self):
         self.loop.band = self.outputs["band"]
         self.loop.preset = bool(self.outputs["preset"])
         self.loop.cp_en = bool(self.outputs["cp_en"])
+        self.loop.bb_en = bool(self.outputs["bb_en"])
         self.loop.inj_en = bool(self.outputs["inj_en"])
         for name, value in self.forced.items():
             setattr(self.loop, name, value)
+
+    def _decision(self, instant):
+        """The decision of the instant just stepped, driven as the bang-bang
+        pump's flops hand it on. The model holds a side's last decision
+        while injection is off."""
+        if self.fit.sampler_theta is None:
+            return
+        side = SIDES[instant % 2]
+        level = int(getattr(self.loop, side))
+        level = self.forced_decisions.get(side, level)
+        if instant % 2 == 0:
+            time = _ps(self.loop.ref2_edge(instant // 2)) + EDGE_DELAY_PS + REF2_HIGH_PS
+        else:
+            time = _ps(self.loop.ref2_edge((instant + 1) // 2)) + EDGE_DELAY_PS
+        self._push(time + DECISION_DELAY_PS, side, level)
 
     # ---- events ------------------------------------------------------------
 
@@ -263,24 +322,40 @@ class ModelDriver:
             dut.ref2.value = value
             if value:
                 self.ref2_rises_ps.append(self.now_ps)
+                self.sampled.append((self.now_ps, self.driven["early_a"], self.driven["early_b"]))
                 self.rises_since_release += self.released
             else:
                 self._register_port()
+        elif name in SIDES:
+            getattr(dut, name).value = value
+            self.driven[name] = value
         elif name == "rst_n":
             dut.rst_n.value = value
             self.released = True
 
     def _register_port(self):
-        """At a ref2 falling edge: end the write in progress, or begin the next."""
+        """At a ref2 falling edge: end the write or read in progress, or
+        begin the next, writes first."""
         dut = self.dut
         if self.writing:
             dut.reg_write.value = 0
             dut.reg_address.value = STATUS
             dut.reg_wdata.value = 0
             self.writing = False
+        elif self.reading is not None:
+            try:
+                value = dut.reg_rdata.value.to_unsigned()
+            except ValueError as error:
+                raise CouplingError(f"register {self.reading} is unknown") from error
+            self.read_values.append((self.now_ps, self.reading, value))
+            dut.reg_address.value = STATUS
+            self.reading = None
         elif self.writes and self.rises_since_release >= WRITE_AFTER:
             address, data = self.writes.pop(0)
             dut.reg_address.value = address
             dut.reg_wdata.value = data
             dut.reg_write.value = 1
             self.writing = True
+        elif self.reads and self.rises_since_release >= WRITE_AFTER:
+            self.reading = self.reads.pop(0)
+            dut.reg_address.value = self.reading

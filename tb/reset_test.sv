@@ -12,6 +12,7 @@ module reset_test;
     localparam int  RERUN_CYCLES  = 3000;      // ref2 cycles before the reset with clocks stopped
     localparam int  SEGMENT       = 1500;      // ref2 cycles of one fdiv behaviour
     localparam int  SETTLE        = 20000;     // ps from rst_n low to the second check
+    localparam int  ONE_SIDED     = 4096;      // ref2 cycles of mixed or one-sided decisions
 
     localparam int  FDIV_RANDOM   = 0;
     localparam int  FDIV_FAST     = 1;
@@ -24,6 +25,8 @@ module reset_test;
     logic       reg_write;
     logic [2:0] reg_address;
     logic [7:0] reg_wdata;
+    logic       early_a;
+    logic       early_b;
     logic [7:0] reg_rdata;
     logic       bias_en;
     logic       tail_bypass;
@@ -33,20 +36,25 @@ module reset_test;
     logic       steer_alt;
     logic       preset;
     logic       cp_en;
+    logic       bb_en;
     logic       inj_en;
     logic       lock;
     logic       ref_lost;
     logic       search_fail;
     logic       monitor_flag;
+    logic       monitor_stuck;
 
     gumlock_logic dut (.*);
 
-    int         seed          = SEED;
-    int         unknown_bits  = 0;
-    bit         ref2_running  = 1'b0;
-    bit         fdiv_running  = 1'b0;
-    bit         ref2_paused   = 1'b0;
-    int         fdiv_mode     = FDIV_RANDOM;
+    int         seed           = SEED;
+    int         decision_seed  = SEED;
+    int         decision_cycle = 0;
+    int         unknown_bits   = 0;
+    bit         ref2_running   = 1'b0;
+    bit         fdiv_running   = 1'b0;
+    bit         ref2_paused    = 1'b0;
+    bit         one_sided      = 1'b0;
+    int         fdiv_mode      = FDIV_RANDOM;
 
     // ------------------------------------------------------------------------
     // Clocks
@@ -59,7 +67,7 @@ module reset_test;
 
     always begin
         int half;
-        if (fdiv_mode == FDIV_FOLLOW && cp_en === 1'b1)
+        if (fdiv_mode == FDIV_FOLLOW && (cp_en === 1'b1 || bb_en === 1'b1))
             half = REF2_HALF - 20 + $urandom_range(40);
         else if (fdiv_mode == FDIV_FOLLOW && !$isunknown(band))
             half = $rtoi(REF2_HALF * 1.08 ** ($itor(band) - 6.0)) - 20 + $urandom_range(40);
@@ -71,6 +79,17 @@ module reset_test;
         if (fdiv_running && fdiv_mode != FDIV_STOPPED) fdiv = ~fdiv;
     end
 
+    // Decisions change half a ref2 period from the edge that samples them.
+    // They are one-sided in every second stretch of ONE_SIDED cycles, long
+    // enough for the monitor's verdict, and draw on a stream of their own,
+    // which leaves the clocks' and the register writes' draws as they were.
+    always @(negedge ref2) begin
+        decision_cycle++;
+        one_sided = (decision_cycle / ONE_SIDED) % 2 == 1;
+        early_a   = one_sided ? 1'b1 : 1'($random(decision_seed));
+        early_b   = one_sided ? 1'b0 : 1'($random(decision_seed));
+    end
+
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
@@ -78,10 +97,10 @@ module reset_test;
     // Every output bit is copied into a variable and tested alone, and the
     // read port is tested at every address.
     task automatic check_outputs();
-        logic [18:0] pins;
+        logic [20:0] pins;
         logic [7:0]  read;
-        pins = {bias_en, tail_bypass, band, m, pw, steer_alt, preset, cp_en, inj_en,
-                lock, ref_lost, search_fail, monitor_flag};
+        pins = {bias_en, tail_bypass, band, m, pw, steer_alt, preset, cp_en, bb_en, inj_en,
+                lock, ref_lost, search_fail, monitor_flag, monitor_stuck};
         for (int i = 0; i < $bits(pins); i++)
             if ($isunknown(pins[i])) unknown_bits++;
         for (int address = 0; address < 8; address++) begin
@@ -141,6 +160,8 @@ module reset_test;
         reg_write   = 1'b0;
         reg_address = 3'd0;
         reg_wdata   = 8'h00;
+        early_a     = 1'b0;
+        early_b     = 1'b0;
 
         // Power-up: every flop unknown, no clock
         #1000 rst_n = 1'b0;

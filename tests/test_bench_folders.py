@@ -39,7 +39,7 @@ def test_each_bench_characterises_in_its_own_folder(bench, monkeypatch, tmp_path
         return spice.Context(spice.Corner(corner_name, corner_name, 0.7, 25.0), tmp_path / name / corner_name,
                              "", "", False)
 
-    def characterise(ctx, held_runs=False, ratios=(15, 13, 16)):
+    def characterise(ctx, held_runs=False, ratios=(15, 13, 16), **options):
         seen.append((Path(ctx.folder), held_runs, tuple(sorted(ratios))))
         raise Stop
 

@@ -53,3 +53,19 @@ def test_late_free_run_reads_later_windows():
     # the late run stops 0.6 of a reference period after its last window opens
     stop = held.START + (held.LATE_PULSES + 0.6) / common.F_REF
     assert held.LATE_WINDOWS[-1] < stop
+
+
+def test_swept_stand_in_keeps_the_sweeps_run():
+    """The sweep's run travels with the sweep's fit, since its pulses give
+    the sampler's threshold."""
+    import numpy as np
+    from pathlib import Path
+    from gumlock.bench.injection import Curve
+    sweep = Curve(7, 1, np.zeros(8), np.zeros(8), ["a", "b"] * 4, 60e-12, 62e-12, 0,
+                  coefficients=np.array([-0.002, 0.0, -0.0116, 0.0, 0.0005]), vctrl=0.36, free_period=PERIOD)
+    run = held.Held(15, 5, 7, None, sweep, np.zeros(5), 0.0, 0.0, 0.36, PERIOD, 62e-12, 60e-12, 160e-12, 300e-12,
+                    0.0, 0, "", [], 0.36, Path("sweep_pw7_m15"))
+    swept = run.swept("no held runs made")
+    assert swept.sweep_folder == Path("sweep_pw7_m15")
+    assert swept.null == pytest.approx(0.97, abs=0.01)
+    assert swept.source == "swept" and swept.failure == "no held runs made"

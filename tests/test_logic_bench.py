@@ -11,7 +11,7 @@ import pytest
 
 from gumlock import logic_bench as bench
 from gumlock.logic_bench import LogicBenchError
-from gumlock.model import Fit, ModelError, Tuning
+from gumlock.model import Fit, Loop, ModelError, Tuning
 
 CASES = Path(__file__).parent / "cases"
 
@@ -267,6 +267,92 @@ def test_count_between_and_edge_offsets():
         bench.edge_offsets_ps([], 0.0, period)
 
 
+def test_falls_give_times():
+    rows = [(0, "bb_en", 0), (100, "bb_en", 1), (250, "bb_en", 0), (300, "cp_en", 1),
+            (400, "bb_en", 1), (600, "bb_en", 0)]
+    assert bench.falls(rows, "bb_en") == [250, 600]
+    assert bench.falls(rows, "cp_en") == []
+    assert bench.falls([(0, "bb_en", 1), (50, "bb_en", 0)], "bb_en") == [50]
+    with pytest.raises(LogicBenchError, match="garbled"):
+        bench.falls([(0, "bb_en", 1), (50, "bb_en")], "bb_en")
+
+
+# ----------------------------------------------------------------------------
+# Injection-phase-error monitor
+# ----------------------------------------------------------------------------
+
+def decision_samples(count, early_a, early_b, period=3200):
+    """One (time, early_a, early_b) a ref2 rise, each side early at the
+    given rise indices."""
+    return [(period * index, int(index in early_a), int(index in early_b)) for index in range(count)]
+
+
+def test_side_counts_take_the_window_before_the_flops():
+    # the window closed at rise 300 holds rises 43 to 298
+    sampled = decision_samples(320, early_a=set(range(43, 299)), early_b={42, 299})
+    assert bench.side_counts(sampled, 300) == (256, 0)
+    assert bench.side_counts(sampled, 301) == (255, 1)
+    assert bench.side_counts(sampled, 299) == (255, 1)
+    sampled = decision_samples(320, early_a=set(range(100, 164)), early_b=set(range(0, 320, 2)))
+    assert bench.side_counts(sampled, 300) == (64, 128)
+
+
+def test_side_counts_refuse_short_or_garbled_samples():
+    sampled = decision_samples(300, early_a=set(), early_b=set())
+    with pytest.raises(LogicBenchError, match="outside"):
+        bench.side_counts(sampled, 256)
+    with pytest.raises(LogicBenchError, match="outside"):
+        bench.side_counts(sampled, 300)
+    with pytest.raises(LogicBenchError, match="rise index"):
+        bench.side_counts(sampled, 280.0)
+    sampled[200] = (640_000, 2, 0)
+    with pytest.raises(LogicBenchError, match="garbled"):
+        bench.side_counts(sampled, 280)
+    sampled[200] = (640_000, 1)
+    with pytest.raises(LogicBenchError, match="garbled"):
+        bench.side_counts(sampled, 280)
+
+
+def test_window_ends_are_the_rises_before_the_wrap():
+    rises = [3200 * index + 295 for index in range(600)]
+    rows = [(1600 * step, "window_cycle", value) for step, value in
+            ((10, 0), (20, 254), (22, 255), (24, 0), (26, 1), (530, 255), (532, 0), (540, 7))]
+    assert bench.window_end_rises(rows, "window_cycle", rises) == [11, 265]
+    assert bench.window_end_rises(rows, "other", rises) == []
+    # a fall to 0 from any other value is a stop, not a window's end
+    rows = [(0, "window_cycle", 100), (3200, "window_cycle", 0)]
+    assert bench.window_end_rises(rows, "window_cycle", rises) == []
+
+
+def test_window_ends_need_ordered_rises_before_them():
+    rows = [(1600, "window_cycle", 255), (3200, "window_cycle", 0)]
+    with pytest.raises(LogicBenchError, match="before any"):
+        bench.window_end_rises(rows, "window_cycle", [5000, 8200])
+    with pytest.raises(LogicBenchError, match="time order"):
+        bench.window_end_rises(rows, "window_cycle", [295, 3495, 3495])
+    with pytest.raises(LogicBenchError, match="garbled"):
+        bench.window_end_rises([(1600, "window_cycle")], "window_cycle", [295])
+
+
+def test_count_reading_saturates_only_a_full_window():
+    assert [bench.count_reading(count) for count in (0, 1, 128, 254, 255, 256)] == [0, 1, 128, 254, 255, 255]
+    for garbled in (-1, 257, 12.0, True, None, "64"):
+        with pytest.raises(LogicBenchError):
+            bench.count_reading(garbled)
+
+
+def test_first_at_or_below():
+    values = [0.02, 0.01, -0.03, -0.07, -0.05, -0.08]
+    assert bench.first_at_or_below(values, -0.06) == 3
+    assert bench.first_at_or_below(values, -0.06, start=4) == 5
+    assert bench.first_at_or_below(values, -0.03) == 2
+    assert bench.first_at_or_below(values, -0.09) is None
+    with pytest.raises(LogicBenchError):
+        bench.first_at_or_below([0.0, float("nan")], -0.06)
+    with pytest.raises(LogicBenchError):
+        bench.first_at_or_below(values, None)
+
+
 # ----------------------------------------------------------------------------
 # Bands
 # ----------------------------------------------------------------------------
@@ -390,6 +476,29 @@ def test_typed_in_fit_puts_the_target_in_band_6():
     assert fit.tunings[0](fit.vmid) / fit.tunings[1](fit.vmid) == pytest.approx(1.08, rel=1e-3)
 
 
+def test_typed_in_fit_puts_the_threshold_on_the_early_slope():
+    fit = Fit.from_json(bench.FIT_TT)
+    assert fit.monitor
+    correction = fit.corrections["a"]
+    phase = correction.null + fit.sampler_theta
+    assert fit.sampler_theta < 0
+    assert 0.003 <= correction(phase) <= 0.006
+    assert -correction.derivative(phase) >= 0.85 * correction.slope
+    assert fit.i_bb == pytest.approx(0.25e-6)
+    assert abs(fit.sampler_offset) <= 1e-12
+
+
+@pytest.mark.parametrize("cycles", [0, 4425, -17])
+def test_model_sampler_decides_within_one_ring_cycle(cycles):
+    fit = Fit.from_json(bench.FIT_TT)
+    for start, early in ((-0.10, True), (0.02, False)):
+        loop = Loop(dataclasses.replace(fit), theta=cycles + start)
+        loop.cp_en = False
+        loop.step()
+        loop.step()
+        assert (loop.early_a, loop.early_b) == (early, early)
+
+
 def test_garbled_fits_fail(tmp_path):
     with pytest.raises(ModelError):
         Fit.from_json(CASES / "logic_fit_garbled.json")
@@ -433,6 +542,13 @@ def test_cold_start_on_the_typed_in_fit(tmp_path):
     for name, time, budget in result.steps:
         assert time == pytest.approx(RTL_CYCLES[name] * 3.2e-3, abs=0.02), name
         assert budget == pytest.approx(dict(bench.COLD_START_BUDGET)[name] * 3.2e-3)
+
+
+def test_cold_start_without_the_monitor_runs_the_pfd_only(tmp_path):
+    fit = dataclasses.replace(Fit.from_json(bench.FIT_TT), sampler_theta=None, i_bb=None)
+    result = bench.cold_start(fit, tmp_path)
+    assert 6.03 <= result.total_us <= 6.12
+    assert json.loads((tmp_path / "logic_fit.json").read_text())["sampler_theta"] is None
 
 
 def test_a_garbled_fit_stops_the_case(tmp_path):

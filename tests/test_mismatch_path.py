@@ -210,7 +210,7 @@ def test_path_seed_draws_every_block_of_the_offset_path():
     _, body, drawn = mismatch.uniquify(netlist, path.path_deck(5, 3, 0.35, 0.7e-9), path.TARGETS, 1)
     levels = drawn_levels(drawn)
     for cell in ("xcell1", "xcell2", "xcell3", "xcell4", "xreplica", "xbufser", "xbufdiv", "xbandp3",
-                 "xdummy1"):
+                 "xsampler"):
         assert f"ring/{cell}" in levels
     roles = {key.split("/")[0] for key in drawn}
     assert roles == {"refdiv2", "injgen", "ring", "refcopy", "bias", "divider"}

@@ -598,3 +598,197 @@ def test_settled_null_stands_for_the_fitted_one():
 def test_settled_null_garbled_fails(settled):
     with pytest.raises(model.ModelError):
         model.Correction((0.0, 0.0, -0.02, 0.0, 0.0), settled)
+
+
+# ----------------------------------------------------------------------------
+# Injection-phase-error monitor
+# ----------------------------------------------------------------------------
+
+STRONG = Correction((0.0, 0.0, -0.03, 0.0, 0.0))
+
+
+def monitored(fit, ratio_m=15, **fields):
+    sides = {"a": STRONG, "b": STRONG} if ratio_m % 2 else {"a": STRONG}
+    steering = "alternate" if ratio_m % 2 else "same"
+    values = dict(ratio_m=ratio_m, steering=steering, corrections=sides, t_align=0.0, leakage=0.0,
+                  sampler_theta=-0.02, i_bb=0.25e-6) | fields
+    return dataclasses.replace(fit, **values)
+
+
+@pytest.mark.parametrize("ratio_m", [15, 16])
+@pytest.mark.parametrize("threshold", [-0.02, -0.05])
+def test_monitor_settles_about_the_threshold_and_dithers(fit, ratio_m, threshold):
+    """With the PFD's pump off and the bang-bang pump on from the PFD's
+    equilibrium, theta walks to the sampler's threshold and dithers about it."""
+    found = model.monitor_run(monitored(fit, ratio_m, sampler_theta=threshold))
+    window = found.trace.theta[-1001:-1]
+    assert found.start == pytest.approx(0.0, abs=1e-4)
+    assert found.locked, found.reasons
+    assert np.mean(window) == pytest.approx(threshold, abs=5e-4)
+    assert window.min() < threshold < window.max()
+    assert 0.3e-12 < found.dither < 3e-12
+    assert all(0.4 < share < 0.6 for share in found.early_share)
+    assert 0 < found.first_crossing < found.pull_in < 0.5e-6
+    # farther takes longer
+    if threshold == -0.05:
+        nearer = model.monitor_run(monitored(fit, ratio_m, sampler_theta=-0.02))
+        assert nearer.first_crossing < found.first_crossing
+
+
+def test_monitor_pump_follows_the_decision_with_its_sign(fit):
+    """Early (theta below the threshold) raises vctrl by i_bb T / C1 on the
+    zero node, late lowers it, each against the same step without the pump."""
+    fit = monitored(fit, 16, bb_latency=0)
+    vctrl = fit.tunings[6].inverse(fit.f_o)
+    moves = {}
+    for theta in (-0.1, 0.1):
+        ends = []
+        for bb_en in (False, True):
+            loop = Loop(fit, theta=theta, vctrl=vctrl)
+            loop.cp_en = False
+            loop.bb_en = bb_en
+            loop.step()
+            ends.append(loop._v1)
+        moves[theta] = ends[1] - ends[0]
+        assert loop.early_a == (theta < fit.sampler_theta)
+    step = fit.i_bb / fit.f_ref / fit.c1
+    phi = Loop(fit)._phi
+    assert moves[-0.1] == pytest.approx(phi[0][0] * step, rel=1e-9)
+    assert moves[0.1] == pytest.approx(-phi[0][0] * step, rel=1e-9)
+
+
+def test_monitor_latency_delays_the_pump(fit):
+    fit = monitored(fit, 16, bb_latency=2)
+    vctrl = fit.tunings[6].inverse(fit.f_o)
+    pumped, idle = Loop(fit, theta=-0.1, vctrl=vctrl), Loop(fit, theta=-0.1, vctrl=vctrl)
+    for loop, bb_en in ((pumped, True), (idle, False)):
+        loop.cp_en, loop.bb_en = False, bb_en
+    gaps = []
+    for _ in range(4):
+        pumped.step()
+        idle.step()
+        gaps.append(pumped._v1 - idle._v1)
+    assert gaps[0] == gaps[1] == 0.0
+    assert gaps[2] > 0 and gaps[3] > gaps[2]
+
+
+@pytest.mark.parametrize("ratio_m, differ", [(15, True), (16, False)])
+def test_monitor_offset_by_steering(fit, ratio_m, differ):
+    """Side b reads the tap swapped, so under alternate steering an offset
+    splits the sides' decisions between their thresholds; same-side
+    steering takes it with one sign."""
+    offset = 0.01 / fit.f_o
+    fit = monitored(fit, ratio_m, sampler_theta=0.0, sampler_offset=offset)
+    loop = Loop(fit, theta=0.005, vctrl=fit.tunings[6].inverse(fit.f_o))
+    loop.cp_en = False
+    loop.inj_en = True
+    loop._theta = 0.005
+    loop._sample(0)
+    loop._sample(1)
+    # side a: 0.005 + 0.01 is late; side b: 0.005 - 0.01 is early
+    assert loop.early_a is False
+    assert loop.early_b is (True if differ else False)
+
+
+@pytest.mark.parametrize("field, value", [("sampler_theta", 0.7), ("sampler_theta", "-0.02"),
+                                          ("sampler_theta", math.nan), ("i_bb", -0.25e-6), ("i_bb", 0.0),
+                                          ("i_bb", "0.25u"), ("i_bb", math.inf), ("sampler_offset", None),
+                                          ("bb_latency", 5), ("bb_latency", 1.0), ("bb_latency", True)])
+def test_monitor_garbled_fields_fail(fit, field, value):
+    with pytest.raises(ModelError, match=field):
+        monitored(fit, **{field: value})
+
+
+def test_monitor_without_its_fields_fails(fit):
+    bare = dataclasses.replace(fit, sampler_theta=None, i_bb=None)
+    assert not bare.monitor
+    loop = Loop(bare)
+    loop.bb_en = True
+    with pytest.raises(ModelError, match="bb_en"):
+        loop.step()
+    with pytest.raises(ModelError, match="sampler"):
+        model.monitor_run(bare)
+    with pytest.raises(ModelError, match="window"):
+        model.monitor_run(monitored(fit), instants=100, window=100)
+
+
+def test_monitor_fields_round_trip(fit, tmp_path):
+    fit = monitored(fit, sampler_offset=0.4e-12, bb_latency=2)
+    path = tmp_path / "fit.json"
+    fit.to_json(path)
+    again = Fit.from_json(path)
+    assert again == fit and again.monitor
+
+
+def test_code_rule_at_advance_largest_code_in_either_order():
+    # -40 dBc is 0.01 cycles a pulse
+    codes = {4: 0.0125, 3: 0.0099, 2: 0.0064, 1: 0.003}
+    assert model.code_rule_at_advance(codes) == 3
+    assert model.code_rule_at_advance(dict(reversed(list(codes.items())))) == 3
+    assert model.code_rule_at_advance({2: -0.011, 1: 0.002}) == 1
+    # the worst ratio of a code counts, in either order
+    assert model.code_rule_at_advance({3: [0.004, 0.0105], 2: [0.006, 0.005]}) == 2
+    assert model.code_rule_at_advance({3: [0.0105, 0.004], 2: [0.005, 0.006]}) == 2
+    assert model.code_rule_at_advance({3: [0.009, 0.004]}) == 3
+    with pytest.raises(ModelError, match="none within"):
+        model.code_rule_at_advance({3: [0.004, 0.0105]})
+
+
+@pytest.mark.parametrize("codes", [{}, [(3, 0.004)], {8: 0.004}, {"3": 0.004}, {3: math.nan}, {3: "0.004"},
+                                   {3: []}, {3: [0.004, None]}])
+def test_code_rule_at_advance_rejects_garbled_input(codes):
+    with pytest.raises(ModelError):
+        model.code_rule_at_advance(codes)
+
+
+def test_jitter_takes_the_lower_of_two_slopes(fit, noise):
+    """The closed loop's jitter takes the model's slope or the steps'
+    slope, whichever is lower, in both orders."""
+    from gumlock.bench.loop import closed_slope_scale, step_slope
+    fitted = model.linearise(fit).slopes
+    own = model.budget(fit, noise)["total"]
+    mean = 1 - math.sqrt((1 - fitted[0]) * (1 - fitted[1]))
+    lower = 1 - (1 - 0.5 * mean) ** 12
+    higher = 1 - (1 - 2 * mean) ** 12
+    for shares in ([lower, higher], [higher, lower]):
+        closed, _, scale = closed_slope_scale(shares, fitted)
+        assert closed == pytest.approx(step_slope(lower))
+        assert scale == pytest.approx(0.5, rel=1e-9)
+        assert model.budget(fit, noise, slope_scale=scale)["total"] > own
+    _, _, scale = closed_slope_scale([higher, higher], fitted)
+    assert scale == 1.0
+    assert model.budget(fit, noise, slope_scale=scale)["total"] == pytest.approx(own)
+
+
+@pytest.mark.parametrize("ratio_m", [15, 16])
+def test_slope_matched_at_the_threshold(fit, ratio_m):
+    swept = Correction((-0.002, 0.0, -0.0116, 0.0, 0.0005))
+    sides = {"a": swept, "b": swept} if ratio_m % 2 else {"a": swept}
+    fit = monitored(fit, ratio_m, sampler_theta=-0.1, corrections=sides)
+    matched = model.slope_matched(fit, 0.2)
+    for side in fit.sides():
+        before, after = fit.corrections[side], matched.corrections[side]
+        threshold = before.null - 0.1
+        assert -after.derivative(threshold) == pytest.approx(0.2, rel=1e-9)
+        assert after(threshold) == pytest.approx(before(threshold), abs=1e-12)
+        assert after.null == pytest.approx(before.null, abs=1e-12)
+    # a steeper slope there shortens the dither of the monitor's run
+    assert model.monitor_run(matched).dither < model.monitor_run(model.slope_matched(fit, 0.1)).dither
+    # with the held runs' correction its value there moves to it, the slope stays
+    valued = model.slope_matched(fit, 0.2, 0.0031)
+    for side in fit.sides():
+        after = valued.corrections[side]
+        threshold = after.null - 0.1
+        assert after(threshold) == pytest.approx(0.0031, abs=1e-12)
+        assert -after.derivative(threshold) == pytest.approx(0.2, rel=1e-9)
+        assert after.null == pytest.approx(fit.corrections[side].null, abs=1e-12)
+
+
+@pytest.mark.parametrize("slope", [0.0, 1.2, math.nan, "0.2", None])
+def test_slope_matched_garbled_fails(fit, slope):
+    with pytest.raises(ModelError, match="slope"):
+        model.slope_matched(monitored(fit), slope)
+    with pytest.raises(ModelError, match="correction"):
+        model.slope_matched(monitored(fit), 0.2, slope if slope not in (0.0, None) else 0.5)
+    with pytest.raises(ModelError, match="sampler"):
+        model.slope_matched(dataclasses.replace(fit, sampler_theta=None), 0.2)

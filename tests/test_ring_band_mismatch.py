@@ -133,7 +133,7 @@ def test_bias_and_the_rest_of_the_ring_are_drawn():
     roles = {key.split("/")[0] for key in drawn}
     places = {key.split("/")[1].split(".")[0] for key in drawn if key.startswith("ring/")}
     assert roles == {"ring", "bias"}
-    assert {"xreplica", "xbufser", "xbufdiv", "xdummy1", "xdummy2"} <= places
+    assert {"xreplica", "xbufser", "xbufdiv", "xsampler", "xdummy2"} <= places
     assert {f"xband{side}{index}" for side in "pn" for index in range(1, 5)} <= places
     assert "Ncp_load" in body and "delvtrand" not in body
 

@@ -176,3 +176,24 @@ def test_reset_test_counts_planted_bits(tmp_path):
     count_double = reset_test(two, double)
     assert count_single > 0
     assert count_double == 2 * count_single
+
+
+def test_reset_test_counts_the_monitor_outputs(tmp_path):
+    """bb_en is counted as cp_en is, and monitor_stuck twice as often, on its
+    pin and in result bit 4."""
+    counts = []
+    for name, old in (("cp_en", "assign cp_en       = cp_en_seq  & ~ref_stopped;"),
+                      ("bb_en", "assign bb_en       = bb_en_seq  & ~ref_stopped;"),
+                      ("monitor_stuck", ".stuck      (monitor_stuck)")):
+        folder = tmp_path / name
+        folder.mkdir()
+        if name == "monitor_stuck":
+            files = planted_copy(folder, old, ".stuck      ()")
+            top = folder / f"{TOP}.sv"
+            top.write_text(top.read_text().replace("endmodule", "    assign monitor_stuck = 1'bx;\n\nendmodule"))
+        else:
+            files = planted_copy(folder, old, f"assign {name:<11} = 1'bx;")
+        counts.append(reset_test(folder, files))
+    assert counts[0] > 0
+    assert counts[1] == counts[0]
+    assert counts[2] == 2 * counts[0]          # the pin and result bit 4

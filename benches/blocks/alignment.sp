@@ -1,4 +1,4 @@
-* cells: ring ringcell bandcap replica outbuf outdummy bias divider refbuf refdiv2 injgen pfd BUFx4_ASAP7_75t_L
+* cells: ring ringcell bandcap replica outbuf outdummy sampler bias divider refbuf refdiv2 injgen pfd BUFx4_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * alignment.sp    ref2 and fdiv path delays and the predicted t_align
 * ----------------------------------------------------------------------------
@@ -51,7 +51,7 @@ Vpw0      pw0       0 0
 
 Xbias     vdd 0 bias_en ibias_cp ibias_ring vmid bias
 Ncp_load  ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=2
-Xring     vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div 0 ring
+Xring     vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div 0 0 early early_n ring
 Cser_pins clk_ser   0 1.96f
 Cser_wire clk_ser   0 {4f*wire_scale}
 Cclk_div  clk_div   0 {1f*wire_scale}
@@ -67,7 +67,7 @@ Cref_in   ref_in    0 {4f*wire_scale}
 Xrefbuf   vdd_late 0 ref_in ref ref_n refbuf
 Xrefcopy  vdd_late 0 ref ref_n ref_copy outbuf
 Xrefdiv2  vdd_late 0 ref_copy rst_n ref2 ref2_n refdiv2
-Xinjgen   vdd_late 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
+Xinjgen   vdd_late 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b inj_clk injgen
 Cref      ref       0 {1f*wire_scale}
 Cref_n    ref_n     0 {1f*wire_scale}
 Cref_copy ref_copy  0 {1f*wire_scale}
@@ -99,6 +99,8 @@ Nswitch_b3 ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
 Nswitch_b4 ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
 Cinj_a    inj_a     0 {1f*wire_scale}
 Cinj_b    inj_b     0 {1f*wire_scale}
+Nclk_pin  0 inj_clk 0 0 nmos_lvt l=20n nfin=9
+Cinj_clk  inj_clk   0 {1f*wire_scale}
 
 .ic v(xring.p1)=0.6 v(xring.n1)=0.1 v(xring.p2)=0.6 v(xring.n2)=0.1
 .ic v(xring.p3)=0.1 v(xring.n3)=0.6 v(xring.p4)=0.1 v(xring.n4)=0.6

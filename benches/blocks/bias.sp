@@ -51,10 +51,11 @@ Ntail4     tail_node vtail tail_node 0 nmos_lvt l=40n nfin=72   $ cell 4 tail, a
 * Preset path into the loop filter
 Npre_n  vmid vdd vctrl 0   nmos_lvt l=20n nfin=16
 Npre_p  vmid 0   vctrl vdd pmos_lvt l=20n nfin=16
-Xlf     vctrl 0 loopfilter
+Xlf     vctrl vzero 0 loopfilter
 Cw_vctrl vctrl 0 {1f*wire_scale}
+Cw_vzero vzero 0 {1f*wire_scale}
 
-.ic v(vctrl)=0 v(xlf.zero)=0
+.ic v(vctrl)=0 v(vzero)=0
 
 .control
 tran 0.1n 4700n uic
@@ -76,7 +77,7 @@ print ibias_cp_ua ibias_ring_ua vmid_v vmid_error_mv power_uw
 let cp_error    = abs(i(Vm_cp) / ibias_cp_ua * 1e6 - 1)
 let ring_error  = abs(i(Vm_ring) / ibias_ring_ua * 1e6 - 1)
 let vctrl_error = abs(v(vctrl) - vmid_v)
-let zero_error  = abs(v(xlf.zero) - vmid_v)
+let zero_error  = abs(v(vzero) - vmid_v)
 meas tran startup_ns      when cp_error=0.01    fall=last
 meas tran startup_ring_ns when ring_error=0.01  fall=last from=20n to=3990n
 meas tran vctrl_settle_ns when vctrl_error=0.005 fall=last from=20n to=4490n

@@ -1,4 +1,4 @@
-* cells: refbuf refdiv2 outbuf injgen BUFx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L
+* cells: refbuf refdiv2 outbuf injgen sampler BUFx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * injgen.sp    pulse width, centre and steering with the reference path
 * ----------------------------------------------------------------------------
@@ -52,7 +52,7 @@ Xrefcopy  vdd 0 ref ref_n ref_copy                                outbuf
 Xrefdiv2  vdd 0 ref_copy rst_n ref2 ref2_n                        refdiv2
 Cref_n    ref_n    0 {1f*wire_scale}
 Cref_copy ref_copy 0 {1f*wire_scale}
-Xinjgen   vdd_inj 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
+Xinjgen   vdd_inj 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b inj_clk injgen
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -60,7 +60,8 @@ Xinjgen   vdd_inj 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen
 * ref2 goes to the PFD, injgen and the logic, so it carries two flop clock
 * pins and three wires. ref2_n carries an inverter and one wire as a stand-in.
 * Each output drives the first ring cell's four 1-fin injection switches,
-* with their drains on a source at the ring's mid level.
+* with their drains on a source at the ring's mid level, and inj_clk the
+* sampler's clock pin, its inputs on the same source.
 
 Xpfd_load    0 vdd_bench ref2   vdd_bench pfd_qn    DFFHQNx1_ASAP7_75t_L
 Xlogic_load  0 vdd_bench ref2   vdd_bench logic_qn  DFFHQNx1_ASAP7_75t_L
@@ -74,6 +75,7 @@ Nswitch_b1  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
 Nswitch_b2  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
 Nswitch_b3  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
 Nswitch_b4  ring_mid inj_b 0 0 nmos_lvt l=20n nfin=1
+Xsampler    vdd_bench 0 ring_mid ring_mid inj_clk early early_n sampler
 
 Cref_in     ref_in    0 {4f*wire_scale}
 Cref        ref       0 {2f*wire_scale}
@@ -81,6 +83,9 @@ Cref2       ref2      0 {3f*wire_scale}
 Cref2_n     ref2_n    0 {1f*wire_scale}
 Cinj_a      inj_a     0 {1f*wire_scale}
 Cinj_b      inj_b     0 {1f*wire_scale}
+Cinj_clk    inj_clk   0 {1f*wire_scale}
+Cearly      early     0 {1f*wire_scale}
+Cearly_n    early_n   0 {1f*wire_scale}
 Crst_n      rst_n     0 {1f*wire_scale}
 Cpw0        pw0       0 {1f*wire_scale}
 Cpw1        pw1       0 {1f*wire_scale}

@@ -36,7 +36,7 @@ def between_corners(context, vdd=None, folder=None, **params):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gumlock.bench")
     parser.add_argument("bench", choices=["ring_band", "ring_band_mismatch", "bias_mismatch", "injection", "loop",
-                                          "model", "pins"])
+                                          "model", "pins", "sampler"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--every-band", action="store_true", help="ring_band: all sixteen bands")
@@ -59,6 +59,8 @@ def main(argv=None):
         from .pins import main as bench
     elif args.bench == "model":
         from .model import main as bench
+    elif args.bench == "sampler":
+        from .sampler import main as bench
     else:
         from .loop import main as bench
     options = {"every_band": True} if args.every_band else {}

@@ -13,7 +13,7 @@ from pathlib import Path
 from .. import measure, spice
 
 CELLS = ["refbuf", "refdiv2", "injgen", "ringcell", "bandcap", "replica", "outbuf", "outdummy",
-         "divider", "pfd", "chargepump", "loopfilter", "bias"]
+         "divider", "pfd", "chargepump", "loopfilter", "bias", "sampler", "bbpump"]
 BENCH_KIT_CELLS = ["BUFx4_ASAP7_75t_L", "DFFHQNx2_ASAP7_75t_L"]
 
 F_REF = 625e6

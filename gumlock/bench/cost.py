@@ -24,7 +24,7 @@ GROUPS = {
         "Xrefbuf":  [],
         "Xrefcopy": [],
         "Xrefdiv2": ["Vhold_ref2 ref2 vss 0", "Vhold_ref2_n ref2_n vss {vdd}"],
-        "Xinjgen":  ["Vhold_inj_a inj_a vss 0", "Vhold_inj_b inj_b vss 0"],
+        "Xinjgen":  ["Vhold_inj_a inj_a vss 0", "Vhold_inj_b inj_b vss 0", "Vhold_inj_clk inj_clk vss 0"],
     },
     "divider": {
         "Xdivider": ["Vhold_fdiv fdiv vss 0"],

@@ -69,6 +69,7 @@ class Held:
     failure: str = ""       # why the held fit did not stand, if it did not
     starts: list = field(default_factory=list)   # first arrival of each held run from the null, cycles
     sweep_vctrl: float = None
+    sweep_folder: object = None     # the sweep's run, whose waves give the pulses' advances
 
     @property
     def source(self):
@@ -86,7 +87,8 @@ class Held:
         t_align = fits.alignment(self.ref2_delay, self.fdiv_delay, self.sweep.centre, null, 1 / target)
         return Held(self.ratio_m, self.band, self.code, None, self.sweep, np.asarray(coefficients), null,
                     correction.slope, self.sweep_vctrl, self.sweep.free_period, self.sweep.centre, self.sweep.width,
-                    self.ref2_delay, self.fdiv_delay, t_align, self.sweep.side_errors, failure, [], self.sweep_vctrl)
+                    self.ref2_delay, self.fdiv_delay, t_align, self.sweep.side_errors, failure, [], self.sweep_vctrl,
+                    self.sweep_folder)
 
 
 def ring_phase(free, instant):
@@ -148,17 +150,19 @@ def fine_delay(free, aim, centre):
     return ((aim - now) % 1.0) * free.period
 
 
-def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider):
+def held_run(ctx, band, code, ratio_m, free, aim, centre, name, divider, pulses=PULSES, settle=True):
     """One run at the free run's vctrl, its first pulse aimed at a phase; its
-    curve, its settled figures and its folder."""
+    curve, its settled figures (None without settle) and its folder."""
     steer = 1 if fits.STEERING[ratio_m] == "alternate" else 0
     target = common.RATIOS[ratio_m] * common.F_REF
     delay = BASE_DELAY + fine_delay(free, aim, centre)
-    body = common.from_state(ctx, name, injection.deck(band, free.vctrl, code, steer, PULSES, ratio_m, divider, START,
+    body = common.from_state(ctx, name, injection.deck(band, free.vctrl, code, steer, pulses, ratio_m, divider, START,
                                                        delay, step=STEP),
                              injection.LEFT_OUT, injection.KICK, free.state)
     folder, _ = common.run_transient(ctx, name, body)
     found, _ = injection.curve(folder, code, steer, ctx.corner.vdd, 1 / target, start=START)
+    if not settle:
+        return found, None, folder
     try:
         run = lockfit.settle(lockfit.detuning(free.period, common.RATIOS[ratio_m]), found.arrival, found.correction)
     except lockfit.LockFitError as error:
@@ -188,7 +192,7 @@ def sweep(ctx, band, code, ratio_m, curve):
     fdiv = measure.crossings(time, wave["v(fdiv)"], 0.5 * vdd, "rise")
     ref2_delay = float(np.median(fits.delays(time, ref2, ref)))
     fdiv_delay = fits.fdiv_delay(edges["rise"], edges["fall"], clocks, fdiv, 1 / target)
-    return found, vctrl, ref2_delay, fdiv_delay
+    return found, vctrl, ref2_delay, fdiv_delay, folder
 
 
 def held_runs(ctx, band, code, ratio_m, curve, null_guess, centre):
@@ -240,9 +244,10 @@ def measure_ratio(ctx, band, code, ratio_m, curve, hold=True):
     Without hold the sweep's fit is taken, and no held run is made."""
     target = common.RATIOS[ratio_m] * common.F_REF
     label = f"pw{code}_m{ratio_m}"
-    swept, swept_vctrl, ref2_delay, fdiv_delay = sweep(ctx, band, code, ratio_m, curve)
+    swept, swept_vctrl, ref2_delay, fdiv_delay, folder = sweep(ctx, band, code, ratio_m, curve)
     placeholder = Held(ratio_m, band, code, None, swept, np.zeros(5), 0.0, 0.0, swept_vctrl, swept.free_period,
-                       swept.centre, swept.width, ref2_delay, fdiv_delay, 0.0, swept.side_errors, "", [], swept_vctrl)
+                       swept.centre, swept.width, ref2_delay, fdiv_delay, 0.0, swept.side_errors, "", [], swept_vctrl,
+                       folder)
     if not hold:
         return placeholder.swept("no held runs made")
     aim = placeholder.swept("").null
@@ -265,4 +270,4 @@ def measure_ratio(ctx, band, code, ratio_m, curve, hold=True):
     return Held(ratio_m, band, code, fit, swept, np.asarray(fit.coefficients(), dtype=float), fit.null, fit.slope,
                 free.vctrl, free.period, centre, float(np.median([found.width for found in curves])), ref2_delay,
                 fdiv_delay, t_align, swept.side_errors + sum(found.side_errors for found in curves), "", starts,
-                swept_vctrl)
+                swept_vctrl, folder)

@@ -93,10 +93,13 @@ def stable_null(function, points):
 # ----------------------------------------------------------------------------
 
 def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False, start=START, ref_delay=0.0,
-         inject=True, step="3p"):
+         inject=True, step="3p", switches=True, sampler_clock=True):
     """The injection path on the ring. With divider, the divider takes the
     ring's divider clock in place of its pin load, so fdiv can be timed.
-    Without inject, inj_en stays low and the ring runs free."""
+    Without inject, inj_en stays low and the ring runs free. Without
+    switches the ring's switch gates are held off and injgen drives gates
+    of the same size beside it, and without sampler_clock the sampler's
+    clock is held low and inj_clk drives gates of its clock pin's fins."""
     stop = start + (pulses + 0.6) / common.F_REF
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}"]
     body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
@@ -119,22 +122,28 @@ def deck(band, vctrl, code, steer_alt, pulses=PULSES, ratio_m=15, divider=False,
     body.append("Xrefbuf vdd 0 ref_in ref ref_n refbuf")
     body.append("Xrefcopy vdd 0 ref ref_n ref_copy outbuf")
     body.append("Xrefdiv2 vdd 0 ref_copy rst_n ref2 ref2_n refdiv2")
-    body.append("Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen")
-    body.append("Xring vdd 0 vctrl ibias_ring inj_a inj_b b3 b2 b1 b0 clk_ser clk_div tail_bypass ring")
+    body.append("Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b inj_clk injgen")
+    gates = "inj_a inj_b" if switches else "0 0"
+    clock = "inj_clk" if sampler_clock else "0"
+    body.append(f"Xring vdd 0 vctrl ibias_ring {gates} b3 b2 b1 b0 clk_ser clk_div tail_bypass {clock} early early_n ring")
+    if not switches:
+        body += [f"Nswitches_{side} 0 inj_{side} 0 0 nmos_lvt l=20n nfin=8" for side in "ab"]
+    if not sampler_clock:
+        body.append("Nsampler_clock 0 inj_clk 0 0 nmos_lvt l=20n nfin=9")
     if divider:
         body.append("Xdivider vdd 0 clk_div rst_n m1 m0 fdiv divider")
         body.append("Cfdiv_pins fdiv 0 1f")
         body.append("Cfdiv fdiv 0 {1f*wire_scale}")
     # PFD and logic clock pins on ref2, as capacitance
     body.append("Cref2_pins ref2 0 1f")
-    for net in ("ref", "ref_n", "ref_copy", "ref2", "ref2_n", "inj_a", "inj_b"):
+    for net in ("ref", "ref_n", "ref_copy", "ref2", "ref2_n", "inj_a", "inj_b", "inj_clk", "early", "early_n"):
         body.append(f"C{net} {net} 0 {{1f*wire_scale}}")
     body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
     body.append(f"tran 2p {stop:g} 0 {step}")
-    waves = "v(xring.p3) v(xring.n3) v(ref) v(ref2) v(inj_a) v(inj_b)"
+    waves = "v(xring.p3) v(xring.n3) v(xring.p1) v(xring.n1) v(ref) v(ref2) v(inj_a) v(inj_b) v(inj_clk)"
     body.append(f"wrdata wave.txt {waves}" + (" v(clk_div) v(fdiv) v(clk_ser)" if divider else ""))
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
@@ -253,7 +262,7 @@ def curve(folder, code, steer_alt, vdd, period_guess, start=START, top="", fit=T
     return (found.fit() if fit else found), period
 
 
-LEFT_OUT = {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0"],
+LEFT_OUT = {"Xinjgen": ["Vhold_inj_a inj_a 0 0", "Vhold_inj_b inj_b 0 0", "Vhold_inj_clk inj_clk 0 0"],
             "Xdivider": ["Vhold_fdiv fdiv 0 0"]}
 
 

@@ -84,42 +84,54 @@ STEP = "4p"
 # ----------------------------------------------------------------------------
 
 def deck(band, code, vctrl, ref_delay, release, inj_enable, cp_enable, stop, closed, ratio_m=RATIO_M,
-         steer_alt=1, injection_only=False, step=STEP, ref_steps=()):
+         steer_alt=1, injection_only=False, step=STEP, ref_steps=(), handover=None, probes=()):
     """The whole top with its bench drivers. closed enables injection and
     the charge pump at their times, injection_only injection alone.
-    ref_steps holds (time, seconds) steps of the reference's phase."""
+    ref_steps holds (time, seconds) steps of the reference's phase. At
+    handover, a time, cp_en falls and bb_en rises, and probes are vectors
+    written besides the usual ones."""
     if ratio_m not in common.RATIOS:
         raise common.BenchError(f"divider ratio {ratio_m} outside 13 to 16")
     levels = dict(zip(("b3", "b2", "b1", "b0"), common.band_bits(band)))
     levels |= dict(zip(("pw2", "pw1", "pw0"), common.pw_bits(code)))
     levels |= {"m1": (ratio_m - 13) >> 1, "m0": (ratio_m - 13) & 1, "steer_alt": steer_alt, "preset": 0,
-               "bias_en": 1, "tail_bypass": 0}
+               "bias_en": 1, "tail_bypass": 0, "bb_en": 0}
     body = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     if ref_steps:
         body.append(common.reference_step_drive("ref_in", ref_delay, stop, ref_steps, supply="vbench"))
     else:
         body.append(common.reference_drive("ref_in", delay=f"{ref_delay:.6g}", supply="vbench"))
+    if handover is not None:
+        if not handover > cp_enable + 20e-12:
+            raise common.BenchError(f"hand-over at {handover:.6g} s, not after cp_en rises at {cp_enable:.6g} s")
+        del levels["bb_en"]
     body += [common.logic_level(name, value) for name, value in levels.items()]
     enabled = {"inj_en": closed or injection_only, "cp_en": closed and not injection_only}
     for name, enable in (("inj_en", inj_enable), ("cp_en", cp_enable)):
         level = "{vdd}" if enabled[name] else "0"
-        body.append(f"V{name} {name}_src 0 pwl(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {level})")
+        fall = f" {handover:.6g} {level} {handover + 20e-12:.6g} 0" if handover is not None and name == "cp_en" else ""
+        body.append(f"V{name} {name}_src 0 pwl(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {level}{fall})")
         body.append(f"R{name} {name}_src {name} 200")
+    if handover is not None:
+        body.append(f"Vbb_en bb_en_src 0 pwl(0 0 {handover:.6g} 0 {handover + 20e-12:.6g} {{vdd}})")
+        body.append("Rbb_en bb_en_src bb_en 200")
     body.append(f"Vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})")
     body.append("Rrst rst_src rst_n 200")
 
     body.append("Xtop vdd 0 ref_in clk_out ref2 fdiv b3 b2 b1 b0 m1 m0 pw2 pw1 pw0 "
-                "steer_alt inj_en cp_en preset rst_n bias_en tail_bypass gumlock")
+                "steer_alt inj_en cp_en preset rst_n bias_en tail_bypass bb_en early_a early_b gumlock")
     body.append(common.serializer_load("clk_out", supply="vbench"))
     body.append("Clogic_ref2 ref2 0 {1f*wire_scale}")
     body.append("Clogic_fdiv fdiv 0 {1f*wire_scale}")
+    body.append("Clogic_early_a early_a 0 {1f*wire_scale}")
+    body.append("Clogic_early_b early_b 0 {1f*wire_scale}")
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
     body.append(f"tran 2p {stop:.6g} 0 {step}")
     body.append("wrdata wave.txt v(xtop.xring.p3) v(xtop.xring.n3) v(xtop.clk_div) v(xtop.ref) "
                 "v(ref2) v(fdiv) v(xtop.inj_a) v(xtop.inj_b) v(xtop.vctrl) i(Vdd) v(clk_out) "
-                "v(xtop.xloopfilter.zero)")
+                "v(xtop.vzero)" + "".join(f" {probe}" for probe in probes))
     body.append("rusage time")
     body.append(f"echo {spice.DONE}")
     body.append(".endc")
@@ -151,8 +163,9 @@ _last_point = {}
 
 
 def run_top(ctx, name, vctrl, body):
-    left_out = LEFT_OUT | {"Xloopfilter": [f"Vhold_vctrl vctrl vss {vctrl:.6g}"]}
-    kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.xloopfilter.zero": vctrl}
+    left_out = LEFT_OUT | {"Xloopfilter": [f"Vhold_vctrl vctrl vss {vctrl:.6g}",
+                                              f"Vhold_vzero vzero vss {vctrl:.6g}"]}
+    kick = {"xtop.xring.p1": 0.6, "xtop.xring.n1": 0.1, "xtop.vzero": vctrl}
     guess = common.point_guess(_last_point) if _last_point else None
     found = {}
     deck = common.from_state(ctx, name, body, left_out, kick, last_guess=guess, found=found)
@@ -181,7 +194,7 @@ class Waves:
         self.pulses_a = [centre for centre, _ in pulses(self.time, wave["v(xtop.inj_a)"], vdd)]
         self.pulses_b = [centre for centre, _ in pulses(self.time, wave["v(xtop.inj_b)"], vdd)]
         self.vctrl = wave["v(xtop.vctrl)"]
-        self.zero = wave["v(xtop.xloopfilter.zero)"]
+        self.zero = wave["v(xtop.vzero)"]
         self.supply = wave["i(vdd)"]
         self.clk_out = wave["v(clk_out)"]
 
@@ -571,38 +584,64 @@ def step_slope(share, pulses=RECOVERY_PULSES):
     return 1 - (1 - share) ** (1 / pulses)
 
 
-def closed_slope_scale(shares, slopes):
+def closed_slope_scale(shares, slopes, advance=None):
     """The closed loop's slope, the lower of the steps' (step_slope), and
-    the share of the model's slope at its equilibrium that it is, at most 1.
-    slopes are the model's g' at the even and the odd instant, whose mean
-    effect over a step is 1 - sqrt((1 - g_even)(1 - g_odd)) a pulse."""
+    the share of the model's slope at its equilibrium that the slope taken
+    is, at most 1. The slope taken is the steps', or the slope that held
+    runs show at the monitor's advance where that is lower. slopes are the
+    model's g' at the even and the odd instant, whose mean effect over a
+    step is 1 - sqrt((1 - g_even)(1 - g_odd)) a pulse."""
     if len(shares) != 2:
         raise common.BenchError(f"{len(shares)} step shares, two expected")
     if len(slopes) != 2 or not all(isinstance(g, (int, float)) and math.isfinite(g) and 0 < g < 1 for g in slopes):
         raise common.BenchError(f"model slopes {slopes}")
+    if advance is not None and (isinstance(advance, bool) or not isinstance(advance, (int, float))
+                                or not 0 < advance < 1):
+        raise common.BenchError(f"slope at the advance {advance!r} outside 0 to 1")
     closed = min(step_slope(share) for share in shares)
+    taken = closed if advance is None else min(closed, advance)
     fitted = 1 - math.sqrt((1 - slopes[0]) * (1 - slopes[1]))
-    return closed, fitted, min(1.0, closed / fitted)
+    return closed, fitted, min(1.0, taken / fitted)
 
 
-def jitter_at_closed_slope(ctx, found, code, steps, fit):
+def jitter_at_closed_slope(ctx, found, code, steps, fit, advances=None):
     """jitter_5g and jitter_4g69 of the model on the bench's fits of 8 and
     7.5, with the correction's slope taken down to what the reference steps
     show at 7.5 where they show less than the model's own slope there; at 8
-    by the same share. steps holds the transistors' and the model's
+    by the same share. advances maps 15 and 16 to the slope that held runs
+    show at the monitor's advance, which takes each ratio's slope lower
+    still where it is lower. steps holds the transistors' and the model's
     step_recovery of both steps."""
     from .model import noise_estimates
     recovery, modelled = steps
-    closed, fitted, scale = closed_slope_scale([each.share for each in recovery], model.linearise(fit).slopes)
+    shares = [each.share for each in recovery]
+    closed, fitted, scale = closed_slope_scale(shares, model.linearise(fit).slopes)
     own = min(step_slope(each.share) for each in modelled)
     common.note(f"slope the reference steps show {closed:.4f} a pulse against the model's {fitted:.4f} at its "
                 f"equilibrium ({own:.4f} from the model's own steps); slope scale {scale:.3f}")
+    scales = {15: scale, 16: scale}
+    if advances is not None:
+        if set(advances) != {15, 16}:
+            raise common.BenchError(f"slopes at the advance at ratios {sorted(advances)}, 7.5 and 8 needed")
+        scales[15] = closed_slope_scale(shares, model.linearise(fit).slopes, advances[15])[2]
+        # 8 takes the steps' share of 7.5, or its own advance's where lower
+        even, odd = model.linearise(found.fitted[16]).slopes
+        eight = 1 - math.sqrt((1 - even) * (1 - odd))
+        if not (0 < advances[16] < 1 and 0 < eight < 1):
+            raise common.BenchError(f"ratio 8: slope at the advance {advances[16]!r}, model's {eight:.4g}")
+        scales[16] = min(scale, advances[16] / eight)
+        for ratio_m in (15, 16):
+            common.note(f"ratio {ratio_m / 2:g}: slope at the advance {advances[ratio_m]:.4f}, slope scale "
+                        f"{scales[ratio_m]:.3f}")
     estimates = noise_estimates(ctx, found.fitted, code)
     # both steps recovered at least in full: no upper bound, the model's slope stands
     figures = {"closed_slope": closed} if math.isfinite(closed) else {}
     figures["closed_slope_scale"] = scale
+    if advances is not None:
+        figures["closed_slope_scale_7p5"] = scales[15]
+        figures["closed_slope_scale_8"] = scales[16]
     for ratio_m, name in ((16, "5g"), (15, "4g69")):
-        budget = model.budget(found.fitted[ratio_m], estimates[ratio_m], slope_scale=scale)
+        budget = model.budget(found.fitted[ratio_m], estimates[ratio_m], slope_scale=scales[ratio_m])
         common.note(f"jitter at {found.fitted[ratio_m].f_o / 1e9:.4f} GHz at the closed loop's slope: "
                     + ", ".join(f"{source} {value * 1e12:.3f} ps" for source, value in budget.items()))
         figures[f"jitter_{name}_closed_ps"] = budget["total"] * 1e12
@@ -777,9 +816,10 @@ def main(corner_name, temp):
 
     # The bench's own runs of the blocks (design review DR-31): the band the
     # search keeps, the code the code rule keeps at 7.5 and 8, and their
-    # fits, 8 for the jitter at 5.0 GHz
+    # fits, 8 for the jitter at 5.0 GHz, with held runs at the monitor's
+    # advance at both for the jitter rows' slope (design review DR-34)
     from .model import characterise, product_choice
-    found = characterise(ctx, ratios=(RATIO_M, 16))
+    found = characterise(ctx, ratios=(RATIO_M, 16), advance_ratios=(RATIO_M, 16), pump=False)
     band, code = product_choice(found, RATIO_M)
     # The preset, the lock test's span, the PFD error's tolerance and the
     # slope all take the fit that the model locks on: the sweep's where the
@@ -806,7 +846,8 @@ def main(corner_name, temp):
     if steps is None:
         common.note("no jitter at the closed loop's slope, since the steps gave no trustworthy share")
     else:
-        for name, value in jitter_at_closed_slope(ctx, found, code, steps, fit).items():
+        slopes = {ratio_m: found.advances[ratio_m].slope for ratio_m in (RATIO_M, 16)}
+        for name, value in jitter_at_closed_slope(ctx, found, code, steps, fit, slopes).items():
             common.figure(name, value)
     # The seeds' pulses land where the loop locked. Their side fit and the
     # spur sums take one slope, the fit's g'(0): a seed's move of the

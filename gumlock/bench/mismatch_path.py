@@ -247,7 +247,7 @@ RING_WINDOW = (1.4e-9, 3.0e-9)
 
 def ring_deck(band, vctrl):
     return "\n".join(["Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.6f}", common.ring_fixture(band),
-                      "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring",
+                      "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass 0 early early_n ring",
                       ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {RING_STOP:g} 0 {held.STEP}",
                       "wrdata wave.txt v(xring.p3) v(xring.n3) v(clk_ser)", f"echo {spice.DONE}",
                       ".endc"])

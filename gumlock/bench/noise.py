@@ -510,7 +510,7 @@ NO_GMIN = ".options gminsteps=0"
 
 def ring_deck(band, vctrl, kicks, stop, charge=KICK_CHARGE, node=KICKED):
     body = [NO_GMIN, "Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}", common.ring_fixture(band)]
-    body.append("Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring")
+    body.append("Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass 0 early early_n ring")
     body.append(f"Ikick 0 xring.{node} pwl({kick_wave(kicks, charge)})")
     vectors = [f"v(xring.{name})" for name in RING_NODES] + ["v(xring.vtail)"]
     vectors += [f"v(xring.xbufser.{name})" for name in OUTBUF_NODES] + ["v(clk_ser)"]
@@ -758,7 +758,7 @@ def vtail_deck(band, vctrl, vtail, frequency):
     settle, step, resume, stop = (periods / frequency for periods in VTAIL_PERIODS)
     low, high = vtail - VTAIL_STEP / 2, vtail + VTAIL_STEP / 2
     body = [NO_GMIN, "Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}", common.ring_fixture(band),
-            "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring",
+            "Xring vdd 0 vctrl ibias_ring 0 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass 0 early early_n ring",
             f"Vforce xring.vtail 0 pwl(0 {low:.6f} {step:.6g} {low:.6f} {step + 20e-12:.6g} {high:.6f})",
             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.6g} 0 3p",
             f"wrdata vtail.txt v(xring.{KICKED}) v(xring.n{KICKED[1]})", "rusage time", f"echo {spice.DONE}", ".endc"]
@@ -998,7 +998,8 @@ def injection_circuit(code, driven=True):
             "Vring ring_mid 0 {vdd/2}"]
     body += [common.logic_level(name, level) for name, level in levels.items()]
     body += ["Xrefbuf vdd 0 ref_in ref ref_n refbuf",
-             "Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b injgen"]
+             "Xinjgen vdd 0 ref ref2 steer_alt inj_en pw2 pw1 pw0 inj_a inj_b inj_clk injgen",
+             "Nsampler_clock 0 inj_clk 0 0 nmos_lvt l=20n nfin=9", "Cinj_clk inj_clk 0 {1f*wire_scale}"]
     # Frozen, ref_in and ref are held, so the driver and the outbuf copy on
     # ref and ref_n change nothing but the time each operating point takes.
     if driven:

@@ -22,7 +22,7 @@ CURVE_WINDOW = (1.5e-9, 3e-9)
 
 def deck(band, points, forced=False, stop=STOP):
     body = [".param vc=0.35", "Vdd vdd 0 {vdd}", "Vvctrl vctrl 0 {vc}", common.ring_fixture(band)]
-    body.append("Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring")
+    body.append("Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass 0 early early_n ring")
 
     # An operating point forced by .ic on the ring fails at ss -40 C, so a
     # point solves the ring's own operating point and starts it with one pulse
@@ -300,7 +300,7 @@ def staircase_deck(bands, vctrl, step=STEP, forced=False):
             raise common.BenchError(f"the ring fixture has no source for {name}")
     stop = STAIR_START + len(bands) * step
     body = ["Vdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.5f}", fixture,
-            "Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass ring",
+            "Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass 0 early early_n ring",
             "Vkick kick_src 0 pwl(0 0 20p 0 40p {vdd} 80p {vdd} 100p 0)", "Rkick kick_src kick 200"]
     if forced:
         body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")

@@ -100,3 +100,31 @@ def code_rule(codes, f_o, error=0.0, limit_dbc=SPUR_LIMIT_DBC):
         found = ", ".join(f"code {code} {spur:.1f} dBc" for code, spur in sorted(spurs.items()))
         raise ModelError(f"codes: none within {limit_dbc:g} dBc ({found})")
     return max(allowed)
+
+
+def code_rule_at_advance(codes, limit_dbc=SPUR_LIMIT_DBC):
+    """The largest pw code whose static correction at the monitor's advance
+    keeps the spur estimate at limit_dbc or lower.
+
+    codes maps each measured code to its static correction at the advance,
+    cycles a pulse from held runs there, or to one such correction a ratio,
+    of which the largest counts."""
+    if not isinstance(codes, dict) or not codes:
+        raise ModelError("codes: no measured code")
+    limit_dbc = _number(limit_dbc, "limit_dbc")
+    allowed, spurs = [], {}
+    for code, entry in codes.items():
+        code = _integer(code, "code")
+        if code not in CODES:
+            raise ModelError(f"code: {code} outside 0 to 7")
+        values = entry if isinstance(entry, (list, tuple)) else [entry]
+        if not values:
+            raise ModelError(f"codes[{code}]: no correction")
+        worst = max((abs(_number(value, f"codes[{code}] correction")) for value in values))
+        spurs[code] = _dbc(worst)
+        if spurs[code] <= limit_dbc:
+            allowed.append(code)
+    if not allowed:
+        found = ", ".join(f"code {code} {spur:.1f} dBc" for code, spur in sorted(spurs.items()))
+        raise ModelError(f"codes: none within {limit_dbc:g} dBc at the advance ({found})")
+    return max(allowed)

@@ -124,7 +124,13 @@ class Loop:
         self._preset = False
         self.cp_en = True
         self.inj_en = True
+        self.bb_en = False
         self.frequency_offset = 0.0
+
+        # Sampler decisions on their way to the bang-bang pump
+        self.early_a = self.early_b = False
+        self._decisions = []
+        self._steering = None
 
         self._noise = None
         if noise is not None:
@@ -224,6 +230,8 @@ class Loop:
             correction, null = self._sides[k % len(self._sides)]
             jitter = noise.injection() if noise else 0.0
             advance = correction(null + self._theta + self._f_o * jitter)
+            if fit.sampler_theta is not None:
+                self._sample(k, self._f_o * jitter)
         g = -advance
 
         reference_step = 0.0
@@ -266,6 +274,11 @@ class Loop:
 
         # The window's charge lands on C2 at the instant, after the step's frequency was taken
         v1, v2 = self._v1, self._v2 + charge / fit.c2
+        if self.bb_en:
+            if not fit.monitor:
+                raise ModelError("bb_en: the fit holds no sampler threshold or bang-bang current")
+            if self._steering is not None:
+                v1 += (fit.i_bb if self._steering else -fit.i_bb) * interval / fit.c1
         phi, gamma = self._phi, self._gamma
         n1, n2 = noise.filter_voltage() if noise else (0.0, 0.0)
         self._v1 = phi[0][0] * v1 + phi[0][1] * v2 + gamma[0] + n1
@@ -278,6 +291,26 @@ class Loop:
 
         self._theta = following
         self._k = k + 1
+
+    def _sample(self, k, jitter=0.0):
+        """The sampler's decision at instant k: early when the pulse lands ahead
+        of the threshold. The sampler's clock follows the switches, so the
+        pulse's timing jitter (cycles) moves its decision as it moves the
+        pulse. Side b reads the tap swapped, so the offset changes sign. The
+        sampler sees the phase within one ring cycle, whatever whole cycles
+        theta has slipped. The pump follows the decision bb_latency instants
+        later."""
+        fit = self.fit
+        sign = -1.0 if len(self._sides) == 2 and k % 2 else 1.0
+        distance = self._theta + jitter + sign * fit.sampler_offset * self._f_o - fit.sampler_theta
+        early = distance - round(distance) < 0
+        if k % 2:
+            self.early_b = early
+        else:
+            self.early_a = early
+        self._decisions.append(early)
+        if len(self._decisions) > fit.bb_latency:
+            self._steering = self._decisions.pop(0)
 
     def _pfd(self, close):
         """Tri-state PFD up to time close: seconds of up and down current."""

@@ -290,6 +290,10 @@ class Fit:
     vmid: float
     vdd: float
     f_ref: float = 625e6
+    sampler_theta: float = None     # ring cycles from the null where the sampler's decisions split
+    sampler_offset: float = 0.0     # s, time-referred, added on side a and taken off on side b
+    i_bb: float = None              # A, bang-bang pump into the zero node
+    bb_latency: int = 1             # instants from a decision to the pump it steers
 
     def __post_init__(self):
         self.validate()
@@ -353,7 +357,24 @@ class Fit:
         self.vmid = _number(self.vmid, "vmid")
         if not 0 < self.vmid < self.vdd:
             raise ModelError(f"vmid: {self.vmid} V outside 0 to vdd ({self.vdd} V)")
+
+        # Monitor
+        if self.sampler_theta is not None:
+            self.sampler_theta = _number(self.sampler_theta, "sampler_theta")
+            if not -0.5 < self.sampler_theta < 0.5:
+                raise ModelError(f"sampler_theta: {self.sampler_theta} cycles outside half a cycle of the null")
+        self.sampler_offset = _number(self.sampler_offset, "sampler_offset")
+        if self.i_bb is not None:
+            self.i_bb = _number(self.i_bb, "i_bb", positive=True)
+        self.bb_latency = _integer(self.bb_latency, "bb_latency")
+        if not 0 <= self.bb_latency <= 4:
+            raise ModelError(f"bb_latency: {self.bb_latency} instants outside 0 to 4")
         return self
+
+    @property
+    def monitor(self):
+        """True when the fit holds the sampler and the bang-bang pump."""
+        return self.sampler_theta is not None and self.i_bb is not None
 
     def to_dict(self):
         data = {item.name: getattr(self, item.name) for item in fields(self)}

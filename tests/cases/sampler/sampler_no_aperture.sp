@@ -1,0 +1,3 @@
+.subckt sampler vdd vss inp inn clk early early_n
+Mtail common clk vss vss nmos_lvt l=20n nfin=3
+.ends sampler

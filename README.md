@@ -6,18 +6,22 @@ This is a pre-layout design on predictive models. Every circuit is a hand-writte
 
 ## 1. Block diagram
 
-The reference path, the ring and the tracking loop are connected as shown below.
+The reference path, the ring, the tracking loop and the injection-phase-error monitor are connected as shown below.
 
 ```
  ref_in -> refbuf -> ref, ref_n -+---------------------> injgen -> inj_a, inj_b -> ring cell 1
-                                 |                         ^ steer_alt, pw[2:0], inj_en
-                                 +-> outbuf copy -> refdiv2 -> ref2 (312.5 MHz) -+-> pfd <- fdiv <- divider (M) <- outbuf <- ring cell 3
+                                 |                         | ^ steer_alt, pw[2:0], inj_en
+                                 |                         +-> inj_clk -> sampler on cell 1 -> early, early_n
+                                 |                                                               |
+                                 +-> outbuf copy -> refdiv2 -> ref2 (312.5 MHz) -+---------> bbpump -> vzero (in lock, bb_en)
+                                                                                 |                |   early_a, early_b -> logic
+                                                                                 +-> pfd <- fdiv <- divider (M) <- outbuf <- ring cell 3
                                                                                  |     |
-                                                                                 |     v up, dn
-                                                                                 |  chargepump -> loopfilter -> vctrl -> ring
+                                                                                 |     v up, dn (acquisition, cp_en)
+                                                                                 |  chargepump -> loopfilter (vctrl, vzero) -> vctrl -> ring
                                                                                  v
-                                                                       logic (rtl/) -> band[3:0], m[1:0], pw, steer_alt, enables
- ring (4 ringcell, 8 bandcap, replica, 2 outbuf, 2 outdummy) -> outbuf on cell 4 -> clk_out -> serializer clock pins
+                                                                       logic (rtl/) -> band[3:0], m[1:0], pw, steer_alt, enables, monitor mode
+ ring (4 ringcell, 8 bandcap, replica, 2 outbuf, sampler, outdummy) -> outbuf on cell 4 -> clk_out -> serializer clock pins
 ```
 
 Each block is listed below with its file and function.
@@ -26,16 +30,18 @@ Each block is listed below with its file and function.
 |------------|-------------------------|------------------------------------------------------------------|
 | refbuf     | blocks/refbuf.sp        | CMOS buffer that sharpens the incoming reference, with its complement for the outbuf copy |
 | refdiv2    | blocks/refdiv2.sp       | Static divide-by-2 of the reference behind copies of the divider's first stages and of the pulse centre's delay |
-| injgen     | blocks/injgen.sp        | Pulse centred on a fixed delay, width set by pw, side latched from ref2 on the falling reference edge by TSPC flops |
+| injgen     | blocks/injgen.sp        | Pulse centred on a fixed delay, width set by pw, side latched from ref2 on the falling reference edge by TSPC flops; inj_clk, a replica of the switch-gate drive, clocks the sampler |
 | ringcell   | blocks/ringcell.sp      | nMOS pair, pMOS latch load, vctrl control devices, injection switches |
 | bandcap    | blocks/bandcap.sp       | 4-bit switched capacitor on one cell output                      |
 | replica    | blocks/replica.sp       | Tail bias of the ring cells behind a 53 kHz filter, bypassed in the bias step |
 | outbuf     | blocks/outbuf.sp        | Differential-to-CMOS buffer (cells 3 and 4, and the copy in the reference path) |
-| outdummy   | blocks/outdummy.sp      | Input load of an outbuf on cells 1 and 2, so the Möbius loop stays symmetric |
+| outdummy   | blocks/outdummy.sp      | Input load of an outbuf on cell 2, so the Möbius loop stays symmetric |
+| sampler    | blocks/sampler.sp       | Clocked comparator behind the outbuf's input stage on cell 1, clocked by inj_clk, its decision held in a latch |
+| bbpump     | blocks/bbpump.sp        | Two resynchronising flops and a switched current pair into the filter's zero node; each side's last decision for the logic |
 | divider    | blocks/divider.sp       | TSPC divider by 13 to 16                                         |
 | pfd        | blocks/pfd.sp           | Tri-state PFD of resettable edge stages with a delay in its reset |
 | chargepump | blocks/chargepump.sp    | 14 uA current-steering pump with a servoed down current and a preset switch |
-| loopfilter | blocks/loopfilter.sp    | R1 3.2 kOhm, C1 60 pF, C2 4 pF                                   |
+| loopfilter | blocks/loopfilter.sp    | R1 3.2 kOhm, C1 60 pF, C2 4 pF, the zero node (R1 to C1) brought out as vzero |
 | bias       | blocks/bias.sp          | Bias currents and vmid                                           |
 
 `blocks/ring.sp` and `blocks/gumlock.sp` are the levels above. No kit cell is used inside a block. The divider taps cell 3, where the loop bench's timing plan at tt predicted a PFD error of 1.4 ps against 37.5 ps on cell 4 (standalone run on the blocks before the ref2 path's copies, schematic). refbuf has the port ref_n besides those of the architecture, for the outbuf copy that puts the divider's input stage into the ref2 path.
@@ -240,7 +246,7 @@ The other block figures are these.
 | pulse centre of pw codes 0 to 7 at ratio 7.5, tt / ss / ff | 59.0 to 60.5 / 86.6 to 90.0 / 41.1 to 42.1 ps after the reference edge, a spread of 1.44 / 3.46 / 0.99 ps | `make injection` at each corner, standalone runs on the working tree before commit 2f35659 | schematic |
 | swept null of pw codes 0 to 7, same runs        | 0.488 to 0.530 / 0.472 to 0.546 / 0.482 to 0.513 of a ring period, a spread of 8.9 / 15.8 / 6.6 ps; a swept null reads off the locked one (design review DR-23) | `make injection`, same runs | schematic |
 | serializer clock pin, rising edge, tt / ss / ff     | 0.490 / 0.465 / 0.530 fF (Liberty 0.490 / 0.460 / 0.537 fF) | `make pins`      | schematic |
-| logic after Yosys synthesis                         | 1500 generic cells, 290 flip-flops      | `make rtl` (standalone run)          | RTL       |
+| logic after Yosys synthesis                         | 1794 generic cells, 353 flip-flops      | `make rtl` (standalone run)          | RTL       |
 
 ### 2.6 Spurs, mismatch and duty cycle
 
@@ -357,7 +363,7 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 | loop       | its own measurement of the blocks at ratios 7.5 and 8 (as the model bench's, section 4.1), at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the model fitted from those runs from the same start and through the same steps, the noise estimates at 4.6875 and 5.0 GHz for the jitter at the slope that the steps show, then the injection-path mismatch run over ten seeds | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, closed_slope, closed_slope_scale, jitter_5g_closed_ps, jitter_4g69_closed_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
 | model      | its own measurement of every block that the loop model needs at the corner (staircase tuning curves, the sweep of the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump and PFD benches, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, bench_cpu_s, bench_wall_s |
 | bias_mismatch (standalone, `python3 -m gumlock.bench bias_mismatch`; signoff runs no bench that no row uses, and its vtail row comes with the repeated units) | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
-| logic      | the cocotb bench of the RTL around the model (ten cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
+| logic      | the cocotb bench of the RTL around the model (fourteen cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 | flow       | `flow/run.sh`, the kit's stock OpenROAD flow on `rtl/` through routing and the final stage in its own run folder, one thread, then OpenSTA on the routed netlist and its extracted parasitics once at the slow and once at the fast Liberty set, each with a 5 % derate, and the power at the typical set (section 4.8), no corners | period_ns, setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw, cell_count, bench_cpu_s, bench_wall_s |
 
 ### 4.1 Loop bench
@@ -415,7 +421,7 @@ The model bench fits the sampled loop model (`gumlock.model`, doc/model.rst) at 
 
 ### 4.3 Logic and its benches
 
-The logic (`rtl/`, doc/logic.rst) clocks from ref2. fdiv clocks only a Gray counter, sampled on the falling edge of ref2, and the watchdog. `make test` lints it with Verilator (`--lint-only -Wall`), reads it into Yosys with `read_slang` and synthesises it, and runs the Icarus reset test, which counts unknown output bits after reset from power-up, after a seeded run, and with the clocks stopped. The logic bench (`make logic`, doc/logic_bench.rst) runs ten self-checking cocotb cases around the model, with its fit typed in as the tt corner's rounded schematic figures (`tests/cases/logic_fit_tt.json`).
+The logic (`rtl/`, doc/logic.rst) clocks from ref2. fdiv clocks only a Gray counter, sampled on the falling edge of ref2, and the watchdog. `make test` lints it with Verilator (`--lint-only -Wall`), reads it into Yosys with `read_slang` and synthesises it, and runs the Icarus reset test, which counts unknown output bits after reset from power-up, after a seeded run, and with the clocks stopped. The logic bench (`make logic`, doc/logic_bench.rst) runs fourteen self-checking cocotb cases around the model, with its fit typed in as the tt corner's rounded schematic figures (`tests/cases/logic_fit_tt.json`).
 
 The registers are 8 bits wide, written on a rising ref2 edge with reg_write high and read combinationally on reg_rdata.
 
@@ -426,11 +432,15 @@ The registers are 8 bits wide, written on a rising ref2 edge with reg_write high
 |         |         | [4]   | 0     | hold_band: relock on the same band |
 |         |         | [5]   | 0     | Band override enable |
 |         |         | [6]   | 0     | Write 1 to restart from the bias step; reads 0 |
+|         |         | [7]   | 0     | Monitor mode: 0 hands the loop to the bang-bang pump at injection enable, 1 keeps the charge pump (PFD only) |
 | 1       | pw      | [2:0] | 2     | Pulse width code |
 | 2       | band    | [3:0] | 0     | Band override value |
 | 3       | status  | [0] lock, [1] ref_lost, [2] search_fail, [3] monitor_flag (sticky, write 1 to clear), [7:4] sequencer state | 0 | Read only except bit 3 |
 | 4       | result  | [3:0] | 0     | Band chosen by the search |
+|         |         | [4]   | 0     | monitor_stuck: the injection-phase-error monitor stayed one-sided for four windows (read only) |
 | 5       | monitor | [7:0] | 0     | Signed count error over the last four sub-windows, saturated; 0 outside lock |
+| 6       | side a  | [7:0] | 0     | Early decisions of side a in the last complete window of 256 pulses, saturated to 255 (read only) |
+| 7       | side b  | [7:0] | 0     | The same for side b (read only) |
 
 Auto steering is alternate at M = 13 and 15 and same at M = 14 and 16.
 
