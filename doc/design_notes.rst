@@ -687,6 +687,20 @@ and its fix. All runs named are schematic simulations.
     bench stopped at every corner; it reads it again where 6.5 and 7.5 are
     measured, and a test holds the bands that each bench reads.
 
+4.19 Mismatch staircases without an operating point
+    In the CI run of commit 778c910 seed 1 of the ring band mismatch bench
+    found no operating point for its ring at tt, from the ring's own start
+    or from the forced one (0.6 and 0.1 V on cell 1), at vctrl 0.55 V for
+    bands 2 and 3, which stopped the bench, and a run again with a KLU try
+    added stopped at seed 8. The failing decks converged with the sampler
+    replaced by an output dummy, or with only its evaluation stretch taken
+    out. The stretch is a loop of four inverters and a release device,
+    which also holds a point at mid-rail, and the seeds' draws moved the
+    solver there. A forced start now holds that loop where it idles with
+    its clock low (stretch_n high), and both failing decks then converged
+    (one-off runs of those decks). A stretch whose idle state is its only
+    DC point is not drawn yet.
+
 5. Bias and charge pump
 -----------------------
 
@@ -1424,3 +1438,124 @@ and its fix. All runs named are schematic simulations.
     two new decision inputs (early_a, early_b) shifted every later draw and
     changed the seeded run's stimulus. Each input now takes a stream of its
     own, so a new input leaves the others' stimulus as it was.
+
+14.4 Slope at the sampler's advance (design review DR-32, open)
+    The held runs at the advance give a slope of 0.101 / 0.097 / 0.094 at
+    tt / ss / ff, lowest over the ratios, against the architecture's 0.2
+    (model bench, standalone runs on the working tree of 2026-12-23, model
+    on schematic held runs). The sampler decides within 1.5 ps of the
+    switches' turn-on, which is the foot of the correction's rise. Three
+    attempts are recorded. The model first took the harmonic fit's value
+    at the threshold, and the slope read 0.087 at tt. It then took the
+    held runs' own value and slope there, with the code rule at the
+    advance started from the top code, and read 0.101. Held runs walked
+    past the threshold then showed where the slope reaches 0.2: at an
+    advance of about 6 ps at tt (7.5, code 7, -43.8 dBc) and 5.5 ps at ff
+    (7.5, code 3, -43.9 dBc), but at no advance up to 19 ps at ss within
+    -40 dBc at code 3 (one-off runs, schematic). A later sampler instant
+    at tt and ff, and a higher code at ss, wait for the closed transistor
+    loop in the monitor's mode, which shows the slope where the loop
+    really locks.
+
+14.5 Dither of the bang-bang pump (open)
+    The model's dither is 2.69 / 1.99 / 3.61 ps peak to peak at tt / ss /
+    ff against 0.7 ps (same runs). A decision moves the zero node by
+    0.43 fC / 60 pF, and with a slope of 0.1 the injection holds the phase
+    at twice the detuning that a slope of 0.2 would. At a slope of 0.2 the
+    model gives 1.03 ps at 0.267 uA and 0.55 ps at 0.15 uA, with pull-ins
+    of 0.72 and 1.29 us, so the pump current is left at 0.27 uA until the
+    slope is settled.
+
+14.6 Harmonic fit at the sampler's threshold
+    The model first ran the monitor on the harmonic fit's value and slope
+    at the threshold. The fit bridges the flat part, so it gave 0.0068 of
+    a cycle where the held runs read 0.0017 (tt, ratio 8), and at ff (7.5)
+    a negative slope. The model now takes the value and slope at the
+    threshold from the held runs there.
+
+14.7 Held runs at the advance that stopped short
+    At ff the pulses of the held runs at 7.5 and 8 walked too slowly and
+    stopped 1.5 and 4.1 ps short of the aperture. A run that stops short
+    is made again at twice the detuning.
+
+14.8 Block bench readers with a default
+    The model bench's readers of the sampler's aperture and the bang-bang
+    current fell back to design values when their block bench was missing,
+    and the pump bench's level loop had changed its form, so the cut to one
+    level silently ran all three. Both readers now fail on a missing bench,
+    a failure it prints or a loop line they do not know.
+
+14.9 Sampler test ramp at half the tap's slew
+    The sampler bench's differential ramp reached its swing in swing / slew
+    instead of swing / (2 slew), so it crossed at half the tap's slew and
+    doubled every time-referred offset. The formula is mended, and a
+    known-answer test checks the ramp's points.
+
+14.10 Sampler bench over its CPU
+    The first complete run at tt took 192 s of CPU. The kit buffer that
+    drove the reference carried its extracted network, which made each
+    aperture run three times slower, and every run solved an operating
+    point by source stepping. A four-fin inverter now drives the
+    reference in those decks and one operating point serves every run,
+    about 110 s a corner.
+
+14.11 Sampler searches that reported their window's edge
+    The aperture search's first step landed 9 to 15 ps late, since the
+    source resistance delays the crossing at the pins, and a decision
+    beyond the bracket marked that end as checked, so a one-sided search
+    could return its window's edge. The pins' lag is now measured first,
+    a search that never brackets fails, and a bracket may open beyond its
+    first window. The threshold moves by a few hundredths of a ps from run
+    to run with the kickback, so contradictions of 0.1 ps or less are read
+    as the threshold's position.
+
+14.12 Kickback's peak missed
+    Five pulses at the reference period landed at phases too far apart,
+    and the kickback read 0.000071 of a cycle against 0.000142 near phase
+    0.06. Ten pulses at twice the reference rate now land about 0.045 of a
+    cycle apart, and the count of fired pulses is checked.
+
+14.13 Slow decision at ss with the input at the threshold
+    At ss, 125 ps after the clock edge, the hold latch's output stood at
+    0.40 V of 0.665 V with the input at the threshold. The bench reads the
+    decision 212 ps after the edge, and the bang-bang pump's two
+    resynchronising flops take it 700 ps after.
+
+14.14 Planted clock delay that stopped the sampler bench
+    With the planted two-inverter delay in the sampler's clock, the search
+    of eleven samplers ran out of steps and the bench stopped, which the
+    faults check does not count as a catch. The nominal sampler is now
+    searched alone over a wide window and the seeds about it.
+
+14.15 Bang-bang pump bench without an operating point at ff
+    The kit buffer on ref_in together with the outbuf copy, with the node
+    shunts lifted, gave a NaN operating point at ff, -40 C, under every
+    gmin, source stepping and shunt setting tried. A 200 Ohm source now
+    drives ref_in, and the point converges at every corner with the
+    default tolerances.
+
+14.16 Charge lost at a pump switch (open)
+    Each side's idle current flows into a diode that holds its drain at
+    0.25 V (up) or 0.45 V (down) at tt. Switching toward a zero node far
+    from that level loses up to 0.14 fC, a third of a decision, at the
+    ends of vzero's range, and about 0.05 fC at mid-range (block bench,
+    standalone runs, schematic). It shifts the balance of early and late
+    decisions near the range's ends. An idle drain that follows vzero
+    would remove it and is not built.
+
+14.17 Hand-over run off the transistors' equilibrium (open)
+    The hand-over run places its first pulse at the model's PFD
+    equilibrium and hands over after 8 pulses in PFD mode. The transistor
+    phase drifts over those pulses by 598, 184 and 2218 ps/us at tt, ss
+    and ff, so it meets the monitor 7.6, 4.3 and 23.4 ps from the model's
+    start, and the phase's rate over the first 100 ns agrees within 20 %
+    at tt only, while the zero node's slew agrees within 6 % at every
+    corner (``make handover``, standalone runs, schematic). A longer PFD
+    prefix, or the loop bench's settled state as the start, is not yet
+    tried.
+
+14.18 Timing plan at ss without a 40 ps release
+    The hand-over run's timing plan at ss found no reset release with 40
+    or 30 ps of clearance (fdiv landed 189 ps from ref2) and took its 20 ps
+    fallback, which gave a plan, but the expected PFD error of that plan
+    was not written to the log.

@@ -13,7 +13,8 @@ working concrete cases at the worst corner. A second reading of the plan and
 the specification added three cases (DR-13 to DR-15), and a review of the
 landed netlists and benches four more (DR-16 to DR-19), and a review of the
 loop at every corner seven more (DR-20 to DR-26), and a review of the
-spurs, mismatch and wire loads five more (DR-27 to DR-31). Each finding is listed
+spurs, mismatch and wire loads five more (DR-27 to DR-31), and a review of
+the injection's locked phase four more (DR-32 to DR-35). Each finding is listed
 below with the test or run that covers it. A test named here that does not
 exist yet is held open in ``signoff/pending`` under the name given.
 
@@ -385,3 +386,62 @@ exist yet is held open in ``signoff/pending`` under the name given.
        characterisation in its own folder, a run's files in its folder);
        ``tests/test_units.py`` (units merged against apart on the kit's
        models); CI's CPU table by bench and corner in the README.
+   * - DR-32
+     - No delay in the ref2 path can hold the locked phase on the
+       correction's slope. The window with a slope of 0.15 or more is about
+       ±4 ps, the offset needed differs by 17 ps across the corners, and a
+       delay trim dithers the phase by its own step.
+     - critical
+     - The injection-phase-error monitor closes the tracking loop on where
+       the pulse lands once injection is on. A sampler on ring cell 1
+       decides at every pulse, a bang-bang pump of about 0.27 uA moves the
+       filter's zero node, and the logic hands the loop from the PFD to the
+       pump at injection enable and back on loss of lock.
+     - The sampler bench's rows at tt, ss and ff and the planted sampler
+       clock delay (``sampler_clock_late``) in CI; the model bench's
+       ``monitor_pull_in``, ``monitor_dither``, ``slope_advance`` and
+       ``spur_advance`` at every corner and ratio in CI; the logic bench's
+       cases monitor_hand_over, monitor_relock, monitor_cannot_settle and
+       monitor_side_counts. Open (``signoff/pending``): slope_advance and
+       monitor_dither miss, and the closed transistor loop in the monitor's
+       mode with its reference steps is not built (monitor_closed_loop).
+   * - DR-33
+     - A sampler clocked from the pulse's leading edge moves with the pw
+       code and the corner, its offset changes sign from side to side, its
+       kickback is a static correction at f_ref, and its decision can be
+       metastable at the loop's equilibrium.
+     - major
+     - The sampler is clocked by inj_clk, injgen's replica of the
+       switch-gate drive, behind a preamp of the outbuf's repeated input
+       units, and every cell output carries the same input load. The
+       logic counts each side's decisions apart, and two resynchronising
+       flops in the bang-bang pump take each decision before it steers the
+       pump or reaches the logic.
+     - The sampler bench (``python3 -m gumlock.bench sampler``) at tt, ss
+       and ff in CI: offset_sigma_ps over ten seeds, aperture_error_ps over
+       pw codes 0 to 7, kickback_cycles on the injection deck with the
+       switches held off; ``tests/test_sampler.py``. Open: the crossings of
+       the sampler and bang-bang pump benches (crossings_monitor).
+   * - DR-34
+     - The jitter rows took the slope of the fitted correction at the
+       model's own equilibrium, which the closed loop's reference steps do
+       not show.
+     - major
+     - The jitter rows take the lowest of the model's slope, the slope at
+       the sampler's advance from the loop bench's own held runs there,
+       and the slope that the loop bench's reference steps show.
+     - ``tests/test_loop_slope.py`` (both orders of the lower slope); the
+       loop bench's ``jitter_5g_closed_ps`` and ``jitter_4g69_closed_ps``
+       in CI. Open: the difference of the model's and the transistors'
+       locked phases in ps (locked_phase_difference).
+   * - DR-35
+     - The lock check cannot fail at ff, and the closed run's lock and spur
+       figures follow its preset.
+     - major
+     - In the monitor's mode the closed run starts from the model's
+       equilibrium at the advance and is judged on exact counts, the phase
+       drift, each side's share of early decisions and the zero node's
+       drift.
+     - Open (monitor_closed_loop, preset_independence): the closed
+       transistor loop in the monitor's mode and the ff runs with the
+       preset moved by ±0.002 of a cycle a pulse are not built.

@@ -253,3 +253,14 @@ def test_free_cpu_reads_the_first_free_run():
 def test_free_cpu_without_a_completed_run_fails(folder):
     with pytest.raises(common.BenchError):
         handover.free_cpu(CASES / folder, "tt")
+
+
+def test_table_marks_a_crossing_too_late_for_the_lock_figures(tmp_path):
+    late = json.loads((CASES / "result_tt.json").read_text())
+    late["figures"] |= {"run_ns": 493.6, "crossing_ns": 484.9}
+    (tmp_path / "ff").mkdir()
+    (tmp_path / "ff" / handover.RESULT).write_text(json.dumps(late))
+    path = tmp_path / "handover.csv"
+    handover.write_table(path, tmp_path, corners=("ff",))
+    row, = csv.DictReader(path.read_text().splitlines()[1:])
+    assert "crossed the threshold 9 ns before the run's end" in row["reason"]

@@ -226,6 +226,7 @@ def test_round_falls_back_to_forced_start(monkeypatch, tmp_path):
             assert ".ic v(xring.p1)" not in body
             raise spice.SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
         assert name != "round1_550mv_forced" or ".ic v(xring.p1)=0.6" in body
+        assert name != "round1_550mv_forced" or "v(xring.xsampler.stretch_n)={vdd}" in body
         return plain(ctx, name, body, seconds_cap)
 
     monkeypatch.setattr(spice, "run", fake_run)

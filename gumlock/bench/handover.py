@@ -440,6 +440,12 @@ def main(corner_name, temp=None, out=None, run_ns=None, again=False):
     command = f"python3 -m gumlock.bench.handover --corner {corner_name}"
     result = {"corner": corner_name, "tree": tree(), "run": shown(ctx.folder), "command": command,
               "status": "failed", "reason": "", "figures": {}}
+    # measured again, the run keeps the tree it was simulated on
+    if again:
+        try:
+            result["tree"] = json.loads((ctx.folder / RESULT).read_text())["tree"]
+        except (OSError, ValueError, KeyError, TypeError):
+            result["tree"] = "not recorded"
     from .. import logic_bench
     try:
         if not again:
@@ -512,6 +518,9 @@ def row(result):
     reason = without_root(result["reason"])
     if result["status"] == "ran" and "crossing_ns" not in figures:
         reason = f"no decision crossed the threshold in the {figures['run_ns']:.0f} ns after the hand-over"
+    elif result["status"] == "ran" and figures["run_ns"] - figures["crossing_ns"] < LAST_PULSES * T_REF * 1e9:
+        reason = (f"the decisions crossed the threshold {figures['run_ns'] - figures['crossing_ns']:.0f} ns before "
+                  "the run's end, so its end phase and early shares are not those of a settled lock")
     cells = [result["corner"], result["status"]]
     cells += [f"{figures[key]:.6g}" if key in figures else "" for key in FIGURES]
     return cells + [verdict, result["run"], result["tree"], reason]

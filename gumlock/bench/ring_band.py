@@ -31,7 +31,7 @@ def deck(band, points, forced=False, stop=STOP):
     body.append("Vkick kick_src 0 pwl(0 0 20p 0 40p {vdd} 80p {vdd} 100p 0)")
     body.append("Rkick kick_src kick 200")
     if forced:
-        body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
+        body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1 " + SAMPLER_IDLE)
     body.append(".control")
     body.append("set wr_singlescale")
     body.append("set wr_vecnames")
@@ -284,6 +284,14 @@ STAIR_SETTLE = 0.4e-9
 STAIR_RAMP = 20e-12
 
 
+# The sampler's evaluation stretch is a loop of four inverters and a
+# release device, which also holds a point at mid-rail. Some seeds' points
+# fell there and failed, so a forced start holds the loop where it idles
+# with its clock low (design notes, note 4.19).
+SAMPLER_IDLE = ("v(xring.xsampler.stretch_n)={vdd} v(xring.xsampler.stretch)=0 v(xring.xsampler.delay1)={vdd} "
+                "v(xring.xsampler.delay2)=0 v(xring.xsampler.late_n)={vdd}")
+
+
 def staircase_deck(bands, vctrl, step=STEP, forced=False):
     if not bands or any(not 0 <= band <= 15 for band in bands):
         raise common.BenchError(f"staircase bands {bands} outside 0 to 15")
@@ -303,7 +311,7 @@ def staircase_deck(bands, vctrl, step=STEP, forced=False):
             "Xring vdd 0 vctrl ibias_ring kick 0 b3 b2 b1 b0 clk_ser clk_div tail_bypass 0 early early_n ring",
             "Vkick kick_src 0 pwl(0 0 20p 0 40p {vdd} 80p {vdd} 100p 0)", "Rkick kick_src kick 200"]
     if forced:
-        body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1")
+        body.append(".ic v(xring.p1)=0.6 v(xring.n1)=0.1 " + SAMPLER_IDLE)
     body += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:g} 0 3p",
              "wrdata stair.txt v(xring.p1) v(xring.n1) v(vmid)", f"echo {spice.DONE}", ".endc"]
     return "\n".join(body)

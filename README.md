@@ -48,39 +48,46 @@ Each block is listed below with its file and function.
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 3c9a2ee on a clean clone unless another run is named. In that run each bench measures the blocks itself, parallel units run as one device, the fits are the sweeps' and the mismatch seeds draw the whole offset path (sections 2.6 and 4.7, design notes, notes 4.17, 4.18 and 10.8). The sections that name earlier runs hold for those runs.
+Every row of the specification is listed below with its limit, its present figure and the run that made it. No figure comes from an extracted layout, since nothing analog is drawn. "Schematic" means ASAP7 schematic netlists of the blocks with the bench's kit cells (reference driver) carrying their extracted parasitics. "Model" means the loop model fitted at the corner from schematic benches, and every jitter figure is a model estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. Rows that miss or are not built are held open in `signoff/pending` with their reasons. Every figure of the table below comes from the CI run of commit 778c910 on a clean clone unless another run is named. In that run each bench measures the blocks itself, parallel units run as one device, the fits are the sweeps' and the mismatch seeds draw the whole offset path (sections 2.6 and 4.7, design notes, notes 4.17, 4.18 and 10.8). The transistor loop runs in the PFD mode (bb_en low) with the sampler and the bang-bang pump in its deck, and the ring band mismatch bench stopped in that run (design notes, note 4.19), so its row names a later run. The sections that name earlier runs hold for those runs.
 
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
-| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.20 % (ss 125 °C); tt -40 °C 12.89 %, tt 125 °C 6.85 %, ss -40 °C 6.17 %, ff -40 °C 13.06 %, ff 125 °C 10.44 % | ring_band, CI | schematic  |
+| band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.90 %, tt 125 °C 6.85 %, ss -40 °C 6.16 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
 | band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.21 % (seed 5, 4.6875 GHz in bands 6 and 7) | ring_band_mismatch, CI | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
-| lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.58 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
-| power               | <= 12 mW at tt             | 1.62 mW in lock, every analog block; the logic adds 0.21 mW (typical Liberty, 312.5 MHz, the flow's default activity of 0.1, CI run of commit af66073) | loop bench and flow bench, CI | schematic, routed layout (logic) |
+| lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.62 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
+| power               | <= 12 mW at tt             | 1.63 mW in lock, every analog block with the sampler and the bang-bang pump; the logic adds 0.23 mW (typical Liberty, 312.5 MHz, the flow's default activity of 0.1) | loop bench and flow bench, CI | schematic, routed layout (logic) |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 7.4 % at tt, 14.7 % at ss, 15.4 % at ff | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 8.4 % at tt, 11.4 % at ss, 15.7 % at ff (ff from a run that is not locked) | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
-| jitter_5g           | <= 3.5 ps rms              | 1.00 ps at tt, 1.02 ps at ss, 1.05 ps at ff | model bench, CI             | model estimate |
-| jitter_4g69         | <= 4.0 ps rms              | 1.10 ps at tt, 1.11 ps at ss, 1.23 ps at ff | model bench, CI             | model estimate |
-| spur_half_ref       | <= -35 dBc                 | -43.1 / -48.8 / -48.5 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6) | loop bench, CI            | schematic  |
-| spur_ref            | <= -35 dBc                 | -37.2 / -40.8 / -37.6 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6) | loop bench, CI             | schematic  |
-| logic_bench         | 0 failures                 | 0 of 10 cases failed                     | logic bench, CI                       | RTL        |
+| jitter_5g           | <= 3.5 ps rms              | 1.48 ps at tt, 2.66 ps at ss at the lowest of the model's slope, the slope at the advance and the steps' slope; none at ff, where the loop does not lock, missed (section 2.3) | loop bench, CI | model estimate on the transistor loop's steps |
+| jitter_4g69         | <= 4.0 ps rms              | 1.50 ps at tt, 2.67 ps at ss; none at ff, missed | loop bench, CI | model estimate on the transistor loop's steps |
+| spur_half_ref       | <= -35 dBc                 | -44.0 / -48.4 / -49.2 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6; ff from a run that is not locked) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | -39.1 / -40.6 / -38.4 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6; ff from a run that is not locked) | loop bench, CI             | schematic  |
+| logic_bench         | 0 failures                 | 0 of 14 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
 | search_fail         | reported                   | 1 (ring too slow and too fast)           | logic bench, CI                       | RTL        |
 | reset_known         | 0 unknown outputs          | 0                                        | logic bench (Icarus reset test), CI   | RTL        |
-| logic_period        | <= 3.2 ns                  | 3.2 ns, ref2 and fdiv                    | flow bench, CI run of commit af66073  | routed layout (logic) |
-| setup_slack         | >= 0 ns, slow and fast, 5 % derate | 0.617 ns (slow), 0.799 ns (fast) | flow bench, CI run of commit af66073  | routed layout (logic) |
-| hold_slack          | >= 0 ns, slow and fast, 5 % derate | 0.024 ns (fast), 0.054 ns (slow) | flow bench, CI run of commit af66073  | routed layout (logic) |
-| route_clean         | 0 violations               | 0, 2067 cells                            | flow bench, CI run of commit af66073  | routed layout (logic) |
-| jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | model bench, CI                       | model estimate |
-| half_integral_gain (stretch) | >= 3 dB           | 3.48 / 3.30 / 3.01 dB at tt / ss / ff | model bench, CI                    | model estimate |
-| duty_error (stretch) | <= 2 %                    | 2.66 / 3.09 / 2.21 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
-| step_recovery_plus (design) | >= 85 % at every corner | 84.7 / 47.6 % at tt / ss, none at ff (not locked), missed (section 2.1) | loop bench, CI | schematic |
-| step_recovery_minus (design) | >= 85 % at every corner | 85.8 / 3.1 % at tt / ss, none at ff, missed | loop bench, CI | schematic |
-| step_model_agreement (design) | <= 10 points | 9.9 / 55.2 points at tt / ss, none at ff, missed | loop bench, CI | model and schematic |
-| jitter_5g_closed (design) | <= 3.5 ps rms | 1.17 / 4.20 ps at tt / ss at the slope of the steps, missed at ss, none at ff (section 2.3) | loop bench, CI | model estimate on the transistor loop's steps |
-| jitter_4g69_closed (design) | <= 4.0 ps rms | 1.27 / 3.91 ps at tt / ss, none at ff | loop bench, CI | model estimate on the transistor loop's steps |
+| logic_period        | <= 3.2 ns                  | 3.2 ns, ref2 and fdiv                    | flow bench, CI  | routed layout (logic) |
+| setup_slack         | >= 0 ns, slow and fast, 5 % derate | 0.569 ns (slow), 0.776 ns (fast) | flow bench, CI  | routed layout (logic) |
+| hold_slack          | >= 0 ns, slow and fast, 5 % derate | 0.021 ns (fast), 0.054 ns (slow) | flow bench, CI  | routed layout (logic) |
+| route_clean         | 0 violations               | 0, 2433 cells                            | flow bench, CI  | routed layout (logic) |
+| jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | loop bench, CI                        | model estimate on the transistor loop's steps |
+| half_integral_gain (stretch) | >= 3 dB           | 3.49 / 3.32 / 3.01 dB at tt / ss / ff | model bench, CI                    | model estimate |
+| duty_error (stretch) | <= 2 %                    | 2.67 / 3.09 / 2.21 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
+| step_recovery_plus (design) | >= 85 % at every corner | 78.4 / 40.4 % at tt / ss, none at ff (not locked), missed (section 2.1) | loop bench, CI | schematic |
+| step_recovery_minus (design) | >= 85 % at every corner | 72.6 / 22.2 % at tt / ss, none at ff, missed | loop bench, CI | schematic |
+| step_model_agreement (design) | <= 10 points | 16.2 / 38.6 points at tt / ss, none at ff, missed | loop bench, CI | model and schematic |
+| jitter_5g_closed (design) | <= 3.5 ps rms | as jitter_5g: 1.48 / 2.66 ps at tt / ss, none at ff | loop bench, CI | model estimate on the transistor loop's steps |
+| jitter_4g69_closed (design) | <= 4.0 ps rms | as jitter_4g69: 1.50 / 2.67 ps at tt / ss, none at ff | loop bench, CI | model estimate on the transistor loop's steps |
+| sampler_offset (design) | <= 1 ps sigma | 0.20 / 0.27 / 0.24 ps at tt / ss / ff, ten seeds | sampler bench, CI | schematic |
+| sampler_aperture (design) | <= 2 ps | 0.41 / 0.89 / 1.21 ps from the design's 0.86 ps over pw codes 0 to 7 | sampler bench, CI | schematic |
+| sampler_kickback (design) | < 0.0005 of a cycle | 0.000137 / 0.000156 / 0.000146 | sampler bench, CI | schematic |
+| monitor_pull_in (design) | <= 1.6 us | 0.485 / 0.734 / 0.616 us, worst over the ratios | model bench, CI | model |
+| monitor_dither (design) | <= 0.7 ps peak to peak | 2.66 / 1.98 / 3.57 ps, worst over the ratios, missed (section 4.10) | model bench, CI | model |
+| slope_advance (design) | >= 0.2 | 0.101 / 0.098 / 0.095, lowest over the ratios, missed (section 4.10) | model bench, CI | model on schematic held runs |
+| spur_advance (design) | <= -40 dBc | -52.4 / -51.5 / -54.2 dBc, worst over the ratios | model bench, CI | model on schematic held runs |
 
 ### 2.1 Loop bench
 
@@ -213,10 +220,10 @@ These items of the analog design are still open, outside the rows.
 
 | Item                                   | State                                                                 | Design notes |
 |----------------------------------------|-----------------------------------------------------------------------|--------------|
-| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and at the steps' slope the jitter at 5.0 GHz is 4.20 ps at ss against 1.02 ps at the fitted slope (section 2.3, CI run of commit 3c9a2ee), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
+| injection slope                        | the loop locks where the correction is flat at ss (section 2.1, the reference steps), and at the steps' slope the jitter at 5.0 GHz is 2.66 ps at ss against 1.00 ps at the model bench's fitted slope (CI run of commit 778c910), and the figures printed as g'(0) are the slopes of the correction's sides; three offsets of the ref2 path's delay copy, a preset on the correction's early side and stronger injection switches are recorded, none meeting 85 % at every corner (`signoff/pending`, injection_slope, step_recovery_plus, step_recovery_minus) | 1.9, 1.12 |
 | held fit                               | CI's benches take the sweep's fit at every ratio, since the held runs cost about 300 s of CPU a ratio and the model bench may take 6 minutes a corner; make held runs the model bench on the held fits, which stood at 6.5 and 8 at tt and at 6.5 at ff only (section 4.2.1, `signoff/pending`, held_fit) | 4.18, 6.8, 6.10 |
 | codes above 3 at ss and ff             | run from the top, the code rule kept code 4 at ss and 6 at ff, on which the loop bench stopped at ss and did not lock at ff (`signoff/pending`, code_above) | 6.11 |
-| lock at ff                             | on the fit that the model takes (the sweep's peak, span 0.91 mV, tolerance 18.7 ps) the ring's phase drifts by 2.58 % of a period over the lock window (CI run of commit 3c9a2ee); the preset from the PFD-driven error, a preset moved by +0.002 of a cycle a pulse and 91 periods of settling did not hold it either (`signoff/pending`, lock and lock_peak) | 1.14, 6.10 |
+| lock at ff                             | on the fit that the model takes (the sweep's peak, span 0.91 mV, tolerance 18.7 ps) the ring's phase drifts by 2.62 % of a period over the lock window (CI run of commit 778c910); the preset from the PFD-driven error, a preset moved by +0.002 of a cycle a pulse and 91 periods of settling did not hold it either (`signoff/pending`, lock and lock_peak) | 1.14, 6.10 |
 | vtail at the start of a run            | solved in the operating point with its filter in place, not held at its value in oscillation. At tt the operating point's leakage dropped 0.6 mV across a 60 kOhm R1 (about 10 nA), and with vtail held by a source the tails drew 3.6 nA in oscillation (standalone runs), so vtail settles away from its start over microseconds. Across today's 100 kOhm the same 10 nA would give 1.0 to 1.2 mV (the design review's estimate under DR-30). With the bias cell of repeated units on a working tree the injection deck's point at tt put vtail 1.0 mV below the replica diode (standalone, schematic), and starting vtail at the diode there left the ff closed run drifting (`signoff/pending`, vtail_start) | 1.10, 1.13 |
 | tail bias                              | vtail spreads by 25.4 / 20.8 / 28.9 mV over ten seeds at tt / ss / ff against the architecture's 10 mV (bias mismatch bench, standalone runs on the tree of commit 037c572, schematic); a cell of repeated units meets it, but on a working tree with it the closed runs at ss and ff lost their lock; parallel units now run as one device in every deck, and the injection-path seeds draw the bias cell and the replica (`signoff/pending`, tail_bias_match) | 1.13, 4.17, 5.7 |
 | pump and R1 jitter                     | 0.26 / 0.25 / 0.41 ps at 5.0 GHz at tt / ss / ff against the architecture's 0.3 ps line, over it at ff (section 2.3, CI run of commit 3c9a2ee) | 5.6 |
@@ -225,10 +232,11 @@ These items of the analog design are still open, outside the rows.
 | pw code 0                              | below half of vdd on the switch gates at ff 125 °C (injgen block bench, before the 2-fin switches), and at ff 125 °C and 0.665 V with the 2-fin switches (make crossings, `signoff/pending`, crossing_code0) | 2.3        |
 | mismatch runs                          | the command `python3 -m gumlock.mismatch BENCH` still draws once a device of each subcircuit, so repeated instances of a block get the same draw; the benches' runs draw a placed instance each (`mismatch.uniquify`) | 5.5, 10.1 |
 | jitter at doubled wire loads           | at ff the model takes the sweep at 7.5 (g'(0) 0.073), which gives jitter_5g 3.06 ps against 3.5 and the stretch rows missed (section 2.7, `signoff/pending`, wire_double_jitter) | 11.1 |
-| CI's CPU                               | 74.9 minutes against 110 with each bench measuring the blocks itself and the whole offset path in the seeds, leaving the flow bench and the faults about 40 (CI run of commit 3c9a2ee, section 4.7) | 4.16, 4.17, 4.18 |
+| CI's CPU                               | 186.1 minutes against 150 with the sampler and the bang-bang pump in every deck and held runs at the sampler's advance in the loop and model benches (CI run of commit 778c910, section 4.7, `signoff/pending`, ci_cpu) | 4.16, 4.17, 4.18 |
 | duty cycle of clk_out                  | 1 % from 50 % in lock, and up to 2 % more from the output buffer's mismatch, against the stretch row's 2 % (section 2.6, `signoff/pending`, duty_error) | 10.5 |
 | start of the whole top at ss           | the ring's nodeset sits at 0.8 and 0.15 of vdd, since 0.6 V failed a point at ss; some ring band points need a forced start | 4.11, 4.4 |
 | edge jitter against its budget         | refbuf and injgen 103 to 313 fs, outbuf 130 to 275 fs a single edge (noise bench, standalone), against 150 and 100 fs | 4.6 of this README |
+| injection-phase-error monitor          | the sampler, the bang-bang pump, the hand-over in the logic and the model are built; the slope at the sampler's advance is about 0.1 against 0.2 and the model's dither 2 to 3.6 ps against 0.7 ps, the hand-over run's phase rate agrees with the model within 20 % at tt only, and the closed transistor loop in the monitor's mode is not built (section 4.10, `signoff/pending`) | 14.4, 14.5, 14.17 |
 
 The other block figures are these.
 
@@ -350,6 +358,7 @@ The other targets are listed below. The longer sweeps are run by hand and their 
 | `make layout-plot`      | `doc/layout_logic.png` from the GDS of the flow run in `build/flow` (`FLOW_RUN=` another run folder) |
 | `make datasheet`        | `doc/datasheet.md` from the last signoff run (`build/signoff/gumlock`), `signoff/pending`, `doc/wire_double.csv` and `doc/block_power.csv` (section 5) |
 | `make block-power`      | every block bench at tt, ss and ff one at a time into `runs/block_power`, then `doc/block_power.csv` of their printed power |
+| `make handover`         | one transistor run of the whole top across the monitor's hand-over at tt, ss and ff into `runs/handover`, then `doc/handover.csv` against the model (section 4.10) |
 | `make wire_double`      | every bench of `signoff/gumlock.toml` at tt, ss and ff with every wire load doubled, then `doc/wire_double.csv` against a signoff run's figures (section 2.7) |
 
 ## 4. Benches
@@ -360,8 +369,9 @@ The benches are plain ngspice decks written by the package `gumlock` (`python3 -
 |------------|-------------------------------------------------------------------------------------------------------|-------------------------------------------|
 | ring_band  | bias, replica, ring and its buffers at vctrl 0.15 V and vdd - 0.15 V, at -40 and 125 °C of each corner, for the two end bands and the bands that bracket the four frequencies, each round of the search one staircase run at each vctrl (design notes, note 9.1) | cover_margin_pct, kvco_ghz_per_v, band0_high_ghz, band15_low_ghz, bands_measured |
 | ring_band_mismatch | the ring band bench's staircases at tt for seeds 1 to 10, a threshold shift of 15 mV sigma drawn for every transistor of the ring and the bias, each seed starting from the bands of the search without draws | cover_margin_pct (least over the seeds) |
-| loop       | its own measurement of the blocks at ratios 7.5 and 8 (as the model bench's, section 4.1), at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the model fitted from those runs from the same start and through the same steps, the noise estimates at 4.6875 and 5.0 GHz for the jitter at the slope that the steps show, then the injection-path mismatch run over ten seeds | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, closed_slope, closed_slope_scale, jitter_5g_closed_ps, jitter_4g69_closed_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
-| model      | its own measurement of every block that the loop model needs at the corner (staircase tuning curves, the sweep of the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump and PFD benches, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, bench_cpu_s, bench_wall_s |
+| loop       | its own measurement of the blocks at ratios 7.5 and 8 (as the model bench's, section 4.1), at most two open-loop runs of the whole top, the closed transistor loop at ratio 7.5 with clk_out's spurs and duty cycle over the lock window and a +2 ps and a -2 ps step of the reference phase after it, the model fitted from those runs from the same start and through the same steps, held runs at the sampler's advance at 7.5 and 8, the noise estimates at 4.6875 and 5.0 GHz for the jitter at the lowest of the model's slope, the slope at the advance and the slope that the steps show, then the injection-path mismatch run over ten seeds | locked, power_mw, settle_ns, t_align_ps, pfd_error_ps, pfd_equilibrium_ps, pfd_tolerance_ps, integrator_drift_mv_per_us, integrator_reach_mv, vctrl_span_mv, phase_drift_pct, vctrl_v, loop_cpu_s, model_error_pct, model_t_align_ps, loop_spur_half_dbc, loop_spur_ref_dbc, spur_floor_dbc, spur_trend_db, loop_duty_error_pct, mismatch_side_rad, mismatch_side_seed, mismatch_offset_ps, mismatch_offset_seed, mismatch_t_align_sigma_ps, mismatch_pump_sigma_pct, mismatch_duty_pct, spur_half_dbc, spur_ref_dbc, duty_error_pct, step_recovery_plus_pct, step_recovery_minus_pct, model_step_recovery_plus_pct, model_step_recovery_minus_pct, step_model_gap_pts, closed_slope, closed_slope_scale and its value at 7.5 and 8, jitter_5g_closed_ps, jitter_4g69_closed_ps, band, search_band, pw_code, side_errors, held_fit, bench_cpu_s, bench_wall_s |
+| model      | its own measurement of every block that the loop model needs at the corner (staircase tuning curves, the sweep of the injection bench with the divider at ratio 7.5 for the code choice and at 6.5 and 8, the pump and PFD benches, the noise estimates), then the fitted model at the four ratios, the cold start of the RTL around it and the jitter, and the injection-phase-error monitor: the sampler's aperture and the bang-bang current from their block benches, held runs at the sampler's advance at 6.5, 7.5 and 8, and the model's pull-in and dither under the bang-bang pump (section 4.10) | locked_6p5, locked_7, locked_7p5, locked_8, cold_start_us, jitter_5g_ps, jitter_4g69_ps, jitter by source, half_integral_gain_db, pw_code, band at each ratio, search_band, tracking_bandwidth_mhz, t_align and peak at each ratio, null_shift_8, pfd_reset_ps, pfd_error_pulsed_ps, pfd_error_driven_ps, side_errors, pw_code_advance, sampler_aperture_ps, bb_current_ua, monitor_pull_in, monitor_dither, slope_advance, spur_advance and each of them by ratio, bench_cpu_s, bench_wall_s |
+| sampler    | the sampler on the ring tap's own slew through 300 Ohm at pw codes 0 to 7 behind the real refbuf, refdiv2 and injgen, ten seeded samplers beside a nominal one, and the injection deck with the switches held off for the kickback (section 4.10) | offset_sigma_ps, offset_worst_ps, aperture_ps, aperture_error_ps, kickback_cycles, power_uw, bench_cpu_s |
 | bias_mismatch (standalone, `python3 -m gumlock.bench bias_mismatch`; signoff runs no bench that no row uses, and its vtail row comes with the repeated units) | the bias cell and the replica at DC with the tail bypass open and the four ring tail gates on vtail, seed 0 and seeds 1 to 10 of 15 mV threshold sigma a transistor, one operating point a seed | vtail_nominal_mv, vtail_sigma_mv, vtail_worst_mv, ring_current_sigma_pct, bench_cpu_s |
 | logic      | the cocotb bench of the RTL around the model (fourteen cases) and the Icarus reset test, no corners | failures, monitor_flag_us, false_flags, search_fail_reported, reset_unknown_outputs |
 | flow       | `flow/run.sh`, the kit's stock OpenROAD flow on `rtl/` through routing and the final stage in its own run folder, one thread, then OpenSTA on the routed netlist and its extracted parasitics once at the slow and once at the fast Liberty set, each with a 5 % derate, and the power at the typical set (section 4.8), no corners | period_ns, setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw, cell_count, bench_cpu_s, bench_wall_s |
@@ -511,18 +521,22 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit af66073 with an empty HOME, with the flow bench and the three faults, used 89.7 minutes of CPU (88 min 25 s user, 1 min 20 s system) and 27.4 minutes of wall time, of which the flow bench took 448 s of CPU and the faults check 448 s of wall time. The table below is of the CI run of commit 3c9a2ee, which, alone on this 8-core machine, used 74.9 minutes of CPU (74 min 33 s user, 24 s system) and 20.1 minutes of wall time. The benches printed the following CPU in that run, in seconds, for ngspice and the processes they started, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 778c910 with an empty HOME, on this 8-core machine with the sampler and the bang-bang pump in every ring and whole-top deck, used 186.1 minutes of CPU (184 min 19 s user, 1 min 45 s system) and 45.6 minutes of wall time, over CI's 150 minutes (`signoff/pending`, ci_cpu). A standalone ring band mismatch run ran beside it for its last ten minutes. The benches printed the following CPU in that run, in seconds, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
 
-| Bench              | tt    | ss    | ff    | Sum (min) | CI run of commit 9e56e96 (s) |
+| Bench              | tt    | ss    | ff    | Sum (min) | CI run of commit 3c9a2ee (s) |
 |--------------------|-------|-------|-------|-----------|------------------------------|
-| loop               | 1047  | 1001  | 1135  | 53.0      | 2329 / 1980 / 2685, with the shared chain |
-| loop, closed run   | 364   | 338   | 451   | 19.2      | 542 / 438 / 643 |
-| model              | 232   | 231   | 237   | 11.7      | 54 / 53 / 61, reading the shared chain |
-| ring_band, -40 °C  | 35    | 38    | 29    | 1.7       | 76 / 82 / 62 |
-| ring_band, 125 °C  | 33    | 34    | 33    | 1.7       | 68 / 65 / 63 |
-| ring_band_mismatch | 327   | -     | -     | 5.5       | 533 |
+| loop               | 1870  | 1710  | 2166  | 95.8      | 1047 / 1001 / 1135 |
+| loop, closed run   | 580   | 544   | 751   | 31.3      | 364 / 338 / 451 |
+| model              | 914   | 736   | 1009  | 44.3      | 232 / 231 / 237 |
+| sampler            | 125   | 133   | 170   | 7.1       | - |
+| ring_band, -40 °C  | 54    | 59    | 48    | 2.7       | 35 / 38 / 29 |
+| ring_band, 125 °C  | 54    | 53    | 53    | 2.7       | 33 / 34 / 33 |
+| ring_band_mismatch | stopped at seed 1 after 119 | - | - | -  | 327 |
+| flow               | 640   | -     | -     | 10.7      | 448 (CI run of commit af66073) |
+| faults: sampler_clock_late | 116 | 116 | 110 | 5.7  | - |
+| faults: flow_route_cut_short | 445 | - | - | 7.4      | - |
 
-The model bench takes at most 3.9 minutes a corner and the loop bench at most 18.9, against the 6 and 20 minutes that leave room for the faults, which rerun a row's bench at every corner, and CI's 74.9 minutes leave about 35 under 110 and 75 under 150 for the flow bench and the faults. Three changes brought it there from 136.7 minutes, with no check left out. Parallel units run as one device in every deck, 16 to 39 % less CPU a simulated ns by deck (section 4.4, design notes, note 4.17). CI makes no held runs: both benches take the sweep's fit, as the loop bench already did at every corner, and `make held` gives the held fits (section 4.2.1, note 4.18). The loop bench measures ratios 7.5 and 8 only, 7.5 for its code and 8 for the jitter at 5.0 GHz. The mismatch seeds now draw the whole offset path and carry the divider and the PFD-driven pump bench, which adds to each seed's runs. A first CI run of commit cbfc60c stopped the model bench at every corner on ratio 7's band, which its staircase no longer read (mended in commit 3c9a2ee, with a test of the bands each bench reads); its loop benches took 1006 / 959 / 1109 s with no model bench beside them. On a 2-core machine 75 minutes of CPU needs about 38 minutes of wall time. The figure moves with the machine's load: the CI run of commit df655e9, with two standalone loop bench runs beside it for part of its time, used 139.3 minutes.
+The loop bench grew by 823 s at tt. Its closed run takes 216 s more with the sampler and the bang-bang pump in the deck, the held runs at the sampler's advance at 7.5 and 8 with their free runs about 230 s, the sampler's block bench for its aperture 38 s, the mismatch seeds about 190 s more with the sampler on cell 1, and the code rule at tt now steps down from code 7 to 6, which adds the sweeps of code 6 (125 s). At ff each held run at the advance stops on a timestep too small at 4 ps and runs again at 3 ps, and both ratios run again at twice the detuning, since their pulses stop short of the aperture. The model bench adds held runs at the advance at 6.5, 7.5 and 8, the bang-bang pump's block bench for its current (70 to 88 s) and the sampler's block bench. On a 2-core machine 186 minutes of CPU needs about 95 minutes of wall time, inside CI's 120. The earlier table and its changes are those of the CI run of commit 3c9a2ee, which used 74.9 minutes of CPU, and the CI run of commit af66073 with the flow bench and three faults used 89.7.
 
 ### 4.8 Logic flow
 
@@ -530,16 +544,70 @@ The model bench takes at most 3.9 minutes a corner and the loop bench at most 18
 
 ### 4.9 Faults
 
-Three planted slips, each a patch under `tests/faults/` applied by signoff's faults check to a copy, were caught in the CI run of commit af66073 (448 s of wall time for the faults check).
+Four planted slips, each a patch under `tests/faults/` applied by signoff's faults check to a copy, were caught in the CI run of commit 778c910 (447 s of wall time for the faults check).
 
 | Fault                  | Slip                                                    | Caught by                            |
 |------------------------|---------------------------------------------------------|--------------------------------------|
 | bandcap_msb_on_b2      | the band capacitor's largest switch on band bit 2       | band_cover, -20.7 % at tt 125 °C     |
+| sampler_clock_late     | two inverters in the sampler's clock path, 7 to 12 ps later | sampler_aperture, 8.46 / 12.64 / 6.05 ps at tt / ss / ff against 2 |
 | search_farther_band    | the band search's last comparison the wrong way round   | logic_bench, 1 failed case           |
-| flow_route_cut_short   | detailed routing stopped after its second pass          | route_clean, 54 violations           |
+| flow_route_cut_short   | detailed routing stopped after its second pass          | route_clean, 31 violations           |
 
 No circuit slip tried moves a row of the model. Four were planted and the model bench run at tt on each (`tests/faults/tried/`, design notes, note 12.2): the injection inputs swapped and the divider clock from cell 4 stop the bench (an unstable equilibrium, and a code rule whose spur estimate refuses the misaligned phase), while a tenth of the pump current and pulses alternating at ratio 8 leave every ratio locked with jitter_5g at 1.13 and 0.83 ps. The model fault stays open (`signoff/pending`, fault_circuit_model).
 
+### 4.10 Injection-phase-error monitor
+
+In lock the tracking loop is closed on where the pulse lands. The sampler on ring cell 1 decides at every pulse whether the pulled output is early or late against the designed advance, and the bang-bang pump turns that decision into a current step on the loop filter's zero node (vzero), so the free-running frequency moves until the pulses land on the sampler's threshold. When injection is enabled in the monitor's mode (control bit 7 low), the logic turns the charge pump off (cp_en) and bb_en on, and on loss of lock the PFD takes over again. The loop bench's transistor loop still runs in the PFD mode with bb_en low, and the closed run in the monitor's mode is not built (`signoff/pending`, monitor_closed_loop).
+
+The sampler (`blocks/sampler.sp`) repeats the outbuf's input units one for one as its preamp, so all eight cell outputs carry the same load, and a double-tail comparator with a stretched evaluation and a NOR latch follows. inj_clk, injgen's replica of the switch-gate drive, clocks it, so its instant follows the switches at every pw code and corner (within 0.72 / 0.86 / 0.69 ps of the switch drive at tt / ss / ff over the codes, standalone runs, schematic). The design aperture is 0.86 ps after inj_clk's mid-swing. The sampler bench drives it with the ring tap's own slew (31.6 mV/ps about 0.262 V at tt) through 300 Ohm and gave the following in the CI run of commit 778c910 (schematic).
+
+| Figure                                   | tt        | ss        | ff        |
+|------------------------------------------|-----------|-----------|-----------|
+| offset_sigma_ps, ten seeds               | 0.201     | 0.272     | 0.238     |
+| offset_worst_ps                          | 0.444     | 0.616     | 0.412     |
+| aperture_ps, mean over pw codes 0 to 7   | 0.478     | 1.733     | -0.246    |
+| aperture_error_ps, from 0.86 ps          | 0.406     | 0.892     | 1.209     |
+| kickback_cycles, injection off           | 0.000137  | 0.000156  | 0.000146  |
+| power_uw                                 | 11.8      | 9.7       | 16.3      |
+
+The bang-bang pump (`blocks/bbpump.sp`) takes the sampler's decision through two static resynchronising flops, on the falling and the next rising reference edge, and steers a self-biased current pair into vzero for one reference period. Each side's last decision is held for one ref2 period on early_a and early_b for the logic. With bb_en low both sides dump into their idle diodes. The current follows the measured oscillator gain (6.90 / 5.33 / 8.53 GHz/V, model bench), so that 50 ps is pulled in within 1.6 us at every corner at a slope of 0.2 (1.0 / 1.4 / 0.7 us). The block bench holds vzero at 0.15 V, vdd/2 and vdd - 0.15 V (`python3 -m gumlock.block bbpump`, standalone runs on the working tree of 2026-12-23, schematic).
+
+| Figure                                                | tt                | ss                | ff                |
+|-------------------------------------------------------|-------------------|-------------------|-------------------|
+| up / down current at vdd/2                            | 266.4 / 268.2 nA  | 299.3 / 301.2 nA  | 262.6 / 265.6 nA  |
+| mismatch, 0.15 V to vdd - 0.15 V                      | +2.0 to -3.5 %    | +3.2 to -5.0 %    | +1.9 to -4.8 %    |
+| charge per decision at vdd/2                          | 0.43 fC           | 0.48 fC           | 0.42 fC           |
+| charge lost after a switch, vdd/2 / range ends        | 0.05 / 0.13 fC    | 0.05 / 0.12 fC    | 0.05 / 0.14 fC    |
+| leakage into vzero with bb_en low                     | 0.08 nA or less   | 0.09 nA or less   | 0.08 nA or less   |
+| reference edge to pump switch                         | 34 ps             | 46 ps             | 26 ps             |
+| power                                                 | 2.1 uW            | 2.1 uW            | 2.5 uW            |
+
+The model bench measures the pulses' geometry in its sweeps, takes the sampler's threshold where a pulse's advance (the pulled output's natural fall less inj_clk's rise) equals the sampler's aperture, and makes held runs whose pulses walk through that threshold, which give the correction and its slope there with no harmonic fit across the flat part (doc/model.rst, sections 12 to 15). The model then runs from the PFD's equilibrium with the sampler, the bang-bang pump into the zero node and the hand-over. The code rule at the advance keeps the largest code whose static correction there gives -40 dBc or lower. In the CI run of commit 778c910 it kept code 7 at tt (the PFD mode keeps 6) and 3 at ss and ff. Ratio 7 lies between 6.5 and 7.5. The figures are below (model on schematic held runs).
+
+| Figure, ratio 6.5 / 7 / 7.5 / 8          | tt                          | ss                          | ff                          |
+|------------------------------------------|-----------------------------|-----------------------------|-----------------------------|
+| pull-in from the PFD's equilibrium (us)  | 0.40 / 0.45 / 0.48 / 0.48   | 0.72 / 0.73 / 0.61 / 0.69   | 0.62 / 0.50 / 0.39 / 0.44   |
+| dither (ps peak to peak)                 | 2.66 / 2.40 / 2.23 / 1.99   | 1.75 / 1.62 / 1.98 / 1.83   | 3.40 / 2.89 / 2.80 / 3.57   |
+| slope at the advance                     | 0.101 / 0.106 / 0.111 / 0.112 | 0.110 / 0.106 / 0.103 / 0.098 | 0.095 / 0.104 / 0.112 / 0.096 |
+| static f_ref spur at the advance (dBc)   | -52.4 / -53.6 / -54.9 / -55.3 | -51.5 / -52.5 / -53.4 / -55.0 | -55.2 / -54.6 / -54.2 / -56.0 |
+| sampler aperture, bang-bang current      | 0.085 ps, 0.267 uA          | 1.525 ps, 0.300 uA          | -0.465 ps, 0.264 uA         |
+
+The pull-in and the spur meet their budgets, while the slope at the advance is about 0.1 against 0.2 and the dither 2 to 3.6 ps against 0.7 ps (`signoff/pending`, slope_advance and monitor_dither, design notes, notes 14.4 and 14.5). The sampler decides within 1.5 ps of the switches' turn-on, at the foot of the correction's rise. Held runs walked past the threshold reach a slope of 0.2 about 6 ps later at tt and 5.5 ps later at ff, at -43.8 and -43.9 dBc, and at no advance within -40 dBc at ss at code 3. The model's own lock test also fails at ff and at tt ratio 6.5, where the phase moves by 0.010 to 0.018 of a cycle over the window against 0.01.
+
+The jitter rows take the lowest of the model's slope, the slope at the advance and the slope that the loop bench's reference steps show. In the CI run of commit 778c910 the steps set it at tt and ss (0.102 and 0.021 a pulse against 0.111 and 0.103 at the advance at 7.5).
+
+One transistor run of the whole top across the hand-over was made at each corner (`make handover`, `doc/handover.csv`, standalone runs on the working tree of 2026-12-23 on commit 4009721, schematic). Each starts from the model's PFD equilibrium at ratio 7.5 with the loop bench's band and code, runs 8 pulses in PFD mode, then turns cp_en off and bb_en on and runs through the model's pull-in. The whole top cost 3.9 to 6.0 s of CPU a simulated ns, and each run about 2500 s.
+
+| Figure                                              | tt              | ss              | ff              |
+|-----------------------------------------------------|-----------------|-----------------|-----------------|
+| zero node's slew, transistors / model (mV/us)       | -4.29 / -4.45   | -4.10 / -4.17   | -5.23 / -5.50   |
+| phase rate over the first 100 ns, transistors / model (ps/us) | -33.0 / -38.7 | -49.2 / -30.8 | -25.5 / -79.6 |
+| difference                                          | +14.6 %         | -59.5 %         | +68.0 %         |
+| first decision across the threshold, transistors / model (ns) | 395 / 487 | 373 / 564 | 485 / 366 |
+| early share a / b at the end, transistors / model   | 0.35, 0.30 / 0.45, 0.45 | 0.20, 0.15 / 0.25, 0.20 | 0.10, 0.15 / 0.65, 0.65 |
+
+Every run reached the sampler's threshold. The zero node slews as the model's bang-bang current over C1 predicts within 6 %, but the phase's rate agrees within 20 % at tt only. The transistor phase meets the monitor 7.6 / 4.3 / 23.4 ps from the model's start and still moving, since the 8 pulses in PFD mode do not settle it, and at ff the threshold was crossed 9 ns before the run's end (`signoff/pending`, handover_rate, design notes, note 14.17).
+
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit a176119, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit af66073, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/layout_logic.png` shows the routed logic of the flow bench in the same CI run. `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `python3 -m gumlock.datasheet` (as `make datasheet`) from the run folder of the CI run of commit af66073, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/design_review.rst` holds the design review findings DR-01 to DR-31 (DR-23, DR-27, DR-28 and DR-30 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`) and `doc/wire_double.csv` (from `make wire_double`) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit a176119, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit af66073, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/layout_logic.png` shows the routed logic of the flow bench in the same CI run. `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `python3 -m gumlock.datasheet` (as `make datasheet`) from the run folder of the CI run of commit af66073, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/design_review.rst` holds the design review findings DR-01 to DR-35 (DR-23, DR-27, DR-28, DR-30 and DR-32 to DR-35 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`), `doc/wire_double.csv` (from `make wire_double`) and `doc/handover.csv` (from `make handover`, section 4.10) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
