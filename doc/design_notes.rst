@@ -698,8 +698,10 @@ and its fix. All runs named are schematic simulations.
     which also holds a point at mid-rail, and the seeds' draws moved the
     solver there. A forced start now holds that loop where it idles with
     its clock low (stretch_n high), and both failing decks then converged
-    (one-off runs of those decks). A stretch whose idle state is its only
-    DC point is not drawn yet.
+    (one-off runs of those decks). The bench then ran through its ten
+    seeds, least margin 7.24 % at seed 5 (standalone run on the tree of
+    commit 11b42a4, schematic). A stretch whose idle state is its only DC
+    point is not drawn yet.
 
 5. Bias and charge pump
 -----------------------

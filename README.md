@@ -53,7 +53,7 @@ Every row of the specification is listed below with its limit, its present figur
 | Row                 | Limit                      | Figure                                   | Run                                   | Source     |
 |---------------------|----------------------------|------------------------------------------|---------------------------------------|------------|
 | band_cover          | >= 0 % at every corner, -40 and 125 °C | least 3.21 % (ss 125 °C); tt -40 °C 12.90 %, tt 125 °C 6.85 %, ss -40 °C 6.16 %, ff -40 °C 13.07 %, ff 125 °C 10.43 % | ring_band, CI | schematic  |
-| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.21 % (seed 5, 4.6875 GHz in bands 6 and 7) | ring_band_mismatch, CI | schematic  |
+| band_cover_mismatch | >= 0 %, ten seeds at tt    | least 7.24 % (seed 5, 4.6875 GHz in bands 5 and 6) | ring_band_mismatch, standalone run of `signoff sim signoff/gumlock.toml ring_band_mismatch --corner tt` on the tree of commit 11b42a4 (the CI run stopped at seed 1, design notes, note 4.19) | schematic  |
 | lock_typical        | locked at 7.5, tt          | locked                                   | loop bench, CI                        | schematic  |
 | lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.62 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.63 mW in lock, every analog block with the sampler and the bang-bang pump; the logic adds 0.23 mW (typical Liberty, 312.5 MHz, the flow's default activity of 0.1) | loop bench and flow bench, CI | schematic, routed layout (logic) |
@@ -531,7 +531,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 | sampler            | 125   | 133   | 170   | 7.1       | - |
 | ring_band, -40 °C  | 54    | 59    | 48    | 2.7       | 35 / 38 / 29 |
 | ring_band, 125 °C  | 54    | 53    | 53    | 2.7       | 33 / 34 / 33 |
-| ring_band_mismatch | stopped at seed 1 after 119 | - | - | -  | 327 |
+| ring_band_mismatch | stopped at seed 1 after 119; 564 in the standalone run on the tree of commit 11b42a4 | - | - | 9.4 | 327 |
 | flow               | 640   | -     | -     | 10.7      | 448 (CI run of commit af66073) |
 | faults: sampler_clock_late | 116 | 116 | 110 | 5.7  | - |
 | faults: flow_route_cut_short | 445 | - | - | 7.4      | - |
