@@ -58,12 +58,12 @@ Every row of the specification is listed below with its limit, its present figur
 | lock                | locked at 7.5, every corner | locked at tt and ss, the integrator and the PFD error checked; at ff the phase drifts by 2.62 % of a period over the lock window against 1 % on the fit that the model takes, missed (section 2.1) | loop bench, CI | schematic  |
 | power               | <= 12 mW at tt             | 1.63 mW in lock, every analog block with the sampler and the bang-bang pump; the logic adds 0.23 mW (typical Liberty, 312.5 MHz, the flow's default activity of 0.1) | loop bench and flow bench, CI | schematic, routed layout (logic) |
 | lock_6p5, lock_7, lock_8 | locked at every corner | locked at tt, ss and ff (phase step and -+0.3 % frequency steps) | model bench, CI | model |
-| model_agreement     | <= 20 %                    | 8.4 % at tt, 11.4 % at ss, 15.7 % at ff (ff from a run that is not locked) | loop bench, CI                        | model and schematic |
+| model_agreement     | <= 20 %                    | 8.4 % at tt, 11.4 % at ss; none at ff, whose run is not locked (its printed 15.7 % is no figure of the design, design review DR-36) | loop bench, CI                        | model and schematic |
 | cold_start          | <= 8 us                    | 6.05 us at tt, ss and ff                 | model bench, CI                       | RTL around the model |
 | jitter_5g           | <= 3.5 ps rms              | 1.48 ps at tt, 2.66 ps at ss at the lowest of the model's slope, the slope at the advance and the steps' slope; none at ff, where the loop does not lock, missed (section 2.3) | loop bench, CI | model estimate on the transistor loop's steps |
 | jitter_4g69         | <= 4.0 ps rms              | 1.50 ps at tt, 2.67 ps at ss; none at ff, missed | loop bench, CI | model estimate on the transistor loop's steps |
-| spur_half_ref       | <= -35 dBc                 | -44.0 / -48.4 / -49.2 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6; ff from a run that is not locked) | loop bench, CI            | schematic  |
-| spur_ref            | <= -35 dBc                 | -39.1 / -40.6 / -38.4 dBc at tt / ss / ff, worst seed of the whole path added (section 2.6; ff from a run that is not locked) | loop bench, CI             | schematic  |
+| spur_half_ref       | <= -35 dBc                 | -44.0 / -48.4 dBc at tt / ss, worst seed of the whole path added (section 2.6); none at ff, whose run is not locked (printed -49.2 dBc, no figure of the design) | loop bench, CI            | schematic  |
+| spur_ref            | <= -35 dBc                 | -39.1 / -40.6 dBc at tt / ss, worst seed of the whole path added (section 2.6); none at ff, whose run is not locked (printed -38.4 dBc, no figure of the design) | loop bench, CI             | schematic  |
 | logic_bench         | 0 failures                 | 0 of 14 cases failed                     | logic bench, CI                       | RTL        |
 | monitor_flag        | <= 30 us                   | 9.63 us (0.1 %, both signs)              | logic bench, CI                       | RTL        |
 | monitor_quiet       | 0 flags in lock            | 0 in 100 us                              | logic bench, CI                       | RTL        |
@@ -75,7 +75,7 @@ Every row of the specification is listed below with its limit, its present figur
 | route_clean         | 0 violations               | 0, 2433 cells                            | flow bench, CI  | routed layout (logic) |
 | jitter_5g_stretch (stretch) | <= 3.0 ps rms      | as jitter_5g                             | loop bench, CI                        | model estimate on the transistor loop's steps |
 | half_integral_gain (stretch) | >= 3 dB           | 3.49 / 3.32 / 3.01 dB at tt / ss / ff | model bench, CI                    | model estimate |
-| duty_error (stretch) | <= 2 %                    | 2.67 / 3.09 / 2.21 % at tt / ss / ff, missed (section 2.6) | loop bench, CI                      | schematic  |
+| duty_error (stretch) | <= 2 %                    | 2.67 / 3.09 % at tt / ss, missed (section 2.6); none at ff, whose run is not locked (printed 2.21 %) | loop bench, CI                      | schematic  |
 | step_recovery_plus (design) | >= 85 % at every corner | 78.4 / 40.4 % at tt / ss, none at ff (not locked), missed (section 2.1) | loop bench, CI | schematic |
 | step_recovery_minus (design) | >= 85 % at every corner | 72.6 / 22.2 % at tt / ss, none at ff, missed | loop bench, CI | schematic |
 | step_model_agreement (design) | <= 10 points | 16.2 / 38.6 points at tt / ss, none at ff, missed | loop bench, CI | model and schematic |
@@ -559,7 +559,7 @@ No circuit slip tried moves a row of the model. Four were planted and the model 
 
 In lock the tracking loop is closed on where the pulse lands. The sampler on ring cell 1 decides at every pulse whether the pulled output is early or late against the designed advance, and the bang-bang pump turns that decision into a current step on the loop filter's zero node (vzero), so the free-running frequency moves until the pulses land on the sampler's threshold. When injection is enabled in the monitor's mode (control bit 7 low), the logic turns the charge pump off (cp_en) and bb_en on, and on loss of lock the PFD takes over again. The loop bench's transistor loop still runs in the PFD mode with bb_en low, and the closed run in the monitor's mode is not built (`signoff/pending`, monitor_closed_loop).
 
-The sampler (`blocks/sampler.sp`) repeats the outbuf's input units one for one as its preamp, so all eight cell outputs carry the same load, and a double-tail comparator with a stretched evaluation and a NOR latch follows. inj_clk, injgen's replica of the switch-gate drive, clocks it, so its instant follows the switches at every pw code and corner (within 0.72 / 0.86 / 0.69 ps of the switch drive at tt / ss / ff over the codes, standalone runs, schematic). The design aperture is 0.86 ps after inj_clk's mid-swing. The sampler bench drives it with the ring tap's own slew (31.6 mV/ps about 0.262 V at tt) through 300 Ohm and gave the following in the CI run of commit 778c910 (schematic).
+The sampler (`blocks/sampler.sp`) repeats the outbuf's input units one for one as its preamp, so all eight cell outputs carry the same load, and a double-tail comparator with a stretched evaluation and a NOR latch follows. inj_clk, injgen's replica of the switch-gate drive, clocks it, so its instant follows the switches at every pw code and corner (within 0.72 / 0.86 / 0.69 ps of the switch drive at tt / ss / ff over the codes, standalone sampler bench runs on the working tree of 2026-12-23, schematic). The design aperture is 0.86 ps after inj_clk's mid-swing. The sampler bench drives it with the ring tap's own slew (31.6 mV/ps about 0.262 V at tt) through 300 Ohm and gave the following in the CI run of commit 778c910 (schematic).
 
 | Figure                                   | tt        | ss        | ff        |
 |------------------------------------------|-----------|-----------|-----------|
@@ -596,7 +596,7 @@ The pull-in and the spur meet their budgets, while the slope at the advance is a
 
 The jitter rows take the lowest of the model's slope, the slope at the advance and the slope that the loop bench's reference steps show. In the CI run of commit 778c910 the steps set it at tt and ss (0.102 and 0.021 a pulse against 0.111 and 0.103 at the advance at 7.5).
 
-One transistor run of the whole top across the hand-over was made at each corner (`make handover`, `doc/handover.csv`, standalone runs on the working tree of 2026-12-23 on commit 4009721, schematic). Each starts from the model's PFD equilibrium at ratio 7.5 with the loop bench's band and code, runs 8 pulses in PFD mode, then turns cp_en off and bb_en on and runs through the model's pull-in. The whole top cost 3.9 to 6.0 s of CPU a simulated ns, and each run about 2500 s.
+One transistor run of the whole top across the hand-over was made at each corner (`make handover`, `doc/handover.csv`, standalone runs on the working tree of 2026-12-23 on commit 4009721 with uncommitted changes, so the table names no clean commit and waits for a run again, schematic). Each starts from the model's PFD equilibrium at ratio 7.5 with the loop bench's band and code, runs 8 pulses in PFD mode, then turns cp_en off and bb_en on and runs through the model's pull-in. The whole top cost 3.9 to 6.0 s of CPU a simulated ns, and each run about 2500 s.
 
 | Figure                                              | tt              | ss              | ff              |
 |-----------------------------------------------------|-----------------|-----------------|-----------------|
@@ -610,4 +610,4 @@ Every run reached the sampler's threshold. The zero node slews as the model's ba
 
 ## 5. Documents
 
-`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit a176119, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit af66073, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/layout_logic.png` shows the routed logic of the flow bench in the same CI run. `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `python3 -m gumlock.datasheet` (as `make datasheet`) from the run folder of the CI run of commit af66073, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/design_review.rst` holds the design review findings DR-01 to DR-35 (DR-23, DR-27, DR-28, DR-30 and DR-32 to DR-35 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`), `doc/wire_double.csv` (from `make wire_double`) and `doc/handover.csv` (from `make handover`, section 4.10) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
+`doc/tuning_tt.png` shows the tuning curves of the sixteen bands and their local gain, nine vctrl points a band, at both temperature ends of tt (staircase runs of 2 ns a band, `make tuning-data` at commit a176119, then `make plots`), `doc/lock_tt.png` the ring's phase at the pulses, vctrl and the ring periods counted in each ref2 period over the closed run at tt, and `doc/phase_noise_tt.png` the phase noise at 5.0 GHz by source at tt (both from the CI run of commit af66073, `python3 -m gumlock.plots lock|phase_noise FOLDER RUN` on that run's folders). `doc/layout_logic.png` shows the routed logic of the flow bench in the same CI run. `doc/model.rst` gives the loop model's equations, `doc/logic.rst` the logic's design and register map, and `doc/logic_bench.rst` the logic bench's cases. `doc/datasheet.md` is generated by `python3 -m gumlock.datasheet` (as `make datasheet`) from the run folder of the CI run of commit af66073, before the monitor's blocks and rows, and is not yet regenerated, and `doc/block_power.csv` by `make block-power` at commit d7c1c33. `doc/design_review.rst` holds the design review findings DR-01 to DR-35 (DR-23, DR-27, DR-28, DR-30 and DR-32 to DR-35 open) and the test that covers each. `doc/crossings.csv` (from `make crossings`), `doc/wire_double.csv` (from `make wire_double`) and `doc/handover.csv` (from `make handover`, section 4.10) are generated tables, each naming its generator and runs in its first line. `doc/design_notes.rst` keeps each design failure met so far with its cause and fix. `behavioural/README.rst` describes the behavioural loop deck, a design aid that makes no row's figure.
