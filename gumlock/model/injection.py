@@ -74,12 +74,9 @@ def injection_figures(fit):
 # Code rule
 # ----------------------------------------------------------------------------
 
-def code_rule(codes, f_o, error=0.0, limit_dbc=SPUR_LIMIT_DBC):
-    """The largest pw code whose static spur estimate is limit_dbc or lower.
-
-    codes maps each measured code to its correction (a Correction or its
-    five coefficients) and its t_align (s). error is the PFD's static error
-    (pfd_error) and f_o the ring's frequency."""
+def _largest_code(codes, limit_dbc, spur_of, where=""):
+    """The largest code whose spur estimate, spur_of(code, entry) in dBc, is
+    limit_dbc or lower."""
     if not isinstance(codes, dict) or not codes:
         raise ModelError("codes: no measured code")
     limit_dbc = _number(limit_dbc, "limit_dbc")
@@ -88,18 +85,30 @@ def code_rule(codes, f_o, error=0.0, limit_dbc=SPUR_LIMIT_DBC):
         code = _integer(code, "code")
         if code not in CODES:
             raise ModelError(f"code: {code} outside 0 to 7")
+        spurs[code] = spur_of(code, entry)
+        if spurs[code] <= limit_dbc:
+            allowed.append(code)
+    if not allowed:
+        found = ", ".join(f"code {code} {spur:.1f} dBc" for code, spur in sorted(spurs.items()))
+        raise ModelError(f"codes: none within {limit_dbc:g} dBc{where} ({found})")
+    return max(allowed)
+
+
+def code_rule(codes, f_o, error=0.0, limit_dbc=SPUR_LIMIT_DBC):
+    """The largest pw code whose static spur estimate is limit_dbc or lower.
+
+    codes maps each measured code to its correction (a Correction or its
+    five coefficients) and its t_align (s). error is the PFD's static error
+    (pfd_error) and f_o the ring's frequency."""
+    def spur_of(code, entry):
         if isinstance(entry, (str, bytes)) or not hasattr(entry, "__len__") or len(entry) != 2:
             raise ModelError(f"codes[{code}]: {entry!r} is not a correction and a t_align")
         correction, t_align = entry
         if not isinstance(correction, Correction):
             correction = Correction(correction)
-        spurs[code] = _dbc(correction(static_phase(correction, t_align, f_o, error)))
-        if spurs[code] <= limit_dbc:
-            allowed.append(code)
-    if not allowed:
-        found = ", ".join(f"code {code} {spur:.1f} dBc" for code, spur in sorted(spurs.items()))
-        raise ModelError(f"codes: none within {limit_dbc:g} dBc ({found})")
-    return max(allowed)
+        return _dbc(correction(static_phase(correction, t_align, f_o, error)))
+
+    return _largest_code(codes, limit_dbc, spur_of)
 
 
 def code_rule_at_advance(codes, limit_dbc=SPUR_LIMIT_DBC):
@@ -109,22 +118,10 @@ def code_rule_at_advance(codes, limit_dbc=SPUR_LIMIT_DBC):
     codes maps each measured code to its static correction at the advance,
     cycles a pulse from held runs there, or to one such correction a ratio,
     of which the largest counts."""
-    if not isinstance(codes, dict) or not codes:
-        raise ModelError("codes: no measured code")
-    limit_dbc = _number(limit_dbc, "limit_dbc")
-    allowed, spurs = [], {}
-    for code, entry in codes.items():
-        code = _integer(code, "code")
-        if code not in CODES:
-            raise ModelError(f"code: {code} outside 0 to 7")
+    def spur_of(code, entry):
         values = entry if isinstance(entry, (list, tuple)) else [entry]
         if not values:
             raise ModelError(f"codes[{code}]: no correction")
-        worst = max((abs(_number(value, f"codes[{code}] correction")) for value in values))
-        spurs[code] = _dbc(worst)
-        if spurs[code] <= limit_dbc:
-            allowed.append(code)
-    if not allowed:
-        found = ", ".join(f"code {code} {spur:.1f} dBc" for code, spur in sorted(spurs.items()))
-        raise ModelError(f"codes: none within {limit_dbc:g} dBc at the advance ({found})")
-    return max(allowed)
+        return _dbc(max(abs(_number(value, f"codes[{code}] correction")) for value in values))
+
+    return _largest_code(codes, limit_dbc, spur_of, " at the advance")
