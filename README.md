@@ -521,7 +521,7 @@ The estimate takes about 110 s of CPU a corner for both frequencies. Doubling th
 
 ### 4.7 CI time
 
-`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 778c910 with an empty HOME, on this 8-core machine with the sampler and the bang-bang pump in every ring and whole-top deck, used 186.1 minutes of CPU (184 min 19 s user, 1 min 45 s system) and 45.6 minutes of wall time, over CI's 150 minutes (`signoff/pending`, ci_cpu). A standalone ring band mismatch run ran beside it for its last ten minutes. The benches printed the following CPU in that run, in seconds, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
+`.ci/run` prints the CPU (user plus system) of every process it ran and its wall time. Its run on a clean clone of commit 778c910 with an empty HOME, on this 8-core machine with the sampler and the bang-bang pump in every ring and whole-top deck, used 186.1 minutes of CPU (184 min 19 s user, 1 min 45 s system) and 45.6 minutes of wall time, over CI's 150 minutes (`signoff/pending`, ci_cpu). A standalone ring band mismatch run ran beside it for its last ten minutes. A second run, on a clean clone of commit 9c96ba1 with the shared lock folder beside it and nothing else on the machine, ended SIGNOFF OPEN with 25 of 35 rows passed, the lock compared and four of four faults caught, and used 196.3 minutes of CPU (194 min 29 s user, 1 min 50 s system) and 47.2 minutes of wall time, with the ring band mismatch bench through its ten seeds. The benches printed the following CPU in that run, in seconds, each bench with its own measurement of the blocks. The ring band benches' figures are the time from the first to the last file written in their run folders, which ran one ngspice at a time.
 
 | Bench              | tt    | ss    | ff    | Sum (min) | CI run of commit 3c9a2ee (s) |
 |--------------------|-------|-------|-------|-----------|------------------------------|
